@@ -1,0 +1,1 @@
+"""ratiophase measurement and model code."""

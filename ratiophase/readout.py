@@ -1,0 +1,150 @@
+"""Figures of a whole-circuit or DNL transient, from its waveform record.
+
+The record holds OUTP, OUTN, UPD and the nine CODE pins. Each UPD rise
+launches a code, the code register samples it two CLK434 cycles later and
+the switches move one cycle after that, so each code owns the window from
+its switch edge to the next one. The last carrier crossing in a window is
+the code's held phase.
+"""
+
+import argparse
+import os
+import sys
+
+import numpy as np
+
+from ratiophase import phase
+
+CODE_BITS = 9
+SAMPLE_CYCLES = 2
+SWITCH_CYCLES = 3
+GUARD_PS = 100.0
+
+
+def code_windows(record, vdd):
+    """(code, start_ps, end_ps) for every code launched by a UPD rise."""
+    time = record["time"]
+    rises = phase.crossings(time, record["upd"], vdd / 2)
+    if rises.size < 2:
+        raise phase.WaveformError("fewer than two UPD rises")
+    windows = []
+    for launch, next_launch in zip(rises[:-1], rises[1:]):
+        sample = launch + SAMPLE_CYCLES * phase.PERIOD_PS
+        code = 0
+        for bit in range(CODE_BITS):
+            level = np.interp(sample, time, record[f"code{bit}"])
+            if abs(level - vdd / 2) < vdd / 4:
+                raise phase.WaveformError(f"CODE[{bit}] undecided at {sample:.0f} ps")
+            code |= int(level > vdd / 2) << bit
+        windows.append((code,
+                        launch + SWITCH_CYCLES * phase.PERIOD_PS,
+                        next_launch + SWITCH_CYCLES * phase.PERIOD_PS))
+    last = windows[-1][2]
+    if last > time[-1]:
+        windows.pop()
+    if not windows:
+        raise phase.WaveformError("no whole code window in the record")
+    return windows
+
+
+def held_offsets(record, windows, grid_start_ps):
+    """Offset from the ideal grid of the first and the last crossing of each window."""
+    edges = phase.crossings(record["time"], record["outp"] - record["outn"])
+    first, last = [], []
+    for code, start, end in windows:
+        inside = edges[(edges > start) & (edges < end - GUARD_PS)]
+        if inside.size == 0:
+            raise phase.WaveformError(f"no output edge while code {code} is held")
+        first.append(phase.grid_offset(inside[0], grid_start_ps))
+        last.append(phase.grid_offset(inside[-1], grid_start_ps))
+    return first, last
+
+
+def top_figures(record, vdd, grid_start_ps):
+    """Step error and settling of the 180 degree step, and the output duty."""
+    windows = code_windows(record, vdd)
+    codes = [code for code, _, _ in windows]
+    _, held = held_offsets(record, windows, grid_start_ps)
+    if 352 not in codes or 96 not in codes[:codes.index(352)]:
+        raise phase.WaveformError(f"no step from 96 to 352 in {codes}")
+    step = codes.index(352)
+    if codes[-1] != 352 or len(codes) - step < 2:
+        raise phase.WaveformError("code 352 is not held for two windows")
+
+    before, settled = held[step - 1], held[-1]
+    measured = phase.relative_phases([96, 352], [before, settled])[1]
+    step_error = measured - 256
+    settle = phase.wrap(held[step] - settled) / phase.LSB_PS
+
+    _, start, end = windows[-1]
+    inside = (record["time"] > start) & (record["time"] < end)
+    duties = [phase.duty(record["time"][inside], record[name][inside], vdd / 2)
+              for name in ("outp", "outn")]
+    return {"step_error_lsb": abs(step_error), "settle_lsb": abs(settle),
+            "duty_pct": duties}
+
+
+def walk_figures(record, vdd, grid_start_ps):
+    """Largest phase error over a walk of codes, relative to its first code."""
+    windows = code_windows(record, vdd)
+    codes = [code for code, _, _ in windows]
+    _, held = held_offsets(record, windows, grid_start_ps)
+    phases = phase.relative_phases(codes, held)
+    errors = phase.phase_errors(codes, phases)
+    return {"phase_error_lsb": phase.worst(errors), "codes": codes, "errors": errors}
+
+
+def dnl_figures(record, vdd, grid_start_ps, first=61, last=72):
+    """DNL over a run of unit code steps."""
+    windows = code_windows(record, vdd)
+    codes = [code for code, _, _ in windows]
+    _, held = held_offsets(record, windows, grid_start_ps)
+    wanted = list(range(first, last + 1))
+    starts = [index for index in range(len(codes))
+              if codes[index:index + len(wanted)] == wanted]
+    if not starts:
+        raise phase.WaveformError(f"codes {codes} do not step through {first} to {last}")
+    begin = starts[0]
+    offsets = held[begin:begin + len(wanted)]
+    phases = phase.relative_phases(wanted, offsets)
+    steps = phase.dnl(wanted, phases)
+    return {"dnl_max_lsb": phase.worst(steps), "dnl": steps, "codes": wanted}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("kind", choices=["top", "walk", "dnl"])
+    parser.add_argument("record")
+    parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
+    parser.add_argument("--grid-start-ps", type=float, required=True)
+    options = parser.parse_args(argv)
+    if not np.isfinite(options.vdd):
+        parser.error("no supply voltage (SIGNOFF_VDD or --vdd)")
+
+    names = ["outp", "outn", "upd"] + [f"code{bit}" for bit in range(CODE_BITS)]
+    try:
+        record = phase.read_waveform(options.record, names)
+        if options.kind == "top":
+            figures = top_figures(record, options.vdd, options.grid_start_ps)
+            print(f"step_error_lsb = {figures['step_error_lsb']:.4f}")
+            print(f"settle_lsb = {figures['settle_lsb']:.4f}")
+            for value in figures["duty_pct"]:
+                print(f"duty_pct = {value:.3f}")
+        elif options.kind == "walk":
+            figures = walk_figures(record, options.vdd, options.grid_start_ps)
+            for code, error in zip(figures["codes"], figures["errors"]):
+                print(f"* code {code}: error {error:+.3f} LSB")
+            print(f"phase_error_lsb = {figures['phase_error_lsb']:.4f}")
+        else:
+            figures = dnl_figures(record, options.vdd, options.grid_start_ps)
+            for code, step in zip(figures["codes"][1:], figures["dnl"]):
+                print(f"* code {code}: DNL {step:+.4f} LSB")
+            print(f"dnl_max_lsb = {figures['dnl_max_lsb']:.4f}")
+    except phase.WaveformError as error:
+        print(f"readout error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

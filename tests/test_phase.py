@@ -1,0 +1,218 @@
+import math
+
+import numpy as np
+import pytest
+
+from ratiophase import phase, readout
+from tests import synthetic
+
+
+def figures(kind, data, tmp_path, **options):
+    path = tmp_path / "record.txt"
+    synthetic.write(path, data)
+    names = ["outp", "outn", "upd"] + [f"code{bit}" for bit in range(9)]
+    loaded = phase.read_waveform(path, names)
+    function = {"top": readout.top_figures, "walk": readout.walk_figures,
+                "dnl": readout.dnl_figures}[kind]
+    return function(loaded, synthetic.VDD, synthetic.GRID_START_PS, **options)
+
+
+# known answers
+
+def test_octant_reads_64_lsb():
+    assert phase.relative_phases([0, 64], [100.0, 388.0]) == pytest.approx([0.0, 64.0])
+
+
+def test_half_circle_reads_256_lsb():
+    assert phase.relative_phases([96, 352], [50.0, 1202.0]) == pytest.approx([0.0, 256.0])
+
+
+def test_octant_step_reads_64_lsb_from_a_record(tmp_path):
+    data = synthetic.record([0, 0, 64, 64])
+    result = figures("walk", data, tmp_path)
+    assert result["codes"][:3] == [0, 0, 64]
+    assert result["errors"][2] == pytest.approx(0.0, abs=0.01)
+    assert result["phase_error_lsb"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_lsb_is_4_5_ps():
+    assert phase.LSB_PS == pytest.approx(4.5)
+    assert phase.relative_phases([10, 11], [0.0, 9.0])[1] == pytest.approx(2.0)
+
+
+def test_later_edge_is_a_higher_phase():
+    assert phase.relative_phases([0, 0], [0.0, 45.0])[1] == pytest.approx(10.0)
+    assert phase.relative_phases([0, 0], [45.0, 0.0])[1] == pytest.approx(-10.0)
+
+
+def test_wrap_folds_a_period():
+    assert phase.wrap(2304.0 + 10.0) == pytest.approx(10.0)
+    assert phase.wrap(-10.0) == pytest.approx(-10.0)
+    assert phase.wrap(1500.0) == pytest.approx(1500.0 - 2304.0)
+
+
+def test_multiplexer_swap_moves_code_352_by_64_lsb(tmp_path):
+    codes = [0, 0, 352]
+    good = figures("walk", synthetic.record(codes, lambda c: synthetic.mapped_delay_ps(c)), tmp_path)
+    swapped = figures("walk", synthetic.record(
+        codes, lambda c: synthetic.mapped_delay_ps(c, swap=(4, 6))), tmp_path)
+    assert good["phase_error_lsb"] == pytest.approx(0.0, abs=0.01)
+    assert swapped["errors"][-1] == pytest.approx(-64.0, abs=0.01)
+
+
+def test_ideal_mapping_is_linear():
+    for code in range(512):
+        expected = code * phase.LSB_PS
+        assert phase.wrap(synthetic.mapped_delay_ps(code) - expected) == pytest.approx(0.0, abs=1e-9)
+
+
+# the edge that is read
+
+def test_rising_edges_carry_the_phase(tmp_path):
+    data = synthetic.record([0, 0, 64], falling_fixed=True)
+    result = figures("walk", data, tmp_path)
+    assert result["errors"][-1] == pytest.approx(0.0, abs=0.01)
+
+
+def test_falling_edges_alone_would_miss_the_step():
+    time = np.arange(0.0, 10000.0, 1.0)
+    rising = synthetic.trapezoid(time - 300.0, np.full_like(time, 1000.0))
+    edges = phase.crossings(time, rising - 0.5, rising=True)
+    falls = phase.crossings(time, rising - 0.5, rising=False)
+    assert edges[0] == pytest.approx(300.0, abs=0.01)
+    assert falls[0] == pytest.approx(1300.0, abs=0.01)
+
+
+# DNL
+
+def test_dnl_of_an_ideal_record_is_zero(tmp_path):
+    codes = [61] + list(range(61, 73))
+    result = figures("dnl", synthetic.record(codes), tmp_path)
+    assert result["dnl_max_lsb"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_dnl_reads_a_known_step(tmp_path):
+    codes = [61] + list(range(61, 73))
+    extra = {72: 0.6 * phase.LSB_PS}
+    delay = lambda code: code * phase.LSB_PS + extra.get(code, 0.0)
+    result = figures("dnl", synthetic.record(codes, delay), tmp_path)
+    assert result["dnl"][-1] == pytest.approx(0.6, abs=0.01)
+    assert result["dnl_max_lsb"] == pytest.approx(0.6, abs=0.01)
+
+
+def test_dnl_is_normalised_to_the_ideal_lsb():
+    # every step 10% short: a mean-step normalisation would read zero
+    codes = list(range(61, 73))
+    phases = [0.9 * (code - 61) for code in codes]
+    assert phase.worst(phase.dnl(codes, phases)) == pytest.approx(0.1)
+
+
+def test_dnl_needs_unit_steps():
+    with pytest.raises(phase.WaveformError):
+        phase.dnl([61, 63], [0.0, 2.0])
+
+
+# worst picks the magnitude, in either order
+
+@pytest.mark.parametrize("values", [[0.1, -0.4, 0.3], [0.3, -0.4, 0.1], [-0.4, 0.3, 0.1]])
+def test_worst_takes_the_largest_magnitude(values):
+    assert phase.worst(values) == pytest.approx(0.4)
+
+
+@pytest.mark.parametrize("values", [[0.2, 0.5], [0.5, 0.2]])
+def test_worst_of_two_in_both_orders(values):
+    assert phase.worst(values) == pytest.approx(0.5)
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(phase.WaveformError):
+        phase.worst([])
+    with pytest.raises(phase.WaveformError):
+        phase.worst([0.1, math.nan])
+
+
+# duty
+
+@pytest.mark.parametrize("fraction", [0.3, 0.5, 0.62])
+def test_duty_of_a_known_signal(fraction):
+    time = np.arange(0.0, 20 * phase.PERIOD_PS, 2.0)
+    signal = synthetic.trapezoid(time - 100.0, np.full_like(time, fraction * phase.PERIOD_PS))
+    assert phase.duty(time, signal, 0.5) == pytest.approx(100 * fraction, abs=0.05)
+
+
+def test_duty_of_the_complement():
+    time = np.arange(0.0, 20 * phase.PERIOD_PS, 2.0)
+    signal = synthetic.trapezoid(time - 100.0, np.full_like(time, 0.3 * phase.PERIOD_PS))
+    assert phase.duty(time, 1.0 - signal, 0.5) == pytest.approx(70.0, abs=0.05)
+
+
+# the top record
+
+def test_top_figures_of_an_ideal_step(tmp_path):
+    result = figures("top", synthetic.record([96, 96, 352, 352, 352]), tmp_path)
+    assert result["step_error_lsb"] == pytest.approx(0.0, abs=0.01)
+    assert result["settle_lsb"] == pytest.approx(0.0, abs=0.01)
+    assert result["duty_pct"] == pytest.approx([50.0, 50.0], abs=0.05)
+
+
+def test_top_reads_a_short_step(tmp_path):
+    delay = lambda code: code * phase.LSB_PS - (3 * phase.LSB_PS if code == 352 else 0.0)
+    result = figures("top", synthetic.record([96, 96, 352, 352, 352], delay), tmp_path)
+    assert result["step_error_lsb"] == pytest.approx(3.0, abs=0.01)
+
+
+def test_top_without_the_step_fails(tmp_path):
+    with pytest.raises(phase.WaveformError):
+        figures("top", synthetic.record([96, 96, 96, 96]), tmp_path)
+
+
+# missing or garbled input
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(phase.WaveformError):
+        phase.read_waveform(tmp_path / "absent.txt", ["outp"])
+
+
+def test_missing_column_fails(tmp_path):
+    path = tmp_path / "record.txt"
+    path.write_text("time outp\n0 0\n1e-12 1\n2e-12 0\n")
+    with pytest.raises(phase.WaveformError):
+        phase.read_waveform(path, ["outp", "outn"])
+
+
+@pytest.mark.parametrize("body", ["0 0\n1e-12 x\n2e-12 0\n", "0 0\n1e-12\n2e-12 0\n",
+                                  "0 0\n1e-12 nan\n2e-12 0\n", "0 0\n0 1\n2e-12 0\n", ""])
+def test_garbled_file_fails(tmp_path, body):
+    path = tmp_path / "record.txt"
+    path.write_text("time outp\n" + body)
+    with pytest.raises(phase.WaveformError):
+        phase.read_waveform(path, ["outp"])
+
+
+def test_record_without_output_edges_fails(tmp_path):
+    data = synthetic.record([0, 0, 64])
+    data["outp"] = np.zeros_like(data["outp"])
+    data["outn"] = np.zeros_like(data["outn"])
+    with pytest.raises(phase.WaveformError):
+        figures("walk", data, tmp_path)
+
+
+def test_undecided_code_pin_fails(tmp_path):
+    data = synthetic.record([0, 0, 64])
+    data["code3"] = np.full_like(data["code3"], synthetic.VDD / 2)
+    with pytest.raises(phase.WaveformError):
+        figures("walk", data, tmp_path)
+
+
+def test_command_line_fails_on_a_garbled_record(tmp_path, capsys):
+    path = tmp_path / "record.txt"
+    path.write_text("time outp outn\n0 0 0\n")
+    assert readout.main(["walk", str(path), "--vdd", "1.2", "--grid-start-ps", "0"]) == 1
+
+
+def test_command_line_prints_the_figure(tmp_path, capsys):
+    path = tmp_path / "record.txt"
+    synthetic.write(path, synthetic.record([0, 0, 32, 64]))
+    assert readout.main(["walk", str(path), "--vdd", "1.2",
+                         "--grid-start-ps", str(synthetic.GRID_START_PS)]) == 0
+    assert "phase_error_lsb = 0.00" in capsys.readouterr().out
