@@ -5,7 +5,6 @@ BUILD := build
 PDK_ROOT ?= /opt/pdk
 KIT := $(PDK_ROOT)/ihp-sg13g2
 XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
-LIBERTY_TT := $(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 PYTHON ?= python3
 
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
@@ -13,6 +12,7 @@ NETLISTS := $(addprefix $(BUILD)/xschem/,$(addsuffix .spice,$(CELLS)))
 COSIM := $(BUILD)/cosim/phase_ctrl_cosim.so $(BUILD)/cosim/code_source.so
 
 .PHONY: all netlist cosim logic-power test signoff clean
+.SECONDARY:
 
 all: netlist cosim logic-power
 
@@ -41,16 +41,21 @@ $(BUILD)/cosim/code_source.so: tb/code_source.v
 	cd $(@D) && rm -rf code_source_obj_dir && ngspice -b vlnggen $(ROOT)/tb/code_source.v > code_source.log 2>&1
 	@test -f $@ || { tail -20 $(@D)/code_source.log; exit 1; }
 
-# logic power estimate at the typical corner, added to the power row
-logic-power: $(BUILD)/logic/power_tt.json
+# logic power estimates at each corner's Liberty, added to the power figure
+STDLIB := $(KIT)/libs.ref/sg13g2_stdcell/lib
+LIBERTY_tt := $(STDLIB)/sg13g2_stdcell_typ_1p20V_25C.lib
+LIBERTY_slow := $(STDLIB)/sg13g2_stdcell_slow_1p08V_125C.lib
+LIBERTY_fast := $(STDLIB)/sg13g2_stdcell_fast_1p32V_m40C.lib
 
-$(BUILD)/logic/phase_ctrl_tt.v: rtl/phase_ctrl.sv flow/synth.tcl
+logic-power: $(BUILD)/logic/power_tt.json $(BUILD)/logic/power_slow.json $(BUILD)/logic/power_fast.json
+
+$(BUILD)/logic/phase_ctrl_%.v: rtl/phase_ctrl.sv flow/synth.tcl
 	@mkdir -p $(@D)
-	LIBERTY=$(LIBERTY_TT) NETLIST=$@ yosys -q -l $(@D)/synth_tt.log -c flow/synth.tcl > /dev/null
+	LIBERTY=$(LIBERTY_$*) NETLIST=$@ yosys -q -l $(@D)/synth_$*.log -c flow/synth.tcl > /dev/null
 
-$(BUILD)/logic/power_tt.json: $(BUILD)/logic/phase_ctrl_tt.v flow/power.tcl
-	LIBERTY=$(LIBERTY_TT) NETLIST=$< POWER_JSON=$@ sta -no_init -exit flow/power.tcl > $(@D)/power_tt.log 2>&1
-	@grep -q '"Total"' $@ || { cat $(@D)/power_tt.log; rm -f $@; exit 1; }
+$(BUILD)/logic/power_%.json: $(BUILD)/logic/phase_ctrl_%.v flow/power.tcl
+	LIBERTY=$(LIBERTY_$*) NETLIST=$< POWER_JSON=$@ sta -no_init -exit flow/power.tcl > $(@D)/power_$*.log 2>&1
+	@grep -q '"Total"' $@ || { cat $(@D)/power_$*.log; rm -f $@; exit 1; }
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -23,6 +23,7 @@ def read_waveform(path, names):
     """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames.
 
     Returns a dict of numpy arrays keyed by the requested names, time in ps.
+    A node voltage column v(name) is found as name.
     """
     try:
         with open(path) as handle:
@@ -32,6 +33,8 @@ def read_waveform(path, names):
     if len(lines) < 3:
         raise WaveformError(f"{path}: no samples")
     header = [name.lower() for name in lines[0]]
+    header = [name[2:-1] if name.startswith("v(") and name.endswith(")") else name
+              for name in header]
     columns = {}
     for name in ["time"] + list(names):
         if name.lower() not in header:

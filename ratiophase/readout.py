@@ -8,7 +8,9 @@ the code's held phase.
 """
 
 import argparse
+import json
 import os
+import re
 import sys
 
 import numpy as np
@@ -111,11 +113,42 @@ def dnl_figures(record, vdd, grid_start_ps, first=61, last=72):
     return {"dnl_max_lsb": phase.worst(steps), "dnl": steps, "codes": wanted}
 
 
+def logic_power_mw(path):
+    """Total power of the synthesised controller from OpenSTA's JSON report."""
+    try:
+        with open(path) as handle:
+            report = json.load(handle)
+        return float(report["Total"]["total"]) * 1e3
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise phase.WaveformError(f"{path}: no logic power ({error})") from error
+
+
+def logged_figure(path, name):
+    """A figure that the deck printed as 'name = value' into its log."""
+    pattern = re.compile(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$")
+    try:
+        with open(path) as handle:
+            values = [match.group(1) for match in map(pattern.match, handle) if match]
+    except OSError as error:
+        raise phase.WaveformError(f"{path}: {error.strerror}") from error
+    if len(values) != 1:
+        raise phase.WaveformError(f"{path}: {len(values)} values of {name}")
+    try:
+        return float(values[0])
+    except ValueError as error:
+        raise phase.WaveformError(f"{path}: {name} is {values[0]}") from error
+
+
+LIBERTY_OF_PROCESS = {"tt": "tt", "ss": "slow", "ff": "fast"}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("kind", choices=["top", "walk", "dnl"])
-    parser.add_argument("record")
+    parser.add_argument("--run", default=os.environ.get("SIGNOFF_DIR", "."),
+                        help="run folder holding record.txt and run.log")
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
+    parser.add_argument("--process", default=os.environ.get("SIGNOFF_PROCESS", ""))
     parser.add_argument("--grid-start-ps", type=float, required=True)
     options = parser.parse_args(argv)
     if not np.isfinite(options.vdd):
@@ -123,13 +156,20 @@ def main(argv=None):
 
     names = ["outp", "outn", "upd"] + [f"code{bit}" for bit in range(CODE_BITS)]
     try:
-        record = phase.read_waveform(options.record, names)
+        record = phase.read_waveform(os.path.join(options.run, "record.txt"), names)
         if options.kind == "top":
             figures = top_figures(record, options.vdd, options.grid_start_ps)
             print(f"step_error_lsb = {figures['step_error_lsb']:.4f}")
             print(f"settle_lsb = {figures['settle_lsb']:.4f}")
             for value in figures["duty_pct"]:
                 print(f"duty_pct = {value:.3f}")
+            if options.process not in LIBERTY_OF_PROCESS:
+                raise phase.WaveformError(f"no Liberty for process '{options.process}'")
+            circuit = logged_figure(os.path.join(options.run, "run.log"), "circuit_power_mw")
+            logic = logic_power_mw(os.path.join(
+                "build", "logic", f"power_{LIBERTY_OF_PROCESS[options.process]}.json"))
+            print(f"* logic power {logic:.3f} mW, an OpenSTA estimate at this corner's Liberty")
+            print(f"power_mw = {circuit + logic:.3f}")
         elif options.kind == "walk":
             figures = walk_figures(record, options.vdd, options.grid_start_ps)
             for code, error in zip(figures["codes"], figures["errors"]):

@@ -173,6 +173,13 @@ def test_missing_file_fails(tmp_path):
         phase.read_waveform(tmp_path / "absent.txt", ["outp"])
 
 
+def test_node_voltage_columns_are_found_by_node_name(tmp_path):
+    path = tmp_path / "record.txt"
+    path.write_text("time v(outp)\n0 0\n1e-12 1\n2e-12 0\n")
+    assert list(phase.read_waveform(path, ["outp"])["outp"]) == [0.0, 1.0, 0.0]
+    assert list(phase.read_waveform(path, ["outp"])["time"]) == pytest.approx([0.0, 1.0, 2.0])
+
+
 def test_missing_column_fails(tmp_path):
     path = tmp_path / "record.txt"
     path.write_text("time outp\n0 0\n1e-12 1\n2e-12 0\n")
@@ -205,14 +212,46 @@ def test_undecided_code_pin_fails(tmp_path):
 
 
 def test_command_line_fails_on_a_garbled_record(tmp_path, capsys):
-    path = tmp_path / "record.txt"
-    path.write_text("time outp outn\n0 0 0\n")
-    assert readout.main(["walk", str(path), "--vdd", "1.2", "--grid-start-ps", "0"]) == 1
+    (tmp_path / "record.txt").write_text("time outp outn\n0 0 0\n")
+    assert readout.main(["walk", "--run", str(tmp_path), "--vdd", "1.2", "--grid-start-ps", "0"]) == 1
 
 
 def test_command_line_prints_the_figure(tmp_path, capsys):
-    path = tmp_path / "record.txt"
-    synthetic.write(path, synthetic.record([0, 0, 32, 64]))
-    assert readout.main(["walk", str(path), "--vdd", "1.2",
+    synthetic.write(tmp_path / "record.txt", synthetic.record([0, 0, 32, 64]))
+    assert readout.main(["walk", "--run", str(tmp_path), "--vdd", "1.2",
                          "--grid-start-ps", str(synthetic.GRID_START_PS)]) == 0
     assert "phase_error_lsb = 0.00" in capsys.readouterr().out
+
+
+# power: the deck's circuit power plus the controller's estimate
+
+def write_power(folder, total_w):
+    (folder / "power.json").write_text('{"Total": {"total": %g}}' % total_w)
+    return folder / "power.json"
+
+
+def test_logic_power_is_read_in_milliwatts(tmp_path):
+    assert readout.logic_power_mw(write_power(tmp_path, 8.02e-4)) == pytest.approx(0.802)
+
+
+def test_logic_power_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(phase.WaveformError):
+        readout.logic_power_mw(tmp_path / "absent.json")
+    (tmp_path / "bad.json").write_text('{"Total": {}}')
+    with pytest.raises(phase.WaveformError):
+        readout.logic_power_mw(tmp_path / "bad.json")
+
+
+def test_logged_figure(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("noise\ncircuit_power_mw = 12.5\n")
+    assert readout.logged_figure(log, "circuit_power_mw") == pytest.approx(12.5)
+
+
+@pytest.mark.parametrize("text", ["", "circuit_power_mw = 1\ncircuit_power_mw = 2\n",
+                                  "circuit_power_mw = nan-ish\n"])
+def test_logged_figure_missing_twice_or_garbled_fails(tmp_path, text):
+    log = tmp_path / "run.log"
+    log.write_text(text)
+    with pytest.raises(phase.WaveformError):
+        readout.logged_figure(log, "circuit_power_mw")

@@ -1,0 +1,29 @@
+ratiophase dnl: codes 61 to 72 from the stage-3 ring, each held one update
+.include benches/include/whole_circuit.sp
+
+* 868 MHz I and Q, 100 ohm per side, 50 ps edges
+* I rises at 1.025 ns in the middle of its edge, which starts the phase reader's grid.
+vip ip_source 0 pulse(0.75 1.15 1n 50p 50p 526p 1152p)
+vin in_source 0 pulse(1.15 0.75 1n 50p 50p 526p 1152p)
+vqp qp_source 0 pulse(0.75 1.15 1.288n 50p 50p 526p 1152p)
+vqn qn_source 0 pulse(1.15 0.75 1.288n 50p 50p 526p 1152p)
+rip ip_source ip 100
+rin in_source in 100
+rqp qp_source qp 100
+rqn qn_source qn 100
+
+vmode1 mode1 0 {vdd}
+vmode0 mode0 0 0
+xdut vdd vddd 0 ip in qp qn code8 code7 code6 code5 code4 code3 code2 code1 code0 rstn trim1 trim0 upd outp outn
++ ratiophase_ring
+
+.tran 2p 142n
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata record.txt v(outp) v(outn) v(upd) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8)
+.endc
+.end

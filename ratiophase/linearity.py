@@ -1,0 +1,101 @@
+"""Linearity command bench: the DNL deck through signoff's header and netlist.
+
+The deck's includes are expanded in place, the kit models and cells come from
+SIGNOFF_HEADER and SIGNOFF_NETLIST (the extracted unit array, once drawn), and
+ngspice runs in SIGNOFF_DIR on one thread.
+"""
+
+import glob
+import os
+import re
+import subprocess
+import sys
+
+from ratiophase import phase, readout
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+DECK = "benches/dnl.sp"
+GRID_START_PS = 1025.0
+INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.IGNORECASE)
+SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE)
+
+
+def expand(path, root=ROOT):
+    """Deck lines with every project include read in place, and $ROOT filled in."""
+    lines = []
+    with open(os.path.join(root, path)) as handle:
+        for line in handle:
+            match = INCLUDE.match(line)
+            if match and not os.path.isabs(match.group(1)):
+                lines.extend(expand(match.group(1), root))
+            else:
+                lines.append(line.replace("$ROOT", root))
+    return lines
+
+
+def defined_subcircuits(lines):
+    return {match.group(1).lower() for match in map(SUBCKT.match, lines) if match}
+
+
+def build_deck(header, netlist, root=ROOT):
+    """The DNL deck with signoff's models and cells, and the project cells it lacks."""
+    body = expand(DECK, root)
+    title, body = body[0], body[1:]
+    with open(netlist) as handle:
+        cells = handle.readlines()
+    have = defined_subcircuits(cells)
+    extra = []
+    for path in sorted(glob.glob(os.path.join(root, "build", "xschem", "*.spice"))):
+        with open(path) as handle:
+            cell = handle.readlines()
+        if not defined_subcircuits(cell) & have:
+            extra.extend(cell)
+    kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.ref",
+                       "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
+    return ([title, f".include {header}\n", f".include {netlist}\n", f".include {kit}\n"]
+            + extra + body)
+
+
+def spiceinit():
+    osdi = sorted(glob.glob(os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2",
+                                         "libs.tech", "ngspice", "osdi", "*.osdi")))
+    if not osdi:
+        raise phase.WaveformError("no OSDI models in the kit")
+    return "set num_threads=1\nset ng_nomodcheck\n" + "".join(f"osdi {path}\n" for path in osdi)
+
+
+def main():
+    try:
+        run = os.environ["SIGNOFF_DIR"]
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        print(f"linearity: signoff environment incomplete ({error})", file=sys.stderr)
+        return 2
+
+    try:
+        with open(os.path.join(run, ".spiceinit"), "w") as handle:
+            handle.write(spiceinit())
+        deck = os.path.join(run, "dnl_deck.sp")
+        with open(deck, "w") as handle:
+            handle.writelines(build_deck(header, netlist))
+    except (OSError, phase.WaveformError) as error:
+        print(f"linearity: {error}", file=sys.stderr)
+        return 1
+
+    with open(os.path.join(run, "ngspice.log"), "w") as log:
+        result = subprocess.run(["ngspice", "-b", deck], cwd=run, stdout=log,
+                                stderr=subprocess.STDOUT)
+    with open(os.path.join(run, "ngspice.log")) as log:
+        text = log.read()
+    if result.returncode != 0 or re.search(r"^\s*error", text, re.IGNORECASE | re.MULTILINE):
+        print(f"linearity: ngspice failed, see {run}/ngspice.log", file=sys.stderr)
+        return 1
+
+    return readout.main(["dnl", "--run", run, "--vdd", str(vdd),
+                         "--grid-start-ps", str(GRID_START_PS)])
+
+
+if __name__ == "__main__":
+    sys.exit(main())
