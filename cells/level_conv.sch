@@ -238,7 +238,7 @@ C {lab_pin.sym} 1920 -500 0 0 {name=l63 sel=true lab=VSS}
 T {as MA1N} 1940 -520 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -650 0 0 {name=MA3P
 l=0.13u
-w=5u
+w=6u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -248,7 +248,7 @@ C {lab_pin.sym} 2220 -620 0 0 {name=l64 sel=true lab=OUTP}
 C {lab_pin.sym} 2220 -680 0 0 {name=l65 sel=true lab=VDD}
 C {lab_pin.sym} 2180 -650 0 0 {name=l66 sel=true lab=CP}
 C {lab_pin.sym} 2220 -650 0 0 {name=l67 sel=true lab=VDD}
-T {5/0.13 driver into 50 fF} 2240 -670 0 0 0.2 0.2 {}
+T {6/0.13 driver into 50 fF} 2240 -670 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 -500 0 0 {name=MA3N
 l=0.13u
 w=3.5u
@@ -317,7 +317,7 @@ C {lab_pin.sym} 1920 0 0 0 {name=l87 sel=true lab=VSS}
 T {as MA2N} 1940 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -150 0 0 {name=MB3P
 l=0.13u
-w=5u
+w=6u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -341,3 +341,57 @@ C {lab_pin.sym} 2220 30 0 0 {name=l93 sel=true lab=VSS}
 C {lab_pin.sym} 2180 0 0 0 {name=l94 sel=true lab=CN}
 C {lab_pin.sym} 2220 0 0 0 {name=l95 sel=true lab=VSS}
 T {as MA3N} 2240 -20 0 0 0.2 0.2 {}
+T {Cross-coupled pair} 1500 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 250 0 0 {name=MXP1
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1920 280 0 0 {name=l96 sel=true lab=CN}
+C {lab_pin.sym} 1920 220 0 0 {name=l97 sel=true lab=VDD}
+C {lab_pin.sym} 1880 250 0 0 {name=l98 sel=true lab=CP}
+C {lab_pin.sym} 1920 250 0 0 {name=l99 sel=true lab=VDD}
+T {1/0.13: weaker than stage 2, holds CP and CN complementary} 1940 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 400 0 0 {name=MXN1
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1920 370 0 0 {name=l100 sel=true lab=CN}
+C {lab_pin.sym} 1920 430 0 0 {name=l101 sel=true lab=VSS}
+C {lab_pin.sym} 1880 400 0 0 {name=l102 sel=true lab=CP}
+C {lab_pin.sym} 1920 400 0 0 {name=l103 sel=true lab=VSS}
+T {0.5/0.13} 1940 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 250 0 0 {name=MXP2
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2220 280 0 0 {name=l104 sel=true lab=CP}
+C {lab_pin.sym} 2220 220 0 0 {name=l105 sel=true lab=VDD}
+C {lab_pin.sym} 2180 250 0 0 {name=l106 sel=true lab=CN}
+C {lab_pin.sym} 2220 250 0 0 {name=l107 sel=true lab=VDD}
+T {as MXP1} 2240 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 400 0 0 {name=MXN2
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2220 370 0 0 {name=l108 sel=true lab=CP}
+C {lab_pin.sym} 2220 430 0 0 {name=l109 sel=true lab=VSS}
+C {lab_pin.sym} 2180 400 0 0 {name=l110 sel=true lab=CN}
+C {lab_pin.sym} 2220 400 0 0 {name=l111 sel=true lab=VSS}
+T {as MXN1} 2240 380 0 0 0.2 0.2 {}
+T {Both chains see the same waveform half a period apart, so forcing CP and CN complementary sets the duty cycle to 50%.} 1500 500 0 0 0.2 0.2 {}
