@@ -1,0 +1,110 @@
+level converter, 434 MHz CML input at 0.15 V and 0.3 V differential peak, 50 fF loads
+
+.param f0=434e6 vcm=0.95 rsrc=300
+
+* Interpolator stand-in, a sine through its load resistance
+vpa spa 0 sin({vcm} 0.075 {f0} 0 0 0)
+vna sna 0 sin({vcm} 0.075 {f0} 0 0 180)
+rpa spa inpa {rsrc}
+rna sna inna {rsrc}
+vpb spb 0 sin({vcm} 0.15 {f0} 0 0 0)
+vnb snb 0 sin({vcm} 0.15 {f0} 0 0 180)
+rpb spb inpb {rsrc}
+rnb snb innb {rsrc}
+
+* Divider P0/P180 pair for the clock converter
+vpc spc 0 sin({vcm} 0.175 {f0} 0 0 0)
+vnc snc 0 sin({vcm} 0.175 {f0} 0 0 180)
+rpc spc inpc {rsrc}
+rnc snc innc {rsrc}
+
+* Supplies, one per converter so that each current is read alone
+vdda vdda 0 {vdd}
+vddb vddb 0 {vdd}
+vddc vddc 0 {vdd}
+vbias vbias 0 {vdd}
+
+* IBIAS from an ideal 20 uA source, standing in for one bias cell output
+iba vbias iba 20u
+ibb vbias ibb 20u
+ibc vbias ibc 20u
+
+xa vdda 0 inpa inna outpa outna iba level_conv
+xb vddb 0 inpb innb outpb outnb ibb level_conv
+cpa outpa 0 50f
+cna outna 0 50f
+cpb outpb 0 50f
+cnb outnb 0 50f
+
+* Clock converter into a kit buffer input plus 10 fF of wire
+xc vddc 0 inpc innc clk clkn ibc level_conv
+xclkbuf clkbuf clk vddc 0 sg13g2_buf_1
+cclk clk 0 10f
+cclkn clkn 0 10f
+
+.control
+save v(clk) v(inpa) v(inna) v(inpb) v(innb) v(outpa) v(outna) v(outpb) v(outnb) i(vdda) i(vddb) v(vdda)
+tran 2p 45n
+
+* edges are counted from 36 ns, after the coupling capacitors have settled
+let start = 36n
+meas tran supply AVG v(vdda) FROM=1n TO=2n
+let half = supply/2
+let low = supply*0.2
+let high = supply*0.8
+
+* 0.15 V input
+meas tran t_rise_pa WHEN v(outpa)=$&half RISE=1 TD=$&start
+meas tran t_next_pa WHEN v(outpa)=$&half RISE=2 TD=$&start
+meas tran t_fall_pa WHEN v(outpa)=$&half FALL=1 TD=$&t_rise_pa
+let duty_pct = (t_fall_pa - t_rise_pa)/(t_next_pa - t_rise_pa)*100
+print duty_pct
+meas tran t_rise_na WHEN v(outna)=$&half RISE=1 TD=$&start
+meas tran t_next_na WHEN v(outna)=$&half RISE=2 TD=$&start
+meas tran t_fall_na WHEN v(outna)=$&half FALL=1 TD=$&t_rise_na
+let duty_pct = (t_fall_na - t_rise_na)/(t_next_na - t_rise_na)*100
+print duty_pct
+meas tran t_in_a WHEN v(inpa)=v(inna) RISE=1 TD=$&start
+meas tran t_out_a WHEN v(outpa)=$&half RISE=1 TD=$&t_in_a
+let delay_ps = (t_out_a - t_in_a)*1e12
+print delay_ps
+meas tran t_low_a WHEN v(outpa)=$&low RISE=1 TD=$&start
+meas tran t_high_a WHEN v(outpa)=$&high RISE=1 TD=$&t_low_a
+let rise_ps = (t_high_a - t_low_a)*1e12
+print rise_ps
+meas tran i_a AVG i(vdda) FROM=30n TO=39.2166n
+let current_ma = -i_a*1e3
+print current_ma
+
+* 0.3 V input
+meas tran t_rise_pb WHEN v(outpb)=$&half RISE=1 TD=$&start
+meas tran t_next_pb WHEN v(outpb)=$&half RISE=2 TD=$&start
+meas tran t_fall_pb WHEN v(outpb)=$&half FALL=1 TD=$&t_rise_pb
+let duty_pct = (t_fall_pb - t_rise_pb)/(t_next_pb - t_rise_pb)*100
+print duty_pct
+meas tran t_rise_nb WHEN v(outnb)=$&half RISE=1 TD=$&start
+meas tran t_next_nb WHEN v(outnb)=$&half RISE=2 TD=$&start
+meas tran t_fall_nb WHEN v(outnb)=$&half FALL=1 TD=$&t_rise_nb
+let duty_pct = (t_fall_nb - t_rise_nb)/(t_next_nb - t_rise_nb)*100
+print duty_pct
+meas tran t_in_b WHEN v(inpb)=v(innb) RISE=1 TD=$&start
+meas tran t_out_b WHEN v(outpb)=$&half RISE=1 TD=$&t_in_b
+let delay_ps = (t_out_b - t_in_b)*1e12
+print delay_ps
+meas tran t_low_b WHEN v(outpb)=$&low RISE=1 TD=$&start
+meas tran t_high_b WHEN v(outpb)=$&high RISE=1 TD=$&t_low_b
+let rise_ps = (t_high_b - t_low_b)*1e12
+print rise_ps
+meas tran i_b AVG i(vddb) FROM=30n TO=39.2166n
+let current_ma = -i_b*1e3
+print current_ma
+
+* CLK434
+meas tran t_rise_c WHEN v(clk)=$&half RISE=1 TD=$&start
+meas tran t_next_c WHEN v(clk)=$&half RISE=2 TD=$&start
+meas tran t_fall_c WHEN v(clk)=$&half FALL=1 TD=$&t_rise_c
+let clk_duty_pct = (t_fall_c - t_rise_c)/(t_next_c - t_rise_c)*100
+print clk_duty_pct
+.endc
+
+.end
