@@ -1,0 +1,40 @@
+* ratiophase divide-by-8 chain
+
+* Stage 3: four latches in one ring, clocked by I, Q, inverted I and inverted Q
+.subckt ring VDD VSS IP IN QP QN IBIAS P0 P180 P45 P225 P90 P270 P135 P315
+
+* clock-pair bias diode
+* The IBIAS node is the gate bias VB of every clock pair in the chain, so the
+* divider above shares this diode.
+XMB IBIAS IBIAS VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XCB IBIAS VSS cap_cmim w=20e-6 l=20e-6 m=1
+
+* latch ring, inverted from B2 back to A1
+XA1 VDD VSS P315 P135 IP IN P0 P180 IBIAS cml_latch m=2
+XB1 VDD VSS P0 P180 QP QN P45 P225 IBIAS cml_latch m=2
+XA2 VDD VSS P45 P225 IN IP P90 P270 IBIAS cml_latch m=2
+XB2 VDD VSS P90 P270 QN QP P135 P315 IBIAS cml_latch m=2
+.ends ring
+
+* Stage 1 at 3.472 GHz, stage 2 at 1.736 GHz, then the ring at 868 MHz
+.subckt divider VDD VSS CKP CKN IBIAS P0 P180 P45 P225 P90 P270 P135 P315
+
+* stage 1
+XS1M VDD VSS S1SB S1S CKP CKN S1M S1MB IBIAS cml_latch m=4
+XS1S VDD VSS S1M S1MB CKN CKP S1S S1SB IBIAS cml_latch m=4
+
+* stage 2, slave output Q lags master output I by 90 degrees
+XS2M VDD VSS S2QB S2Q S1M S1MB S2IP S2IN IBIAS cml_latch m=2
+XS2S VDD VSS S2IP S2IN S1MB S1M S2Q S2QB IBIAS cml_latch m=2
+
+* stage 3
+XRING VDD VSS S2IP S2IN S2Q S2QB IBIAS P0 P180 P45 P225 P90 P270 P135 P315 ring
+
+* estimated wire load
+CW1P S1M VSS 5f
+CW1N S1MB VSS 5f
+CW2IP S2IP VSS 10f
+CW2IN S2IN VSS 10f
+CW2QP S2Q VSS 10f
+CW2QN S2QB VSS 10f
+.ends divider
