@@ -51,17 +51,17 @@ C {devices/lab_pin.sym} 900 -150 0 0 {name=l20 lab=VSS}
 T {4 um: loop gain above 2 at the balanced point} 620 -220 0 0 0.2 0.2 {}
 
 T {clock pair, sources at VSS} 80 0 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 180 80 0 0 {name=MC1 l=0.13u w=3.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 180 80 0 0 {name=MC1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 200 50 0 0 {name=l21 lab=SD}
 C {devices/lab_pin.sym} 160 80 0 0 {name=l22 lab=GCK}
 C {devices/lab_pin.sym} 200 110 0 0 {name=l23 lab=VSS}
 C {devices/lab_pin.sym} 200 80 0 0 {name=l24 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 680 80 0 0 {name=MC2 l=0.13u w=3.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 680 80 0 0 {name=MC2 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 700 50 0 0 {name=l25 lab=SX}
 C {devices/lab_pin.sym} 660 80 0 0 {name=l26 lab=GCKB}
 C {devices/lab_pin.sym} 700 110 0 0 {name=l27 lab=VSS}
 C {devices/lab_pin.sym} 700 80 0 0 {name=l28 lab=VSS}
-T {3.75 um against the 1 um bias diode: 75 uA each at rest} 220 20 0 0 0.2 0.2 {}
+T {3 um against the 1 um bias diode: 60 uA each at rest, more when driven hard} 220 20 0 0 0.2 0.2 {}
 
 T {clock coupling} 80 180 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 100 260 0 0 {name=CC1 model=cap_cmim w=4.4e-6 l=4.4e-6 m=1 spiceprefix=X}
@@ -70,7 +70,7 @@ C {devices/lab_pin.sym} 100 290 0 0 {name=l30 lab=GCK}
 C {sg13g2_pr/cap_cmim.sym} 400 260 0 0 {name=CC2 model=cap_cmim w=4.4e-6 l=4.4e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 230 0 0 {name=l31 lab=CKB}
 C {devices/lab_pin.sym} 400 290 0 0 {name=l32 lab=GCKB}
-T {30 fF: five times the clock gate, so 80% of the clock reaches it} 120 310 0 0 0.2 0.2 {}
+T {30 fF: six times the clock gate, so 85% of the clock reaches it} 120 310 0 0 0.2 0.2 {}
 
 T {gate bias} 580 180 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 700 260 0 0 {name=RB1 w=0.5e-6 l=130e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
