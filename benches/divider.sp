@@ -67,7 +67,6 @@ echo "current_ma = $&current_ma"
 
 * swing and common mode of each pair
 let swing = 10
-let cmlow = 10
 foreach pair d0 d45 d90 d135
   meas tran top max $pair from=$&tstart to=$&tstop
   meas tran bottom min $pair from=$&tstart to=$&tstop
@@ -90,7 +89,6 @@ let period = 0
 while period < 3
   meas tran t0 when d0=0 rise=1 from=$&origin
   let last = t0
-  let first = t0
   let index = 0
   foreach phase d45 d90 d135 d180 d225 d270 d315 d0
     let after = last + 10e-12

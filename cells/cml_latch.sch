@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Tail-less CML D-latch, one 0.15 mA unit. Stages scale it with instance multiplicity m.} -200 -560 0 0 0.3 0.3 {}
+T {Tail-less CML D-latch, one unit of about 0.15 mA. Stages scale it with instance multiplicity m.} -200 -560 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -180 -480 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -180 -440 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -160 -380 0 0 {name=p3 lab=D}
@@ -48,7 +48,7 @@ C {devices/lab_pin.sym} 900 -180 0 0 {name=l17 lab=Q}
 C {devices/lab_pin.sym} 860 -150 0 0 {name=l18 lab=QB}
 C {devices/lab_pin.sym} 900 -120 0 0 {name=l19 lab=SX}
 C {devices/lab_pin.sym} 900 -150 0 0 {name=l20 lab=VSS}
-T {4 um: loop gain above 2 at the balanced point} 620 -220 0 0 0.2 0.2 {}
+T {4 um: matches the data pair, so the clock pair alone decides which pair wins} 620 -220 0 0 0.2 0.2 {}
 
 T {clock pair, sources at VSS} 80 0 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 180 80 0 0 {name=MC1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -79,4 +79,4 @@ C {devices/lab_pin.sym} 700 290 0 0 {name=l34 lab=GCK}
 C {sg13g2_pr/rppd.sym} 1000 260 0 0 {name=RB2 w=0.5e-6 l=130e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1000 230 0 0 {name=l35 lab=VB}
 C {devices/lab_pin.sym} 1000 290 0 0 {name=l36 lab=GCKB}
-T {67 kohm: 2.4 ns with the coupling cap, far under 868 MHz} 720 310 0 0 0.2 0.2 {}
+T {67 kohm: 2.4 ns with the coupling cap, a 68 MHz corner} 720 310 0 0 0.2 0.2 {}
