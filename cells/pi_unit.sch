@@ -1,0 +1,65 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Interpolator unit, 25 uA steered between rail A and rail B} -200 -640 0 0 0.3 0.3 {}
+C {devices/iopin.sym} -180 -560 0 0 {name=p1 lab=VSS}
+C {devices/ipin.sym} -180 -530 0 0 {name=p2 lab=VBN}
+C {devices/ipin.sym} -180 -500 0 0 {name=p3 lab=D}
+C {devices/ipin.sym} -180 -470 0 0 {name=p4 lab=DB}
+C {devices/ipin.sym} -180 -440 0 0 {name=p5 lab=AP}
+C {devices/ipin.sym} -180 -410 0 0 {name=p6 lab=AN}
+C {devices/ipin.sym} -180 -380 0 0 {name=p7 lab=BP}
+C {devices/ipin.sym} -180 -350 0 0 {name=p8 lab=BN}
+C {devices/opin.sym} -180 -320 0 0 {name=p9 lab=OUTP}
+C {devices/opin.sym} -180 -290 0 0 {name=p10 lab=OUTN}
+
+T {tail} 60 -490 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 80 -400 0 0 {name=MT l=1.2u w=22u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 100 -430 0 0 {name=l1 lab=T}
+C {devices/lab_pin.sym} 60 -400 0 0 {name=l2 lab=VBN}
+C {devices/lab_pin.sym} 100 -370 0 0 {name=l3 lab=VSS}
+C {devices/lab_pin.sym} 100 -400 0 0 {name=l4 lab=VSS}
+T {26 um2 for 1.5% at -40 C, 0.12 V saturation at 25 uA} 60 -350 0 0 0.15 0.15 {}
+
+T {steering switches} 60 -230 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 80 -140 0 0 {name=MSA l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 100 -170 0 0 {name=l5 lab=SA}
+C {devices/lab_pin.sym} 60 -140 0 0 {name=l6 lab=DB}
+C {devices/lab_pin.sym} 100 -110 0 0 {name=l7 lab=T}
+C {devices/lab_pin.sym} 100 -140 0 0 {name=l8 lab=VSS}
+T {under 20 mV at 25 uA} 60 -90 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -140 0 0 {name=MSB l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 -170 0 0 {name=l9 lab=SB}
+C {devices/lab_pin.sym} 380 -140 0 0 {name=l10 lab=D}
+C {devices/lab_pin.sym} 420 -110 0 0 {name=l11 lab=T}
+C {devices/lab_pin.sym} 420 -140 0 0 {name=l12 lab=VSS}
+T {under 20 mV at 25 uA} 380 -90 0 0 0.15 0.15 {}
+
+T {rail pairs} 60 30 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 80 120 0 0 {name=MA1 l=1.4u w=2.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 100 90 0 0 {name=l13 lab=OUTN}
+C {devices/lab_pin.sym} 60 120 0 0 {name=l14 lab=AP}
+C {devices/lab_pin.sym} 100 150 0 0 {name=l15 lab=SA}
+C {devices/lab_pin.sym} 100 120 0 0 {name=l16 lab=VSS}
+T {3 um2 for offset} 60 170 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 120 0 0 {name=MA2 l=1.4u w=2.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 90 0 0 {name=l17 lab=OUTP}
+C {devices/lab_pin.sym} 380 120 0 0 {name=l18 lab=AN}
+C {devices/lab_pin.sym} 420 150 0 0 {name=l19 lab=SA}
+C {devices/lab_pin.sym} 420 120 0 0 {name=l20 lab=VSS}
+T {3 um2 for offset} 380 170 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 120 0 0 {name=MB1 l=1.4u w=2.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 740 90 0 0 {name=l21 lab=OUTN}
+C {devices/lab_pin.sym} 700 120 0 0 {name=l22 lab=BP}
+C {devices/lab_pin.sym} 740 150 0 0 {name=l23 lab=SB}
+C {devices/lab_pin.sym} 740 120 0 0 {name=l24 lab=VSS}
+T {3 um2 for offset} 700 170 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 120 0 0 {name=MB2 l=1.4u w=2.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1060 90 0 0 {name=l25 lab=OUTP}
+C {devices/lab_pin.sym} 1020 120 0 0 {name=l26 lab=BN}
+C {devices/lab_pin.sym} 1060 150 0 0 {name=l27 lab=SB}
+C {devices/lab_pin.sym} 1060 120 0 0 {name=l28 lab=VSS}
+T {3 um2 for offset} 1020 170 0 0 0.15 0.15 {}

@@ -1,0 +1,58 @@
+* interpolator: unit array, output loads, unit bias and steering drivers
+
+.subckt interpolator VDD VSS AP AN BP BN S0 S1 S2 S3 S4 S5 S6 S7 S8 S9 S10 IBIAS OUTP OUTN
+
+* unit array
+xarray VSS IBIAS AP AN BP BN OUTP OUTN D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 DB0 DB1 DB2 DB3 DB4 DB5 DB6 DB7 DB8 DB9 DB10 pi_array
+
+* output loads, 350 ohm
+xrlp VDD OUTP VSS rsil w=2e-6 l=98.7e-6 m=1 b=0
+xrln VDD OUTN VSS rsil w=2e-6 l=98.7e-6 m=1 b=0
+
+* unit bias
+* The diode is 0.8 of a unit tail at the same length, so 20 uA in gives 25 uA per unit.
+xdiode IBIAS IBIAS VSS VSS sg13_lv_nmos w=17.6u l=1.2u ng=1 m=1
+
+* steering drivers
+xdrive0 VDD VSS S0 D0 DB0 steer_driver
+xdrive1 VDD VSS S1 D1 DB1 steer_driver
+xdrive2 VDD VSS S2 D2 DB2 steer_driver
+xdrive3 VDD VSS S3 D3 DB3 steer_driver
+xdrive4 VDD VSS S4 D4 DB4 steer_driver
+xdrive5 VDD VSS S5 D5 DB5 steer_driver
+xdrive6 VDD VSS S6 D6 DB6 steer_driver
+xdrive7 VDD VSS S7 D7 DB7 steer_driver
+xdrive8 VDD VSS S8 D8 DB8 steer_driver
+xdrive9 VDD VSS S9 D9 DB9 steer_driver
+xdrive10 VDD VSS S10 D10 DB10 steer_driver
+
+* wire estimates
+cest_ap AP VSS 40f
+cest_an AN VSS 40f
+cest_bp BP VSS 40f
+cest_bn BN VSS 40f
+cest_outp OUTP VSS 40f
+cest_outn OUTN VSS 40f
+cest_d0 D0 VSS 10f
+cest_db0 DB0 VSS 10f
+cest_d1 D1 VSS 10f
+cest_db1 DB1 VSS 10f
+cest_d2 D2 VSS 10f
+cest_db2 DB2 VSS 10f
+cest_d3 D3 VSS 10f
+cest_db3 DB3 VSS 10f
+cest_d4 D4 VSS 10f
+cest_db4 DB4 VSS 10f
+cest_d5 D5 VSS 10f
+cest_db5 DB5 VSS 10f
+cest_d6 D6 VSS 10f
+cest_db6 DB6 VSS 10f
+cest_d7 D7 VSS 10f
+cest_db7 DB7 VSS 10f
+cest_d8 D8 VSS 10f
+cest_db8 DB8 VSS 10f
+cest_d9 D9 VSS 10f
+cest_db9 DB9 VSS 10f
+cest_d10 D10 VSS 10f
+cest_db10 DB10 VSS 10f
+.ends
