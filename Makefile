@@ -9,7 +9,7 @@ PYTHON ?= python3
 
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix $(BUILD)/xschem/,$(addsuffix .spice,$(CELLS)))
-COSIM := $(BUILD)/cosim/phase_ctrl_cosim.so $(BUILD)/cosim/code_source.so
+COSIM := $(BUILD)/cosim/phase_ctrl_cosim.so
 
 .PHONY: all netlist cosim logic-power test signoff clean
 .SECONDARY:
@@ -27,7 +27,7 @@ $(BUILD)/xschem/%.spice: cells/%.sch
 	@if grep -q 'IS MISSING' $@; then grep 'IS MISSING' $@; rm -f $@; exit 1; fi
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
 
-# co-simulated logic: the IP's controller and the testbenches' code source
+# co-simulated controller
 cosim: $(COSIM)
 
 $(BUILD)/cosim/phase_ctrl_cosim.so: rtl/phase_ctrl_cosim.v rtl/phase_ctrl.sv
@@ -35,11 +35,6 @@ $(BUILD)/cosim/phase_ctrl_cosim.so: rtl/phase_ctrl_cosim.v rtl/phase_ctrl.sv
 	cd $(@D) && rm -rf phase_ctrl_cosim_obj_dir && ngspice -b vlnggen -- --top-module phase_ctrl_cosim \
 		$(ROOT)/rtl/phase_ctrl_cosim.v $(ROOT)/rtl/phase_ctrl.sv > phase_ctrl_cosim.log 2>&1
 	@test -f $@ || { tail -20 $(@D)/phase_ctrl_cosim.log; exit 1; }
-
-$(BUILD)/cosim/code_source.so: tb/code_source.v
-	@mkdir -p $(@D)
-	cd $(@D) && rm -rf code_source_obj_dir && ngspice -b vlnggen $(ROOT)/tb/code_source.v > code_source.log 2>&1
-	@test -f $@ || { tail -20 $(@D)/code_source.log; exit 1; }
 
 # logic power estimates at each corner's Liberty, added to the power figure
 STDLIB := $(KIT)/libs.ref/sg13g2_stdcell/lib

@@ -12,10 +12,14 @@ rin in_source in 100
 rqp qp_source qp 100
 rqn qn_source qn 100
 
-vmode1 mode1 0 {vdd}
-vmode0 mode0 0 0
+.model code_source d_state(clk_delay=10p reset_delay=10p reset_state=0
++ state_file="$ROOT/tests/cases/code_sequence_dnl.txt")
 xdut vdd vddd 0 ip in qp qn code8 code7 code6 code5 code4 code3 code2 code1 code0 rstn trim1 trim0 upd outp outn
 + ratiophase_ring
+
+* defined ring start
+.ic v(xdut.p0)={vdd} v(xdut.p180)={vdd-0.3} v(xdut.p45)={vdd} v(xdut.p225)={vdd-0.3}
+.ic v(xdut.p90)={vdd} v(xdut.p270)={vdd-0.3} v(xdut.p135)={vdd} v(xdut.p315)={vdd-0.3}
 
 .tran 2p 142n
 

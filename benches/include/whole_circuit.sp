@@ -1,26 +1,28 @@
 * supplies, reset, trim and the code source of the whole-circuit testbenches
-* The including deck sets mode (0 top, 1 octants, 2 dnl) and instantiates the IP.
+* The including deck names its code sequence and instantiates the IP.
 .include spice/divider.spice
 .include spice/pi_array.spice
 .include spice/interpolator.spice
 .include spice/ratiophase.spice
 .model phase_ctrl_cosim d_cosim simulation="$ROOT/build/cosim/phase_ctrl_cosim.so" delay=10p
-.model code_source_cosim d_cosim simulation="$ROOT/build/cosim/code_source.so" delay=10p
 
 * supplies
 vdd vdd 0 {vdd}
 vddd vddd 0 {vdd}
 
-* reset released once the divider runs
-vrstn rstn_source 0 pwl(0 0 5n 0 5.05n {vdd})
+* reset asserted by an edge, so the co-simulated controller sees it, and released
+* once the divider runs
+vrstn rstn_source 0 pwl(0 {vdd} 0.1n {vdd} 0.15n 0 5n 0 5.05n {vdd})
 rrstn rstn_source rstn 100
 vtrim1 trim1 0 {vdd}
 vtrim0 trim0 0 0
 
-* code source, launched on UPD
-aupd [upd mode1 mode0] [d_upd d_mode1 d_mode0] code_in
+* code source, a state machine stepped by UPD
+aupd [upd] [d_upd] code_in
 .model code_in adc_bridge(in_low=0.4 in_high=0.7 rise_delay=10p fall_delay=10p)
-acode [d_upd d_mode1 d_mode0] [d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0] code_source_cosim
+vhold hold 0 0
+ahold [hold] [d_hold] code_in
+acode [d_hold] d_upd d_hold [d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0] code_source
 acodeout [d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0]
 + [code8 code7 code6 code5 code4 code3 code2 code1 code0] code_out
 .model code_out dac_bridge(out_low=0 out_high=1.2 out_undef=0.6 t_rise=50p t_fall=50p)

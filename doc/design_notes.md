@@ -1,0 +1,31 @@
+# Design notes
+
+Each design failure met while building ratiophase, with its cause and the fix.
+
+## Bias reference
+
+- The first beta-multiplier sizing gave 35 to 60 uA. The PMOS mirror was too small and in deep strong inversion. The PMOS mirror became 24/2 and the NMOS 4/2, with 450 um of rsil.
+- On the 100 us ramp the reference starts by itself through subthreshold conduction, even with the start-up device's supply grounded, so that ramp never exercised the start-up device. The start-up bench now also holds the reference's NMOS gate at VSS through each ramp and releases it once the supply has settled, in one copy with the start-up device and one without.
+
+## Level converter
+
+- Duty was 64 to 69% at ss_cold with a 0.15 V input. The short (0.13 um) slicer got too little drive from 2 kohm loads, so its output was neither full-swing nor symmetric. The input pair grew to 16 um with 3.9 kohm loads, and the slicer and second stage went to L = 0.25 um.
+- Duty was 47% when only the slicer's length changed, because the slicer and the second stage then switched at different thresholds. Both now share one length and one W ratio.
+- Noise of the tail mirror was 0.40 of the 0.55 mV rms at the pair outputs. It is common mode, but each slicer is single-ended, so it reaches the edges. The tail gate is now filtered by 50 kohm of rppd and 1 pF of cap_cmim.
+- A 100 fF filter capacitor put back as much kT/C noise as it removed. It became 1 pF, with a 2/2 mirror device.
+- Duty rose with input amplitude at ss_hot (51.9% at 0.3 V), from the common-mode second harmonic on the single-ended slicer inputs. A weak cross-coupled pair on the second-stage outputs keeps the two sides complementary (49.8 to 50.5%).
+- The first slicer bias came from its own output, as in the converter of the reference thesis (Design of a Wide Bandwidth Phase Modulator and Modeling of Polar Transmitters with Split-band Envelope Modulation, section 3.2.5), which pulls the duty cycle toward the inverter's switching point over VDD. It is biased from a replica inverter instead.
+- The level bench gave a negative rise time, because counting 20% and 80% crossings from t = 0 paired different edges when the output started between the two levels. Edges are now counted from 36 ns.
+
+## Testbenches
+
+- The first whole-circuit run stopped with a segmentation fault after 11 s. It loaded two Verilator libraries (the controller and a Verilog code source), and both carry the same symbols. The code source is now an XSPICE d_state machine stepped by UPD, with its sequences in tests/cases. A d_cosim code source under Icarus Verilog gave no output at all on this machine, so it was not used.
+
+## Tool traps
+
+- `ln` is a function in ngspice expressions, so it cannot name a parameter.
+- `option temp` must come after `reset` in a control block.
+- Comparisons inside `let` failed, so the benches use `if` blocks.
+- Vectors of an `op` plot are not visible after a `dc` analysis.
+- d_cosim maps its first listed input to the most significant bit of the Verilog input vector, and likewise for outputs, so the instance lists each vector most significant bit first.
+- A Verilator model in d_cosim never sees an asynchronous reset that is already low at time zero, because no falling edge occurs, and its outputs stay at zero until the first clock edge. The whole-circuit decks start with RSTN high and pull it low at 0.1 ns.
