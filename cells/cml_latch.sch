@@ -35,7 +35,7 @@ C {devices/lab_pin.sym} 400 -180 0 0 {name=l9 lab=Q}
 C {devices/lab_pin.sym} 360 -150 0 0 {name=l10 lab=DB}
 C {devices/lab_pin.sym} 400 -120 0 0 {name=l11 lab=SD}
 C {devices/lab_pin.sym} 400 -150 0 0 {name=l12 lab=VSS}
-T {4 um: fully switched by a 0.4 V input, gm/I near 16 /V} 120 -220 0 0 0.2 0.2 {}
+T {4 um: a 0.4 V input switches the whole unit current} 120 -220 0 0 0.2 0.2 {}
 
 T {cross-coupled pair} 580 -240 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 580 -150 0 0 {name=MX1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -51,32 +51,32 @@ C {devices/lab_pin.sym} 900 -150 0 0 {name=l20 lab=VSS}
 T {4 um: matches the data pair, so the clock pair alone decides which pair wins} 620 -220 0 0 0.2 0.2 {}
 
 T {clock pair, sources at VSS} 80 0 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 180 80 0 0 {name=MC1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 180 80 0 0 {name=MC1 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 200 50 0 0 {name=l21 lab=SD}
 C {devices/lab_pin.sym} 160 80 0 0 {name=l22 lab=GCK}
 C {devices/lab_pin.sym} 200 110 0 0 {name=l23 lab=VSS}
 C {devices/lab_pin.sym} 200 80 0 0 {name=l24 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 680 80 0 0 {name=MC2 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 680 80 0 0 {name=MC2 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 700 50 0 0 {name=l25 lab=SX}
 C {devices/lab_pin.sym} 660 80 0 0 {name=l26 lab=GCKB}
 C {devices/lab_pin.sym} 700 110 0 0 {name=l27 lab=VSS}
 C {devices/lab_pin.sym} 700 80 0 0 {name=l28 lab=VSS}
-T {3 um against the 1 um bias diode: 60 uA each at rest, more when driven hard} 220 20 0 0 0.2 0.2 {}
+T {6 um against the 2 um bias diode: 60 uA each at rest, more when driven hard. The low current density deepens the clock modulation.} 220 20 0 0 0.2 0.2 {}
 
 T {clock coupling} 80 180 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 100 260 0 0 {name=CC1 model=cap_cmim w=4.4e-6 l=4.4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 100 260 0 0 {name=CC1 model=cap_cmim w=5.4e-6 l=5.4e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 100 230 0 0 {name=l29 lab=CK}
 C {devices/lab_pin.sym} 100 290 0 0 {name=l30 lab=GCK}
-C {sg13g2_pr/cap_cmim.sym} 400 260 0 0 {name=CC2 model=cap_cmim w=4.4e-6 l=4.4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 260 0 0 {name=CC2 model=cap_cmim w=5.4e-6 l=5.4e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 230 0 0 {name=l31 lab=CKB}
 C {devices/lab_pin.sym} 400 290 0 0 {name=l32 lab=GCKB}
-T {30 fF: six times the clock gate, so 85% of the clock reaches it} 120 310 0 0 0.2 0.2 {}
+T {45 fF: about 80% of the clock reaches the 6 um gate} 120 310 0 0 0.2 0.2 {}
 
 T {gate bias} 580 180 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 700 260 0 0 {name=RB1 w=0.5e-6 l=130e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 700 260 0 0 {name=RB1 w=0.5e-6 l=93e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 700 230 0 0 {name=l33 lab=VB}
 C {devices/lab_pin.sym} 700 290 0 0 {name=l34 lab=GCK}
-C {sg13g2_pr/rppd.sym} 1000 260 0 0 {name=RB2 w=0.5e-6 l=130e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 260 0 0 {name=RB2 w=0.5e-6 l=93e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1000 230 0 0 {name=l35 lab=VB}
 C {devices/lab_pin.sym} 1000 290 0 0 {name=l36 lab=GCKB}
-T {67 kohm: 2.4 ns with the coupling cap, a 68 MHz corner} 720 310 0 0 0.2 0.2 {}
+T {48 kohm: 2.6 ns with the coupling cap, a 61 MHz corner} 720 310 0 0 0.2 0.2 {}

@@ -6,8 +6,8 @@
 * clock-pair bias diode
 * The IBIAS node is the gate bias VB of every clock pair in the chain, so the
 * divider above shares this diode.
-* 1 um: the unit that every 3 um clock device mirrors
-XMB IBIAS IBIAS VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+* 2 um: the unit that every 6 um clock device mirrors
+XMB IBIAS IBIAS VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 * 600 fF: holds VB against clock feedthrough in the gate-bias resistors
 XCB IBIAS VSS cap_cmim w=20e-6 l=20e-6 m=1
 
