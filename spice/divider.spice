@@ -12,7 +12,7 @@ XMB IBIAS IBIAS VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 XCB IBIAS VSS cap_cmim w=20e-6 l=20e-6 m=1
 
 * latch ring, inverted from B2 back to A1
-* m=2: 0.3 mA a latch
+* m=2: 0.24 mA a latch at rest, about 0.38 mA under the stage-2 clock
 XA1 VDD VSS P315 P135 IP IN P0 P180 IBIAS cml_latch m=2
 XB1 VDD VSS P0 P180 QP QN P45 P225 IBIAS cml_latch m=2
 XA2 VDD VSS P45 P225 IN IP P90 P270 IBIAS cml_latch m=2
@@ -26,7 +26,7 @@ XB2 VDD VSS P90 P270 QN QP P135 P315 IBIAS cml_latch m=2
 XS1M VDD VSS S1SB S1S CKP CKN S1M S1MB IBIAS cml_latch m=4
 XS1S VDD VSS S1M S1MB CKN CKP S1S S1SB IBIAS cml_latch m=4
 
-* stage 2, m=2: 0.3 mA a latch, under its 0.4 mA budget
+* stage 2, m=2: about 0.32 mA a latch, under its 0.4 mA budget
 * The slave output Q lags the master output I by 90 degrees.
 XS2M VDD VSS S2QB S2Q S1M S1MB S2IP S2IN IBIAS cml_latch m=2
 XS2S VDD VSS S2IP S2IN S1MB S1M S2Q S2QB IBIAS cml_latch m=2
