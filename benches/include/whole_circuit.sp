@@ -33,4 +33,4 @@ cloadn outn 0 50f
 cupd upd 0 20f
 
 .save v(outp) v(outn) v(upd) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8)
-.save i(vdd) i(vddd)
+.save i(vdd) i(vddd) v(vdd)
