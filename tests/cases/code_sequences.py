@@ -8,8 +8,8 @@ import os
 
 SEQUENCES = {
     "top": [96, 96, 352, 352, 352],
-    "octants": [0, 0] + list(range(32, 512, 32)) + [0],
-    "dnl": [61, 61] + list(range(62, 73)),
+    "octants": [0] + list(range(32, 512, 32)) + [0],
+    "dnl": list(range(61, 73)),
 }
 
 
