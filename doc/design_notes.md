@@ -21,6 +21,8 @@ Each design failure met while building ratiophase, with its cause and the fix.
 
 - The first whole-circuit run stopped with a segmentation fault after 11 s. It loaded two Verilator libraries (the controller and a Verilog code source), and both carry the same symbols. The code source is now an XSPICE d_state machine stepped by UPD, with its sequences in tests/cases. A d_cosim code source under Icarus Verilog gave no output at all on this machine, so it was not used.
 
+- A whole-circuit run gave a 2168 ps carrier period and a step error of 154 LSB. It had used a stale latch netlist with the new divider levels, because `signoff sim` does not build. Every run now starts after `make all`, as `bash tests/run` does.
+
 ## Tool traps
 
 - `ln` is a function in ngspice expressions, so it cannot name a parameter.
