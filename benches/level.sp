@@ -1,20 +1,23 @@
 level converter, 434 MHz CML input at 0.15 V and 0.3 V differential peak, 50 fF loads
 
-.param f0=434e6 vcm=0.95 rsrc=300
+.param vcm=0.95 rsrc=300
 
-* Interpolator stand-in, a sine through its load resistance
-vpa spa 0 sin({vcm} 0.075 {f0} 0 0 0)
-vna sna 0 sin({vcm} 0.075 {f0} 0 0 180)
+* Interpolator stand-in, a sine through its load resistance. Its sign flips
+* at a rising zero crossing (t_step), which moves every later edge by half
+* a period, as a 180 degree code step does.
+.param period=2304p t_step={6*period}
+bpa spa 0 v = {vcm} + 0.075*sin(2*pi*time/{period})*(time < {t_step} ? 1 : -1)
+bna sna 0 v = {vcm} - 0.075*sin(2*pi*time/{period})*(time < {t_step} ? 1 : -1)
 rpa spa inpa {rsrc}
 rna sna inna {rsrc}
-vpb spb 0 sin({vcm} 0.15 {f0} 0 0 0)
-vnb snb 0 sin({vcm} 0.15 {f0} 0 0 180)
+bpb spb 0 v = {vcm} + 0.15*sin(2*pi*time/{period})*(time < {t_step} ? 1 : -1)
+bnb snb 0 v = {vcm} - 0.15*sin(2*pi*time/{period})*(time < {t_step} ? 1 : -1)
 rpb spb inpb {rsrc}
 rnb snb innb {rsrc}
 
 * Divider P0/P180 pair for the clock converter
-vpc spc 0 sin({vcm} 0.175 {f0} 0 0 0)
-vnc snc 0 sin({vcm} 0.175 {f0} 0 0 180)
+vpc spc 0 sin({vcm} 0.175 {1/period} 0 0 0)
+vnc snc 0 sin({vcm} 0.175 {1/period} 0 0 180)
 rpc spc inpc {rsrc}
 rnc snc innc {rsrc}
 
@@ -46,7 +49,7 @@ cclkn clkn 0 10f
 save v(clk) v(inpa) v(inna) v(inpb) v(innb) v(outpa) v(outna) v(outpb) v(outnb) i(vdda) i(vddb) v(vdda)
 tran 2p 45n
 
-* edges are counted from 36 ns, after the coupling capacitors have settled
+* edges are counted from 36 ns, well after the phase step
 let start = 36n
 meas tran supply AVG v(vdda) FROM=1n TO=2n
 let half = supply/2
@@ -98,6 +101,39 @@ print rise_ps
 meas tran i_b AVG i(vddb) FROM=30n TO=39.2166n
 let current_ma = -i_b*1e3
 print current_ma
+
+* phase step
+let period = 2304p
+let t_step = 6*period
+let t_before = t_step - 2*period
+let t_check = t_step + 7n
+let t_window = t_step + 9.22n
+
+* Only one rising edge fits between 7 ns and 9.22 ns after the step. It is
+* held against the edge nine periods later, where the phase has settled.
+meas tran t_pre_a WHEN v(outpa)=v(outna) RISE=1 TD=$&t_before
+meas tran t_early_a WHEN v(outpa)=v(outna) RISE=1 TD=$&t_check
+meas tran t_late_a WHEN v(outpa)=v(outna) RISE=10 TD=$&t_check
+let cycles = floor((t_early_a - t_pre_a)/period)
+let step_shift_ps = (t_early_a - t_pre_a - cycles*period)*1e12
+print step_shift_ps
+let step_settle_ps = abs(t_late_a - t_early_a - 9*period)*1e12
+if t_early_a > t_window
+  let step_settle_ps = 1e3
+end
+print step_settle_ps
+
+meas tran t_pre_b WHEN v(outpb)=v(outnb) RISE=1 TD=$&t_before
+meas tran t_early_b WHEN v(outpb)=v(outnb) RISE=1 TD=$&t_check
+meas tran t_late_b WHEN v(outpb)=v(outnb) RISE=10 TD=$&t_check
+let cycles = floor((t_early_b - t_pre_b)/period)
+let step_shift_ps = (t_early_b - t_pre_b - cycles*period)*1e12
+print step_shift_ps
+let step_settle_ps = abs(t_late_b - t_early_b - 9*period)*1e12
+if t_early_b > t_window
+  let step_settle_ps = 1e3
+end
+print step_settle_ps
 
 * CLK434
 meas tran t_rise_c WHEN v(clk)=$&half RISE=1 TD=$&start

@@ -16,6 +16,10 @@ Each design failure met while building ratiophase, with its cause and the fix.
 - Duty rose with input amplitude at ss_hot (51.9% at 0.3 V), from the common-mode second harmonic on the single-ended slicer inputs. A weak cross-coupled pair on the second-stage outputs keeps the two sides complementary (49.8 to 50.5%).
 - The first slicer bias came from its own output, as in the converter of the reference thesis (Design of a Wide Bandwidth Phase Modulator and Modeling of Polar Transmitters with Split-band Envelope Modulation, section 3.2.5), which pulls the duty cycle toward the inverter's switching point over VDD. It is biased from a replica inverter instead.
 - The level bench gave a negative rise time, because counting 20% and 80% crossings from t = 0 paired different edges when the output started between the two levels. Edges are now counted from 36 ns.
+- After a 180 degree code step the whole circuit settled with a time constant of about 5.7 ns and was 1.27 LSB off at the end of the first update period. Each slicer input was AC-coupled (96 fF into 50 kohm), and the one long carrier cycle of a phase step moved the average at that node, so the slicer threshold recovered with the coupling time constant. The level bench now flips the sign of its input at a rising zero crossing and reads the rising crossing of OUTP minus OUTN between 7 ns and 9.22 ns after the step against the same edge nine periods later. The old converter read 11.3 ps (0.15 V) and 9.4 ps (0.3 V) at tt.
+- The converter is now two DC-coupled comparators, each an NMOS pair with a PMOS mirror load, fed straight from INP and INN with opposite sign. Each switches where INP crosses INN, so there is no coupling capacitor, replica or slow node in the signal path, and the step reads 0.01 to 0.06 ps. The resistive first stage went with it, because its output common mode fell to 0.45 V at ss_hot and left that pair in triode. The mirror needs 8/0.25 devices, so that Vsg stays near 0.6 V and the pairs keep their drain voltage at ss_cold.
+- With the old chain sizes the new converter gave 51.1 to 52.0% duty. The mirror output rises slowly through the PMOS and falls fast, and the inverter threshold decides which edge wins. A 3/0.13 PMOS in the second stage and a 4.5/0.13 NMOS in the driver bring it to 49.3 to 50.5% over the corners.
+- The jitter estimate is taken as the noise of one node at its DC balance point, integrated from 10 kHz to 1 GHz with the 300 ohm sources made noiseless, divided by the slope of that node where a transient crosses the same level. For the old converter at the slicer input this gave 0.90 ps (0.15 V) and 0.55 ps (0.3 V) at tt. For the comparator output it gives 1.80 ps and 1.33 ps, because the mirror stage has a high gain at low frequency and a slope at the crossing of only 1.2 to 1.6 V/ns. The comparator saturates over most of the input swing, so this linear estimate is in doubt, but it does not show that the new converter meets the 0.25 ps budget.
 
 ## Testbenches
 
