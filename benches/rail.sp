@@ -83,6 +83,7 @@ save v(ap) v(an) v(bp) v(bn) i(vrail) i(vinterp)
 tran 5p 13.824n 6.912n
 linearize v(ap) v(an) v(bp) v(bn) i(vrail) i(vinterp)
 
+* harmonics over the last three carrier periods
 let w = 2*pi/2.304e-9
 let ra = v(ap) - v(an)
 let rb = v(bp) - v(bn)
@@ -97,6 +98,7 @@ if h3b > h3a
   let h3_db = h3b
 end
 
+* slope across the rising zero crossing
 meas tran ta when ra=0 rise=1
 meas tran tb when rb=0 rise=1
 let ta1 = ta - 10p
@@ -113,6 +115,7 @@ let slope_mv_ps = slope_a*1e3
 if slope_b < slope_a
   let slope_mv_ps = slope_b*1e3
 end
+* supply currents and levels
 let current_ma = -mean(i(vrail))*1e3
 let interp_ma = -mean(i(vinterp))*1e3
 let amplitude_a = 2*a1

@@ -24,20 +24,20 @@ C {sg13g2_pr/rsil.sym} 400 -400 0 0 {name=RL2 w=1e-6 l=142e-6 model=rsil body=VS
 C {devices/lab_pin.sym} 400 -430 0 0 {name=l3 lab=VDD}
 C {devices/lab_pin.sym} 400 -370 0 0 {name=l4 lab=FN}
 T {1 kohm: 0.4 V per side at 0.4 mA} 380 -350 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 720 -400 0 0 {name=C1 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 720 -400 0 0 {name=C1 model=cap_cmim w=9e-6 l=9e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 720 -430 0 0 {name=l5 lab=FP}
 C {devices/lab_pin.sym} 720 -370 0 0 {name=l6 lab=FN}
-T {0.15 pF across the loads: first pole} 700 -350 0 0 0.15 0.15 {}
+T {0.12 pF across the loads: first pole} 700 -350 0 0 0.15 0.15 {}
 
 T {second pole} 60 -230 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 80 -140 0 0 {name=RF1 w=1e-6 l=18e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 80 -140 0 0 {name=RF1 w=1e-6 l=15e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 80 -170 0 0 {name=l7 lab=FP}
 C {devices/lab_pin.sym} 80 -110 0 0 {name=l8 lab=OUTP}
-T {4.7 kohm, low TC: second pole with the multiplexer gates} 60 -90 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 400 -140 0 0 {name=RF2 w=1e-6 l=18e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {4 kohm, low TC: second pole with the multiplexer gates} 60 -90 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 400 -140 0 0 {name=RF2 w=1e-6 l=15e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 400 -170 0 0 {name=l9 lab=FN}
 C {devices/lab_pin.sym} 400 -110 0 0 {name=l10 lab=OUTN}
-T {4.7 kohm, low TC: second pole with the multiplexer gates} 380 -90 0 0 0.15 0.15 {}
+T {4 kohm, low TC: second pole with the multiplexer gates} 380 -90 0 0 0.15 0.15 {}
 
 T {input pair} 60 30 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 80 120 0 0 {name=M1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -59,7 +59,7 @@ C {devices/lab_pin.sym} 100 350 0 0 {name=l19 lab=IBIAS}
 C {devices/lab_pin.sym} 60 380 0 0 {name=l20 lab=IBIAS}
 C {devices/lab_pin.sym} 100 410 0 0 {name=l21 lab=VSS}
 C {devices/lab_pin.sym} 100 380 0 0 {name=l22 lab=VSS}
-T {diode, 2 fingers for 20 uA} 60 430 0 0 0.15 0.15 {}
+T {diode, m=2 for 20 uA} 60 430 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 380 0 0 {name=MT l=0.5u w=1u ng=1 m=30 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 350 0 0 {name=l23 lab=TAIL}
 C {devices/lab_pin.sym} 380 380 0 0 {name=l24 lab=IBIAS}
@@ -83,10 +83,10 @@ C {devices/lab_pin.sym} 1380 350 0 0 {name=l35 lab=TAIL}
 C {devices/lab_pin.sym} 1340 380 0 0 {name=l36 lab=TRIM0}
 C {devices/lab_pin.sym} 1380 410 0 0 {name=l37 lab=T0}
 C {devices/lab_pin.sym} 1380 380 0 0 {name=l38 lab=VSS}
-T {trim switch, 20 mV drop} 1340 430 0 0 0.15 0.15 {}
+T {trim switch, under 40 mV at 0.1 mA} 1340 430 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1680 380 0 0 {name=MS1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1700 350 0 0 {name=l39 lab=TAIL}
 C {devices/lab_pin.sym} 1660 380 0 0 {name=l40 lab=TRIM1}
 C {devices/lab_pin.sym} 1700 410 0 0 {name=l41 lab=T1}
 C {devices/lab_pin.sym} 1700 380 0 0 {name=l42 lab=VSS}
-T {trim switch, 20 mV drop} 1660 430 0 0 0.15 0.15 {}
+T {trim switch, under 40 mV at 0.1 mA} 1660 430 0 0 0.15 0.15 {}

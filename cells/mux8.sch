@@ -34,6 +34,7 @@ C {devices/ipin.sym} -180 190 0 0 {name=p26 lab=S7}
 C {devices/opin.sym} -180 220 0 0 {name=p27 lab=OUTP}
 C {devices/opin.sym} -180 250 0 0 {name=p28 lab=OUTN}
 C {devices/ipin.sym} -180 280 0 0 {name=p29 lab=IBIAS}
+T {Drive each select from the D output of its own steer_driver. Its fast rise and slow fall turn the new input on before the old one turns off.} -200 -610 0 0 0.2 0.2 {}
 
 T {rail loads and pole} 60 -490 0 0 0.3 0.3 {}
 C {sg13g2_pr/rsil.sym} 80 -400 0 0 {name=RL1 w=4e-6 l=228e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
@@ -58,12 +59,12 @@ C {devices/lab_pin.sym} 380 -140 0 0 {name=l10 lab=IN0N}
 C {devices/lab_pin.sym} 420 -110 0 0 {name=l11 lab=SRC0}
 C {devices/lab_pin.sym} 420 -140 0 0 {name=l12 lab=VSS}
 T {0.25 um long: stays linear on 0.2 V} 380 -90 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 -140 0 0 {name=MS0 l=0.13u w=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 -140 0 0 {name=MS0 l=0.13u w=40u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 740 -170 0 0 {name=l13 lab=SRC0}
 C {devices/lab_pin.sym} 700 -140 0 0 {name=l14 lab=S0}
 C {devices/lab_pin.sym} 740 -110 0 0 {name=l15 lab=TAIL}
 C {devices/lab_pin.sym} 740 -140 0 0 {name=l16 lab=VSS}
-T {select, under 40 mV at 1.25 mA} 700 -90 0 0 0.15 0.15 {}
+T {select, about 35 mV at 1.25 mA} 700 -90 0 0 0.15 0.15 {}
 
 T {input 1} 60 30 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 80 120 0 0 {name=MA1 l=0.25u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -78,12 +79,12 @@ C {devices/lab_pin.sym} 380 120 0 0 {name=l22 lab=IN1N}
 C {devices/lab_pin.sym} 420 150 0 0 {name=l23 lab=SRC1}
 C {devices/lab_pin.sym} 420 120 0 0 {name=l24 lab=VSS}
 T {0.25 um long: stays linear on 0.2 V} 380 170 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 120 0 0 {name=MS1 l=0.13u w=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 120 0 0 {name=MS1 l=0.13u w=40u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 740 90 0 0 {name=l25 lab=SRC1}
 C {devices/lab_pin.sym} 700 120 0 0 {name=l26 lab=S1}
 C {devices/lab_pin.sym} 740 150 0 0 {name=l27 lab=TAIL}
 C {devices/lab_pin.sym} 740 120 0 0 {name=l28 lab=VSS}
-T {select, under 40 mV at 1.25 mA} 700 170 0 0 0.15 0.15 {}
+T {select, about 35 mV at 1.25 mA} 700 170 0 0 0.15 0.15 {}
 
 T {input 2} 60 290 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 80 380 0 0 {name=MA2 l=0.25u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -98,12 +99,12 @@ C {devices/lab_pin.sym} 380 380 0 0 {name=l34 lab=IN2N}
 C {devices/lab_pin.sym} 420 410 0 0 {name=l35 lab=SRC2}
 C {devices/lab_pin.sym} 420 380 0 0 {name=l36 lab=VSS}
 T {0.25 um long: stays linear on 0.2 V} 380 430 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 380 0 0 {name=MS2 l=0.13u w=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 380 0 0 {name=MS2 l=0.13u w=40u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 740 350 0 0 {name=l37 lab=SRC2}
 C {devices/lab_pin.sym} 700 380 0 0 {name=l38 lab=S2}
 C {devices/lab_pin.sym} 740 410 0 0 {name=l39 lab=TAIL}
 C {devices/lab_pin.sym} 740 380 0 0 {name=l40 lab=VSS}
-T {select, under 40 mV at 1.25 mA} 700 430 0 0 0.15 0.15 {}
+T {select, about 35 mV at 1.25 mA} 700 430 0 0 0.15 0.15 {}
 
 T {input 3} 60 550 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 80 640 0 0 {name=MA3 l=0.25u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -118,12 +119,12 @@ C {devices/lab_pin.sym} 380 640 0 0 {name=l46 lab=IN3N}
 C {devices/lab_pin.sym} 420 670 0 0 {name=l47 lab=SRC3}
 C {devices/lab_pin.sym} 420 640 0 0 {name=l48 lab=VSS}
 T {0.25 um long: stays linear on 0.2 V} 380 690 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 640 0 0 {name=MS3 l=0.13u w=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 640 0 0 {name=MS3 l=0.13u w=40u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 740 610 0 0 {name=l49 lab=SRC3}
 C {devices/lab_pin.sym} 700 640 0 0 {name=l50 lab=S3}
 C {devices/lab_pin.sym} 740 670 0 0 {name=l51 lab=TAIL}
 C {devices/lab_pin.sym} 740 640 0 0 {name=l52 lab=VSS}
-T {select, under 40 mV at 1.25 mA} 700 690 0 0 0.15 0.15 {}
+T {select, about 35 mV at 1.25 mA} 700 690 0 0 0.15 0.15 {}
 
 T {input 4} 60 810 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 80 900 0 0 {name=MA4 l=0.25u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -138,12 +139,12 @@ C {devices/lab_pin.sym} 380 900 0 0 {name=l58 lab=IN4N}
 C {devices/lab_pin.sym} 420 930 0 0 {name=l59 lab=SRC4}
 C {devices/lab_pin.sym} 420 900 0 0 {name=l60 lab=VSS}
 T {0.25 um long: stays linear on 0.2 V} 380 950 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 900 0 0 {name=MS4 l=0.13u w=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 900 0 0 {name=MS4 l=0.13u w=40u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 740 870 0 0 {name=l61 lab=SRC4}
 C {devices/lab_pin.sym} 700 900 0 0 {name=l62 lab=S4}
 C {devices/lab_pin.sym} 740 930 0 0 {name=l63 lab=TAIL}
 C {devices/lab_pin.sym} 740 900 0 0 {name=l64 lab=VSS}
-T {select, under 40 mV at 1.25 mA} 700 950 0 0 0.15 0.15 {}
+T {select, about 35 mV at 1.25 mA} 700 950 0 0 0.15 0.15 {}
 
 T {input 5} 60 1070 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 80 1160 0 0 {name=MA5 l=0.25u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -158,12 +159,12 @@ C {devices/lab_pin.sym} 380 1160 0 0 {name=l70 lab=IN5N}
 C {devices/lab_pin.sym} 420 1190 0 0 {name=l71 lab=SRC5}
 C {devices/lab_pin.sym} 420 1160 0 0 {name=l72 lab=VSS}
 T {0.25 um long: stays linear on 0.2 V} 380 1210 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 1160 0 0 {name=MS5 l=0.13u w=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 1160 0 0 {name=MS5 l=0.13u w=40u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 740 1130 0 0 {name=l73 lab=SRC5}
 C {devices/lab_pin.sym} 700 1160 0 0 {name=l74 lab=S5}
 C {devices/lab_pin.sym} 740 1190 0 0 {name=l75 lab=TAIL}
 C {devices/lab_pin.sym} 740 1160 0 0 {name=l76 lab=VSS}
-T {select, under 40 mV at 1.25 mA} 700 1210 0 0 0.15 0.15 {}
+T {select, about 35 mV at 1.25 mA} 700 1210 0 0 0.15 0.15 {}
 
 T {input 6} 60 1330 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 80 1420 0 0 {name=MA6 l=0.25u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -178,12 +179,12 @@ C {devices/lab_pin.sym} 380 1420 0 0 {name=l82 lab=IN6N}
 C {devices/lab_pin.sym} 420 1450 0 0 {name=l83 lab=SRC6}
 C {devices/lab_pin.sym} 420 1420 0 0 {name=l84 lab=VSS}
 T {0.25 um long: stays linear on 0.2 V} 380 1470 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 1420 0 0 {name=MS6 l=0.13u w=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 1420 0 0 {name=MS6 l=0.13u w=40u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 740 1390 0 0 {name=l85 lab=SRC6}
 C {devices/lab_pin.sym} 700 1420 0 0 {name=l86 lab=S6}
 C {devices/lab_pin.sym} 740 1450 0 0 {name=l87 lab=TAIL}
 C {devices/lab_pin.sym} 740 1420 0 0 {name=l88 lab=VSS}
-T {select, under 40 mV at 1.25 mA} 700 1470 0 0 0.15 0.15 {}
+T {select, about 35 mV at 1.25 mA} 700 1470 0 0 0.15 0.15 {}
 
 T {input 7} 60 1590 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 80 1680 0 0 {name=MA7 l=0.25u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -198,12 +199,12 @@ C {devices/lab_pin.sym} 380 1680 0 0 {name=l94 lab=IN7N}
 C {devices/lab_pin.sym} 420 1710 0 0 {name=l95 lab=SRC7}
 C {devices/lab_pin.sym} 420 1680 0 0 {name=l96 lab=VSS}
 T {0.25 um long: stays linear on 0.2 V} 380 1730 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 1680 0 0 {name=MS7 l=0.13u w=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 1680 0 0 {name=MS7 l=0.13u w=40u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 740 1650 0 0 {name=l97 lab=SRC7}
 C {devices/lab_pin.sym} 700 1680 0 0 {name=l98 lab=S7}
 C {devices/lab_pin.sym} 740 1710 0 0 {name=l99 lab=TAIL}
 C {devices/lab_pin.sym} 740 1680 0 0 {name=l100 lab=VSS}
-T {select, under 40 mV at 1.25 mA} 700 1730 0 0 0.15 0.15 {}
+T {select, about 35 mV at 1.25 mA} 700 1730 0 0 0.15 0.15 {}
 
 T {bias mirror, 10 uA per finger} 60 1850 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 80 1940 0 0 {name=MBD l=0.5u w=1u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
@@ -211,7 +212,7 @@ C {devices/lab_pin.sym} 100 1910 0 0 {name=l101 lab=IBIAS}
 C {devices/lab_pin.sym} 60 1940 0 0 {name=l102 lab=IBIAS}
 C {devices/lab_pin.sym} 100 1970 0 0 {name=l103 lab=VSS}
 C {devices/lab_pin.sym} 100 1940 0 0 {name=l104 lab=VSS}
-T {diode, 2 fingers for 20 uA} 60 1990 0 0 0.15 0.15 {}
+T {diode, m=2 for 20 uA} 60 1990 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 1940 0 0 {name=MT l=0.5u w=1u ng=1 m=125 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 1910 0 0 {name=l105 lab=TAIL}
 C {devices/lab_pin.sym} 380 1940 0 0 {name=l106 lab=IBIAS}

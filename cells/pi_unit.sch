@@ -22,7 +22,7 @@ C {devices/lab_pin.sym} 100 -430 0 0 {name=l1 lab=T}
 C {devices/lab_pin.sym} 60 -400 0 0 {name=l2 lab=VBN}
 C {devices/lab_pin.sym} 100 -370 0 0 {name=l3 lab=VSS}
 C {devices/lab_pin.sym} 100 -400 0 0 {name=l4 lab=VSS}
-T {26 um2 for 1.5% at -40 C, 0.12 V saturation at 25 uA} 60 -350 0 0 0.15 0.15 {}
+T {26 um2 for 1.5% at -40 C, 2I/gm = 0.12 V at 25 uA} 60 -350 0 0 0.15 0.15 {}
 
 T {steering switches} 60 -230 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 80 -140 0 0 {name=MSA l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -63,3 +63,29 @@ C {devices/lab_pin.sym} 1020 120 0 0 {name=l26 lab=BN}
 C {devices/lab_pin.sym} 1060 150 0 0 {name=l27 lab=SB}
 C {devices/lab_pin.sym} 1060 120 0 0 {name=l28 lab=VSS}
 T {3 um2 for offset} 1020 170 0 0 0.15 0.15 {}
+
+T {rail load compensation} 60 290 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 80 380 0 0 {name=MCA1 l=1.7u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 100 350 0 0 {name=l29 lab=DB}
+C {devices/lab_pin.sym} 60 380 0 0 {name=l30 lab=AP}
+C {devices/lab_pin.sym} 100 410 0 0 {name=l31 lab=DB}
+C {devices/lab_pin.sym} 100 380 0 0 {name=l32 lab=VSS}
+T {1.7 um2: stands in for the A pair gates while the unit is on B} 60 430 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 380 0 0 {name=MCA2 l=1.7u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 350 0 0 {name=l33 lab=DB}
+C {devices/lab_pin.sym} 380 380 0 0 {name=l34 lab=AN}
+C {devices/lab_pin.sym} 420 410 0 0 {name=l35 lab=DB}
+C {devices/lab_pin.sym} 420 380 0 0 {name=l36 lab=VSS}
+T {1.7 um2: stands in for the A pair gates while the unit is on B} 380 430 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 380 0 0 {name=MCB1 l=1.7u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 740 350 0 0 {name=l37 lab=D}
+C {devices/lab_pin.sym} 700 380 0 0 {name=l38 lab=BP}
+C {devices/lab_pin.sym} 740 410 0 0 {name=l39 lab=D}
+C {devices/lab_pin.sym} 740 380 0 0 {name=l40 lab=VSS}
+T {1.7 um2: stands in for the B pair gates while the unit is on A} 700 430 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 380 0 0 {name=MCB2 l=1.7u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1060 350 0 0 {name=l41 lab=D}
+C {devices/lab_pin.sym} 1020 380 0 0 {name=l42 lab=BN}
+C {devices/lab_pin.sym} 1060 410 0 0 {name=l43 lab=D}
+C {devices/lab_pin.sym} 1060 380 0 0 {name=l44 lab=VSS}
+T {1.7 um2: stands in for the B pair gates while the unit is on A} 1020 430 0 0 0.15 0.15 {}

@@ -36,18 +36,18 @@ C {devices/lab_pin.sym} 380 -140 0 0 {name=l14 lab=DB}
 C {devices/lab_pin.sym} 420 -110 0 0 {name=l15 lab=D}
 C {devices/lab_pin.sym} 420 -140 0 0 {name=l16 lab=VDD}
 T {strong pull-up, fast rise} 380 -90 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 -140 0 0 {name=MND1 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 -140 0 0 {name=MND1 l=0.25u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 740 -170 0 0 {name=l17 lab=D}
 C {devices/lab_pin.sym} 700 -140 0 0 {name=l18 lab=INB}
 C {devices/lab_pin.sym} 740 -110 0 0 {name=l19 lab=XD}
 C {devices/lab_pin.sym} 740 -140 0 0 {name=l20 lab=VSS}
-T {weak pull-down, slow fall} 700 -90 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 -140 0 0 {name=MND2 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {series pull-down, slower than the pull-up} 700 -90 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 -140 0 0 {name=MND2 l=0.25u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1060 -170 0 0 {name=l21 lab=XD}
 C {devices/lab_pin.sym} 1020 -140 0 0 {name=l22 lab=DB}
 C {devices/lab_pin.sym} 1060 -110 0 0 {name=l23 lab=VSS}
 C {devices/lab_pin.sym} 1060 -140 0 0 {name=l24 lab=VSS}
-T {weak pull-down, slow fall} 1020 -90 0 0 0.15 0.15 {}
+T {series pull-down, slower than the pull-up} 1020 -90 0 0 0.15 0.15 {}
 
 T {DB = NAND(IN, D)} 60 30 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 80 120 0 0 {name=MPB1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -62,15 +62,15 @@ C {devices/lab_pin.sym} 380 120 0 0 {name=l30 lab=D}
 C {devices/lab_pin.sym} 420 150 0 0 {name=l31 lab=DB}
 C {devices/lab_pin.sym} 420 120 0 0 {name=l32 lab=VDD}
 T {strong pull-up, fast rise} 380 170 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 120 0 0 {name=MNB1 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 120 0 0 {name=MNB1 l=0.25u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 740 90 0 0 {name=l33 lab=DB}
 C {devices/lab_pin.sym} 700 120 0 0 {name=l34 lab=IN}
 C {devices/lab_pin.sym} 740 150 0 0 {name=l35 lab=XB}
 C {devices/lab_pin.sym} 740 120 0 0 {name=l36 lab=VSS}
-T {weak pull-down, slow fall} 700 170 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 120 0 0 {name=MNB2 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {series pull-down, slower than the pull-up} 700 170 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 120 0 0 {name=MNB2 l=0.25u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1060 90 0 0 {name=l37 lab=XB}
 C {devices/lab_pin.sym} 1020 120 0 0 {name=l38 lab=D}
 C {devices/lab_pin.sym} 1060 150 0 0 {name=l39 lab=VSS}
 C {devices/lab_pin.sym} 1060 120 0 0 {name=l40 lab=VSS}
-T {weak pull-down, slow fall} 1020 170 0 0 0.15 0.15 {}
+T {series pull-down, slower than the pull-up} 1020 170 0 0 0.15 0.15 {}
