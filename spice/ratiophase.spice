@@ -69,14 +69,24 @@ xbst7 ST7 l_st7 VDDD VSS sg13g2_buf_1
 xbst8 ST8 l_st8 VDDD VSS sg13g2_buf_1
 xbst9 ST9 l_st9 VDDD VSS sg13g2_buf_1
 xbst10 ST10 l_st10 VDDD VSS sg13g2_buf_1
-xbsa0 SA0 l_sa0 VDDD VSS sg13g2_buf_1
-xbsa2 SA2 l_sa2 VDDD VSS sg13g2_buf_1
-xbsa4 SA4 l_sa4 VDDD VSS sg13g2_buf_1
-xbsa6 SA6 l_sa6 VDDD VSS sg13g2_buf_1
-xbsb1 SB1 l_sb1 VDDD VSS sg13g2_buf_1
-xbsb3 SB3 l_sb3 VDDD VSS sg13g2_buf_1
-xbsb5 SB5 l_sb5 VDDD VSS sg13g2_buf_1
-xbsb7 SB7 l_sb7 VDDD VSS sg13g2_buf_1
+xbsa0 LSA0 l_sa0 VDDD VSS sg13g2_buf_1
+xbsa2 LSA2 l_sa2 VDDD VSS sg13g2_buf_1
+xbsa4 LSA4 l_sa4 VDDD VSS sg13g2_buf_1
+xbsa6 LSA6 l_sa6 VDDD VSS sg13g2_buf_1
+xbsb1 LSB1 l_sb1 VDDD VSS sg13g2_buf_1
+xbsb3 LSB3 l_sb3 VDDD VSS sg13g2_buf_1
+xbsb5 LSB5 l_sb5 VDDD VSS sg13g2_buf_1
+xbsb7 LSB7 l_sb7 VDDD VSS sg13g2_buf_1
+
+* select drivers: fast rise and slow fall, so the new select makes before the old one breaks
+xdsa0 VDD VSS LSA0 SA0 SA0B steer_driver
+xdsa2 VDD VSS LSA2 SA2 SA2B steer_driver
+xdsa4 VDD VSS LSA4 SA4 SA4B steer_driver
+xdsa6 VDD VSS LSA6 SA6 SA6B steer_driver
+xdsb1 VDD VSS LSB1 SB1 SB1B steer_driver
+xdsb3 VDD VSS LSB3 SB3 SB3B steer_driver
+xdsb5 VDD VSS LSB5 SB5 SB5B steer_driver
+xdsb7 VDD VSS LSB7 SB7 SB7B steer_driver
 .ends phase_path
 
 .subckt ratiophase VDD VDDD VSS CKP CKN
