@@ -19,7 +19,9 @@ xdut vdd vddd 0 ckp ckn code8 code7 code6 code5 code4 code3 code2 code1 code0 rs
 .ic v(xdut.p0)={vdd} v(xdut.p180)={vdd-0.3} v(xdut.p45)={vdd} v(xdut.p225)={vdd-0.3}
 .ic v(xdut.p90)={vdd} v(xdut.p270)={vdd-0.3} v(xdut.p135)={vdd} v(xdut.p315)={vdd-0.3}
 
-.tran 5p 62n
+* the function rows allow 4 LSB, so these runs use a looser Newton tolerance
+.option reltol=1e-3
+.tran 10p 62n
 
 .control
 run

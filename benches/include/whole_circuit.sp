@@ -6,6 +6,10 @@
 .include spice/ratiophase.spice
 .model phase_ctrl_cosim d_cosim simulation="$ROOT/build/cosim/phase_ctrl_cosim.so" delay=10p
 
+* XSPICE devices cut the truncation tolerance to 1, which triples the step count of
+* these runs for no gain in phase accuracy, so it is set back to the usual 7.
+.option xtrtol=7
+
 * supplies
 vdd vdd 0 {vdd}
 vddd vddd 0 {vdd}
