@@ -1,0 +1,445 @@
+ratiophase jitter: estimate from .noise at each stage's crossing, slopes from a ring-to-output transient
+
+* estimate from .noise at each stage's crossing
+* ngspice has no periodic noise and its devices are silent in transient, so every
+* stage copy below is held in DC at the operating point of its own crossing.
+
+.include spice/divider.spice
+.include spice/pi_array.spice
+.include spice/interpolator.spice
+
+* KLU breaks .noise
+.option sparse
+
+.param ckhigh={vdd-0.05} cklow={vdd-0.45}
+
+vdd vdd 0 {vdd}
+vlo lo 0 0
+vtrim1 trim1 0 {vdd}
+vtrim0 trim0 0 0
+
+* slope chain: stage-3 ring to the output converter
+
+* 868 MHz I and Q, 100 ohm per side, 50 ps edges
+vip ips 0 pulse({cklow} {ckhigh} 0.2n 50p 50p 526p 1152p)
+vin ins 0 pulse({ckhigh} {cklow} 0.2n 50p 50p 526p 1152p)
+vqp qps 0 pulse({cklow} {ckhigh} 0.488n 50p 50p 526p 1152p)
+vqn qns 0 pulse({ckhigh} {cklow} 0.488n 50p 50p 526p 1152p)
+rip ips ip 100
+rin ins in 100
+rqp qps qp 100
+rqn qns qn 100
+
+xtbias vdd 0 vdd tib_div tib_buf0 tib_buf1 tib_buf2 tib_buf3 tib_muxa tib_muxb tib_pi
++ tib_lco tib_lck tib_lcd1 tib_lcd2 tib_lcd3 bias
+
+xtring vdd 0 ip in qp qn tib_div p0 p180 p45 p225 p90 p270 p135 p315 ring
+
+* amplitude buffers at TRIM = 2
+xtbuf0 vdd 0 p0 p180 b0 b180 tib_buf0 trim1 trim0 amp_buffer
+xtbuf1 vdd 0 p45 p225 b45 b225 tib_buf1 trim1 trim0 amp_buffer
+xtbuf2 vdd 0 p90 p270 b90 b270 tib_buf2 trim1 trim0 amp_buffer
+xtbuf3 vdd 0 p135 p315 b135 b315 tib_buf3 trim1 trim0 amp_buffer
+
+* phase bus wire estimate, as in phase_path
+cwb0 b0 0 40f
+cwb180 b180 0 40f
+cwb45 b45 0 40f
+cwb225 b225 0 40f
+cwb90 b90 0 40f
+cwb270 b270 0 40f
+cwb135 b135 0 40f
+cwb315 b315 0 40f
+
+* octant 0: A on input 0, B on input 1
+xtmuxa vdd 0 b0 b180 b45 b225 b90 b270 b135 b315 b180 b0 b225 b45 b270 b90 b315 b135
++ vdd 0 0 0 0 0 0 0 rap ran tib_muxa mux8
+xtmuxb vdd 0 b0 b180 b45 b225 b90 b270 b135 b315 b180 b0 b225 b45 b270 b90 b315 b135
++ 0 vdd 0 0 0 0 0 0 rbp rbn tib_muxb mux8
+
+* steering: code 0, and code 32 once vtmid is raised (thermometer groups 3 to 6 on B)
+vtmid tmid 0 0
+xtpi vdd 0 rap ran rbp rbn lo lo lo tmid tmid tmid tmid lo lo lo lo tib_pi pip pin interpolator
+
+xtlco vdd 0 pip pin outp outn tib_lco level_conv
+cloadp outp 0 50f
+cloadn outn 0 50f
+
+* logic clock converter and dummies on the phase pairs
+xtlck vdd 0 p0 p180 clk434 clk434b tib_lck level_conv
+xtlcd1 vdd 0 p45 p225 dummy1p dummy1n tib_lcd1 level_conv
+xtlcd2 vdd 0 p90 p270 dummy2p dummy2n tib_lcd2 level_conv
+xtlcd3 vdd 0 p135 p315 dummy3p dummy3n tib_lcd3 level_conv
+
+* defined ring start
+.ic v(p0)={vdd} v(p180)={vdd-0.3} v(p45)={vdd} v(p225)={vdd-0.3}
+.ic v(p90)={vdd} v(p270)={vdd-0.3} v(p135)={vdd} v(p315)={vdd-0.3}
+
+* The converter starts balanced. Its coupling capacitors would otherwise keep the
+* charge of the ring's start state for several 5 ns time constants, and at ss_hot
+* the slicers did not switch within the measured window.
+.ic v(pip)={vdd-0.35} v(pin)={vdd-0.35}
+
+* noise copies, each held at its crossing and loaded by its real next stage
+* The DC levels below are starting values. The control block sets them from
+* the transient before each noise run.
+
+xdbias vdd 0 vdd dib_ring dib_lbuf dib_llck dib_buf dib_muxa dib_muxb dib_pi dib_lco
++ dib_8 dib_9 dib_10 dib_11 dib_12 bias
+
+* ring latch A1, transparent, at a balanced input
+* Its input pair P315/P135 is held by ideal sources and its clock-pair gates
+* are held at their transparent levels, so the other three latches only load it.
+vlck lck 0 {vdd-0.25}
+xlatch vdd 0 lck lck lck lck dib_ring lp0 lp180 lp45 lp225 lp90 lp270 lp135 lp315 ring
+vlin315 lp315 0 dc {vdd-0.2} ac 1
+vlin135 lp135 0 {vdd-0.2}
+vlgck xlatch.xa1.gck 0 0.7
+vlgckb xlatch.xa1.gckb 0 0.5
+xlbuf vdd 0 lp0 lp180 lb0 lb180 dib_lbuf trim1 trim0 amp_buffer
+clb0 lb0 0 40f
+clb180 lb180 0 40f
+xllck vdd 0 lp0 lp180 lclk lclkb dib_llck level_conv
+
+* Stages from the buffer on sit in one DC chain. Each stage input is switched
+* by noiseless resistors between its driver and an ideal source, so a noise run
+* sees one stage alone while its real next stage stays connected.
+.param ron=1m roff=1e12
+
+* buffer
+vdbinp dbinp 0 dc {vdd-0.2} ac 1
+vdbinn dbinn 0 {vdd-0.2}
+xdbuf vdd 0 dbinp dbinn db0 db180 dib_buf trim1 trim0 amp_buffer
+
+* multiplexer inputs
+rsbufp db0 mb0 {ron} noisy=0
+rsbufn db180 mb180 {ron} noisy=0
+rsmuxp vmb mb0 {roff} noisy=0
+rsmuxn vmb mb180 {roff} noisy=0
+vdmb vmb 0 dc {vdd-0.2} ac 1
+vdbus dbus 0 {vdd-0.2}
+cdb0 mb0 0 40f
+cdb180 mb180 0 40f
+
+xdmuxa vdd 0 mb0 mb180 dbus dbus dbus dbus dbus dbus mb180 mb0 dbus dbus dbus dbus dbus dbus
++ vdd 0 0 0 0 0 0 0 drap dran dib_muxa mux8
+xdmuxb vdd 0 mb0 mb180 dbus dbus dbus dbus dbus dbus mb180 mb0 dbus dbus dbus dbus dbus dbus
++ 0 vdd 0 0 0 0 0 0 drbp drbn dib_muxb mux8
+
+* interpolator rails
+rsrap drap pap {ron} noisy=0
+rsran dran pan {ron} noisy=0
+rsrbp drbp pbp {ron} noisy=0
+rsrbn drbn pbn {ron} noisy=0
+rspap vpap pap {roff} noisy=0
+rspan vpan pan {roff} noisy=0
+rspbp vpbp pbp {roff} noisy=0
+rspbn vpbn pbn {roff} noisy=0
+vdpap vpap 0 dc {vdd-0.2} ac 1
+vdpan vpan 0 {vdd-0.2}
+vdpbp vpbp 0 {vdd-0.2}
+vdpbn vpbn 0 {vdd-0.2}
+
+vdmid dmid 0 0
+xdpi vdd 0 pap pan pbp pbn lo lo lo dmid dmid dmid dmid lo lo lo lo dib_pi dpip dpin interpolator
+
+* output converter
+rspip dpip lcp {ron} noisy=0
+rspin dpin lcn {ron} noisy=0
+rslcp vlcp lcp {roff} noisy=0
+rslcn vlcn lcn {roff} noisy=0
+vdlcp vlcp 0 dc {vdd-0.25} ac 1
+vdlcn vlcn 0 {vdd-0.25}
+xdlc vdd 0 lcp lcn dop don dib_lco level_conv
+cdop dop 0 50f
+cdon don 0 50f
+
+* poly resistor noise check: each kit resistor against a plain resistor of its value,
+* each into a noiseless 100 kohm
+vchk chk 0 dc 0.1 ac 1
+xrchk_sil chk csil 0 rsil w=1e-6 l=20e-6 m=1 b=0
+rlsil csil 0 100k noisy=0
+xrchk_ppd chk cppd 0 rppd w=1e-6 l=4e-6 m=1 b=0
+rlppd cppd 0 100k noisy=0
+rref chk cref 1k
+rlref cref 0 100k noisy=0
+
+.control
+save v(vdd) v(p0) v(p180) v(b0) v(b180) v(rap) v(ran) v(rbp) v(rbn) v(pip) v(pin)
+save v(xtlco.xp) v(xtlco.xn) v(xtlco.ap) v(xtlco.an) v(xtlco.bp) v(xtlco.bn) v(xtring.xa1.gck) v(xtring.xa1.gckb)
+option numdgt=9
+
+* Results are kept as variables, because vectors stay in the plot of their analysis.
+let tstart = 5n
+let tstop = 7.6n
+let half = 5p
+
+* code 0 transient
+tran 4p 7.6n
+let dlat = v(p0) - v(p180)
+let dbuf = v(b0) - v(b180)
+let dra = v(rap) - v(ran)
+let dpi = v(pip) - v(pin)
+let dlc = v(xtlco.xp) - v(xtlco.xn)
+let dinv = v(xtlco.ap) - v(xtlco.an)
+let dslice = v(xtlco.bp) - v(xtlco.bn)
+let vsup = v(vdd)[0]
+set vsup = "$&vsup"
+
+* slope of each node at its rising crossing
+foreach node dlat dbuf dra dpi dlc dinv dslice
+  meas tran t_$node when $node=0 rise=1 from=$&tstart to=$&tstop
+  let t1 = t_$node - half
+  let t2 = t_$node + half
+  meas tran v1_$node find $node at=$&t1
+  meas tran v2_$node find $node at=$&t2
+  let slope = (v2_$node - v1_$node)/(2*half)
+  set slope0_$node = "$&slope"
+  let tcross = t_$node
+  set cross0_$node = "$&tcross"
+end
+
+meas tran cm_latch find v(p0) at=$cross0_dlat
+meas tran gck_high max v(xtring.xa1.gck) from=$&tstart to=$&tstop
+meas tran gckb_low min v(xtring.xa1.gckb) from=$&tstart to=$&tstop
+meas tran cm_buffer find v(b0) at=$cross0_dbuf
+meas tran rap0 find v(rap) at=$cross0_dra
+meas tran ran0 find v(ran) at=$cross0_dra
+meas tran rbp0 find v(rbp) at=$cross0_dra
+meas tran rbn0 find v(rbn) at=$cross0_dra
+meas tran cm_pi find v(pip) at=$cross0_dpi
+set cm_latch = "$&cm_latch"
+set gck_high = "$&gck_high"
+set gckb_low = "$&gckb_low"
+set cm_buffer = "$&cm_buffer"
+set rap0 = "$&rap0"
+set ran0 = "$&ran0"
+set rbp0 = "$&rbp0"
+set rbn0 = "$&rbn0"
+set cm_pi = "$&cm_pi"
+
+* code 32 transient
+alter @vtmid[dc] = $vsup
+tran 4p 7.6n
+let dra = v(rap) - v(ran)
+let drb = v(rbp) - v(rbn)
+let dsum = dra + drb
+let dpi = v(pip) - v(pin)
+let dlc = v(xtlco.xp) - v(xtlco.xn)
+let dinv = v(xtlco.ap) - v(xtlco.an)
+let dslice = v(xtlco.bp) - v(xtlco.bn)
+
+foreach node dpi dlc dinv dslice
+  meas tran t_$node when $node=0 rise=1 from=$&tstart to=$&tstop
+  let t1 = t_$node - half
+  let t2 = t_$node + half
+  meas tran v1_$node find $node at=$&t1
+  meas tran v2_$node find $node at=$&t2
+  let slope = (v2_$node - v1_$node)/(2*half)
+  set slope32_$node = "$&slope"
+end
+
+* The output crosses a delay after the rail sum does. The rails are read where
+* their sum crosses, so that the DC copy sits at its balance.
+meas tran t_sum when dsum=0 rise=1 from=$&tstart to=$&tstop
+meas tran rap32 find v(rap) at=$&t_sum
+meas tran ran32 find v(ran) at=$&t_sum
+meas tran rbp32 find v(rbp) at=$&t_sum
+meas tran rbn32 find v(rbn) at=$&t_sum
+set rap32 = "$&rap32"
+set ran32 = "$&ran32"
+set rbp32 = "$&rbp32"
+set rbn32 = "$&rbn32"
+
+echo "* crossing levels and slopes from the transient"
+let slope_latch_mv_ps = $slope0_dlat*1e-9
+let slope_buffer_mv_ps = $slope0_dbuf*1e-9
+let slope_mux_mv_ps = $slope0_dra*1e-9
+let slope_pi0_mv_ps = $slope0_dpi*1e-9
+let slope_pi32_mv_ps = $slope32_dpi*1e-9
+let slope_lc0_mv_ps = $slope0_dlc*1e-9
+let slope_lc32_mv_ps = $slope32_dlc*1e-9
+let slope_inv0_mv_ps = $slope0_dinv*1e-9
+let slope_inv32_mv_ps = $slope32_dinv*1e-9
+let slope_slice0_mv_ps = $slope0_dslice*1e-9
+let slope_slice32_mv_ps = $slope32_dslice*1e-9
+print slope_latch_mv_ps slope_buffer_mv_ps slope_mux_mv_ps slope_pi0_mv_ps slope_pi32_mv_ps
+print slope_lc0_mv_ps slope_lc32_mv_ps slope_inv0_mv_ps slope_inv32_mv_ps slope_slice0_mv_ps slope_slice32_mv_ps
+echo "* levels in V: latch common mode $cm_latch, clock gates $gck_high and $gckb_low"
+echo "* levels in V: buffer common mode $cm_buffer, interpolator common mode $cm_pi"
+echo "* levels in V: code 0 rails $rap0 $ran0 $rbp0 $rbn0"
+echo "* levels in V: code 32 rails $rap32 $ran32 $rbp32 $rbn32"
+
+* noise runs, code 0 first
+* The transient's save list would leave the noise and op plots empty.
+delete all
+
+alter vlin315 dc = $cm_latch
+alter vlin135 dc = $cm_latch
+alter vlgck dc = $gck_high
+alter vlgckb dc = $gckb_low
+alter vdbinp dc = $cm_latch
+alter vdbinn dc = $cm_latch
+alter vdmb dc = $cm_buffer
+alter vdbus dc = $cm_buffer
+alter vdlcp dc = $cm_pi
+alter vdlcn dc = $cm_pi
+
+* ring latch
+noise v(lp0,lp180) vlin315 dec 20 10k 1g
+set n_latch = "$&onoise_total"
+op
+let offset = (v(lp0) - v(lp180))*1e3
+set offset_latch_mv = "$&offset"
+
+* buffer, into both multiplexers
+noise v(db0,db180) vdbinp dec 20 10k 1g
+set n_buffer = "$&onoise_total"
+op
+let offset = (v(db0) - v(db180))*1e3
+set offset_buffer_mv = "$&offset"
+
+* multiplexer A, its selected input from the ideal source, into the interpolator at code 0
+alter rsbufp = 1e12
+alter rsbufn = 1e12
+alter rsmuxp = 1e-3
+alter rsmuxn = 1e-3
+noise v(drap,dran) vdmb dec 20 10k 1g
+set n_mux = "$&onoise_total"
+op
+let offset = (v(drap) - v(dran))*1e3
+set offset_mux_mv = "$&offset"
+
+* interpolator at code 0, rails from the ideal sources, into the converter
+alter rsrap = 1e12
+alter rsran = 1e12
+alter rsrbp = 1e12
+alter rsrbn = 1e12
+alter rspap = 1e-3
+alter rspan = 1e-3
+alter rspbp = 1e-3
+alter rspbn = 1e-3
+alter vdpap dc = $rap0
+alter vdpan dc = $ran0
+alter vdpbp dc = $rbp0
+alter vdpbn dc = $rbn0
+noise v(dpip,dpin) vdpap dec 20 10k 1g
+set n_pi0 = "$&onoise_total"
+op
+let offset = (v(dpip) - v(dpin))*1e3
+set offset_pi0_mv = "$&offset"
+
+* interpolator at code 32
+alter @vdmid[dc] = $vsup
+alter vdpap dc = $rap32
+alter vdpan dc = $ran32
+alter vdpbp dc = $rbp32
+alter vdpbn dc = $rbn32
+noise v(dpip,dpin) vdpap dec 20 10k 1g
+set n_pi32 = "$&onoise_total"
+op
+let offset = (v(dpip) - v(dpin))*1e3
+set offset_pi32_mv = "$&offset"
+
+* converter input pair, then the first inverters' input at their switching point
+* The inverters are taken at their input, because their small-signal gain at the
+* switching point is far above the gain that a full edge sees. The figure at
+* their output is printed as an upper bound only.
+alter rspip = 1e12
+alter rspin = 1e12
+alter rslcp = 1e-3
+alter rslcn = 1e-3
+noise v(xdlc.xp,xdlc.xn) vdlcp dec 20 10k 1g
+set n_lc = "$&onoise_total"
+noise v(xdlc.ap,xdlc.an) vdlcp dec 20 10k 1g
+set n_inv = "$&onoise_total"
+noise v(xdlc.bp,xdlc.bn) vdlcp dec 20 10k 1g
+set n_slice = "$&onoise_total"
+op
+let offset = (v(xdlc.xp) - v(xdlc.xn))*1e3
+set offset_lc_mv = "$&offset"
+let offset = (v(xdlc.ap) - v(xdlc.an))*1e3
+set offset_inv_mv = "$&offset"
+
+* poly resistors against a plain resistor of the same value, at 1 MHz
+let r_sil_ohm = 100k*(v(chk) - v(csil))/v(csil)
+let r_ppd_ohm = 100k*(v(chk) - v(cppd))/v(cppd)
+set r_sil_ohm = "$&r_sil_ohm"
+set r_ppd_ohm = "$&r_ppd_ohm"
+noise v(csil) vchk lin 1 1meg 1meg
+set e_sil = "$&onoise_spectrum"
+noise v(cppd) vchk lin 1 1meg 1meg
+set e_ppd = "$&onoise_spectrum"
+alter rref = $r_sil_ohm
+noise v(cref) vchk lin 1 1meg 1meg
+set e_ref_sil = "$&onoise_spectrum"
+alter rref = $r_ppd_ohm
+noise v(cref) vchk lin 1 1meg 1meg
+set e_ref_ppd = "$&onoise_spectrum"
+
+setplot const
+echo "* DC offset of each copy at its crossing"
+let offset_latch_mv = $offset_latch_mv
+let offset_buffer_mv = $offset_buffer_mv
+let offset_mux_mv = $offset_mux_mv
+let offset_pi0_mv = $offset_pi0_mv
+let offset_pi32_mv = $offset_pi32_mv
+let offset_lc_mv = $offset_lc_mv
+let offset_inv_mv = $offset_inv_mv
+print offset_latch_mv offset_buffer_mv offset_mux_mv offset_pi0_mv offset_pi32_mv offset_lc_mv offset_inv_mv
+
+echo "* poly resistor noise density over a plain resistor's, 1 MHz"
+let r_sil_ohm = $r_sil_ohm
+let r_ppd_ohm = $r_ppd_ohm
+let rsil_noise_ratio = $e_sil/$e_ref_sil
+let rppd_noise_ratio = $e_ppd/$e_ref_ppd
+print r_sil_ohm r_ppd_ohm rsil_noise_ratio rppd_noise_ratio
+
+* jitter per stage and in quadrature
+echo "* estimate from .noise at each stage's crossing"
+let noise_latch_uv = $n_latch*1e6
+let noise_buffer_uv = $n_buffer*1e6
+let noise_mux_uv = $n_mux*1e6
+let noise_pi0_uv = $n_pi0*1e6
+let noise_pi32_uv = $n_pi32*1e6
+let noise_lc_uv = $n_lc*1e6
+let noise_inv_uv = $n_inv*1e6
+let noise_slice_uv = $n_slice*1e6
+print noise_latch_uv noise_buffer_uv noise_mux_uv noise_pi0_uv noise_pi32_uv noise_lc_uv noise_inv_uv noise_slice_uv
+
+let slope_lc = $slope0_dlc
+if $slope32_dlc < $slope0_dlc
+  let slope_lc = $slope32_dlc
+end
+let slope_inv = abs($slope0_dinv)
+if abs($slope32_dinv) < slope_inv
+  let slope_inv = abs($slope32_dinv)
+end
+let slope_slice = abs($slope0_dslice)
+if abs($slope32_dslice) < slope_slice
+  let slope_slice = abs($slope32_dslice)
+end
+
+let stage_latch_ps = $n_latch/$slope0_dlat*1e12
+* three divider stages, each counted as the ring latch
+let stage_divider_ps = sqrt(3)*stage_latch_ps
+let stage_buffer_ps = $n_buffer/$slope0_dbuf*1e12
+let stage_mux_ps = $n_mux/$slope0_dra*1e12
+let stage_interpolator_code0_ps = $n_pi0/$slope0_dpi*1e12
+let stage_interpolator_mid_ps = $n_pi32/$slope32_dpi*1e12
+let stage_interpolator_ps = stage_interpolator_code0_ps
+if stage_interpolator_mid_ps > stage_interpolator_code0_ps
+  let stage_interpolator_ps = stage_interpolator_mid_ps
+end
+let stage_converter_pair_ps = $n_lc/slope_lc*1e12
+let stage_converter_inverter_ps = $n_inv/slope_inv*1e12
+let stage_converter_ps = sqrt(stage_converter_pair_ps^2 + stage_converter_inverter_ps^2)
+let converter_output_bound_ps = $n_slice/slope_slice*1e12
+let rms_ps = sqrt(stage_divider_ps^2 + stage_buffer_ps^2 + stage_mux_ps^2 + stage_interpolator_ps^2 + stage_converter_ps^2)
+print stage_latch_ps stage_divider_ps stage_buffer_ps stage_mux_ps
+print stage_interpolator_code0_ps stage_interpolator_mid_ps stage_interpolator_ps
+print stage_converter_pair_ps stage_converter_inverter_ps stage_converter_ps converter_output_bound_ps
+print rms_ps
+.endc
+
+.end

@@ -21,6 +21,8 @@ Each design failure met while building ratiophase, with its cause and the fix.
 
 - The first whole-circuit run stopped with a segmentation fault after 11 s. It loaded two Verilator libraries (the controller and a Verilog code source), and both carry the same symbols. The code source is now an XSPICE d_state machine stepped by UPD, with its sequences in tests/cases. A d_cosim code source under Icarus Verilog gave no output at all on this machine, so it was not used.
 
+- The jitter bench first divided the noise at the converter's first inverter outputs, held at their switching point, by the slope of a full edge there, and read about 2 ps. The small-signal gain at the switching point is far above the gain that an edge sees, so the inverters are now taken at their input (the coupling capacitors' far side), and the output figure is printed only as an upper bound.
+
 ## Tool traps
 
 - `ln` is a function in ngspice expressions, so it cannot name a parameter.
@@ -29,3 +31,6 @@ Each design failure met while building ratiophase, with its cause and the fix.
 - Vectors of an `op` plot are not visible after a `dc` analysis.
 - d_cosim maps its first listed input to the most significant bit of the Verilog input vector, and likewise for outputs, so the instance lists each vector most significant bit first.
 - A Verilator model in d_cosim never sees an asynchronous reset that is already low at time zero, because no falling edge occurs, and its outputs stay at zero until the first clock edge. The whole-circuit decks start with RSTN high and pull it low at 0.1 ns.
+- A `save` list in a control block holds for every later analysis too, so a `noise` or `op` after the transient saves nothing ("no data saved for Noise analysis"). The jitter bench clears it with `delete all` before its noise runs.
+- The input source named in a `noise` command needs an AC value, or the analysis is aborted.
+- `$&vector` gives six significant digits, and `set $name = "$&$name"` does not expand, so each kept value is set on its own line.
