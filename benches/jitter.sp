@@ -75,9 +75,8 @@ xtlcd3 vdd 0 p135 p315 dummy3p dummy3n tib_lcd3 level_conv
 .ic v(p0)={vdd} v(p180)={vdd-0.3} v(p45)={vdd} v(p225)={vdd-0.3}
 .ic v(p90)={vdd} v(p270)={vdd-0.3} v(p135)={vdd} v(p315)={vdd-0.3}
 
-* The converter starts balanced. Its coupling capacitors would otherwise keep the
-* charge of the ring's start state for several 5 ns time constants, and at ss_hot
-* the slicers did not switch within the measured window.
+* The converter input starts balanced, so the first carrier edges are inside the
+* measured window at every corner.
 .ic v(pip)={vdd-0.35} v(pin)={vdd-0.35}
 
 * noise copies, each held at its crossing and loaded by its real next stage
@@ -166,7 +165,7 @@ rlref cref 0 100k noisy=0
 
 .control
 save v(vdd) v(p0) v(p180) v(b0) v(b180) v(rap) v(ran) v(rbp) v(rbn) v(pip) v(pin)
-save v(xtlco.xp) v(xtlco.xn) v(xtlco.ap) v(xtlco.an) v(xtlco.bp) v(xtlco.bn) v(xtring.xa1.gck) v(xtring.xa1.gckb)
+save v(xtlco.ya) v(xtlco.yb) v(xtlco.cp) v(xtlco.cn) v(xtring.xa1.gck) v(xtring.xa1.gckb)
 option numdgt=9
 
 * Results are kept as variables, because vectors stay in the plot of their analysis.
@@ -180,9 +179,9 @@ let dlat = v(p0) - v(p180)
 let dbuf = v(b0) - v(b180)
 let dra = v(rap) - v(ran)
 let dpi = v(pip) - v(pin)
-let dlc = v(xtlco.xp) - v(xtlco.xn)
-let dinv = v(xtlco.ap) - v(xtlco.an)
-let dslice = v(xtlco.bp) - v(xtlco.bn)
+let dlc = v(pip) - v(pin)
+let dinv = v(xtlco.ya) - v(xtlco.yb)
+let dslice = v(xtlco.cp) - v(xtlco.cn)
 let vsup = v(vdd)[0]
 set vsup = "$&vsup"
 
@@ -225,9 +224,9 @@ let dra = v(rap) - v(ran)
 let drb = v(rbp) - v(rbn)
 let dsum = dra + drb
 let dpi = v(pip) - v(pin)
-let dlc = v(xtlco.xp) - v(xtlco.xn)
-let dinv = v(xtlco.ap) - v(xtlco.an)
-let dslice = v(xtlco.bp) - v(xtlco.bn)
+let dlc = v(pip) - v(pin)
+let dinv = v(xtlco.ya) - v(xtlco.yb)
+let dslice = v(xtlco.cp) - v(xtlco.cn)
 
 foreach node dpi dlc dinv dslice
   meas tran t_$node when $node=0 rise=1 from=$&tstart to=$&tstop
@@ -341,24 +340,24 @@ op
 let offset = (v(dpip) - v(dpin))*1e3
 set offset_pi32_mv = "$&offset"
 
-* converter input pair, then the first inverters' input at their switching point
-* The inverters are taken at their input, because their small-signal gain at the
-* switching point is far above the gain that a full edge sees. The figure at
-* their output is printed as an upper bound only.
+* converter, referred to its input
+* Its comparators slew through their crossing, so their output noise at the
+* balanced point over the output slope overstates the jitter. The converter is
+* taken as its input-referred noise over the input slope, and the two figures at
+* its comparator and inverter outputs are printed as upper bounds only.
 alter rspip = 1e12
 alter rspin = 1e12
 alter rslcp = 1e-3
 alter rslcn = 1e-3
-noise v(xdlc.xp,xdlc.xn) vdlcp dec 20 10k 1g
-set n_lc = "$&onoise_total"
-noise v(xdlc.ap,xdlc.an) vdlcp dec 20 10k 1g
+noise v(xdlc.ya,xdlc.yb) vdlcp dec 20 10k 1g
+set n_lc = "$&inoise_total"
 set n_inv = "$&onoise_total"
-noise v(xdlc.bp,xdlc.bn) vdlcp dec 20 10k 1g
+noise v(xdlc.cp,xdlc.cn) vdlcp dec 20 10k 1g
 set n_slice = "$&onoise_total"
 op
-let offset = (v(xdlc.xp) - v(xdlc.xn))*1e3
+let offset = (v(lcp) - v(lcn))*1e3
 set offset_lc_mv = "$&offset"
-let offset = (v(xdlc.ap) - v(xdlc.an))*1e3
+let offset = (v(xdlc.ya) - v(xdlc.yb))*1e3
 set offset_inv_mv = "$&offset"
 
 * poly resistors against a plain resistor of the same value, at 1 MHz
@@ -431,14 +430,13 @@ let stage_interpolator_ps = stage_interpolator_code0_ps
 if stage_interpolator_mid_ps > stage_interpolator_code0_ps
   let stage_interpolator_ps = stage_interpolator_mid_ps
 end
-let stage_converter_pair_ps = $n_lc/slope_lc*1e12
-let stage_converter_inverter_ps = $n_inv/slope_inv*1e12
-let stage_converter_ps = sqrt(stage_converter_pair_ps^2 + stage_converter_inverter_ps^2)
+let stage_converter_ps = $n_lc/slope_lc*1e12
+let converter_comparator_bound_ps = $n_inv/slope_inv*1e12
 let converter_output_bound_ps = $n_slice/slope_slice*1e12
 let rms_ps = sqrt(stage_divider_ps^2 + stage_buffer_ps^2 + stage_mux_ps^2 + stage_interpolator_ps^2 + stage_converter_ps^2)
 print stage_latch_ps stage_divider_ps stage_buffer_ps stage_mux_ps
 print stage_interpolator_code0_ps stage_interpolator_mid_ps stage_interpolator_ps
-print stage_converter_pair_ps stage_converter_inverter_ps stage_converter_ps converter_output_bound_ps
+print stage_converter_ps converter_comparator_bound_ps converter_output_bound_ps
 print rms_ps
 .endc
 

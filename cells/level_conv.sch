@@ -27,7 +27,7 @@ C {lab_pin.sym} -200 -200 0 0 {name=l11 sel=true lab=VSS}
 T {2/2: IBIAS diode, about 0.55 V at 20 uA} -180 -220 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 -200 0 0 {name=RF
 w=0.5e-6
-l=96e-6
+l=10e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -36,17 +36,17 @@ m=1
 }
 C {lab_pin.sym} 300 -230 0 0 {name=l12 sel=true lab=IBIAS}
 C {lab_pin.sym} 300 -170 0 0 {name=l13 sel=true lab=NG}
-T {rppd 50 kohm with CF: 3 MHz filter on the tail gates} 320 -220 0 0 0.2 0.2 {}
+T {rppd 5.2 kohm with CF: about 2 ns on the tail gates, so rectified drain feedthrough settles at once} 320 -220 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 300 -50 0 0 {name=CF
 model=cap_cmim
-w=26e-6
-l=26e-6
+w=12e-6
+l=12e-6
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 300 -80 0 0 {name=l14 sel=true lab=NG}
 C {lab_pin.sym} 300 -20 0 0 {name=l15 sel=true lab=VSS}
-T {cmim 26 x 26, 1 pF: kT/C at the tail gates} 320 -70 0 0 0.2 0.2 {}
+T {cmim 12 x 12, 0.22 pF: filter time constant} 320 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -220 100 0 0 {name=MTA
 l=2u
 w=2u
