@@ -20,16 +20,18 @@ Each design failure met while building ratiophase, with its cause and the fix.
 - The converter is now two DC-coupled comparators, each an NMOS pair with a PMOS mirror load, fed straight from INP and INN with opposite sign. Each switches where INP crosses INN, so there is no coupling capacitor, replica or slow node in the signal path, and the step reads 0.01 to 0.06 ps. The resistive first stage went with it, because its output common mode fell to 0.45 V at ss_hot and left that pair in triode. The mirror needs 8/0.25 devices, so that Vsg stays near 0.6 V and the pairs keep their drain voltage at ss_cold.
 - With the old chain sizes the new converter gave 51.1 to 52.0% duty. The mirror output rises slowly through the PMOS and falls fast, and the inverter threshold decides which edge wins. A 3/0.13 PMOS in the second stage and a 4.5/0.13 NMOS in the driver bring it to 49.3 to 50.5% over the corners.
 - The jitter estimate is taken as the noise of one node at its DC balance point, integrated from 10 kHz to 1 GHz with the 300 ohm sources made noiseless, divided by the slope of that node where a transient crosses the same level. For the old converter at the slicer input this gave 0.90 ps (0.15 V) and 0.55 ps (0.3 V) at tt. For the comparator output it gives 1.80 ps and 1.33 ps, because the mirror stage has a high gain at low frequency and a slope at the crossing of only 1.2 to 1.6 V/ns. The comparator saturates over most of the input swing, so this linear estimate is in doubt, but it does not show that the new converter meets the 0.25 ps budget.
+- With the DC-coupled converter the whole circuit's output phase drifted by about 0.25 ps every carrier cycle for tens of nanoseconds, which alone put the settling figure at 0.54 LSB. The tail gate filter (50 kohm, 1 pF, 50 ns) integrated the rectified feedthrough of the comparators' swinging tail drains, and the comparators' delay follows their tail current. The filter became 5.2 kohm and 0.22 pF, about 2 ns.
+
 
 ## Testbenches
 
 - The first whole-circuit run stopped with a segmentation fault after 11 s. It loaded two Verilator libraries (the controller and a Verilog code source), and both carry the same symbols. The code source is now an XSPICE d_state machine stepped by UPD, with its sequences in tests/cases. A d_cosim code source under Icarus Verilog gave no output at all on this machine, so it was not used.
 
-<<<<<<< HEAD
 - A whole-circuit run gave a 2168 ps carrier period and a step error of 154 LSB. It had used a stale latch netlist with the new divider levels, because `signoff sim` does not build. Every run now starts after `make all`, as `bash tests/run` does.
-=======
-- The jitter bench first divided the noise at the converter's first inverter outputs, held at their switching point, by the slope of a full edge there, and read about 2 ps. The small-signal gain at the switching point is far above the gain that an edge sees, so the inverters are now taken at their input (the coupling capacitors' far side), and the output figure is printed only as an upper bound.
->>>>>>> jitter
+- The jitter bench first divided the noise at the converter's first inverter outputs, held at their switching point, by the slope of a full edge there, and read about 2 ps. The small-signal gain at the switching point is far above the gain that an edge sees. Since the converter became two DC-coupled comparators, it is taken as its input-referred noise over its input slope, and the figures at its comparator and inverter outputs are printed only as upper bounds.
+- At ss_hot the jitter bench's converter never switched inside the measured window, because its coupling capacitors still held the charge of the ring's start state. The deck starts the interpolator output balanced with `.ic`.
+
+- A whole-circuit run took 13 to 22 minutes for 62 ns. ngspice cuts the truncation tolerance to 1 when XSPICE devices are present, and the 2 ps print step had become the largest step. The decks set `xtrtol=7` and a 5 ps step (10 ps for the 4 LSB function rows, which also use reltol 1e-3), about 2 times faster. KLU gave no gain here, because device evaluation takes nine tenths of the time.
 
 ## Tool traps
 
