@@ -22,6 +22,28 @@ Each design failure met while building ratiophase, with its cause and the fix.
 - The jitter estimate is taken as the noise of one node at its DC balance point, integrated from 10 kHz to 1 GHz with the 300 ohm sources made noiseless, divided by the slope of that node where a transient crosses the same level. For the old converter at the slicer input this gave 0.90 ps (0.15 V) and 0.55 ps (0.3 V) at tt. For the comparator output it gives 1.80 ps and 1.33 ps, because the mirror stage has a high gain at low frequency and a slope at the crossing of only 1.2 to 1.6 V/ns. The comparator saturates over most of the input swing, so this linear estimate is in doubt, but it does not show that the new converter meets the 0.25 ps budget.
 - With the DC-coupled converter the whole circuit's output phase drifted by about 0.25 ps every carrier cycle for tens of nanoseconds, which alone put the settling figure at 0.54 LSB. The tail gate filter (50 kohm, 1 pF, 50 ns) integrated the rectified feedthrough of the comparators' swinging tail drains, and the comparators' delay follows their tail current. The filter became 5.2 kohm and 0.22 pF, about 2 ns.
 
+## Divider
+
+- The first latch (0.1 mA units, 2.5 kohm loads, 3 um pairs) left stages 1 and 2 balanced with a few mV of output, and the ring ran on its own at a 1559 ps period. The cross-coupled loop gain was below 1 at a 0.25 V swing. The units became 0.15 mA with 2.67 kohm loads (0.4 V) and 4 um pairs.
+- With 3.75 um clock devices the divider drew 3.95 mA, because the hard-driven clock pairs of stage 2 and the ring rectify their clock. They were cut to 3 um (3.04 mA).
+- At ff_cold rsil is about 0.68 of nominal, so stage 1 gave only 0.10 V differential peak and could not clock stage 2. Wider cross pairs or 3.2 kohm loads fixed ff_cold but made stage 1 run on its own at ss_hot. The fix was 6 um clock devices on a 2 um diode, for deeper clock modulation, with 45 fF coupling capacitors. The divider then draws 3.54 mA at tt against its 3.2 mA share of the power budget.
+- Coupling capacitors of 15 fF were worse at every corner, because the clock that reaches the gate is the main margin.
+- The ring bench read 4.2 ps of spacing error when measured from 10 ns, because the coupling capacitors were still settling. It measures from 20 ns.
+
+## Buffers, multiplexers and interpolator
+
+- The first filter reached a third harmonic of -28.9 dB but left only 28 mV of rail (0.07 mV/ps), because the buffer filter and the rail were both over-filtered and the multiplexer gain was low. The buffer load became 1 kohm with a 4 kohm rppd into the multiplexer gates, the rail 400 ohm with no fixed capacitor, and the multiplexer pairs 16/0.25 um.
+- At ff_cold rsil falls about 30% and the third harmonic loses about 3 dB, so the rail was designed to about -31 dB at tt. The second pole uses rppd, which drifts little with temperature.
+- The rail load depended on the code, because a conducting unit pair presents about 20 fF of gate capacitance and an idle one about 3 fF. Rail A's crossing moved 204 to 218 ps between 0 and 64 units, which gave -13 to -20 LSB of mid-octant INL. Every unit now carries a 1 x 1.7 um capacitor transistor on each rail, tied to the other steering line, and the rail crossing moves less than 1 ps at tt (3 ps at ss_hot).
+- The idle rail leaked into the output through the pairs' gate-drain overlap and gave a 2.48 LSB step at 63 to 64. A 170 fF capacitor from each rail to the output of the same polarity neutralises it (swept: 86 fF gave 1.70, 170 fF 1.28, 340 fF 1.45 LSB). The step is 0.85 LSB after the fixes below, against about 0.90 for ideal sine rails. These capacitors are cap_cmim and do not track the overlap capacitance over corners.
+- The select switches dropped 69 mV at 20 um and were widened to 40 um.
+- The unit current was 29 uA instead of 25, because the tail drains sit 0.1 V above the diode. The interpolator's diode became 20 um wide, which took its current from 1.87 to 1.58 mA.
+- The capacitor transistors loaded D and DB and stretched the steering overlap to 1.19 ns. Stronger pull-downs (1/0.25 um) bring it to 463 ps.
+
+## Jitter
+
+- The estimate at tt was 0.91 ps and at ss_hot 1.66 ps (jitter bench before the converter change). The amplitude buffer is seven times its 0.1 ps budget: its 249 uV is the kT/C of each 4.7 kohm output rppd on about 130 fF of bus, and the two-pole filter leaves only about 0.13 V peak on that bus (0.35 mV/ps). The multiplexer is two to three and a half times its 0.2 ps budget, because the shaped rail swings only about 0.1 V peak at tt and 64 mV at ss_hot. Both need more swing at the same poles, traded against the third-harmonic row.
+- Case 7 of the design review does not hold for this interpolator. At the mid-octant crossing the rails are only about ±54 mV (tt) and ±27 mV (ss_hot) apart, so the 1.4 um long unit pairs are far from switched, the noise equals that at code 0, and code 0 is the worse case because its slope is lower. Both are still run.
 
 ## Testbenches
 
