@@ -80,6 +80,8 @@ runs in every ``signoff run signoff/ratiophase.toml``.
      - moderate
      - The interpolator's .noise runs at the rail levels of a mid-octant crossing and
        at code 0, and the worse is taken. The budget counts the slope lost at ss_hot.
+       With the shaped rails the mid-octant rails are only about ±54 mV apart at tt,
+       so the unit pairs are far from switched and code 0 is the worse case.
      - row ``jitter``
    * - 8
      - The start-up row had only a floor of 10 uA, so a start-up device that never
@@ -101,7 +103,9 @@ runs in every ``signoff run signoff/ratiophase.toml``.
        long enough to help bows mid-octant INL (3.4 LSB at 0.67 ns) and cuts the rail
        slope.
      - serious
-     - A second pole ahead of the rail, so the rail is filtered twice.
+     - A second pole ahead of the rail, so the rail is filtered twice. The amplitude
+       buffer output is the first pole and feeds multiplexer pairs that stay linear,
+       and the rail is the second.
      - row ``rail_h3`` (bench ``rail``) at every corner
    * - 11
      - Pair offset was budgeted at an unfiltered slope. At the filtered slope of
@@ -111,8 +115,8 @@ runs in every ``signoff run signoff/ratiophase.toml``.
      - serious
      - Pair offsets of both rails are budgeted at the filtered slope, and pair area
        and multiplexer current are scaled together.
-     - rows ``dnl_mismatch`` and ``rail_slope``; a block mismatch run of the
-       interpolator is still to come (signoff/pending)
+     - row ``dnl_mismatch``; the block mismatch run of the rails and unit pairs is
+       still to come (``rail_mismatch`` in signoff/pending)
    * - 12
      - The model takes its eight phases from block runs without mismatch, so divider,
        buffer and multiplexer mismatch, which reflected coding turns into INL, is never
@@ -121,4 +125,5 @@ runs in every ``signoff run signoff/ratiophase.toml``.
      - The eight-phase parameter bench runs through the dividers, buffers and
        multiplexers with fixed-seed mismatch at each corner, and the 3 sigma spacing
        error goes into the model.
-     - row ``model_inl``, still to come with the model (signoff/pending)
+     - row ``model_inl``, still to come with the model (``model`` and
+       ``phase_mismatch`` in signoff/pending)
