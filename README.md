@@ -22,7 +22,32 @@ Two techniques set the design apart. Reflected octant coding keeps multiplexer A
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from transistor-level schematics (no layout is extracted yet) with the controller co-simulated, and comes from one full `signoff run signoff/ratiophase.toml` of the development tree at commit 067ff5d on 2026-12-19 (corners tt, ss_hot, ss_cold, ff_cold). The worst corner is given. Rows marked open are in signoff/pending with their cause.
+
+| Row | Limit | Figure | Worst at | Status |
+|---|---|---|---|---|
+| function_tt, octant walk error | 4 LSB | 1.77 LSB | tt | met |
+| function, 96 to 352 step error | 4 LSB | 2.31 LSB | ss_hot | met |
+| settling after a 180 degree step | 0.5 LSB | 2.47 LSB (0.53 at tt) | ss_hot | open |
+| duty of each output | 45 to 55% | 48.2 to 50.4% | ss_hot | met |
+| power, logic included | 20 mW | 13.96 mW (0.80 mW of it the controller's OpenSTA estimate) | tt | met |
+| dnl, codes 61 to 72 | 0.5 LSB | 5.57 LSB (1.82 at tt, 0.49 at ff_cold) | ss_hot | open |
+| dnl_mismatch, three seeds | 0.5 LSB | 1.99 LSB | tt | open |
+| unit_sigma, 30 seeds | 4% | 1.21% | tt | met |
+| jitter, estimate from .noise | 1.0 ps | 1.61 ps (0.78 at tt) | ss_hot | open |
+| startup, reference current | 10 to 40 uA | 15.95 to 28.1 uA | ss_hot, ff_cold | met |
+| startup_release | 0.2 uA | 5.5e-5 uA | ss_hot | met |
+| logic bench, vectors, reset | 0 failures, 1024 vectors, 0 unknowns | 0, 3112, 0 | RTL | met |
+| model_inl, model_agreement | 4 LSB, 0.2 LSB | no model yet | | open |
+| flow violations and slack | 0, 0 ns | no flow yet | | open |
+
+The project's own rows on block benches all hold at every corner: divider phase spacing 2.32 ps (at most 5), divider swing 380 mV (at least 250), rail third harmonic -29.6 dB (at most -26, ff_cold), level converter duty 49.3 to 50.5% and step settling 0.13 ps, bias output compliance 3.7%. Both planted faults (odd-octant reflection dropped, minimum-length unit tail) were caught.
+
+The largest misses share two causes. At the octant boundary (code 63 to 64) multiplexer A changes input while it carries no unit, but its rail still reaches the output through the unit pairs' overlap capacitance and the neutralising capacitors, so the phase steps back by about 1 to 5 LSB. And after start the interpolator's tail gate node and the divider's clock-pair bias node recover for tens of nanoseconds, so the phase is still drifting when the step is measured. doc/design_notes.md keeps both, with the other design failures.
+
+### Run times
+
+One run of each long bench at tt, as part of the full run above, with eight runs sharing the 8 cores: top 9 minutes, octants 26 minutes, dnl and linearity about 30 minutes each, jitter about 17 minutes. The full run took 43 minutes of wall time (307 CPU minutes), which is over the 40-minute aim for CI and is listed in signoff/pending.
 
 ## Getting started
 
