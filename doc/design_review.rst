@@ -1,11 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it
-and had only the specification, the plan and its locked rows. They worked
-concrete cases by hand and reported only faults they could show with a failing
-case. The plan was changed for each one. A second reading of the plan, also by
-hand and with nothing simulated, added cases 10 to 12.
+The plan was reviewed before any design work, with only the specification, the
+plan and its locked rows to go on. Concrete cases were worked through it, and
+only faults that a failing case could show were kept. The plan was changed for
+each one. A second reading of the plan, with nothing simulated, added cases 10
+to 12.
 
 Each case names the test or run that covers it. A ``signoff sim`` line runs
 with ``signoff sim signoff/ratiophase.toml BENCH --corner CORNER``, and a row

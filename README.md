@@ -47,7 +47,7 @@ The largest misses share two causes. At the octant boundary (code 63 to 64) mult
 
 ### Run times
 
-One run of each long bench at tt, as part of the full run above, with eight runs sharing the 8 cores: top 9 minutes, octants 26 minutes, dnl and linearity about 30 minutes each, jitter about 17 minutes. The full run took 43 minutes of wall time (307 CPU minutes), which is over the 40-minute aim for CI and is listed in signoff/pending.
+One run of each long bench at tt, as part of the full run above, with eight runs sharing the 8 cores: top 9 minutes, octants 26 minutes, dnl and linearity about 30 minutes each, jitter about 17 minutes. The full run took 43 minutes of wall time (307 CPU minutes). One `.ci/run` in a fresh clone of commit 9cfc432, with the same rows, took 40 minutes of wall time (290 CPU minutes) and ended SIGNOFF OPEN with 47 unit tests passed, which leaves no margin on the 40-minute aim, so that aim is listed in signoff/pending.
 
 ## Getting started
 
