@@ -14,6 +14,7 @@ import sys
 from ratiophase import phase, readout
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
 DECK = "benches/dnl.sp"
 GRID_START_PS = 1025.0
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.IGNORECASE)
@@ -50,15 +51,13 @@ def build_deck(header, netlist, root=ROOT):
             cell = handle.readlines()
         if not defined_subcircuits(cell) & have:
             extra.extend(cell)
-    kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.ref",
-                       "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
-    return ([title, f".include {header}\n", f".include {netlist}\n", f".include {kit}\n"]
+    cells_kit = os.path.join(KIT, "libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
+    return ([title, f".include {header}\n", f".include {netlist}\n", f".include {cells_kit}\n"]
             + extra + body)
 
 
 def spiceinit():
-    osdi = sorted(glob.glob(os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2",
-                                         "libs.tech", "ngspice", "osdi", "*.osdi")))
+    osdi = sorted(glob.glob(os.path.join(KIT, "libs.tech", "ngspice", "osdi", "*.osdi")))
     if not osdi:
         raise phase.WaveformError("no OSDI models in the kit")
     return "set num_threads=1\nset ng_nomodcheck\n" + "".join(f"osdi {path}\n" for path in osdi)
