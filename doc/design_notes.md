@@ -1,6 +1,6 @@
 # Design notes
 
-Each design failure met while building ratiophase, with its cause and the fix.
+Each design failure met while building ratiophase, with its cause and the fix. Every figure here is from a transistor-level schematic simulation (no layout is extracted yet) at tt unless a corner is named, made either by the block's own bench under `signoff sim signoff/ratiophase.toml BENCH` or by a scratch deck around that block while it was designed. The figures of the full sign-off run are in README.md.
 
 ## Bias reference
 
@@ -39,6 +39,10 @@ Each design failure met while building ratiophase, with its cause and the fix.
 - The select switches dropped 69 mV at 20 um and were widened to 40 um.
 - The unit current was 29 uA instead of 25, because the tail drains sit 0.1 V above the diode. The interpolator's diode became 20 um wide, which took its current from 1.87 to 1.58 mA.
 - The capacitor transistors loaded D and DB and stretched the steering overlap to 1.19 ns. Stronger pull-downs (1/0.25 um) bring it to 463 ps.
+
+## Whole circuit
+
+- The full sign-off run (README.md) reads 1.82 LSB of DNL at tt and 5.57 LSB at ss_hot, almost all of it at the step from code 63 to 64, where the phase moves back instead of forward. There multiplexer A changes input while it carries no unit, but its rail still reaches the output through the idle unit pairs' overlap capacitance and the 170 fF neutralising capacitors, which were tuned at tt on static codes and do not track over corners. This is not fixed yet and is listed in signoff/pending. A neutraliser built from matched dummy transistors, or a rail that is quiet while its multiplexer changes input, are the candidates.
 
 ## Jitter
 
