@@ -80,7 +80,8 @@ runs in every ``signoff run signoff/ratiophase.toml``.
      - moderate
      - The interpolator's .noise runs at the rail levels of a mid-octant crossing and
        at code 0, and the worse is taken. The budget counts the slope lost at ss_hot.
-       With the shaped rails the mid-octant rails are only about ±54 mV apart at tt,
+       With the shaped rails the mid-octant rails are only about ±54 mV apart at tt
+       (jitter bench, schematic),
        so the unit pairs are far from switched and code 0 is the worse case.
      - row ``jitter``
    * - 8
