@@ -86,7 +86,7 @@ xtlcd3 vdd 0 p135 p315 dummy3p dummy3n tib_lcd3 level_conv
 xdbias vdd 0 vdd dib_ring dib_lbuf dib_llck dib_buf dib_muxa dib_muxb dib_pi dib_lco
 + dib_8 dib_9 dib_10 dib_11 dib_12 bias
 
-* ring latch A1, transparent, at a balanced input
+* ring latch A1 (both of its instances), transparent, at a balanced input
 * Its input pair P315/P135 is held by ideal sources and its clock-pair gates
 * are held at their transparent levels, so the other three latches only load it.
 vlck lck 0 {vdd-0.25}
@@ -95,6 +95,8 @@ vlin315 lp315 0 dc {vdd-0.2} ac 1
 vlin135 lp135 0 {vdd-0.2}
 vlgck xlatch.xa1.gck 0 0.7
 vlgckb xlatch.xa1.gckb 0 0.5
+vlgck2 xlatch.xa1b.gck 0 0.7
+vlgckb2 xlatch.xa1b.gckb 0 0.5
 xlbuf vdd 0 lp0 lp180 lb0 lb180 dib_lbuf trim1 trim0 amp_buffer
 clb0 lb0 0 40f
 clb180 lb180 0 40f

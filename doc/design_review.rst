@@ -128,3 +128,105 @@ runs in every ``signoff run signoff/ratiophase.toml``.
        error goes into the model.
      - row ``model_inl``, still to come with the model (``model`` and
        ``phase_mismatch`` in signoff/pending)
+
+Review of the amended plan
+--------------------------
+
+The first landing's schematic figures at four corners changed the plan's
+budgets and added bias settling, the octant-boundary step, the drawn core, the
+phase model and the CPU plan. The amended plan was read again with only the
+specification, the plan and those figures, and cases were worked by hand with
+nothing simulated. Cases 13 to 21 are the faults that came with a failing case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 34 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - Bringing the buffer, multiplexer and converter jitter terms to 0.4, 0.35 and
+       0.5 ps at ss_hot at the best 1/I scaling roughly doubles their currents,
+       about 7 mW more and 21 mW at tt. There is no headroom left for more swing per
+       pair, and the interpolator's 0.66 ps was left out of the repair.
+     - serious
+     - Recover the slow corner's lost bias current first, with a beta-multiplier
+       resistor that mixes rsil and rppd. Budget each stage from its measured
+       picoseconds per milliampere at ss_hot, raise the rail amplitude as the common
+       lever, and change the twice-filtered bus if 18 mW at tt cannot hold 1.0 ps.
+     - rows ``jitter`` and ``power``; the picoseconds per milliampere of each stage
+       are recorded in doc/design_notes.md
+   * - 14
+     - The random DNL at the thermometer carry was booked at 0.2 LSB. The tail term
+       of 0.056 is one sigma, and 30 pair offsets of 3.1 mV at a 0.38 mV/ps rail give
+       0.47 LSB at 3 sigma, so the random term alone is about 0.5 LSB.
+     - serious
+     - Budget the term at its computed size and bring it to 0.25 LSB at 3 sigma by
+       rail slope and pair area together, both priced as multiplexer current.
+     - row ``carry_mismatch`` (bench ``carry``, ss_cold, ten fixed seeds), row
+       ``dnl_mismatch``
+   * - 15
+     - An off dummy neutraliser is a capacitive path that pulls codes 63 and 65
+       alike, so it cannot move the step. The interp bench with ideal phases, ideal
+       bias and a stand-in converter reads about -0.15 LSB where the ring-driven DNL
+       deck reads -1.82, so most of the path lies outside pi_unit.
+     - serious
+     - Reproduce the step on a block bench with the real converter and phases from
+       the ring, probe the suspects while multiplexer A changes input, and mend the
+       path where it arises.
+     - the ``boundary`` bench at tt and ss_hot, rows ``dnl`` and ``dnl_mismatch``
+   * - 16
+     - A 2 ns rule for every bias node cannot be met. A diode carrying one eighth of
+       the tails' current still gives 7.7 ns at tt and 14 ns at ss_hot, a follower
+       fast enough costs about 3 mA and forms a loop with about 24 degrees of margin,
+       and the bias cell's own gate node is near 17 ns. A 180 degree step moves no
+       unit, so the settling row never sees a unit's kick.
+     - serious
+     - Size each large node against the charge that kicks it and write both beside
+       its devices. Hold start-up (running clock to a phase within 0.1 LSB) to 40 ns
+       in its own row, read held phases only after it, and give any helper loop a
+       stability row.
+     - rows ``start``, ``drift`` and ``settling`` on the ``top`` bench
+   * - 17
+     - The CPU table did not close. With four planted faults it passed the cap, top
+       and octants run from CKP/CKN at about 7 CPU seconds per simulated
+       nanosecond, and the DNL deck grows with extraction and a longer start.
+     - serious
+     - Budget each deck from its measured CPU seconds per simulated nanosecond, and
+       bring the DNL deck to about 8 minutes with a coarser step that one corner
+       shows within 0.02 LSB of the fine one. Benches still share no results.
+     - CI's CPU minutes in README.md, the step comparison in doc/design_notes.md
+   * - 18
+     - The model used one rail waveform for every load, but the rail's pole follows
+       the count of active pairs (a rail crossing moved by 3 ps at ss_hot between 0
+       and 64 units), which shifts DNL by about 0.2 LSB and INL by over 1 LSB.
+     - moderate
+     - Rail waveforms at 0, 32 and 64 active pairs, interpolated on the count.
+     - not built yet: the phase model comes next (``model`` in signoff/pending),
+       then rows ``model_agreement`` and ``model_inl``
+   * - 19
+     - The model's idle-rail term existed only when a rail was empty, while the
+       data show a shift of every code of the octant. Fitted at 63 and 64 it reads
+       +1.8 LSB at the step from 64 to 65.
+     - moderate
+     - The coupling term is weighted by the number of idle pairs on each rail.
+     - not built yet: the phase model comes next (``model`` in signoff/pending),
+       then row ``model_agreement``
+   * - 20
+     - The centroid rule could not be drawn. With the groups of 8 and 4
+       point-symmetric, the four centre cells form two point-symmetric pairs, so the
+       group of 1 and the extra unit cannot sit side by side with the group of 2
+       centred.
+     - moderate
+     - The group of 2 takes (3, 3) and (4, 4), and the group of 1 and the extra unit
+       take (3, 4) and (4, 3).
+     - the placement table of layout/pi_array.py, LVS of signoff/pi_array.toml
+   * - 21
+     - The sigma row was read as one unit's single draw. It is a sigma over 30
+       fixed-seed samples, but a slip in any other unit moves it by only 1/64.
+     - moderate, partly wrong
+     - No change. The sigma bench may print every unit's ratio in each sample.
+     - row ``unit_sigma`` on both configurations

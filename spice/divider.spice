@@ -12,11 +12,16 @@ XMB IBIAS IBIAS VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 XCB IBIAS VSS cap_cmim w=20e-6 l=20e-6 m=1
 
 * latch ring, inverted from B2 back to A1
-* m=2: 0.24 mA a latch at rest, about 0.38 mA under the stage-2 clock
-XA1 VDD VSS P315 P135 IP IN P0 P180 IBIAS cml_latch m=2
-XB1 VDD VSS P0 P180 QP QN P45 P225 IBIAS cml_latch m=2
-XA2 VDD VSS P45 P225 IN IP P90 P270 IBIAS cml_latch m=2
-XB2 VDD VSS P90 P270 QN QP P135 P315 IBIAS cml_latch m=2
+* Two latches in parallel at each place, 0.24 mA at rest and about 0.38 mA under the
+* stage-2 clock. They are separate instances, not m=2, so each draws its own mismatch.
+XA1 VDD VSS P315 P135 IP IN P0 P180 IBIAS cml_latch
+XA1B VDD VSS P315 P135 IP IN P0 P180 IBIAS cml_latch
+XB1 VDD VSS P0 P180 QP QN P45 P225 IBIAS cml_latch
+XB1B VDD VSS P0 P180 QP QN P45 P225 IBIAS cml_latch
+XA2 VDD VSS P45 P225 IN IP P90 P270 IBIAS cml_latch
+XA2B VDD VSS P45 P225 IN IP P90 P270 IBIAS cml_latch
+XB2 VDD VSS P90 P270 QN QP P135 P315 IBIAS cml_latch
+XB2B VDD VSS P90 P270 QN QP P135 P315 IBIAS cml_latch
 .ends ring
 
 * Stage 1 at 3.472 GHz, stage 2 at 1.736 GHz, then the ring at 868 MHz

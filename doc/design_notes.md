@@ -49,6 +49,18 @@ Each design failure met while building ratiophase, with its cause and the fix. E
 - The estimate at tt was 0.91 ps and at ss_hot 1.66 ps (jitter bench before the converter change). The amplitude buffer is seven times its 0.1 ps budget: its 249 uV is the kT/C of each 4.7 kohm output rppd on about 130 fF of bus, and the two-pole filter leaves only about 0.13 V peak on that bus (0.35 mV/ps). The multiplexer is two to three and a half times its 0.2 ps budget, because the shaped rail swings only about 0.1 V peak at tt and 64 mV at ss_hot. Both need more swing at the same poles, traded against the third-harmonic row.
 - Case 7 of the design review does not hold for this interpolator. At the mid-octant crossing the rails are only about ±54 mV (tt) and ±27 mV (ss_hot) apart, so the 1.4 um long unit pairs are far from switched, the noise equals that at code 0, and code 0 is the worse case because its slope is lower. Both are still run.
 
+## Mismatch at the carry and the eight phases
+
+- The ring's latches were m=2 instances, and copies made with `m` share one mismatch draw, so the ring's offsets were half as many as on silicon. Each place in the ring is now two separate latch instances. The jitter bench holds the clock gates of both instances of A1.
+- The first carry bench switched code 71 to 72 in the middle of one transient and read the crossing 3.8 ns later. It read -1.57 LSB at tt against -0.30 LSB 6 ns later, because the 15 moving tails kick the interpolator's bias node, which then recovers over tens of nanoseconds (the crossing moved -7.7, -0.9, -0.4 and -0.2 ps in the periods after the switch). The bench now starts each code from its own operating point with `alterparam` and `reset`, so both codes see the same start, and reads the third period (-0.087 LSB at tt, schematic). Reading the second period instead gave +0.23 LSB, so the start is not yet over there.
+- The carry bench at ss_cold with ten fixed seeds (schematic, development tree of 2026-12-20) gives a sigma of 0.336 LSB for the step from 71 to 72, so 3 sigma is about 1.0 LSB against the 0.25 LSB that the carry row allows. The spread is about 0.39 ps per moving unit, far above the 1.2% tail sigma (0.05 LSB over 15 units), so the unit pairs' offsets dominate: 2.2 mV per 2.2 x 1.4 um device over a rail slope of about 0.18 mV/ps at ss_cold. Rail slope and pair area must grow together by about four times in effect. This is the first recorded attempt, and the row stays on the pending list.
+- The first phase bench read 13.8 ps of spacing error with no mismatch. Two causes were found on probe runs at tt. A rail is still 65 ps off one period after its select moves and 0.2 ps off after two, so the segments were made three periods long. And the rail of the leading phase reads 16 to 17 ps late against the lagging one whichever multiplexer carries it, while the ring (288.0 ps) and the buffers (287.9 ps) keep their spacing, and the offset is the same with every unit on B as at code 32. The rails pull each other through the interpolator, so the bench prints that offset apart (mux_offset_ps) and takes the spacing error within each multiplexer's four phases (0.87 ps at tt without mismatch).
+- The idle steering switches leak at 125 C. In the sigma bench without mismatch the single unit reads 1.22 to 1.24 times the mean unit at ff and ss with 1.08 V and 125 C, because each of the 63 off switches passes about 0.1 uA into the output that the bench reads. Every unit leaks alike in the IP, so this does not move the DNL, and the sigma row runs its mismatch at tt.
+
+## CPU
+
+- The DNL deck (136 ns from the stage-3 ring) was compared at tt on the schematic of the development tree of 2026-12-20, with the same netlist and one thread each: a 5 ps step with reltol 1e-4 took 30,390 time points and read a largest DNL of 1.8242 LSB, a 10 ps step took 19,725 points and read 1.8114 LSB, and a 10 ps step with reltol 1e-3 took 16,650 points and read 1.8132 LSB. Every step of codes 62 to 72 of the last setting lies within 0.015 LSB of the first, so the deck now runs at 10 ps and reltol 1e-3, with about 55% of the time points. The runs shared the machine with other simulations, so their CPU seconds (1326, 1080 and 750) only show the trend.
+
 ## Testbenches
 
 - The first whole-circuit run stopped with a segmentation fault after 11 s. It loaded two Verilator libraries (the controller and a Verilog code source), and both carry the same symbols. The code source is now an XSPICE d_state machine stepped by UPD, with its sequences in tests/cases. A d_cosim code source under Icarus Verilog gave no output at all on this machine, so it was not used.
