@@ -78,20 +78,20 @@ xlc vvdd 0 pip pin outp outn ibl level_conv
 cloadp outp 0 50f
 cloadn outn 0 50f
 
-.option klu
+.option klu reltol=1e-3
 
 .control
 save v(pip) v(pin)
 
 * Each code starts from its own operating point, so both runs see the same start-up
 * kick of the bias nodes, and the difference of their crossings is the step alone.
-tran 5p 7n
+tran 10p 7n
 let dpi = v(pip) - v(pin)
 meas tran t71 when dpi=0 rise=last from=4.6n to=6.95n
 set first = "$&t71"
 alterparam code72=1
 reset
-tran 5p 7n
+tran 10p 7n
 let dpi = v(pip) - v(pin)
 meas tran t72 when dpi=0 rise=last from=4.6n to=6.95n
 

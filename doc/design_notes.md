@@ -57,6 +57,16 @@ Each design failure met while building ratiophase, with its cause and the fix. E
 - The first phase bench read 13.8 ps of spacing error with no mismatch. Two causes were found on probe runs at tt. A rail is still 65 ps off one period after its select moves and 0.2 ps off after two, so the segments were made three periods long. And the rail of the leading phase reads 16 to 17 ps late against the lagging one whichever multiplexer carries it, while the ring (288.0 ps) and the buffers (287.9 ps) keep their spacing, and the offset is the same with every unit on B as at code 32. The rails pull each other through the interpolator, so the bench prints that offset apart (mux_offset_ps) and takes the spacing error within each multiplexer's four phases (0.87 ps at tt without mismatch).
 - The idle steering switches leak at 125 C. In the sigma bench without mismatch the single unit reads 1.22 to 1.24 times the mean unit at ff and ss with 1.08 V and 125 C, because each of the 63 off switches passes about 0.1 uA into the output that the bench reads. Every unit leaks alike in the IP, so this does not move the DNL, and the sigma row runs its mismatch at tt.
 
+## Crossed corners
+
+Each block's shortest bench was run once, outside CI, at four crossings of the specification's ranges: ss at 1.32 V and -40 C with wcs passives (ss_cold_132), ff at 1.08 V and 125 C with bcs passives (ff_hot_108), ss at 1.08 V and 125 C with bcs passives (ss_hot_fastrc), and ff at 1.32 V and -40 C with wcs passives (ff_cold_slowrc). They ran through `signoff sim` on a scratch configuration that holds these corners and the project's rows, without mismatch, and the locked corners were not changed.
+
+| Bench | ss_cold_132 | ff_hot_108 | ss_hot_fastrc | ff_cold_slowrc | Result |
+|---|---|---|---|---|---|
+| divider: spacing, order, swing | 1.81 ps, 287.5 ps, 623 mV | 0.26 ps, 288.2 ps, 550 mV | 0.28 ps, 288.2 ps, 493 mV | 1.70 ps, 287.3 ps, 649 mV | every row met |
+| steer: overlap, crossing level | 493 ps, 1.13 V | 512 ps, 0.88 V | 535 ps, 0.93 V | 483 ps, 1.06 V | D and DB cross high at every crossing |
+| sigma, no mismatch: unit over mean | 1.0001 | 1.2402 | 1.2210 | 1.0001 | off-switch leakage at 125 C, see Mismatch |
+
 ## CPU
 
 - The DNL deck (136 ns from the stage-3 ring) was compared at tt on the schematic of the development tree of 2026-12-20, with the same netlist and one thread each: a 5 ps step with reltol 1e-4 took 30,390 time points and read a largest DNL of 1.8242 LSB, a 10 ps step took 19,725 points and read 1.8114 LSB, and a 10 ps step with reltol 1e-3 took 16,650 points and read 1.8132 LSB. Every step of codes 62 to 72 of the last setting lies within 0.015 LSB of the first, so the deck now runs at 10 ps and reltol 1e-3, with about 55% of the time points. The runs shared the machine with other simulations, so their CPU seconds (1326, 1080 and 750) only show the trend.
