@@ -26,14 +26,16 @@ DEVICES = [
     ("MCB2", "sg13_lv_nmos", 1, 1.7, 1, "D", "BN", "D", 0),
 ]
 
-# gate and strip buses above the row, from the bottom; gates first keeps the poly short
-BUSES = ["AP", "AN", "BP", "BN", "DB", "D", "T", "SA", "SB", "OUTN", "OUTP"]
+# gate and strip buses above the row, from the bottom
+# Gates come first, to keep the poly short, and the steering lines lie between the A and B
+# rails, as SA and SB lie between the outputs, so that no two signal buses couple directly.
+BUSES = ["AP", "AN", "DB", "D", "BP", "BN", "T", "OUTN", "SA", "SB", "OUTP"]
 
 # riser column of each array net, as the gap after that row device
 RISERS = {"DB": "MCA1", "AP": "MCA2", "AN": "MA1", "OUTN": "MA2", "OUTP": "MSB",
           "BP": "MB1", "BN": "MB2", "D": "MCB1"}
 
-RAILS = ["AP", "BP", "AN", "BN"]   # track order: the A and B pairs interleaved
+RAILS = ["AP", "AN", "BP", "BN"]
 GROUPS = 11
 
 # placement of the 8 x 8 units by steering group, row 0 at the bottom
@@ -101,9 +103,11 @@ class Drawing:
         self.square(cell, METAL[level], x, y, PAD)
 
     def vertical(self, cell, metal, x, y0, y1):
-        # a short riser is lengthened to the metal's minimum area
+        # A short riser is lengthened to the metal's minimum area, and drawn as wide as its
+        # pads, which would otherwise leave a notch between them.
         y0, y1 = min(y0, y1), max(y0, y1, min(y0, y1) + 0.4)
-        self.box(cell, metal, x - WIRE / 2, min(y0, y1) - PAD / 2, x + WIRE / 2, max(y0, y1) + PAD / 2)
+        width = PAD if y1 - y0 < 0.6 else WIRE
+        self.box(cell, metal, x - width / 2, y0 - PAD / 2, x + width / 2, y1 + PAD / 2)
 
     def horizontal(self, cell, metal, y, x0, x1):
         self.box(cell, metal, min(x0, x1) - PAD / 2, y - WIRE / 2, max(x0, x1) + PAD / 2, y + WIRE / 2)
@@ -264,13 +268,17 @@ def main():
             if cells[(x, y)] not in seen:
                 seen.append(cells[(x, y)])
         rows_groups.append(seen)
+    # The rail tracks come in pairs (AP with AN, BP with BN), A and B in turn, with a VSS
+    # shield track between pairs, so the two rails being blended do not couple. The
+    # outputs and the bias get shields too.
     steering_slots = 2 * max(len(groups) for groups in rows_groups)
-    slot = {"VBN": 0, "OUTN": 1, "OUTP": 2}
-    first_rail = 3 + steering_slots
+    band = ["VBN", None, "OUTN", None, "OUTP", None] + ["steering"] * steering_slots + [None]
     for level in (3, 2, 1):
-        for index, rail in enumerate(RAILS):
-            slot[(rail, level)] = first_rail + 4 * (3 - level) + index
-    slots = first_rail + 12
+        band += [(RAILS[0], level), (RAILS[1], level), None, (RAILS[2], level), (RAILS[3], level), None]
+    slot = {key: index for index, key in enumerate(band) if key is not None}
+    first_steering = band.index("steering")
+    shields = [index for index, key in enumerate(band) if key is None]
+    slots = len(band)
     top_track = TRACK_START + PITCH * (slots - 1)
     unit_height = max(top_track, bus_y[BUSES[-1]]) + 0.6
 
@@ -294,6 +302,12 @@ def main():
     for x in (-0.8, width + 0.8):
         drawing.vertical(top, "Metal2", x, -3.0, 9 * unit_height + 0.35)
     drawing.label(top, "Metal2", "VSS", -0.8, -3.0)
+    for row in range(1, 9):
+        for key in shields:
+            y = track_y(row, key)
+            drawing.horizontal(top, "Metal3", y, -0.8, width + 0.8)
+            for x in (-0.8, width + 0.8):
+                drawing.via(top, 2, x, y)
 
     # trunks at the sides: steering pairs and bias on the left, outputs on the right
     left = ["VBN"] + [f"{kind}{group}" for group in range(GROUPS) for kind in ("D", "DB")]
@@ -323,14 +337,14 @@ def main():
                 drawing.vertical(top, "Metal2", column, start, track_y(grid_row, slot[net]))
                 drawing.via(top, 2, column, track_y(grid_row, slot[net]))
             for kind in ("D", "DB"):
-                key = 3 + 2 * groups.index(group) + (kind == "DB")
+                key = first_steering + 2 * groups.index(group) + (kind == "DB")
                 column = origin_x + columns[kind]
                 drawing.vertical(top, "Metal2", column, origin_y + bus_y[kind], track_y(grid_row, key))
                 drawing.via(top, 2, column, track_y(grid_row, key))
         for index, group in enumerate(groups):
             last = max(x for x in range(8) if cells[(x, y)] == group)
             for kind in ("D", "DB"):
-                key = 3 + 2 * index + (kind == "DB")
+                key = first_steering + 2 * index + (kind == "DB")
                 to_trunk(f"{kind}{group}", grid_row, key, (last + 1) * unit_width + columns[kind])
 
     for net, x in trunk_x.items():
