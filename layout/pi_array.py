@@ -32,8 +32,11 @@ DEVICES = [
 BUSES = ["AP", "AN", "DB", "D", "BP", "BN", "T", "OUTN", "SA", "SB", "OUTP"]
 
 # riser column of each array net, as the gap after that row device
-RISERS = {"DB": "MCA1", "AP": "MCA2", "AN": "MA1", "OUTN": "MA2", "OUTP": "MSB",
-          "BP": "MB1", "BN": "MB2", "D": "MCB1"}
+# Each rail rises in a gap whose neighbours are no output strip (between the two capacitor
+# transistors, or between the two sources of a pair), because a rail riser beside an
+# output strip adds to the pair's own gate-drain feedthrough.
+RISERS = {"AP": "MCA1", "DB": "MCA2", "AN": "MA1", "OUTN": "MA2", "OUTP": "MSB",
+          "BP": "MB1", "D": "MB2", "BN": "MCB1"}
 
 RAILS = ["AP", "AN", "BP", "BN"]
 GROUPS = 11
