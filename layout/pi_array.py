@@ -27,16 +27,17 @@ DEVICES = [
 ]
 
 # gate and strip buses above the row, from the bottom
-# Gates come first, to keep the poly short, and the steering lines lie between the A and B
-# rails, as SA and SB lie between the outputs, so that no two signal buses couple directly.
-BUSES = ["AP", "AN", "DB", "D", "BP", "BN", "T", "OUTN", "SA", "SB", "OUTP"]
+# Gates come first, to keep the poly short, and quiet nets lie between the rails and between
+# the outputs, so that no two signal buses couple directly.
+BUSES = ["AP", "DB", "AN", "D", "BP", "T", "BN", "OUTN", "SA", "SB", "OUTP"]
 
 # riser column of each array net, as the gap after that row device
 # Each rail rises in a gap whose neighbours are no output strip (between the two capacitor
 # transistors, or between the two sources of a pair), because a rail riser beside an
-# output strip adds to the pair's own gate-drain feedthrough.
-RISERS = {"AP": "MCA1", "DB": "MCA2", "AN": "MA1", "OUTN": "MA2", "OUTP": "MSB",
-          "BP": "MB1", "D": "MB2", "BN": "MCB1"}
+# output strip adds to the pair's own gate-drain feedthrough. Each output rises beside a
+# strip of its own net, never beside the other output.
+RISERS = {"AP": "MCA1", "OUTN": "MCA2", "AN": "MA1", "DB": "MA2", "D": "MSB",
+          "BP": "MB1", "OUTP": "MB2", "BN": "MCB1"}
 
 RAILS = ["AP", "AN", "BP", "BN"]
 GROUPS = 11
@@ -54,6 +55,7 @@ WIRE = 0.26
 PAD = 0.29
 CUT = 0.19
 GAP = 0.8            # between row devices
+WIDE = 1.0           # between rail and output tracks
 TRACK_START = 0.9
 
 LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "Metal1": (8, 0),
@@ -272,21 +274,27 @@ def main():
                 seen.append(cells[(x, y)])
         rows_groups.append(seen)
     # The rail tracks come in pairs (AP with AN, BP with BN), A and B in turn, with a VSS
-    # shield track between pairs, so the two rails being blended do not couple. The
-    # outputs and the bias get shields too.
+    # shield track between pairs, so the two rails being blended do not couple. Rails and
+    # outputs lie 1 um apart, because at the usual pitch each rail took 1.3 pF of wiring,
+    # half of it to its partner, and lost 45% of its swing.
     steering_slots = 2 * max(len(groups) for groups in rows_groups)
-    band = ["VBN", None, "OUTN", None, "OUTP", None] + ["steering"] * steering_slots + [None]
+    band = [("VBN", 0), ("OUTN", WIDE), ("OUTP", WIDE), ("steering", WIDE)]
+    band += [("steering", PITCH)] * (steering_slots - 1) + [(None, WIDE)]
     for level in (3, 2, 1):
-        band += [(RAILS[0], level), (RAILS[1], level), None, (RAILS[2], level), (RAILS[3], level), None]
-    slot = {key: index for index, key in enumerate(band) if key is not None}
-    first_steering = band.index("steering")
-    shields = [index for index, key in enumerate(band) if key is None]
-    slots = len(band)
-    top_track = TRACK_START + PITCH * (slots - 1)
-    unit_height = max(top_track, bus_y[BUSES[-1]]) + 0.6
+        band += [((RAILS[0], level), WIDE), ((RAILS[1], level), WIDE), (None, WIDE),
+                 ((RAILS[2], level), WIDE), ((RAILS[3], level), WIDE), (None, WIDE)]
+    offsets, place = [], TRACK_START
+    for _, space in band:
+        place += space
+        offsets.append(place)
+    keys = [key for key, _ in band]
+    slot = {key: index for index, key in enumerate(keys) if key is not None}
+    first_steering = keys.index("steering")
+    shields = [index for index, key in enumerate(keys) if key is None]
+    unit_height = max(offsets[-1], bus_y[BUSES[-1]]) + 0.6
 
     def track_y(grid_row, key):
-        return grid_row * unit_height + TRACK_START + PITCH * key
+        return grid_row * unit_height + offsets[key]
 
     # units, with a dummy ring
     for row in range(10):
