@@ -1,6 +1,5 @@
 # KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/pi_array.py
 import os
-import re
 
 import pya
 
@@ -141,7 +140,7 @@ def draw_unit(drawing, dummy):
     columns = {}
 
     # tail, on its side, gate contact at its left end
-    name, model, w, l, ng, drain, gate, source, _ = tail
+    _, model, w, l, ng, tail_drain, _, _, _ = tail
     tail_cell = drawing.device(model, w, l, ng)
     gate_column = 0.7
     tail_x, tail_y = gate_column + 0.47, 1.0
@@ -172,9 +171,9 @@ def draw_unit(drawing, dummy):
         top = row_y + w
         for strip_x, net in zip(strips, (left_net, right_net)):
             points.setdefault(net, []).append(("strip", strip_x, top - 0.2))
-            if net == drain_of_tail():
+            if net == tail_drain:
                 drawing.box(cell, "Metal1", strip_x - 0.08, tail_drain_top - 0.1, strip_x + 0.08, row_y + 0.2)
-        for left, bottom, right, ptop in poly:
+        for left, _, right, ptop in poly:
             centre = x + (left + right) / 2
             points.setdefault(gate, []).append(("gate", centre, row_y + ptop, min(right - left, 0.3)))
         width = shapes_of(drawing, device_cell, "Activ")[-1][2]
@@ -227,10 +226,6 @@ def draw_unit(drawing, dummy):
     return cell, unit_width, bus_y, columns, gate_y
 
 
-def drain_of_tail():
-    return DEVICES[0][5]
-
-
 def placement():
     """{(column, row): group} of the 8 x 8 units."""
     cells = {}
@@ -276,7 +271,7 @@ def main():
     # The rail tracks come in pairs (AP with AN, BP with BN), A and B in turn, with a VSS
     # shield track between pairs, so the two rails being blended do not couple. Rails and
     # outputs lie 1 um apart, because at the usual pitch each rail took 1.3 pF of wiring,
-    # half of it to its partner, and lost 45% of its swing.
+    # 0.5 pF of it to its partner, and lost 45% of its swing.
     steering_slots = 2 * max(len(groups) for groups in rows_groups)
     band = [("VBN", 0), ("OUTN", WIDE), ("OUTP", WIDE), ("steering", WIDE)]
     band += [("steering", PITCH)] * (steering_slots - 1) + [(None, WIDE)]
@@ -292,26 +287,31 @@ def main():
     first_steering = keys.index("steering")
     shields = [index for index, key in enumerate(keys) if key is None]
     unit_height = max(offsets[-1], bus_y[BUSES[-1]]) + 0.6
+    dummy_height = bus_y[BUSES[-1]] + 0.6
+
+    def row_y(grid_row):
+        """The dummy rows carry no tracks, so they are only as tall as a unit's devices and buses."""
+        return 0 if grid_row == 0 else dummy_height + (grid_row - 1) * unit_height
 
     def track_y(grid_row, key):
-        return grid_row * unit_height + offsets[key]
+        return row_y(grid_row) + offsets[key]
 
     # units, with a dummy ring
     for row in range(10):
         for column in range(10):
             main = 1 <= row <= 8 and 1 <= column <= 8
             cell = unit if main else dummy
-            top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(um(column * unit_width), um(row * unit_height))))
-    width, height = 10 * unit_width, 10 * unit_height
+            top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(um(column * unit_width), um(row_y(row)))))
+    width = 10 * unit_width
 
     # supply: the unit rails joined at both sides
     for row in range(10):
-        y = row * unit_height
+        y = row_y(row)
         drawing.box(top, "Metal1", -1.2, y + 0.1, width + 1.2, y + 0.6)
         for x in (-0.8, width + 0.8):
             drawing.via(top, 1, x, y + 0.35)
     for x in (-0.8, width + 0.8):
-        drawing.vertical(top, "Metal2", x, -3.0, 9 * unit_height + 0.35)
+        drawing.vertical(top, "Metal2", x, -3.0, row_y(9) + 0.35)
     drawing.label(top, "Metal2", "VSS", -0.8, -3.0)
     for row in range(1, 9):
         for key in shields:
@@ -334,10 +334,10 @@ def main():
 
     for y in range(8):
         grid_row = y + 1
-        origin_y = grid_row * unit_height
+        origin_y = row_y(grid_row)
         groups = rows_groups[y]
         for net in ("VBN", "OUTN", "OUTP"):
-            far = 1 * unit_width + columns[net] if net in ("OUTN", "OUTP") else 8 * unit_width + columns[net]
+            far = (8 if net == "VBN" else 1) * unit_width + columns[net]
             to_trunk(net, grid_row, slot[net], far)
         for x in range(8):
             origin_x = (x + 1) * unit_width
@@ -363,8 +363,7 @@ def main():
         drawing.label(top, "Metal4", net, x, -3.0)
 
     # rails: an H tree in each row, and one up the middle joining the rows
-    middle = 5 * unit_width
-    for index, rail in enumerate(RAILS):
+    for rail in RAILS:
         offset = columns[rail] - unit_width / 2
         leaves = [(x + 1.5) * unit_width + offset for x in range(8)]
         segments, root_x = tree_segments(leaves)
@@ -381,9 +380,8 @@ def main():
                     drawing.vertical(top, "Metal4", join, track, above)
                     drawing.via(top, 3, join, above)
             for leaf in leaves:
-                column = leaf
-                drawing.vertical(top, "Metal2", column, grid_row * unit_height + bus_y[rail], track_y(grid_row, slot[(rail, 3)]))
-                drawing.via(top, 2, column, track_y(grid_row, slot[(rail, 3)]))
+                drawing.vertical(top, "Metal2", leaf, row_y(grid_row) + bus_y[rail], track_y(grid_row, slot[(rail, 3)]))
+                drawing.via(top, 2, leaf, track_y(grid_row, slot[(rail, 3)]))
             root_y = track_y(grid_row, slot[(rail, 1)])
             drawing.via(top, 3, root_x, root_y)
             drawing.via(top, 4, root_x, root_y)
@@ -402,7 +400,8 @@ def main():
 
     os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
     layout.write(OUTPUT)
-    print(f"pi_array: {width:.2f} x {height:.2f} um, unit {unit_width:.2f} x {unit_height:.2f} um, {OUTPUT}")
+    box = top.dbbox()
+    print(f"pi_array: {box.width():.2f} x {box.height():.2f} um, unit pitch {unit_width:.2f} x {unit_height:.2f} um, {OUTPUT}")
 
 
 main()
