@@ -1,6 +1,6 @@
 # Design notes
 
-Each design failure met while building ratiophase, with its cause and the fix. Every figure here is from a transistor-level schematic simulation (no layout is extracted yet) at tt unless a corner is named, made either by the block's own bench under `signoff sim signoff/ratiophase.toml BENCH` or by a scratch deck around that block while it was designed. The figures of the full sign-off run are in README.md.
+Each design failure met while building ratiophase, with its cause and the fix. Every figure here is from a transistor-level schematic simulation at tt unless a corner is named (the drawn unit array's section excepted, whose figures are from its extracted layout), made either by the block's own bench under `signoff sim signoff/ratiophase.toml BENCH` or by a scratch deck around that block while it was designed. The figures of the full sign-off run are in README.md.
 
 ## Bias reference
 
@@ -40,6 +40,58 @@ Each design failure met while building ratiophase, with its cause and the fix. E
 - The unit current was 29 uA instead of 25, because the tail drains sit 0.1 V above the diode. The interpolator's diode became 20 um wide, which took its current from 1.87 to 1.58 mA.
 - The capacitor transistors loaded D and DB and stretched the steering overlap to 1.19 ns. Stronger pull-downs (1/0.25 um) bring it to 463 ps.
 
+## Drawn unit array
+
+layout/pi_array.py draws pi_array with the kit's PCells into build/layout/pi_array.gds (`make layout`). The 64 units sit on a 29.01 x 31.00 um pitch in an 8 x 8 grid, inside a ring of dummy units, and the cell is 308.2 x 275.3 um (84,848 um²) with the trunks at its sides. In each unit the tail lies on its side at the bottom, over a substrate tie that joins the neighbours' by abutment, and the other ten devices stand in one row above it. Every gate in the row reaches a stack of Metal1 buses above it through its own poly, and every drain and source through a Metal2 riser. The script draws the unit from a table of its devices and compares the table with build/xschem/pi_unit.spice first, so a device added to the schematic stops the build until it is placed.
+
+Each row carries its tracks on Metal3. Each rail is an H tree of three levels along every row, joined by Metal4 stubs, and a second H tree on Metal5 up the middle of the array joins the rows, so every unit is the same length from the rail's label at the array centre. The rail tracks lie in pairs (AP beside AN, BP beside BN), the A and B pairs in turn with a VSS shield track between them. D and DB of each group in a row run side by side to Metal4 trunks on the left, with VBN, and OUTP and OUTN run to trunks on the right. Every terminal of a dummy unit is tied to VSS, so signoff's LVS drops the dummies as shorted devices and matches the 704 others.
+
+Groups by place (column 0 at the left, row 0 at the bottom):
+
+| Row | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| 7 | D9 | D8 | D7 | D6 | D6 | D5 | D4 | D3 |
+| 6 | D6 | D5 | D4 | D3 | D3 | D9 | D8 | D7 |
+| 5 | D9 | D8 | D2 | D7 | D6 | D2 | D5 | D4 |
+| 4 | D5 | D4 | D3 | D0 | D1 | D9 | D8 | D7 |
+| 3 | D7 | D8 | D9 | D1 | D10 | D3 | D4 | D5 |
+| 2 | D4 | D5 | D2 | D6 | D7 | D2 | D8 | D9 |
+| 1 | D7 | D8 | D9 | D3 | D3 | D4 | D5 | D6 |
+| 0 | D3 | D4 | D5 | D6 | D6 | D7 | D8 | D9 |
+
+Wiring capacitance of the extracted array, from Magic's capacitance-only extraction:
+
+| Net | Total | Of which |
+|---|---|---|
+| AP, AN, BP, BN | 0.62 to 0.70 pF | 0.15 pF to the partner rail, 0.32 to 0.39 pF to VSS, under 6 fF to either rail of the other pair |
+| OUTP, OUTN | 0.53 to 0.58 pF | 0.15 pF to each other, under 18 fF to any rail |
+| VBN | 0.51 pF | |
+| D and DB of a group of eight | 0.44 to 0.59 pF | 0.21 to 0.27 pF between D and DB |
+| D and DB of a single unit | 0.09 to 0.11 pF | |
+
+The schematic decks carried estimates of 40 fF on each rail and output and 10 fF on each steering line. These are gone from spice/interpolator.spice, and every deck that includes spice/pi_array.spice simulates the extracted array instead. The rail bench shows what the rail wiring costs: each rail swings 92 mV at tt on the extracted array against 123 mV on the schematic, with a slope of 0.24 mV/ps against 0.32, while the third harmonic stays at -33.4 dB. On the interp bench at tt the step from code 63 to 64 reads 0.94 LSB on the extracted array against 0.86 LSB on the schematic without wire estimates, the INL at codes 16, 32 and 48 reads -1.39, -0.77 and 0.31 LSB against -1.62, -1.49 and -0.32 LSB, and the output crossing comes 160 ps later. The steer bench still loads each steering driver with 10 fF of wire.
+
+One `signoff run -j 1 signoff/pi_array.toml` of the final drawing ended in SIGNOFF PASS after 2 minutes 53 seconds:
+
+| Check | Result | Run time |
+|---|---|---|
+| DRC, kit's KLayout deck on one thread | no violation | 42 s |
+| LVS | 704 devices and 30 ports match | 7 s |
+| pex | 8116 fF of wiring | 7 s |
+| unit_sigma, tt, 30 fixed-seed samples, extracted array | 1.20% of the mean (at most 4%) | 161 s on one core |
+| fault crossed_steering_pair | caught by LVS | 12 s |
+
+`make layout` takes about 5 s, and `signoff extract signoff/pi_array.toml pi_array` about 9 s.
+
+- The first placement mirrored group 10's centre cell through the centre, so group 10 had two units and group 0 none. The script counts each group's units and stopped. Group 0 is now set after the mirroring.
+- The first DRC run found 430 minimum-area errors: the tail's gate pad on Metal1 (0.084 um² against 0.09), Metal2 via pads in the dummy units where no riser met them, the Metal4 pads of the stacked vias at the tree roots, and risers shorter than about 0.4 um. The gate pad is longer, the dummies leave out those vias, the stacked vias get 0.4 um Metal4 pads, and a short riser is lengthened.
+- The next run found 40 Metal2 notches, 0.02 um high, where a riser's two pads were 0.31 um apart and 0.03 um wider than the riser. A riser shorter than 0.6 um is now drawn as wide as its pads.
+- The first routing ordered each level's rail tracks AP, BP, AN, BN at a 0.5 um pitch. The extraction gave 0.41 to 0.44 pF between rails of different pairs, so the two rails being blended were coupled directly. With the pairs side by side and a VSS shield between them this fell under 6 fF, but each rail still took 1.3 pF, 0.5 pF of it to its partner, which counts twice for a differential swing, and the rail bench swing at tt fell to 67 mV. The rail and output tracks are now 1 um apart, which brought each rail to 0.62 to 0.70 pF and the swing to 92 mV.
+- A rail riser beside an output strip riser coupled 47 fF from AP to OUTN and 38 fF from BN to OUTP, in the same sense as the pairs' own gate-drain overlap that the 170 fF neutralising capacitors were tuned against. Each rail now rises between two capacitor-transistor strips or between the two sources of its pair, and those couplings are 13 and 18 fF. Moving each output riser beside a strip of its own net took the OUTP to OUTN coupling from 255 to 147 fF.
+- Putting the lowest rail level and the outputs at the bottom of the track band, beside their buses, shortened the unit risers by 4 to 7 um but moved each rail's and output's capacitance by only -3 to +9%, so that order was not kept.
+- On the sigma bench at tt the first drawn array read a unit_sigma of 0.91%, against 1.21% on the schematic with the same 30 seeds, and the final one reads 1.20% with the same devices. The kit draws each device's mismatch in netlist order, and each extraction holds the devices in its own order, with the 396 dummy devices among them, so every run draws different samples. Thirty samples give sigma only to about 13%.
+- Magic puts the whole diffusion of a net whose devices have source and drain joined (the capacitor transistors on D and DB, and the dummies) on one device and gives the others as = 0. The kit's wrapper computes the junction areas itself when as is zero, so those devices count their diffusion twice in simulation, which adds a little capacitance to the D and DB lines. This touches 234 of the 256 capacitor transistors. The other 470 devices carry Magic's own areas.
+
 ## Whole circuit
 
 - The full sign-off run (README.md) reads 1.82 LSB of DNL at tt and 5.57 LSB at ss_hot, almost all of it at the step from code 63 to 64, where the phase moves back instead of forward. There multiplexer A changes input while it carries no unit, but its rail still reaches the output through the idle unit pairs' overlap capacitance and the 170 fF neutralising capacitors, which were tuned at tt on static codes and do not track over corners. This is not fixed yet and is listed in signoff/pending. A neutraliser built from matched dummy transistors, or a rail that is quiet while its multiplexer changes input, are the candidates.
@@ -69,4 +121,5 @@ Each design failure met while building ratiophase, with its cause and the fix. E
 - A Verilator model in d_cosim never sees an asynchronous reset that is already low at time zero, because no falling edge occurs, and its outputs stay at zero until the first clock edge. The whole-circuit decks start with RSTN high and pull it low at 0.1 ns.
 - A `save` list in a control block holds for every later analysis too, so a `noise` or `op` after the transient saves nothing ("no data saved for Noise analysis"). The jitter bench clears it with `delete all` before its noise runs.
 - The input source named in a `noise` command needs an AC value, or the analysis is aborted.
+- KLayout in batch mode (`klayout -zz -r`) ends with exit code 0 and prints nothing when the script raises SystemExit with a message, so the layout script raises RuntimeError, which fails make.
 - `$&vector` gives six significant digits, and `set $name = "$&$name"` does not expand, so each kept value is set on its own line.
