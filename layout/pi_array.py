@@ -7,36 +7,37 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUTPUT = os.path.join(ROOT, "build", "layout", "pi_array.gds")
 UNIT_NETLIST = os.path.join(ROOT, "build", "xschem", "pi_unit.spice")
 
-# unit devices, in drawing order
-# The first device is the tail, drawn turned on its side under the others. The rest stand
-# in one row; flip puts the source on the left.
+# unit devices
+# The tail stands at the left, as tall as the unit's two rows, and the other devices stand
+# in two rows beside it: the A side below and the B side above. flip puts the source on the left.
 DEVICES = [
-    # name, model, w, l, ng, drain, gate, source, flip
-    ("MT", "sg13_lv_nmos", 22, 1.2, 1, "T", "VBN", "VSS", 0),
-    ("MCA1", "sg13_lv_nmos", 1, 1.7, 1, "DB", "AP", "DB", 0),
-    ("MCA2", "sg13_lv_nmos", 1, 1.7, 1, "DB", "AN", "DB", 0),
-    ("MA1", "sg13_lv_nmos", 2.2, 1.4, 1, "OUTN", "AP", "SA", 0),
-    ("MA2", "sg13_lv_nmos", 2.2, 1.4, 1, "OUTP", "AN", "SA", 1),
-    ("MSA", "sg13_lv_nmos", 1, 0.13, 1, "SA", "DB", "T", 0),
-    ("MSB", "sg13_lv_nmos", 1, 0.13, 1, "SB", "D", "T", 1),
-    ("MB1", "sg13_lv_nmos", 2.2, 1.4, 1, "OUTN", "BP", "SB", 0),
-    ("MB2", "sg13_lv_nmos", 2.2, 1.4, 1, "OUTP", "BN", "SB", 1),
-    ("MCB1", "sg13_lv_nmos", 1, 1.7, 1, "D", "BP", "D", 0),
-    ("MCB2", "sg13_lv_nmos", 1, 1.7, 1, "D", "BN", "D", 0),
+    # name, model, w, l, ng, drain, gate, source, row, flip
+    ("MT", "sg13_lv_nmos", 22, 1.2, 1, "T", "VBN", "VSS", 0, 0),
+    ("MCA1", "sg13_lv_nmos", 1, 1.7, 1, "DB", "AP", "DB", 1, 0),
+    ("MCA2", "sg13_lv_nmos", 1, 1.7, 1, "DB", "AN", "DB", 1, 0),
+    ("MA1", "sg13_lv_nmos", 2.2, 1.4, 1, "OUTN", "AP", "SA", 1, 0),
+    ("MA2", "sg13_lv_nmos", 2.2, 1.4, 1, "OUTP", "AN", "SA", 1, 1),
+    ("MSA", "sg13_lv_nmos", 1, 0.13, 1, "SA", "DB", "T", 1, 0),
+    ("MSB", "sg13_lv_nmos", 1, 0.13, 1, "SB", "D", "T", 2, 1),
+    ("MB1", "sg13_lv_nmos", 2.2, 1.4, 1, "OUTN", "BP", "SB", 2, 0),
+    ("MB2", "sg13_lv_nmos", 2.2, 1.4, 1, "OUTP", "BN", "SB", 2, 1),
+    ("MCB1", "sg13_lv_nmos", 1, 1.7, 1, "D", "BP", "D", 2, 0),
+    ("MCB2", "sg13_lv_nmos", 1, 1.7, 1, "D", "BN", "D", 2, 0),
 ]
 
-# gate and strip buses above the row, from the bottom
+# gate and strip buses above each row, from the bottom
 # Gates come first, to keep the poly short, and quiet nets lie between the rails and between
 # the outputs, so that no two signal buses couple directly.
-BUSES = ["AP", "DB", "AN", "D", "BP", "T", "BN", "OUTN", "SA", "SB", "OUTP"]
+BUSES = {1: ["AP", "DB", "AN", "T", "OUTN", "SA", "OUTP"],
+         2: ["BP", "D", "BN", "T", "OUTN", "SB", "OUTP"]}
 
-# riser column of each array net, as the gap after that row device
+# riser column of each array net in each row, as the gap after that device
 # Each rail rises in a gap whose neighbours are no output strip (between the two capacitor
 # transistors, or between the two sources of a pair), because a rail riser beside an
 # output strip adds to the pair's own gate-drain feedthrough. Each output rises beside a
-# strip of its own net, never beside the other output.
-RISERS = {"AP": "MCA1", "OUTN": "MCA2", "AN": "MA1", "DB": "MA2", "D": "MSB",
-          "BP": "MB1", "OUTP": "MB2", "BN": "MCB1"}
+# strip of its own net where it can.
+RISERS = {1: {"AP": "MCA1", "OUTN": "MCA2", "AN": "MA1", "DB": "MA2", "OUTP": "MSA"},
+          2: {"OUTN": "MSB", "BP": "MB1", "OUTP": "MB2", "BN": "MCB1", "D": "MCB2"}}
 
 RAILS = ["AP", "AN", "BP", "BN"]
 GROUPS = 11
@@ -55,7 +56,6 @@ PAD = 0.29
 CUT = 0.19
 GAP = 0.8            # between row devices
 WIDE = 1.0           # between rail and output tracks
-TRACK_START = 0.9
 
 LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "Metal1": (8, 0),
           "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0),
@@ -76,7 +76,7 @@ def check_against_netlist():
         found[words[0][1:]] = (words[5], float(values["w"].rstrip("u")), float(values["l"].rstrip("u")),
                                int(values["ng"]), words[1], words[2], words[3], words[4])
     drawn = {name: (model, w, l, ng, drain, gate, source, "VSS")
-             for name, model, w, l, ng, drain, gate, source, _ in DEVICES}
+             for name, model, w, l, ng, drain, gate, source, _, _ in DEVICES}
     if found != drawn:
         raise RuntimeError(f"pi_unit differs from the drawn table: schematic {sorted(set(found.items()) - set(drawn.items()))}, "
                          f"drawn {sorted(set(drawn.items()) - set(found.items()))}")
@@ -133,54 +133,59 @@ def shapes_of(drawing, cell, layer):
                   for box in [box.bbox()])
 
 
-def draw_unit(drawing, dummy):
+ROW_Y = 1.0        # bottom of the tail and of the A row
+
+
+def bus_levels(row, row_y):
+    """{net: y} of a row's buses."""
+    tallest = max(device[2] for device in DEVICES if device[8] == row)
+    return {net: row_y + tallest + 0.8 + PITCH * level for level, net in enumerate(BUSES[row])}
+
+
+def draw_unit(drawing, dummy, row2_y):
     """One unit cell. A dummy has every bus tied to the rail, so each of its devices is shorted."""
     cell = drawing.layout.create_cell("pi_unit_dummy" if dummy else "pi_unit")
-    tail, *row = DEVICES
-    columns = {}
+    _, model, w, l, ng, tail_drain, _, _, _, _ = DEVICES[0]
 
-    # tail, on its side, gate contact at its left end
-    _, model, w, l, ng, tail_drain, _, _, _ = tail
+    # tail, standing, gate contact above it
+    tail_x = 0.4
     tail_cell = drawing.device(model, w, l, ng)
-    gate_column = 0.7
-    tail_x, tail_y = gate_column + 0.47, 1.0
-    cell.insert(pya.CellInstArray(tail_cell.cell_index(), pya.Trans(pya.Trans.R90, um(tail_x + w), um(tail_y))))
-    length = l + 0.68
-    drawing.box(cell, "GatPoly", tail_x - 0.62, tail_y + 0.34, tail_x, tail_y + 0.34 + l)
-    gate_y = tail_y + length / 2
-    drawing.square(cell, "Cont", gate_column, gate_y, 0.16)
-    drawing.via(cell, 1, gate_column, gate_y)
-    drawing.box(cell, "Metal1", gate_column - PAD / 2, gate_y - 0.3, gate_column + PAD / 2, gate_y + PAD / 2)
-    columns["VBN"] = gate_column
-    tail_drain_top = tail_y + length - 0.07
+    cell.insert(pya.CellInstArray(tail_cell.cell_index(), pya.Trans(um(tail_x), um(ROW_Y))))
+    source_x, drain_x = [tail_x + (left + right) / 2 for left, _, right, _ in shapes_of(drawing, tail_cell, "Metal1")]
+    gate_x = tail_x + 0.34 + l / 2
+    tail_top = ROW_Y + w
+    gate_y = tail_top + 0.6
+    drawing.box(cell, "GatPoly", gate_x - l / 2, tail_top, gate_x + l / 2, gate_y + 0.3)
+    drawing.square(cell, "Cont", gate_x, gate_y, 0.16)
+    drawing.via(cell, 1, gate_x, gate_y)
+    drawing.box(cell, "Metal1", gate_x - PAD / 2, gate_y - PAD / 2, gate_x + PAD / 2, gate_y + 0.3)
+    drawing.box(cell, "Metal1", source_x - 0.08, 0.4, source_x + 0.08, ROW_Y + 0.2)
 
-    # rail: substrate tie and the tail source
-    drawing.box(cell, "Metal1", tail_x, 0.1, tail_x + w, tail_y + 0.23)
-
-    # row devices, bottoms aligned
-    row_y = tail_drain_top + 0.9
-    x = gate_column + 0.65
-    points = {}
-    gaps = {}
-    for name, model, w, l, ng, drain, gate, source, flip in row:
-        device_cell = drawing.device(model, w, l, ng)
-        cell.insert(pya.CellInstArray(device_cell.cell_index(), pya.Trans(um(x), um(row_y))))
-        strips = [x + (left + right) / 2 for left, _, right, _ in shapes_of(drawing, device_cell, "Metal1")]
-        poly = shapes_of(drawing, device_cell, "GatPoly")
-        left_net, right_net = (source, drain) if flip else (drain, source)
-        top = row_y + w
-        for strip_x, net in zip(strips, (left_net, right_net)):
-            points.setdefault(net, []).append(("strip", strip_x, top - 0.2))
-            if net == tail_drain:
-                drawing.box(cell, "Metal1", strip_x - 0.08, tail_drain_top - 0.1, strip_x + 0.08, row_y + 0.2)
-        for left, _, right, ptop in poly:
-            centre = x + (left + right) / 2
-            points.setdefault(gate, []).append(("gate", centre, row_y + ptop, min(right - left, 0.3)))
-        width = shapes_of(drawing, device_cell, "Activ")[-1][2]
-        gaps[name] = x + width + GAP / 2
-        x += width + GAP
-    tie_column = x - GAP / 2
+    # rows, bottoms aligned
+    first_x = tail_x + shapes_of(drawing, tail_cell, "Activ")[-1][2] + GAP
+    points, gaps, bus_y, row_top, row_end = {}, {}, {}, {}, 0
+    for row, row_y in ((1, ROW_Y), (2, row2_y)):
+        x = first_x
+        bus_y[row] = bus_levels(row, row_y)
+        for name, model, w, l, ng, drain, gate, source, device_row, flip in DEVICES:
+            if device_row != row:
+                continue
+            device_cell = drawing.device(model, w, l, ng)
+            cell.insert(pya.CellInstArray(device_cell.cell_index(), pya.Trans(um(x), um(row_y))))
+            strips = [x + (left + right) / 2 for left, _, right, _ in shapes_of(drawing, device_cell, "Metal1")]
+            left_net, right_net = (source, drain) if flip else (drain, source)
+            for strip_x, net in zip(strips, (left_net, right_net)):
+                points.setdefault((row, net), []).append(("strip", strip_x, row_y + w - 0.2))
+            for left, _, right, top in shapes_of(drawing, device_cell, "GatPoly"):
+                points.setdefault((row, gate), []).append(("gate", x + (left + right) / 2, row_y + top, min(right - left, 0.3)))
+            width = shapes_of(drawing, device_cell, "Activ")[-1][2]
+            gaps[(row, name)] = x + width + GAP / 2
+            x += width + GAP
+        row_top[row] = bus_y[row][BUSES[row][-1]]
+        row_end = max(row_end, x)
+    tie_column = row_end - GAP / 2
     unit_width = tie_column + 0.6
+    columns = {(row, net): gaps[(row, after)] for row, nets in RISERS.items() for net, after in nets.items()}
 
     # substrate tie along the bottom, joined to the neighbours' by abutment
     drawing.box(cell, "Metal1", 0, 0.1, unit_width, 0.6)
@@ -191,39 +196,45 @@ def draw_unit(drawing, dummy):
         drawing.square(cell, "Cont", contact, 0.35, 0.16)
         contact += 0.5
 
-    # buses
-    bus_y0 = row_y + max(device[2] for device in row) + 0.8
-    bus_y = {net: bus_y0 + PITCH * level for level, net in enumerate(BUSES)}
-    for net, gap_of in RISERS.items():
-        columns[net] = gaps[gap_of]
-    for net in BUSES:
-        xs = []
-        for point in points.get(net, []):
-            if point[0] == "strip":
-                _, strip_x, strip_y = point
-                drawing.via(cell, 1, strip_x, strip_y)
-                drawing.vertical(cell, "Metal2", strip_x, strip_y, bus_y[net])
-                drawing.via(cell, 1, strip_x, bus_y[net])
-                xs.append(strip_x)
-            else:
-                _, gate_x, poly_top, width = point
-                drawing.box(cell, "GatPoly", gate_x - width / 2, poly_top - 0.05, gate_x + width / 2, bus_y[net])
-                drawing.square(cell, "GatPoly", gate_x, bus_y[net], 0.3)
-                drawing.square(cell, "Cont", gate_x, bus_y[net], 0.16)
-                xs.append(gate_x)
-        if net in columns and not dummy:
-            xs.append(columns[net])
-            drawing.via(cell, 1, columns[net], bus_y[net])
-        if dummy:
-            xs += [gate_column, tie_column]
-            drawing.via(cell, 1, tie_column, bus_y[net])
-        drawing.horizontal(cell, "Metal1", bus_y[net], min(xs), max(xs))
+    # buses; the tail drain joins the A row's bus where it passes, and the B row's by a riser
+    for row in (1, 2):
+        for net in BUSES[row]:
+            y = bus_y[row][net]
+            xs = []
+            for point in points.get((row, net), []):
+                if point[0] == "strip":
+                    _, strip_x, strip_y = point
+                    drawing.via(cell, 1, strip_x, strip_y)
+                    drawing.vertical(cell, "Metal2", strip_x, strip_y, y)
+                    drawing.via(cell, 1, strip_x, y)
+                    xs.append(strip_x)
+                else:
+                    _, x, poly_top, width = point
+                    drawing.box(cell, "GatPoly", x - width / 2, poly_top - 0.05, x + width / 2, y)
+                    drawing.square(cell, "GatPoly", x, y, 0.3)
+                    drawing.square(cell, "Cont", x, y, 0.16)
+                    xs.append(x)
+            if net == tail_drain:
+                xs.append(drain_x)
+                if y > tail_top - 0.3:
+                    drawing.via(cell, 1, drain_x, tail_top - 0.3)
+                    drawing.vertical(cell, "Metal2", drain_x, tail_top - 0.3, y)
+                    drawing.via(cell, 1, drain_x, y)
+            if (row, net) in columns and not dummy:
+                xs.append(columns[(row, net)])
+                drawing.via(cell, 1, columns[(row, net)], y)
+            if dummy:
+                xs.append(tie_column)
+                drawing.via(cell, 1, tie_column, y)
+                if net == BUSES[2][-1] and row == 2:
+                    xs.append(gate_x)
+            drawing.horizontal(cell, "Metal1", y, min(xs), max(xs))
     if dummy:
         drawing.via(cell, 1, tie_column, 0.35)
-        drawing.vertical(cell, "Metal2", tie_column, 0.35, bus_y[BUSES[-1]])
-        drawing.vertical(cell, "Metal2", gate_column, gate_y, bus_y[BUSES[-1]])
-        drawing.via(cell, 1, gate_column, bus_y[BUSES[-1]])
-    return cell, unit_width, bus_y, columns, gate_y
+        drawing.vertical(cell, "Metal2", tie_column, 0.35, row_top[2])
+        drawing.vertical(cell, "Metal2", gate_x, gate_y, row_top[2])
+        drawing.via(cell, 1, gate_x, row_top[2])
+    return cell, unit_width, bus_y, columns, (gate_x, gate_y), row_top
 
 
 def placement():
@@ -255,12 +266,7 @@ def main():
     check_against_netlist()
     drawing = Drawing()
     layout = drawing.layout
-    unit, unit_width, bus_y, columns, gate_y = draw_unit(drawing, dummy=False)
-    dummy, *_ = draw_unit(drawing, dummy=True)
-    top = layout.create_cell("pi_array")
     cells = placement()
-
-    # row tracks
     rows_groups = []
     for y in range(8):
         seen = []
@@ -268,33 +274,52 @@ def main():
             if cells[(x, y)] not in seen:
                 seen.append(cells[(x, y)])
         rows_groups.append(seen)
-    # The rail tracks come in pairs (AP with AN, BP with BN), A and B in turn, with a VSS
-    # shield track between pairs, so the two rails being blended do not couple. Rails and
-    # outputs lie 1 um apart, because at the usual pitch each rail took 1.3 pF of wiring,
-    # 0.5 pF of it to its partner, and lost 45% of its swing.
+
+    # row tracks
+    # Each rail pair (AP with AN, BP with BN) runs over its own row and at its own end of the
+    # band between the rows, with a VSS shield track between it and the outputs and steering
+    # lines, so the two rails being blended do not couple. Rails and outputs lie 1 um apart,
+    # because at the usual pitch each rail took 1.3 pF of wiring, 0.5 pF of it to its partner,
+    # and lost 45% of its swing. A rail track laid over the other row's gates and buses
+    # coupled 40 fF from A to B. The A row's risers end below the B row, and the B row's
+    # above the A row's buses, so the risers of the two rows never meet.
     steering_slots = 2 * max(len(groups) for groups in rows_groups)
-    band = [("VBN", 0), ("OUTN", WIDE), ("OUTP", WIDE), ("steering", WIDE)]
-    band += [("steering", PITCH)] * (steering_slots - 1) + [(None, WIDE)]
-    for level in (3, 2, 1):
-        band += [((RAILS[0], level), WIDE), ((RAILS[1], level), WIDE), (None, WIDE),
-                 ((RAILS[2], level), WIDE), ((RAILS[3], level), WIDE), (None, WIDE)]
-    offsets, place = [], TRACK_START
-    for _, space in band:
-        place += space
-        offsets.append(place)
-    keys = [key for key, _ in band]
-    slot = {key: index for index, key in enumerate(keys) if key is not None}
-    first_steering = keys.index("steering")
-    shields = [index for index, key in enumerate(keys) if key is None]
-    unit_height = max(offsets[-1], bus_y[BUSES[-1]]) + 0.6
-    dummy_height = bus_y[BUSES[-1]] + 0.6
+    low = [((RAILS[0], 2), 0), ((RAILS[1], 2), WIDE), ((RAILS[0], 1), 2 * WIDE), ((RAILS[1], 1), WIDE)]
+    middle = [(None, 0), ((RAILS[0], 3), WIDE), ((RAILS[1], 3), WIDE), (None, WIDE), ("OUTN", WIDE), ("OUTP", WIDE),
+              (None, WIDE), ("steering", WIDE)] + [("steering", PITCH)] * (steering_slots - 1)
+    middle += [(None, WIDE), ((RAILS[2], 3), WIDE), ((RAILS[3], 3), WIDE), (None, WIDE)]
+    high = [((RAILS[2], 2), 0), ((RAILS[3], 2), WIDE), ((RAILS[2], 1), 2 * WIDE), ((RAILS[3], 1), WIDE),
+            ("VBN", WIDE)]
+    band, offsets = [], []
+    a_top = bus_levels(1, ROW_Y)[BUSES[1][-1]]
+    for part, start in ((low, ROW_Y + 0.4), (middle, a_top + 0.6), (high, None)):
+        if start is None:
+            row2_y = offsets[-1] + 0.5
+            start = row2_y + 1.0
+        place = start
+        for key, space in part:
+            place += space
+            band.append(key)
+            offsets.append(place)
+    slot = {key: index for index, key in enumerate(band) if key is not None}
+    first_steering = band.index("steering")
+    shields = [index for index, key in enumerate(band) if key is None]
+
+    unit, unit_width, bus_y, columns, (gate_x, gate_y), row_top = draw_unit(drawing, False, row2_y)
+    dummy, *_ = draw_unit(drawing, True, row2_y)
+    top = layout.create_cell("pi_array")
+    unit_height = max(offsets[-1], row_top[2]) + 0.6
 
     def row_y(grid_row):
-        """The dummy rows carry no tracks, so they are only as tall as a unit's devices and buses."""
-        return 0 if grid_row == 0 else dummy_height + (grid_row - 1) * unit_height
+        return grid_row * unit_height
 
     def track_y(grid_row, key):
         return row_y(grid_row) + offsets[key]
+
+    # where each array net leaves a unit: [(column, bus height)]
+    rises = {}
+    for (row, net), column in columns.items():
+        rises.setdefault(net, []).append((column, bus_y[row][net]))
 
     # units, with a dummy ring
     for row in range(10):
@@ -304,14 +329,20 @@ def main():
             top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(um(column * unit_width), um(row_y(row)))))
     width = 10 * unit_width
 
-    # supply: the unit rails joined at both sides
-    for row in range(10):
+    # supply: the unit rails joined at both sides, and one more tie above the top row
+    for row in range(11):
         y = row_y(row)
         drawing.box(top, "Metal1", -1.2, y + 0.1, width + 1.2, y + 0.6)
         for x in (-0.8, width + 0.8):
             drawing.via(top, 1, x, y + 0.35)
+    drawing.box(top, "Activ", 0.3, row_y(10) + 0.2, width - 0.3, row_y(10) + 0.5)
+    drawing.box(top, "pSD", 0.2, row_y(10) + 0.1, width - 0.2, row_y(10) + 0.6)
+    contact = 0.45
+    while contact < width - 0.45:
+        drawing.square(top, "Cont", contact, row_y(10) + 0.35, 0.16)
+        contact += 0.5
     for x in (-0.8, width + 0.8):
-        drawing.vertical(top, "Metal2", x, -3.0, row_y(9) + 0.35)
+        drawing.vertical(top, "Metal2", x, -3.0, row_y(10) + 0.35)
     drawing.label(top, "Metal2", "VSS", -0.8, -3.0)
     for row in range(1, 9):
         for key in shields:
@@ -336,27 +367,25 @@ def main():
         grid_row = y + 1
         origin_y = row_y(grid_row)
         groups = rows_groups[y]
-        for net in ("VBN", "OUTN", "OUTP"):
-            far = (8 if net == "VBN" else 1) * unit_width + columns[net]
-            to_trunk(net, grid_row, slot[net], far)
+        to_trunk("VBN", grid_row, slot["VBN"], 8 * unit_width + gate_x)
+        for net in ("OUTN", "OUTP"):
+            to_trunk(net, grid_row, slot[net], unit_width + min(rises[net])[0])
         for x in range(8):
             origin_x = (x + 1) * unit_width
             group = cells[(x, y)]
-            for net in ("VBN", "OUTN", "OUTP"):
-                column = origin_x + columns[net]
-                start = origin_y + (bus_y[net] if net in bus_y else gate_y)
-                drawing.vertical(top, "Metal2", column, start, track_y(grid_row, slot[net]))
-                drawing.via(top, 2, column, track_y(grid_row, slot[net]))
-            for kind in ("D", "DB"):
-                key = first_steering + 2 * groups.index(group) + (kind == "DB")
-                column = origin_x + columns[kind]
-                drawing.vertical(top, "Metal2", column, origin_y + bus_y[kind], track_y(grid_row, key))
-                drawing.via(top, 2, column, track_y(grid_row, key))
+            drawing.vertical(top, "Metal2", origin_x + gate_x, origin_y + gate_y, track_y(grid_row, slot["VBN"]))
+            drawing.via(top, 2, origin_x + gate_x, track_y(grid_row, slot["VBN"]))
+            keys = {"OUTN": slot["OUTN"], "OUTP": slot["OUTP"]}
+            keys.update({kind: first_steering + 2 * groups.index(group) + (kind == "DB") for kind in ("D", "DB")})
+            for net, key in keys.items():
+                for column, start in rises[net]:
+                    drawing.vertical(top, "Metal2", origin_x + column, origin_y + start, track_y(grid_row, key))
+                    drawing.via(top, 2, origin_x + column, track_y(grid_row, key))
         for index, group in enumerate(groups):
             last = max(x for x in range(8) if cells[(x, y)] == group)
             for kind in ("D", "DB"):
                 key = first_steering + 2 * index + (kind == "DB")
-                to_trunk(f"{kind}{group}", grid_row, key, (last + 1) * unit_width + columns[kind])
+                to_trunk(f"{kind}{group}", grid_row, key, (last + 1) * unit_width + max(rises[kind])[0])
 
     for net, x in trunk_x.items():
         drawing.vertical(top, "Metal4", x, -3.0, reach[net])
@@ -364,7 +393,8 @@ def main():
 
     # rails: an H tree in each row, and one up the middle joining the rows
     for rail in RAILS:
-        offset = columns[rail] - unit_width / 2
+        (column, bus), = rises[rail]
+        offset = column - unit_width / 2
         leaves = [(x + 1.5) * unit_width + offset for x in range(8)]
         segments, root_x = tree_segments(leaves)
         rows_y = []
@@ -380,7 +410,7 @@ def main():
                     drawing.vertical(top, "Metal4", join, track, above)
                     drawing.via(top, 3, join, above)
             for leaf in leaves:
-                drawing.vertical(top, "Metal2", leaf, row_y(grid_row) + bus_y[rail], track_y(grid_row, slot[(rail, 3)]))
+                drawing.vertical(top, "Metal2", leaf, row_y(grid_row) + bus, track_y(grid_row, slot[(rail, 3)]))
                 drawing.via(top, 2, leaf, track_y(grid_row, slot[(rail, 3)]))
             root_y = track_y(grid_row, slot[(rail, 1)])
             drawing.via(top, 3, root_x, root_y)
@@ -388,7 +418,9 @@ def main():
             drawing.square(top, "Metal4", root_x, root_y, 0.4)
             rows_y.append(root_y)
         column_segments, centre_y = tree_segments(rows_y)
-        column_x = {3: root_x, 2: root_x + 0.6, 1: root_x + 1.2}
+        # The A rails' columns step left and the B rails' right, clear of each other.
+        step = -0.6 if rail in RAILS[:2] else 0.6
+        column_x = {3: root_x, 2: root_x + step, 1: root_x + 2 * step}
         for level, start, end in column_segments:
             drawing.vertical(top, "Metal5", column_x[level], start, end)
             if level > 1:
