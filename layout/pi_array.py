@@ -156,13 +156,18 @@ def draw_unit(drawing, dummy, row2_y):
     tail_top = ROW_Y + w
     gate_y = tail_top + 0.6
     drawing.box(cell, "GatPoly", gate_x - l / 2, tail_top, gate_x + l / 2, gate_y + 0.3)
+    drawing.square(cell, "GatPoly", gate_x, gate_y, 0.3)
     drawing.square(cell, "Cont", gate_x, gate_y, 0.16)
     drawing.via(cell, 1, gate_x, gate_y)
     drawing.box(cell, "Metal1", gate_x - PAD / 2, gate_y - PAD / 2, gate_x + PAD / 2, gate_y + 0.3)
     drawing.box(cell, "Metal1", source_x - 0.08, 0.4, source_x + 0.08, ROW_Y + 0.2)
 
-    # rows, bottoms aligned
+    # rows, bottoms aligned; the tail drain rises in the gap before them
     first_x = tail_x + shapes_of(drawing, tail_cell, "Activ")[-1][2] + GAP
+    drain_column = first_x - GAP / 2
+    drain_y = tail_top - 0.3
+    drawing.horizontal(cell, "Metal1", drain_y, drain_x, drain_column)
+    drawing.via(cell, 1, drain_column, drain_y)
     points, gaps, bus_y, row_top, row_end = {}, {}, {}, {}, 0
     for row, row_y in ((1, ROW_Y), (2, row2_y)):
         x = first_x
@@ -215,11 +220,12 @@ def draw_unit(drawing, dummy, row2_y):
                     drawing.square(cell, "Cont", x, y, 0.16)
                     xs.append(x)
             if net == tail_drain:
-                xs.append(drain_x)
-                if y > tail_top - 0.3:
-                    drawing.via(cell, 1, drain_x, tail_top - 0.3)
-                    drawing.vertical(cell, "Metal2", drain_x, tail_top - 0.3, y)
-                    drawing.via(cell, 1, drain_x, y)
+                if y < drain_y:
+                    xs.append(drain_x)
+                else:
+                    xs.append(drain_column)
+                    drawing.vertical(cell, "Metal2", drain_column, drain_y, y)
+                    drawing.via(cell, 1, drain_column, y)
             if (row, net) in columns and not dummy:
                 xs.append(columns[(row, net)])
                 drawing.via(cell, 1, columns[(row, net)], y)
