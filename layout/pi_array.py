@@ -26,10 +26,11 @@ DEVICES = [
 ]
 
 # gate and strip buses above each row, from the bottom
-# Gates come first, to keep the poly short, and quiet nets lie between the rails and between
-# the outputs, so that no two signal buses couple directly.
-BUSES = {1: ["AP", "DB", "AN", "T", "OUTN", "SA", "OUTP"],
-         2: ["BP", "D", "BN", "T", "OUTN", "SB", "OUTP"]}
+# Gates come first, to keep the poly short, and quiet nets or an empty level lie between the
+# rails and the other signal buses. With the tail bus next to AN, each unit's tail node took
+# 1.2 fF from AN and under 0.3 fF from AP.
+BUSES = {1: ["AP", "DB", "AN", None, "T", "OUTN", "SA", "OUTP"],
+         2: ["BP", "D", "BN", None, "T", "OUTN", "SB", "OUTP"]}
 
 # riser column of each array net in each row, as the gap after that device
 # Each rail rises in a gap whose neighbours are no output strip (between the two capacitor
@@ -139,7 +140,7 @@ ROW_Y = 1.0        # bottom of the tail and of the A row
 def bus_levels(row, row_y):
     """{net: y} of a row's buses."""
     tallest = max(device[2] for device in DEVICES if device[8] == row)
-    return {net: row_y + tallest + 0.8 + PITCH * level for level, net in enumerate(BUSES[row])}
+    return {net: row_y + tallest + 0.8 + PITCH * level for level, net in enumerate(BUSES[row]) if net}
 
 
 def draw_unit(drawing, dummy, row2_y):
@@ -203,7 +204,7 @@ def draw_unit(drawing, dummy, row2_y):
 
     # buses; the tail drain joins the A row's bus where it passes, and the B row's by a riser
     for row in (1, 2):
-        for net in BUSES[row]:
+        for net in filter(None, BUSES[row]):
             y = bus_y[row][net]
             xs = []
             for point in points.get((row, net), []):
@@ -287,26 +288,31 @@ def main():
     # lines, so the two rails being blended do not couple. Rails and outputs lie 1 um apart,
     # because at the usual pitch each rail took 1.3 pF of wiring, 0.5 pF of it to its partner,
     # and lost 45% of its swing. A rail track laid over the other row's gates and buses
-    # coupled 40 fF from A to B. The A row's risers end below the B row, and the B row's
-    # above the A row's buses, so the risers of the two rows never meet.
+    # coupled 40 fF from A to B. Over its own row a rail keeps below the tail, source and
+    # output buses, since a rail track over the tail bus coupled 1.2 fF into every unit's
+    # tail node. The A row's risers end below the B row, and the B row's above the A row's
+    # buses, so the risers of the two rows never meet.
     steering_slots = 2 * max(len(groups) for groups in rows_groups)
-    low = [((RAILS[0], 2), 0), ((RAILS[1], 2), WIDE), ((RAILS[0], 1), 2 * WIDE), ((RAILS[1], 1), WIDE)]
+    low = [((RAILS[0], 2), 0), ((RAILS[1], 2), WIDE), ((RAILS[0], 1), WIDE), ((RAILS[1], 1), WIDE)]
     middle = [(None, 0), ((RAILS[0], 3), WIDE), ((RAILS[1], 3), WIDE), (None, WIDE), ("OUTN", WIDE), ("OUTP", WIDE),
               (None, WIDE), ("steering", WIDE)] + [("steering", PITCH)] * (steering_slots - 1)
     middle += [(None, WIDE), ((RAILS[2], 3), WIDE), ((RAILS[3], 3), WIDE), (None, WIDE)]
-    high = [((RAILS[2], 2), 0), ((RAILS[3], 2), WIDE), ((RAILS[2], 1), 2 * WIDE), ((RAILS[3], 1), WIDE),
-            ("VBN", WIDE)]
+    high = [((RAILS[2], 2), 0), ((RAILS[3], 2), WIDE), ((RAILS[2], 1), WIDE), ((RAILS[3], 1), WIDE)]
     band, offsets = [], []
     a_top = bus_levels(1, ROW_Y)[BUSES[1][-1]]
     for part, start in ((low, ROW_Y + 0.4), (middle, a_top + 0.6), (high, None)):
         if start is None:
             row2_y = offsets[-1] + 0.5
-            start = row2_y + 1.0
+            start = row2_y + 0.5
         place = start
         for key, space in part:
             place += space
             band.append(key)
             offsets.append(place)
+    b_top = bus_levels(2, row2_y)[BUSES[2][-1]]
+    for key, place in ((None, b_top + 0.6), ("VBN", b_top + 0.6 + WIDE)):
+        band.append(key)
+        offsets.append(place)
     slot = {key: index for index, key in enumerate(band) if key is not None}
     first_steering = band.index("steering")
     shields = [index for index, key in enumerate(band) if key is None]
