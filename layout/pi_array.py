@@ -289,9 +289,8 @@ def main():
     # because at the usual pitch each rail took 1.3 pF of wiring, 0.5 pF of it to its partner,
     # and lost 45% of its swing. A rail track laid over the other row's gates and buses
     # coupled 40 fF from A to B. Over its own row a rail keeps below the tail, source and
-    # output buses, since a rail track over the tail bus coupled 1.2 fF into every unit's
-    # tail node. The A row's risers end below the B row, and the B row's above the A row's
-    # buses, so the risers of the two rows never meet.
+    # output buses. The A row's risers end below the B row, and the B row's above the A
+    # row's buses, so the risers of the two rows never meet.
     steering_slots = 2 * max(len(groups) for groups in rows_groups)
     low = [((RAILS[0], 2), 0), ((RAILS[1], 2), WIDE), ((RAILS[0], 1), WIDE), ((RAILS[1], 1), WIDE)]
     middle = [(None, 0), ((RAILS[0], 3), WIDE), ((RAILS[1], 3), WIDE), (None, WIDE), ("OUTN", WIDE), ("OUTP", WIDE),
