@@ -27,18 +27,18 @@ DEVICES = [
 
 # gate and strip buses above each row, from the bottom
 # Gates come first, to keep the poly short, and quiet nets or an empty level lie between the
-# rails and the other signal buses. With the tail bus next to AN, each unit's tail node took
-# 1.2 fF from AN and under 0.3 fF from AP.
-BUSES = {1: ["AP", "DB", "AN", None, "T", "OUTN", "SA", "OUTP"],
-         2: ["BP", "D", "BN", None, "T", "OUTN", "SB", "OUTP"]}
+# rails and the other signal buses. The pair's source bus keeps away from both outputs: it
+# floats while its pair is idle, and a source bus beside OUTP passed the idle rail on to it.
+BUSES = {1: ["AP", "DB", "AN", None, "SA", "T", "OUTN", None, "OUTP"],
+         2: ["BP", "D", "BN", None, "SB", "T", "OUTN", None, "OUTP"]}
 
 # riser column of each array net in each row, as the gap after that device
 # Each rail rises in a gap whose neighbours are no output strip (between the two capacitor
 # transistors, or between the two sources of a pair), because a rail riser beside an
-# output strip adds to the pair's own gate-drain feedthrough. Each output rises beside a
-# strip of its own net where it can.
+# output strip adds to the pair's own gate-drain feedthrough. No output rises beside a
+# source strip, and each rises beside a strip of its own net where it can.
 RISERS = {1: {"AP": "MCA1", "OUTN": "MCA2", "AN": "MA1", "DB": "MA2", "OUTP": "MSA"},
-          2: {"OUTN": "MSB", "BP": "MB1", "OUTP": "MB2", "BN": "MCB1", "D": "MCB2"}}
+          2: {"D": "MSB", "BP": "MB1", "OUTP": "MB2", "BN": "MCB1", "OUTN": "MCB2"}}
 
 RAILS = ["AP", "AN", "BP", "BN"]
 GROUPS = 11
@@ -293,7 +293,7 @@ def main():
     # row's buses, so the risers of the two rows never meet.
     steering_slots = 2 * max(len(groups) for groups in rows_groups)
     low = [((RAILS[0], 2), 0), ((RAILS[1], 2), WIDE), ((RAILS[0], 1), WIDE), ((RAILS[1], 1), WIDE)]
-    middle = [(None, 0), ((RAILS[0], 3), WIDE), ((RAILS[1], 3), WIDE), (None, WIDE), ("OUTN", WIDE), ("OUTP", WIDE),
+    middle = [(None, 0), ((RAILS[0], 3), WIDE), ((RAILS[1], 3), WIDE), (None, WIDE), ("OUTP", WIDE), ("OUTN", WIDE),
               (None, WIDE), ("steering", WIDE)] + [("steering", PITCH)] * (steering_slots - 1)
     middle += [(None, WIDE), ((RAILS[2], 3), WIDE), ((RAILS[3], 3), WIDE), (None, WIDE)]
     high = [((RAILS[2], 2), 0), ((RAILS[3], 2), WIDE), ((RAILS[2], 1), WIDE), ((RAILS[3], 1), WIDE)]
