@@ -27,8 +27,8 @@ DEVICES = [
 
 # gate and strip buses above each row, from the bottom
 # Gates come first, to keep the poly short, and quiet nets or an empty level lie between the
-# rails and the other signal buses. The pair's source bus keeps away from both outputs: it
-# floats while its pair is idle, and a source bus beside OUTP passed the idle rail on to it.
+# rails and the other signal buses. The pair's source bus keeps away from both outputs,
+# as it floats while its pair is idle.
 BUSES = {1: ["AP", "DB", "AN", None, "SA", "T", "OUTN", None, "OUTP"],
          2: ["BP", "D", "BN", None, "SB", "T", "OUTN", None, "OUTP"]}
 

@@ -42,9 +42,9 @@ Each design failure met while building ratiophase, with its cause and the fix. E
 
 ## Drawn unit array
 
-layout/pi_array.py draws pi_array with the kit's PCells into build/layout/pi_array.gds (`make layout`). The 64 units sit on a 29.01 x 31.00 um pitch in an 8 x 8 grid, inside a ring of dummy units, and the cell is 308.2 x 275.3 um (84,848 um²) with the trunks at its sides. In each unit the tail lies on its side at the bottom, over a substrate tie that joins the neighbours' by abutment, and the other ten devices stand in one row above it. Every gate in the row reaches a stack of Metal1 buses above it through its own poly, and every drain and source through a Metal2 riser. The script draws the unit from a table of its devices and compares the table with build/xschem/pi_unit.spice first, so a device added to the schematic stops the build until it is placed.
+layout/pi_array.py draws pi_array with the kit's PCells into build/layout/pi_array.gds (`make layout`). The 64 units sit on a 17.01 x 36.80 um pitch in an 8 x 8 grid, inside a ring of dummy units, and the cell is 188.2 x 371.8 um (69,959 um²) with the trunks at its sides. In each unit the tail stands at the left, as tall as the unit, and the other devices stand in two rows beside it: the A side (MCA1, MCA2, MA1, MA2, MSA) below and the B side above. Every gate in a row reaches a stack of Metal1 buses above that row through its own poly, and every drain and source through a Metal2 riser. A substrate tie runs along the bottom of each unit row, and one more above the top row. The script draws the unit from a table of its devices and compares the table with build/xschem/pi_unit.spice first, so a device added to the schematic stops the build until it is placed.
 
-Each row carries its tracks on Metal3. Each rail is an H tree of three levels along every row, joined by Metal4 stubs, and a second H tree on Metal5 up the middle of the array joins the rows, so every unit is the same length from the rail's label at the array centre. The rail tracks lie in pairs (AP beside AN, BP beside BN), the A and B pairs in turn with a VSS shield track between them. D and DB of each group in a row run side by side to Metal4 trunks on the left, with VBN, and OUTP and OUTN run to trunks on the right. Every terminal of a dummy unit is tied to VSS, so signoff's LVS drops the dummies as shorted devices and matches the 704 others.
+Each row of units carries its tracks on Metal3. Each rail is an H tree of three levels along every row, joined by Metal4 stubs, and a second H tree on Metal5 up the middle of the array joins the rows, so every unit is the same length from the rail's label at the array centre. The A rails run over the A row and the B rails over the B row, and between the two device rows lie the last rail level, the outputs and the steering lines, with VSS shield tracks between the rails and the rest. D and DB of each group in a row run side by side to Metal4 trunks on the left, with VBN, and OUTP and OUTN run to trunks on the right. Every terminal of a dummy unit is tied to VSS, so signoff's LVS drops the dummies as shorted devices and matches the 704 others.
 
 Groups by place (column 0 at the left, row 0 at the bottom):
 
@@ -63,33 +63,36 @@ Wiring capacitance of the extracted array, from Magic's capacitance-only extract
 
 | Net | Total | Of which |
 |---|---|---|
-| AP, AN, BP, BN | 0.62 to 0.70 pF | 0.15 pF to the partner rail, 0.32 to 0.39 pF to VSS, under 6 fF to either rail of the other pair |
-| OUTP, OUTN | 0.53 to 0.58 pF | 0.15 pF to each other, under 18 fF to any rail |
-| VBN | 0.51 pF | |
-| D and DB of a group of eight | 0.44 to 0.59 pF | 0.21 to 0.27 pF between D and DB |
-| D and DB of a single unit | 0.09 to 0.11 pF | |
+| AP, AN, BP, BN | 0.47 to 0.52 pF | 105 to 108 fF to the partner rail, 193 to 201 fF to VSS, at most 8 fF to either rail of the other pair |
+| OUTP, OUTN | 0.54 to 0.60 pF | 128 fF to each other, at most 18 fF to any rail |
+| VBN | 0.54 pF | |
+| D and DB of a group of eight | 0.35 to 0.43 pF | 149 to 183 fF between D and DB |
+| D and DB of a single unit | 0.08 to 0.10 pF | |
 
-The schematic decks carried estimates of 40 fF on each rail and output and 10 fF on each steering line. These are gone from spice/interpolator.spice, and every deck that includes spice/pi_array.spice simulates the extracted array instead. The rail bench shows what the rail wiring costs: each rail swings 92 mV at tt on the extracted array against 123 mV on the schematic, with a slope of 0.24 mV/ps against 0.32, while the third harmonic stays at -33.4 dB. On the interp bench at tt the step from code 63 to 64 reads 0.94 LSB on the extracted array against 0.86 LSB on the schematic without wire estimates, the INL at codes 16, 32 and 48 reads -1.39, -0.77 and 0.31 LSB against -1.62, -1.49 and -0.32 LSB, and the output crossing comes 160 ps later. The steer bench still loads each steering driver with 10 fF of wire.
+The schematic decks carried estimates of 40 fF on each rail and output and 10 fF on each steering line. These are gone from spice/interpolator.spice, and every deck that includes spice/pi_array.spice simulates the extracted array instead. The rail bench shows what the rail wiring costs: each rail swings 99 to 101 mV at tt on the extracted array against 123 mV on the schematic, with a slope of 0.26 mV/ps against 0.32, while the third harmonic stays at -33.4 dB. On the interp bench at tt the step from code 63 to 64 reads 1.18 LSB on the extracted array against 0.86 LSB on the schematic without wire estimates, the INL at codes 16, 32 and 48 reads -1.60, -1.13 and -0.06 LSB against -1.62, -1.49 and -0.32 LSB, and the output crossing comes 150 ps later. The steer bench still loads each steering driver with 10 fF of wire.
 
-One `signoff run -j 1 signoff/pi_array.toml` of the final drawing ended in SIGNOFF PASS after 2 minutes 53 seconds:
+One `signoff run -j 1 signoff/pi_array.toml` of the final drawing ended in SIGNOFF PASS after 2 minutes 56 seconds:
 
 | Check | Result | Run time |
 |---|---|---|
-| DRC, kit's KLayout deck on one thread | no violation | 42 s |
+| DRC, kit's KLayout deck on one thread | no violation | 52 s |
 | LVS | 704 devices and 30 ports match | 7 s |
-| pex | 8116 fF of wiring | 7 s |
-| unit_sigma, tt, 30 fixed-seed samples, extracted array | 1.20% of the mean (at most 4%) | 161 s on one core |
-| fault crossed_steering_pair | caught by LVS | 12 s |
+| pex | 6771 fF of wiring | 6 s |
+| unit_sigma, tt, 30 fixed-seed samples, extracted array | 0.93% of the mean (at most 4%) | 164 s on one core |
+| fault crossed_steering_pair | caught by LVS | 11 s |
 
-`make layout` takes about 5 s, and `signoff extract signoff/pi_array.toml pi_array` about 9 s.
+`make layout` takes about 5 s, and `signoff extract signoff/pi_array.toml pi_array` about 9 s. The short unit tail planted for signoff/ratiophase.toml now changes the layout's device table along with the schematic, because the decks simulate the extracted array. On the faulted copy the sigma bench at tt reads a unit_sigma of 19.95% on the extracted array.
 
 - The first placement mirrored group 10's centre cell through the centre, so group 10 had two units and group 0 none. The script counts each group's units and stopped. Group 0 is now set after the mirroring.
 - The first DRC run found 430 minimum-area errors: the tail's gate pad on Metal1 (0.084 um² against 0.09), Metal2 via pads in the dummy units where no riser met them, the Metal4 pads of the stacked vias at the tree roots, and risers shorter than about 0.4 um. The gate pad is longer, the dummies leave out those vias, the stacked vias get 0.4 um Metal4 pads, and a short riser is lengthened.
 - The next run found 40 Metal2 notches, 0.02 um high, where a riser's two pads were 0.31 um apart and 0.03 um wider than the riser. A riser shorter than 0.6 um is now drawn as wide as its pads.
 - The first routing ordered each level's rail tracks AP, BP, AN, BN at a 0.5 um pitch. The extraction gave 0.41 to 0.44 pF between rails of different pairs, so the two rails being blended were coupled directly. With the pairs side by side and a VSS shield between them this fell under 6 fF, but each rail still took 1.3 pF, 0.5 pF of it to its partner, which counts twice for a differential swing, and the rail bench swing at tt fell to 67 mV. The rail and output tracks are now 1 um apart, which brought each rail to 0.62 to 0.70 pF and the swing to 92 mV.
-- A rail riser beside an output strip riser coupled 47 fF from AP to OUTN and 38 fF from BN to OUTP, in the same sense as the pairs' own gate-drain overlap that the 170 fF neutralising capacitors were tuned against. Each rail now rises between two capacitor-transistor strips or between the two sources of its pair, and those couplings are 13 and 18 fF. Moving each output riser beside a strip of its own net took the OUTP to OUTN coupling from 255 to 147 fF.
-- Putting the lowest rail level and the outputs at the bottom of the track band, beside their buses, shortened the unit risers by 4 to 7 um but moved each rail's and output's capacitance by only -3 to +9%, so that order was not kept.
-- On the sigma bench at tt the first drawn array read a unit_sigma of 0.91%, against 1.21% on the schematic with the same 30 seeds, and the final one reads 1.20% with the same devices. The kit draws each device's mismatch in netlist order, and each extraction holds the devices in its own order, with the 396 dummy devices among them, so every run draws different samples. Thirty samples give sigma only to about 13%.
+- A rail riser beside an output strip riser coupled 47 fF from AP to OUTN and 38 fF from BN to OUTP, in the same sense as the pairs' own gate-drain overlap that the 170 fF neutralising capacitors were tuned against. Each rail now rises between two capacitor-transistor strips or between the two sources of its pair, and those couplings are 15 and 18 fF. Moving each output riser beside a strip of its own net took the OUTP to OUTN coupling from 255 to 147 fF.
+- Putting the lowest rail level and the outputs at the bottom of the track band, beside their buses, shortened the unit risers by 4 to 7 um but moved each rail's and output's capacitance by only -3 to +9%, so that order was not kept. Spacing the tracks 1.5 um apart took AP only from 626 to 543 fF, most of what is left being to VSS, so the length of the tracks mattered more than their spacing.
+- The first unit had its tail on its side under one row of ten devices, 29.01 um wide, so each rail's tree was 348 um long in every row. With the tail upright beside two rows of five the unit is 17.01 um wide, and each rail fell from 0.62 to 0.70 pF to 0.46 to 0.54 pF, its swing on the rail bench at tt rising from 92 to 99 mV.
+- In that first two-row drawing the B rails' tracks ran over the A row and the A rails' over the B row, where each coupled to the other side's gates and buses, 40 fF from AP to BP and from AN to BN. Each pair now runs over its own row, and those couplings are at most 7 fF. A shield between two levels of the same rail pair only added capacitance to VSS and was taken out.
+- The two-row unit reads 1.18 LSB for the step from code 63 to 64 on the interp bench at tt, against 0.94 LSB for the one-row unit (commit f783dca) and 0.86 LSB on the schematic without wire estimates. Its first drawing read 1.12 LSB. It had the long tail bus beside the AN bus, which coupled 1.2 fF from AN into every unit's tail node against under 0.3 fF from AP, and no shield beside VBN, so BN coupled 36 fF into VBN. With an empty level between the rail buses and the others and a shield beside VBN the step read 1.21 LSB, and with each pair's source bus and source strips kept away from both outputs it read 1.18 LSB, so neither is the cause, and the cause is not found yet.
+- On the sigma bench at tt the first drawn array read a unit_sigma of 0.91%, against 1.21% on the schematic with the same 30 seeds, and later drawings with the same devices read 1.20%, 1.26%, 0.97% and 0.93%. The kit draws each device's mismatch in netlist order, and each extraction holds the devices in its own order, with the 396 dummy devices among them, so every run draws different samples. Thirty samples give sigma only to about 13%.
 - Magic puts the whole diffusion of a net whose devices have source and drain joined (the capacitor transistors on D and DB, and the dummies) on one device and gives the others as = 0. The kit's wrapper computes the junction areas itself when as is zero, so those devices count their diffusion twice in simulation, which adds a little capacitance to the D and DB lines. This touches 234 of the 256 capacitor transistors. The other 470 devices carry Magic's own areas.
 
 ## Whole circuit
