@@ -8,7 +8,7 @@ OUTPUT = os.path.join(ROOT, "build", "layout", "pi_array.gds")
 UNIT_NETLIST = os.path.join(ROOT, "build", "xschem", "pi_unit.spice")
 
 # unit devices
-# The tail stands at the left, as tall as the unit's two rows, and the other devices stand
+# The tail stands upright at the left, and the other devices stand
 # in two rows beside it: the A side below and the B side above. flip puts the source on the left.
 DEVICES = [
     # name, model, w, l, ng, drain, gate, source, row, flip

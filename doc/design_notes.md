@@ -42,7 +42,7 @@ Each design failure met while building ratiophase, with its cause and the fix. E
 
 ## Drawn unit array
 
-layout/pi_array.py draws pi_array with the kit's PCells into build/layout/pi_array.gds (`make layout`). The 64 units sit on a 17.01 x 36.80 um pitch in an 8 x 8 grid, inside a ring of dummy units, and the cell is 188.2 x 371.8 um (69,959 um²) with the trunks at its sides. In each unit the tail stands at the left, as tall as the unit, and the other devices stand in two rows beside it: the A side (MCA1, MCA2, MA1, MA2, MSA) below and the B side above. Every gate in a row reaches a stack of Metal1 buses above that row through its own poly, and every drain and source through a Metal2 riser. A substrate tie runs along the bottom of each unit row, and one more above the top row. The script draws the unit from a table of its devices and compares the table with build/xschem/pi_unit.spice first, so a device added to the schematic stops the build until it is placed.
+layout/pi_array.py draws pi_array with the kit's PCells into build/layout/pi_array.gds (`make layout`). The 64 units sit on a 17.01 x 36.80 um pitch in an 8 x 8 grid, inside a ring of dummy units, and the cell is 188.2 x 371.8 um (69,959 um²) with the trunks at its sides. In each unit the 22 um tail stands upright at the left, and the other devices stand in two rows beside it: the A side (MCA1, MCA2, MA1, MA2, MSA) below and the B side above. Every gate in a row reaches a stack of Metal1 buses above that row through its own poly, and every drain and source through a Metal2 riser. A substrate tie runs along the bottom of each unit row, and one more above the top row. The script draws the unit from a table of its devices and compares the table with build/xschem/pi_unit.spice first, so a device added to the schematic stops the build until it is placed.
 
 Each row of units carries its tracks on Metal3. Each rail is an H tree of three levels along every row, joined by Metal4 stubs, and a second H tree on Metal5 up the middle of the array joins the rows, so every unit is the same length from the rail's label at the array centre. The A rails run over the A row and the B rails over the B row, and between the two device rows lie the last rail level, the outputs and the steering lines, with VSS shield tracks between the rails and the rest. D and DB of each group in a row run side by side to Metal4 trunks on the left, with VBN, and OUTP and OUTN run to trunks on the right. Every terminal of a dummy unit is tied to VSS, so signoff's LVS drops the dummies as shorted devices and matches the 704 others.
 
