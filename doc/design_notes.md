@@ -69,7 +69,7 @@ Wiring capacitance of the extracted array, from Magic's capacitance-only extract
 | D and DB of a group of eight | 0.35 to 0.43 pF | 149 to 183 fF between D and DB |
 | D and DB of a single unit | 0.08 to 0.10 pF | |
 
-The schematic decks carried estimates of 40 fF on each rail and output and 10 fF on each steering line. These are gone from spice/interpolator.spice, and every deck that includes spice/pi_array.spice simulates the extracted array instead. The rail bench shows what the rail wiring costs: each rail swings 99 to 101 mV at tt on the extracted array against 123 mV on the schematic, with a slope of 0.26 mV/ps against 0.32, while the third harmonic stays at -33.4 dB. On the interp bench at tt the step from code 63 to 64 reads 1.18 LSB on the extracted array against 0.86 LSB on the schematic without wire estimates, the INL at codes 16, 32 and 48 reads -1.60, -1.13 and -0.06 LSB against -1.62, -1.49 and -0.32 LSB, and the output crossing comes 150 ps later. The steer bench still loads each steering driver with 10 fF of wire.
+The schematic decks carried estimates of 40 fF on each rail and output and 10 fF on each steering line. These are gone from spice/interpolator.spice, and every deck that includes spice/pi_array.spice simulates the extracted array instead. The rail bench shows what the rail wiring costs: each rail swings 99 to 101 mV at tt on the extracted array against 123 mV on the schematic, with a slope of 0.26 mV/ps against 0.32, while the third harmonic stays at -33.4 dB. On the interp bench at tt the step from code 63 to 64 reads 1.18 LSB on the extracted array against 0.86 LSB on the schematic without wire estimates, the INL at codes 16, 32 and 48 reads -1.60, -1.13 and -0.06 LSB against -1.62, -1.49 and -0.32 LSB, and the output crossing comes 150 ps later. The jitter bench at tt reads 0.93 ps on the extracted array, against the 1.0 ps limit. The steer bench still loads each steering driver with 10 fF of wire.
 
 One `signoff run -j 1 signoff/pi_array.toml` of the final drawing ended in SIGNOFF PASS after 2 minutes 56 seconds:
 
@@ -91,7 +91,7 @@ One `signoff run -j 1 signoff/pi_array.toml` of the final drawing ended in SIGNO
 - Putting the lowest rail level and the outputs at the bottom of the track band, beside their buses, shortened the unit risers by 4 to 7 um but moved each rail's and output's capacitance by only -3 to +9%, so that order was not kept. Spacing the tracks 1.5 um apart took AP only from 626 to 543 fF, most of what is left being to VSS, so the length of the tracks mattered more than their spacing.
 - The first unit had its tail on its side under one row of ten devices, 29.01 um wide, so each rail's tree was 348 um long in every row. With the tail upright beside two rows of five the unit is 17.01 um wide, and each rail fell from 0.62 to 0.70 pF to 0.46 to 0.54 pF, its swing on the rail bench at tt rising from 92 to 99 mV.
 - In that first two-row drawing the B rails' tracks ran over the A row and the A rails' over the B row, where each coupled to the other side's gates and buses, 40 fF from AP to BP and from AN to BN. Each pair now runs over its own row, and those couplings are at most 7 fF. A shield between two levels of the same rail pair only added capacitance to VSS and was taken out.
-- The two-row unit reads 1.18 LSB for the step from code 63 to 64 on the interp bench at tt, against 0.94 LSB for the one-row unit (commit f783dca) and 0.86 LSB on the schematic without wire estimates. Its first drawing read 1.12 LSB. It had the long tail bus beside the AN bus, which coupled 1.2 fF from AN into every unit's tail node against under 0.3 fF from AP, and no shield beside VBN, so BN coupled 36 fF into VBN. With an empty level between the rail buses and the others and a shield beside VBN the step read 1.21 LSB, and with each pair's source bus and source strips kept away from both outputs it read 1.18 LSB, so neither is the cause, and the cause is not found yet.
+- The two-row unit reads 1.18 LSB for the step from code 63 to 64 on the interp bench at tt, against 0.94 LSB for the one-row unit (commit f783dca) and 0.86 LSB on the schematic without wire estimates. The one-row unit reads 0.97 ps on the jitter bench at tt against 0.93 ps for the two-row unit, so each drawing is better on one of the two rows. Its first drawing read 1.12 LSB. It had the long tail bus beside the AN bus, which coupled 1.2 fF from AN into every unit's tail node against under 0.3 fF from AP, and no shield beside VBN, so BN coupled 36 fF into VBN. With an empty level between the rail buses and the others and a shield beside VBN the step read 1.21 LSB, and with each pair's source bus and source strips kept away from both outputs it read 1.18 LSB, so neither is the cause, and the cause is not found yet.
 - On the sigma bench at tt the first drawn array read a unit_sigma of 0.91%, against 1.21% on the schematic with the same 30 seeds, and later drawings with the same devices read 1.20%, 1.26%, 0.97% and 0.93%. The kit draws each device's mismatch in netlist order, and each extraction holds the devices in its own order, with the 396 dummy devices among them, so every run draws different samples. Thirty samples give sigma only to about 13%.
 - Magic puts the whole diffusion of a net whose devices have source and drain joined (the capacitor transistors on D and DB, and the dummies) on one device and gives the others as = 0. The kit's wrapper computes the junction areas itself when as is zero, so those devices count their diffusion twice in simulation, which adds a little capacitance to the D and DB lines. This touches 234 of the 256 capacitor transistors. The other 470 devices carry Magic's own areas.
 
