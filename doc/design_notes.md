@@ -90,8 +90,8 @@ One `signoff run -j 1 signoff/pi_array.toml` of the final drawing ended in SIGNO
 - A rail riser beside an output strip riser coupled 47 fF from AP to OUTN and 38 fF from BN to OUTP, in the same sense as the pairs' own gate-drain overlap that the 170 fF neutralising capacitors were tuned against. Each rail now rises between two capacitor-transistor strips or between the two sources of its pair, and those couplings are 15 and 18 fF. Moving each output riser beside a strip of its own net took the OUTP to OUTN coupling from 255 to 147 fF.
 - Putting the lowest rail level and the outputs at the bottom of the track band, beside their buses, shortened the unit risers by 4 to 7 um but moved each rail's and output's capacitance by only -3 to +9%, so that order was not kept. Spacing the tracks 1.5 um apart took AP only from 626 to 543 fF, most of what is left being to VSS, so the length of the tracks mattered more than their spacing.
 - The first unit had its tail on its side under one row of ten devices, 29.01 um wide, so each rail's tree was 348 um long in every row. With the tail upright beside two rows of five the unit is 17.01 um wide, and each rail fell from 0.62 to 0.70 pF to 0.46 to 0.54 pF, its swing on the rail bench at tt rising from 92 to 99 mV.
-- In that first two-row drawing the B rails' tracks ran over the A row and the A rails' over the B row, where each coupled to the other side's gates and buses, 40 fF from AP to BP and from AN to BN. Each pair now runs over its own row, and those couplings are at most 7 fF. A shield between two levels of the same rail pair only added capacitance to VSS and was taken out.
-- The two-row unit reads 1.18 LSB for the step from code 63 to 64 on the interp bench at tt, against 0.94 LSB for the one-row unit (commit f783dca) and 0.86 LSB on the schematic without wire estimates. The one-row unit reads 0.97 ps on the jitter bench at tt against 0.93 ps for the two-row unit, so each drawing is better on one of the two rows. Its first drawing read 1.12 LSB. It had the long tail bus beside the AN bus, which coupled 1.2 fF from AN into every unit's tail node against under 0.3 fF from AP, and no shield beside VBN, so BN coupled 36 fF into VBN. With an empty level between the rail buses and the others and a shield beside VBN the step read 1.21 LSB, and with each pair's source bus and source strips kept away from both outputs it read 1.18 LSB, so neither is the cause, and the cause is not found yet.
+- In that first two-row drawing the B rails' tracks ran over the A row and the A rails' over the B row, where each coupled to the other side's gates and buses, 40 fF from AP to BP and from AN to BN. Each pair now runs over its own row, and those couplings are at most 8 fF. A shield between two levels of the same rail pair only added capacitance to VSS and was taken out.
+- The two-row unit reads 1.18 LSB for the step from code 63 to 64 on the interp bench at tt, against 0.94 LSB for the one-row unit (commit f783dca) and 0.86 LSB on the schematic without wire estimates. The first two-row drawing read 1.12 LSB. It had the long tail bus beside the AN bus, which coupled 1.2 fF from AN into every unit's tail node against under 0.3 fF from AP, and no shield beside VBN, so BN coupled 36 fF into VBN. With an empty level between the rail buses and the others and a shield beside VBN the step read 1.21 LSB, and with each pair's source bus and source strips kept away from both outputs it read 1.18 LSB, so neither is the cause, and the cause is not found yet. On the jitter bench at tt the one-row unit reads 0.97 ps against 0.93 ps for the two-row unit, so each drawing is the better one on one of these two rows.
 - On the sigma bench at tt the first drawn array read a unit_sigma of 0.91%, against 1.21% on the schematic with the same 30 seeds, and later drawings with the same devices read 1.20%, 1.26%, 0.97% and 0.93%. The kit draws each device's mismatch in netlist order, and each extraction holds the devices in its own order, with the 396 dummy devices among them, so every run draws different samples. Thirty samples give sigma only to about 13%.
 - Magic puts the whole diffusion of a net whose devices have source and drain joined (the capacitor transistors on D and DB, and the dummies) on one device and gives the others as = 0. The kit's wrapper computes the junction areas itself when as is zero, so those devices count their diffusion twice in simulation, which adds a little capacitance to the D and DB lines. This touches 234 of the 256 capacitor transistors. The other 470 devices carry Magic's own areas.
 
