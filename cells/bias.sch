@@ -48,8 +48,8 @@ C {lab_pin.sym} 280 -500 0 0 {name=l23 sel=true lab=PB}
 C {lab_pin.sym} 320 -500 0 0 {name=l24 sel=true lab=VDD}
 T {24/2: matches MP1} 340 -520 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=MN2
-l=2u
-w=4u
+l=4u
+w=8u
 ng=1
 m=4
 model=sg13_lv_nmos
@@ -61,8 +61,8 @@ C {lab_pin.sym} -20 -300 0 0 {name=l27 sel=true lab=NB}
 C {lab_pin.sym} 20 -300 0 0 {name=l28 sel=true lab=VSS}
 T {4 x MN1: beta ratio K = 4} 40 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -300 0 0 {name=MN1
-l=2u
-w=4u
+l=4u
+w=8u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -72,10 +72,10 @@ C {lab_pin.sym} 320 -330 0 0 {name=l29 sel=true lab=NB}
 C {lab_pin.sym} 320 -270 0 0 {name=l30 sel=true lab=VSS}
 C {lab_pin.sym} 280 -300 0 0 {name=l31 sel=true lab=NB}
 C {lab_pin.sym} 320 -300 0 0 {name=l32 sel=true lab=VSS}
-T {4/2: moderate inversion at 20 uA} 340 -320 0 0 0.2 0.2 {}
+T {8/4: moderate inversion at 20 uA, long L for supply rejection} 340 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 20 -150 0 0 {name=R1
 w=0.5e-6
-l=450e-6
+l=262.7e-6
 model=rsil
 body=VSS
 spiceprefix=X
@@ -83,8 +83,21 @@ b=0
 m=1
 }
 C {lab_pin.sym} 20 -180 0 0 {name=l33 sel=true lab=NS}
-C {lab_pin.sym} 20 -120 0 0 {name=l34 sel=true lab=VSS}
-T {rsil 6.3 kohm: 20 uA at K = 4, tracks the CML loads} 40 -170 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 -120 0 0 {name=l34 sel=true lab=NM}
+C {sg13g2_pr/rppd.sym} 20 -50 0 0 {name=R2
+w=1e-6
+l=9.43e-6
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 20 -80 0 0 {name=l99 sel=true lab=NM}
+C {lab_pin.sym} 20 -20 0 0 {name=l100 sel=true lab=VSS}
+T {rsil 3.7 kohm in series with rppd 2.5 kohm: 20 uA at K = 4.
+Six tenths rsil. rsil alone gave 15.9 uA at ss_hot, mostly from its
+sheet corner, and the low-TC rppd share gives back current when hot.} 40 -170 0 0 0.2 0.2 {}
 T {Start-up} 600 -700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -500 0 0 {name=MS1
 l=2u
