@@ -1,4 +1,4 @@
-ratiophase top: reset, start, code 96 for two updates, then 352 for three
+ratiophase top: reset, start on code 352, code 96 for one update, then 352 for three
 .include benches/include/whole_circuit.sp
 .include benches/include/clock_input.sp
 

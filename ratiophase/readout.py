@@ -21,6 +21,7 @@ CODE_BITS = 9
 SAMPLE_CYCLES = 2
 SWITCH_CYCLES = 3
 GUARD_PS = 100.0
+START_TOLERANCE_LSB = 0.1
 
 
 def code_windows(record, vdd):
@@ -63,27 +64,78 @@ def held_offsets(record, windows, grid_start_ps):
 
 
 def top_figures(record, vdd, grid_start_ps):
-    """Step error and settling of the 180 degree step, and the output duty."""
+    """Step error, start-up, drift and settling of the 180 degree step, and the output duty.
+
+    Code 352 is held from the first update and again after the step from 96,
+    so its edges before and after the step are read against one settled
+    phase, the run's last edge.
+    """
     windows = code_windows(record, vdd)
     codes = [code for code, _, _ in windows]
-    _, held = held_offsets(record, windows, grid_start_ps)
-    if 352 not in codes or 96 not in codes[:codes.index(352)]:
+    steps = [index for index in range(1, len(codes))
+             if codes[index - 1] == 96 and codes[index] == 352]
+    if not steps:
         raise phase.WaveformError(f"no step from 96 to 352 in {codes}")
-    step = codes.index(352)
-    if codes[-1] != 352 or len(codes) - step < 2:
-        raise phase.WaveformError("code 352 is not held for two windows")
+    step = steps[-1]
+    if codes[step:] != [352] * (len(codes) - step) or len(codes) - step < 3:
+        raise phase.WaveformError("code 352 is not held for three windows after the step")
+    _, held = held_offsets(record, windows, grid_start_ps)
 
     before, settled = held[step - 1], held[-1]
     measured = phase.relative_phases([96, 352], [before, settled])[1]
-    step_error = measured - 256
-    settle = phase.wrap(held[step] - settled) / phase.LSB_PS
+    figures = {"step_error_lsb": abs(measured - 256),
+               "drift_lsb": abs(phase.wrap(held[-1] - held[-2])) / phase.LSB_PS}
+
+    start_ps = start_time(record, windows, settled, grid_start_ps)
+    figures["start_ns"] = (start_ps - grid_start_ps) / 1000
+    reading_ps = held_edge(record, windows[step])
+    if reading_ps >= start_ps:
+        figures["settle_lsb"] = abs(phase.wrap(held[step] - settled)) / phase.LSB_PS
+    else:
+        figures["settle_before_start_ns"] = (reading_ps - grid_start_ps) / 1000
 
     _, start, end = windows[-1]
     inside = (record["time"] > start) & (record["time"] < end)
-    duties = [phase.duty(record["time"][inside], record[name][inside], vdd / 2)
-              for name in ("outp", "outn")]
-    return {"step_error_lsb": abs(step_error), "settle_lsb": abs(settle),
-            "duty_pct": duties}
+    figures["duty_pct"] = [phase.duty(record["time"][inside], record[name][inside], vdd / 2)
+                           for name in ("outp", "outn")]
+    return figures
+
+
+def held_edge(record, window):
+    """Time of the last output edge of a code window, the one that holds its phase."""
+    code, start, end = window
+    edges = phase.crossings(record["time"], record["outp"] - record["outn"])
+    inside = edges[(edges > start) & (edges < end - GUARD_PS)]
+    if inside.size == 0:
+        raise phase.WaveformError(f"no output edge while code {code} is held")
+    return inside[-1]
+
+
+def start_time(record, windows, settled_ps, grid_start_ps, code=352,
+               tolerance_lsb=START_TOLERANCE_LSB):
+    """Time of the first edge from which every edge of code stays within tolerance of its settled offset.
+
+    Only the windows that hold that code are read, so the other codes' own
+    phase errors do not count as start-up. A window entered by a code step is
+    left out as well, because its first edges belong to the step, which the
+    settling row judges.
+    """
+    edges = phase.crossings(record["time"], record["outp"] - record["outn"])
+    held = [edge for index, (number, start, end) in enumerate(windows)
+            if number == code and (index == 0 or windows[index - 1][0] == code)
+            for edge in edges[(edges > start) & (edges < end - GUARD_PS)]]
+    if not held:
+        raise phase.WaveformError(f"no output edge while code {code} is held")
+    first = held[0]
+    for edge in held:
+        error = phase.wrap(phase.grid_offset(edge, grid_start_ps) - settled_ps) / phase.LSB_PS
+        if abs(error) > tolerance_lsb:
+            first = None
+        elif first is None:
+            first = edge
+    if first is None:
+        raise phase.WaveformError(f"the last edge of code {code} is off its own settled phase")
+    return first
 
 
 def walk_figures(record, vdd, grid_start_ps):
@@ -160,7 +212,13 @@ def main(argv=None):
         if options.kind == "top":
             figures = top_figures(record, options.vdd, options.grid_start_ps)
             print(f"step_error_lsb = {figures['step_error_lsb']:.4f}")
-            print(f"settle_lsb = {figures['settle_lsb']:.4f}")
+            print(f"start_ns = {figures['start_ns']:.3f}")
+            print(f"drift_lsb = {figures['drift_lsb']:.4f}")
+            if "settle_lsb" in figures:
+                print(f"settle_lsb = {figures['settle_lsb']:.4f}")
+            else:
+                print(f"* settle_lsb not judged: its phase is read at "
+                      f"{figures['settle_before_start_ns']:.2f} ns, before the output has started")
             for value in figures["duty_pct"]:
                 print(f"duty_pct = {value:.3f}")
             if options.process not in LIBERTY_OF_PROCESS:

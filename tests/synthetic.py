@@ -30,13 +30,15 @@ def mapped_delay_ps(code, swap=None):
     return delay_a + span * units_b / 64
 
 
-def record(codes, delay_ps=None, windows_before=1, duty=0.5, falling_fixed=False):
+def record(codes, delay_ps=None, windows_before=1, duty=0.5, falling_fixed=False,
+           drift_ps=None):
     """A record whose code k is launched on the k-th UPD rise.
 
     delay_ps maps a code to the delay of the rising output edge after the
     ideal grid. With falling_fixed the falling edges stay at one place on the
     grid while the rising ones move, so a reader that takes the wrong edge
-    sees no phase step at all.
+    sees no phase step at all. drift_ps maps time to an extra delay of every
+    edge, for start-up and drift.
     """
     if delay_ps is None:
         delay_ps = lambda code: code * phase.LSB_PS
@@ -59,6 +61,8 @@ def record(codes, delay_ps=None, windows_before=1, duty=0.5, falling_fixed=False
     switches = launches + 3 * phase.PERIOD_PS
     held = np.searchsorted(switches, time) - 1
     rise = GRID_START_PS + np.array([delay_ps(codes[max(i, 0)]) for i in held])
+    if drift_ps is not None:
+        rise = rise + drift_ps(time)
     if falling_fixed:
         high = (GRID_START_PS + 1500.0 - rise) % phase.PERIOD_PS
     else:

@@ -1,4 +1,5 @@
 import math
+import os
 
 import numpy as np
 import pytest
@@ -148,22 +149,109 @@ def test_duty_of_the_complement():
 
 # the top record
 
+TOP_CODES = [352, 96, 352, 352, 352]
+
+
+def edge_ns(count):
+    """Time of a synthetic record's rising edge of code 352, from the grid start."""
+    return (352 * phase.LSB_PS + count * phase.PERIOD_PS) / 1000
+
+
 def test_top_figures_of_an_ideal_step(tmp_path):
-    result = figures("top", synthetic.record([96, 96, 352, 352, 352]), tmp_path)
+    result = figures("top", synthetic.record(TOP_CODES), tmp_path)
     assert result["step_error_lsb"] == pytest.approx(0.0, abs=0.01)
     assert result["settle_lsb"] == pytest.approx(0.0, abs=0.01)
+    assert result["drift_lsb"] == pytest.approx(0.0, abs=0.01)
+    assert result["start_ns"] == pytest.approx(edge_ns(5), abs=0.01)
     assert result["duty_pct"] == pytest.approx([50.0, 50.0], abs=0.05)
 
 
 def test_top_reads_a_short_step(tmp_path):
     delay = lambda code: code * phase.LSB_PS - (3 * phase.LSB_PS if code == 352 else 0.0)
-    result = figures("top", synthetic.record([96, 96, 352, 352, 352], delay), tmp_path)
+    result = figures("top", synthetic.record(TOP_CODES, delay), tmp_path)
     assert result["step_error_lsb"] == pytest.approx(3.0, abs=0.01)
+
+
+@pytest.mark.parametrize("offset_lsb", [2.0, -2.0])
+def test_start_is_the_first_edge_on_the_settled_phase(tmp_path, offset_lsb):
+    # every edge 2 LSB off until 18 ns, so the edge at 17.71 ns is the first one on
+    drift = lambda time: np.where(time < 18000.0, offset_lsb * phase.LSB_PS, 0.0)
+    result = figures("top", synthetic.record(TOP_CODES, drift_ps=drift), tmp_path)
+    assert result["start_ns"] == pytest.approx(edge_ns(7), abs=0.01)
+    assert result["settle_lsb"] == pytest.approx(0.0, abs=0.01)
+
+
+@pytest.mark.parametrize("first, second", [(0.5, -0.3), (-0.3, 0.5)])
+def test_start_follows_the_later_excursion(tmp_path, first, second):
+    def drift(time):
+        early = (time > 13500.0) & (time < 14500.0)
+        late = (time > 18500.0) & (time < 19000.0)
+        return phase.LSB_PS * (first * early + second * late)
+    result = figures("top", synthetic.record(TOP_CODES, drift_ps=drift), tmp_path)
+    assert result["start_ns"] == pytest.approx(edge_ns(8), abs=0.01)
+
+
+@pytest.mark.parametrize("size_lsb, count", [(0.05, 5), (0.15, 8)])
+def test_start_tolerance_is_a_tenth_of_an_lsb(tmp_path, size_lsb, count):
+    drift = lambda time: np.where((time > 18500.0) & (time < 19000.0), size_lsb * phase.LSB_PS, 0.0)
+    result = figures("top", synthetic.record(TOP_CODES, drift_ps=drift), tmp_path)
+    assert result["start_ns"] == pytest.approx(edge_ns(count), abs=0.01)
+
+
+def test_start_ignores_the_other_code(tmp_path):
+    # a large error while code 96 is held is not start-up
+    delay = lambda code: code * phase.LSB_PS + (5 * phase.LSB_PS if code == 96 else 0.0)
+    result = figures("top", synthetic.record(TOP_CODES, delay), tmp_path)
+    assert result["start_ns"] == pytest.approx(edge_ns(5), abs=0.01)
+    assert result["step_error_lsb"] == pytest.approx(5.0, abs=0.01)
+
+
+@pytest.mark.parametrize("slope_sign", [1.0, -1.0])
+def test_drift_is_the_change_over_the_last_update(tmp_path, slope_sign):
+    # 0.3 LSB per update period, of either sign
+    slope = slope_sign * 0.3 * phase.LSB_PS / (4 * phase.PERIOD_PS)
+    result = figures("top", synthetic.record(TOP_CODES, drift_ps=lambda time: slope * time), tmp_path)
+    assert result["drift_lsb"] == pytest.approx(0.3, abs=0.01)
+
+
+def test_settling_is_not_read_before_the_start(tmp_path):
+    drift = lambda time: np.where(time < 40000.0, phase.LSB_PS, 0.0)
+    result = figures("top", synthetic.record(TOP_CODES, drift_ps=drift), tmp_path)
+    assert "settle_lsb" not in result
+    assert result["settle_before_start_ns"] == pytest.approx(edge_ns(16), abs=0.01)
+    assert result["start_ns"] == pytest.approx(edge_ns(17), abs=0.01)
 
 
 def test_top_without_the_step_fails(tmp_path):
     with pytest.raises(phase.WaveformError):
-        figures("top", synthetic.record([96, 96, 96, 96]), tmp_path)
+        figures("top", synthetic.record([352, 352, 352, 352]), tmp_path)
+
+
+def test_top_with_code_352_held_too_briefly_fails(tmp_path):
+    data = synthetic.record(TOP_CODES)
+    kept = data["time"] < 50000.0
+    with pytest.raises(phase.WaveformError):
+        figures("top", {name: values[kept] for name, values in data.items()}, tmp_path)
+
+
+def test_top_command_line_leaves_out_an_early_settling_reading(tmp_path, capsys):
+    drift = lambda time: np.where(time < 40000.0, phase.LSB_PS, 0.0)
+    synthetic.write(tmp_path / "record.txt", synthetic.record(TOP_CODES, drift_ps=drift))
+    (tmp_path / "run.log").write_text("circuit_power_mw = 13.0\n")
+    (tmp_path / "build" / "logic").mkdir(parents=True)
+    write_power(tmp_path / "build" / "logic", 8e-4).rename(tmp_path / "build" / "logic" / "power_tt.json")
+    previous = os.getcwd()
+    os.chdir(tmp_path)
+    try:
+        status = readout.main(["top", "--run", str(tmp_path), "--vdd", "1.2", "--process", "tt",
+                               "--grid-start-ps", str(synthetic.GRID_START_PS)])
+    finally:
+        os.chdir(previous)
+    printed = capsys.readouterr().out
+    assert status == 0
+    assert "start_ns = " in printed and "drift_lsb = " in printed
+    assert "\nsettle_lsb" not in printed and "settle_lsb not judged" in printed
+    assert "power_mw = 13.800" in printed
 
 
 # missing or garbled input

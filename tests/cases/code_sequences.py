@@ -7,7 +7,7 @@ to the next state. The last state holds its code.
 import os
 
 SEQUENCES = {
-    "top": [96, 96, 352, 352, 352],
+    "top": [352, 96, 352, 352, 352],
     "octants": [0] + list(range(32, 512, 32)) + [0],
     "dnl": list(range(61, 73)),
 }
