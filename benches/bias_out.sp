@@ -3,10 +3,11 @@ bias cell output compliance, one output swept from 0.3 V to VDD - 0.3 V
 vdd vdd 0 {vdd}
 vout out 0 0.5
 
-xbias vdd 0 vdd out o1 o2 o3 o4 o5 o6 o7 o8 o9 o10 o11 o12 bias
+xbias vdd 0 vdd o0 out o2 o3 o4 o5 o6 o7 o8 o9 o10 o11 o12 bias
 
 * block diodes on the other outputs, and one as the reference load
-xd1 o1 o1 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
+* output 0 carries four units, for the divider
+xd0 o0 o0 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=4
 xd2 o2 o2 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
 xd3 o3 o3 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
 xd4 o4 o4 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1

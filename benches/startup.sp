@@ -10,11 +10,11 @@ vdds vdds 0 pwl(0 0 {tdel} 0 {tdel+tslow} {vdd})
 vsuf vddf suf 0
 vsus vdds sus 0
 
-* fast ramp
+* fast ramp, the reference read on output 1 (output 0 carries four units)
 xfast vddf 0 suf f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 bias
-vmf f0 f0m 0
-xdf0 f0m f0m 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
-xdf1 f1 f1 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
+xdf0 f0 f0 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=4
+vmf f1 f1m 0
+xdf1 f1m f1m 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
 xdf2 f2 f2 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
 xdf3 f3 f3 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
 xdf4 f4 f4 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
@@ -29,9 +29,9 @@ xdf12 f12 f12 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
 
 * slow ramp
 xslow vdds 0 sus s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 bias
-vms s0 s0m 0
-xds0 s0m s0m 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
-xds1 s1 s1 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
+xds0 s0 s0 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=4
+vms s1 s1m 0
+xds1 s1m s1m 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
 xds2 s2 s2 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
 xds3 s3 s3 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
 xds4 s4 s4 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
@@ -53,21 +53,25 @@ vholds holds 0 pwl(0 1 {tdel+tslow} 1 {tdel+tslow+1n} 0)
 
 xkf vddf 0 vddf kf0 kf1 kf2 kf3 kf4 kf5 kf6 kf7 kf8 kf9 kf10 kf11 kf12 bias
 skf xkf.nb 0 holdf 0 clamp
-vmkf kf0 kf0m 0
-xdkf kf0m kf0m 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
+xd0kf kf0 kf0 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=4
+vmkf kf1 kf1m 0
+xdkf kf1m kf1m 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
 xzf vddf 0 0 zf0 zf1 zf2 zf3 zf4 zf5 zf6 zf7 zf8 zf9 zf10 zf11 zf12 bias
 szf xzf.nb 0 holdf 0 clamp
-vmzf zf0 zf0m 0
-xdzf zf0m zf0m 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
+xd0zf zf0 zf0 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=4
+vmzf zf1 zf1m 0
+xdzf zf1m zf1m 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
 
 xks vdds 0 vdds ks0 ks1 ks2 ks3 ks4 ks5 ks6 ks7 ks8 ks9 ks10 ks11 ks12 bias
 sks xks.nb 0 holds 0 clamp
-vmks ks0 ks0m 0
-xdks ks0m ks0m 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
+xd0ks ks0 ks0 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=4
+vmks ks1 ks1m 0
+xdks ks1m ks1m 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
 xzs vdds 0 0 zs0 zs1 zs2 zs3 zs4 zs5 zs6 zs7 zs8 zs9 zs10 zs11 zs12 bias
 szs xzs.nb 0 holds 0 clamp
-vmzs zs0 zs0m 0
-xdzs zs0m zs0m 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
+xd0zs zs0 zs0 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=4
+vmzs zs1 zs1m 0
+xdzs zs1m zs1m 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
 
 .control
 save i(vmf) i(vms) i(vsuf) i(vsus) i(vmkf) i(vmzf) i(vmks) i(vmzs)

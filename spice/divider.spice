@@ -6,8 +6,13 @@
 * clock-pair bias diode
 * The IBIAS node is the gate bias VB of every clock pair in the chain, so the
 * divider above shares this diode.
-* 2 um: the unit that every 6 um clock device mirrors
-XMB IBIAS IBIAS VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+* Four 2 um units at 80 uA, each the unit that every 6 um clock device mirrors.
+* When the clock starts, the clock-pair gates rectify it on their own nonlinear
+* capacitance and draw charge from VB through the 40 gate-bias resistors, about 7 mV
+* on this node at tt. With one unit at 20 uA the node and those 40 branches (about
+* 2.8 pF) recovered with a time constant near 11 ns and moved the output phase for
+* tens of nanoseconds. Four units give about 3 ns at tt for the same kick.
+XMB IBIAS IBIAS VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=4
 * 600 fF: holds VB against clock feedthrough in the gate-bias resistors
 XCB IBIAS VSS cap_cmim w=20e-6 l=20e-6 m=1
 

@@ -3,7 +3,7 @@
 .subckt interpolator VDD VSS AP AN BP BN S0 S1 S2 S3 S4 S5 S6 S7 S8 S9 S10 IBIAS OUTP OUTN
 
 * unit array
-xarray VSS IBIAS AP AN BP BN OUTP OUTN D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 DB0 DB1 DB2 DB3 DB4 DB5 DB6 DB7 DB8 DB9 DB10 pi_array
+xarray VSS VBN AP AN BP BN OUTP OUTN D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 DB0 DB1 DB2 DB3 DB4 DB5 DB6 DB7 DB8 DB9 DB10 pi_array
 
 * output loads, 350 ohm
 xrlp VDD OUTP VSS rsil w=2e-6 l=98.7e-6 m=1 b=0
@@ -21,9 +21,19 @@ xcnbp BP OUTP cap_cmim w=10.6e-6 l=10.6e-6 m=1
 xcnbn BN OUTN cap_cmim w=10.6e-6 l=10.6e-6 m=1
 
 * unit bias
-* The diode width is set in simulation, so that 20 uA in gives 25 uA per unit with the
-* tail drains at the rail common mode, about 0.1 V above the diode.
-xdiode IBIAS IBIAS VSS VSS sg13_lv_nmos w=20u l=1.2u ng=1 m=1
+* The 64 tail gates are about 22 pF. On one 20 uA diode that node settled with a time
+* constant near 37 ns, and the kick that it takes when the rails start (the tails'
+* gate-drain overlap, about 0.6 pF in all, times a drain fall of about 0.1 V, 7 mV on
+* the node at tt) drifted the output phase for over 100 ns. The bias cell's 20 uA is
+* copied eight times by a local mirror into a diode of eight units, which gives the node
+* eight times the conductance for the same kick: about 5 ns at tt. The long input pair
+* keeps the copy within 1% at tt, where the diode unit width was set in simulation
+* (20 uA a unit gives 25 uA per tail with the tail drains about 0.1 V above the diode).
+xdin IBIAS IBIAS VSS VSS sg13_lv_nmos w=4u l=4u ng=1 m=1
+xdcopy VBP IBIAS VSS VSS sg13_lv_nmos w=4u l=4u ng=1 m=1
+xpdiode VBP VBP VDD VDD sg13_lv_pmos w=8u l=2u ng=1 m=1
+xpcopy VBN VBP VDD VDD sg13_lv_pmos w=8u l=2u ng=1 m=8
+xdiode VBN VBN VSS VSS sg13_lv_nmos w=20u l=1.2u ng=1 m=8
 
 * steering drivers
 xdrive0 VDD VSS S0 D0 DB0 steer_driver
