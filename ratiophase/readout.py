@@ -22,6 +22,7 @@ SAMPLE_CYCLES = 2
 SWITCH_CYCLES = 3
 GUARD_PS = 100.0
 START_TOLERANCE_LSB = 0.1
+STEP_CYCLES = 2
 
 
 def code_windows(record, vdd):
@@ -116,14 +117,18 @@ def start_time(record, windows, settled_ps, grid_start_ps, code=352,
     """Time of the first edge from which every edge of code stays within tolerance of its settled offset.
 
     Only the windows that hold that code are read, so the other codes' own
-    phase errors do not count as start-up. A window entered by a code step is
-    left out as well, because its first edges belong to the step, which the
-    settling row judges.
+    phase errors do not count as start-up. The first STEP_CYCLES carrier
+    cycles after a code step are left out as well, because they belong to the
+    step itself.
     """
     edges = phase.crossings(record["time"], record["outp"] - record["outn"])
-    held = [edge for index, (number, start, end) in enumerate(windows)
-            if number == code and (index == 0 or windows[index - 1][0] == code)
-            for edge in edges[(edges > start) & (edges < end - GUARD_PS)]]
+    held = []
+    for index, (number, start, end) in enumerate(windows):
+        if number != code:
+            continue
+        if index > 0 and windows[index - 1][0] != code:
+            start += STEP_CYCLES * phase.PERIOD_PS
+        held.extend(edges[(edges > start) & (edges < end - GUARD_PS)])
     if not held:
         raise phase.WaveformError(f"no output edge while code {code} is held")
     first = held[0]

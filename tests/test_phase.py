@@ -206,6 +206,15 @@ def test_start_ignores_the_other_code(tmp_path):
     assert result["step_error_lsb"] == pytest.approx(5.0, abs=0.01)
 
 
+@pytest.mark.parametrize("late_edges, count", [(2, 5), (3, 16)])
+def test_the_first_two_cycles_after_the_step_are_not_start_up(tmp_path, late_edges, count):
+    # the step to 352 switches at 31.25 ns, and its first edge is at 32.54 ns
+    end = 32536.0 + (late_edges - 0.5) * phase.PERIOD_PS
+    drift = lambda time: np.where((time > 31250.0) & (time < end), 2 * phase.LSB_PS, 0.0)
+    result = figures("top", synthetic.record(TOP_CODES, drift_ps=drift), tmp_path)
+    assert result["start_ns"] == pytest.approx(edge_ns(count), abs=0.01)
+
+
 @pytest.mark.parametrize("slope_sign", [1.0, -1.0])
 def test_drift_is_the_change_over_the_last_update(tmp_path, slope_sign):
     # 0.3 LSB per update period, of either sign
