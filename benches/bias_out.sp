@@ -6,8 +6,8 @@ vout out 0 0.5
 xbias vdd 0 vdd o0 out o2 o3 o4 o5 o6 o7 o8 o9 o10 o11 o12 bias
 
 * block diodes on the other outputs, and one as the reference load
-* output 0 carries four units, for the divider
-xd0 o0 o0 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=4
+* output 0 carries sixteen units, for the divider
+xd0 o0 o0 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=16
 xd2 o2 o2 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
 xd3 o3 o3 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
 xd4 o4 o4 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1

@@ -8,8 +8,8 @@ ratiophase divider: 3.472 GHz at 300 mV to eight phases of 434 MHz
 VDD VDDS 0 {vdd}
 VSENSE VDDS VDD 0
 
-* 80 uA from an ideal source, standing in for the bias cell output
-IBIAS VDD IBIAS 80u
+* 320 uA from an ideal source, standing in for the bias cell output
+IBIAS VDD IBIAS 320u
 
 * input clock, 300 mV differential peak-to-peak, through 100 ohm per side
 VCKP CKPS 0 PULSE({clkcm-swing/4} {clkcm+swing/4} 0 {tedge} {tedge} {tck/2-tedge} {tck})

@@ -8,8 +8,8 @@ ratiophase ring: 868 MHz I and Q to eight phases of 434 MHz
 VDD VDDS 0 {vdd}
 VSENSE VDDS VDD 0
 
-* 80 uA from an ideal source, standing in for the bias cell output
-IBIAS VDD IBIAS 80u
+* 320 uA from an ideal source, standing in for the bias cell output
+IBIAS VDD IBIAS 320u
 
 * I and Q at 868 MHz, Q lagging by a quarter period, through 100 ohm per side
 VIP IPS 0 PULSE({clkcm-swing/4} {clkcm+swing/4} 0 {tedge} {tedge} {2*tck-tedge} {4*tck})

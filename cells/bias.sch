@@ -143,7 +143,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -500 0 0 {name=MO0
 l=2u
 w=24u
 ng=1
-m=4
+m=16
 model=sg13_lv_pmos
 spiceprefix=X
 }
@@ -151,7 +151,7 @@ C {lab_pin.sym} 1420 -470 0 0 {name=l47 sel=true lab=IB0}
 C {lab_pin.sym} 1420 -530 0 0 {name=l48 sel=true lab=VDD}
 C {lab_pin.sym} 1380 -500 0 0 {name=l49 sel=true lab=PB}
 C {lab_pin.sym} 1420 -500 0 0 {name=l50 sel=true lab=VDD}
-T {m=4: 80 uA for the divider's four-unit clock-pair diode} 1440 -520 0 0 0.2 0.2 {}
+T {m=16: 320 uA for the divider's sixteen-unit clock-pair diode} 1440 -520 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1650 -500 0 0 {name=MO1
 l=2u
 w=24u

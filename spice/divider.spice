@@ -6,13 +6,14 @@
 * clock-pair bias diode
 * The IBIAS node is the gate bias VB of every clock pair in the chain, so the
 * divider above shares this diode.
-* Four 2 um units at 80 uA, each the unit that every 6 um clock device mirrors.
-* When the clock starts, the clock-pair gates rectify it on their own nonlinear
-* capacitance and draw charge from VB through the 40 gate-bias resistors, about 7 mV
-* on this node at tt. With one unit at 20 uA the node and those 40 branches (about
-* 2.8 pF) recovered with a time constant near 11 ns and moved the output phase for
-* tens of nanoseconds. Four units give about 3 ns at tt for the same kick.
-XMB IBIAS IBIAS VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=4
+* Sixteen 2 um units at 320 uA, each the unit that every 6 um clock device mirrors.
+* When the clock starts, the 40 coupling capacitors recharge to the running common
+* mode of their clock nodes through the gate-bias resistors, and the latch current
+* that VB sets moves that common mode again, so VB is kicked by about 7 uA of branch
+* current that decays over about 14 ns. The divider's delay moves by about 2.7 ps per
+* mV of VB. One unit at 20 uA was still 1.8 mV off at 58 ns (divider alone, tt), four
+* units 0.3 mV at 37 ns, and sixteen units are within 0.1 mV by 30 ns at ss_hot.
+XMB IBIAS IBIAS VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=16
 * 600 fF: holds VB against clock feedthrough in the gate-bias resistors
 XCB IBIAS VSS cap_cmim w=20e-6 l=20e-6 m=1
 
