@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {CML amplitude buffer, tail 0.5 to 0.65 mA by TRIM, two-pole filtered output} -200 -640 0 0 0.3 0.3 {}
+T {CML amplitude buffer, tail 0.3 to 0.45 mA by TRIM, two-pole filtered output} -200 -640 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -180 -560 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -180 -530 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -180 -500 0 0 {name=p3 lab=INP}
@@ -19,32 +19,25 @@ T {loads and first pole} 60 -490 0 0 0.3 0.3 {}
 C {sg13g2_pr/rsil.sym} 80 -400 0 0 {name=RL1 w=1e-6 l=142e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 80 -430 0 0 {name=l1 lab=VDD}
 C {devices/lab_pin.sym} 80 -370 0 0 {name=l2 lab=FP}
-T {1 kohm: 0.6 V per side at 0.6 mA} 60 -350 0 0 0.15 0.15 {}
+T {1 kohm: 0.4 V per side at 0.4 mA} 60 -350 0 0 0.15 0.15 {}
 C {sg13g2_pr/rsil.sym} 400 -400 0 0 {name=RL2 w=1e-6 l=142e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 400 -430 0 0 {name=l3 lab=VDD}
 C {devices/lab_pin.sym} 400 -370 0 0 {name=l4 lab=FN}
-T {1 kohm: 0.6 V per side at 0.6 mA} 380 -350 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 720 -400 0 0 {name=C1 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
+T {1 kohm: 0.4 V per side at 0.4 mA} 380 -350 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 720 -400 0 0 {name=C1 model=cap_cmim w=9e-6 l=9e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 720 -430 0 0 {name=l5 lab=FP}
 C {devices/lab_pin.sym} 720 -370 0 0 {name=l6 lab=FN}
-T {75 fF across the loads: first pole, smaller than the second pole's bus capacitance so the bus keeps its slope} 700 -350 0 0 0.15 0.15 {}
+T {0.12 pF across the loads: first pole} 700 -350 0 0 0.15 0.15 {}
 
 T {second pole} 60 -230 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 80 -140 0 0 {name=RF1 w=1e-6 l=5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 80 -140 0 0 {name=RF1 w=1e-6 l=15e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 80 -170 0 0 {name=l7 lab=FP}
 C {devices/lab_pin.sym} 80 -110 0 0 {name=l8 lab=OUTP}
-T {1.3 kohm, low TC: second pole with CB1 and the multiplexer gates} 60 -90 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 400 -140 0 0 {name=RF2 w=1e-6 l=5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {4 kohm, low TC: second pole with the multiplexer gates} 60 -90 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 400 -140 0 0 {name=RF2 w=1e-6 l=15e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 400 -170 0 0 {name=l9 lab=FN}
 C {devices/lab_pin.sym} 400 -110 0 0 {name=l10 lab=OUTN}
-T {1.3 kohm, low TC: second pole with CB2 and the multiplexer gates} 380 -90 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 720 -140 0 0 {name=CB1 model=cap_cmim w=13.2e-6 l=13.2e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 720 -170 0 0 {name=l43 lab=OUTP}
-C {devices/lab_pin.sym} 720 -110 0 0 {name=l44 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1040 -140 0 0 {name=CB2 model=cap_cmim w=13.2e-6 l=13.2e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1040 -170 0 0 {name=l45 lab=OUTN}
-C {devices/lab_pin.sym} 1040 -110 0 0 {name=l46 lab=VSS}
-T {260 fF each, twice the bus. The bus noise is the kT/C of this pole, so a third of the resistor on three times the capacitance keeps the pole and takes the buffer's jitter term down by 1/sqrt(3).} 700 -90 0 0 0.15 0.15 {}
+T {4 kohm, low TC: second pole with the multiplexer gates} 380 -90 0 0 0.15 0.15 {}
 
 T {input pair} 60 30 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 80 120 0 0 {name=M1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -67,12 +60,12 @@ C {devices/lab_pin.sym} 60 380 0 0 {name=l20 lab=IBIAS}
 C {devices/lab_pin.sym} 100 410 0 0 {name=l21 lab=VSS}
 C {devices/lab_pin.sym} 100 380 0 0 {name=l22 lab=VSS}
 T {diode, m=2 for 20 uA} 60 430 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 380 0 0 {name=MT l=0.5u w=1u ng=1 m=50 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 380 0 0 {name=MT l=0.5u w=1u ng=1 m=30 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 350 0 0 {name=l23 lab=TAIL}
 C {devices/lab_pin.sym} 380 380 0 0 {name=l24 lab=IBIAS}
 C {devices/lab_pin.sym} 420 410 0 0 {name=l25 lab=VSS}
 C {devices/lab_pin.sym} 420 380 0 0 {name=l26 lab=VSS}
-T {0.5 mA always on} 380 430 0 0 0.15 0.15 {}
+T {0.3 mA always on} 380 430 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 380 0 0 {name=MT0 l=0.5u w=1u ng=1 m=5 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 740 350 0 0 {name=l27 lab=T0}
 C {devices/lab_pin.sym} 700 380 0 0 {name=l28 lab=IBIAS}
