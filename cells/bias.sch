@@ -34,6 +34,10 @@ C {lab_pin.sym} 20 -530 0 0 {name=l18 sel=true lab=VDD}
 C {lab_pin.sym} -20 -500 0 0 {name=l19 sel=true lab=PB}
 C {lab_pin.sym} 20 -500 0 0 {name=l20 sel=true lab=VDD}
 T {24/2 as every output: long L for output resistance} 40 -520 0 0 0.2 0.2 {}
+T {PB carries 31 gates of 48 um2 (the divider output alone is 16) on this 20 uA diode,
+near 33 ns by the estimate that gave 17 ns for 16 gates. Its kick is the outputs'
+gate-drain overlap times their drains' movement, under 1 fC when the divider's VB
+moves 8 mV at start, and PB stayed within 0.1 mV through the top bench.} 40 -650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -500 0 0 {name=MP2
 l=2u
 w=24u

@@ -6,6 +6,16 @@ Each design failure met while building ratiophase, with its cause and the fix. E
 
 - The first beta-multiplier sizing gave 35 to 60 uA. The PMOS mirror was too small and in deep strong inversion. The PMOS mirror became 24/2 and the NMOS 4/2, with 450 um of rsil.
 - On the 100 us ramp the reference starts by itself through subthreshold conduction, even with the start-up device's supply grounded, so that ramp never exercised the start-up device. The start-up bench now also holds the reference's NMOS gate at VSS through each ramp and releases it once the supply has settled, in one copy with the start-up device and one without.
+- With 450 um of rsil alone the reference gave 20.3 uA at tt, 15.9 at ss_hot, 16.1 at ss_cold and 28.1 at ff_cold (startup bench). The loss at the slow corners is not the resistor's temperature coefficient, because the same cell gives 20.5 uA at 125 C and 21.2 uA at -40 C on typical models. It is the rsil sheet corner (+14%, and the current goes about as R^-1.4, so -17% at tt with wcs resistors) and the 1.08 V supply (-5%). Since rppd moves with the same process corner (+10% at wcs), no mix of the two holds the current over process. The low-TC rppd share only gives back current when hot and takes it away when cold. A sweep at 20.25 uA at tt (scratch deck of the cell, 4/2 NMOS) gave:
+
+  | rsil share | ss_hot | ss_cold | ff_cold |
+  |---|---|---|---|
+  | 1.0 | 15.9 uA | 16.1 uA | 28.1 uA |
+  | 0.75 | 17.6 uA | 14.9 uA | 24.9 uA |
+  | 0.5 | 19.5 uA | 13.9 uA | 22.6 uA |
+  | 0 | 23.4 uA | 11.8 uA | 18.2 uA |
+
+  Weak inversion (100/0.5 NMOS) did not narrow the spread (16.9 uA at ss_hot, 15.1 uA at ss_cold). We took six tenths rsil (262.7 um, 0.5 um wide) in series with four tenths rppd (9.43 um, 1 um wide), and 8/4 NMOS, whose longer channel gives back about 2% at 1.08 V. The reference is now 20.2 uA at tt, 19.1 at ss_hot, 14.3 at ss_cold and 22.9 at ff_cold (startup bench, commit 23d277c). ss_cold lost 1.8 uA in the trade, which its jitter and swing must absorb.
 
 ## Level converter
 
@@ -44,9 +54,61 @@ Each design failure met while building ratiophase, with its cause and the fix. E
 
 - The full sign-off run (README.md) reads 1.82 LSB of DNL at tt and 5.57 LSB at ss_hot, almost all of it at the step from code 63 to 64, where the phase moves back instead of forward. There multiplexer A changes input while it carries no unit, but its rail still reaches the output through the idle unit pairs' overlap capacitance and the 170 fF neutralising capacitors, which were tuned at tt on static codes and do not track over corners. This is not fixed yet and is listed in signoff/pending. A neutraliser built from matched dummy transistors, or a rail that is quiet while its multiplexer changes input, are the candidates.
 
+## Bias settling
+
+The top bench starts the whole circuit from its operating point with the divider held in a defined state, so every bias node takes a kick when the clock and the rails start. The output phase is read against the input clock, so any delay that drifts in any stage shows as phase drift. The bench holds code 352 from the first update, steps through 96 and back, and reads the start-up time on the edges of code 352 against the run's last edge (tests in tests/test_phase.py).
+
+- The first landing drifted for over 100 ns at tt. A scratch copy of the top deck that saved the bias nodes showed the interpolator's unit-bias node kicked by 7 mV when the rails started and recovering with a time constant near 37 ns, the divider's clock-pair bias VB 7 mV low and still rising at 60 ns, and the bias cell's own gate node PB flat within 0.1 mV. Holding one node at a time with a source took the phase tail from 37 to 60 ns from 0.62 LSB to 0.39 LSB (unit bias held) and 0.29 LSB (VB held).
+- The unit-bias node is 64 tail gates (about 22 pF) on one 20 uA diode. Its 20 uA is now copied eight times by a local PMOS mirror into a diode of eight units, so the interface to the bias cell and the interp bench stays at 20 uA. The copy needed 4/4 um input devices and 8/2 um PMOS to hold the unit current within 1% at tt. It is 5% low at ss_hot and 1% high at ff_cold. The node then settles within 16 ns at ss_hot.
+- VB did not follow a plain RC. A scratch deck of the divider alone, with an ammeter in the diode, showed that at the start about 9% of the diode's current flows into the 40 gate-bias branches while the coupling capacitors recharge to the running common mode of their clock nodes, and that this current decays with about 14 ns, because the latch current that VB sets moves that common mode again. The divider's delay moves by about 2.7 ps per mV of VB, so VB must settle to about 0.15 mV. VB's distance from its final value (divider alone, final taken from the sixteen-unit run):
+
+  | Diode units, current | tt at 30 ns | tt at 40 ns | ss_hot at 30 ns | ss_hot at 40 ns |
+  |---|---|---|---|---|
+  | 1, 20 uA | 4.6 mV | 3.3 mV | | |
+  | 4, 80 uA | 0.56 mV | 0.24 mV | 1.5 mV | 0.76 mV |
+  | 8, 160 uA | 0.14 mV | 0.04 mV | 0.47 mV | 0.18 mV |
+  | 16, 320 uA | 0.03 mV | 0 | 0.14 mV | 0.04 mV |
+
+  The divider now takes sixteen units at 320 uA from one bias-cell output of sixteen devices. The divider and ring benches feed it 320 uA. A local copy, as in the interpolator, cannot serve here, because the IBIAS net of the divider's first two stages is the ring's diode node itself.
+- The first start-up reading left out the whole update entered by the step from 96 to 352, so no start between 22 and 40 ns could be read. It now leaves out only the step's first two carrier cycles.
+- With both fixes the top bench reads (schematic, commit 23d277c at tt, db20d1e at the other corners, whose circuit is the same):
+
+  | Corner | start | drift | settling | step error |
+  |---|---|---|---|---|
+  | tt | 36.4 ns | 0.016 LSB | 0.069 LSB | 0.074 LSB |
+  | ss_hot | 40.7 ns | 0.019 LSB | not judged (0.44 LSB, read at 36.1 ns) | 0.19 LSB |
+  | ss_cold | 37.3 ns | 0.014 LSB | 0.020 LSB | 0.045 LSB |
+  | ff_cold | 35.2 ns | 0.013 LSB | 0.038 LSB | 0.003 LSB |
+
+  At ss_hot the drift is gone and the rest is the step's own tail. The edges after the step read +3.9, +0.44, +0.102 and +0.054 LSB, so the fourth edge misses the 0.1 LSB tolerance by 0.002 LSB, and the settling phase is read before start, so the settling row prints no figure there. A scratch copy of the deck that saved the rails (commit 23d277c) shows rail A's own crossing still 0.16 LSB off 4.5 ns after multiplexer A changes input, while the multiplexer and interpolator bias nodes stay within 0.1 mV through the step, so the tail is not a bias node. In the first window of code 352 the converter's delay jumps by several LSB just before the step (interpolator output +1.3 LSB, output +8.6 LSB at 20.6 ns, ss_hot), so start cannot fall inside that window at ss_hot.
+- The top bench was not lengthened. It still runs 62 ns, which took 9 minutes at tt and 6 minutes at ss_hot on the shared machine.
+
 ## Jitter
 
 - The estimate at tt was 0.91 ps and at ss_hot 1.66 ps (jitter bench before the converter change). The amplitude buffer is seven times its 0.1 ps budget: its 249 uV is the kT/C of each 4.7 kohm output rppd on about 130 fF of bus, and the two-pole filter leaves only about 0.13 V peak on that bus (0.35 mV/ps). The multiplexer is two to three and a half times its 0.2 ps budget, because the shaped rail swings only about 0.1 V peak at tt and 64 mV at ss_hot. Both need more swing at the same poles, traded against the third-harmonic row.
+- Each stage's jitter per milliampere was measured at ss_hot with the jitter bench (scratch copies of the deck at commit d9d68ad, with the mixed bias resistor), raising one stage's current at a time. The currents are the tt values that the change adds. Raising one stage also moves the terms after it, because its amplitude reaches them.
+
+  | Stage raised | Added at tt | Own term | Sum of all terms | Own term per mA | Sum per mA |
+  |---|---|---|---|---|---|
+  | none | | buffer 0.719, multiplexer 0.495, interpolator 0.507 ps | 1.286 ps | | |
+  | buffers, TRIM0 set (0.4 to 0.45 mA each) | 0.2 mA | 0.663 ps | 1.182 ps | -0.28 ps | -0.52 ps |
+  | multiplexers, tail 1.25 to 1.5 mA each | 0.5 mA | 0.474 ps | 1.226 ps | -0.04 ps | -0.12 ps |
+  | interpolator, unit tails +20% | 0.32 mA | 0.498 ps | 1.304 ps | -0.03 ps | +0.06 ps |
+
+  The buffer is the only stage whose current buys jitter. The multiplexer's rail is current-limited into its filter pole, and its pairs sit in strong inversion, so its gain grows only as the square root of its current. More unit current lowers the interpolator output's common mode and slows the converter, whose term rose by 0.03 ps.
+- The buffer's 287 uV at ss_hot is the kT/C of its second pole (about 130 fF of bus behind 3.9 kohm of rppd, 205 uV a side). Three times the capacitance (260 fF of cap_cmim on each bus line inside the buffer) behind a third of the resistor keeps that pole. Alone it cost 16% of the bus slope at tt (rail bench scratch copy), because the bus then loads the first pole, so the first-pole capacitor went from 0.12 pF to 75 fF and the tail from 0.3 to 0.5 mA (0.6 mA at the default TRIM). The rail bench then read a third harmonic of -31.1 dB at tt, -30.5 dB at ss_hot and -28.8 dB at ff_cold (scratch copies with the bias stand-ins). The jitter bench (commit b58c277) gave:
+
+  | Stage | ss_hot | tt |
+  |---|---|---|
+  | divider | 0.144 ps | 0.083 ps |
+  | buffer | 0.477 ps | 0.360 ps |
+  | multiplexer | 0.466 ps | 0.267 ps |
+  | interpolator (worse of code 0 and mid-octant) | 0.643 ps | 0.201 ps |
+  | converter | 0.999 ps | 0.286 ps |
+  | in quadrature | 1.370 ps | 0.574 ps |
+
+  At ss_hot the buffer fell from 0.719 to 0.477 ps, but the mid-octant slope at the interpolator output fell from 0.33 to 0.26 mV/ps, which raised the interpolator term from 0.507 to 0.643 ps and the converter term, which takes the lower of the two slopes, from 0.783 to 0.999 ps. The sum at ss_hot was worse than the 1.286 ps before. The larger tail also pulls the bus common mode at ss_hot from 0.86 to 0.79 V, which squeezes the multiplexer's tail, and the top bench at ss_hot then read 0.58 LSB at the end of the update after the 180 degree step, against 0.39 LSB without the change. With the old 0.4 mA tail the new bus lost a quarter of its slope at ss_hot (0.33 against 0.43 mV/ps, jitter bench scratch copy). The change was therefore taken back (commit db20d1e). Note that the jitter bench reads these slopes on the first crossing after 5 ns of a 7.6 ns transient that starts from the operating point, and the mid-octant slope moved by a factor of two between neighbouring buffer variants (0.14 to 0.26 mV/ps), so that slope may not be settled in its window.
+- 1.0 ps at ss_hot is out of reach with the twice-filtered bus. The converter term alone is 0.78 to 1.0 ps there, and the buffer, multiplexer and interpolator terms sit at 0.5 to 0.72 ps each, while their currents buy little (tables above). The bus is filtered twice, by the buffer's load pole and by the rppd pole on the bus, and the rail adds a third pole, so every stage from the buffer on works on a slope of only 0.26 to 0.43 mV/ps. Changing the bus would need the shaping moved behind the multiplexer: an unfiltered bus at the full 0.4 V CML swing has a slope of several mV/ps, so the buffer term would fall by about ten times, and the multiplexer would switch fully. The rail would then have to carry two poles to keep the third harmonic of a square wave under -26 dB (two real poles at about half the carrier frequency give about -27 dB, and take the fundamental down five times), a series rppd and cap_cmim section at the interpolator inputs whose kT/C sits on about 1 pF instead of 0.13 to 0.39 pF. The multiplexer current would then set the rail slope directly, as I/(2 pi f C). That is a change to the multiplexer and interpolator inputs, and the rail model, rather than a sizing step, and it was not tried.
 - Case 7 of the design review does not hold for this interpolator. At the mid-octant crossing the rails are only about ±54 mV (tt) and ±27 mV (ss_hot) apart, so the 1.4 um long unit pairs are far from switched, the noise equals that at code 0, and code 0 is the worse case because its slope is lower. Both are still run.
 
 ## Testbenches
