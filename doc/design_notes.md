@@ -108,7 +108,19 @@ The top bench starts the whole circuit from its operating point with the divider
   | in quadrature | 1.370 ps | 0.574 ps |
 
   At ss_hot the buffer fell from 0.719 to 0.477 ps, but the mid-octant slope at the interpolator output fell from 0.33 to 0.26 mV/ps, which raised the interpolator term from 0.507 to 0.643 ps and the converter term, which takes the lower of the two slopes, from 0.783 to 0.999 ps. The sum at ss_hot was worse than the 1.286 ps before. The larger tail also pulls the bus common mode at ss_hot from 0.86 to 0.79 V, which squeezes the multiplexer's tail, and the top bench at ss_hot then read 0.58 LSB at the end of the update after the 180 degree step, against 0.39 LSB without the change. With the old 0.4 mA tail the new bus lost a quarter of its slope at ss_hot (0.33 against 0.43 mV/ps, jitter bench scratch copy). The change was therefore taken back (commit db20d1e). Note that the jitter bench reads these slopes on the first crossing after 5 ns of a 7.6 ns transient that starts from the operating point, and the mid-octant slope moved by a factor of two between neighbouring buffer variants (0.14 to 0.26 mV/ps), so that slope may not be settled in its window.
-- 1.0 ps at ss_hot is out of reach with the twice-filtered bus. The converter term alone is 0.78 to 1.0 ps there, and the buffer, multiplexer and interpolator terms sit at 0.5 to 0.72 ps each, while their currents buy little (tables above). The bus is filtered twice, by the buffer's load pole and by the rppd pole on the bus, and the rail adds a third pole, so every stage from the buffer on works on a slope of only 0.26 to 0.43 mV/ps. Changing the bus would need the shaping moved behind the multiplexer: an unfiltered bus at the full 0.4 V CML swing has a slope of several mV/ps, so the buffer term would fall by about ten times, and the multiplexer would switch fully. The rail would then have to carry two poles to keep the third harmonic of a square wave under -26 dB (two real poles at about half the carrier frequency give about -27 dB, and take the fundamental down five times), a series rppd and cap_cmim section at the interpolator inputs whose kT/C sits on about 1 pF instead of 0.13 to 0.39 pF. The multiplexer current would then set the rail slope directly, as I/(2 pi f C). That is a change to the multiplexer and interpolator inputs, and the rail model, rather than a sizing step, and it was not tried.
+- The design as it stands (mixed bias resistor, faster bias nodes, first-landing buffer, jitter bench, schematic, commit db20d1e) reads:
+
+  | Stage | tt | ss_hot | ss_cold | ff_cold |
+  |---|---|---|---|---|
+  | divider | 0.083 ps | 0.143 ps | 0.075 ps | 0.055 ps |
+  | buffer | 0.578 ps | 0.719 ps | 0.873 ps | 0.465 ps |
+  | multiplexer | 0.318 ps | 0.495 ps | 0.500 ps | 0.234 ps |
+  | interpolator | 0.238 ps | 0.507 ps | 0.429 ps | 0.161 ps |
+  | converter | 0.339 ps | 0.784 ps | 0.724 ps | 0.236 ps |
+  | in quadrature | 0.783 ps | 1.286 ps | 1.314 ps | 0.596 ps |
+
+  The worst corner moved from ss_hot (1.61 ps at the first landing) to ss_cold (1.11 ps at the first landing, now 1.31 ps), because the mixed resistor gives ss_cold 14.3 uA instead of 16.1 uA, and the buffer term is the largest there. The worst corner still improved from 1.61 to 1.31 ps. A smaller rppd share would trade some of ss_hot's gain back to ss_cold.
+- 1.0 ps at ss_hot and ss_cold is out of reach with the twice-filtered bus. The converter term alone is 0.78 to 1.0 ps there, and the buffer, multiplexer and interpolator terms sit at 0.5 to 0.72 ps each, while their currents buy little (tables above). The bus is filtered twice, by the buffer's load pole and by the rppd pole on the bus, and the rail adds a third pole, so every stage from the buffer on works on a slope of only 0.26 to 0.43 mV/ps. Changing the bus would need the shaping moved behind the multiplexer: an unfiltered bus at the full 0.4 V CML swing has a slope of several mV/ps, so the buffer term would fall by about ten times, and the multiplexer would switch fully. The rail would then have to carry two poles to keep the third harmonic of a square wave under -26 dB (two real poles at about half the carrier frequency give about -27 dB, and take the fundamental down five times), a series rppd and cap_cmim section at the interpolator inputs whose kT/C sits on about 1 pF instead of 0.13 to 0.39 pF. The multiplexer current would then set the rail slope directly, as I/(2 pi f C). That is a change to the multiplexer and interpolator inputs, and the rail model, rather than a sizing step, and it was not tried.
 - Case 7 of the design review does not hold for this interpolator. At the mid-octant crossing the rails are only about ±54 mV (tt) and ±27 mV (ss_hot) apart, so the 1.4 um long unit pairs are far from switched, the noise equals that at code 0, and code 0 is the worse case because its slope is lower. Both are still run.
 
 ## Testbenches
