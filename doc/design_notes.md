@@ -70,6 +70,7 @@ The top bench starts the whole circuit from its operating point with the divider
   | 16, 320 uA | 0.03 mV | 0 | 0.14 mV | 0.04 mV |
 
   The divider now takes sixteen units at 320 uA from one bias-cell output of sixteen devices. The divider and ring benches feed it 320 uA. A local copy, as in the interpolator, cannot serve here, because the IBIAS net of the divider's first two stages is the ring's diode node itself.
+- The divider bench reads from 20 ns, when the old single-unit VB was still about 5 mV low, so it read the divider below its settled current. With sixteen units it reads 4.18 mA and 657 mV of swing at tt, against 3.54 mA and 590 mV for the same bench with the old diode (scratch copy at commit 1c218c8). The difference is the divider's settled current, not a cost of the larger diode, and it is part of the rise of the top bench's power at tt from 13.96 to 14.84 mW. The diode units themselves add 0.3 mA and the interpolator's local mirror 0.18 mA.
 - The first start-up reading left out the whole update entered by the step from 96 to 352, so no start between 22 and 40 ns could be read. It now leaves out only the step's first two carrier cycles.
 - With both fixes the top bench reads (schematic, commit 23d277c at tt, db20d1e at the other corners, whose circuit is the same):
 
