@@ -22,11 +22,13 @@ xcnbn BN OUTN cap_cmim w=10.6e-6 l=10.6e-6 m=1
 
 * unit bias
 * The 64 tail gates are about 22 pF. On one 20 uA diode that node settled with a time
-* constant near 37 ns, and the kick that it takes when the rails start (the tails'
-* gate-drain overlap, about 0.6 pF in all, times a drain fall of about 0.1 V, 7 mV on
-* the node at tt) drifted the output phase for over 100 ns. The bias cell's 20 uA is
-* copied eight times by a local mirror into a diode of eight units, which gives the node
-* eight times the conductance for the same kick: about 5 ns at tt. The long input pair
+* constant near 37 ns. When the rails start, the tail drains fall by about 0.1 V, which
+* through the tails' gate-drain overlap (about 0.6 pF in all, by estimate) predicts a
+* 3 mV kick, and the top bench showed 7 mV at tt, which drifted the output phase for
+* over 100 ns. The bias cell's 20 uA is copied eight times by a local mirror into a
+* diode of eight units, which gives the node eight times the conductance for the same
+* kick: about 5 ns at tt by estimate, and within 0.1 mV by 16 ns at ss_hot in the top
+* bench. The long input pair
 * keeps the copy within 1% at tt, where the diode unit width was set in simulation
 * (20 uA a unit gives 25 uA per tail with the tail drains about 0.1 V above the diode).
 xdin IBIAS IBIAS VSS VSS sg13_lv_nmos w=4u l=4u ng=1 m=1
