@@ -6,8 +6,14 @@
 * clock-pair bias diode
 * The IBIAS node is the gate bias VB of every clock pair in the chain, so the
 * divider above shares this diode.
-* 2 um: the unit that every 6 um clock device mirrors
-XMB IBIAS IBIAS VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+* Sixteen 2 um units at 320 uA, each the unit that every 6 um clock device mirrors.
+* When the clock starts, the 40 coupling capacitors recharge to the running common
+* mode of their clock nodes through the gate-bias resistors, and the latch current
+* that VB sets moves that common mode again, so VB is kicked by about 7 uA of branch
+* current that decays over about 14 ns. The divider's delay moves by about 2.7 ps per
+* mV of VB. One unit at 20 uA was still 1.8 mV off at 58 ns (divider alone, tt), four
+* units 0.3 mV at 37 ns, and sixteen units are within 0.1 mV by 30 ns at ss_hot.
+XMB IBIAS IBIAS VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=16
 * 600 fF: holds VB against clock feedthrough in the gate-bias resistors
 XCB IBIAS VSS cap_cmim w=20e-6 l=20e-6 m=1
 
