@@ -219,3 +219,102 @@ C {devices/lab_pin.sym} 380 1940 0 0 {name=l106 lab=IBIAS}
 C {devices/lab_pin.sym} 420 1970 0 0 {name=l107 lab=VSS}
 C {devices/lab_pin.sym} 420 1940 0 0 {name=l108 lab=VSS}
 T {1.25 mA tail, never off} 380 1990 0 0 0.15 0.15 {}
+
+T {select-matched input load} 1100 -230 0 0 0.3 0.3 {}
+T {A deselected pair floats on its source and shows its input little gate capacitance. Each input therefore carries a capacitor transistor on its own select, inverted only while the select is low, so the phase bus sees the same load for either select state.} 1100 -200 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 -140 0 0 {name=MC0P l=0.95u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1140 -170 0 0 {name=l109 lab=S0}
+C {devices/lab_pin.sym} 1100 -140 0 0 {name=l110 lab=IN0P}
+C {devices/lab_pin.sym} 1140 -110 0 0 {name=l111 lab=S0}
+C {devices/lab_pin.sym} 1140 -140 0 0 {name=l112 lab=VSS}
+T {1.9 um2: the on pair gate less the off one, set in simulation over corners} 1100 -90 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 -140 0 0 {name=MC0N l=0.95u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1460 -170 0 0 {name=l113 lab=S0}
+C {devices/lab_pin.sym} 1420 -140 0 0 {name=l114 lab=IN0N}
+C {devices/lab_pin.sym} 1460 -110 0 0 {name=l115 lab=S0}
+C {devices/lab_pin.sym} 1460 -140 0 0 {name=l116 lab=VSS}
+T {as MC0P} 1420 -90 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 120 0 0 {name=MC1P l=0.95u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1140 90 0 0 {name=l117 lab=S1}
+C {devices/lab_pin.sym} 1100 120 0 0 {name=l118 lab=IN1P}
+C {devices/lab_pin.sym} 1140 150 0 0 {name=l119 lab=S1}
+C {devices/lab_pin.sym} 1140 120 0 0 {name=l120 lab=VSS}
+T {as MC0P} 1100 170 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 120 0 0 {name=MC1N l=0.95u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1460 90 0 0 {name=l121 lab=S1}
+C {devices/lab_pin.sym} 1420 120 0 0 {name=l122 lab=IN1N}
+C {devices/lab_pin.sym} 1460 150 0 0 {name=l123 lab=S1}
+C {devices/lab_pin.sym} 1460 120 0 0 {name=l124 lab=VSS}
+T {as MC0P} 1420 170 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 380 0 0 {name=MC2P l=0.95u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1140 350 0 0 {name=l125 lab=S2}
+C {devices/lab_pin.sym} 1100 380 0 0 {name=l126 lab=IN2P}
+C {devices/lab_pin.sym} 1140 410 0 0 {name=l127 lab=S2}
+C {devices/lab_pin.sym} 1140 380 0 0 {name=l128 lab=VSS}
+T {as MC0P} 1100 430 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 380 0 0 {name=MC2N l=0.95u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1460 350 0 0 {name=l129 lab=S2}
+C {devices/lab_pin.sym} 1420 380 0 0 {name=l130 lab=IN2N}
+C {devices/lab_pin.sym} 1460 410 0 0 {name=l131 lab=S2}
+C {devices/lab_pin.sym} 1460 380 0 0 {name=l132 lab=VSS}
+T {as MC0P} 1420 430 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 640 0 0 {name=MC3P l=0.95u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1140 610 0 0 {name=l133 lab=S3}
+C {devices/lab_pin.sym} 1100 640 0 0 {name=l134 lab=IN3P}
+C {devices/lab_pin.sym} 1140 670 0 0 {name=l135 lab=S3}
+C {devices/lab_pin.sym} 1140 640 0 0 {name=l136 lab=VSS}
+T {as MC0P} 1100 690 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 640 0 0 {name=MC3N l=0.95u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1460 610 0 0 {name=l137 lab=S3}
+C {devices/lab_pin.sym} 1420 640 0 0 {name=l138 lab=IN3N}
+C {devices/lab_pin.sym} 1460 670 0 0 {name=l139 lab=S3}
+C {devices/lab_pin.sym} 1460 640 0 0 {name=l140 lab=VSS}
+T {as MC0P} 1420 690 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 900 0 0 {name=MC4P l=0.95u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1140 870 0 0 {name=l141 lab=S4}
+C {devices/lab_pin.sym} 1100 900 0 0 {name=l142 lab=IN4P}
+C {devices/lab_pin.sym} 1140 930 0 0 {name=l143 lab=S4}
+C {devices/lab_pin.sym} 1140 900 0 0 {name=l144 lab=VSS}
+T {as MC0P} 1100 950 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 900 0 0 {name=MC4N l=0.95u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1460 870 0 0 {name=l145 lab=S4}
+C {devices/lab_pin.sym} 1420 900 0 0 {name=l146 lab=IN4N}
+C {devices/lab_pin.sym} 1460 930 0 0 {name=l147 lab=S4}
+C {devices/lab_pin.sym} 1460 900 0 0 {name=l148 lab=VSS}
+T {as MC0P} 1420 950 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 1160 0 0 {name=MC5P l=0.95u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1140 1130 0 0 {name=l149 lab=S5}
+C {devices/lab_pin.sym} 1100 1160 0 0 {name=l150 lab=IN5P}
+C {devices/lab_pin.sym} 1140 1190 0 0 {name=l151 lab=S5}
+C {devices/lab_pin.sym} 1140 1160 0 0 {name=l152 lab=VSS}
+T {as MC0P} 1100 1210 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 1160 0 0 {name=MC5N l=0.95u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1460 1130 0 0 {name=l153 lab=S5}
+C {devices/lab_pin.sym} 1420 1160 0 0 {name=l154 lab=IN5N}
+C {devices/lab_pin.sym} 1460 1190 0 0 {name=l155 lab=S5}
+C {devices/lab_pin.sym} 1460 1160 0 0 {name=l156 lab=VSS}
+T {as MC0P} 1420 1210 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 1420 0 0 {name=MC6P l=0.95u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1140 1390 0 0 {name=l157 lab=S6}
+C {devices/lab_pin.sym} 1100 1420 0 0 {name=l158 lab=IN6P}
+C {devices/lab_pin.sym} 1140 1450 0 0 {name=l159 lab=S6}
+C {devices/lab_pin.sym} 1140 1420 0 0 {name=l160 lab=VSS}
+T {as MC0P} 1100 1470 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 1420 0 0 {name=MC6N l=0.95u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1460 1390 0 0 {name=l161 lab=S6}
+C {devices/lab_pin.sym} 1420 1420 0 0 {name=l162 lab=IN6N}
+C {devices/lab_pin.sym} 1460 1450 0 0 {name=l163 lab=S6}
+C {devices/lab_pin.sym} 1460 1420 0 0 {name=l164 lab=VSS}
+T {as MC0P} 1420 1470 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 1680 0 0 {name=MC7P l=0.95u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1140 1650 0 0 {name=l165 lab=S7}
+C {devices/lab_pin.sym} 1100 1680 0 0 {name=l166 lab=IN7P}
+C {devices/lab_pin.sym} 1140 1710 0 0 {name=l167 lab=S7}
+C {devices/lab_pin.sym} 1140 1680 0 0 {name=l168 lab=VSS}
+T {as MC0P} 1100 1730 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 1680 0 0 {name=MC7N l=0.95u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1460 1650 0 0 {name=l169 lab=S7}
+C {devices/lab_pin.sym} 1420 1680 0 0 {name=l170 lab=IN7N}
+C {devices/lab_pin.sym} 1460 1710 0 0 {name=l171 lab=S7}
+C {devices/lab_pin.sym} 1460 1680 0 0 {name=l172 lab=VSS}
+T {as MC0P} 1420 1730 0 0 0.15 0.15 {}

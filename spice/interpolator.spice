@@ -9,17 +9,6 @@ xarray VSS IBIAS AP AN BP BN OUTP OUTN D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 DB0 DB1
 xrlp VDD OUTP VSS rsil w=2e-6 l=98.7e-6 m=1 b=0
 xrln VDD OUTN VSS rsil w=2e-6 l=98.7e-6 m=1 b=0
 
-* feedthrough neutralization
-* Each rail reaches the opposite output through the gate-drain overlaps of its 64 pairs,
-* on or off. A capacitor to the same-polarity output turns that into common mode. Without
-* it the idle rail leaks into the output, and its phase jump when the idle multiplexer
-* changes input shows as a 1.5 LSB step at the octant boundary. 170 fF, twice the overlap
-* estimate, gave the smallest boundary step in the interp bench.
-xcnap AP OUTP cap_cmim w=10.6e-6 l=10.6e-6 m=1
-xcnan AN OUTN cap_cmim w=10.6e-6 l=10.6e-6 m=1
-xcnbp BP OUTP cap_cmim w=10.6e-6 l=10.6e-6 m=1
-xcnbn BN OUTN cap_cmim w=10.6e-6 l=10.6e-6 m=1
-
 * unit bias
 * The diode width is set in simulation, so that 20 uA in gives 25 uA per unit with the
 * tail drains at the rail common mode, about 0.1 V above the diode.
