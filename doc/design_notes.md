@@ -35,10 +35,54 @@ Each design failure met while building ratiophase, with its cause and the fix. E
 - The first filter reached a third harmonic of -28.9 dB but left only 28 mV of rail (0.07 mV/ps), because the buffer filter and the rail were both over-filtered and the multiplexer gain was low. The buffer load became 1 kohm with a 4 kohm rppd into the multiplexer gates, the rail 400 ohm with no fixed capacitor, and the multiplexer pairs 16/0.25 um.
 - At ff_cold rsil falls about 30% and the third harmonic loses about 3 dB, so the rail was designed to about -31 dB at tt. The second pole uses rppd, which drifts little with temperature.
 - The rail load depended on the code, because a conducting unit pair presents about 20 fF of gate capacitance and an idle one about 3 fF. Rail A's crossing moved 204 to 218 ps between 0 and 64 units, which gave -13 to -20 LSB of mid-octant INL. Every unit now carries a 1 x 1.7 um capacitor transistor on each rail, tied to the other steering line, and the rail crossing moves less than 1 ps at tt (3 ps at ss_hot).
-- The idle rail leaked into the output through the pairs' gate-drain overlap and gave a 2.48 LSB step at 63 to 64. A 170 fF capacitor from each rail to the output of the same polarity neutralises it (swept: 86 fF gave 1.70, 170 fF 1.28, 340 fF 1.45 LSB). The step is 0.85 LSB after the fixes below, against about 0.90 for ideal sine rails. These capacitors are cap_cmim and do not track the overlap capacitance over corners.
+- The idle rail leaked into the output through the pairs' gate-drain overlap and gave a 2.48 LSB step at 63 to 64. A 170 fF capacitor from each rail to the output of the same polarity neutralises it (swept: 86 fF gave 1.70, 170 fF 1.28, 340 fF 1.45 LSB). The step is 0.85 LSB after the fixes below, against about 0.90 for ideal sine rails. These capacitors are cap_cmim and do not track the overlap capacitance over corners. They were later replaced by overlap dummies in the unit (see Octant boundary).
 - The select switches dropped 69 mV at 20 um and were widened to 40 um.
 - The unit current was 29 uA instead of 25, because the tail drains sit 0.1 V above the diode. The interpolator's diode became 20 um wide, which took its current from 1.87 to 1.58 mA.
 - The capacitor transistors loaded D and DB and stretched the steering overlap to 1.19 ns. Stronger pull-downs (1/0.25 um) bring it to 463 ps.
+
+## Octant boundary
+
+The boundary testbench (benches/boundary.sp) runs the stage-3 ring, the bias cell, the four amplitude buffers, both multiplexers, the interpolator and all five level converters as in `phase_path`, with the code bits driven from sources through the kit buffers and steering drivers instead of the controller. It holds codes 62 to 66 for one update period each, on the same schedule as the dnl deck (code 63 from 35.5 ns), and reads each code at its last output rise against the grid started by I. For every code it prints the converter delay (OUTP − OUTN crossing less the PIP − PIN crossing), the slope and peak of PIP − PIN and its common mode at the crossing, and for every step the whole step, the interpolator's own step and the movement of the buffer outputs. Before the repairs it read the step from 63 to 64 as −0.75 LSB at tt and −4.33 LSB at ss_hot, against −0.82 and −4.57 in the full sign-off run. It takes 13 CPU minutes a corner on the first-landing cells and 20 to 32 with the repairs below, which is more than the few minutes we wanted (see Testbenches).
+
+### What moved the converter
+
+The table gives the boundary bench at tt on the first-landing cells (schematic, commit 533022f).
+
+| Code | Converter delay | PIP − PIN slope at its crossing | PIP − PIN peak | Common mode at the crossing |
+|---|---|---|---|---|
+| 63 | 390.6 ps | 0.611 mV/ps | 219 mV | 922.8 mV |
+| 64 | 385.2 ps | 0.646 mV/ps | 231 mV | 921.8 mV |
+
+When multiplexer A changes input, the interpolator output grows by about 5.5% and its slope at the crossing with it, while its common mode moves by 1 mV. The idle rail reached the output differentially, because the 170 fF neutralisers were about twice the pairs' overlap and fed both rails forward in phase, so the active rail's share grew with them and the idle rail's share flipped with its input. The converter's comparators start each edge from a rail and integrate the input, so their delay falls as the input slope rises. On a 0.15 V sine in the level converter's scratch deck (tt, schematic) the delay moved by −3.9 ps for 3% more amplitude, and by −3.9 ps (−10.3 ps at ss_hot) when a 20 mV common-mode ripple at twice the carrier was turned from 0 to 180 degrees at the crossing. The 1 mV of common mode accounts for about 0.1 ps, and the 5.7% of slope for about −7 ps, against the −5.4 ps seen. So the path was the idle rail's differential feedthrough, and the converter turned the changed input slope into delay. The buffer outputs B0 and B90 moved by −22.0 and +22.1 ps (ss_hot −18.8 and +19.1 ps), but rail A carries one unit or none here, so that moved the step by less than 0.1 LSB.
+
+### Repairs
+
+- Overlap dummies in pi_unit replace the neutralising capacitors. Every unit carries four NMOS of 1.1/0.13 um with source and drain tied to one output and the gate on a rail (MAD1: AP onto OUTP, MAD2: AN onto OUTN, MBD1: BP onto OUTP, MBD2: BN onto OUTN). Their two overlap edges match the drain edge of the 2.2 um pair device that joins the same rail to the other output, so each output sees both polarities of each rail equally, at every corner. The unit's ports are unchanged.
+- Each multiplexer input carries a 2/0.95 um NMOS capacitor from each input gate to its own select (MC0P to MC7N). It is inverted only while its select is low, which stands in for the gate capacitance that a deselected pair loses. A scratch deck of one buffer into both multiplexers moved B0 by −22.9, −20.3, −22.7 and −25.7 ps (tt, ss_hot, ss_cold, ff_cold) when multiplexer A moved from input 0 to input 2, and by 0.31, 0.01, −0.06 and 0.31 ps with the capacitors.
+
+Neither repair draws current. The table gives the boundary bench with both (schematic, commit 4735ad2), in LSB of 4.50 ps.
+
+| Step | 62 to 63 | 63 to 64 | 64 to 65 | 65 to 66 | dnl_max_lsb |
+|---|---|---|---|---|---|
+| tt, whole step | 0.78 | 0.81 | 0.99 | 1.01 | 0.22 |
+| tt, interpolator only | 0.89 | 0.94 | 0.85 | 0.87 | |
+| tt, converter delay change | −0.49 ps | −0.57 ps | 0.64 ps | 0.62 ps | |
+| ss_hot, whole step | 0.88 | 1.07 | 1.20 | 1.20 | 0.20 |
+| ss_hot, interpolator only | 0.88 | 1.02 | 0.89 | 0.93 | |
+| ss_hot, converter delay change | −0.02 ps | 0.22 ps | 1.37 ps | 1.21 ps | |
+
+B0 and B90 now move by 0.7 ps at tt and 0.6 ps at ss_hot. The interpolator's own steps lie within 0.15 LSB of 1 and carry the idle rail no more. What is left is the converter: its delay still follows the input slope from code to code at tt (slope 0.467 to 0.473 mV/ps over codes 62 to 64) and at ss_hot it grows by 1.2 to 1.4 ps a code from code 64 on, and that alone is 0.1 to 0.3 LSB against the 0.05 LSB that the budget leaves for this term. Note that the correct neutralisation also removed the capacitors' in-phase feedforward, so PIP − PIN is now 165 mV peak at tt (219 mV before) and the converter delay 421 ps (686 ps at ss_hot).
+
+### Converter attempts that failed
+
+All of these were scratch decks of one converter on a 0.15 V differential sine through 300 ohm into 50 fF at tt (schematic). The level converter is unchanged.
+
+- An rsil-loaded preamplifier ahead of the comparators gave 474 to 818 ps instead of 443 ps. A kilo-ohm of rsil carries 20 to 30 fF of its own, and at the preamplifier's higher output common mode the comparator pairs sat in triode under their mirror diode.
+- A clamp resistor of 4 to 8 kohm (rppd) between each mirror diode and the comparator output gave 515 to 690 ps. It held the output swing around the diode voltage, about 0.2 V under the following inverter's threshold.
+- A resistive-feedback inverter on each comparator output gave 519 ps, because a 1/0.5 um inverter cannot absorb 120 uA.
+- A pair with a PMOS diode and cross-coupled load into inverters gave 379 to 420 ps with −2.8 to −3.6 ps for 3% more slope. Two rsil stages ahead of it halved the slope term (−1.9 ps) and the common-mode term (0.9 ps), at 490 ps and 0.50 mA.
+
+A converter several times faster needs a linear gain of ten or more before the first nonlinear stage within about 0.1 ns, which the rsil loads and about 0.3 mA per instance did not give. This stays open.
 
 ## Whole circuit
 
@@ -56,6 +100,8 @@ Each design failure met while building ratiophase, with its cause and the fix. E
 - A whole-circuit run gave a 2168 ps carrier period and a step error of 154 LSB. It had used a stale latch netlist with the new divider levels, because `signoff sim` does not build. Every run now starts after `make all`, as `bash tests/run` does.
 - The jitter bench first divided the noise at the converter's first inverter outputs, held at their switching point, by the slope of a full edge there, and read about 2 ps. The small-signal gain at the switching point is far above the gain that an edge sees. Since the converter became two DC-coupled comparators, it is taken as its input-referred noise over its input slope, and the figures at its comparator and inverter outputs are printed only as upper bounds.
 - At ss_hot the jitter bench's converter never switched inside the measured window, because its coupling capacitors still held the charge of the ring's start state. The deck starts the interpolator output balanced with `.ic`.
+
+- The boundary testbench first ran under a 20-minute limit and was stopped at tt before it finished, because the overlap dummies add 256 devices to the array and took the deck from 13 to about 20 CPU minutes (32 at ss_hot). Its limit is now 60 minutes. A shorter start would cut it, but the bias nodes are still drifting then (see the plan's Bias settling), so the codes are read at the dnl deck's times.
 
 - A whole-circuit run took 13 to 22 minutes for 62 ns. ngspice cuts the truncation tolerance to 1 when XSPICE devices are present, and the 2 ps print step had become the largest step. The decks set `xtrtol=7` and a 5 ps step (10 ps for the 4 LSB function rows, which also use reltol 1e-3), about 2 times faster. KLU gave no gain here, because device evaluation takes nine tenths of the time.
 
