@@ -89,6 +89,7 @@ A converter several times faster needs a linear gain of ten or more before the f
 
 ## Whole circuit
 
+- With the overlap dummies and the select-matched multiplexer inputs (commit 4735ad2), the linearity bench at tt reads 0.36 LSB of DNL over codes 61 to 72 (schematic), at code 63, and the DNL of codes 62 to 64 is −0.18, −0.36 and −0.26 LSB. It was 1.82 LSB before. The rest follows the converter's delay (see Octant boundary).
 - The full sign-off run (README.md) reads 1.82 LSB of DNL at tt and 5.57 LSB at ss_hot, almost all of it at the step from code 63 to 64, where the phase moves back instead of forward. There multiplexer A changes input while it carries no unit, but its rail still reaches the output through the idle unit pairs' overlap capacitance and the 170 fF neutralising capacitors, which were tuned at tt on static codes and do not track over corners. This is not fixed yet and is listed in signoff/pending. A neutraliser built from matched dummy transistors, or a rail that is quiet while its multiplexer changes input, are the candidates.
 
 ## Jitter
