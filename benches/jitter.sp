@@ -169,12 +169,15 @@ save v(xtlco.ya) v(xtlco.yb) v(xtlco.cp) v(xtlco.cn) v(xtring.xa1.gck) v(xtring.
 option numdgt=9
 
 * Results are kept as variables, because vectors stay in the plot of their analysis.
-let tstart = 5n
-let tstop = 7.6n
+* Slopes are read from 9.6 ns. At ss_hot the interpolator output still carries an
+* offset from its balanced start until about 8 ns, and the converter misses a window
+* that starts at 5 ns.
+let tstart = 9.6n
+let tstop = 12.2n
 let half = 5p
 
 * code 0 transient
-tran 4p 7.6n
+tran 4p 12.2n
 let dlat = v(p0) - v(p180)
 let dbuf = v(b0) - v(b180)
 let dra = v(rap) - v(ran)
@@ -219,7 +222,7 @@ set cm_pi = "$&cm_pi"
 
 * code 32 transient
 alter @vtmid[dc] = $vsup
-tran 4p 7.6n
+tran 4p 12.2n
 let dra = v(rap) - v(ran)
 let drb = v(rbp) - v(rbn)
 let dsum = dra + drb

@@ -73,6 +73,9 @@ Neither repair draws current. The table gives the boundary bench with both (sche
 | ss_cold, whole step | 0.57 | 0.56 | 1.14 | 1.16 | 0.44 |
 | ss_cold, interpolator only | 0.89 | 0.89 | 0.86 | 0.87 | |
 | ss_cold, converter delay change | −1.44 ps | −1.48 ps | 1.27 ps | 1.30 ps | |
+| ff_cold, whole step | 0.86 | 0.88 | 0.92 | 0.93 | 0.14 |
+| ff_cold, interpolator only | 0.98 | 1.00 | 0.88 | 0.89 | |
+| ff_cold, converter delay change | −0.54 ps | −0.55 ps | 0.16 ps | 0.17 ps | |
 
 B0 and B90 now move by 0.7 ps at tt and 0.6 ps at ss_hot. The interpolator's own steps lie within 0.15 LSB of 1 and carry the idle rail no more. What is left is the converter: its delay still follows the input slope from code to code (at ss_cold the slope rises from 0.261 to 0.265 mV/ps over codes 62 to 64, 0.8% a code, and the delay falls by 1.4 to 1.5 ps a code) and at ss_hot it grows by 1.2 to 1.4 ps a code from code 64 on, and that alone is 0.1 to 0.45 LSB against the 0.05 LSB that the budget leaves for this term. Note that the correct neutralisation also removed the capacitors' in-phase feedforward, so PIP − PIN is now 165 mV peak at tt (219 mV before) and the converter delay 421 ps (686 ps at ss_hot).
 
