@@ -90,7 +90,7 @@ C {devices/lab_pin.sym} 1060 410 0 0 {name=l43 lab=D}
 C {devices/lab_pin.sym} 1060 380 0 0 {name=l44 lab=VSS}
 T {1.7 um2: stands in for the B pair gates while the unit is on A} 1020 430 0 0 0.15 0.15 {}
 T {overlap dummies} 60 550 0 0 0.3 0.3 {}
-T {Each output sees the gate-drain overlap of both polarities of each rail, so the idle rail cancels at the output in both differential and common mode. Half width with source and drain on the output, so two overlap edges match one pair drain. Minimum length keeps their gate load off the rails.} 60 580 0 0 0.15 0.15 {}
+T {Each output sees the gate-drain overlap of both polarities of each rail, so the fundamental of the idle rail cancels at each output and only its common mode is left. Half width with source and drain on the output, so two overlap edges match one pair drain. Minimum length keeps their gate load off the rails.} 60 580 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 80 700 0 0 {name=MAD1 l=0.13u w=1.1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 100 670 0 0 {name=l45 lab=OUTP}
 C {devices/lab_pin.sym} 60 700 0 0 {name=l46 lab=AP}
