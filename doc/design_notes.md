@@ -93,11 +93,13 @@ A converter several times faster needs a linear gain of ten or more before the f
 ## Whole circuit
 
 - With the overlap dummies and the select-matched multiplexer inputs (commit 4735ad2), the linearity bench at tt reads 0.36 LSB of DNL over codes 61 to 72 (schematic), at code 63, and the DNL of codes 62 to 64 is −0.18, −0.36 and −0.26 LSB. It was 1.82 LSB before. The rest follows the converter's delay (see Octant boundary).
+- At ss_hot the same bench reads 0.60 LSB, at code 62 (+0.60, the binary carry from 61 to 62) and code 63 (−0.31). Codes 64 to 72 lie within 0.28 LSB.
 - The full sign-off run (README.md) reads 1.82 LSB of DNL at tt and 5.57 LSB at ss_hot, almost all of it at the step from code 63 to 64, where the phase moves back instead of forward. There multiplexer A changes input while it carries no unit, but its rail still reaches the output through the idle unit pairs' overlap capacitance and the 170 fF neutralising capacitors, which were tuned at tt on static codes and do not track over corners. This is not fixed yet and is listed in signoff/pending. A neutraliser built from matched dummy transistors, or a rail that is quiet while its multiplexer changes input, are the candidates.
 
 ## Jitter
 
 - The estimate at tt was 0.91 ps and at ss_hot 1.66 ps (jitter bench before the converter change). The amplitude buffer is seven times its 0.1 ps budget: its 249 uV is the kT/C of each 4.7 kohm output rppd on about 130 fF of bus, and the two-pole filter leaves only about 0.13 V peak on that bus (0.35 mV/ps). The multiplexer is two to three and a half times its 0.2 ps budget, because the shaped rail swings only about 0.1 V peak at tt and 64 mV at ss_hot. Both need more swing at the same poles, traded against the third-harmonic row.
+- The boundary repairs cost jitter. At ss_hot (jitter bench, schematic, after commit 4735ad2) the estimate is 1.95 ps against 1.61 ps before: buffer 0.99, multiplexer 0.81, interpolator 0.80 and converter 1.23 ps, divider 0.16 ps. The select-matched capacitors add a constant load of about three capacitors to every bus line, which lowers the bus and rail slopes (0.253 and 0.153 mV/ps), and the interpolator output lost the in-phase feedforward of the old neutralisers, so its slope at the crossing is 0.236 mV/ps at code 0. The bench's window also moved from 5 to 9.6 ns (see Testbenches), so part of the change may come from the later reading. Halving the select capacitors to the difference between an on and an off pair at the deselected inputs only, and a converter that needs less input slope, are the next steps.
 - Case 7 of the design review does not hold for this interpolator. At the mid-octant crossing the rails are only about ±54 mV (tt) and ±27 mV (ss_hot) apart, so the 1.4 um long unit pairs are far from switched, the noise equals that at code 0, and code 0 is the worse case because its slope is lower. Both are still run.
 
 ## Testbenches
@@ -105,6 +107,7 @@ A converter several times faster needs a linear gain of ten or more before the f
 - The first whole-circuit run stopped with a segmentation fault after 11 s. It loaded two Verilator libraries (the controller and a Verilog code source), and both carry the same symbols. The code source is now an XSPICE d_state machine stepped by UPD, with its sequences in tests/cases. A d_cosim code source under Icarus Verilog gave no output at all on this machine, so it was not used.
 
 - A whole-circuit run gave a 2168 ps carrier period and a step error of 154 LSB. It had used a stale latch netlist with the new divider levels, because `signoff sim` does not build. Every run now starts after `make all`, as `bash tests/run` does.
+- With the overlap dummies the jitter bench's converter never crossed inside its 5 to 7.6 ns window at ss_hot, because the interpolator output still carried an offset from its balanced start (+0.12 and −0.07 V peaks). The slopes are now read from 9.6 ns to 12.2 ns, where the output swings ±0.084 V.
 - The jitter bench first divided the noise at the converter's first inverter outputs, held at their switching point, by the slope of a full edge there, and read about 2 ps. The small-signal gain at the switching point is far above the gain that an edge sees. Since the converter became two DC-coupled comparators, it is taken as its input-referred noise over its input slope, and the figures at its comparator and inverter outputs are printed only as upper bounds.
 - At ss_hot the jitter bench's converter never switched inside the measured window, because its coupling capacitors still held the charge of the ring's start state. The deck starts the interpolator output balanced with `.ic`.
 
