@@ -60,7 +60,7 @@ When multiplexer A changes input, the interpolator output grows by about 5.5% an
 - Overlap dummies in pi_unit replace the neutralising capacitors. Every unit carries four NMOS of 1.1/0.13 um with source and drain tied to one output and the gate on a rail (MAD1: AP onto OUTP, MAD2: AN onto OUTN, MBD1: BP onto OUTP, MBD2: BN onto OUTN). Their two overlap edges match the drain edge of the 2.2 um pair device that joins the same rail to the other output, so each output sees both polarities of each rail equally, at every corner. The unit's ports are unchanged.
 - Each multiplexer input carries a 2/0.95 um NMOS capacitor from each input gate to its own select (MC0P to MC7N). It is inverted only while its select is low, which stands in for the gate capacitance that a deselected pair loses. A scratch deck of one buffer into both multiplexers moved B0 by −22.9, −20.3, −22.7 and −25.7 ps (tt, ss_hot, ss_cold, ff_cold) when multiplexer A moved from input 0 to input 2, and by 0.31, 0.01, −0.06 and 0.31 ps with the capacitors.
 
-Neither repair draws current. The table gives the boundary bench with both (schematic, commit 4735ad2), in LSB of 4.50 ps.
+Neither repair draws current. The rail bench still holds the third harmonic at −32.7 dB at tt and −30.1 dB at ff_cold with the select capacitors (schematic), with a rail slope of 0.224 mV/ps at tt. The table gives the boundary bench with both (schematic, commit 4735ad2), in LSB of 4.50 ps.
 
 | Step | 62 to 63 | 63 to 64 | 64 to 65 | 65 to 66 | dnl_max_lsb |
 |---|---|---|---|---|---|
