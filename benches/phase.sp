@@ -117,22 +117,24 @@ let wrapped = relative - 2.304e-9*floor(relative/2.304e-9 + 0.5)
 
 * The two rails pull each other through the interpolator: the leading rail reads
 * late and the lagging one early, about 17 ps apart at tt, the same at codes 0 and 32.
-* That offset between the multiplexers is printed apart, and the spacing error is
-* taken within each multiplexer's own four phases.
+* Multiplexer A carries the even phases and B the odd ones, so that offset alternates
+* the octants' spans and counts in the spacing error. It is also printed apart, with
+* the error within each multiplexer's own four phases.
 compose even values wrapped[0] wrapped[2] wrapped[4] wrapped[6]
 compose odd values wrapped[1] wrapped[3] wrapped[5] wrapped[7]
 let mux_offset_ps = (mean(even) - mean(odd))*1e12
 let deviation_even = (even - mean(even))*1e12
 let deviation_odd = (odd - mean(odd))*1e12
-let spacing_even = vecmax(abs(deviation_even))
-let spacing_odd = vecmax(abs(deviation_odd))
-let spacing_error_ps = spacing_even
-if spacing_odd > spacing_even
-  let spacing_error_ps = spacing_odd
+let within_even = vecmax(abs(deviation_even))
+let within_odd = vecmax(abs(deviation_odd))
+let within_mux_ps = within_even
+if within_odd > within_even
+  let within_mux_ps = within_odd
 end
-echo "* deviation of inputs 0, 2, 4, 6 in ps: $&deviation_even"
-echo "* deviation of inputs 1, 3, 5, 7 in ps: $&deviation_odd"
-print mux_offset_ps spacing_error_ps
+let deviation = (wrapped - mean(wrapped))*1e12
+let spacing_error_ps = vecmax(abs(deviation))
+echo "* deviation of inputs 0 to 7 in ps: $&deviation"
+print mux_offset_ps within_mux_ps spacing_error_ps
 .endc
 
 .end

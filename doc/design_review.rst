@@ -230,3 +230,103 @@ nothing simulated. Cases 13 to 21 are the faults that came with a failing case.
      - moderate, partly wrong
      - No change. The sigma bench may print every unit's ratio in each sample.
      - row ``unit_sigma`` on both configurations
+
+Review of the repairs
+---------------------
+
+The repairs below changed the architecture: overlap dummies in every unit in
+place of the neutralising capacitors, select-matched capacitors on the
+multiplexer inputs, a bias resistor of rsil and rppd, a local eight-times
+mirror for the unit bias, sixteen diode units at 320 uA for the clock-pair
+bias, split ring latches, the start, drift, carry and phase rows, the DNL deck
+at a coarser step, and the drawn array. They were read again with only the
+specification, the plan and a list of the changes with their schematic
+figures, by hand and with nothing simulated. Each case below came with a
+failing case worked out in numbers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 34 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - The top bench runs 352, 96, 352, 352, 352 in 62 ns, so the step back to 352
+       lands near 27 ns, inside the 40 ns that ``start`` allows, and the readout
+       skips only two carrier cycles after it. Every corner's start (35.2 to
+       40.7 ns) falls 8 to 14 ns after the step, where the step's own tail first
+       stays within 0.1 LSB, so ``start`` measures the step and not start-up. At
+       ss_hot ``settling`` is withheld as read before start and so has no figure.
+     - serious
+     - Hold 352 for four updates, read start and drift on that unbroken hold,
+       then step from 96 to 352 and hold two more updates (about 75 ns, a fifth
+       more CPU), and print the settling figure whatever start reads.
+     - not done yet: ``start`` and ``settling`` stay in signoff/pending with
+       this case named
+   * - 23
+     - The DNL deck reads codes 61 and 62 near 26 and 35 ns, before the 40 ns
+       start bound. At ss_hot the worst DNL (+0.60 LSB, schematic, old bias nodes)
+       is the step from 61 to 62, which moves three units, while the 15-unit
+       carry and codes 64 to 72 stay within 0.28 LSB.
+     - serious
+     - Hold code 61 from the start until after 40 ns, two more updates on the
+       136 ns deck (about 14% more CPU), and compare the step from 61 to 62 at
+       ss_hot.
+     - not done yet: row ``dnl`` in signoff/pending
+   * - 24
+     - The 0.44 LSB boundary step at ss_cold is a schematic figure with 40 fF
+       wire estimates and the all-rsil bias. The converter's delay falls 1.44 to
+       1.48 ps a code as the input slope rises 0.8% a code. On the extracted
+       array (rail slope 0.246 against 0.32 mV/ps) and with the mixed bias
+       (14.3 against 16.1 uA at ss_cold) that becomes about 2.2 ps a code, so the
+       step from 63 to 64 reads about 1.8 ps and the DNL about -0.59 LSB.
+     - serious
+     - A converter whose delay does not follow its input slope, with a linear
+       gain of about ten ahead of the comparators, or rail slope given back at
+       ss_cold.
+     - row ``dnl`` at ss_cold on the extracted array, run by CI
+   * - 25
+     - The phase row first took the spacing error within each multiplexer and
+       only printed the offset between them (about 17 ps at tt). Multiplexer A
+       carries the even phases and B the odd ones, so that offset alternates the
+       octants' spans by ±δ, an INL of ±δ/2 (±1.9 LSB at 17 ps). The bench drives
+       the ring from ideal I and Q, so stage 2's I/Q skew, which makes exactly such
+       an offset, never enters the row.
+     - moderate
+     - The row now judges all eight phases with the offset included, and prints
+       the offset and the error within each multiplexer apart. Driving the ring
+       from stage 2 with mismatch is still to come.
+     - row ``phase_spacing``; stage 2 in the phase bench is not built yet
+   * - 26
+     - ``carry_mismatch`` takes the sigma of ten samples, an estimate that itself
+       spreads by about 24%. A true sigma of 0.100 LSB passes with probability
+       0.29, and one of 0.067 LSB fails with probability 0.12.
+     - moderate
+     - Thirty samples, or ten samples held to 0.057 LSB, the sample sigma whose
+       90% upper bound is 0.0833 LSB.
+     - not done yet: the row misses by four times today, and its samples stay at
+       ten for CPU time
+   * - 27
+     - CPU time does not close. The repairs took a ring-to-output deck from 13 to
+       20 CPU minutes at tt and 32 at ss_hot, so the seven DNL runs take about
+       145 CPU minutes, top at four corners about 51 and octants about 40, which
+       alone pass the 180 minutes that CI may take.
+     - serious
+     - Budget each deck from its measured CPU seconds per simulated nanosecond at
+       ss_hot with the repairs in, cut simulated time rather than time points, and
+       note that the 64 copies of each overlap dummy share their four nets.
+     - CI's measured CPU minutes in README.md, ``ci_time`` in signoff/pending
+   * - 28
+     - The jitter bench holds the clock-pair gates of ring latch A1 with ideal
+       sources, so the noise of the clock-pair bias VB never enters the estimate,
+       while the divider's delay moves 2.7 ps per mV of VB. The reference's
+       current noise copied into the 320 uA diode gives about 90 uV rms on VB by
+       estimate, about 0.24 ps, three times the bench's divider term.
+     - moderate
+     - A .noise run of the bias cell and the VB diode with VB as output,
+       integrated from 10 kHz to 1 GHz and multiplied by the measured picoseconds
+       per millivolt, printed as its own term of the sum.
+     - not done yet: row ``jitter`` in signoff/pending

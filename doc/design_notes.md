@@ -237,7 +237,7 @@ The top bench starts the whole circuit from its operating point with the divider
 
 - The ring's latches were m=2 instances, and copies made with `m` share one mismatch draw, so the ring's offsets were half as many as on silicon. Each place in the ring is now two separate latch instances. The jitter bench holds the clock gates of both instances of A1.
 - The first carry bench switched code 71 to 72 in the middle of one transient and read the crossing 3.8 ns later. It read -1.57 LSB at tt against -0.30 LSB 6 ns later, because the 15 moving tails kick the interpolator's bias node, which then recovers over tens of nanoseconds (the crossing moved -7.7, -0.9, -0.4 and -0.2 ps in the periods after the switch). The bench now starts each code from its own operating point with `alterparam` and `reset`, so both codes see the same start, and reads the third period (-0.087 LSB at tt, schematic). Reading the second period instead gave +0.23 LSB, so the start is not yet over there.
-- The carry bench at ss_cold with ten fixed seeds (schematic, development tree of 2026-12-20) gives a sigma of 0.336 LSB for the step from 71 to 72, so 3 sigma is about 1.0 LSB against the 0.25 LSB that the carry row allows. The spread is about 0.39 ps per moving unit, far above the 1.2% tail sigma (0.05 LSB over 15 units), so the unit pairs' offsets dominate: 2.2 mV per 2.2 x 1.4 um device over a rail slope of about 0.18 mV/ps at ss_cold. Rail slope and pair area must grow together by about four times in effect. This is the first recorded attempt, and the row stays on the pending list.
+- The carry bench at ss_cold with ten fixed seeds (schematic, cells of commit 052c1cf) gives a sigma of 0.336 LSB for the step from 71 to 72, so 3 sigma is about 1.0 LSB against the 0.25 LSB that the carry row allows. The spread is about 0.39 ps per moving unit, far above the 1.2% tail sigma (0.05 LSB over 15 units), so the unit pairs' offsets dominate: 2.2 mV per 2.2 x 1.4 um device over a rail slope of about 0.18 mV/ps at ss_cold. Rail slope and pair area must grow together by about four times in effect. This is the first recorded attempt, and the row stays on the pending list.
 - The first phase bench read 13.8 ps of spacing error with no mismatch. Two causes were found on probe runs at tt. A rail is still 65 ps off one period after its select moves and 0.2 ps off after two, so the segments were made three periods long. And the rail of the leading phase reads 16 to 17 ps late against the lagging one whichever multiplexer carries it, while the ring (288.0 ps) and the buffers (287.9 ps) keep their spacing, and the offset is the same with every unit on B as at code 32. The rails pull each other through the interpolator, so the bench prints that offset apart (mux_offset_ps) and takes the spacing error within each multiplexer's four phases (0.87 ps at tt without mismatch).
 - The idle steering switches leak at 125 C. In the sigma bench without mismatch the single unit reads 1.22 to 1.24 times the mean unit at ff and ss with 1.08 V and 125 C, because each of the 63 off switches passes about 0.1 uA into the output that the bench reads. Every unit leaks alike in the IP, so this does not move the DNL, and the sigma row runs its mismatch at tt.
 
