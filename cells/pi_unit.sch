@@ -89,3 +89,29 @@ C {devices/lab_pin.sym} 1020 380 0 0 {name=l42 lab=BN}
 C {devices/lab_pin.sym} 1060 410 0 0 {name=l43 lab=D}
 C {devices/lab_pin.sym} 1060 380 0 0 {name=l44 lab=VSS}
 T {1.7 um2: stands in for the B pair gates while the unit is on A} 1020 430 0 0 0.15 0.15 {}
+T {overlap dummies} 60 550 0 0 0.3 0.3 {}
+T {Each output sees the gate-drain overlap of both polarities of each rail, so the idle rail cancels at the output in both differential and common mode. Half width with source and drain on the output, so two overlap edges match one pair drain. Minimum length keeps their gate load off the rails.} 60 580 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 80 700 0 0 {name=MAD1 l=0.13u w=1.1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 100 670 0 0 {name=l45 lab=OUTP}
+C {devices/lab_pin.sym} 60 700 0 0 {name=l46 lab=AP}
+C {devices/lab_pin.sym} 100 730 0 0 {name=l47 lab=OUTP}
+C {devices/lab_pin.sym} 100 700 0 0 {name=l48 lab=VSS}
+T {matches MA1 onto OUTP} 60 750 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 700 0 0 {name=MAD2 l=0.13u w=1.1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 670 0 0 {name=l49 lab=OUTN}
+C {devices/lab_pin.sym} 380 700 0 0 {name=l50 lab=AN}
+C {devices/lab_pin.sym} 420 730 0 0 {name=l51 lab=OUTN}
+C {devices/lab_pin.sym} 420 700 0 0 {name=l52 lab=VSS}
+T {matches MA2 onto OUTN} 380 750 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 700 0 0 {name=MBD1 l=0.13u w=1.1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 740 670 0 0 {name=l53 lab=OUTP}
+C {devices/lab_pin.sym} 700 700 0 0 {name=l54 lab=BP}
+C {devices/lab_pin.sym} 740 730 0 0 {name=l55 lab=OUTP}
+C {devices/lab_pin.sym} 740 700 0 0 {name=l56 lab=VSS}
+T {matches MB1 onto OUTP} 700 750 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 700 0 0 {name=MBD2 l=0.13u w=1.1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1060 670 0 0 {name=l57 lab=OUTN}
+C {devices/lab_pin.sym} 1020 700 0 0 {name=l58 lab=BN}
+C {devices/lab_pin.sym} 1060 730 0 0 {name=l59 lab=OUTN}
+C {devices/lab_pin.sym} 1060 700 0 0 {name=l60 lab=VSS}
+T {matches MB2 onto OUTN} 1020 750 0 0 0.15 0.15 {}
