@@ -10,19 +10,27 @@ UNIT_NETLIST = os.path.join(ROOT, "build", "xschem", "pi_unit.spice")
 # unit devices
 # The tail stands upright at the left, and the other devices stand
 # in two rows beside it: the A side below and the B side above. flip puts the source on the left.
+# Each pair shares its source strip in the middle of its row, with the overlap dummy of each
+# output beside the pair drain of the same output, so no OUTP strip faces an OUTN strip. The
+# B row runs in the mirror order of the A row, which keeps the rail risers of the two rows
+# in different columns.
 DEVICES = [
     # name, model, w, l, ng, drain, gate, source, row, flip
     ("MT", "sg13_lv_nmos", 22, 1.2, 1, "T", "VBN", "VSS", 0, 0),
     ("MCA1", "sg13_lv_nmos", 1, 1.7, 1, "DB", "AP", "DB", 1, 0),
+    ("MAD1", "sg13_lv_nmos", 1.1, 0.13, 1, "OUTP", "AP", "OUTP", 1, 0),
+    ("MA2", "sg13_lv_nmos", 2.2, 1.4, 1, "OUTP", "AN", "SA", 1, 0),
+    ("MA1", "sg13_lv_nmos", 2.2, 1.4, 1, "OUTN", "AP", "SA", 1, 1),
+    ("MAD2", "sg13_lv_nmos", 1.1, 0.13, 1, "OUTN", "AN", "OUTN", 1, 0),
     ("MCA2", "sg13_lv_nmos", 1, 1.7, 1, "DB", "AN", "DB", 1, 0),
-    ("MA1", "sg13_lv_nmos", 2.2, 1.4, 1, "OUTN", "AP", "SA", 1, 0),
-    ("MA2", "sg13_lv_nmos", 2.2, 1.4, 1, "OUTP", "AN", "SA", 1, 1),
     ("MSA", "sg13_lv_nmos", 1, 0.13, 1, "SA", "DB", "T", 1, 0),
     ("MSB", "sg13_lv_nmos", 1, 0.13, 1, "SB", "D", "T", 2, 1),
+    ("MCB2", "sg13_lv_nmos", 1, 1.7, 1, "D", "BN", "D", 2, 0),
+    ("MBD2", "sg13_lv_nmos", 1.1, 0.13, 1, "OUTN", "BN", "OUTN", 2, 0),
     ("MB1", "sg13_lv_nmos", 2.2, 1.4, 1, "OUTN", "BP", "SB", 2, 0),
     ("MB2", "sg13_lv_nmos", 2.2, 1.4, 1, "OUTP", "BN", "SB", 2, 1),
+    ("MBD1", "sg13_lv_nmos", 1.1, 0.13, 1, "OUTP", "BP", "OUTP", 2, 0),
     ("MCB1", "sg13_lv_nmos", 1, 1.7, 1, "D", "BP", "D", 2, 0),
-    ("MCB2", "sg13_lv_nmos", 1, 1.7, 1, "D", "BN", "D", 2, 0),
 ]
 
 # gate and strip buses above each row, from the bottom
@@ -37,8 +45,15 @@ BUSES = {1: ["AP", "DB", "AN", None, "SA", "T", "OUTN", None, "OUTP"],
 # transistors, or between the two sources of a pair), because a rail riser beside an
 # output strip adds to the pair's own gate-drain feedthrough. No output rises beside a
 # source strip, and each rises beside a strip of its own net where it can.
-RISERS = {1: {"AP": "MCA1", "OUTN": "MCA2", "AN": "MA1", "DB": "MA2", "OUTP": "MSA"},
-          2: {"D": "MSB", "BP": "MB1", "OUTP": "MB2", "BN": "MCB1", "OUTN": "MCB2"}}
+RISERS = {1: {"OUTP": "MAD1", "AP": "MA2", "OUTN": "MA1", "AN": "MCA2", "DB": "MSA"},
+          2: {"D": "MSB", "OUTN": "MBD2", "BN": "MB1", "OUTP": "MB2", "BP": "MCB1"}}
+
+# rail buses carried on over the output strips of these devices
+# Every output riser that passes under a rail bus couples about 0.03 fF into it, and a dummy's
+# own wiring couples less to its gate than a pair drain does to the wide pair gate. The rail
+# buses are lengthened over these drains until each rail's extracted wiring to OUTP and to
+# OUTN agree within 1 fF over the array.
+REACH = {"AP": ["MA1"], "AN": ["MA2"], "BP": ["MB1"]}
 
 RAILS = ["AP", "AN", "BP", "BN"]
 GROUPS = 11
@@ -169,7 +184,7 @@ def draw_unit(drawing, dummy, row2_y):
     drain_y = tail_top - 0.3
     drawing.horizontal(cell, "Metal1", drain_y, drain_x, drain_column)
     drawing.via(cell, 1, drain_column, drain_y)
-    points, gaps, bus_y, row_top, row_end = {}, {}, {}, {}, 0
+    points, gaps, bus_y, row_top, row_end, strips_of = {}, {}, {}, {}, 0, {}
     for row, row_y in ((1, ROW_Y), (2, row2_y)):
         x = first_x
         bus_y[row] = bus_levels(row, row_y)
@@ -182,6 +197,7 @@ def draw_unit(drawing, dummy, row2_y):
             left_net, right_net = (source, drain) if flip else (drain, source)
             for strip_x, net in zip(strips, (left_net, right_net)):
                 points.setdefault((row, net), []).append(("strip", strip_x, row_y + w - 0.2))
+                strips_of.setdefault(name, []).append((strip_x, net))
             for left, _, right, top in shapes_of(drawing, device_cell, "GatPoly"):
                 points.setdefault((row, gate), []).append(("gate", x + (left + right) / 2, row_y + top, min(right - left, 0.3)))
             width = shapes_of(drawing, device_cell, "Activ")[-1][2]
@@ -230,6 +246,8 @@ def draw_unit(drawing, dummy, row2_y):
             if (row, net) in columns and not dummy:
                 xs.append(columns[(row, net)])
                 drawing.via(cell, 1, columns[(row, net)], y)
+            if not dummy:
+                xs += [strip_x for name in REACH.get(net, []) for strip_x, strip_net in strips_of[name] if strip_net.startswith("OUT")]
             if dummy:
                 xs.append(tie_column)
                 drawing.via(cell, 1, tie_column, y)
