@@ -42,9 +42,20 @@ Each design failure met while building ratiophase, with its cause and the fix. E
 
 ## Drawn unit array
 
-layout/pi_array.py draws pi_array with the kit's PCells into build/layout/pi_array.gds (`make layout`). The 64 units sit on a 17.01 x 36.80 um pitch in an 8 x 8 grid, inside a ring of dummy units, and the cell is 188.2 x 371.8 um (69,959 um²) with the trunks at its sides. In each unit the 22 um tail stands upright at the left, and the other devices stand in two rows beside it: the A side (MCA1, MCA2, MA1, MA2, MSA) below and the B side above. Every gate in a row reaches a stack of Metal1 buses above that row through its own poly, and every drain and source through a Metal2 riser. A substrate tie runs along the bottom of each unit row, and one more above the top row. The script draws the unit from a table of its devices and compares the table with build/xschem/pi_unit.spice first, so a device added to the schematic stops the build until it is placed.
+layout/pi_array.py draws pi_array with the kit's PCells into build/layout/pi_array.gds (`make layout`). The 64 units sit on a 20.23 x 36.80 um pitch in an 8 x 8 grid, inside a ring of dummy units, and the cell is 220.4 x 371.8 um (81,929 um²) with the trunks at its sides. In each unit the 22 um tail stands upright at the left, and the other fourteen devices stand in two rows of seven beside it. The A row below holds, from the left, MCA1, MAD1, MA2, MA1, MAD2, MCA2 and MSA, and the B row above holds their B counterparts in the mirror order (MSB, MCB2, MBD2, MB1, MB2, MBD1, MCB1). Every gate in a row reaches a stack of Metal1 buses above that row through its own poly, and every drain and source through a Metal2 riser. A substrate tie runs along the bottom of each unit row, and one more above the top row. The script draws the unit from a table of its devices and compares the table with build/xschem/pi_unit.spice first, so a device added to the schematic stops the build until it is placed.
 
-Each row of units carries its tracks on Metal3. Each rail is an H tree of three levels along every row, joined by Metal4 stubs, and a second H tree on Metal5 up the middle of the array joins the rows, so every unit is the same length from the rail's label at the array centre. The A rails run over the A row and the B rails over the B row, and between the two device rows lie the last rail level, the outputs and the steering lines, with VSS shield tracks between the rails and the rest. D and DB of each group in a row run side by side to Metal4 trunks on the left, with VBN, and OUTP and OUTN run to trunks on the right. Every terminal of a dummy unit is tied to VSS, so signoff's LVS drops the dummies as shorted devices and matches the 704 others.
+Each pair shares its source strip in the middle of its row, and each overlap dummy stands beside the pair drain of its own output (MAD1 beside the OUTP drain of MA2, MAD2 beside the OUTN drain of MA1), one device away from the pair device whose drain edge it matches. All of them are drawn in the same orientation. In this order no OUTP strip faces an OUTN strip, and each output rises between a dummy and the pair drain of its own net. The dummies add to the rails more than their gate overlap, because every output riser that passes under a rail bus couples about 0.03 fF into it, and a dummy's strips couple only about 0.02 fF to their thin gate against 0.08 fF for a pair drain beside its 1.4 um gate. The AP, AN and BP buses are therefore carried on over one pair drain of the other output (the REACH table), which brings each rail's wiring to OUTP and to OUTN within 1 fF of each other over the array:
+
+| Rail | To OUTP, before | To OUTN, before | To OUTP, now | To OUTN, now |
+|---|---|---|---|---|
+| AP | 5.6 fF | 15.0 fF | 18.0 fF | 17.3 fF |
+| AN | 11.2 fF | 10.6 fF | 18.0 fF | 18.6 fF |
+| BP | 14.1 fF | 11.1 fF | 18.5 fF | 18.3 fF |
+| BN | 17.8 fF | 17.4 fF | 19.7 fF | 19.8 fF |
+
+"Before" is the drawing of the unit without dummies (commit 9201351), and both are from Magic's capacitance-only extraction of the whole array. Before, AP took 9.4 fF more to OUTN than to OUTP, mostly from MA1's drain riser, which adds to the A pair's own feedthrough.
+
+Each row of units carries its tracks on Metal3. Each rail is an H tree of three levels along every row, joined by Metal4 stubs, and a second H tree on Metal5 up the middle of the array joins the rows, so every unit is the same length from the rail's label at the array centre. The A rails run over the A row and the B rails over the B row, and between the two device rows lie the last rail level, the outputs and the steering lines, with VSS shield tracks between the rails and the rest. D and DB of each group in a row run side by side to Metal4 trunks on the left, with VBN, and OUTP and OUTN run to trunks on the right. Every terminal of a dummy unit is tied to VSS, so signoff's LVS drops the dummies as shorted devices and matches the 960 others.
 
 Groups by place (column 0 at the left, row 0 at the bottom):
 
@@ -63,25 +74,29 @@ Wiring capacitance of the extracted array, from Magic's capacitance-only extract
 
 | Net | Total | Of which |
 |---|---|---|
-| AP, AN, BP, BN | 0.47 to 0.52 pF | 105 to 108 fF to the partner rail, 193 to 201 fF to VSS, at most 8 fF to either rail of the other pair |
-| OUTP, OUTN | 0.54 to 0.60 pF | 128 fF to each other, at most 18 fF to any rail |
-| VBN | 0.54 pF | |
-| D and DB of a group of eight | 0.35 to 0.43 pF | 149 to 183 fF between D and DB |
-| D and DB of a single unit | 0.08 to 0.10 pF | |
+| AP, AN, BP, BN | 0.58 to 0.61 pF | 121 to 122 fF to the partner rail, 218 to 246 fF to VSS, at most 7 fF to either rail of the other pair |
+| OUTP, OUTN | 0.58 to 0.59 pF | 137 fF to each other, at most 20 fF to any rail |
+| VBN | 0.56 pF | |
+| D and DB of a group of eight | 0.38 to 0.49 pF | 166 to 205 fF between D and DB |
+| D and DB of a single unit | 0.09 to 0.11 pF | |
 
-The schematic decks carried estimates of 40 fF on each rail and output and 10 fF on each steering line. These are gone from spice/interpolator.spice, and every deck that includes spice/pi_array.spice simulates the extracted array instead. The rail bench shows what the rail wiring costs: each rail swings 99 to 101 mV at tt on the extracted array against 123 mV on the schematic, with a slope of 0.26 mV/ps against 0.32, while the third harmonic stays at -33.4 dB. On the interp bench at tt the step from code 63 to 64 reads 1.18 LSB on the extracted array against 0.86 LSB on the schematic without wire estimates, the INL at codes 16, 32 and 48 reads -1.60, -1.13 and -0.06 LSB against -1.62, -1.49 and -0.32 LSB, and the output crossing comes 150 ps later. The jitter bench at tt reads 0.93 ps on the extracted array, against the 1.0 ps limit. The steer bench still loads each steering driver with 10 fF of wire.
+The wider unit costs the rails about 20% more wiring than the unit without dummies had (0.47 to 0.52 pF), most of it in longer tracks.
 
-One `signoff run -j 1 signoff/pi_array.toml` of the final drawing ended in SIGNOFF PASS after 2 minutes 56 seconds:
+The schematic decks carried estimates of 40 fF on each rail and output and 10 fF on each steering line. These are gone from spice/interpolator.spice, and every deck that includes spice/pi_array.spice simulates the extracted array instead. The rail bench shows what the rail wiring costs: each rail swings 99 to 101 mV at tt on the extracted array against 123 mV on the schematic, with a slope of 0.26 mV/ps against 0.32, while the third harmonic stays at -33.4 dB. On the interp bench at tt the step from code 63 to 64 reads 1.18 LSB on the extracted array against 0.86 LSB on the schematic without wire estimates, the INL at codes 16, 32 and 48 reads -1.60, -1.13 and -0.06 LSB against -1.62, -1.49 and -0.32 LSB, and the output crossing comes 150 ps later. The jitter bench at tt reads 0.93 ps on the extracted array, against the 1.0 ps limit. The steer bench still loads each steering driver with 10 fF of wire. These figures are from the unit without dummies.
+
+With the overlap dummies drawn (commit 0836e63), the rail bench at tt on the extracted array reads a swing of 92.9 mV on rail A and 96.3 mV on rail B, a slope of 0.246 mV/ps and a third harmonic of -33.5 dB, against 99 to 101 mV, 0.26 mV/ps and -33.4 dB without them. The interp bench at tt reads 0.84 LSB for the step from code 63 to 64, against 1.18 LSB without them, and -1.71, -1.25 and -0.04 LSB of INL at codes 16, 32 and 48. Note that spice/interpolator.spice in this tree still holds the 170 fF neutralising capacitors, which were sized against the pairs' overlap that the dummies now cancel, so the step also carries their overcompensation.
+
+One `signoff run -j 1 signoff/pi_array.toml` of the drawing with the overlap dummies (commit 0836e63) ended in SIGNOFF PASS after 3 minutes 58 seconds, while other simulations shared the machine:
 
 | Check | Result | Run time |
 |---|---|---|
-| DRC, kit's KLayout deck on one thread | no violation | 52 s |
-| LVS | 704 devices and 30 ports match | 7 s |
-| pex | 6771 fF of wiring | 6 s |
-| unit_sigma, tt, 30 fixed-seed samples, extracted array | 0.93% of the mean (at most 4%) | 164 s on one core |
-| fault crossed_steering_pair | caught by LVS | 11 s |
+| DRC, kit's KLayout deck on one thread | no violation | 50 s |
+| LVS | 960 devices and 30 ports match | 9 s |
+| pex | 7615 fF of wiring | 8 s |
+| unit_sigma, tt, 30 fixed-seed samples, extracted array | 1.01% of the mean (at most 4%) | 224 s on one core |
+| fault crossed_steering_pair | caught by LVS | 14 s |
 
-`make layout` takes about 5 s, and `signoff extract signoff/pi_array.toml pi_array` about 9 s. The short unit tail planted for signoff/ratiophase.toml now changes the layout's device table along with the schematic, because the decks simulate the extracted array. On the faulted copy the sigma bench at tt reads a unit_sigma of 19.95% on the extracted array.
+The unit without dummies read no violation, 704 devices, 6771 fF of wiring and 0.93% in the same run. `make layout` takes about 4 s, and `signoff extract signoff/pi_array.toml pi_array` about 8 s. The short unit tail planted for signoff/ratiophase.toml now changes the layout's device table along with the schematic, because the decks simulate the extracted array. On the faulted copy the sigma bench at tt reads a unit_sigma of 19.95% on the extracted array.
 
 - The first placement mirrored group 10's centre cell through the centre, so group 10 had two units and group 0 none. The script counts each group's units and stopped. Group 0 is now set after the mirroring.
 - The first DRC run found 430 minimum-area errors: the tail's gate pad on Metal1 (0.084 um² against 0.09), Metal2 via pads in the dummy units where no riser met them, the Metal4 pads of the stacked vias at the tree roots, and risers shorter than about 0.4 um. The gate pad is longer, the dummies leave out those vias, the stacked vias get 0.4 um Metal4 pads, and a short riser is lengthened.
@@ -92,8 +107,12 @@ One `signoff run -j 1 signoff/pi_array.toml` of the final drawing ended in SIGNO
 - The first unit had its tail on its side under one row of ten devices, 29.01 um wide, so each rail's tree was 348 um long in every row. With the tail upright beside two rows of five the unit is 17.01 um wide, and each rail fell from 0.62 to 0.70 pF to 0.46 to 0.54 pF, its swing on the rail bench at tt rising from 92 to 99 mV.
 - In that first two-row drawing the B rails' tracks ran over the A row and the A rails' over the B row, where each coupled to the other side's gates and buses, 40 fF from AP to BP and from AN to BN. Each pair now runs over its own row, and those couplings are at most 8 fF. A shield between two levels of the same rail pair only added capacitance to VSS and was taken out.
 - The two-row unit reads 1.18 LSB for the step from code 63 to 64 on the interp bench at tt, against 0.94 LSB for the one-row unit (commit f783dca) and 0.86 LSB on the schematic without wire estimates. The first two-row drawing read 1.12 LSB. It had the long tail bus beside the AN bus, which coupled 1.2 fF from AN into every unit's tail node against under 0.3 fF from AP, and no shield beside VBN, so BN coupled 36 fF into VBN. With an empty level between the rail buses and the others and a shield beside VBN the step read 1.21 LSB, and with each pair's source bus and source strips kept away from both outputs it read 1.18 LSB, so neither is the cause, and the cause is not found yet. On the jitter bench at tt the one-row unit reads 0.97 ps against 0.93 ps for the two-row unit, so each drawing is the better one on one of these two rows.
-- On the sigma bench at tt the first drawn array read a unit_sigma of 0.91%, against 1.21% on the schematic with the same 30 seeds, and later drawings with the same devices read 1.20%, 1.26%, 0.97% and 0.93%. The kit draws each device's mismatch in netlist order, and each extraction holds the devices in its own order, with the 396 dummy devices among them, so every run draws different samples. Thirty samples give sigma only to about 13%.
-- Magic puts the whole diffusion of a net whose devices have source and drain joined (the capacitor transistors on D and DB, and the dummies) on one device and gives the others as = 0. The kit's wrapper computes the junction areas itself when as is zero, so those devices count their diffusion twice in simulation, which adds a little capacitance to the D and DB lines. This touches 234 of the 256 capacitor transistors. The other 470 devices carry Magic's own areas.
+- On the sigma bench at tt the first drawn array read a unit_sigma of 0.91%, against 1.21% on the schematic with the same 30 seeds, and later drawings with the same devices read 1.20%, 1.26%, 0.97% and 0.93%. The kit draws each device's mismatch in netlist order, and each extraction holds the devices in its own order, with the dummy units' devices among them (396 before the overlap dummies, 540 now), so every run draws different samples. Thirty samples give sigma only to about 13%.
+- Magic puts the whole diffusion of a net whose devices have source and drain joined (the capacitor transistors on D and DB, and the dummies) on one device and gives the others as = 0. The kit's wrapper computes the junction areas itself when as is zero, so those devices count their diffusion twice in simulation, which adds a little capacitance to the D and DB lines. This touches 234 of the 256 capacitor transistors and 254 of the 256 overlap dummies. The other 448 devices carry Magic's own areas. On the outputs it is no longer small: the one dummy on each output that carries the lumped source area gets as = 172 um² and ps = 1.93 mm, which ngspice models as 173 fF (tt, output at 0.9 V, gate at 0.6 V) against 2 fF for a dummy with its own area, so every deck simulates about 170 fF more on each output than is drawn.
+- The first drawing with the overlap dummies put each one right beside its matched pair device (MAD1 left of MA1, MAD2 right of MA2, and likewise in the B row). An OUTP strip then faced an OUTN strip four times in every unit, which took the OUTP to OUTN coupling from 128 to 235 to 290 fF, and the rails' wiring to OUTP and to OUTN differed by up to 8.8 fF (AN) and 10.0 fF (BN). Putting each dummy beside the pair drain of its own output brought that coupling back to 137 fF.
+- Moving the output risers of that drawing and swapping the OUTP and OUTN tracks shorted OUTP to OUTN in LVS. The last gap of both rows is one column, and the A row's output there rose to the upper output track through the level where the B row's other output came down to the lower one. Where the two rows share a column, the A row's net must have the lower track.
+- A B row in the same order as the A row put the AP and BP risers, and the AN and BN risers, in the same columns, so their Metal5 trees at the array centre overlapped and LVS found AP shorted to BP and AN to BN. The B row is now drawn in the mirror order.
+- Carrying every rail bus over every output riser of its row made the number of crossings equal, but in Magic's extraction of one unit AP then took 0.054 fF more to OUTN than to OUTP (3.5 fF over the array), because the pair drains couple more to their own gates than the dummies do. Only the three buses in the REACH table are carried on, over one drain each.
 
 ## Whole circuit
 
