@@ -41,10 +41,11 @@ BUSES = {1: ["AP", "DB", "AN", None, "SA", "T", "OUTN", None, "OUTP"],
          2: ["BP", "D", "BN", None, "SB", "T", "OUTN", None, "OUTP"]}
 
 # riser column of each array net in each row, as the gap after that device
-# Each rail rises in a gap whose neighbours are no output strip (between the two capacitor
-# transistors, or between the two sources of a pair), because a rail riser beside an
-# output strip adds to the pair's own gate-drain feedthrough. No output rises beside a
-# source strip, and each rises beside a strip of its own net where it can.
+# Each rail rises in a gap whose neighbours are no output strip (between the two sources of
+# a pair, or beside a capacitor transistor), because a rail riser beside an output strip adds
+# to the pair's own gate-drain feedthrough. Each output rises between two strips of its own
+# net. Where both rows use one column, the A row's net has the lower track, or the two
+# risers would overlap.
 RISERS = {1: {"OUTP": "MAD1", "AP": "MA2", "OUTN": "MA1", "AN": "MCA2", "DB": "MSA"},
           2: {"D": "MSB", "OUTN": "MBD2", "BN": "MB1", "OUTP": "MB2", "BP": "MCB1"}}
 
