@@ -84,7 +84,7 @@ The wider unit costs the rails about 20% more wiring than the unit without dummi
 
 The schematic decks carried estimates of 40 fF on each rail and output and 10 fF on each steering line. These are gone from spice/interpolator.spice, and every deck that includes spice/pi_array.spice simulates the extracted array instead. The rail bench shows what the rail wiring costs: each rail swings 99 to 101 mV at tt on the extracted array against 123 mV on the schematic, with a slope of 0.26 mV/ps against 0.32, while the third harmonic stays at -33.4 dB. On the interp bench at tt the step from code 63 to 64 reads 1.18 LSB on the extracted array against 0.86 LSB on the schematic without wire estimates, the INL at codes 16, 32 and 48 reads -1.60, -1.13 and -0.06 LSB against -1.62, -1.49 and -0.32 LSB, and the output crossing comes 150 ps later. The jitter bench at tt reads 0.93 ps on the extracted array, against the 1.0 ps limit. The steer bench still loads each steering driver with 10 fF of wire. These figures are from the unit without dummies.
 
-With the overlap dummies drawn (commit 0836e63), the rail bench at tt on the extracted array reads a swing of 92.9 mV on rail A and 96.3 mV on rail B, a slope of 0.246 mV/ps and a third harmonic of -33.5 dB, against 99 to 101 mV, 0.26 mV/ps and -33.4 dB without them. The interp bench at tt reads 0.84 LSB for the step from code 63 to 64, against 1.18 LSB without them, and -1.71, -1.25 and -0.04 LSB of INL at codes 16, 32 and 48. Note that spice/interpolator.spice in this tree still holds the 170 fF neutralising capacitors, which were sized to cancel the pairs' overlap that the dummies now cancel as well, so this step is not yet that of the dummies alone.
+With the overlap dummies drawn (commit 0836e63), the rail bench at tt on the extracted array reads a swing of 92.9 mV on rail A and 96.3 mV on rail B, a slope of 0.246 mV/ps and a third harmonic of -33.5 dB, against 99 to 101 mV, 0.26 mV/ps and -33.4 dB without them. The interp bench at tt reads 0.84 LSB for the step from code 63 to 64, against 1.18 LSB without them, and -1.71, -1.25 and -0.04 LSB of INL at codes 16, 32 and 48. Note that spice/interpolator.spice in this tree still holds the 170 fF neutralising capacitors, which were sized to cancel the pairs' overlap that the dummies now cancel as well, so this step is not yet that of the dummies alone. A scratch copy of the interp deck at tt without those four capacitors, and with the lumped output diffusion described below taken out, reads a step of 1.44 LSB and an INL of -0.71, +0.10 and +0.69 LSB at codes 16, 32 and 48, so on the drawn array the capacitors still take the step from 1.44 to 0.86 LSB.
 
 One `signoff run -j 1 signoff/pi_array.toml` of the drawing with the overlap dummies (commit 0836e63) ended in SIGNOFF PASS after 3 minutes 58 seconds, while other simulations shared the machine:
 
@@ -108,7 +108,7 @@ The unit without dummies read no violation, 704 devices, 6771 fF of wiring and 0
 - In that first two-row drawing the B rails' tracks ran over the A row and the A rails' over the B row, where each coupled to the other side's gates and buses, 40 fF from AP to BP and from AN to BN. Each pair now runs over its own row, and those couplings are at most 8 fF. A shield between two levels of the same rail pair only added capacitance to VSS and was taken out.
 - The two-row unit reads 1.18 LSB for the step from code 63 to 64 on the interp bench at tt, against 0.94 LSB for the one-row unit (commit f783dca) and 0.86 LSB on the schematic without wire estimates. The first two-row drawing read 1.12 LSB. It had the long tail bus beside the AN bus, which coupled 1.2 fF from AN into every unit's tail node against under 0.3 fF from AP, and no shield beside VBN, so BN coupled 36 fF into VBN. With an empty level between the rail buses and the others and a shield beside VBN the step read 1.21 LSB, and with each pair's source bus and source strips kept away from both outputs it read 1.18 LSB, so neither is the cause, and the cause is not found yet. On the jitter bench at tt the one-row unit reads 0.97 ps against 0.93 ps for the two-row unit, so each drawing is the better one on one of these two rows.
 - On the sigma bench at tt the first drawn array read a unit_sigma of 0.91%, against 1.21% on the schematic with the same 30 seeds, and later drawings with the same devices read 1.20%, 1.26%, 0.97% and 0.93%. The kit draws each device's mismatch in netlist order, and each extraction holds the devices in its own order, with the dummy units' devices among them (396 before the overlap dummies, 540 now), so every run draws different samples. Thirty samples give sigma only to about 13%.
-- Magic puts the whole diffusion of a net whose devices have source and drain joined (the capacitor transistors on D and DB, and the dummies) on one device and gives the others as = 0. The kit's wrapper computes the junction areas itself when as is zero, so those devices count their diffusion twice in simulation, which adds a little capacitance to the D and DB lines. This touches 234 of the 256 capacitor transistors and 254 of the 256 overlap dummies. The other 448 devices carry Magic's own areas. On the outputs it is no longer small: the one dummy on each output that carries the lumped source area gets as = 172 um² and ps = 1.93 mm, which ngspice models as 173 fF (tt, output at 0.9 V, gate at 0.6 V) against 2 fF for a dummy with its own area, so every deck simulates about 170 fF more on each output than is drawn.
+- Magic puts the whole diffusion of a net whose devices have source and drain joined (the capacitor transistors on D and DB, and the dummies) on one device and gives the others as = 0. The kit's wrapper computes the junction areas itself when as is zero, so those devices count their diffusion twice in simulation, which adds a little capacitance to the D and DB lines. This touches 234 of the 256 capacitor transistors and 254 of the 256 overlap dummies. The other 448 devices carry Magic's own areas. On the outputs it is no longer small: the one dummy on each output that carries the lumped source area gets as = 172 um² and ps = 1.93 mm, which ngspice models as 173 fF (tt, output at 0.9 V, gate at 0.6 V) against 2 fF for a dummy with its own area, so every deck simulates about 170 fF more on each output than is drawn. In a scratch copy of the interp deck at tt with those two devices given as = 0, the output crossing at code 0 comes 17 ps earlier, the step from code 63 to 64 reads 0.86 LSB instead of 0.84, and the INL at codes 16, 32 and 48 reads -1.77, -1.34 and -0.10 LSB.
 - The first drawing with the overlap dummies put each one right beside its matched pair device (MAD1 left of MA1, MAD2 right of MA2, and likewise in the B row). An OUTP strip then faced an OUTN strip four times in every unit, which took the OUTP to OUTN coupling from 128 to 235 to 290 fF, and the rails' wiring to OUTP and to OUTN differed by up to 8.8 fF (AN) and 10.0 fF (BN). Putting each dummy beside the pair drain of its own output brought that coupling back to 137 fF.
 - Moving the output risers of that drawing and swapping the OUTP and OUTN tracks shorted OUTP to OUTN in LVS. The last gap of both rows is one column, and the A row's output there rose to the upper output track through the level where the B row's other output came down to the lower one. Where the two rows share a column, the A row's net must have the lower track.
 - A B row in the same order as the A row put the AP and BP risers, and the AN and BN risers, in the same columns, so their Metal5 trees at the array centre overlapped and LVS found AP shorted to BP and AN to BN. The B row is now drawn in the mirror order.
