@@ -53,7 +53,7 @@ Each pair shares its source strip in the middle of its row, and each overlap dum
 | BP | 14.1 fF | 11.1 fF | 18.5 fF | 18.3 fF |
 | BN | 17.8 fF | 17.4 fF | 19.7 fF | 19.8 fF |
 
-"Before" is the drawing of the unit without dummies (commit 9201351), and both are from Magic's capacitance-only extraction of the whole array. Before, AP took 9.4 fF more to OUTN than to OUTP, mostly from MA1's drain riser, which adds to the A pair's own feedthrough.
+"Before" is the drawing of the unit without dummies (commit 9201351), and both are from Magic's capacitance-only extraction of the whole array. Before, AP took 9.4 fF more to OUTN than to OUTP, in the same sense as MA1's own overlap.
 
 Each row of units carries its tracks on Metal3. Each rail is an H tree of three levels along every row, joined by Metal4 stubs, and a second H tree on Metal5 up the middle of the array joins the rows, so every unit is the same length from the rail's label at the array centre. The A rails run over the A row and the B rails over the B row, and between the two device rows lie the last rail level, the outputs and the steering lines, with VSS shield tracks between the rails and the rest. D and DB of each group in a row run side by side to Metal4 trunks on the left, with VBN, and OUTP and OUTN run to trunks on the right. Every terminal of a dummy unit is tied to VSS, so signoff's LVS drops the dummies as shorted devices and matches the 960 others.
 
@@ -80,7 +80,7 @@ Wiring capacitance of the extracted array, from Magic's capacitance-only extract
 | D and DB of a group of eight | 0.38 to 0.49 pF | 166 to 205 fF between D and DB |
 | D and DB of a single unit | 0.09 to 0.11 pF | |
 
-The wider unit costs the rails about 20% more wiring than the unit without dummies had (0.47 to 0.52 pF), most of it in longer tracks.
+The rails carry about 20% more wiring than with the unit without dummies (0.47 to 0.52 pF), because the unit is 19% wider and every track with it.
 
 The schematic decks carried estimates of 40 fF on each rail and output and 10 fF on each steering line. These are gone from spice/interpolator.spice, and every deck that includes spice/pi_array.spice simulates the extracted array instead. The rail bench shows what the rail wiring costs: each rail swings 99 to 101 mV at tt on the extracted array against 123 mV on the schematic, with a slope of 0.26 mV/ps against 0.32, while the third harmonic stays at -33.4 dB. On the interp bench at tt the step from code 63 to 64 reads 1.18 LSB on the extracted array against 0.86 LSB on the schematic without wire estimates, the INL at codes 16, 32 and 48 reads -1.60, -1.13 and -0.06 LSB against -1.62, -1.49 and -0.32 LSB, and the output crossing comes 150 ps later. The jitter bench at tt reads 0.93 ps on the extracted array, against the 1.0 ps limit. The steer bench still loads each steering driver with 10 fF of wire. These figures are from the unit without dummies.
 
@@ -96,7 +96,7 @@ One `signoff run -j 1 signoff/pi_array.toml` of the drawing with the overlap dum
 | unit_sigma, tt, 30 fixed-seed samples, extracted array | 1.01% of the mean (at most 4%) | 224 s on one core |
 | fault crossed_steering_pair | caught by LVS | 14 s |
 
-The unit without dummies read no violation, 704 devices, 6771 fF of wiring and 0.93% in the same run. `make layout` takes about 4 s, and `signoff extract signoff/pi_array.toml pi_array` about 8 s. The short unit tail planted for signoff/ratiophase.toml now changes the layout's device table along with the schematic, because the decks simulate the extracted array. On the faulted copy the sigma bench at tt reads a unit_sigma of 19.95% on the extracted array.
+The unit without dummies read no violation, 704 devices, 6771 fF of wiring and 0.93% in its own run. `make layout` takes about 4 s, and `signoff extract signoff/pi_array.toml pi_array` about 8 s. The short unit tail planted for signoff/ratiophase.toml now changes the layout's device table along with the schematic, because the decks simulate the extracted array. On the faulted copy the sigma bench at tt reads a unit_sigma of 19.95% on the extracted array.
 
 - The first placement mirrored group 10's centre cell through the centre, so group 10 had two units and group 0 none. The script counts each group's units and stopped. Group 0 is now set after the mirroring.
 - The first DRC run found 430 minimum-area errors: the tail's gate pad on Metal1 (0.084 um² against 0.09), Metal2 via pads in the dummy units where no riser met them, the Metal4 pads of the stacked vias at the tree roots, and risers shorter than about 0.4 um. The gate pad is longer, the dummies leave out those vias, the stacked vias get 0.4 um Metal4 pads, and a short riser is lengthened.
