@@ -262,13 +262,31 @@ The top bench starts the whole circuit from its operating point with the divider
 
 ## Crossed corners
 
-Each block's shortest bench was run once, outside CI, at four crossings of the specification's ranges: ss at 1.32 V and -40 C with wcs passives (ss_cold_132), ff at 1.08 V and 125 C with bcs passives (ff_hot_108), ss at 1.08 V and 125 C with bcs passives (ss_hot_fastrc), and ff at 1.32 V and -40 C with wcs passives (ff_cold_slowrc). They ran through `signoff sim` on a scratch configuration that holds these corners and the project's rows, without mismatch, and the locked corners were not changed.
+Each block's shortest bench was run once, outside CI, at four crossings of the specification's ranges: ss at 1.32 V and -40 C with wcs passives (ss_cold_132), ff at 1.08 V and 125 C with bcs passives (ff_hot_108), ss at 1.08 V and 125 C with bcs passives (ss_hot_fastrc), and ff at 1.32 V and -40 C with wcs passives (ff_cold_slowrc). They ran through `signoff sim` on a scratch configuration that holds these corners and the project's rows, without mismatch, and the locked corners were not changed. The divider, steer and sigma benches ran on the cells of commit 052c1cf, the bias benches on those of commit f4d480c (the mixed bias resistor), the level bench on commit 4b03240 and the rail bench on commit d9cffa0 (the drawn array with its overlap dummies, extracted).
 
 | Bench | ss_cold_132 | ff_hot_108 | ss_hot_fastrc | ff_cold_slowrc | Result |
 |---|---|---|---|---|---|
 | divider: spacing, order, swing | 1.81 ps, 287.5 ps, 623 mV | 0.26 ps, 288.2 ps, 550 mV | 0.28 ps, 288.2 ps, 493 mV | 1.70 ps, 287.3 ps, 649 mV | every row met |
+| startup: reference after either ramp, forced start | 15.7 uA, 15.7 uA | 28.5 uA, 28.5 uA | 27.9 uA, 27.9 uA | 16.1 uA, 16.1 uA | every row met |
+| startup_release | 3.3e-9 uA | 7.3e-4 uA | 5.2e-5 uA | 4.7e-7 uA | met |
+| bias_out: compliance | 3.84% | 2.88% | 2.96% | 3.85% | met |
+| level: duty, step settling | 49.7 to 50.1%, 0.06 ps | 50.3 to 50.5%, 0.05 ps | 49.3 to 49.8%, 0.12 ps | 50.3 to 50.5%, 0.01 ps | every row met |
+| rail: third harmonic | -32.9 dB | -32.1 dB | -32.2 dB | -33.0 dB | met |
 | steer: overlap, crossing level | 493 ps, 1.13 V | 512 ps, 0.88 V | 535 ps, 0.93 V | 483 ps, 1.06 V | D and DB cross high at every crossing |
 | sigma, no mismatch: unit over mean | 1.0001 | 1.2402 | 1.2210 | 1.0001 | off-switch leakage at 125 C, see Mismatch |
+
+Nothing stopped working at a crossing, so no own row was added for one. Without the start-up device the reference starts by itself at 125 C (24.5 to 28.4 uA at ff_hot_108, up to 27.1 uA on one ramp at ss_hot_fastrc), which the start-up rows allow.
+
+The top bench was also run once at tt on the schematic (cells of commit d9cffa0, the pi_array schematic in place of its layout) with the other trim settings and the largest input clock. Every figure is from that bench's readout.
+
+| Setting | Step error | Start | Drift | Settling | Duty | Power |
+|---|---|---|---|---|---|---|
+| TRIM = 2, 300 mV clock (as in CI) | 0.027 LSB | 36.5 ns | 0.015 LSB | 0.077 LSB | 49.8% | 14.84 mW |
+| TRIM = 0 | 0.025 LSB | 36.5 ns | 0.016 LSB | 0.072 LSB | 49.6% | 14.47 mW |
+| TRIM = 3 | 0.028 LSB | 36.5 ns | 0.014 LSB | 0.079 LSB | 49.9% | 15.03 mW |
+| 800 mV clock | 0.191 LSB | 39.4 ns | 0.026 LSB | not read, before start | 49.8% | 16.65 mW |
+
+With the 800 mV clock the divider draws 1.8 mW more, and the start lands within 0.6 ns of its 40 ns limit. Its settling figure is withheld because the start reading still includes the step's own tail (design review case 22).
 
 ## CPU
 
