@@ -6,6 +6,8 @@ The clock is divided by eight in a CML chain whose last stage is a ring of four 
 
 Two techniques set the design apart. Reflected octant coding keeps multiplexer A on even phases and B on odd ones, so at an octant boundary only one unit moves and the idle multiplexer changes input while it carries no weight. Shaped rails make the interpolation linear: the multiplexer outputs are designed low-pass nodes, filtered twice, so the two phases being blended are close to sine waves.
 
+The unit array at the heart of the interpolator is drawn: 64 units in a common-centroid 8 x 8 grid inside a ring of dummy units, 220 x 372 um, with equal-length rail trees (doc/pi_array_layout.png, made by `make layout-png`). Each unit carries overlap dummies that cancel the idle rail at the output, and each multiplexer input carries a capacitor device on its select line, so the phase bus sees the same load whatever is selected.
+
 ```
  CKP/CKN ─ AC couple ─ ÷2 ─ ÷2 ─┬─ I ─┐  stage-3 ring: A1(I) → B1(Q) → A2(Ī) → B2(Q̄) → Ā1
  3.472 GHz          1.736  868   └─ Q ─┘  8 phases at 434 MHz (P0..P315)
@@ -51,7 +53,7 @@ One run of each long bench at tt, as part of the full run above, with eight runs
 
 ## Getting started
 
-The project needs the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45 with XSPICE and d_cosim, Verilator, xschem, Yosys with read_slang, OpenSTA (`sta`), Icarus Verilog, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off; `SIGNOFF OPEN` means that every failing item is on the pending list (signoff/pending).
+The project needs the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45 with XSPICE and d_cosim, Verilator, xschem, KLayout with the kit's PCells, Yosys with read_slang, OpenSTA (`sta`), Icarus Verilog, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off; `SIGNOFF OPEN` means that every failing item is on the pending list (signoff/pending).
 
 Run the top testbench at the typical corner:
 
@@ -67,6 +69,7 @@ Run the tests (build, `signoff run` on every configuration, the pending list, th
 |---|---|
 | cells | xschem leaf cells, netlisted by `make netlist` |
 | spice | hand-written SPICE above the leaves: divider, pi_array, interpolator, the analog top |
+| layout | the KLayout script that draws pi_array into build/layout, and its picture |
 | rtl | phase_ctrl and its d_cosim wrapper |
 | tb | the controller's self-checking bench and reset test |
 | benches | ngspice testbenches |
@@ -74,4 +77,4 @@ Run the tests (build, `signoff run` on every configuration, the pending list, th
 | flow | synthesis and power scripts of the controller |
 | signoff | sign-off configuration, the locked limits and the pending list |
 | tests | unit tests, planted faults and the testbenches' own inputs |
-| doc | design review and design notes |
+| doc | design review, design notes and the layout picture |

@@ -124,6 +124,8 @@ The unit without dummies read no violation, 704 devices, 6771 fF of wiring and 0
 - A B row in the same order as the A row put the AP and BP risers, and the AN and BN risers, in the same columns, so their Metal5 trees at the array centre overlapped and LVS found AP shorted to BP and AN to BN. The B row is now drawn in the mirror order.
 - Carrying every rail bus over every output riser of its row made the number of crossings equal, but in Magic's extraction of one unit AP then took 0.054 fF more to OUTN than to OUTP (3.5 fF over the array), because the pair drains couple more to their own gates than the dummies do. Only the three buses in the REACH table are carried on, over one drain each.
 
+- The first fresh-clone CI run with the extracted array in every whole-circuit deck (commit a57aa17, stopped once the top and linearity benches had finished) read the 96 to 352 step 19.1 LSB off at ss_hot and 27.5 LSB off at ss_cold, with duty at 45.7% and 41.4%, while tt (0.11 LSB, 49.3%) and ff_cold (0.03 LSB, 50.5%) held. Linearity read 0.17 LSB at tt, 0.62 at ss_hot and 0.50 at ss_cold. Each extracted output carries 0.58 pF of wiring where the schematic assumed 40 fF, and about 0.17 pF more from the lumped source area that the extraction puts on one dummy per output and the kit's wrapper adds again for every other device of that net, so the interpolator output (350 ohm loads) and the converter behind it are too slow at the slow corners. Until the output trunks are shortened or the output load is redesigned, the whole-circuit decks simulate the schematic array with the old estimates again, and pi_array_layout is back on the pending list.
+
 ## Octant boundary
 
 The boundary testbench (benches/boundary.sp) runs the stage-3 ring, the bias cell, the four amplitude buffers, both multiplexers, the interpolator and all five level converters as in `phase_path`, with the code bits driven from sources through the kit buffers and steering drivers instead of the controller. It holds codes 62 to 66 for one update period each, on the same schedule as the dnl deck (code 63 from 35.5 ns), and reads each code at its last output rise against the grid started by I. For every code it prints the converter delay (OUTP − OUTN crossing less the PIP − PIN crossing), the slope and peak of PIP − PIN and its common mode at the crossing, and for every step the whole step, the interpolator's own step and the movement of the buffer outputs. Before the repairs it read the step from 63 to 64 as −0.75 LSB at tt and −4.33 LSB at ss_hot, against −0.82 and −4.57 in the full sign-off run. It takes 13 CPU minutes a corner on the first-landing cells and 20 to 32 with the repairs below, which is more than the few minutes we wanted (see Testbenches).
