@@ -24,32 +24,37 @@ The unit array at the heart of the interpolator is drawn: 64 units in a common-c
 
 ## Results
 
-Every figure below is from transistor-level schematics (no layout is extracted yet) with the controller co-simulated, and comes from one full `signoff run signoff/ratiophase.toml` of the development tree at commit 067ff5d on 2026-12-19 (corners tt, ss_hot, ss_cold, ff_cold). The worst corner is given. Rows marked open are in signoff/pending with their cause.
+Every figure below comes from one fresh-clone `.ci/run` of commit 85fe6b5 on 2026-12-20, at the corners tt, ss_hot (1.08 V, 125 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C). The whole-circuit and block rows are from transistor-level schematics with the controller co-simulated, and the drawn array's own rows are from its extracted layout. The worst corner is given. Rows marked open are in signoff/pending with their cause and best figure.
 
-| Row | Limit | Figure | Worst at | Status |
-|---|---|---|---|---|
-| function_tt, octant walk error | 4 LSB | 1.77 LSB | tt | met |
-| function, 96 to 352 step error | 4 LSB | 2.31 LSB | ss_hot | met |
-| settling after a 180 degree step | 0.5 LSB | 2.47 LSB (0.53 at tt) | ss_hot | open |
-| duty of each output | 45 to 55% | 48.2 to 50.4% | ss_hot | met |
-| power, logic included | 20 mW | 13.96 mW (0.80 mW of it the controller's OpenSTA estimate) | tt | met |
-| dnl, codes 61 to 72 | 0.5 LSB | 5.57 LSB (1.82 at tt, 0.49 at ff_cold) | ss_hot | open |
-| dnl_mismatch, three seeds | 0.5 LSB | 1.99 LSB | tt | open |
-| unit_sigma, 30 seeds | 4% | 1.21% | tt | met |
-| jitter, estimate from .noise | 1.0 ps | 1.61 ps (0.78 at tt) | ss_hot | open |
-| startup, reference current | 10 to 40 uA | 15.95 to 28.1 uA | ss_hot, ff_cold | met |
-| startup_release | 0.2 uA | 5.5e-5 uA | ss_hot | met |
-| logic bench, vectors, reset | 0 failures, 1024 vectors, 0 unknowns | 0, 3112, 0 | RTL | met |
-| model_inl, model_agreement | 4 LSB, 0.2 LSB | no model yet | | open |
-| flow violations and slack | 0, 0 ns | no flow yet | | open |
+| Row | Limit | Figure | Worst at | From | Status |
+|---|---|---|---|---|---|
+| function_tt, octant walk error | 4 LSB | 2.15 LSB | tt | schematic | met |
+| function, 96 to 352 step error | 4 LSB | 0.24 LSB | ss_cold | schematic | met |
+| settling after a 180 degree step | 0.5 LSB | 0.083 LSB at tt, 0.023 at ff_cold, no figure at ss_hot and ss_cold | ss_hot, ss_cold | schematic | open |
+| start, clock to a settled phase | 40 ns | 40.8 ns (36.5 at tt) | ss_hot | schematic | open |
+| drift over the last two updates | 0.1 LSB | 0.023 LSB | ss_hot | schematic | met |
+| duty of each output | 45 to 55% | 47.9 to 50.6% | ss_hot | schematic | met |
+| power, logic included | 20 mW | 14.84 mW (0.80 mW of it the controller's OpenSTA estimate) | tt | schematic | met |
+| dnl, codes 61 to 72 | 0.5 LSB | 0.648 LSB (0.167 at tt, 0.518 at ss_cold, 0.155 at ff_cold) | ss_hot | schematic | open |
+| dnl_mismatch, three seeds | 0.5 LSB | 0.25 to 0.47 LSB | tt | schematic | met |
+| unit_sigma, 30 seeds | 4% | 1.22% | tt | schematic | met |
+| unit_sigma on the drawn array, 30 seeds | 4% | 1.01% | tt | extracted array | met |
+| jitter, estimate from .noise | 1.0 ps | 1.73 ps (1.02 at tt, 0.78 at ff_cold) | ss_cold | schematic | open |
+| carry_mismatch, sigma of the step from 71 to 72, ten seeds | 0.0833 LSB (3 sigma 0.25) | 0.220 LSB | ss_cold | schematic | open |
+| phase_spacing, eight phases, three seeds | 6.75 ps | 39.5 ps | tt | schematic | open |
+| startup, reference current | 10 to 40 uA | 14.3 to 22.9 uA | ss_cold, ff_cold | schematic | met |
+| startup_release | 0.2 uA | 5.4e-5 uA | ss_hot | schematic | met |
+| logic bench, vectors, reset | 0 failures, 1024 vectors, 0 unknowns | 0, 3112, 0 | RTL | RTL | met |
+| model_inl, model_agreement | 4 LSB, 0.2 LSB | no model yet | | | open |
+| flow violations and slack | 0, 0 ns | no flow yet | | | open |
 
-The project's own rows on block benches all hold at every corner: divider phase spacing 2.32 ps (at most 5), divider swing 380 mV (at least 250), rail third harmonic -29.6 dB (at most -26, ff_cold), level converter duty 49.3 to 50.5% and step settling 0.13 ps, bias output compliance 3.7%. Both planted faults (odd-octant reflection dropped, minimum-length unit tail) were caught.
+The project's own rows on block benches all hold at every corner: divider phase spacing 2.16 ps (at most 5), divider swing 395 mV (at least 250), rail third harmonic -30.2 dB (at most -26, ff_cold), level converter duty 49.3 to 50.5% and step settling 0.13 ps, bias output compliance 3.7%, forced start 14.3 to 22.9 uA. The drawn array's configuration (signoff/pi_array.toml) ends in SIGNOFF PASS: no DRC violation in the kit's deck and 960 devices matched in LVS. All three planted faults are caught (odd-octant reflection dropped by the logic bench, a minimum-length unit tail by unit_sigma, a crossed steering pair in the layout by LVS).
 
-The largest misses share two causes. At the octant boundary (code 63 to 64) multiplexer A changes input while it carries no unit, but its rail still reaches the output through the unit pairs' overlap capacitance and the neutralising capacitors, so the phase steps back by about 1 to 5 LSB. And after start the interpolator's tail gate node and the divider's clock-pair bias node recover for tens of nanoseconds, so the phase is still drifting when the step is measured. doc/design_notes.md keeps both, with the other design failures.
+The array is drawn, but the whole-circuit decks still simulate its schematic with 40 fF wire estimates. With the extracted array in every deck (an earlier CI run of commit a57aa17, stopped after the top and linearity benches) the 180 degree step read 19.1 and 27.5 LSB off at ss_hot and ss_cold and the duty 41.4% at ss_cold, because the drawn outputs carry 0.58 pF and the interpolator output becomes too slow at the slow corners. That is the first open item, with the converter, whose delay follows its input slope, and the twice-filtered phase bus, which sets both the jitter and the phase spacing under mismatch. doc/design_notes.md keeps each of them with its cause.
 
 ### Run times
 
-One run of each long bench at tt, as part of the full run above, with eight runs sharing the 8 cores: top 9 minutes, octants 26 minutes, dnl and linearity about 30 minutes each, jitter about 17 minutes. The full run took 43 minutes of wall time (307 CPU minutes). One `.ci/run` in a fresh clone of commit 9cfc432, with the same rows, took 40 minutes of wall time (290 CPU minutes) and ended SIGNOFF OPEN with 47 unit tests passed, which leaves no margin on the 40-minute aim, so that aim is listed in signoff/pending.
+The fresh-clone `.ci/run` of commit 85fe6b5 took 44 minutes of wall time and 249 CPU minutes (14,928 s user) on 8 cores, measured with `/usr/bin/time`, and ended with 61 unit tests passed. That is over the 180 CPU minutes that a 2-core machine allows in 120 minutes, so it is listed in signoff/pending. Most of it is the seven runs of the DNL deck (136 ns from the stage-3 ring), top at four corners (62 ns) and the octant walk (180 ns).
 
 ## Getting started
 
