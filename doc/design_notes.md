@@ -94,7 +94,7 @@ The rails carry about 20% more wiring than with the unit without dummies (0.47 t
 
 The schematic decks carried estimates of 40 fF on each rail and output and 10 fF on each steering line. These are gone from spice/interpolator.spice, and every deck that includes spice/pi_array.spice simulates the extracted array instead. The rail bench shows what the rail wiring costs: each rail swings 99 to 101 mV at tt on the extracted array against 123 mV on the schematic, with a slope of 0.26 mV/ps against 0.32, while the third harmonic stays at -33.4 dB. On the interp bench at tt the step from code 63 to 64 reads 1.18 LSB on the extracted array against 0.86 LSB on the schematic without wire estimates, the INL at codes 16, 32 and 48 reads -1.60, -1.13 and -0.06 LSB against -1.62, -1.49 and -0.32 LSB, and the output crossing comes 150 ps later. The jitter bench at tt reads 0.93 ps on the extracted array, against the 1.0 ps limit. The steer bench still loads each steering driver with 10 fF of wire. These figures are from the unit without dummies.
 
-With the overlap dummies drawn (commit 0836e63), the rail bench at tt on the extracted array reads a swing of 92.9 mV on rail A and 96.3 mV on rail B, a slope of 0.246 mV/ps and a third harmonic of -33.5 dB, against 99 to 101 mV, 0.26 mV/ps and -33.4 dB without them. The interp bench at tt reads 0.84 LSB for the step from code 63 to 64, against 1.18 LSB without them, and -1.71, -1.25 and -0.04 LSB of INL at codes 16, 32 and 48. Note that spice/interpolator.spice in this tree still holds the 170 fF neutralising capacitors, which were sized to cancel the pairs' overlap that the dummies now cancel as well, so this step is not yet that of the dummies alone. A scratch copy of the interp deck at tt without those four capacitors, and with the lumped output diffusion described below taken out, reads a step of 1.44 LSB and an INL of -0.71, +0.10 and +0.69 LSB at codes 16, 32 and 48, so on the drawn array the capacitors still take the step from 1.44 to 0.86 LSB.
+With the overlap dummies drawn (commit 0836e63), the rail bench at tt on the extracted array reads a swing of 92.9 mV on rail A and 96.3 mV on rail B, a slope of 0.246 mV/ps and a third harmonic of -33.5 dB, against 99 to 101 mV, 0.26 mV/ps and -33.4 dB without them. The interp bench at tt reads 0.84 LSB for the step from code 63 to 64, against 1.18 LSB without them, and -1.71, -1.25 and -0.04 LSB of INL at codes 16, 32 and 48. Note that spice/interpolator.spice in that tree still held the 170 fF neutralising capacitors, which the octant-boundary repair later removed, which were sized to cancel the pairs' overlap that the dummies now cancel as well, so this step is not yet that of the dummies alone. A scratch copy of the interp deck at tt without those four capacitors, and with the lumped output diffusion described below taken out, reads a step of 1.44 LSB and an INL of -0.71, +0.10 and +0.69 LSB at codes 16, 32 and 48, so on the drawn array the capacitors still take the step from 1.44 to 0.86 LSB.
 
 One `signoff run -j 1 signoff/pi_array.toml` of the drawing with the overlap dummies (commit 0836e63) ended in SIGNOFF PASS after 3 minutes 58 seconds, while other simulations shared the machine:
 
