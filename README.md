@@ -24,7 +24,7 @@ The unit array at the heart of the interpolator is drawn: 64 units in a common-c
 
 ## Results
 
-Every figure below comes from one fresh-clone `.ci/run` of commit 85fe6b5 on 2026-12-20, at the corners tt, ss_hot (1.08 V, 125 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C). The whole-circuit and block rows are from transistor-level schematics with the controller co-simulated, and the drawn array's own rows are from its extracted layout. The worst corner is given. Rows marked open are in signoff/pending with their cause and best figure.
+Every figure below comes from one fresh-clone `.ci/run` of commit 27d5cfc on 2026-12-20 (the same figures as the run of commit 85fe6b5, whose circuits and benches it shares), at the corners tt, ss_hot (1.08 V, 125 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C). The whole-circuit and block rows are from transistor-level schematics with the controller co-simulated, and the drawn array's own rows are from its extracted layout. The worst corner is given. Rows marked open are in signoff/pending with their cause and best figure.
 
 | Row | Limit | Figure | Worst at | From | Status |
 |---|---|---|---|---|---|
@@ -54,7 +54,7 @@ The array is drawn, but the whole-circuit decks still simulate its schematic wit
 
 ### Run times
 
-The fresh-clone `.ci/run` of commit 85fe6b5 took 44 minutes of wall time and 249 CPU minutes (14,928 s user) on 8 cores, measured with `/usr/bin/time`, and ended with 61 unit tests passed. That is over the 180 CPU minutes that a 2-core machine allows in 120 minutes, so it is listed in signoff/pending. Most of it is the seven runs of the DNL deck (136 ns from the stage-3 ring), top at four corners (62 ns) and the octant walk (180 ns).
+The fresh-clone `.ci/run` of commit 27d5cfc, with HOME empty and shared/ beside it, took 44.5 minutes of wall time and 262 CPU minutes (15,747 s user) on 8 cores, measured with `/usr/bin/time`. It ended with SIGNOFF PASS for pi_array, SIGNOFF OPEN for ratiophase (every failing item on the pending list) and 61 unit tests passed. That is over the 180 CPU minutes that a 2-core machine allows in 120 minutes, so it is listed in signoff/pending. Most of it is the seven runs of the DNL deck (136 ns from the stage-3 ring), top at four corners (62 ns) and the octant walk (180 ns).
 
 ## Getting started
 

@@ -293,7 +293,7 @@ With the 800 mV clock the divider draws 1.8 mW more, and the start lands within 
 ## CPU
 
 - The DNL deck (136 ns from the stage-3 ring) was compared at tt on the schematic of commit 948970b, in scratch runs of the deck that the linearity command writes, with the same netlist and one thread each: a 5 ps step with reltol 1e-4 took 30,390 time points and read a largest DNL of 1.8242 LSB, a 10 ps step took 19,725 points and read 1.8114 LSB, and a 10 ps step with reltol 1e-3 took 16,650 points and read 1.8132 LSB. Every step of codes 62 to 72 of the last setting lies within 0.015 LSB of the first, so the deck now runs at 10 ps and reltol 1e-3, with about 55% of the time points. The runs shared the machine with other simulations, so their CPU seconds (1326, 1080 and 750) only show the trend.
-- The fresh-clone CI run of commit 85fe6b5 took 249 CPU minutes on 8 cores (44 minutes of wall time), against 180. The overlap dummies put 256 more devices into every whole-circuit run, and the carry (ten seeds) and phase (three seeds) benches are new. Most of the time goes to the seven DNL decks, top at four corners and the octant walk, and design review case 27 lists what would close the budget.
+- The fresh-clone CI runs of commits 85fe6b5 and 27d5cfc took 249 and 262 CPU minutes on 8 cores (44 and 44.5 minutes of wall time), against 180. The overlap dummies put 256 more devices into every whole-circuit run, and the carry (ten seeds) and phase (three seeds) benches are new. Most of the time goes to the seven DNL decks, top at four corners and the octant walk, and design review case 27 lists what would close the budget.
 
 ## Testbenches
 
