@@ -1,7 +1,7 @@
 ratiophase boundary: codes 62 to 66 across the octant boundary, ring to output with static code bits
 
 .include spice/divider.spice
-.include spice/pi_array.spice
+.include build/sim/pi_array.spice
 .include spice/interpolator.spice
 
 * supplies

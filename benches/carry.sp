@@ -1,6 +1,6 @@
 carry: interpolator output step at the thermometer carry, code 71 to 72, with mismatch
 
-.include spice/pi_array.spice
+.include build/sim/pi_array.spice
 .include spice/interpolator.spice
 
 .param period=2.304n

@@ -1,4 +1,4 @@
-ratiophase dnl: codes 61 to 72 from the stage-3 ring, each held one update
+ratiophase dnl: codes 61 to 72 from the stage-3 ring, each held one update after a lead-in on 61
 .include benches/include/whole_circuit.sp
 
 * 868 MHz I and Q, 100 ohm per side, 50 ps edges
@@ -22,9 +22,11 @@ xdut vdd vddd 0 ip in qp qn code8 code7 code6 code5 code4 code3 code2 code1 code
 .ic v(xdut.p90)={vdd} v(xdut.p270)={vdd-0.3} v(xdut.p135)={vdd} v(xdut.p315)={vdd-0.3}
 
 * A 10 ps step with reltol 1e-3 reads every DNL step within 0.02 LSB of a 5 ps step
-* with reltol 1e-4 at tt, in about half the CPU time.
-.option reltol=1e-3
-.tran 10p 136n
+* with reltol 1e-4 at tt, in about half the CPU time, and KLU reads the same steps as
+* the sparse solver in 8% less. A 20 ps step moved a step by 0.06 LSB.
+* Code 61 is held for three updates, so the output has started before it is read.
+.option klu reltol=1e-3
+.tran 10p 142n
 
 .control
 run

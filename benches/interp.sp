@@ -1,6 +1,6 @@
 interp: interpolator output crossing against static phase codes
 
-.include spice/pi_array.spice
+.include build/sim/pi_array.spice
 .include spice/interpolator.spice
 
 .param period=2.304n

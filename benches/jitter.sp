@@ -5,7 +5,7 @@ ratiophase jitter: estimate from .noise at each stage's crossing, slopes from a 
 * stage copy below is held in DC at the operating point of its own crossing.
 
 .include spice/divider.spice
-.include spice/pi_array.spice
+.include build/sim/pi_array.spice
 .include spice/interpolator.spice
 
 * KLU breaks .noise
@@ -57,8 +57,8 @@ xtmuxa vdd 0 b0 b180 b45 b225 b90 b270 b135 b315 b180 b0 b225 b45 b270 b90 b315 
 xtmuxb vdd 0 b0 b180 b45 b225 b90 b270 b135 b315 b180 b0 b225 b45 b270 b90 b315 b135
 + 0 vdd 0 0 0 0 0 0 rbp rbn tib_muxb mux8
 
-* steering: code 0, and code 32 once vtmid is raised (thermometer groups 3 to 6 on B)
-vtmid tmid 0 0
+* steering: code 0, then code 32 from 12.25 ns (thermometer groups 3 to 6 on B)
+vtmid tmid 0 pwl(0 0 12.25n 0 12.3n {vdd})
 xtpi vdd 0 rap ran rbp rbn lo lo lo tmid tmid tmid tmid lo lo lo lo tib_pi pip pin interpolator
 
 xtlco vdd 0 pip pin outp outn tib_lco level_conv
@@ -173,13 +173,16 @@ option numdgt=9
 * Results are kept as variables, because vectors stay in the plot of their analysis.
 * Slopes are read from 9.6 ns. At ss_hot the interpolator output still carries an
 * offset from its balanced start until about 8 ns, and the converter misses a window
-* that starts at 5 ns.
+* that starts at 5 ns. Code 32 is read from 16 ns, 3.7 ns after its steering moves.
 let tstart = 9.6n
 let tstop = 12.2n
+let tstart32 = 16n
+let tstop32 = 18.6n
 let half = 5p
 
-* code 0 transient
-tran 4p 12.2n
+* one transient, code 0 and then code 32
+* A 10 ps step reads every stage term within 0.3% of a 4 ps step at tt.
+tran 10p 18.6n
 let dlat = v(p0) - v(p180)
 let dbuf = v(b0) - v(b180)
 let dra = v(rap) - v(ran)
@@ -222,9 +225,7 @@ set rbp0 = "$&rbp0"
 set rbn0 = "$&rbn0"
 set cm_pi = "$&cm_pi"
 
-* code 32 transient
-alter @vtmid[dc] = $vsup
-tran 4p 12.2n
+* code 32
 let dra = v(rap) - v(ran)
 let drb = v(rbp) - v(rbn)
 let dsum = dra + drb
@@ -234,7 +235,7 @@ let dinv = v(xtlco.ya) - v(xtlco.yb)
 let dslice = v(xtlco.cp) - v(xtlco.cn)
 
 foreach node dpi dlc dinv dslice
-  meas tran t_$node when $node=0 rise=1 from=$&tstart to=$&tstop
+  meas tran t_$node when $node=0 rise=1 from=$&tstart32 to=$&tstop32
   let t1 = t_$node - half
   let t2 = t_$node + half
   meas tran v1_$node find $node at=$&t1
@@ -245,7 +246,7 @@ end
 
 * The output crosses a delay after the rail sum does. The rails are read where
 * their sum crosses, so that the DC copy sits at its balance.
-meas tran t_sum when dsum=0 rise=1 from=$&tstart to=$&tstop
+meas tran t_sum when dsum=0 rise=1 from=$&tstart32 to=$&tstop32
 meas tran rap32 find v(rap) at=$&t_sum
 meas tran ran32 find v(ran) at=$&t_sum
 meas tran rbp32 find v(rbp) at=$&t_sum

@@ -8,8 +8,8 @@ xdut vdd vddd 0 ckp ckn code8 code7 code6 code5 code4 code3 code2 code1 code0 rs
 + ratiophase
 
 * the function rows allow 4 LSB, so these runs use a looser Newton tolerance
-.option reltol=1e-3
-.tran 10p 180n
+.option klu reltol=1e-3
+.tran 10p 170n
 
 .control
 run

@@ -1,7 +1,7 @@
 phase: the eight phases at the multiplexer outputs, from the stage-3 ring through the buffers
 
 .include spice/divider.spice
-.include spice/pi_array.spice
+.include build/sim/pi_array.spice
 .include spice/interpolator.spice
 
 .param period=2.304n
@@ -72,7 +72,7 @@ coutn outn 0 50f
 .ic v(p0)={vdd} v(p180)={vdd-0.3} v(p45)={vdd} v(p225)={vdd-0.3}
 .ic v(p90)={vdd} v(p270)={vdd-0.3} v(p135)={vdd} v(p315)={vdd-0.3}
 
-.option reltol=1e-3
+.option klu reltol=1e-3
 
 .control
 save v(rap) v(ran) v(rbp) v(rbn) v(p0) v(p180)

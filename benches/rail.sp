@@ -1,6 +1,6 @@
 rail: divider phases through the amplitude buffers and both multiplexers into the interpolator
 
-.include spice/pi_array.spice
+.include build/sim/pi_array.spice
 .include spice/interpolator.spice
 
 .param period=2.304n

@@ -1,6 +1,6 @@
 sigma: one interpolator unit against the mean unit of the array, DC
 
-.include spice/pi_array.spice
+.include build/sim/pi_array.spice
 
 vvdd vdd 0 {vdd}
 

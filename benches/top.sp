@@ -1,4 +1,4 @@
-ratiophase top: reset, start on code 352, code 96 for one update, then 352 for three
+ratiophase top: reset, code 352 held through start-up, code 96 for one update, then 352 for three
 .include benches/include/whole_circuit.sp
 .include benches/include/clock_input.sp
 
@@ -8,14 +8,14 @@ xdut vdd vddd 0 ckp ckn code8 code7 code6 code5 code4 code3 code2 code1 code0 rs
 + ratiophase
 
 * the function rows allow 4 LSB, so these runs use a looser Newton tolerance
-.option reltol=1e-3
-.tran 10p 62n
+.option klu reltol=1e-3
+.tran 10p 89n
 
 .control
 run
-meas tran idd avg i(vdd) from=20n to=60n
-meas tran iddd avg i(vddd) from=20n to=60n
-meas tran supply avg v(vdd) from=20n to=60n
+meas tran idd avg i(vdd) from=40n to=88n
+meas tran iddd avg i(vddd) from=40n to=88n
+meas tran supply avg v(vdd) from=40n to=88n
 let circuit_power_mw = -(idd + iddd) * supply * 1e3
 echo "circuit_power_mw = $&circuit_power_mw"
 set wr_singlescale

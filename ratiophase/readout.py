@@ -22,7 +22,7 @@ SAMPLE_CYCLES = 2
 SWITCH_CYCLES = 3
 GUARD_PS = 100.0
 START_TOLERANCE_LSB = 0.1
-STEP_CYCLES = 2
+START_CONFIRM = 3
 
 
 def code_windows(record, vdd):
@@ -51,14 +51,21 @@ def code_windows(record, vdd):
     return windows
 
 
+def window_edges(edges, window):
+    """Output edges of one code window, short of the guard before its end."""
+    code, start, end = window
+    inside = edges[(edges > start) & (edges < end - GUARD_PS)]
+    if inside.size == 0:
+        raise phase.WaveformError(f"no output edge while code {code} is held")
+    return inside
+
+
 def held_offsets(record, windows, grid_start_ps):
     """Offset from the ideal grid of the first and the last crossing of each window."""
     edges = phase.crossings(record["time"], record["outp"] - record["outn"])
     first, last = [], []
-    for code, start, end in windows:
-        inside = edges[(edges > start) & (edges < end - GUARD_PS)]
-        if inside.size == 0:
-            raise phase.WaveformError(f"no output edge while code {code} is held")
+    for window in windows:
+        inside = window_edges(edges, window)
         first.append(phase.grid_offset(inside[0], grid_start_ps))
         last.append(phase.grid_offset(inside[-1], grid_start_ps))
     return first, last
@@ -67,33 +74,36 @@ def held_offsets(record, windows, grid_start_ps):
 def top_figures(record, vdd, grid_start_ps):
     """Step error, start-up, drift and settling of the 180 degree step, and the output duty.
 
-    Code 352 is held from the first update and again after the step from 96,
-    so its edges before and after the step are read against one settled
-    phase, the run's last edge.
+    Code 352 is held from the start until the output has settled, then code 96
+    for one update and 352 again to the end. Start-up is read on the first hold
+    of 352 against the run's last edge, so the step and its settling never
+    count as start-up.
     """
     windows = code_windows(record, vdd)
     codes = [code for code, _, _ in windows]
-    steps = [index for index in range(1, len(codes))
-             if codes[index - 1] == 96 and codes[index] == 352]
-    if not steps:
-        raise phase.WaveformError(f"no step from 96 to 352 in {codes}")
-    step = steps[-1]
+    lead = 0
+    while lead < len(codes) and codes[lead] == 352:
+        lead += 1
+    step = lead + 1
+    if lead == 0 or codes[lead:step] != [96]:
+        raise phase.WaveformError(f"codes {codes} do not hold 352 from the start and then step to 96")
     if codes[step:] != [352] * (len(codes) - step) or len(codes) - step < 3:
         raise phase.WaveformError("code 352 is not held for three windows after the step")
-    _, held = held_offsets(record, windows, grid_start_ps)
 
+    edges = phase.crossings(record["time"], record["outp"] - record["outn"])
+    held = [phase.grid_offset(window_edges(edges, window)[-1], grid_start_ps) for window in windows]
     before, settled = held[step - 1], held[-1]
     measured = phase.relative_phases([96, 352], [before, settled])[1]
     figures = {"step_error_lsb": abs(measured - 256),
                "drift_lsb": abs(phase.wrap(held[-1] - held[-2])) / phase.LSB_PS}
 
-    start_ps = start_time(record, windows, settled, grid_start_ps)
-    figures["start_ns"] = (start_ps - grid_start_ps) / 1000
-    reading_ps = held_edge(record, windows[step])
-    if reading_ps >= start_ps:
-        figures["settle_lsb"] = abs(phase.wrap(held[step] - settled)) / phase.LSB_PS
+    leading = np.concatenate([window_edges(edges, window) for window in windows[:lead]])
+    start_ps = start_time(leading, settled, grid_start_ps)
+    if start_ps is None:
+        figures["unsettled_ns"] = (leading[-1] - grid_start_ps) / 1000
     else:
-        figures["settle_before_start_ns"] = (reading_ps - grid_start_ps) / 1000
+        figures["start_ns"] = (start_ps - grid_start_ps) / 1000
+        figures["settle_lsb"] = abs(phase.wrap(held[step] - settled)) / phase.LSB_PS
 
     _, start, end = windows[-1]
     inside = (record["time"] > start) & (record["time"] < end)
@@ -102,44 +112,21 @@ def top_figures(record, vdd, grid_start_ps):
     return figures
 
 
-def held_edge(record, window):
-    """Time of the last output edge of a code window, the one that holds its phase."""
-    code, start, end = window
-    edges = phase.crossings(record["time"], record["outp"] - record["outn"])
-    inside = edges[(edges > start) & (edges < end - GUARD_PS)]
-    if inside.size == 0:
-        raise phase.WaveformError(f"no output edge while code {code} is held")
-    return inside[-1]
+def start_time(edges, settled_ps, grid_start_ps, tolerance_lsb=START_TOLERANCE_LSB):
+    """Time of the first edge from which every later edge stays within tolerance of the settled offset.
 
-
-def start_time(record, windows, settled_ps, grid_start_ps, code=352,
-               tolerance_lsb=START_TOLERANCE_LSB):
-    """Time of the first edge from which every edge of code stays within tolerance of its settled offset.
-
-    Only the windows that hold that code are read, so the other codes' own
-    phase errors do not count as start-up. The first STEP_CYCLES carrier
-    cycles after a code step are left out as well, because they belong to the
-    step itself.
+    None when even the last edge is off, or when the phase holds for fewer than
+    START_CONFIRM edges, which is too few to call it settled.
     """
-    edges = phase.crossings(record["time"], record["outp"] - record["outn"])
-    held = []
-    for index, (number, start, end) in enumerate(windows):
-        if number != code:
-            continue
-        if index > 0 and windows[index - 1][0] != code:
-            start += STEP_CYCLES * phase.PERIOD_PS
-        held.extend(edges[(edges > start) & (edges < end - GUARD_PS)])
-    if not held:
-        raise phase.WaveformError(f"no output edge while code {code} is held")
-    first = held[0]
-    for edge in held:
+    first = None
+    for edge in edges:
         error = phase.wrap(phase.grid_offset(edge, grid_start_ps) - settled_ps) / phase.LSB_PS
         if abs(error) > tolerance_lsb:
             first = None
         elif first is None:
             first = edge
-    if first is None:
-        raise phase.WaveformError(f"the last edge of code {code} is off its own settled phase")
+    if first is None or np.count_nonzero(edges >= first) < START_CONFIRM:
+        return None
     return first
 
 
@@ -217,13 +204,14 @@ def main(argv=None):
         if options.kind == "top":
             figures = top_figures(record, options.vdd, options.grid_start_ps)
             print(f"step_error_lsb = {figures['step_error_lsb']:.4f}")
-            print(f"start_ns = {figures['start_ns']:.3f}")
             print(f"drift_lsb = {figures['drift_lsb']:.4f}")
-            if "settle_lsb" in figures:
+            if "start_ns" in figures:
+                print(f"start_ns = {figures['start_ns']:.3f}")
                 print(f"settle_lsb = {figures['settle_lsb']:.4f}")
             else:
-                print(f"* settle_lsb not judged: its phase is read at "
-                      f"{figures['settle_before_start_ns']:.2f} ns, before the output has started")
+                print(f"* start_ns and settle_lsb not judged: the output is still more than "
+                      f"{START_TOLERANCE_LSB} LSB off its settled phase at "
+                      f"{figures['unsettled_ns']:.2f} ns, near the end of the first hold of 352")
             for value in figures["duty_pct"]:
                 print(f"duty_pct = {value:.3f}")
             if options.process not in LIBERTY_OF_PROCESS:

@@ -149,7 +149,7 @@ def test_duty_of_the_complement():
 
 # the top record
 
-TOP_CODES = [352, 96, 352, 352, 352]
+TOP_CODES = [352, 352, 352, 352, 96, 352, 352, 352]
 
 
 def edge_ns(count):
@@ -198,21 +198,33 @@ def test_start_tolerance_is_a_tenth_of_an_lsb(tmp_path, size_lsb, count):
     assert result["start_ns"] == pytest.approx(edge_ns(count), abs=0.01)
 
 
-def test_start_ignores_the_other_code(tmp_path):
-    # a large error while code 96 is held is not start-up
+def test_start_ignores_the_step_and_its_settling(tmp_path):
+    # code 96 is 5 LSB off, and the first three edges after the step back to 352
+    # (which switches at 59.69 ns) are 2 LSB off
     delay = lambda code: code * phase.LSB_PS + (5 * phase.LSB_PS if code == 96 else 0.0)
-    result = figures("top", synthetic.record(TOP_CODES, delay), tmp_path)
+    drift = lambda time: np.where((time > 59690.0) & (time < 67000.0), 2 * phase.LSB_PS, 0.0)
+    result = figures("top", synthetic.record(TOP_CODES, delay, drift_ps=drift), tmp_path)
     assert result["start_ns"] == pytest.approx(edge_ns(5), abs=0.01)
     assert result["step_error_lsb"] == pytest.approx(5.0, abs=0.01)
 
 
-@pytest.mark.parametrize("late_edges, count", [(2, 5), (3, 16)])
-def test_the_first_two_cycles_after_the_step_are_not_start_up(tmp_path, late_edges, count):
-    # the step to 352 switches at 31.25 ns, and its first edge is at 32.54 ns
-    end = 32536.0 + (late_edges - 0.5) * phase.PERIOD_PS
-    drift = lambda time: np.where((time > 31250.0) & (time < end), 2 * phase.LSB_PS, 0.0)
+def test_start_is_judged_against_the_last_edge_of_the_run(tmp_path):
+    # the whole first hold sits 1 LSB off the phase that the run ends on
+    drift = lambda time: np.where(time < 50000.0, phase.LSB_PS, 0.0)
     result = figures("top", synthetic.record(TOP_CODES, drift_ps=drift), tmp_path)
-    assert result["start_ns"] == pytest.approx(edge_ns(count), abs=0.01)
+    assert "start_ns" not in result and "settle_lsb" not in result
+    assert result["unsettled_ns"] == pytest.approx(edge_ns(20), abs=0.01)
+
+
+@pytest.mark.parametrize("settled_edges, judged", [(2, False), (3, True)])
+def test_start_needs_three_edges_after_it(tmp_path, settled_edges, judged):
+    # the first hold's last edge is edge 20, at 47.66 ns from the grid start
+    end = (1000.0 + edge_ns(20 - settled_edges) * 1000) + 100.0
+    drift = lambda time: np.where(time < end, phase.LSB_PS, 0.0)
+    result = figures("top", synthetic.record(TOP_CODES, drift_ps=drift), tmp_path)
+    assert ("start_ns" in result) == judged
+    if judged:
+        assert result["start_ns"] == pytest.approx(edge_ns(20 - settled_edges + 1), abs=0.01)
 
 
 @pytest.mark.parametrize("slope_sign", [1.0, -1.0])
@@ -223,17 +235,14 @@ def test_drift_is_the_change_over_the_last_update(tmp_path, slope_sign):
     assert result["drift_lsb"] == pytest.approx(0.3, abs=0.01)
 
 
-def test_settling_is_not_read_before_the_start(tmp_path):
-    drift = lambda time: np.where(time < 40000.0, phase.LSB_PS, 0.0)
-    result = figures("top", synthetic.record(TOP_CODES, drift_ps=drift), tmp_path)
-    assert "settle_lsb" not in result
-    assert result["settle_before_start_ns"] == pytest.approx(edge_ns(16), abs=0.01)
-    assert result["start_ns"] == pytest.approx(edge_ns(17), abs=0.01)
-
-
 def test_top_without_the_step_fails(tmp_path):
     with pytest.raises(phase.WaveformError):
         figures("top", synthetic.record([352, 352, 352, 352]), tmp_path)
+
+
+def test_top_without_a_first_hold_of_352_fails(tmp_path):
+    with pytest.raises(phase.WaveformError):
+        figures("top", synthetic.record([96, 352, 352, 352]), tmp_path)
 
 
 def test_top_with_code_352_held_too_briefly_fails(tmp_path):
@@ -243,8 +252,8 @@ def test_top_with_code_352_held_too_briefly_fails(tmp_path):
         figures("top", {name: values[kept] for name, values in data.items()}, tmp_path)
 
 
-def test_top_command_line_leaves_out_an_early_settling_reading(tmp_path, capsys):
-    drift = lambda time: np.where(time < 40000.0, phase.LSB_PS, 0.0)
+def test_top_command_line_leaves_out_start_and_settling_when_unsettled(tmp_path, capsys):
+    drift = lambda time: np.where(time < 50000.0, phase.LSB_PS, 0.0)
     synthetic.write(tmp_path / "record.txt", synthetic.record(TOP_CODES, drift_ps=drift))
     (tmp_path / "run.log").write_text("circuit_power_mw = 13.0\n")
     (tmp_path / "build" / "logic").mkdir(parents=True)
@@ -258,8 +267,9 @@ def test_top_command_line_leaves_out_an_early_settling_reading(tmp_path, capsys)
         os.chdir(previous)
     printed = capsys.readouterr().out
     assert status == 0
-    assert "start_ns = " in printed and "drift_lsb = " in printed
-    assert "\nsettle_lsb" not in printed and "settle_lsb not judged" in printed
+    assert "drift_lsb = " in printed and "step_error_lsb = " in printed
+    assert "\nstart_ns" not in printed and "\nsettle_lsb" not in printed
+    assert "start_ns and settle_lsb not judged" in printed
     assert "power_mw = 13.800" in printed
 
 

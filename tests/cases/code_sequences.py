@@ -7,9 +7,9 @@ to the next state. The last state holds its code.
 import os
 
 SEQUENCES = {
-    "top": [352, 96, 352, 352, 352],
+    "top": [352, 352, 352, 352, 96, 352, 352, 352],
     "octants": [0] + list(range(32, 512, 32)) + [0],
-    "dnl": list(range(61, 73)),
+    "dnl": [61, 61] + list(range(61, 73)),
 }
 
 

@@ -1,0 +1,105 @@
+import pytest
+
+from ratiophase import netlist
+
+ARRAY = """
+* two units in one group and one in another
+.subckt array VSS AP OUT D0 D1
+xu0 VSS AP OUT D0 unit
+xu1 VSS AP OUT D0 unit
+xu2 VSS AP OUT D1 unit
+.ends
+
+.subckt unit VSS AP OUT D
+XMT T D VSS VSS sg13_lv_nmos w=22u l=1.2u ng=1 m=1
+XMP OUT AP T VSS sg13_lv_nmos w=2.2u l=1.4u ng=1 m=1
+XMC D AP D VSS sg13_lv_nmos w=1u l=1.7u ng=1 m=2
+XMD OUT AP OUT VSS sg13_lv_nmos w=1.1u l=0.13u ng=1 m=1
+XR OUT AP VSS rsil w=1e-6 l=2e-6 m=1 b=0
+.ends
+"""
+
+
+def merged_array(text=ARRAY):
+    return netlist.merge(netlist.flatten(netlist.read_subcircuits(text), "array"))
+
+
+def by_name(merged):
+    return {name: (nodes, count) for name, nodes, _, _, count in merged}
+
+
+def test_units_with_their_own_inner_nodes_stay_apart():
+    devices = by_name(merged_array())
+    assert devices["xu0_XMT"] == (["xu0_T", "D0", "VSS", "VSS"], 1)
+    assert devices["xu1_XMP"] == (["OUT", "AP", "xu1_T", "VSS"], 1)
+    assert "xu2_XMT" in devices and "xu2_XMP" in devices
+
+
+def test_shared_devices_merge_with_their_m_summed():
+    devices = by_name(merged_array())
+    # group D0 has two units of m=2, group D1 one
+    assert devices["xu0_XMC"] == (["D0", "AP", "D0", "VSS"], 4)
+    assert devices["xu2_XMC"] == (["D1", "AP", "D1", "VSS"], 2)
+    assert devices["xu0_XMD"] == (["OUT", "AP", "OUT", "VSS"], 3)
+    assert "xu1_XMD" not in devices and "xu1_XMC" not in devices
+
+
+def test_merge_keeps_the_device_count():
+    total = sum(count for _, _, cell, _, count in merged_array() if cell == "sg13_lv_nmos")
+    assert total == 3 * (1 + 1 + 2 + 1)
+
+
+def test_drain_and_source_swapped_still_merge():
+    text = (".subckt array A B G\n"
+            "x1 A G B VSS sg13_lv_nmos w=1u l=1u m=1\n"
+            "x2 B G A VSS sg13_lv_nmos w=1u l=1u m=1\n.ends\n")
+    merged = netlist.merge(netlist.flatten(netlist.read_subcircuits(text), "array"))
+    assert len(merged) == 1 and merged[0][4] == 2
+
+
+@pytest.mark.parametrize("change", ["w=1.2u", "l=1.8u"])
+def test_other_sizes_do_not_merge(change):
+    key = "w=1u" if change.startswith("w") else "l=1.7u"
+    text = ARRAY.replace("xu1 VSS AP OUT D0 unit", "xu1 VSS AP OUT D0 other") + \
+        ".subckt other VSS AP OUT D\n" + f"XMC D AP D VSS sg13_lv_nmos w=1u l=1.7u ng=1 m=2\n".replace(key, change) + ".ends\n"
+    devices = by_name(merged_array(text))
+    assert devices["xu0_XMC"][1] == 2 and devices["xu1_XMC"][1] == 2
+
+
+def test_other_gates_do_not_merge():
+    text = ".subckt array A G H\nx1 A G A VSS sg13_lv_nmos w=1u l=1u m=1\nx2 A H A VSS sg13_lv_nmos w=1u l=1u m=1\n.ends\n"
+    assert len(netlist.merge(netlist.flatten(netlist.read_subcircuits(text), "array"))) == 2
+
+
+def test_resistors_are_not_merged():
+    names = [name for name, *_ in merged_array()]
+    assert {"xu0_XR", "xu1_XR", "xu2_XR"} <= set(names)
+
+
+def test_written_netlist_reads_back():
+    text = netlist.write("array", ["VSS", "AP", "OUT", "D0", "D1"], merged_array(), "test")
+    again = netlist.read_subcircuits(text)
+    assert again["array"][0] == ["VSS", "AP", "OUT", "D0", "D1"]
+    assert any(line.startswith("xu0_XMD OUT AP OUT VSS sg13_lv_nmos") and line.endswith("m=3")
+               for line in again["array"][1])
+
+
+@pytest.mark.parametrize("text", [
+    ARRAY.replace(".ends\n\n.subckt unit", "\n.subckt unit"),
+    ARRAY.replace("xu2 VSS AP OUT D1 unit", "xu2 VSS AP OUT unit"),
+    ARRAY.replace("m=2", "m=two"),
+    ARRAY.replace("w=22u", "w"),
+])
+def test_garbled_netlist_fails(text):
+    with pytest.raises(netlist.NetlistError):
+        merged_array(text)
+
+
+def test_missing_top_fails():
+    with pytest.raises(netlist.NetlistError):
+        netlist.flatten(netlist.read_subcircuits(ARRAY), "pi_array")
+
+
+def test_command_line_fails_on_a_missing_file(tmp_path, capsys):
+    assert netlist.main([str(tmp_path / "absent.spice"), str(tmp_path / "out.spice")]) == 1
+    assert not (tmp_path / "out.spice").exists()

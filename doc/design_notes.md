@@ -294,6 +294,21 @@ With the 800 mV clock the divider draws 1.8 mW more, and the start lands within 
 
 - The DNL deck (136 ns from the stage-3 ring) was compared at tt on the schematic of commit 948970b, in scratch runs of the deck that the linearity command writes, with the same netlist and one thread each: a 5 ps step with reltol 1e-4 took 30,390 time points and read a largest DNL of 1.8242 LSB, a 10 ps step took 19,725 points and read 1.8114 LSB, and a 10 ps step with reltol 1e-3 took 16,650 points and read 1.8132 LSB. Every step of codes 62 to 72 of the last setting lies within 0.015 LSB of the first, so the deck now runs at 10 ps and reltol 1e-3, with about 55% of the time points. The runs shared the machine with other simulations, so their CPU seconds (1326, 1080 and 750) only show the trend.
 - The fresh-clone CI runs of commits 85fe6b5 and 27d5cfc took 249 and 262 CPU minutes on 8 cores (44 and 44.5 minutes of wall time), against 180. The overlap dummies put 256 more devices into every whole-circuit run, and the carry (ten seeds) and phase (three seeds) benches are new. Most of the time goes to the seven DNL decks, top at four corners and the octant walk, and design review case 27 lists what would close the budget.
+- A profile of the first 12 ns of the DNL deck at tt (ngspice `rusage all`, schematic of commit aa86fd9) put 92% of the analysis time into loading the device models, 3.3 Newton iterations a time point, and 4% into factoring the matrix. So the solver matters little, and the time follows the number of devices times the Newton iterations.
+- Scratch runs of the whole DNL deck at tt on the circuits of commit aa86fd9, one thread each on a shared machine, against the 10 ps, reltol 1e-3 deck with the sparse solver (866 CPU s):
+
+| Setting | CPU s | Largest change of a DNL step |
+|---|---|---|
+| KLU in place of the sparse solver | 793 | 0.0000 LSB |
+| KLU, 14 ps step | 599 | 0.033 LSB (code 63) |
+| 20 ps step, either solver | 600 to 664 | 0.061 LSB (code 71) |
+| KLU, 20 ps step, trapezoidal rule | 456 | 0.069 LSB (code 63) |
+| KLU, parallel devices of the array merged | 536 | 0.0000 LSB |
+
+  Only the two settings that change nothing were taken. Every deck except the jitter bench runs with KLU, which breaks .noise.
+- The 64 units hold 512 devices whose four nets are the same in every unit of a steering group or of the whole array: the capacitor devices on D and DB, and the overlap dummies on the outputs. `make netlist` writes build/sim/pi_array.spice, where `python3 -m ratiophase.netlist` flattens the units and merges each such set into one device with its m summed, 496 devices in place of 960. Each unit's tail, switches and pairs keep their own instances and mismatch draws. A merged device takes one mismatch draw for its whole set, which only matters for devices that conduct, and these are either off or act as gate capacitors. The DNL deck reads the same steps to four decimals, and when pi_array is listed with its layout, signoff puts the extracted array in its place.
+- The jitter bench spent 95% of its time in its two transients (code 0 and code 32, each 12.2 ns at 4 ps, 686 and 363 s of wall time in a scratch run of commit aa86fd9 at tt), and each noise run took 5 to 8 s. The steering now moves to code 32 at 12.25 ns in one transient of 18.6 ns, read from 16 ns, and the step is 10 ps. At tt the single transient at 4 ps read 1.013 ps against 1.016 ps (345 CPU s), and a 10 ps step in the old deck read every stage term within 0.3% of the 4 ps step.
+- The top bench now holds code 352 for four updates before the step (design review case 22), 89 ns in place of 62, and the DNL deck holds code 61 for three updates (case 23), 142 ns in place of 136, where the tail after the last window was cut. The octant walk ends after its last window, 170 ns in place of 180.
 
 ## Testbenches
 
