@@ -264,8 +264,13 @@ failing case worked out in numbers.
      - Hold 352 for four updates, read start and drift on that unbroken hold,
        then step from 96 to 352 and hold two more updates (about 75 ns, a fifth
        more CPU), and print the settling figure whatever start reads.
-     - not done yet: ``start`` and ``settling`` stay in signoff/pending with
-       this case named
+     - top bench: code 352 is held for four updates, ``start`` reads only that
+       hold against the run's last edge and needs three edges on it, then 96 for
+       one update and 352 for three (89 ns). ``signoff sim`` top at ss_hot (commit
+       6491fc0, schematic) reads start 38.5 ns, settling 0.72 LSB and drift
+       0.002 LSB, and at ss_cold 30.5 ns, 0.087 LSB and 0.003 LSB. The settling
+       figure at ss_hot is the step's own response (48.8, 5.7 and 0.72 LSB on the
+       three edges after the switch), and ``settling`` stays in signoff/pending
    * - 23
      - The DNL deck reads codes 61 and 62 near 26 and 35 ns, before the 40 ns
        start bound. At ss_hot the worst DNL (+0.60 LSB, schematic, old bias nodes)
@@ -275,7 +280,9 @@ failing case worked out in numbers.
      - Hold code 61 from the start until after 40 ns, two more updates on the
        136 ns deck (about 14% more CPU), and compare the step from 61 to 62 at
        ss_hot.
-     - not done yet: row ``dnl`` in signoff/pending
+     - DNL deck: code 61 is held for three updates (142 ns). ``signoff sim``
+       linearity (commit 6491fc0, schematic) reads 0.263 LSB at ss_hot (the step
+       from 61 to 62 is now -0.20 LSB) and 0.480 LSB at ss_cold; row ``dnl``
    * - 24
      - The 0.44 LSB boundary step at ss_cold is a schematic figure with 40 fF
        wire estimates and the all-rsil bias. The converter's delay falls 1.44 to
@@ -318,7 +325,12 @@ failing case worked out in numbers.
      - Budget each deck from its measured CPU seconds per simulated nanosecond at
        ss_hot with the repairs in, cut simulated time rather than time points, and
        note that the 64 copies of each overlap dummy share their four nets.
-     - CI's measured CPU minutes in README.md, ``ci_time`` in signoff/pending
+     - The decks simulate the array with its 512 capacitor devices and overlap
+       dummies merged into 48 (``python3 -m ratiophase.netlist``, tests in
+       ``tests/test_netlist.py``), run KLU, and the jitter bench runs one
+       transient at 10 ps. The DNL deck reads the same steps to four decimals in
+       62% of the CPU time (doc/design_notes.md, CPU). CI's measured CPU minutes
+       in README.md
    * - 28
      - The jitter bench holds the clock-pair gates of ring latch A1 with ideal
        sources, so the noise of the clock-pair bias VB never enters the estimate,

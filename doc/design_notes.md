@@ -210,7 +210,14 @@ The top bench starts the whole circuit from its operating point with the divider
   | ff_cold | 35.2 ns | 0.013 LSB | 0.038 LSB | 0.003 LSB |
 
   At ss_hot the drift is gone and the rest is the step's own tail. The edges after the step read +3.9, +0.44, +0.102 and +0.054 LSB, so the fourth edge misses the 0.1 LSB tolerance by 0.002 LSB, and the settling phase is read before start, so the settling row prints no figure there. A scratch copy of the deck that saved the rails (commit 23d277c) shows rail A's own crossing still 0.16 LSB off 4.5 ns after multiplexer A changes input, while the multiplexer and interpolator bias nodes stay within 0.1 mV through the step, so the tail is not a bias node. In the first window of code 352 the converter's delay jumps by several LSB just before the step (interpolator output +1.3 LSB, output +8.6 LSB at 20.6 ns, ss_hot), so start cannot fall inside that window at ss_hot.
-- The top bench was not lengthened. It still runs 62 ns, which took 9 minutes at tt and 6 minutes at ss_hot on the shared machine.
+- The top bench was not lengthened at first, and with 352, 96, 352, 352, 352 in 62 ns the start-up reading ended on the step's own tail (design review case 22). It now holds 352 for four updates, reads start-up on that hold alone and steps to 96 and back after it (89 ns). On the schematic of commit 6491fc0 it reads:
+
+  | Corner | start | drift | settling | step error | CPU |
+  |---|---|---|---|---|---|
+  | ss_hot | 38.5 ns | 0.002 LSB | 0.717 LSB | 0.29 LSB | 381 s |
+  | ss_cold | 30.5 ns | 0.003 LSB | 0.087 LSB | 0.11 LSB | 341 s |
+
+  At ss_hot the start-up tail is slow (1.09, 0.78, 0.56, 0.41 LSB at 21 to 28 ns, about 7 ns a time constant), and the settling figure is the 180 degree step's own response: the edges after the switch read 48.8, 5.68 and 0.72 LSB, and the third one ends the update. A scratch copy of that deck that saved the rails shows rail A 104.7, 13.7, 1.8 and 0.2 ps off on its crossings after the switch and rail B the same, about 7.7 times less each carrier cycle (a time constant of 1.13 ns), while the buffer outputs move by at most 2.8 ps, the unit-bias node by 0.2 mV and the interpolator output's common mode by 7 mV. So the rail pole sets the settling at ss_hot. The settling row needs that time constant about 5 to 10% shorter at ss_hot, where the rsil loads of the multiplexer are 30% above their value at 27 C.
 
 ## Jitter
 
