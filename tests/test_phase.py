@@ -75,6 +75,26 @@ def test_rising_edges_carry_the_phase(tmp_path):
     assert result["errors"][-1] == pytest.approx(0.0, abs=0.01)
 
 
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_crossing_of_a_curved_edge_sampled_every_14_ps(sign):
+    # uneven samples about 14 ps apart, each edge read at half of a tanh of 60 ps,
+    # with its crossing moved across a whole sample interval
+    time = np.cumsum(np.tile([13.0, 15.0, 14.0], 40))
+    straight, found = [], []
+    for shift in np.arange(0.0, 14.0, 0.7):
+        exact = time[20] + shift
+        signal = sign * (np.tanh((time - exact) / 60.0 + math.atanh(0.5)) - 0.5)
+        found.append(phase.crossings(time, signal, rising=sign > 0)[0] - exact)
+        straight.append(np.interp(0.0, signal * sign, time) - exact)
+    assert max(map(abs, straight)) > 0.3
+    assert max(map(abs, found)) < 0.03
+
+
+def test_crossing_next_to_the_first_sample_falls_back_to_a_straight_line():
+    time = np.array([0.0, 10.0, 20.0])
+    assert phase.crossings(time, np.array([-1.0, 1.0, 3.0])) == pytest.approx([5.0])
+
+
 def test_falling_edges_alone_would_miss_the_step():
     time = np.arange(0.0, 10000.0, 1.0)
     rising = synthetic.trapezoid(time - 300.0, np.full_like(time, 1000.0))
