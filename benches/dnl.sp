@@ -21,12 +21,12 @@ xdut vdd vddd 0 ip in qp qn code8 code7 code6 code5 code4 code3 code2 code1 code
 .ic v(xdut.p0)={vdd} v(xdut.p180)={vdd-0.3} v(xdut.p45)={vdd} v(xdut.p225)={vdd-0.3}
 .ic v(xdut.p90)={vdd} v(xdut.p270)={vdd-0.3} v(xdut.p135)={vdd} v(xdut.p315)={vdd-0.3}
 
-* A 10 ps step with reltol 1e-3 reads every DNL step within 0.02 LSB of a 5 ps step
-* with reltol 1e-4 at tt, in about half the CPU time, and KLU reads the same steps as
-* the sparse solver in 8% less. A 20 ps step moved a step by 0.06 LSB.
+* A 14 ps step with reltol 1e-3 reads every DNL step within 0.02 LSB of a 5 ps step
+* with reltol 1e-4 at tt, with the crossings read from cubics, in less than half the
+* CPU time. A 20 ps step moved a step by 0.03 LSB.
 * Code 61 is held for three updates, so the output has started before it is read.
 .option klu reltol=1e-3
-.tran 10p 142n
+.tran 14p 142n
 
 .control
 run

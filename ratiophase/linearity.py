@@ -21,14 +21,20 @@ INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.IGNORECASE)
 SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE)
 
 
-def expand(path, root=ROOT):
-    """Deck lines with every project include read in place, and $ROOT filled in."""
+def expand(path, root=ROOT, have=frozenset()):
+    """Deck lines with every project include read in place, and $ROOT filled in.
+
+    An included file that defines a subcircuit in have is left out, so that the
+    netlist from signoff, a drawn block's extraction for one, takes its place.
+    """
     lines = []
     with open(os.path.join(root, path)) as handle:
         for line in handle:
             match = INCLUDE.match(line)
             if match and not os.path.isabs(match.group(1)):
-                lines.extend(expand(match.group(1), root))
+                included = expand(match.group(1), root, have)
+                if not defined_subcircuits(included) & have:
+                    lines.extend(included)
             else:
                 lines.append(line.replace("$ROOT", root))
     return lines
@@ -40,11 +46,11 @@ def defined_subcircuits(lines):
 
 def build_deck(header, netlist, root=ROOT):
     """The DNL deck with signoff's models and cells, and the project cells it lacks."""
-    body = expand(DECK, root)
-    title, body = body[0], body[1:]
     with open(netlist) as handle:
         cells = handle.readlines()
     have = defined_subcircuits(cells)
+    body = expand(DECK, root, have)
+    title, body = body[0], body[1:]
     extra = []
     for path in sorted(glob.glob(os.path.join(root, "build", "xschem", "*.spice"))):
         with open(path) as handle:

@@ -312,7 +312,10 @@ With the 800 mV clock the divider draws 1.8 mW more, and the start lands within 
 | KLU, 20 ps step, trapezoidal rule | 456 | 0.069 LSB (code 63) |
 | KLU, parallel devices of the array merged | 536 | 0.0000 LSB |
 
-  Only the two settings that change nothing were taken. Every deck except the jitter bench runs with KLU, which breaks .noise.
+  Only the two settings that change nothing were taken at first. Every deck except the jitter bench runs with KLU, which breaks .noise.
+- The readout then took each output crossing from the cubic through four samples instead of a straight line between two (tests/test_phase.py holds a 60 ps tanh edge sampled every 14 ps to 0.03 ps, where a straight line misses by 0.3 ps). Against a fine run of the merged deck at tt (5 ps, reltol 1e-4, 30,367 time points, 825 CPU s), every DNL step of the 10 ps deck lies within 0.0106 LSB, of a 14 ps deck within 0.0125 LSB and of a 20 ps deck within 0.0325 LSB. The DNL deck now runs at 14 ps, which took 22% fewer time points and 17% fewer Newton iterations than 10 ps over its first 20 ns. The top bench and the octant walk, which start at the 3.47 GHz clock, stay at 10 ps.
+- Looser absolute tolerances (abstol 1e-10 or 1e-9, vntol 1e-5 or 1e-4) read the same DNL steps within 0.0001 LSB but saved only 2 to 4% of the Newton iterations, so they were not taken.
+- Over the first 20 ns of the DNL deck at tt, run side by side on one machine, the extracted array took 131 s of device load time against 71 s for the merged schematic (7148 against 4136 circuit equations), so a deck on the extracted array costs about 1.85 times as much.
 - The 64 units hold 512 devices whose four nets are the same in every unit of a steering group or of the whole array: the capacitor devices on D and DB, and the overlap dummies on the outputs. `make netlist` writes build/sim/pi_array.spice, where `python3 -m ratiophase.netlist` flattens the units and merges each such set into one device with its m summed, 496 devices in place of 960. Each unit's tail, switches and pairs keep their own instances and mismatch draws. A merged device takes one mismatch draw for its whole set, which only matters for devices that conduct, and these are either off or act as gate capacitors. The DNL deck reads the same steps to four decimals, and when pi_array is listed with its layout, signoff puts the extracted array in its place.
 - The jitter bench spent 95% of its time in its two transients (code 0 and code 32, each 12.2 ns at 4 ps, 686 and 363 s of wall time in a scratch run of commit aa86fd9 at tt), and each noise run took 5 to 8 s. The steering now moves to code 32 at 12.25 ns in one transient of 18.6 ns, read from 16 ns, and the step is 10 ps. At tt the single transient at 4 ps read 1.013 ps against 1.016 ps (345 CPU s), and a 10 ps step in the old deck read every stage term within 0.3% of the 4 ps step.
 - The top bench now holds code 352 for four updates before the step (design review case 22), 89 ns in place of 62, and the DNL deck holds code 61 for three updates (case 23), 142 ns in place of 136, where the tail after the last window was cut. The octant walk ends after its last window, 170 ns in place of 180.
