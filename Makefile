@@ -41,11 +41,15 @@ $(BUILD)/layout/pi_array.spice: spice/pi_array.spice $(BUILD)/xschem/pi_unit.spi
 	  cat spice/pi_array.spice; echo; grep -v '^\*\*' $(BUILD)/xschem/pi_unit.spice; } > $@
 
 # The decks simulate the array with the devices that share all four nets in every
-# unit (capacitor devices and overlap dummies) merged, about a third less CPU time.
-# A drawn pi_array listed with its layout replaces it in every deck.
-$(BUILD)/sim/pi_array.spice: $(BUILD)/layout/pi_array.spice ratiophase/netlist.py
+# unit (capacitor devices and overlap dummies) merged, and with the wiring
+# capacitance of the drawn array between its ports. A deck on the extracted array
+# itself takes 1.85 times the CPU time.
+$(BUILD)/extracted/pi_array.spice: $(BUILD)/layout/pi_array.gds $(BUILD)/layout/pi_array.spice
+	signoff extract signoff/pi_array.toml pi_array
+
+$(BUILD)/sim/pi_array.spice: $(BUILD)/layout/pi_array.spice $(BUILD)/extracted/pi_array.spice ratiophase/netlist.py
 	@mkdir -p $(@D)
-	$(PYTHON) -m ratiophase.netlist $< $@
+	$(PYTHON) -m ratiophase.netlist $< $@ --wiring $(BUILD)/extracted/pi_array.spice
 
 layout-png: doc/pi_array_layout.png
 

@@ -103,3 +103,49 @@ def test_missing_top_fails():
 def test_command_line_fails_on_a_missing_file(tmp_path, capsys):
     assert netlist.main([str(tmp_path / "absent.spice"), str(tmp_path / "out.spice")]) == 1
     assert not (tmp_path / "out.spice").exists()
+
+
+EXTRACTED = """
+.subckt array VSS AP OUT D0 D1
+X0 OUT AP net_1 VSS sg13_lv_nmos w=2.2u l=1.4u
+C0 AP OUT 2e-15
+C1 OUT AP 1f
+C2 AP VSS 10f
+C3 AP net_1 4e-15
+C4 net_1 net_2 7e-15
+C5 D0 D1 0.5f
+.ends
+"""
+
+
+def test_wiring_sums_each_pair_of_ports():
+    wires, inner = netlist.wiring(EXTRACTED, "array", ["VSS", "AP", "OUT", "D0", "D1"])
+    wires = dict(wires)
+    # both orders of one pair add up, and a port's capacitance to an inner net goes to ground
+    assert wires[("AP", "OUT")] == pytest.approx(3e-15)
+    assert wires[("AP", "VSS")] == pytest.approx(14e-15)
+    assert wires[("D0", "D1")] == pytest.approx(0.5e-15)
+    assert inner == pytest.approx(7e-15)
+
+
+def test_wiring_is_written_into_the_array():
+    wires, inner = netlist.wiring(EXTRACTED, "array", ["VSS", "AP", "OUT", "D0", "D1"])
+    text = netlist.write("array", ["VSS", "AP", "OUT", "D0", "D1"], merged_array(), "a", wires, inner, "b")
+    assert "cw_AP_OUT AP OUT 3e-15" in text
+    assert text.index("cw_AP_VSS") < text.index(".ends")
+
+
+@pytest.mark.parametrize("text, ports", [
+    (EXTRACTED, ["VSS", "AP", "OUT", "D0"]),
+    (EXTRACTED.replace("0.5f", "half"), ["VSS", "AP", "OUT", "D0", "D1"]),
+    (EXTRACTED.replace(".subckt array", ".subckt other"), ["VSS", "AP", "OUT", "D0", "D1"]),
+    (".subckt array VSS AP\nX0 AP AP AP VSS sg13_lv_nmos w=1u l=1u\n.ends\n", ["VSS", "AP"]),
+])
+def test_garbled_or_mismatched_extraction_fails(text, ports):
+    with pytest.raises(netlist.NetlistError):
+        netlist.wiring(text, "array", ports)
+
+
+@pytest.mark.parametrize("word, value", [("1.5f", 1.5e-15), ("2e-13", 2e-13), ("3meg", 3e6), ("4p", 4e-12)])
+def test_spice_numbers_keep_their_scale(word, value):
+    assert netlist.value_of(word) == pytest.approx(value)
