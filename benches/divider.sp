@@ -20,16 +20,24 @@ RCKN CKNS CKN 100
 XDUT VDD 0 CKP CKN IBIAS P0 P180 P45 P225 P90 P270 P135 P315 divider
 
 * next-stage load estimate on every phase
-* Each side carries an amplitude-buffer gate and a level-converter gate,
-* both taken as 4 um by 0.13 um NMOS, plus 20 fF of estimated wire.
-XLB0 0 P0 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=2
-XLB180 0 P180 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=2
-XLB45 0 P45 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=2
-XLB225 0 P225 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=2
-XLB90 0 P90 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=2
-XLB270 0 P270 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=2
-XLB135 0 P135 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=2
-XLB315 0 P315 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=2
+* Each side carries an amplitude-buffer gate (8/0.26 um), two level-converter
+* gates (8/0.13 um each) and 20 fF of estimated wire.
+XLB0 0 P0 0 0 sg13_lv_nmos w=8u l=0.26u ng=1 m=1
+XLC0 0 P0 0 0 sg13_lv_nmos w=8u l=0.13u ng=2 m=2
+XLB180 0 P180 0 0 sg13_lv_nmos w=8u l=0.26u ng=1 m=1
+XLC180 0 P180 0 0 sg13_lv_nmos w=8u l=0.13u ng=2 m=2
+XLB45 0 P45 0 0 sg13_lv_nmos w=8u l=0.26u ng=1 m=1
+XLC45 0 P45 0 0 sg13_lv_nmos w=8u l=0.13u ng=2 m=2
+XLB225 0 P225 0 0 sg13_lv_nmos w=8u l=0.26u ng=1 m=1
+XLC225 0 P225 0 0 sg13_lv_nmos w=8u l=0.13u ng=2 m=2
+XLB90 0 P90 0 0 sg13_lv_nmos w=8u l=0.26u ng=1 m=1
+XLC90 0 P90 0 0 sg13_lv_nmos w=8u l=0.13u ng=2 m=2
+XLB270 0 P270 0 0 sg13_lv_nmos w=8u l=0.26u ng=1 m=1
+XLC270 0 P270 0 0 sg13_lv_nmos w=8u l=0.13u ng=2 m=2
+XLB135 0 P135 0 0 sg13_lv_nmos w=8u l=0.26u ng=1 m=1
+XLC135 0 P135 0 0 sg13_lv_nmos w=8u l=0.13u ng=2 m=2
+XLB315 0 P315 0 0 sg13_lv_nmos w=8u l=0.26u ng=1 m=1
+XLC315 0 P315 0 0 sg13_lv_nmos w=8u l=0.13u ng=2 m=2
 CW0 P0 0 20f
 CW180 P180 0 20f
 CW45 P45 0 20f

@@ -30,28 +30,28 @@ C {devices/lab_pin.sym} 720 -370 0 0 {name=l6 lab=FN}
 T {0.12 pF across the loads: first pole} 700 -350 0 0 0.15 0.15 {}
 
 T {second pole} 60 -230 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 80 -140 0 0 {name=RF1 w=1e-6 l=15e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 80 -140 0 0 {name=RF1 w=1e-6 l=5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 80 -170 0 0 {name=l7 lab=FP}
 C {devices/lab_pin.sym} 80 -110 0 0 {name=l8 lab=OUTP}
-T {4 kohm, low TC: second pole with the multiplexer gates} 60 -90 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 400 -140 0 0 {name=RF2 w=1e-6 l=15e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {1.4 kohm, low TC: second pole with the bus, near the first one} 60 -90 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 400 -140 0 0 {name=RF2 w=1e-6 l=5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 400 -170 0 0 {name=l9 lab=FN}
 C {devices/lab_pin.sym} 400 -110 0 0 {name=l10 lab=OUTN}
-T {4 kohm, low TC: second pole with the multiplexer gates} 380 -90 0 0 0.15 0.15 {}
+T {1.4 kohm, low TC: second pole with the bus, near the first one} 380 -90 0 0 0.15 0.15 {}
 
 T {input pair} 60 30 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 80 120 0 0 {name=M1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 80 120 0 0 {name=M1 l=0.26u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 100 90 0 0 {name=l11 lab=FN}
 C {devices/lab_pin.sym} 60 120 0 0 {name=l12 lab=INP}
 C {devices/lab_pin.sym} 100 150 0 0 {name=l13 lab=TAIL}
 C {devices/lab_pin.sym} 100 120 0 0 {name=l14 lab=VSS}
-T {switches fully on 0.3 V differential} 60 170 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 120 0 0 {name=M2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {8/0.26: 2.1 um2 for offset, which the filter turns into a DC error on the bus} 60 170 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 120 0 0 {name=M2 l=0.26u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 90 0 0 {name=l15 lab=FP}
 C {devices/lab_pin.sym} 380 120 0 0 {name=l16 lab=INN}
 C {devices/lab_pin.sym} 420 150 0 0 {name=l17 lab=TAIL}
 C {devices/lab_pin.sym} 420 120 0 0 {name=l18 lab=VSS}
-T {switches fully on 0.3 V differential} 380 170 0 0 0.15 0.15 {}
+T {8/0.26: 2.1 um2 for offset, which the filter turns into a DC error on the bus} 380 170 0 0 0.15 0.15 {}
 
 T {bias mirror, 10 uA per finger} 60 290 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 80 380 0 0 {name=MB l=0.5u w=1u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
