@@ -115,11 +115,9 @@ let ideal = vector(8)*288e-12
 let relative = offsets - ideal - offsets[0]
 let wrapped = relative - 2.304e-9*floor(relative/2.304e-9 + 0.5)
 
-* The two rails pull each other through the interpolator: the leading rail reads
-* late and the lagging one early, about 17 ps apart at tt, the same at codes 0 and 32.
-* Multiplexer A carries the even phases and B the odd ones, so that offset alternates
-* the octants' spans and counts in the spacing error. It is also printed apart, with
-* the error within each multiplexer's own four phases.
+* Multiplexer A carries the even phases and B the odd ones, so an offset between
+* the two alternates the octants' spans and counts in the spacing error. It is also
+* printed apart, with the error within each multiplexer's own four phases.
 compose even values wrapped[0] wrapped[2] wrapped[4] wrapped[6]
 compose odd values wrapped[1] wrapped[3] wrapped[5] wrapped[7]
 let mux_offset_ps = (mean(even) - mean(odd))*1e12

@@ -33,11 +33,11 @@ T {second pole} 60 -230 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 80 -140 0 0 {name=RF1 w=1e-6 l=5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 80 -170 0 0 {name=l7 lab=FP}
 C {devices/lab_pin.sym} 80 -110 0 0 {name=l8 lab=OUTP}
-T {1.4 kohm, low TC: second pole with the bus, near the first one} 60 -90 0 0 0.15 0.15 {}
+T {1.35 kohm, low TC: second pole with the bus, near the first one} 60 -90 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 400 -140 0 0 {name=RF2 w=1e-6 l=5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 400 -170 0 0 {name=l9 lab=FN}
 C {devices/lab_pin.sym} 400 -110 0 0 {name=l10 lab=OUTN}
-T {1.4 kohm, low TC: second pole with the bus, near the first one} 380 -90 0 0 0.15 0.15 {}
+T {1.35 kohm, low TC: second pole with the bus, near the first one} 380 -90 0 0 0.15 0.15 {}
 
 T {input pair} 60 30 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 80 120 0 0 {name=M1 l=0.26u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

@@ -260,6 +260,36 @@ The top bench starts the whole circuit from its operating point with the divider
 - The first carry bench switched code 71 to 72 in the middle of one transient and read the crossing 3.8 ns later. It read -1.57 LSB at tt against -0.30 LSB 6 ns later, because the 15 moving tails kick the interpolator's bias node, which then recovers over tens of nanoseconds (the crossing moved -7.7, -0.9, -0.4 and -0.2 ps in the periods after the switch). The bench now starts each code from its own operating point with `alterparam` and `reset`, so both codes see the same start, and reads the third period (-0.087 LSB at tt, schematic). Reading the second period instead gave +0.23 LSB, so the start is not yet over there.
 - The carry bench at ss_cold with ten fixed seeds (schematic, cells of commit 052c1cf) gives a sigma of 0.336 LSB for the step from 71 to 72, so 3 sigma is about 1.0 LSB against the 0.25 LSB that the carry row allows. The spread is about 0.39 ps per moving unit, far above the 1.2% tail sigma (0.05 LSB over 15 units), so the unit pairs' offsets dominate: 2.2 mV per 2.2 x 1.4 um device over a rail slope of about 0.18 mV/ps at ss_cold. Rail slope and pair area must grow together by about four times in effect. This is the first recorded attempt, and the row stays on the pending list.
 - The first phase bench read 13.8 ps of spacing error with no mismatch. Two causes were found on probe runs at tt. A rail is still 65 ps off one period after its select moves and 0.2 ps off after two, so the segments were made three periods long. And the rail of the leading phase reads 16 to 17 ps late against the lagging one whichever multiplexer carries it, while the ring (288.0 ps) and the buffers (287.9 ps) keep their spacing, and the offset is the same with every unit on B as at code 32. The rails pull each other through the interpolator, so the bench prints that offset apart (mux_offset_ps) and takes the spacing error within each multiplexer's four phases (0.87 ps at tt without mismatch).
+- The 16.4 ps between the multiplexers is gone. Without mismatch the phase bench reads a mux_offset_ps of -0.4 ps, 0.79 ps within a multiplexer and a spacing error of 0.99 ps at tt (schematic, commit aa86fd9), so the -9.0 to 17.0 ps between the multiplexers over the three seeds is mismatch. The offset was measured on commit d6cf4b2, before commit 4735ad2 replaced the 170 fF neutralising capacitors with overlap dummies. Those capacitors fed each rail into the output of its own polarity, so the output, whose phase lies between the two rails, reached back into both, which is the likely path of the pull.
+- With mismatch the phase bench read 32.9, 39.5 and 33.2 ps at tt over its three seeds (schematic, commit aa86fd9). Scratch copies of the first seed's deck with mismatch left on in one block only (the `mm_ok` instance parameter of the kit's devices set to 0 everywhere else) gave:
+
+  | Mismatch on | Spacing error, seed 1 |
+  |---|---|
+  | every block | 32.9 ps |
+  | multiplexers | 27.6 ps |
+  | amplitude buffers, MOS and resistors | 19.8 ps |
+  | amplitude buffers, MOS only | 33.3 ps |
+  | amplitude buffers, resistors only | 6.1 ps |
+  | ring latches | 4.4 ps |
+
+  The kit draws its samples in netlist order, and a device with `mm_ok` = 0 changes the order, so each copy has its own draws and the rows do not add up. The multiplexer and buffer pairs set the error, and the ring does not.
+- A buffer's offset does not reach the bus as a delay. The buffer switches fully, so an input offset moves its rising and falling edges apart by the offset over the ring's slope. The two poles pass the fundamental of that wave unmoved but keep its DC shift, and the slow bus turns the DC shift into a crossing shift. Phases k and k+4 read the same bus pair with opposite polarity, so they move in opposite directions, which is what the buffer-only copy shows (+12.4 and -12.6 ps for inputs 0 and 4, +20.1 and -19.4 ps for 1 and 5 with the 1.35 kohm filter below). A multiplexer pair's offset is a DC shift of its rail in the same way. Both shrink with the bus slope, because the shift is the DC error over the slope, and with the square root of the pair area.
+- The bus was filtered mostly by its second pole, the 3.9 kohm output rppd on about 0.2 pF of multiplexer gates, select capacitors and wire, so its fundamental was about a quarter of what the buffer switches. A scratch deck of the four buffers (driven by ideal 0.35 V phases through 100 ohm, with the bias cell) into both multiplexers and the interpolator at code 32 read at tt (schematic):
+
+  | Buffer filter | Bus amplitude | Bus slope | Rail slope | Bus third harmonic | Rail third harmonic | Rail shift per mV at a multiplexer input |
+  |---|---|---|---|---|---|---|
+  | 0.12 pF, 3.9 kohm (commit aa86fd9) | 115 mV | 0.270 mV/ps | 0.213 mV/ps | -23.0 dB | -32.6 dB | 7.3 ps |
+  | no capacitor, 3.9 kohm | 136 mV | 0.307 mV/ps | 0.234 mV/ps | -18.7 dB | -28.1 dB | |
+  | 0.12 pF, 2.0 kohm | 173 mV | 0.418 mV/ps | 0.296 mV/ps | -21.5 dB | -31.7 dB | 5.1 ps |
+  | 0.054 pF, 2.0 kohm | 195 mV | 0.475 mV/ps | 0.320 mV/ps | -19.4 dB | -29.3 dB | 4.6 ps |
+  | 0.18 pF, 1.35 kohm | 179 mV | 0.434 mV/ps | 0.304 mV/ps | -21.6 dB | -31.9 dB | |
+  | 0.12 pF, 1.35 kohm (now) | 202 mV | 0.501 mV/ps | 0.333 mV/ps | -20.4 dB | -30.5 dB | 4.4 ps |
+  | 0.074 pF, 1.35 kohm | 221 mV | 0.562 mV/ps | 0.355 mV/ps | -19.2 dB | -29.0 dB | 4.0 ps |
+  | 0.21 pF, 1.0 kohm | 180 mV | 0.436 mV/ps | 0.304 mV/ps | -21.1 dB | -31.3 dB | |
+  | 0.12 pF, 1.0 kohm | 218 mV | 0.553 mV/ps | 0.353 mV/ps | -19.7 dB | -29.6 dB | 4.1 ps |
+
+  The capacitors are the cap_cmim of the first pole (9 x 9 um today), the resistors the output rppd. The same deck at ff_cold read a rail third harmonic of -30.3 dB for the old filter (the rail bench read -30.1 dB), -27.8 dB with 1.35 kohm and -26.9 dB with 1.0 kohm, so the output rppd became 5 um long (1.35 kohm), which keeps 1.8 dB to the -26 dB row at ff_cold and nearly doubles the bus slope (0.270 to 0.501 mV/ps) without any current. Removing the first capacitor instead gave little slope and lost 4.5 dB, because the second pole dominated.
+- The input pair of the buffer went from 4/0.13 to 8/0.26 um, four times the area. In the buffer-only copy of seed 1 the spacing error was 33.3 ps with the old buffer, 20.1 ps with the 1.35 kohm filter alone and 10.2 ps with the larger pair as well. The ring's next-stage estimate in the divider and ring benches now carries the 8/0.26 buffer gate and the two 8/0.13 gates of the level converter on every phase (it had 4/0.13 for each).
 - The idle steering switches leak at 125 C. In the sigma bench without mismatch the single unit reads 1.22 to 1.24 times the mean unit at ff and ss with 1.08 V and 125 C, because each of the 63 off switches passes about 0.1 uA into the output that the bench reads. Every unit leaks alike in the IP, so this does not move the DNL, and the sigma row runs its mismatch at tt.
 
 ## Crossed corners
