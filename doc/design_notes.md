@@ -254,6 +254,19 @@ The top bench starts the whole circuit from its operating point with the divider
 - The boundary repairs cost jitter. At ss_hot (jitter bench, schematic, after commit 4735ad2) the estimate is 1.95 ps against 1.61 ps before: buffer 0.99, multiplexer 0.81, interpolator 0.80 and converter 1.23 ps, divider 0.16 ps. The select-matched capacitors add a constant load of about three capacitors to every bus line, which lowers the bus and rail slopes (0.253 and 0.153 mV/ps), and the interpolator output lost the in-phase feedforward of the old neutralisers, so its slope at the crossing is 0.236 mV/ps at code 0. The bench's window also moved from 5 to 9.6 ns (see Testbenches), so part of the change may come from the later reading. A converter that needs less input slope, and more buffer current for the added bus load, are the next steps.
 - Case 7 of the design review does not hold for this interpolator. At the mid-octant crossing the rails are only about ±54 mV (tt) and ±27 mV (ss_hot) apart, so the 1.4 um long unit pairs are far from switched, the noise equals that at code 0, and code 0 is the worse case because its slope is lower. Both are still run.
 
+- The faster bus of the eight-phase repair (1.35 kohm output rppd and an 8/0.26 input pair in the buffer, commit c65cad4, see Mismatch at the carry and the eight phases) took the estimate under the row at both slow corners without any current (jitter bench, schematic):
+
+  | Stage | ss_cold, commit aa86fd9 | ss_cold, commit c65cad4 | ss_hot, commit c65cad4 |
+  |---|---|---|---|
+  | divider | 0.086 ps | 0.096 ps | 0.266 ps |
+  | buffer | 1.068 ps | 0.497 ps | 0.456 ps |
+  | multiplexer | 0.697 ps | 0.395 ps | 0.400 ps |
+  | interpolator | 0.611 ps | 0.327 ps | 0.341 ps |
+  | converter | 0.994 ps | 0.531 ps | 0.505 ps |
+  | in quadrature | 1.731 ps | 0.895 ps | 0.900 ps |
+
+  At ss_cold the bus slope went from 0.167 to 0.350 mV/ps, the rail from 0.121 to 0.213 mV/ps and the interpolator output from 0.211 to 0.368 mV/ps at code 0, while every stage's noise stayed within 3%. So the later stages gained as much as the buffer, because each of them is linear enough to pass the larger amplitude on. The latch slope fell from 5.34 to 4.67 mV/ps under the larger buffer gate. The bus is still filtered twice, but its second pole now sits near the first, so the finding above that 1.0 ps was out of reach with the twice-filtered bus no longer holds. The divider term at ss_hot is 0.27 ps against 0.14 to 0.16 ps in the tables above. No run of commit aa86fd9 at ss_hot was made, so we do not know yet how much of that the larger buffer gate causes. The jitter_stretch row (0.5 ps) is still missed.
+
 ## Mismatch at the carry and the eight phases
 
 - The ring's latches were m=2 instances, and copies made with `m` share one mismatch draw, so the ring's offsets were half as many as on silicon. Each place in the ring is now two separate latch instances. The jitter bench holds the clock gates of both instances of A1.
@@ -290,6 +303,8 @@ The top bench starts the whole circuit from its operating point with the divider
 
   The capacitors are the cap_cmim of the first pole (9 x 9 um today), the resistors the output rppd. The same deck at ff_cold read a rail third harmonic of -30.3 dB for the old filter (the rail bench read -30.1 dB), -27.8 dB with 1.35 kohm and -26.9 dB with 1.0 kohm, so the output rppd became 5 um long (1.35 kohm), which keeps 1.8 dB to the -26 dB row at ff_cold and nearly doubles the bus slope (0.270 to 0.501 mV/ps) without any current. Removing the first capacitor instead gave little slope and lost 4.5 dB, because the second pole dominated.
 - The input pair of the buffer went from 4/0.13 to 8/0.26 um, four times the area. In the buffer-only copy of seed 1 the spacing error was 33.3 ps with the old buffer, 20.1 ps with the 1.35 kohm filter alone and 10.2 ps with the larger pair as well. The ring's next-stage estimate in the divider and ring benches now carries the 8/0.26 buffer gate and the two 8/0.13 gates of the level converter on every phase (it had 4/0.13 for each).
+- With both changes (commit c65cad4) the phase bench reads 14.7, 16.2 and 15.2 ps at tt over its three seeds (schematic), 10.8 to 18.1 ps within a multiplexer and -5.2 to 8.9 ps between the two, against 32.9 to 39.5 ps before. The rail bench reads a third harmonic of -30.2 dB at ss_cold and -27.5 dB at ff_cold (schematic), against the -26 dB row, and its rail slope rose to 0.331 mV/ps at ss_cold. The buffer draws the same current as before. This is the second recorded attempt on the phase_spacing row.
+- The rest of the error is the multiplexer pairs, and the bus cannot take it down to 6.75 ps. A 16/0.25 um pair has an offset sigma of about 2.8 mV, and a rail moves 4.4 ps per mV of it at tt, so each phase carries about 12 ps of sigma from its multiplexer alone, where the row needs about 2.7 ps (the worst of 24 phases is near 2.5 sigma). That needs about 1 ps per mV, over four times the bus slope, while the rail's third harmonic allows no more than the 1.8 dB left at ff_cold, because the multiplexer passes the bus shape to its rail. What would reach the row is a rail whose DC does not set the crossing (the multiplexer output AC-coupled into the interpolator, or a trim of each phase), or the shaping moved behind a multiplexer that switches fully on a square bus, whose offset then counts over a slope of several mV/ps. An AC-coupled bus would also remove the buffer's and the ring's share (10.2 and 4.4 ps in the first seed), but leaves the multiplexers' share, about 17 ps in the first seed if the 27.6 ps above is scaled by 4.4 over 7.3 ps per mV, so it was not built.
 - The idle steering switches leak at 125 C. In the sigma bench without mismatch the single unit reads 1.22 to 1.24 times the mean unit at ff and ss with 1.08 V and 125 C, because each of the 63 off switches passes about 0.1 uA into the output that the bench reads. Every unit leaks alike in the IP, so this does not move the DNL, and the sigma row runs its mismatch at tt.
 
 ## Crossed corners
