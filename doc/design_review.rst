@@ -329,4 +329,5 @@ failing case worked out in numbers.
      - A .noise run of the bias cell and the VB diode with VB as output,
        integrated from 10 kHz to 1 GHz and multiplied by the measured picoseconds
        per millivolt, printed as its own term of the sum.
-     - not done yet: row ``jitter`` in signoff/pending
+     - not done yet; the jitter row holds without it (0.90 ps at ss_hot, jitter bench,
+       schematic, commit c65cad4), and 0.24 ps more in quadrature would give about 0.93 ps

@@ -254,16 +254,18 @@ The top bench starts the whole circuit from its operating point with the divider
 - The boundary repairs cost jitter. At ss_hot (jitter bench, schematic, after commit 4735ad2) the estimate is 1.95 ps against 1.61 ps before: buffer 0.99, multiplexer 0.81, interpolator 0.80 and converter 1.23 ps, divider 0.16 ps. The select-matched capacitors add a constant load of about three capacitors to every bus line, which lowers the bus and rail slopes (0.253 and 0.153 mV/ps), and the interpolator output lost the in-phase feedforward of the old neutralisers, so its slope at the crossing is 0.236 mV/ps at code 0. The bench's window also moved from 5 to 9.6 ns (see Testbenches), so part of the change may come from the later reading. A converter that needs less input slope, and more buffer current for the added bus load, are the next steps.
 - Case 7 of the design review does not hold for this interpolator. At the mid-octant crossing the rails are only about ±54 mV (tt) and ±27 mV (ss_hot) apart, so the 1.4 um long unit pairs are far from switched, the noise equals that at code 0, and code 0 is the worse case because its slope is lower. Both are still run.
 
-- The faster bus of the eight-phase repair (1.35 kohm output rppd and an 8/0.26 input pair in the buffer, commit c65cad4, see Mismatch at the carry and the eight phases) took the estimate under the row at both slow corners without any current (jitter bench, schematic):
+- The faster bus of the eight-phase repair (1.35 kohm output rppd and an 8/0.26 input pair in the buffer, commit c65cad4, see Mismatch at the carry and the eight phases) took the estimate under the specification's 1.0 ps at both slow corners without any current (jitter bench, schematic):
 
-  | Stage | ss_cold, commit aa86fd9 | ss_cold, commit c65cad4 | ss_hot, commit c65cad4 |
-  |---|---|---|---|
-  | divider | 0.086 ps | 0.096 ps | 0.266 ps |
-  | buffer | 1.068 ps | 0.497 ps | 0.456 ps |
-  | multiplexer | 0.697 ps | 0.395 ps | 0.400 ps |
-  | interpolator | 0.611 ps | 0.327 ps | 0.341 ps |
-  | converter | 0.994 ps | 0.531 ps | 0.505 ps |
-  | in quadrature | 1.731 ps | 0.895 ps | 0.900 ps |
+  | Stage | ss_cold, commit aa86fd9 | ss_cold | ss_hot | tt | ff_cold |
+  |---|---|---|---|---|---|
+  | divider | 0.086 ps | 0.096 ps | 0.266 ps | 0.139 ps | 0.091 ps |
+  | buffer | 1.068 ps | 0.497 ps | 0.456 ps | 0.354 ps | 0.274 ps |
+  | multiplexer | 0.697 ps | 0.395 ps | 0.400 ps | 0.265 ps | 0.190 ps |
+  | interpolator | 0.611 ps | 0.327 ps | 0.341 ps | 0.194 ps | 0.135 ps |
+  | converter | 0.994 ps | 0.531 ps | 0.505 ps | 0.268 ps | 0.196 ps |
+  | in quadrature | 1.731 ps | 0.895 ps | 0.900 ps | 0.570 ps | 0.420 ps |
+
+  All but the first column are commit c65cad4. The worst corner is now ss_hot, at 0.90 ps against the specification's 1.0 ps. The clock-pair bias noise of design review case 28 is still not in the sum, and its estimate of 0.24 ps would give about 0.93 ps there.
 
   At ss_cold the bus slope went from 0.167 to 0.350 mV/ps, the rail from 0.121 to 0.213 mV/ps and the interpolator output from 0.211 to 0.368 mV/ps at code 0, while every stage's noise stayed within 3%. So the later stages gained as much as the buffer, because each of them is linear enough to pass the larger amplitude on. The latch slope fell from 5.34 to 4.67 mV/ps under the larger buffer gate. The bus is still filtered twice, but its second pole now sits near the first, so the finding above that 1.0 ps was out of reach with the twice-filtered bus no longer holds. The divider term at ss_hot is 0.27 ps against 0.14 to 0.16 ps in the tables above. No run of commit aa86fd9 at ss_hot was made, so we do not know yet how much of that the larger buffer gate causes. The jitter_stretch row (0.5 ps) is still missed.
 
