@@ -267,7 +267,7 @@ The top bench starts the whole circuit from its operating point with the divider
 
   All but the first column are commit c65cad4. The worst corner is now ss_hot, at 0.90 ps against the specification's 1.0 ps. The clock-pair bias noise of design review case 28 is still not in the sum, and its estimate of 0.24 ps would give about 0.93 ps there.
 
-  At ss_cold the bus slope went from 0.167 to 0.350 mV/ps, the rail from 0.121 to 0.213 mV/ps and the interpolator output from 0.211 to 0.368 mV/ps at code 0, while every stage's noise stayed within 3%. So the later stages gained as much as the buffer, because each of them is linear enough to pass the larger amplitude on. The latch slope fell from 5.34 to 4.67 mV/ps under the larger buffer gate. The bus is still filtered twice, but its second pole now sits near the first, so the finding above that 1.0 ps was out of reach with the twice-filtered bus no longer holds. The divider term at ss_hot is 0.27 ps against 0.14 to 0.16 ps in the tables above. No run of commit aa86fd9 at ss_hot was made, so we do not know yet how much of that the larger buffer gate causes. The jitter_stretch row (0.5 ps) is still missed.
+  At ss_cold the bus slope went from 0.167 to 0.350 mV/ps, the rail from 0.121 to 0.213 mV/ps and the interpolator output from 0.211 to 0.368 mV/ps at code 0, while every stage's noise stayed within 3%. So the later stages gained as much as the buffer, because each of them is linear enough to pass the larger amplitude on. The latch slope fell from 5.34 to 4.67 mV/ps under the larger buffer gate. The bus is still filtered twice, but its second pole now sits near the first, so the finding above that 1.0 ps was out of reach with the twice-filtered bus no longer holds. The divider term at ss_hot is 0.27 ps against 0.14 to 0.16 ps in the tables above. A scratch copy of the ss_hot deck with the buffer of commit aa86fd9 read 0.236 ps for the divider (latch slope 4.84 mV/ps, 658 uV) and 1.584 ps in all, so the larger buffer gate adds about 0.03 ps there (latch slope 4.16 mV/ps), and the rest of the rise came before it. The jitter_stretch row (0.5 ps) is still missed.
 
 ## Mismatch at the carry and the eight phases
 
