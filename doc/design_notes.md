@@ -261,12 +261,59 @@ The top bench starts the whole circuit from its operating point with the divider
 - The boundary repairs cost jitter. At ss_hot (jitter bench, schematic, after commit 4735ad2) the estimate is 1.95 ps against 1.61 ps before: buffer 0.99, multiplexer 0.81, interpolator 0.80 and converter 1.23 ps, divider 0.16 ps. The select-matched capacitors add a constant load of about three capacitors to every bus line, which lowers the bus and rail slopes (0.253 and 0.153 mV/ps), and the interpolator output lost the in-phase feedforward of the old neutralisers, so its slope at the crossing is 0.236 mV/ps at code 0. The bench's window also moved from 5 to 9.6 ns (see Testbenches), so part of the change may come from the later reading. A converter that needs less input slope, and more buffer current for the added bus load, are the next steps.
 - Case 7 of the design review does not hold for this interpolator. At the mid-octant crossing the rails are only about ±54 mV (tt) and ±27 mV (ss_hot) apart, so the 1.4 um long unit pairs are far from switched, the noise equals that at code 0, and code 0 is the worse case because its slope is lower. Both are still run.
 
+- The faster bus of the eight-phase repair (1.35 kohm output rppd and an 8/0.26 input pair in the buffer, commit c65cad4, see Mismatch at the carry and the eight phases) took the estimate under the specification's 1.0 ps at both slow corners without any current (jitter bench, schematic):
+
+  | Stage | ss_cold, commit aa86fd9 | ss_cold | ss_hot | tt | ff_cold |
+  |---|---|---|---|---|---|
+  | divider | 0.086 ps | 0.096 ps | 0.266 ps | 0.139 ps | 0.091 ps |
+  | buffer | 1.068 ps | 0.497 ps | 0.456 ps | 0.354 ps | 0.274 ps |
+  | multiplexer | 0.697 ps | 0.395 ps | 0.400 ps | 0.265 ps | 0.190 ps |
+  | interpolator | 0.611 ps | 0.327 ps | 0.341 ps | 0.194 ps | 0.135 ps |
+  | converter | 0.994 ps | 0.531 ps | 0.505 ps | 0.268 ps | 0.196 ps |
+  | in quadrature | 1.731 ps | 0.895 ps | 0.900 ps | 0.570 ps | 0.420 ps |
+
+  All but the first column are commit c65cad4. The worst corner is now ss_hot, at 0.90 ps against the specification's 1.0 ps. The clock-pair bias noise of design review case 28 is still not in the sum, and its estimate of 0.24 ps would give about 0.93 ps there.
+
+  At ss_cold the bus slope went from 0.167 to 0.350 mV/ps, the rail from 0.121 to 0.213 mV/ps and the interpolator output from 0.211 to 0.368 mV/ps at code 0, while every stage's noise stayed within 3%. So the later stages gained as much as the buffer, because each of them is linear enough to pass the larger amplitude on. The latch slope fell from 5.34 to 4.67 mV/ps under the larger buffer gate. The bus is still filtered twice, but its second pole now sits near the first, so the finding above that 1.0 ps was out of reach with the twice-filtered bus no longer holds. The divider term at ss_hot is 0.27 ps against 0.14 to 0.16 ps in the tables above. A scratch copy of the ss_hot deck with the buffer of commit aa86fd9 read 0.236 ps for the divider (latch slope 4.84 mV/ps, 658 uV) and 1.584 ps in all, so the larger buffer gate adds about 0.03 ps there (latch slope 4.16 mV/ps), and the rest of the rise came before it. The jitter_stretch row (0.5 ps) is still missed.
+
 ## Mismatch at the carry and the eight phases
 
 - The ring's latches were m=2 instances, and copies made with `m` share one mismatch draw, so the ring's offsets were half as many as on silicon. Each place in the ring is now two separate latch instances. The jitter bench holds the clock gates of both instances of A1.
 - The first carry bench switched code 71 to 72 in the middle of one transient and read the crossing 3.8 ns later. It read -1.57 LSB at tt against -0.30 LSB 6 ns later, because the 15 moving tails kick the interpolator's bias node, which then recovers over tens of nanoseconds (the crossing moved -7.7, -0.9, -0.4 and -0.2 ps in the periods after the switch). The bench now starts each code from its own operating point with `alterparam` and `reset`, so both codes see the same start, and reads the third period (-0.087 LSB at tt, schematic). Reading the second period instead gave +0.23 LSB, so the start is not yet over there.
 - The carry bench at ss_cold with ten fixed seeds (schematic, cells of commit 052c1cf) gives a sigma of 0.336 LSB for the step from 71 to 72, so 3 sigma is about 1.0 LSB against the 0.25 LSB that the carry row allows. The spread is about 0.39 ps per moving unit, far above the 1.2% tail sigma (0.05 LSB over 15 units), so the unit pairs' offsets dominate: 2.2 mV per 2.2 x 1.4 um device over a rail slope of about 0.18 mV/ps at ss_cold. Rail slope and pair area must grow together by about four times in effect. This is the first recorded attempt, and the row stays on the pending list.
 - The first phase bench read 13.8 ps of spacing error with no mismatch. Two causes were found on probe runs at tt. A rail is still 65 ps off one period after its select moves and 0.2 ps off after two, so the segments were made three periods long. And the rail of the leading phase reads 16 to 17 ps late against the lagging one whichever multiplexer carries it, while the ring (288.0 ps) and the buffers (287.9 ps) keep their spacing, and the offset is the same with every unit on B as at code 32. The rails pull each other through the interpolator, so the bench prints that offset apart (mux_offset_ps) and takes the spacing error within each multiplexer's four phases (0.87 ps at tt without mismatch).
+- The 16.4 ps between the multiplexers is gone. Without mismatch the phase bench reads a mux_offset_ps of -0.4 ps, 0.79 ps within a multiplexer and a spacing error of 0.99 ps at tt (schematic, commit aa86fd9), so the -9.0 to 17.0 ps between the multiplexers over the three seeds is mismatch. The offset was measured on commit d6cf4b2, before commit 4735ad2 replaced the 170 fF neutralising capacitors with overlap dummies. Those capacitors fed each rail into the output of its own polarity, so the output, whose phase lies between the two rails, reached back into both, which is the likely path of the pull.
+- With mismatch the phase bench read 32.9, 39.5 and 33.2 ps at tt over its three seeds (schematic, commit aa86fd9). Scratch copies of the first seed's deck with mismatch left on in one block only (the `mm_ok` instance parameter of the kit's devices set to 0 everywhere else) gave:
+
+  | Mismatch on | Spacing error, seed 1 |
+  |---|---|
+  | every block | 32.9 ps |
+  | multiplexers | 27.6 ps |
+  | amplitude buffers, MOS and resistors | 19.8 ps |
+  | amplitude buffers, MOS only | 33.3 ps |
+  | amplitude buffers, resistors only | 6.1 ps |
+  | ring latches | 4.4 ps |
+
+  The kit draws its samples in netlist order, and a device with `mm_ok` = 0 changes the order, so each copy has its own draws and the rows do not add up. The multiplexer and buffer pairs set the error, and the ring does not.
+- A buffer's offset does not reach the bus as a delay. The buffer switches fully, so an input offset moves its rising and falling edges apart by the offset over the ring's slope. The two poles pass the fundamental of that wave unmoved but keep its DC shift, and the slow bus turns the DC shift into a crossing shift. Phases k and k+4 read the same bus pair with opposite polarity, so they move in opposite directions, which is what the buffer-only copy shows (+12.4 and -12.6 ps for inputs 0 and 4, +20.1 and -19.4 ps for 1 and 5 with the 1.35 kohm filter below). A multiplexer pair's offset is a DC shift of its rail in the same way. Both shrink with the bus slope, because the shift is the DC error over the slope, and with the square root of the pair area.
+- The bus was filtered mostly by its second pole, the 3.9 kohm output rppd on about 0.2 pF of multiplexer gates, select capacitors and wire, so its fundamental was about a quarter of what the buffer switches. A scratch deck of the four buffers (driven by ideal 0.35 V phases through 100 ohm, with the bias cell) into both multiplexers and the interpolator at code 32 read at tt (schematic):
+
+  | Buffer filter | Bus amplitude | Bus slope | Rail slope | Bus third harmonic | Rail third harmonic | Rail shift per mV at a multiplexer input |
+  |---|---|---|---|---|---|---|
+  | 0.12 pF, 3.9 kohm (commit aa86fd9) | 115 mV | 0.270 mV/ps | 0.213 mV/ps | -23.0 dB | -32.6 dB | 7.3 ps |
+  | no capacitor, 3.9 kohm | 136 mV | 0.307 mV/ps | 0.234 mV/ps | -18.7 dB | -28.1 dB | |
+  | 0.12 pF, 2.0 kohm | 173 mV | 0.418 mV/ps | 0.296 mV/ps | -21.5 dB | -31.7 dB | 5.1 ps |
+  | 0.054 pF, 2.0 kohm | 195 mV | 0.475 mV/ps | 0.320 mV/ps | -19.4 dB | -29.3 dB | 4.6 ps |
+  | 0.18 pF, 1.35 kohm | 179 mV | 0.434 mV/ps | 0.304 mV/ps | -21.6 dB | -31.9 dB | |
+  | 0.12 pF, 1.35 kohm (now) | 202 mV | 0.501 mV/ps | 0.333 mV/ps | -20.4 dB | -30.5 dB | 4.4 ps |
+  | 0.074 pF, 1.35 kohm | 221 mV | 0.562 mV/ps | 0.355 mV/ps | -19.2 dB | -29.0 dB | 4.0 ps |
+  | 0.21 pF, 1.0 kohm | 180 mV | 0.436 mV/ps | 0.304 mV/ps | -21.1 dB | -31.3 dB | |
+  | 0.12 pF, 1.0 kohm | 218 mV | 0.553 mV/ps | 0.353 mV/ps | -19.7 dB | -29.6 dB | 4.1 ps |
+
+  The capacitors are the cap_cmim of the first pole (9 x 9 um today), the resistors the output rppd. The same deck at ff_cold read a rail third harmonic of -30.3 dB for the old filter (the rail bench read -30.1 dB), -27.8 dB with 1.35 kohm and -26.9 dB with 1.0 kohm, so the output rppd became 5 um long (1.35 kohm), which keeps 1.8 dB to the -26 dB row at ff_cold and nearly doubles the bus slope (0.270 to 0.501 mV/ps) without any current. Removing the first capacitor instead gave little slope and lost 4.5 dB, because the second pole dominated.
+- The input pair of the buffer went from 4/0.13 to 8/0.26 um, four times the area. In the buffer-only copy of seed 1 the spacing error was 33.3 ps with the old buffer, 20.1 ps with the 1.35 kohm filter alone and 10.2 ps with the larger pair as well. The ring's next-stage estimate in the divider and ring benches now carries the 8/0.26 buffer gate and the two 8/0.13 gates of the level converter on every phase (it had 4/0.13 for each). With that load the divider bench reads a spacing error of 0.68, 2.03, 2.20 and 0.20 ps at tt, ss_hot, ss_cold and ff_cold, a P0 to P45 lag of 287.6 to 288.9 ps and a smallest swing of 392 mV at ff_cold (commit c65cad4, schematic), so every divider row still holds. In the jitter bench at ss_cold the ring latch's slope fell from 5.34 to 4.67 mV/ps under the larger gate (see Jitter).
+- With both changes (commit c65cad4) the phase bench reads 14.7, 16.2 and 15.2 ps at tt over its three seeds (schematic), 10.8 to 18.1 ps within a multiplexer and -5.2 to 8.9 ps between the two, against 32.9 to 39.5 ps before, and 1.28 ps without mismatch (0.88 ps within, -0.79 ps between). The rail bench reads a third harmonic of -30.2 dB at ss_cold and -27.5 dB at ff_cold (schematic), against the -26 dB row, and its rail slope rose to 0.331 mV/ps at ss_cold. The buffer draws the same current as before. This is the second recorded attempt on the phase_spacing row.
+- The rest of the error is the multiplexer pairs, and the bus cannot take it down to 6.75 ps. A 16/0.25 um pair has an offset sigma of about 2.8 mV, and a rail moves 4.4 ps per mV of it at tt, so each phase carries about 12 ps of sigma from its multiplexer alone, where the row needs about 2.7 ps (the worst of 24 phases is near 2.5 sigma). That needs about 1 ps per mV, over four times the bus slope, while the rail's third harmonic allows no more than the 1.8 dB left at ff_cold, because the multiplexer passes the bus shape to its rail. What would reach the row is a rail whose DC does not set the crossing (the multiplexer output AC-coupled into the interpolator, or a trim of each phase), or the shaping moved behind a multiplexer that switches fully on a square bus, whose offset then counts over a slope of several mV/ps. An AC-coupled bus would also remove the buffer's and the ring's share (10.2 and 4.4 ps in the first seed), but leaves the multiplexers' share, about 17 ps in the first seed if the 27.6 ps above is scaled by 4.4 over 7.3 ps per mV, so it was not built.
 - The idle steering switches leak at 125 C. In the sigma bench without mismatch the single unit reads 1.22 to 1.24 times the mean unit at ff and ss with 1.08 V and 125 C, because each of the 63 off switches passes about 0.1 uA into the output that the bench reads. Every unit leaks alike in the IP, so this does not move the DNL, and the sigma row runs its mismatch at tt.
 
 ## Crossed corners
