@@ -51,7 +51,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} -220 100 0 0 {name=MTA
 l=2u
 w=2u
 ng=1
-m=6
+m=3
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -59,12 +59,12 @@ C {lab_pin.sym} -200 70 0 0 {name=l16 sel=true lab=TA}
 C {lab_pin.sym} -200 130 0 0 {name=l17 sel=true lab=VSS}
 C {lab_pin.sym} -240 100 0 0 {name=l18 sel=true lab=NG}
 C {lab_pin.sym} -200 100 0 0 {name=l19 sel=true lab=VSS}
-T {6 x MB: 120 uA for each comparator, W/L of 1 for low gm} -180 80 0 0 0.2 0.2 {}
+T {3 x MB: 60 uA for each comparator, enough after 10x of preamplifier gain} -180 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 80 100 0 0 {name=MTB
 l=2u
 w=2u
 ng=1
-m=6
+m=3
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -76,7 +76,7 @@ T {as MTA} 120 80 0 0 0.2 0.2 {}
 T {Comparator A} -300 -1100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -220 -950 0 0 {name=MP1A
 l=0.25u
-w=8u
+w=4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -86,10 +86,10 @@ C {lab_pin.sym} -200 -920 0 0 {name=l24 sel=true lab=DA}
 C {lab_pin.sym} -200 -980 0 0 {name=l25 sel=true lab=VDD}
 C {lab_pin.sym} -240 -950 0 0 {name=l26 sel=true lab=DA}
 C {lab_pin.sym} -200 -950 0 0 {name=l27 sel=true lab=VDD}
-T {8/0.25 mirror: Vsg near 0.6 V keeps the pair saturated at ss_cold} -180 -970 0 0 0.2 0.2 {}
+T {4/0.25 mirror: half the load of 8 um, Vsg still keeps the pair saturated at ss_cold} -180 -970 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 80 -950 0 0 {name=MP2A
 l=0.25u
-w=8u
+w=4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -102,7 +102,7 @@ C {lab_pin.sym} 100 -950 0 0 {name=l31 sel=true lab=VDD}
 T {as MP1A} 120 -970 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -220 -800 0 0 {name=M1A
 l=0.13u
-w=8u
+w=4u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -110,12 +110,12 @@ spiceprefix=X
 }
 C {lab_pin.sym} -200 -830 0 0 {name=l32 sel=true lab=DA}
 C {lab_pin.sym} -200 -770 0 0 {name=l33 sel=true lab=TA}
-C {lab_pin.sym} -240 -800 0 0 {name=l34 sel=true lab=INP}
+C {lab_pin.sym} -240 -800 0 0 {name=l34 sel=true lab=P2P}
 C {lab_pin.sym} -200 -800 0 0 {name=l35 sel=true lab=VSS}
-T {8/0.13: gm and edge slope at 0.15 V input} -180 -820 0 0 0.2 0.2 {}
+T {4/0.13: the preamplifier gives the swing, so a small pair loads it least} -180 -820 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 80 -800 0 0 {name=M2A
 l=0.13u
-w=8u
+w=4u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -123,13 +123,13 @@ spiceprefix=X
 }
 C {lab_pin.sym} 100 -830 0 0 {name=l36 sel=true lab=YA}
 C {lab_pin.sym} 100 -770 0 0 {name=l37 sel=true lab=TA}
-C {lab_pin.sym} 60 -800 0 0 {name=l38 sel=true lab=INN}
+C {lab_pin.sym} 60 -800 0 0 {name=l38 sel=true lab=P2N}
 C {lab_pin.sym} 100 -800 0 0 {name=l39 sel=true lab=VSS}
 T {as M1A} 120 -820 0 0 0.2 0.2 {}
 T {Comparator B} 500 -1100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 580 -950 0 0 {name=MP1B
 l=0.25u
-w=8u
+w=4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -142,7 +142,7 @@ C {lab_pin.sym} 600 -950 0 0 {name=l43 sel=true lab=VDD}
 T {as MP1A} 620 -970 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 880 -950 0 0 {name=MP2B
 l=0.25u
-w=8u
+w=4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -155,7 +155,7 @@ C {lab_pin.sym} 900 -950 0 0 {name=l47 sel=true lab=VDD}
 T {as MP1A} 920 -970 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 580 -800 0 0 {name=M1B
 l=0.13u
-w=8u
+w=4u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -163,12 +163,12 @@ spiceprefix=X
 }
 C {lab_pin.sym} 600 -830 0 0 {name=l48 sel=true lab=DB}
 C {lab_pin.sym} 600 -770 0 0 {name=l49 sel=true lab=TB}
-C {lab_pin.sym} 560 -800 0 0 {name=l50 sel=true lab=INN}
+C {lab_pin.sym} 560 -800 0 0 {name=l50 sel=true lab=P2N}
 C {lab_pin.sym} 600 -800 0 0 {name=l51 sel=true lab=VSS}
 T {as M1A} 620 -820 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 880 -800 0 0 {name=M2B
 l=0.13u
-w=8u
+w=4u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -176,10 +176,10 @@ spiceprefix=X
 }
 C {lab_pin.sym} 900 -830 0 0 {name=l52 sel=true lab=YB}
 C {lab_pin.sym} 900 -770 0 0 {name=l53 sel=true lab=TB}
-C {lab_pin.sym} 860 -800 0 0 {name=l54 sel=true lab=INP}
+C {lab_pin.sym} 860 -800 0 0 {name=l54 sel=true lab=P2P}
 C {lab_pin.sym} 900 -800 0 0 {name=l55 sel=true lab=VSS}
 T {as M1A} 920 -820 0 0 0.2 0.2 {}
-T {Each comparator sets its edge where INP crosses INN, with no coupling capacitor, so a phase step leaves no slow offset behind.} -300 -650 0 0 0.2 0.2 {}
+T {Each comparator sets its edge where P2P crosses P2N, and every stage is DC-coupled, so a phase step leaves no slow offset behind.} -300 -650 0 0 0.2 0.2 {}
 T {OUTP chain} 1500 -800 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -650 0 0 {name=MA2P
 l=0.13u
@@ -340,3 +340,131 @@ C {lab_pin.sym} 1880 400 0 0 {name=l102 sel=true lab=CN}
 C {lab_pin.sym} 1920 400 0 0 {name=l103 sel=true lab=VSS}
 T {as MXN1} 1940 380 0 0 0.2 0.2 {}
 T {The two comparators see the same input with opposite sign, so forcing CP and CN complementary sets the duty cycle to 50%.} 1500 500 0 0 0.2 0.2 {}
+T {Preamplifiers} -1300 -1100 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} -1300 -950 0 0 {name=R1P
+w=0.5e-6
+l=300e-6
+model=rsil
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} -1300 -980 0 0 {name=l296 sel=true lab=VDD}
+C {lab_pin.sym} -1300 -920 0 0 {name=l297 sel=true lab=P1P}
+T {rsil 4.2 kohm, 0.5 um wide to keep its own capacitance low: gain of 3} -1280 -970 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} -1100 -950 0 0 {name=R1N
+w=0.5e-6
+l=300e-6
+model=rsil
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} -1100 -980 0 0 {name=l298 sel=true lab=VDD}
+C {lab_pin.sym} -1100 -920 0 0 {name=l299 sel=true lab=P1N}
+T {as R1P} -1080 -970 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1320 -800 0 0 {name=MQ1P
+l=0.13u
+w=8u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} -1300 -830 0 0 {name=l300 sel=true lab=P1N}
+C {lab_pin.sym} -1300 -770 0 0 {name=l301 sel=true lab=T1}
+C {lab_pin.sym} -1340 -800 0 0 {name=l302 sel=true lab=INP}
+C {lab_pin.sym} -1300 -800 0 0 {name=l303 sel=true lab=VSS}
+T {8/0.13: near weak inversion for gm at 36 uA a side} -1280 -820 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1120 -800 0 0 {name=MQ1N
+l=0.13u
+w=8u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} -1100 -830 0 0 {name=l304 sel=true lab=P1P}
+C {lab_pin.sym} -1100 -770 0 0 {name=l305 sel=true lab=T1}
+C {lab_pin.sym} -1140 -800 0 0 {name=l306 sel=true lab=INN}
+C {lab_pin.sym} -1100 -800 0 0 {name=l307 sel=true lab=VSS}
+T {as MQ1P} -1080 -820 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1320 -650 0 0 {name=MT1
+l=2u
+w=2u
+ng=1
+m=5
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} -1300 -680 0 0 {name=l308 sel=true lab=T1}
+C {lab_pin.sym} -1300 -620 0 0 {name=l309 sel=true lab=VSS}
+C {lab_pin.sym} -1340 -650 0 0 {name=l310 sel=true lab=NG}
+C {lab_pin.sym} -1300 -650 0 0 {name=l311 sel=true lab=VSS}
+T {5 x MB: 100 uA} -1280 -670 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} -900 -950 0 0 {name=R2P
+w=0.5e-6
+l=300e-6
+model=rsil
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} -900 -980 0 0 {name=l312 sel=true lab=VDD}
+C {lab_pin.sym} -900 -920 0 0 {name=l313 sel=true lab=P2P}
+T {as R1P} -880 -970 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} -700 -950 0 0 {name=R2N
+w=0.5e-6
+l=300e-6
+model=rsil
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} -700 -980 0 0 {name=l314 sel=true lab=VDD}
+C {lab_pin.sym} -700 -920 0 0 {name=l315 sel=true lab=P2N}
+T {as R1P} -680 -970 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -920 -800 0 0 {name=MQ2P
+l=0.13u
+w=8u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} -900 -830 0 0 {name=l316 sel=true lab=P2N}
+C {lab_pin.sym} -900 -770 0 0 {name=l317 sel=true lab=T2}
+C {lab_pin.sym} -940 -800 0 0 {name=l318 sel=true lab=P1P}
+C {lab_pin.sym} -900 -800 0 0 {name=l319 sel=true lab=VSS}
+T {as MQ1P} -880 -820 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -720 -800 0 0 {name=MQ2N
+l=0.13u
+w=8u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} -700 -830 0 0 {name=l320 sel=true lab=P2P}
+C {lab_pin.sym} -700 -770 0 0 {name=l321 sel=true lab=T2}
+C {lab_pin.sym} -740 -800 0 0 {name=l322 sel=true lab=P1N}
+C {lab_pin.sym} -700 -800 0 0 {name=l323 sel=true lab=VSS}
+T {as MQ1P} -680 -820 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -920 -650 0 0 {name=MT2
+l=2u
+w=2u
+ng=1
+m=5
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} -900 -680 0 0 {name=l324 sel=true lab=T2}
+C {lab_pin.sym} -900 -620 0 0 {name=l325 sel=true lab=VSS}
+C {lab_pin.sym} -940 -650 0 0 {name=l326 sel=true lab=NG}
+C {lab_pin.sym} -900 -650 0 0 {name=l327 sel=true lab=VSS}
+T {as MT1} -880 -670 0 0 0.2 0.2 {}
+T {The interpolator output is only about 36 mV peak at ss_cold, so two rsil stages give it about ten times the swing before the comparators, whose delay then barely follows its amplitude.} -1300 -550 0 0 0.2 0.2 {}
