@@ -1,4 +1,4 @@
-level converter, 434 MHz CML input at 0.15 V and 0.3 V differential peak, 50 fF loads
+level converter, 434 MHz CML input at 0.15 V and 0.3 V differential peak and from an interpolator stand-in, 50 fF loads
 
 .param vcm=0.95 rsrc=300
 
@@ -15,6 +15,18 @@ bnb snb 0 v = {vcm} - 0.15*sin(2*pi*time/{period})*(time < {t_step} ? 1 : -1)
 rpb spb inpb {rsrc}
 rnb snb innb {rsrc}
 
+* Interpolator output as the drawn array leaves it at ss_cold: the units as current
+* sinks into their 350 ohm rsil loads, with 0.9 pF a side and 137 fF across for the
+* extracted wiring and the unit drains. That gives 36 mV peak and 0.10 mV/ps at the
+* crossing, as the top bench at ss_cold showed with the extracted array.
+xrlpd vddl inpd 0 rsil w=2e-6 l=98.7e-6 m=1 b=0
+xrlnd vddl innd 0 rsil w=2e-6 l=98.7e-6 m=1 b=0
+cgpd inpd 0 0.9p
+cgnd innd 0 0.9p
+cxd inpd innd 137f
+bipd inpd 0 i = 0.53m + 0.085m*sin(2*pi*time/{period})*(time < {t_step} ? 1 : -1)
+bind innd 0 i = 0.53m - 0.085m*sin(2*pi*time/{period})*(time < {t_step} ? 1 : -1)
+
 * Divider P0/P180 pair for the clock converter
 vpc spc 0 sin({vcm} 0.175 {1/period} 0 0 0)
 vnc snc 0 sin({vcm} 0.175 {1/period} 0 0 180)
@@ -25,12 +37,15 @@ rnc snc innc {rsrc}
 vdda vdda 0 {vdd}
 vddb vddb 0 {vdd}
 vddc vddc 0 {vdd}
+vddd vddd 0 {vdd}
+vddl vddl 0 {vdd}
 vbias vbias 0 {vdd}
 
 * IBIAS from an ideal 20 uA source, standing in for one bias cell output
 iba vbias iba 20u
 ibb vbias ibb 20u
 ibc vbias ibc 20u
+ibd vbias ibd 20u
 
 xa vdda 0 inpa inna outpa outna iba level_conv
 xb vddb 0 inpb innb outpb outnb ibb level_conv
@@ -38,6 +53,9 @@ cpa outpa 0 50f
 cna outna 0 50f
 cpb outpb 0 50f
 cnb outnb 0 50f
+xd vddd 0 inpd innd outpd outnd ibd level_conv
+cpd outpd 0 50f
+cnd outnd 0 50f
 
 * Clock converter into a kit buffer input plus 10 fF of wire
 xc vddc 0 inpc innc clk clkn ibc level_conv
@@ -47,6 +65,7 @@ cclkn clkn 0 10f
 
 .control
 save v(clk) v(inpa) v(inna) v(inpb) v(innb) v(outpa) v(outna) v(outpb) v(outnb) i(vdda) i(vddb) v(vdda)
+save v(inpd) v(innd) v(outpd) v(outnd) i(vddd)
 tran 2p 45n
 
 * edges are counted from 36 ns, well after the phase step
@@ -102,6 +121,25 @@ meas tran i_b AVG i(vddb) FROM=30n TO=39.2166n
 let current_ma = -i_b*1e3
 print current_ma
 
+* interpolator stand-in
+meas tran t_rise_pd WHEN v(outpd)=$&half RISE=1 TD=$&start
+meas tran t_next_pd WHEN v(outpd)=$&half RISE=2 TD=$&start
+meas tran t_fall_pd WHEN v(outpd)=$&half FALL=1 TD=$&t_rise_pd
+let duty_pct = (t_fall_pd - t_rise_pd)/(t_next_pd - t_rise_pd)*100
+print duty_pct
+meas tran t_rise_nd WHEN v(outnd)=$&half RISE=1 TD=$&start
+meas tran t_next_nd WHEN v(outnd)=$&half RISE=2 TD=$&start
+meas tran t_fall_nd WHEN v(outnd)=$&half FALL=1 TD=$&t_rise_nd
+let duty_pct = (t_fall_nd - t_rise_nd)/(t_next_nd - t_rise_nd)*100
+print duty_pct
+meas tran t_in_d WHEN v(inpd)=v(innd) RISE=1 TD=$&start
+meas tran t_out_d WHEN v(outpd)=$&half RISE=1 TD=$&t_in_d
+let delay_ps = (t_out_d - t_in_d)*1e12
+print delay_ps
+meas tran i_d AVG i(vddd) FROM=30n TO=39.2166n
+let current_ma = -i_d*1e3
+print current_ma
+
 * phase step
 let period = 2304p
 let t_step = 6*period
@@ -131,6 +169,18 @@ let step_shift_ps = (t_early_b - t_pre_b - cycles*period)*1e12
 print step_shift_ps
 let step_settle_ps = abs(t_late_b - t_early_b - 9*period)*1e12
 if t_early_b > t_window
+  let step_settle_ps = 1e3
+end
+print step_settle_ps
+
+meas tran t_pre_d WHEN v(outpd)=v(outnd) RISE=1 TD=$&t_before
+meas tran t_early_d WHEN v(outpd)=v(outnd) RISE=1 TD=$&t_check
+meas tran t_late_d WHEN v(outpd)=v(outnd) RISE=10 TD=$&t_check
+let cycles = floor((t_early_d - t_pre_d)/period)
+let step_shift_ps = (t_early_d - t_pre_d - cycles*period)*1e12
+print step_shift_ps
+let step_settle_ps = abs(t_late_d - t_early_d - 9*period)*1e12
+if t_early_d > t_window
   let step_settle_ps = 1e3
 end
 print step_settle_ps
