@@ -38,37 +38,4 @@ xdrive7 VDD VSS S7 D7 DB7 steer_driver
 xdrive8 VDD VSS S8 D8 DB8 steer_driver
 xdrive9 VDD VSS S9 D9 DB9 steer_driver
 xdrive10 VDD VSS S10 D10 DB10 steer_driver
-
-
-* wire estimates
-* The drawn array carries far more (rails 0.58 to 0.61 pF, outputs 0.58 pF), but the
-* whole-circuit decks do not simulate its extraction yet.
-cest_ap AP VSS 40f
-cest_an AN VSS 40f
-cest_bp BP VSS 40f
-cest_bn BN VSS 40f
-cest_outp OUTP VSS 40f
-cest_outn OUTN VSS 40f
-cest_d0 D0 VSS 10f
-cest_db0 DB0 VSS 10f
-cest_d1 D1 VSS 10f
-cest_db1 DB1 VSS 10f
-cest_d2 D2 VSS 10f
-cest_db2 DB2 VSS 10f
-cest_d3 D3 VSS 10f
-cest_db3 DB3 VSS 10f
-cest_d4 D4 VSS 10f
-cest_db4 DB4 VSS 10f
-cest_d5 D5 VSS 10f
-cest_db5 DB5 VSS 10f
-cest_d6 D6 VSS 10f
-cest_db6 DB6 VSS 10f
-cest_d7 D7 VSS 10f
-cest_db7 DB7 VSS 10f
-cest_d8 D8 VSS 10f
-cest_db8 DB8 VSS 10f
-cest_d9 D9 VSS 10f
-cest_db9 DB9 VSS 10f
-cest_d10 D10 VSS 10f
-cest_db10 DB10 VSS 10f
 .ends
