@@ -346,10 +346,11 @@ let offset = (v(dpip) - v(dpin))*1e3
 set offset_pi32_mv = "$&offset"
 
 * converter, referred to its input
-* Its comparators slew through their crossing, so their output noise at the
-* balanced point over the output slope overstates the jitter. The converter is
-* taken as its input-referred noise over the input slope, and the two figures at
-* its comparator and inverter outputs are printed as upper bounds only.
+* Its two preamplifiers are linear, but the comparators behind them slew through
+* their crossing, so their output noise at the balanced point over the output slope
+* overstates the jitter. The converter, preamplifiers included, is taken as its
+* input-referred noise over the input slope, and the two figures at its comparator
+* and inverter outputs are printed as upper bounds only.
 alter rspip = 1e12
 alter rspin = 1e12
 alter rslcp = 1e-3

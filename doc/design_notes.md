@@ -32,6 +32,22 @@ Each design failure met while building ratiophase, with its cause and the fix. E
 - The jitter estimate is taken as the noise of one node at its DC balance point, integrated from 10 kHz to 1 GHz with the 300 ohm sources made noiseless, divided by the slope of that node where a transient crosses the same level. For the old converter at the slicer input this gave 0.90 ps (0.15 V) and 0.55 ps (0.3 V) at tt. For the comparator output it gives 1.80 ps and 1.33 ps, because the mirror stage has a high gain at low frequency and a slope at the crossing of only 1.2 to 1.6 V/ns. The comparator saturates over most of the input swing, so this linear estimate is in doubt, but it does not show that the new converter meets the 0.25 ps budget.
 - With the DC-coupled converter the whole circuit's output phase drifted by about 0.25 ps every carrier cycle for tens of nanoseconds, which alone put the settling figure at 0.54 LSB. The tail gate filter (50 kohm, 1 pF, 50 ns) integrated the rectified feedthrough of the comparators' swinging tail drains, and the comparators' delay follows their tail current. The filter became 5.2 kohm and 0.22 pF, about 2 ns.
 
+- With the extracted array the interpolator output at ss_cold is only 36 mV peak differential, with 0.10 mV/ps at its crossing and a common mode of 916 mV (top bench at ss_cold, a scratch copy with the inner nodes saved, schematic cells with the extracted array). The converter then took 1.17 ns, about half a period, and its rising output edge came 1.29 ns and its falling edge 1.10 ns after the input crossing, so the duty read 41.4 to 41.8%. Its delay followed the input amplitude by about 9 ps per percent. In the one update of code 96 the interpolator amplitude was still settling (59, 40 and 37 mV peak on successive cycles), and the held phase of code 96 was read about 100 ps off, which was the 27.5 LSB of the step row. The old comparators have too little gain and bandwidth for so small an input: they behave as linear amplifiers with a pole near the carrier, and the inverter threshold then picks the edge.
+- Two fully differential preamplifier stages now sit ahead of the comparators. Each is an 8/0.13 um NMOS pair with a 100 uA tail and 4.2 kohm rsil loads, 0.5 um wide so that their own capacitance stays near 14 fF. Each stage gives a gain of about 2.3 at ss_cold and puts 130 to 170 ps of constant delay in, which does not depend on amplitude because the stages are linear. The comparators see about ten times the input, so their tails went from 120 to 60 uA and their devices from 8 to 4 um. Every stage stays DC-coupled, so the phase step still leaves no slow offset behind. A converter draws 0.42 mA at tt instead of 0.34 mA, 0.40 mA more for the five instances (level bench, schematic).
+- On the interpolator stand-in of the level bench (rsil loads, 0.9 pF a side and 137 fF across, units as sine current sinks, 36 mV peak at ss_cold) the old converter read 40.5% duty and 1.11 ns, and the new one 49.1% and 0.81 ns. Ten percent more amplitude moved the old delay by 106 ps and the new one by 16 ps (scratch copies of the bench at ss_cold, schematic). With 0.15 V and 0.3 V inputs the new converter is slower than the old one (0.61 and 0.57 ns at tt against 0.45 and 0.36 ns), because the preamplifier delay is constant.
+- With the extracted array in the decks and the preamplifiers, the top bench reads (schematic cells, extracted array, commit 66423e7 with the array entry of 6a68aca):
+
+  | Row | ss_cold | ss_hot |
+  |---|---|---|
+  | 96 to 352 step error | 0.22 LSB | 1.93 LSB |
+  | duty | 49.9 to 50.1% | 49.4 to 49.5% |
+  | start | 38.9 ns | 42.3 ns |
+  | drift | 0.008 LSB | 0.015 LSB |
+  | settling | read before the start | read before the start |
+  | power, logic included | 9.23 mW | 11.50 mW |
+
+  At ss_hot the update of code 96 holds only three output edges, and the last two still move by 39 ps, so the step row there reads a phase that is still settling. At ss_cold the same edges move by 5 ps. The linearity bench at ss_hot reads 0.39 LSB (at code 62), against 0.62 LSB with the old converter on the extracted array.
+
 ## Divider
 
 - The first latch (0.1 mA units, 2.5 kohm loads, 3 um pairs) left stages 1 and 2 balanced with a few mV of output, and the ring ran on its own at a 1559 ps period. The cross-coupled loop gain was below 1 at a 0.25 V swing. The units became 0.15 mA with 2.67 kohm loads (0.4 V) and 4 um pairs.
@@ -124,7 +140,7 @@ The unit without dummies read no violation, 704 devices, 6771 fF of wiring and 0
 - A B row in the same order as the A row put the AP and BP risers, and the AN and BN risers, in the same columns, so their Metal5 trees at the array centre overlapped and LVS found AP shorted to BP and AN to BN. The B row is now drawn in the mirror order.
 - Carrying every rail bus over every output riser of its row made the number of crossings equal, but in Magic's extraction of one unit AP then took 0.054 fF more to OUTN than to OUTP (3.5 fF over the array), because the pair drains couple more to their own gates than the dummies do. Only the three buses in the REACH table are carried on, over one drain each.
 
-- The first fresh-clone CI run with the extracted array in every whole-circuit deck (commit a57aa17, stopped once the top and linearity benches had finished) read the 96 to 352 step 19.1 LSB off at ss_hot and 27.5 LSB off at ss_cold, with duty at 45.7% and 41.4%, while tt (0.11 LSB, 49.3%) and ff_cold (0.03 LSB, 50.5%) held. Linearity read 0.17 LSB at tt, 0.62 at ss_hot and 0.50 at ss_cold. Each extracted output carries 0.58 pF of wiring where the schematic assumed 40 fF, and about 0.17 pF more from the lumped source area that the extraction puts on one dummy per output and the kit's wrapper adds again for every other device of that net, so the interpolator output (350 ohm loads) and the converter behind it are too slow at the slow corners. Until the output trunks are shortened or the output load is redesigned, the whole-circuit decks simulate the schematic array with the old estimates again, and pi_array_layout is back on the pending list.
+- The first fresh-clone CI run with the extracted array in every whole-circuit deck (commit a57aa17, stopped once the top and linearity benches had finished) read the 96 to 352 step 19.1 LSB off at ss_hot and 27.5 LSB off at ss_cold, with duty at 45.7% and 41.4%, while tt (0.11 LSB, 49.3%) and ff_cold (0.03 LSB, 50.5%) held. Linearity read 0.17 LSB at tt, 0.62 at ss_hot and 0.50 at ss_cold. Each extracted output carries 0.58 pF of wiring where the schematic assumed 40 fF, and about 0.17 pF more from the lumped source area that the extraction puts on one dummy per output and the kit's wrapper adds again for every other device of that net, so the interpolator output (350 ohm loads) and the converter behind it are too slow at the slow corners. The level converter was the part that failed (see Level converter). With its preamplifiers the extracted array is back in every whole-circuit deck, and the estimates of the rails, outputs and steering lines are gone from spice/interpolator.spice.
 
 ## Octant boundary
 
@@ -167,14 +183,18 @@ B0 and B90 now move by 0.7 ps at tt and 0.6 ps at ss_hot. The interpolator's own
 
 ### Converter attempts that failed
 
-All of these were scratch decks of one converter on a 0.15 V differential sine through 300 ohm into 50 fF at tt (schematic). The level converter is unchanged.
+The first four were scratch decks of one converter on a 0.15 V differential sine through 300 ohm into 50 fF at tt, and the others ran on the level bench's interpolator stand-in at ss_cold (all schematic).
 
 - An rsil-loaded preamplifier ahead of the comparators gave 474 to 818 ps instead of 443 ps. A kilo-ohm of rsil carries 20 to 30 fF of its own, and at the preamplifier's higher output common mode the comparator pairs sat in triode under their mirror diode.
 - A clamp resistor of 4 to 8 kohm (rppd) between each mirror diode and the comparator output gave 515 to 690 ps. It held the output swing around the diode voltage, about 0.2 V under the following inverter's threshold.
 - A resistive-feedback inverter on each comparator output gave 519 ps, because a 1/0.5 um inverter cannot absorb 120 uA.
 - A pair with a PMOS diode and cross-coupled load into inverters gave 379 to 420 ps with −2.8 to −3.6 ps for 3% more slope. Two rsil stages ahead of it halved the slope term (−1.9 ps) and the common-mode term (0.9 ps), at 490 ps and 0.50 mA.
 
-A converter several times faster needs a linear gain of ten or more before the first nonlinear stage within about 0.1 ns, which the rsil loads and about 0.3 mA per instance did not give. This stays open.
+- Preamplifier loads of 1.4 kohm (100 um of rsil) gave a gain of only 0.8 a stage at ss_cold, because a 36 uA side in moderate inversion has too little gm for them (interpolator stand-in, scratch deck).
+- A NAND set-reset latch set by the rising (mirror) edges of the two comparators takes both output edges from the same kind of edge, so its duty no longer followed the input amplitude. Its own output edges are one gate apart, which gave 54.5% duty, and merging a one-gate and a two-gate path into each predriver brought that to 47.5% at ss_cold and 48.7% at tt. The delay stayed near 1.0 to 1.1 ns at ss_cold and still moved by about 6 ps for one percent more amplitude, because the comparators were unchanged (stand-in, scratch deck).
+- A first stage with PMOS diode and cross-coupled loads sat at 0.3 V common mode at ss_cold with 2 um loads and 0.45 V with 8 um loads, below the following inverter's threshold, with a gain of about 3.6.
+- Longer preamplifier loads (450 and 600 um) cut the amplitude term from 1.6 to 1.1 and 0.9 ps per percent but added 60 and 170 ps of delay. Wider inverters after the comparators and more comparator current changed the delay by less than 50 ps, because the mirror still takes about 300 ps from the comparator crossing to the output.
+A converter several times faster needs a linear gain of ten or more before the first nonlinear stage within about 0.1 ns, which the rsil loads and about 0.3 mA per instance did not give. The preamplifiers of today give about five at ss_cold in about 0.27 ns, which is enough for the drawn array's small output but leaves the converter slower than before on large inputs.
 
 ## Whole circuit
 
