@@ -46,7 +46,7 @@ Each design failure met while building ratiophase, with its cause and the fix. E
   | settling | read before the start | read before the start |
   | power, logic included | 9.23 mW | 11.50 mW |
 
-  At ss_hot the update of code 96 holds only three output edges, and the last two still move by 39 ps, so the step row there reads a phase that is still settling. At ss_cold the same edges move by 5 ps. The linearity bench at ss_hot reads 0.39 LSB (at code 62), against 0.62 LSB with the old converter on the extracted array.
+  At ss_hot the update of code 96 holds only three output edges, and the last two still move by 39 ps, so the step row there reads a phase that is still settling. A scratch copy of the top bench at ss_hot with the inner nodes saved splits that movement into 27 ps of the interpolator's own crossing and 12 ps of converter delay, which follows the interpolator amplitude (54.1 and 51.7 mV peak on those two cycles, 50.9 mV settled) by about 2.8 ps per percent. At ss_cold the same edges move by 5 ps. The linearity bench at ss_hot reads 0.39 LSB (at code 62), against 0.62 LSB with the old converter on the extracted array.
 
 ## Divider
 
