@@ -276,6 +276,8 @@ The top bench starts the whole circuit from its operating point with the divider
 - The boundary repairs cost jitter. At ss_hot (jitter bench, schematic, after commit 4735ad2) the estimate is 1.95 ps against 1.61 ps before: buffer 0.99, multiplexer 0.81, interpolator 0.80 and converter 1.23 ps, divider 0.16 ps. The select-matched capacitors add a constant load of about three capacitors to every bus line, which lowers the bus and rail slopes (0.253 and 0.153 mV/ps), and the interpolator output lost the in-phase feedforward of the old neutralisers, so its slope at the crossing is 0.236 mV/ps at code 0. The bench's window also moved from 5 to 9.6 ns (see Testbenches), so part of the change may come from the later reading. A converter that needs less input slope, and more buffer current for the added bus load, are the next steps.
 - Case 7 of the design review does not hold for this interpolator. At the mid-octant crossing the rails are only about ±54 mV (tt) and ±27 mV (ss_hot) apart, so the 1.4 um long unit pairs are far from switched, the noise equals that at code 0, and code 0 is the worse case because its slope is lower. Both are still run.
 
+- With the extracted array and the preamplifiers the estimate at ss_cold is 2.89 ps (jitter bench, schematic cells with the extracted array, commit d3f0f20): divider 0.08, buffer 1.06, multiplexer 0.76, interpolator 0.79 and converter 2.46 ps. The interpolator output's slope at the crossing fell to 0.12 to 0.13 mV/ps under the drawn array's load, about half of what the schematic array gave, and the converter's input-referred noise is 288 uV, close to the old converter's (0.99 ps on about 0.26 mV/ps in the last CI run), of which the preamplifier pairs and their 4.2 kohm loads are most. A converter that fixes this needs either a lower input noise (more preamplifier current, so more gm in the first pair and a smaller load) or a steeper interpolator output, which the drawn outputs' 0.58 pF prevents.
+
 ## Mismatch at the carry and the eight phases
 
 - The ring's latches were m=2 instances, and copies made with `m` share one mismatch draw, so the ring's offsets were half as many as on silicon. Each place in the ring is now two separate latch instances. The jitter bench holds the clock gates of both instances of A1.
