@@ -46,7 +46,7 @@ Each design failure met while building ratiophase, with its cause and the fix. E
   | settling | read before the start | read before the start | read before the start |
   | power, logic included | 15.48 mW | 9.23 mW | 11.50 mW |
 
-  At tt the power rose from 14.84 mW (schematic array and old converter) to 15.48 mW, of which the preamplifiers are about 0.48 mW. The start at tt missed 40 ns by one edge, which lay 0.49 ps from the settled phase against the 0.45 ps (0.1 LSB) allowed.
+  At tt the power rose from 14.84 mW (schematic array and old converter) to 15.48 mW, of which the preamplifiers are about 0.48 mW. The start at tt missed 40 ns by one edge, which lay 0.49 ps from the settled phase against the 0.45 ps (0.1 LSB) allowed. In a scratch copy of the top bench at tt with the inner nodes saved, the converter delay is within 0.3 ps of its settled 651.4 ps from 37 ns on and does not move after 39 ns, while the interpolator's own crossing still moves by 0.5 ps after 39.5 ns, so that edge is set before the converter.
 
   At ss_hot the update of code 96 holds only three output edges, and the last two still move by 39 ps, so the step row there reads a phase that is still settling. A scratch copy of the top bench at ss_hot with the inner nodes saved splits that movement into 27 ps of the interpolator's own crossing and 12 ps of converter delay, which follows the interpolator amplitude (54.1 and 51.7 mV peak on those two cycles, 50.9 mV settled) by about 2.8 ps per percent. At ss_cold the same edges move by 5 ps. The linearity bench at ss_hot reads 0.39 LSB (at code 62), against 0.62 LSB with the old converter on the extracted array.
 
@@ -195,6 +195,7 @@ The first four were scratch decks of one converter on a 0.15 V differential sine
 - Preamplifier loads of 1.4 kohm (100 um of rsil) gave a gain of only 0.8 a stage at ss_cold, because a 36 uA side in moderate inversion has too little gm for them (interpolator stand-in, scratch deck).
 - A NAND set-reset latch set by the rising (mirror) edges of the two comparators takes both output edges from the same kind of edge, so its duty no longer followed the input amplitude. Its own output edges are one gate apart, which gave 54.5% duty, and merging a one-gate and a two-gate path into each predriver brought that to 47.5% at ss_cold and 48.7% at tt. The delay stayed near 1.0 to 1.1 ns at ss_cold and still moved by about 6 ps for one percent more amplitude, because the comparators were unchanged (stand-in, scratch deck).
 - A first stage with PMOS diode and cross-coupled loads sat at 0.3 V common mode at ss_cold with 2 um loads and 0.45 V with 8 um loads, below the following inverter's threshold, with a gain of about 3.6.
+- Preamplifier tails of 120 uA with 350 um loads cut the amplitude term on the stand-in from 1.70, 1.18 and 1.16 ps per percent to 1.18, 1.06 and 0.86 (ss_cold, ss_hot, tt), for 0.15 mA more in the five converters, but the level bench's settling at ss_hot with the 0.3 V input rose from 0.24 to 0.82 ps, because the second stage's tail sits at 0.25 V there. At tt the start is set before the converter (see Level converter), so it was not kept.
 - Longer preamplifier loads (450 and 600 um) cut the amplitude term from 1.6 to 1.1 and 0.9 ps per percent but added 60 and 170 ps of delay. Wider inverters after the comparators and more comparator current changed the delay by less than 50 ps, because the mirror still takes about 300 ps from the comparator crossing to the output.
 A converter several times faster needs a linear gain of ten or more before the first nonlinear stage within about 0.1 ns, which the rsil loads and about 0.3 mA per instance did not give. The preamplifiers of today give about five at ss_cold in about 0.27 ns, which is enough for the drawn array's small output but leaves the converter slower than before on large inputs.
 
@@ -276,7 +277,7 @@ The top bench starts the whole circuit from its operating point with the divider
 - The boundary repairs cost jitter. At ss_hot (jitter bench, schematic, after commit 4735ad2) the estimate is 1.95 ps against 1.61 ps before: buffer 0.99, multiplexer 0.81, interpolator 0.80 and converter 1.23 ps, divider 0.16 ps. The select-matched capacitors add a constant load of about three capacitors to every bus line, which lowers the bus and rail slopes (0.253 and 0.153 mV/ps), and the interpolator output lost the in-phase feedforward of the old neutralisers, so its slope at the crossing is 0.236 mV/ps at code 0. The bench's window also moved from 5 to 9.6 ns (see Testbenches), so part of the change may come from the later reading. A converter that needs less input slope, and more buffer current for the added bus load, are the next steps.
 - Case 7 of the design review does not hold for this interpolator. At the mid-octant crossing the rails are only about ±54 mV (tt) and ±27 mV (ss_hot) apart, so the 1.4 um long unit pairs are far from switched, the noise equals that at code 0, and code 0 is the worse case because its slope is lower. Both are still run.
 
-- With the extracted array and the preamplifiers the estimate at ss_cold is 2.89 ps (jitter bench, schematic cells with the extracted array, commit d3f0f20): divider 0.08, buffer 1.06, multiplexer 0.76, interpolator 0.79 and converter 2.46 ps. The interpolator output's slope at the crossing fell to 0.12 to 0.13 mV/ps under the drawn array's load, about half of what the schematic array gave, and the converter's input-referred noise is 288 uV, close to the old converter's (0.99 ps on about 0.26 mV/ps in the last CI run), of which the preamplifier pairs and their 4.2 kohm loads are most. A converter that fixes this needs either a lower input noise (more preamplifier current, so more gm in the first pair and a smaller load) or a steeper interpolator output, which the drawn outputs' 0.58 pF prevents.
+- With the extracted array and the preamplifiers the estimate at ss_cold is 2.89 ps (jitter bench, schematic cells with the extracted array, commit d3f0f20): divider 0.08, buffer 1.06, multiplexer 0.76, interpolator 0.79 and converter 2.46 ps. The interpolator output's slope at the crossing fell to 0.12 to 0.13 mV/ps under the drawn array's load, about half of what the schematic array gave, and the converter's input-referred noise is 288 uV, close to the old converter's (0.99 ps on about 0.26 mV/ps in the last CI run), of which the preamplifier pairs and their 4.2 kohm loads are most by a hand estimate. A converter that fixes this needs either a lower input noise (more preamplifier current, so more gm in the first pair and a smaller load) or a steeper interpolator output, which the drawn outputs' 0.58 pF prevents.
 
 ## Mismatch at the carry and the eight phases
 
