@@ -59,7 +59,7 @@ C {lab_pin.sym} -200 70 0 0 {name=l16 sel=true lab=TA}
 C {lab_pin.sym} -200 130 0 0 {name=l17 sel=true lab=VSS}
 C {lab_pin.sym} -240 100 0 0 {name=l18 sel=true lab=NG}
 C {lab_pin.sym} -200 100 0 0 {name=l19 sel=true lab=VSS}
-T {3 x MB: 60 uA for each comparator, enough after 10x of preamplifier gain} -180 80 0 0 0.2 0.2 {}
+T {3 x MB: 60 uA for each comparator, enough after the preamplifier gain of about 5} -180 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 80 100 0 0 {name=MTB
 l=2u
 w=2u
@@ -352,7 +352,7 @@ m=1
 }
 C {lab_pin.sym} -1300 -980 0 0 {name=l296 sel=true lab=VDD}
 C {lab_pin.sym} -1300 -920 0 0 {name=l297 sel=true lab=P1P}
-T {rsil 4.2 kohm, 0.5 um wide to keep its own capacitance low: gain of 3} -1280 -970 0 0 0.2 0.2 {}
+T {rsil 4.2 kohm, 0.5 um wide to keep its own capacitance low: gain near 2.5} -1280 -970 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} -1100 -950 0 0 {name=R1N
 w=0.5e-6
 l=300e-6
@@ -467,4 +467,4 @@ C {lab_pin.sym} -900 -620 0 0 {name=l325 sel=true lab=VSS}
 C {lab_pin.sym} -940 -650 0 0 {name=l326 sel=true lab=NG}
 C {lab_pin.sym} -900 -650 0 0 {name=l327 sel=true lab=VSS}
 T {as MT1} -880 -670 0 0 0.2 0.2 {}
-T {The interpolator output is only about 36 mV peak at ss_cold, so two rsil stages give it about ten times the swing before the comparators, whose delay then barely follows its amplitude.} -1300 -550 0 0 0.2 0.2 {}
+T {The interpolator output is only about 36 mV peak at ss_cold, so two rsil stages give it about five times the swing before the comparators, whose delay then barely follows its amplitude.} -1300 -550 0 0 0.2 0.2 {}

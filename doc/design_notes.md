@@ -33,7 +33,7 @@ Each design failure met while building ratiophase, with its cause and the fix. E
 - With the DC-coupled converter the whole circuit's output phase drifted by about 0.25 ps every carrier cycle for tens of nanoseconds, which alone put the settling figure at 0.54 LSB. The tail gate filter (50 kohm, 1 pF, 50 ns) integrated the rectified feedthrough of the comparators' swinging tail drains, and the comparators' delay follows their tail current. The filter became 5.2 kohm and 0.22 pF, about 2 ns.
 
 - With the extracted array the interpolator output at ss_cold is only 36 mV peak differential, with 0.10 mV/ps at its crossing and a common mode of 916 mV (top bench at ss_cold, a scratch copy with the inner nodes saved, schematic cells with the extracted array). The converter then took 1.17 ns, about half a period, and its rising output edge came 1.29 ns and its falling edge 1.10 ns after the input crossing, so the duty read 41.4 to 41.8%. Its delay followed the input amplitude by about 9 ps per percent. In the one update of code 96 the interpolator amplitude was still settling (59, 40 and 37 mV peak on successive cycles), and the held phase of code 96 was read about 100 ps off, which was the 27.5 LSB of the step row. The old comparators have too little gain and bandwidth for so small an input: they behave as linear amplifiers with a pole near the carrier, and the inverter threshold then picks the edge.
-- Two fully differential preamplifier stages now sit ahead of the comparators. Each is an 8/0.13 um NMOS pair with a 100 uA tail and 4.2 kohm rsil loads, 0.5 um wide so that their own capacitance stays near 14 fF. Each stage gives a gain of about 2.3 at ss_cold and puts 130 to 170 ps of constant delay in, which does not depend on amplitude because the stages are linear. The comparators see about ten times the input, so their tails went from 120 to 60 uA and their devices from 8 to 4 um. Every stage stays DC-coupled, so the phase step still leaves no slow offset behind. A converter draws 0.42 mA at tt instead of 0.34 mA, 0.40 mA more for the five instances (level bench, schematic).
+- Two fully differential preamplifier stages now sit ahead of the comparators. Each is an 8/0.13 um NMOS pair with a 100 uA tail and 4.2 kohm rsil loads, 0.5 um wide so that their own capacitance stays near 14 fF. Each stage gives a gain of about 2.3 at ss_cold and puts 130 to 170 ps of constant delay in, which does not depend on amplitude because the stages are linear. The comparators see about five times the input, so their tails went from 120 to 60 uA and their devices from 8 to 4 um. Every stage stays DC-coupled, so the phase step still leaves no slow offset behind. A converter draws 0.42 mA at tt instead of 0.34 mA, 0.40 mA more for the five instances (level bench, schematic).
 - On the interpolator stand-in of the level bench (rsil loads, 0.9 pF a side and 137 fF across, units as sine current sinks, 36 mV peak at ss_cold) the old converter read 40.5% duty and 1.11 ns, and the new one 49.1% and 0.81 ns. Ten percent more amplitude moved the old delay by 106 ps and the new one by 16 ps (scratch copies of the bench at ss_cold, schematic). With 0.15 V and 0.3 V inputs the new converter is slower than the old one (0.61 and 0.57 ns at tt against 0.45 and 0.36 ns), because the preamplifier delay is constant.
 - With the extracted array in the decks and the preamplifiers, the top bench reads (schematic cells, extracted array, commit 66423e7 with the array entry of 6a68aca):
 
