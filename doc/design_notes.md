@@ -37,18 +37,20 @@ Each design failure met while building ratiophase, with its cause and the fix. E
 - On the interpolator stand-in of the level bench (rsil loads, 0.9 pF a side and 137 fF across, units as sine current sinks, 36 mV peak at ss_cold) the old converter read 40.5% duty and 1.11 ns, and the new one 49.1% and 0.81 ns. Ten percent more amplitude moved the old delay by 106 ps and the new one by 16 ps (scratch copies of the bench at ss_cold, schematic). With 0.15 V and 0.3 V inputs the new converter is slower than the old one (0.61 and 0.57 ns at tt against 0.45 and 0.36 ns), because the preamplifier delay is constant.
 - With the extracted array in the decks and the preamplifiers, the top bench reads (schematic cells, extracted array, commit 66423e7 with the array entry of 6a68aca):
 
-  | Row | tt | ss_cold | ss_hot |
-  |---|---|---|---|
-  | 96 to 352 step error | 0.10 LSB | 0.22 LSB | 1.93 LSB |
-  | duty | 50.6 to 50.7% | 49.9 to 50.1% | 49.4 to 49.5% |
-  | start | 41.5 ns | 38.9 ns | 42.3 ns |
-  | drift | 0.018 LSB | 0.008 LSB | 0.015 LSB |
-  | settling | read before the start | read before the start | read before the start |
-  | power, logic included | 15.48 mW | 9.23 mW | 11.50 mW |
+  | Row | tt | ss_cold | ss_hot | ff_cold |
+  |---|---|---|---|---|
+  | 96 to 352 step error | 0.10 LSB | 0.22 LSB | 1.93 LSB | 0.04 LSB |
+  | duty | 50.6 to 50.7% | 49.9 to 50.1% | 49.4 to 49.5% | 51.1% |
+  | start | 41.5 ns | 38.9 ns | 42.3 ns | 36.7 ns |
+  | drift | 0.018 LSB | 0.008 LSB | 0.015 LSB | 0.012 LSB |
+  | settling | read before the start | read before the start | read before the start | 0.065 LSB |
+  | power, logic included | 15.48 mW | 9.23 mW | 11.50 mW | 20.41 mW |
+
+  The power row is judged at tt only. At ff_cold (1.32 V) the whole circuit draws 20.41 mW.
 
   At tt the power rose from 14.84 mW (schematic array and old converter) to 15.48 mW, of which the preamplifiers are about 0.48 mW. The start at tt missed 40 ns by one edge, which lay 0.49 ps from the settled phase against the 0.45 ps (0.1 LSB) allowed. In a scratch copy of the top bench at tt with the inner nodes saved, the converter delay is within 0.3 ps of its settled 651.4 ps from 37 ns on and does not move after 39 ns, while the interpolator's own crossing still moves by 0.5 ps after 39.5 ns, so that edge is set before the converter.
 
-  At ss_hot the update of code 96 holds only three output edges, and the last two still move by 39 ps, so the step row there reads a phase that is still settling. A scratch copy of the top bench at ss_hot with the inner nodes saved splits that movement into 27 ps of the interpolator's own crossing and 12 ps of converter delay, which follows the interpolator amplitude (54.1 and 51.7 mV peak on those two cycles, 50.9 mV settled) by about 2.8 ps per percent. At ss_cold the same edges move by 5 ps. The linearity bench at ss_hot reads 0.39 LSB (at code 62), against 0.62 LSB with the old converter on the extracted array.
+  At ss_hot the update of code 96 holds only three output edges, and the last two still move by 39 ps, so the step row there reads a phase that is still settling. A scratch copy of the top bench at ss_hot with the inner nodes saved splits that movement into 27 ps of the interpolator's own crossing and 12 ps of converter delay, which follows the interpolator amplitude (54.1 and 51.7 mV peak on those two cycles, 50.9 mV settled) by about 2.8 ps per percent. At ss_cold the same edges move by 5 ps. The linearity bench reads 0.39 LSB at ss_hot and 0.24 LSB at ss_cold (both at code 62), against 0.62 and 0.50 LSB with the old converter on the extracted array.
 
 ## Divider
 
