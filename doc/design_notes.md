@@ -50,7 +50,7 @@ Each design failure met while building ratiophase, with its cause and the fix. E
 
   At tt the power rose from 14.84 mW (schematic array and old converter) to 15.48 mW, of which the preamplifiers are about 0.48 mW. The start at tt missed 40 ns by one edge, which lay 0.49 ps from the settled phase against the 0.45 ps (0.1 LSB) allowed. In a scratch copy of the top bench at tt with the inner nodes saved, the converter delay is within 0.3 ps of its settled 651.4 ps from 37 ns on and does not move after 39 ns, while the interpolator's own crossing still moves by 0.5 ps after 39.5 ns, so that edge is set before the converter.
 
-  At ss_hot the update of code 96 holds only three output edges, and the last two still move by 39 ps, so the step row there reads a phase that is still settling. A scratch copy of the top bench at ss_hot with the inner nodes saved splits that movement into 27 ps of the interpolator's own crossing and 12 ps of converter delay, which follows the interpolator amplitude (54.1 and 51.7 mV peak on those two cycles, 50.9 mV settled) by about 2.8 ps per percent. At ss_cold the same edges move by 5 ps. The linearity bench reads 0.39 LSB at ss_hot and 0.24 LSB at ss_cold (both at code 62), against 0.62 and 0.50 LSB with the old converter on the extracted array.
+  At ss_hot the update of code 96 holds only three output edges, and the last two still move by 39 ps, so the step row there reads a phase that is still settling. A scratch copy of the top bench at ss_hot with the inner nodes saved splits that movement into 27 ps of the interpolator's own crossing and 12 ps of converter delay, which follows the interpolator amplitude (54.1 and 51.7 mV peak on those two cycles, 50.9 mV settled) by about 2.8 ps per percent. At ss_cold the same edges move by 5 ps. The linearity bench reads 0.13 LSB at tt, 0.39 LSB at ss_hot, 0.24 LSB at ss_cold (both at code 62) and 0.10 LSB at ff_cold, against 0.17, 0.62 and 0.50 LSB at tt, ss_hot and ss_cold with the old converter on the extracted array.
 
 ## Divider
 
