@@ -259,7 +259,7 @@ The top bench starts the whole circuit from its operating point with the divider
 - The ring's latches were m=2 instances, and copies made with `m` share one mismatch draw, so the ring's offsets were half as many as on silicon. Each place in the ring is now two separate latch instances. The jitter bench holds the clock gates of both instances of A1.
 - The first carry bench switched code 71 to 72 in the middle of one transient and read the crossing 3.8 ns later. It read -1.57 LSB at tt against -0.30 LSB 6 ns later, because the 15 moving tails kick the interpolator's bias node, which then recovers over tens of nanoseconds (the crossing moved -7.7, -0.9, -0.4 and -0.2 ps in the periods after the switch). The bench now starts each code from its own operating point with `alterparam` and `reset`, so both codes see the same start, and reads the third period (-0.087 LSB at tt, schematic). Reading the second period instead gave +0.23 LSB, so the start is not yet over there.
 - The carry bench at ss_cold with ten fixed seeds (schematic, cells of commit 052c1cf) gives a sigma of 0.336 LSB for the step from 71 to 72, so 3 sigma is about 1.0 LSB against the 0.25 LSB that the carry row allows. The spread is about 0.39 ps per moving unit, far above the 1.2% tail sigma (0.05 LSB over 15 units), so the unit pairs' offsets dominate: 2.2 mV per 2.2 x 1.4 um device over a rail slope of about 0.18 mV/ps at ss_cold. Rail slope and pair area must grow together by about four times in effect. This is the first recorded attempt, and the row stays on the pending list.
-- The pair term of the carry step is √30 · σ_pair / (64 · s), because 15 units move and each leaves one pair's offset for another, while every unit carries 1/64 of the output slope. With 2.2 x 1.4 um pairs (σ_pair 3.1 mV) and s = 0.19 mV/ps this is 1.4 ps or 0.32 LSB, and the tails add 0.06 LSB (1.5% over √15). The rail works above its pole (ωRC about 2.5 at ss_cold, with 456 ohm of wcs rsil and about 2 pF on each rail side), so its slope is the multiplexer's gm times the bus amplitude over ωC, and C is mostly the 64 pair gates and the capacitor transistors that stand in for them. Doubling the pair area took the rail slope from 0.188 to 0.120 mV/ps, and halving it raised the slope to 0.261 mV/ps, so at a fixed current the pair area is neutral (σ/s within 10% either way). At a fixed pole and rail common mode the load goes as 1/C and the tail current as C, so larger pairs buy offset only as the square root of the current they cost. Taking the carry term from 0.22 to 0.0833 LSB that way would need about eleven times the pair area and the multiplexer current, some 14 mA for each multiplexer, where this repair may add 1.0 mA at tt in all. Current alone buys little as well: 1.75 mA instead of 1.25 mA in each multiplexer, with the loads shortened to hold the common mode, raised the slope by 5%, because the pairs' gm grows only as the root of the current and the load must fall with it.
+- The pair term of the carry step is √30 · σ_pair / (64 · s), because 15 units move and each leaves one pair's offset for another, while every unit carries 1/64 of the output slope. With 2.2 x 1.4 um pairs (σ_pair 3.1 mV) and s = 0.19 mV/ps this is 1.4 ps or 0.32 LSB, and the tails add 0.06 LSB (1.5% over √15). The rail works above its pole (ωRC about 2.5 at ss_cold, with 456 ohm of wcs rsil and about 2 pF on each rail side), so its slope is the multiplexer's gm times the bus amplitude over ωC, and C is mostly the 64 pair gates and the capacitor transistors that stand in for them. Doubling the pair area took the rail slope from 0.188 to 0.120 mV/ps, and halving it raised the slope to 0.261 mV/ps, so at a fixed current the pair area is neutral (σ/s within 10% either way). At a fixed pole and rail common mode the load goes as 1/C and the tail current as C, so larger pairs buy offset only as the square root of the current they cost. Taking the carry term from 0.22 to 0.0833 LSB that way would need about eleven times the pair area and the multiplexer current, some 14 mA for each multiplexer, where the 18 mW that the repairs may spend at tt leaves about 2.6 mA over the 14.84 mW of the top bench. Current alone buys little as well: 1.75 mA instead of 1.25 mA in each multiplexer, with the loads shortened to hold the common mode, raised the slope by 5%, because the pairs' gm grows only as the root of the current and the load must fall with it.
 - The multiplexer inputs were the larger part of the bus load. Each bus line feeds four inputs (two of them never selected, since multiplexer A takes only even phases), and the 16/0.25 um pairs with their 2/0.95 um select-matched capacitors made up about three quarters of the bus capacitance behind the buffer's 3.9 kohm rppd. The bus swung 98 mV at ss_cold, and doubling the pair width cut it to 56 mV. The pairs are now 16/0.13 um, with the same gm in half the gate area, and the capacitors 1/0.58 um. A scratch deck of the buffers into both multiplexers moves B0 by 0.31, 0.32, -0.39 and -0.03 ps (tt, ss_hot, ss_cold, ff_cold) when multiplexer A goes from input 0 to input 2. The table gives the rail bench (scratch copies at ss_cold with the bench's ideal 20 uA bias, and the bench itself for the last row, schematic) and the carry bench (ss_cold, ten fixed seeds, schematic) for each variant tried.
 
   | Variant | Bus | Rail slope | Rail third harmonic | Carry sigma |
@@ -275,10 +275,12 @@ The top bench starts the whole circuit from its operating point with the divider
   | the same with 1.75 mA tails and 3.08/1.4 um unit pairs | 137.3 mV | 0.244 mV/ps | -32.4 dB | |
   | 16/0.13 um pairs, 1/0.58 um capacitors (commit 555520b) | 139.2 mV | 0.273 mV/ps | -33.0 dB (-29.7 at ff_cold) | 0.190 LSB |
 
-- The carry spread followed the slope much less than the pair term predicts. With 44% more slope the sigma fell only from 0.220 to 0.192 LSB, and samples 7 and 9 read -0.33 to -0.36 LSB and +0.32 to +0.41 LSB on every rail tried, so a large part of the spread does not scale with the slope. The likely part is the rails' own DC offset. The buffer and multiplexer offsets reach the rail with the multiplexer's DC gain, which is √(1 + (ωRC)²), about 2.7 times its gain at the carrier, and each unit that changes rail moves the output by the two rails' offset difference over 64 slopes. On three seeds of the rail bench with the kit's mismatch models (scratch copies at ss_cold) the rail DC offsets were -10.5 to +5.6 mV with the old inputs and -15.4 to +10.6 mV with the 0.13 um pairs, whose own offset is 1.4 times larger, and the rails' crossings 207 to 299 ps and 209 to 339 ps apart. Loads of 200 ohm halved the offsets in millivolts (-8.0 to +5.5 mV, crossings 234 to 322 ps apart) at a quarter less slope, but the carry sigma rose to 0.210 LSB and the third harmonic came within 1.9 dB of its limit at ff_cold, so the loads stayed at 400 ohm.
-- A split of the spread by device class was tried by turning mismatch off (mm_ok=0) in the buffers and multiplexers, or in the units, in scratch copies of the carry deck. The samples then no longer paired with the full runs (seed 5 read +0.40 LSB with the units' mismatch alone against -0.20 LSB in full), apparently because a device without mismatch draws no number and every later device gets another draw. Those runs (four to six seeds each) gave 0.30 LSB for the units alone and 0.19 LSB for the rails alone around a nominal step of -0.074 LSB, which says only that both parts are of the same size. Scaling the unit tails to 88/4.8 um to shrink their mismatch also moved the nominal step, because the tail no longer matches the 1.2 um diode, so it separated nothing. A clean split needs the draws kept in order, for example by scaling each class's mismatch through the area of otherwise unchanged devices.
+- The carry spread followed the slope much less than the pair term predicts. With 44% more slope the sigma fell only from 0.220 to 0.192 LSB, and samples 7 and 9 read -0.33 to -0.36 LSB and +0.32 to +0.41 LSB on every rail tried, so a large part of the spread does not scale with the slope. One candidate is the rails' own DC offset. The buffer and multiplexer offsets reach the rail with the multiplexer's DC gain, which is √(1 + (ωRC)²), about 2.7 times its gain at the carrier, and each unit that changes rail moves the output by the two rails' offset difference over 64 slopes. On three seeds of the rail bench with the kit's mismatch models (scratch copies at ss_cold) the rail DC offsets were -10.5 to +5.6 mV with the old inputs and -15.4 to +10.6 mV with the 0.13 um pairs, whose own offset is 1.4 times larger, and the rails' crossings 207 to 299 ps and 209 to 339 ps apart. Loads of 200 ohm halved the offsets in millivolts (-8.0 to +5.5 mV, crossings 234 to 322 ps apart) at a quarter less slope, but the carry sigma rose to 0.210 LSB, so the rails' offset is not shown to be the missing part. With those loads the third harmonic also came within 1.9 dB of its limit at ff_cold, so the loads stayed at 400 ohm.
+- A split of the spread by device class was tried by turning mismatch off (mm_ok=0) in the buffers and multiplexers, or in the units, in scratch copies of the carry deck. The samples then no longer paired with the full runs (seed 5 read +0.40 LSB with the units' mismatch alone against -0.20 LSB in full), apparently because a device without mismatch draws no number and every later device gets another draw. Those runs (four to six seeds each) gave 0.30 LSB for the units alone and 0.19 LSB for the rails alone around a nominal step of -0.074 LSB, which says only that both parts are of the same size. Scaling the unit tails to 88/4.8 um to shrink their mismatch moved seed 9 from +0.32 to +1.16 LSB, most likely because such a tail no longer matches the 1.2 um diode and the nominal step moved with it, so it separated nothing. A clean split needs the draws kept in order, for example by scaling each class's mismatch through the area of otherwise unchanged devices.
 - At tt the new inputs raise the bus from 124 to 176 mV and the rail slope from 0.224 to 0.337 mV/ps, while the buffers and multiplexers of the rail bench draw 3.96 mA against 4.01 mA (scratch copies of the rail bench, schematic), so no current is added. The interp bench at tt reads a step of 1.35 LSB from code 63 to 64 and an INL of -1.17, -0.89 and -0.06 LSB at codes 16, 32 and 48 (commit 555520b, schematic), against 1.37 LSB and -1.27, -0.76 and +0.22 LSB for a scratch copy of the same deck with the old multiplexer, so the interpolation is no less linear.
-- The carry row stays open at a sigma of 0.190 LSB (carry bench, ss_cold, ten fixed seeds, commit 555520b, schematic). By the analysis above, the pair term alone needs several times the multiplexer current at the same pole, and the rails' DC offset needs either larger buffer and multiplexer pairs, which load the bus again, or a rail whose DC gain is no higher than its gain at the carrier. Neither fits the 1.0 mA left for this repair, and pi_unit and the drawn array are unchanged.
+- The faster bus and rail also lower the jitter estimate. The jitter bench at ss_cold (commit 555520b, schematic) reads 1.31 ps against 1.73 ps in the fresh-clone CI run of commit 85fe6b5, with the buffer term at 0.89 ps (1.07), the multiplexer 0.52 ps (0.70), the interpolator 0.42 ps (0.61) and the converter 0.68 ps (0.99).
+- The phase spacing moved both ways. The phase bench at tt (three fixed seeds, commit 555520b, schematic) reads 23.6, 48.0 and 23.0 ps, against 32.9 ps for the first seed in a scratch copy with the old multiplexer and 32.9 to 39.5 ps in the fresh-clone CI run of commit 85fe6b5, so the worst seed reads 8.5 ps more than the worst one before. Each 16/0.13 um input carries 1.4 times the offset of a 16/0.25 um one, and the steeper bus and rail only partly make up for it. The row was far from its 6.75 ps before as well, and its cure is the same as for the rails' DC offset above.
+- The carry row stays open at a sigma of 0.190 LSB (carry bench, ss_cold, ten fixed seeds, commit 555520b, schematic). By the analysis above, the pair term alone needs several times the multiplexer current at the same pole, and the rails' DC offset needs either larger buffer and multiplexer pairs, which load the bus again, or a rail whose DC gain is no higher than its gain at the carrier. Neither fits the current that the power budget leaves, so pi_unit and the drawn array are unchanged. The ten samples took 687 CPU seconds (757 before).
 - The first phase bench read 13.8 ps of spacing error with no mismatch. Two causes were found on probe runs at tt. A rail is still 65 ps off one period after its select moves and 0.2 ps off after two, so the segments were made three periods long. And the rail of the leading phase reads 16 to 17 ps late against the lagging one whichever multiplexer carries it, while the ring (288.0 ps) and the buffers (287.9 ps) keep their spacing, and the offset is the same with every unit on B as at code 32. The rails pull each other through the interpolator, so the bench prints that offset apart (mux_offset_ps) and takes the spacing error within each multiplexer's four phases (0.87 ps at tt without mismatch).
 - The idle steering switches leak at 125 C. In the sigma bench without mismatch the single unit reads 1.22 to 1.24 times the mean unit at ff and ss with 1.08 V and 125 C, because each of the 63 off switches passes about 0.1 uA into the output that the bench reads. Every unit leaks alike in the IP, so this does not move the DNL, and the sigma row runs its mismatch at tt.
 
