@@ -279,7 +279,7 @@ The top bench starts the whole circuit from its operating point with the divider
 - A split of the spread by device class was tried by turning mismatch off (mm_ok=0) in the buffers and multiplexers, or in the units, in scratch copies of the carry deck. The samples then no longer paired with the full runs (seed 5 read +0.40 LSB with the units' mismatch alone against -0.20 LSB in full), apparently because a device without mismatch draws no number and every later device gets another draw. Those runs (four to six seeds each) gave 0.30 LSB for the units alone and 0.19 LSB for the rails alone around a nominal step of -0.074 LSB, which says only that both parts are of the same size. Scaling the unit tails to 88/4.8 um to shrink their mismatch moved seed 9 from +0.32 to +1.16 LSB, most likely because such a tail no longer matches the 1.2 um diode and the nominal step moved with it, so it separated nothing. A clean split needs the draws kept in order, for example by scaling each class's mismatch through the area of otherwise unchanged devices.
 - At tt the new inputs raise the bus from 124 to 176 mV and the rail slope from 0.224 to 0.337 mV/ps, while the buffers and multiplexers of the rail bench draw 3.96 mA against 4.01 mA (scratch copies of the rail bench, schematic), so no current is added. The interp bench at tt reads a step of 1.35 LSB from code 63 to 64 and an INL of -1.17, -0.89 and -0.06 LSB at codes 16, 32 and 48 (commit 555520b, schematic), against 1.37 LSB and -1.27, -0.76 and +0.22 LSB for a scratch copy of the same deck with the old multiplexer, so the interpolation is no less linear.
 - The faster bus and rail also lower the jitter estimate. The jitter bench at ss_cold (commit 555520b, schematic) reads 1.31 ps against 1.73 ps in the fresh-clone CI run of commit 85fe6b5, with the buffer term at 0.89 ps (1.07), the multiplexer 0.52 ps (0.70), the interpolator 0.42 ps (0.61) and the converter 0.68 ps (0.99).
-- The phase spacing moved both ways. The phase bench at tt (three fixed seeds, commit 555520b, schematic) reads 23.6, 48.0 and 23.0 ps, against 32.9 ps for the first seed in a scratch copy with the old multiplexer and 32.9 to 39.5 ps in the fresh-clone CI run of commit 85fe6b5, so the worst seed reads 8.5 ps more than the worst one before. Each 16/0.13 um input carries 1.4 times the offset of a 16/0.25 um one, and the steeper bus and rail only partly make up for it. The row was far from its 6.75 ps before as well, and its cure is the same as for the rails' DC offset above.
+- The phase spacing moved both ways. The phase bench at tt (three fixed seeds, commit 555520b, schematic) reads 23.6, 48.0 and 23.0 ps, against 32.9, 39.5 and 33.2 ps for a scratch copy of the same deck with the old multiplexer (as in the fresh-clone CI run of commit 85fe6b5), so the row's worst seed reads 8.5 ps more than before. Each 16/0.13 um input carries 1.4 times the offset of a 16/0.25 um one, and the steeper bus and rail only partly make up for it. The row was far from its 6.75 ps before as well, and its cure is the same as for the rails' DC offset above.
 - The carry row stays open at a sigma of 0.190 LSB (carry bench, ss_cold, ten fixed seeds, commit 555520b, schematic). By the analysis above, the pair term alone needs several times the multiplexer current at the same pole, and the rails' DC offset needs either larger buffer and multiplexer pairs, which load the bus again, or a rail whose DC gain is no higher than its gain at the carrier. Neither fits the current that the power budget leaves, so pi_unit and the drawn array are unchanged. The ten samples took 687 CPU seconds (757 before).
 - The first phase bench read 13.8 ps of spacing error with no mismatch. Two causes were found on probe runs at tt. A rail is still 65 ps off one period after its select moves and 0.2 ps off after two, so the segments were made three periods long. And the rail of the leading phase reads 16 to 17 ps late against the lagging one whichever multiplexer carries it, while the ring (288.0 ps) and the buffers (287.9 ps) keep their spacing, and the offset is the same with every unit on B as at code 32. The rails pull each other through the interpolator, so the bench prints that offset apart (mux_offset_ps) and takes the spacing error within each multiplexer's four phases (0.87 ps at tt without mismatch).
 - The idle steering switches leak at 125 C. In the sigma bench without mismatch the single unit reads 1.22 to 1.24 times the mean unit at ff and ss with 1.08 V and 125 C, because each of the 63 off switches passes about 0.1 uA into the output that the bench reads. Every unit leaks alike in the IP, so this does not move the DNL, and the sigma row runs its mismatch at tt.
