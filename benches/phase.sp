@@ -85,18 +85,19 @@ let dp = v(p0) - v(p180)
 * Segment k holds inputs 2k on A and 2k+1 on B. The first lasts eight periods,
 * until the ring's coupling capacitors settle. A rail is still 65 ps off one period
 * after its select moves and 0.2 ps off after two, so each later segment lasts three.
-meas tran ta0 when da=0 rise=last from=16.13n to=18.4n
-meas tran tb0 when db=0 rise=last from=16.13n to=18.4n
-meas tran tp0 when dp=0 rise=last from=16.13n to=18.4n
-meas tran ta1 when da=0 rise=last from=23.04n to=25.32n
-meas tran tb1 when db=0 rise=last from=23.04n to=25.32n
-meas tran tp1 when dp=0 rise=last from=23.04n to=25.32n
-meas tran ta2 when da=0 rise=last from=29.95n to=32.23n
-meas tran tb2 when db=0 rise=last from=29.95n to=32.23n
-meas tran tp2 when dp=0 rise=last from=29.95n to=32.23n
-meas tran ta3 when da=0 rise=last from=36.86n to=39.15n
-meas tran tb3 when db=0 rise=last from=36.86n to=39.15n
-meas tran tp3 when dp=0 rise=last from=36.86n to=39.15n
+* Each window is a little longer than a period, so it always holds a crossing.
+meas tran ta0 when da=0 rise=last from=16.0n to=18.4n
+meas tran tb0 when db=0 rise=last from=16.0n to=18.4n
+meas tran tp0 when dp=0 rise=last from=16.0n to=18.4n
+meas tran ta1 when da=0 rise=last from=22.9n to=25.32n
+meas tran tb1 when db=0 rise=last from=22.9n to=25.32n
+meas tran tp1 when dp=0 rise=last from=22.9n to=25.32n
+meas tran ta2 when da=0 rise=last from=29.8n to=32.23n
+meas tran tb2 when db=0 rise=last from=29.8n to=32.23n
+meas tran tp2 when dp=0 rise=last from=29.8n to=32.23n
+meas tran ta3 when da=0 rise=last from=36.7n to=39.15n
+meas tran tb3 when db=0 rise=last from=36.7n to=39.15n
+meas tran tp3 when dp=0 rise=last from=36.7n to=39.15n
 
 * each input's offset from its ideal place, modulo the period against input 0
 * Each crossing is read against the ring's own P0 in the same segment, so the

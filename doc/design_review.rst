@@ -343,3 +343,109 @@ failing case worked out in numbers.
        per millivolt, printed as its own term of the sum.
      - not done yet; the jitter row holds without it (0.90 ps at ss_hot, jitter bench,
        schematic, commit c65cad4), and 0.24 ps more in quadrature would give about 0.93 ps
+
+The next changes were the level converter's two preamplifier stages, the
+faster phase bus (1.35 kohm second pole and 8/0.26 um buffer pairs), the
+multiplexer inputs at 16/0.13 um, and the decks' array: the schematic with its
+parallel devices merged and the drawn wiring from the extraction lumped between
+its ports, in place of the extracted array. The benches changed too: top holds
+352 through start-up, the DNL deck holds 61 for three updates at a 14 ps step,
+and the jitter bench reads both codes in one transient. They were read with the
+specification, the plan, the list of changes and a few figures, by a reviewer
+who had no part in them. The reviewer ran no simulation and read stored
+waveforms of earlier runs with the project's readout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 34 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 29
+     - The locked rows dnl, dnl_mismatch and unit_sigma name the extracted
+       array, but the decks simulate the schematic with lumped port-to-port
+       wiring. The lumping counts a port's capacitance to a net inside a unit
+       to ground, which flips imbalances that the extraction holds: BN takes
+       44.5 fF more than BP to ground in the lumped netlist, while BP is 25 fF
+       heavier to true ground in the extraction, and OUTN 13 fF more than OUTP
+       against OUTP 17 fF heavier in the extraction. VBN's 69 fF to the tail
+       drains becomes a capacitor to ground.
+     - serious
+     - Run the linearity command and unit_sigma on the extracted array (about 23
+       CPU minutes more at four corners), keep the lumped array for the other
+       decks and name it so, and compare lumped against extracted once at tt.
+     - not done yet: ``pi_array_layout`` in signoff/pending
+   * - 30
+     - With the drawn rail wiring the 180 degree step at ss_hot reads 42.96,
+       8.18 and 1.58 LSB on its three edges, a time constant of about 1.40 ns
+       against 1.09 ns with the 40 fF estimates. Reaching 0.5 LSB on the third
+       edge needs 1.03 ns or less, 27% shorter, not the 5 to 10% first noted.
+     - serious
+     - Less rail wiring in the drawing, or multiplexer loads about 27% lower with
+       about 37% more current (about 1.1 mW at tt), with the rail third harmonic
+       checked at ff_cold, where 1.5 dB is left.
+     - not done yet: row ``settling`` in signoff/pending
+   * - 31
+     - The jitter row, met with the 40 fF estimates, reads 1.43 ps at ss_cold with
+       the drawn wiring, 1.20 ps of it the converter. The bench reads the
+       converter's input slope as 0.246 mV/ps at ss_cold, while the notes give
+       0.10 mV/ps on the extracted array before the faster bus. The slopes are
+       read at 9.6 to 12.2 ns and 16 to 18.6 ns, before the 23.6 ns start, and
+       the single transient was compared with two at tt only.
+     - serious
+     - Save PIP and PIN in one top run at ss_cold and reconcile the slopes, read
+       the jitter slopes after start-up, then raise the converter's input slope
+       or lower its first pair's noise.
+     - not done yet: row ``jitter`` in signoff/pending
+   * - 32
+     - The third hold of code 61 in the DNL deck still moves: its held phase
+       changed by 0.15 LSB (ss_hot) and 0.14 LSB (ss_cold) between the last two
+       holds, and 61 is read at 38.2 ns, before the 40 ns start bound, which
+       carries about 0.025 LSB into the step from 61 to 62.
+     - moderate
+     - A fourth hold of 61 (6.5% more CPU), or a readout that fails a run whose
+       last two holds of 61 differ by more than 0.02 LSB.
+     - not done yet
+   * - 33
+     - Start at ss_hot reads 38.7 ns with a 12 ns plateau of 0.12 to 0.16 LSB before
+       it, and the two edges that end it read 0.085 and 0.083 LSB, within 0.017
+       LSB of the tolerance. The deck runs at reltol 1e-3, which moved DNL steps
+       by about 0.015 LSB, and the reference is one edge of a two-cycle pattern
+       of about 0.02 LSB.
+     - moderate
+     - Find the node behind the plateau, check start once at reltol 1e-4, and take
+       the mean of the last few edges as the reference.
+     - not done yet: row ``start`` at ss_hot
+   * - 34
+     - Multiplexer inputs at 16/0.13 um have 1.39 times the offset of 16/0.25 um,
+       about 17 ps a phase against 12 ps at 4.4 ps per mV, and the lighter bus
+       load lifts the bus's second pole where the rail third harmonic has 1.5 dB
+       left at ff_cold. Scaled to today's rail slope the carry figure still needs
+       1.44 times more slope.
+     - moderate
+     - Keep 0.25 um or go wider, and reach the carry row through the unit pairs,
+       an AC-coupled or fully switching multiplexer.
+     - rows ``phase_spacing``, ``rail_h3`` and ``carry_mismatch``
+   * - 35
+     - The 14 ps DNL step was compared with the fine run at tt only, on the circuit
+       before the preamplifiers and the drawn wiring, while the margin at ss_hot
+       is about 0.1 LSB and the readout's test edge (60 ps) is slower than the
+       output edges at ff_cold.
+     - minor
+     - One recorded comparison of 5 ps at reltol 1e-4 against 14 ps at ss_hot and
+       at ff_cold.
+     - not done yet
+   * - 36
+     - The level bench's interpolator stand-in is a purely differential sine on
+       balanced loads, so level_duty and level_settle cannot show whether the
+       DC-coupled preamplifiers reject the common mode that carries the idle
+       rail, which was the octant-boundary fault.
+     - minor
+     - Add a common-mode ripple at twice the carrier, with its phase stepped, and
+       the drawn output imbalance to the stand-in, and print the delay change per
+       mV of common mode.
+     - not done yet; the DNL deck's step from 63 to 64 shows it on the whole
+       circuit

@@ -112,7 +112,7 @@ Wiring capacitance of the extracted array, from Magic's capacitance-only extract
 
 The rails carry about 20% more wiring than with the unit without dummies (0.47 to 0.52 pF), because the unit is 19% wider and every track with it.
 
-The schematic decks carried estimates of 40 fF on each rail and output and 10 fF on each steering line. These are gone from spice/interpolator.spice, and every deck that includes spice/pi_array.spice simulates the extracted array instead. The rail bench shows what the rail wiring costs: each rail swings 99 to 101 mV at tt on the extracted array against 123 mV on the schematic, with a slope of 0.26 mV/ps against 0.32, while the third harmonic stays at -33.4 dB. On the interp bench at tt the step from code 63 to 64 reads 1.18 LSB on the extracted array against 0.86 LSB on the schematic without wire estimates, the INL at codes 16, 32 and 48 reads -1.60, -1.13 and -0.06 LSB against -1.62, -1.49 and -0.32 LSB, and the output crossing comes 150 ps later. The jitter bench at tt reads 0.93 ps on the extracted array, against the 1.0 ps limit. The steer bench still loads each steering driver with 10 fF of wire. These figures are from the unit without dummies.
+The schematic decks carried estimates of 40 fF on each rail and output and 10 fF on each steering line. These went from spice/interpolator.spice when the extracted array first entered the decks (see the last items of this section for where that stands). The rail bench shows what the rail wiring costs: each rail swings 99 to 101 mV at tt on the extracted array against 123 mV on the schematic, with a slope of 0.26 mV/ps against 0.32, while the third harmonic stays at -33.4 dB. On the interp bench at tt the step from code 63 to 64 reads 1.18 LSB on the extracted array against 0.86 LSB on the schematic without wire estimates, the INL at codes 16, 32 and 48 reads -1.60, -1.13 and -0.06 LSB against -1.62, -1.49 and -0.32 LSB, and the output crossing comes 150 ps later. The jitter bench at tt reads 0.93 ps on the extracted array, against the 1.0 ps limit. The steer bench still loads each steering driver with 10 fF of wire. These figures are from the unit without dummies.
 
 With the overlap dummies drawn (commit 0836e63), the rail bench at tt on the extracted array reads a swing of 92.9 mV on rail A and 96.3 mV on rail B, a slope of 0.246 mV/ps and a third harmonic of -33.5 dB, against 99 to 101 mV, 0.26 mV/ps and -33.4 dB without them. The interp bench at tt reads 0.84 LSB for the step from code 63 to 64, against 1.18 LSB without them, and -1.71, -1.25 and -0.04 LSB of INL at codes 16, 32 and 48. Note that spice/interpolator.spice in that tree still held the 170 fF neutralising capacitors, which the octant-boundary repair later removed, which were sized to cancel the pairs' overlap that the dummies now cancel as well, so this step is not yet that of the dummies alone. A scratch copy of the interp deck at tt without those four capacitors, and with the lumped output diffusion described below taken out, reads a step of 1.44 LSB and an INL of -0.71, +0.10 and +0.69 LSB at codes 16, 32 and 48, so on the drawn array the capacitors still take the step from 1.44 to 0.86 LSB.
 
@@ -144,7 +144,9 @@ The unit without dummies read no violation, 704 devices, 6771 fF of wiring and 0
 - A B row in the same order as the A row put the AP and BP risers, and the AN and BN risers, in the same columns, so their Metal5 trees at the array centre overlapped and LVS found AP shorted to BP and AN to BN. The B row is now drawn in the mirror order.
 - Carrying every rail bus over every output riser of its row made the number of crossings equal, but in Magic's extraction of one unit AP then took 0.054 fF more to OUTN than to OUTP (3.5 fF over the array), because the pair drains couple more to their own gates than the dummies do. Only the three buses in the REACH table are carried on, over one drain each.
 
-- The first fresh-clone CI run with the extracted array in every whole-circuit deck (commit a57aa17, stopped once the top and linearity benches had finished) read the 96 to 352 step 19.1 LSB off at ss_hot and 27.5 LSB off at ss_cold, with duty at 45.7% and 41.4%, while tt (0.11 LSB, 49.3%) and ff_cold (0.03 LSB, 50.5%) held. Linearity read 0.17 LSB at tt, 0.62 at ss_hot and 0.50 at ss_cold. Each extracted output carries 0.58 pF of wiring where the schematic assumed 40 fF, and about 0.17 pF more from the lumped source area that the extraction puts on one dummy per output and the kit's wrapper adds again for every other device of that net, so the interpolator output (350 ohm loads) and the converter behind it are too slow at the slow corners. The level converter was the part that failed (see Level converter). With its preamplifiers the extracted array is back in every whole-circuit deck, and the estimates of the rails, outputs and steering lines are gone from spice/interpolator.spice.
+- The first fresh-clone CI run with the extracted array in every whole-circuit deck (commit a57aa17, stopped once the top and linearity benches had finished) read the 96 to 352 step 19.1 LSB off at ss_hot and 27.5 LSB off at ss_cold, with duty at 45.7% and 41.4%, while tt (0.11 LSB, 49.3%) and ff_cold (0.03 LSB, 50.5%) held. Linearity read 0.17 LSB at tt, 0.62 at ss_hot and 0.50 at ss_cold. Each extracted output carries 0.58 pF of wiring where the schematic assumed 40 fF, and about 0.17 pF more from the lumped source area that the extraction puts on one dummy per output and the kit's wrapper adds again for every other device of that net, so the interpolator output (350 ohm loads) and the converter behind it are too slow at the slow corners. The level converter was the part that failed (see Level converter). With its preamplifiers the top bench held its step and duty rows at every corner on the extracted array.
+- The linearity figures above that name the extracted array were not taken on it. The linearity command builds its deck from benches/dnl.sp and inlined the array's schematic from its include, while its bench listed only pi_unit, so its deck simulated the schematic array (without wire estimates, in the runs after the estimates went). The command now leaves out an included file whose subcircuit signoff's netlist already holds (tests/test_linearity.py), so a bench that lists a drawn cell gets its extraction.
+- A deck on the extracted array costs about 1.85 times the CPU time of the schematic (see CPU), which would take CI to about 220 CPU minutes against 180. So the whole-circuit and block decks now simulate the schematic array with its parallel devices merged and with the drawn wiring from the extraction: build/sim/pi_array.spice holds the 430 port-to-port capacitances of signoff's capacitance-only extraction (a port's capacitance to a net inside a unit counted to ground, 214 fF between inner nets left out), made by `make netlist` with `signoff extract`. The estimates of the rails, outputs and steering lines are gone from spice/interpolator.spice, and the extraction's doubled junction areas (the tool: row extracted_junctions) do not enter. pi_array is not listed with its layout in signoff/ratiophase.toml, so the rows that the specification judges on the extracted array (dnl, dnl_mismatch, unit_sigma) run on this back-annotated schematic, which stays on the pending list.
 
 ## Octant boundary
 
