@@ -341,8 +341,10 @@ failing case worked out in numbers.
      - A .noise run of the bias cell and the VB diode with VB as output,
        integrated from 10 kHz to 1 GHz and multiplied by the measured picoseconds
        per millivolt, printed as its own term of the sum.
-     - not done yet; the jitter row holds without it (0.90 ps at ss_hot, jitter bench,
-       schematic, commit c65cad4), and 0.24 ps more in quadrature would give about 0.93 ps
+     - not done yet: row ``jitter`` in signoff/pending. With the 40 fF estimates the
+       row held without it (0.90 ps at ss_hot, jitter bench, schematic, commit
+       c65cad4), but with the drawn wiring it reads 1.46 ps at ss_hot (local
+       ``signoff run`` of commit 5c758de)
 
 The next changes were the level converter's two preamplifier stages, the
 faster phase bus (1.35 kohm second pole and 8/0.26 um buffer pairs), the
@@ -428,7 +430,10 @@ waveforms of earlier runs with the project's readout.
      - moderate
      - Keep 0.25 um or go wider, and reach the carry row through the unit pairs,
        an AC-coupled or fully switching multiplexer.
-     - rows ``phase_spacing``, ``rail_h3`` and ``carry_mismatch``
+     - done: a local ``signoff run`` of commit 38b736e read rail_h3 at -25.83 dB
+       at ff_cold with the 0.13 um inputs, so they went back to 16/0.25 um
+       (-28.12 dB in the run of commit 5c758de); rows ``phase_spacing``,
+       ``rail_h3`` and ``carry_mismatch``
    * - 35
      - The 14 ps DNL step was compared with the fine run at tt only, on the circuit
        before the preamplifiers and the drawn wiring, while the margin at ss_hot

@@ -330,6 +330,7 @@ The top bench starts the whole circuit from its operating point with the divider
 - At tt the new inputs raise the bus from 124 to 176 mV and the rail slope from 0.224 to 0.337 mV/ps, while the buffers and multiplexers of the rail bench draw 3.96 mA against 4.01 mA (scratch copies of the rail bench, schematic), so no current is added. The interp bench at tt reads a step of 1.35 LSB from code 63 to 64 and an INL of -1.17, -0.89 and -0.06 LSB at codes 16, 32 and 48 (commit 555520b, schematic), against 1.37 LSB and -1.27, -0.76 and +0.22 LSB for a scratch copy of the same deck with the old multiplexer, so the interpolation is no less linear.
 - The faster bus and rail also lower the jitter estimate. The jitter bench at ss_cold (commit 555520b, schematic) reads 1.31 ps against 1.73 ps in the fresh-clone CI run of commit 85fe6b5, with the buffer term at 0.89 ps (1.07), the multiplexer 0.52 ps (0.70), the interpolator 0.42 ps (0.61) and the converter 0.68 ps (0.99).
 - The phase spacing moved both ways. The phase bench at tt (three fixed seeds, commit 555520b, schematic) reads 23.6, 48.0 and 23.0 ps, against 32.9, 39.5 and 33.2 ps for a scratch copy of the same deck with the old multiplexer (as in the fresh-clone CI run of commit 85fe6b5), so the row's worst seed reads 8.5 ps more than before. Each 16/0.13 um input carries 1.4 times the offset of a 16/0.25 um one, and the steeper bus and rail only partly make up for it. The row was far from its 6.75 ps before as well, and its cure is the same as for the rails' DC offset above.
+- The 16/0.13 um inputs did not stay. Merged with the faster phase bus (1.35 kohm second pole) and the drawn array's wiring, a local `signoff run` of commit 38b736e (schematic with drawn wiring) read the rail third harmonic at ff_cold as -25.83 dB against the -26 dB of rail_h3, the carry sigma as 0.311 LSB and the phase bench gave no figure, because its one-period windows missed rail B's crossing. With both bus changes the bus's second pole rose twice, so the rails lost the filtering that shapes them. The inputs are 16/0.25 um again with 2/0.95 um capacitors, and the phase bench's windows are a little longer than a period.
 - The carry row stays open at a sigma of 0.190 LSB (carry bench, ss_cold, ten fixed seeds, commit 555520b, schematic). By the analysis above, the pair term alone needs several times the multiplexer current at the same pole, and the rails' DC offset needs either larger buffer and multiplexer pairs, which load the bus again, or a rail whose DC gain is no higher than its gain at the carrier. Neither fits the current that the power budget leaves, so pi_unit and the drawn array are unchanged. The ten samples took 687 CPU seconds (757 before).
 - The first phase bench read 13.8 ps of spacing error with no mismatch. Two causes were found on probe runs at tt. A rail is still 65 ps off one period after its select moves and 0.2 ps off after two, so the segments were made three periods long. And the rail of the leading phase reads 16 to 17 ps late against the lagging one whichever multiplexer carries it, while the ring (288.0 ps) and the buffers (287.9 ps) keep their spacing, and the offset is the same with every unit on B as at code 32. The rails pull each other through the interpolator, so the bench prints that offset apart (mux_offset_ps) and takes the spacing error within each multiplexer's four phases (0.87 ps at tt without mismatch).
 - The 16.4 ps between the multiplexers is gone. Without mismatch the phase bench reads a mux_offset_ps of -0.4 ps, 0.79 ps within a multiplexer and a spacing error of 0.99 ps at tt (schematic, commit aa86fd9), so the -9.0 to 17.0 ps between the multiplexers over the three seeds is mismatch. The offset was measured on commit d6cf4b2, before commit 4735ad2 replaced the 170 fF neutralising capacitors with overlap dummies. Those capacitors fed each rail into the output of its own polarity, so the output, whose phase lies between the two rails, reached back into both, which is the likely path of the pull.
