@@ -329,8 +329,9 @@ failing case worked out in numbers.
        dummies merged into 48 (``python3 -m ratiophase.netlist``, tests in
        ``tests/test_netlist.py``), run KLU, and the jitter bench runs one
        transient at 10 ps. The DNL deck reads the same steps to four decimals in
-       62% of the CPU time (doc/design_notes.md, CPU). CI's measured CPU minutes
-       in README.md
+       62% of the CPU time (doc/design_notes.md, CPU). The fresh-clone CI run of
+       commit 5400b3c took 185.2 CPU minutes, still over 180: ``ci_time`` in
+       signoff/pending
    * - 28
      - The jitter bench holds the clock-pair gates of ring latch A1 with ideal
        sources, so the noise of the clock-pair bias VB never enters the estimate,

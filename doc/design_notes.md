@@ -209,6 +209,24 @@ A converter several times faster needs a linear gain of ten or more before the f
 - At ss_hot the same bench reads 0.60 LSB, at code 62 (+0.60, the binary carry from 61 to 62) and code 63 (−0.31). Codes 64 to 72 lie within 0.28 LSB.
 - The full sign-off run (README.md) reads 1.82 LSB of DNL at tt and 5.57 LSB at ss_hot, almost all of it at the step from code 63 to 64, where the phase moves back instead of forward. There multiplexer A changes input while it carries no unit, but its rail still reaches the output through the idle unit pairs' overlap capacitance and the 170 fF neutralising capacitors, which were tuned at tt on static codes and do not track over corners. The overlap dummies and select-matched multiplexer inputs under Octant boundary were the repair.
 
+## Whole circuit with the drawn wiring
+
+The decks now carry the drawn array's wiring between its ports (see Drawn unit array and CPU). A local `signoff run` of commit 5c758de (schematic with the drawn wiring, 21 minutes of wall time and 148 CPU minutes on 8 cores) read:
+
+| Row | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| dnl | 0.334 LSB | 0.963 LSB | 0.622 LSB | 0.212 LSB |
+| settling | 0.594 LSB | 1.579 LSB | 0.035 LSB | 0.071 LSB |
+| start | 27.5 ns | 38.7 ns | 23.6 ns | 17.0 ns |
+| jitter | 0.794 ps | 1.461 ps | 1.430 ps | 0.568 ps |
+| step error | 0.157 LSB | 0.672 LSB | 0.011 LSB | 0.017 LSB |
+| rail third harmonic | -31.0 dB | -31.6 dB | -30.9 dB | -28.1 dB |
+
+- The worst DNL at ss_hot is the thermometer carry from 71 to 72 (+0.96 LSB), which read +0.26 LSB with the 40 fF estimates. At tt and ss_cold the steps alternate: +0.10 to +0.43 LSB where the single-unit group turns on and -0.14 to -0.37 LSB where it turns off, which looks like a slow or heavy steering line of that group. It is not explained yet.
+- The settling at ss_hot and tt is the rails' own response to the 180 degree step (see Bias settling), slower with 0.50 to 0.57 pF of wiring on each rail.
+- At ss_hot the jitter's converter term is 1.20 ps of 1.46 ps. The outputs' 0.53 to 0.55 pF lower the interpolator output's slope at the converter.
+- The same run with 16/0.13 um multiplexer inputs (commit 38b736e) read the rail third harmonic at -25.83 dB at ff_cold (see Mismatch at the carry and the eight phases), and its phase bench gave no figure, because the rail B crossing fell in the 30 ps that each one-period window missed.
+
 ## Bias settling
 
 The top bench starts the whole circuit from its operating point with the divider held in a defined state, so every bias node takes a kick when the clock and the rails start. The output phase is read against the input clock, so any delay that drifts in any stage shows as phase drift. The bench holds code 352 from the first update, steps through 96 and back, and reads the start-up time on the edges of code 352 against the run's last edge (tests in tests/test_phase.py).
@@ -417,6 +435,8 @@ With the 800 mV clock the divider draws 1.8 mW more, and the start lands within 
 - The 64 units hold 512 devices whose four nets are the same in every unit of a steering group or of the whole array: the capacitor devices on D and DB, and the overlap dummies on the outputs. `make netlist` writes build/sim/pi_array.spice, where `python3 -m ratiophase.netlist` flattens the units and merges each such set into one device with its m summed, 496 devices in place of 960. Each unit's tail, switches and pairs keep their own instances and mismatch draws. A merged device takes one mismatch draw for its whole set, which only matters for devices that conduct, and these are either off or act as gate capacitors. The DNL deck reads the same steps to four decimals, and when pi_array is listed with its layout, signoff puts the extracted array in its place.
 - The jitter bench spent 95% of its time in its two transients (code 0 and code 32, each 12.2 ns at 4 ps, 686 and 363 s of wall time in a scratch run of commit aa86fd9 at tt), and each noise run took 5 to 8 s. The steering now moves to code 32 at 12.25 ns in one transient of 18.6 ns, read from 16 ns, and the step is 10 ps. At tt the single transient at 4 ps read 1.013 ps against 1.016 ps (345 CPU s), and a 10 ps step in the old deck read every stage term within 0.3% of the 4 ps step.
 - The top bench now holds code 352 for four updates before the step (design review case 22), 89 ns in place of 62, and the DNL deck holds code 61 for three updates (case 23), 142 ns in place of 136, where the tail after the last window was cut. The octant walk ends after its last window, 170 ns in place of 180.
+
+- The fresh-clone CI run of commit 5400b3c took 26.8 minutes of wall time and 185.2 CPU minutes on 8 cores, still over 180. By the run folders' times the linearity deck took 10.2 CPU minutes a corner, top 9.2, the jitter bench 7.2, a dnl seed 9.3, the octant walk 16.5 and a phase seed 2.9. A local `signoff run` of the same circuits (commit 5c758de) took 148 CPU minutes for the ratiophase configuration alone. The octant walk, the jitter, phase and carry benches at a 14 ps step, each compared once with the finer setting, would give back about 10 minutes. The top bench, whose start figure at ss_hot lies within 0.02 LSB of its tolerance, should be compared at ss_hot before its step is touched.
 
 ## Testbenches
 
