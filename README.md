@@ -37,7 +37,7 @@ Every figure below comes from one fresh-clone `.ci/run` of commit 5400b3c on 202
 | power, logic included | 20 mW | 15.59 mW (the controller's share an OpenSTA estimate) | tt | schematic, drawn wiring | met |
 | dnl, codes 61 to 72 | 0.5 LSB | 0.963 LSB (0.334 at tt, 0.622 at ss_cold, 0.212 at ff_cold) | ss_hot | schematic, drawn wiring | open |
 | dnl_mismatch, three seeds | 0.5 LSB | 0.344 to 0.597 LSB | tt | schematic, drawn wiring | open |
-| unit_sigma, 30 seeds | 4% | 1.25% | tt | schematic | met |
+| unit_sigma, 30 seeds | 4% | 1.25% | tt | schematic, drawn wiring | met |
 | unit_sigma on the drawn array, 30 seeds | 4% | 1.01% | tt | extracted array | met |
 | jitter, estimate from .noise | 1.0 ps | 1.46 ps (0.79 at tt, 1.43 at ss_cold, 0.57 at ff_cold) | ss_hot | schematic, drawn wiring | open |
 | carry_mismatch, sigma of the step from 71 to 72, ten seeds | 0.0833 LSB (3 sigma 0.25) | 0.338 LSB | ss_cold | schematic, drawn wiring | open |
@@ -50,7 +50,7 @@ Every figure below comes from one fresh-clone `.ci/run` of commit 5400b3c on 202
 
 The project's own rows on block benches all hold at every corner: rail third harmonic -28.1 dB at ff_cold (at most -26), divider phase spacing, order and swing, level converter duty and step settling (the level bench now includes a stand-in of the drawn interpolator output), bias output compliance and forced start. The drawn array's configuration (signoff/pi_array.toml) ends in SIGNOFF PASS: no DRC violation in the kit's deck and 960 devices matched in LVS. All three planted faults are caught (odd-octant reflection dropped by the logic bench, a minimum-length unit tail by unit_sigma, a crossed steering pair in the layout by LVS).
 
-The drawn wiring is what keeps several rows open. Each rail carries 0.50 to 0.57 pF and each output 0.53 to 0.55 pF between its ports, against the 40 fF that the schematic once assumed. With the estimates, DNL read 0.263 LSB at ss_hot, settling 0.72 LSB and jitter 0.90 ps. The rails' pole now sets the settling of a 180 degree step, and the outputs' load lowers the converter's input slope. The decks do not simulate the extracted array itself, because it costs 1.85 times the CPU time and CI would not fit in 180 CPU minutes (the pending item pi_array_layout). doc/design_notes.md and doc/design_review.rst keep each of these with its cause.
+The drawn wiring is what keeps several rows open. Each rail carries 0.50 to 0.57 pF and each output 0.53 to 0.55 pF between its ports, against the 40 fF that the schematic once assumed. With the estimates, DNL read 0.263 LSB and settling 0.72 LSB at ss_hot (linearity and top benches, commit 6491fc0), and jitter 0.90 ps at ss_hot (jitter bench, commit c65cad4). The rails' pole now sets the settling of a 180 degree step, and the outputs' load lowers the converter's input slope. The decks do not simulate the extracted array itself, because it costs 1.85 times the CPU time and CI would not fit in 180 CPU minutes (the pending item pi_array_layout). doc/design_notes.md and doc/design_review.rst keep each of these with its cause.
 
 ### Run times
 
