@@ -443,7 +443,8 @@ waveforms of earlier runs with the project's readout.
      - minor
      - One recorded comparison of 5 ps at reltol 1e-4 against 14 ps at ss_hot and
        at ff_cold.
-     - not done yet
+     - at ss_hot: every step within 0.0050 LSB (scratch copy of the CI run's deck
+       of commit 5400b3c, doc/design_notes.md, CPU); ff_cold not done yet
    * - 36
      - The level bench's interpolator stand-in is a purely differential sine on
        balanced loads, so level_duty and level_settle cannot show whether the

@@ -437,6 +437,8 @@ With the 800 mV clock the divider draws 1.8 mW more, and the start lands within 
 - The top bench now holds code 352 for four updates before the step (design review case 22), 89 ns in place of 62, and the DNL deck holds code 61 for three updates (case 23), 142 ns in place of 136, where the tail after the last window was cut. The octant walk ends after its last window, 170 ns in place of 180.
 
 - The fresh-clone CI run of commit 5400b3c took 26.8 minutes of wall time and 185.2 CPU minutes on 8 cores, still over 180. By the run folders' times the linearity deck took 10.2 CPU minutes a corner, top 9.2, the jitter bench 7.2, a dnl seed 9.3, the octant walk 16.5 and a phase seed 2.9. A local `signoff run` of the same circuits (commit 5c758de) took 148 CPU minutes for the ratiophase configuration alone. The octant walk, the jitter, phase and carry benches at a 14 ps step, each compared once with the finer setting, would give back about 10 minutes. The top bench, whose start figure at ss_hot lies within 0.02 LSB of its tolerance, should be compared at ss_hot before its step is touched.
+- Scratch copies of the CI run's decks of commit 5400b3c, one thread each, compared a 14 ps step with the 10 ps of CI. The jitter bench at ss_hot read 1.4630 ps against 1.4612 ps (converter term 1.1965 against 1.1960 ps), so it can take 14 ps. The octant walk at tt moved no code's error by more than 0.057 LSB (worst 1.45 against 1.51 LSB), which its 4 LSB row can take. The top bench at ss_hot kept its start (38.684 ns) and drift, but its step error moved from 0.672 to 0.558 LSB and its settling figure from 1.579 to 1.398 LSB, so the top bench stays at 10 ps. The CPU seconds of these copies (976 s for the walk, 476 s for top and 525 s for jitter) ran beside other simulations and do not show the saving.
+- A scratch copy of the CI run's DNL deck at ss_hot (commit 5400b3c, schematic with the drawn wiring) at 5 ps and reltol 1e-4 read every step within 0.0050 LSB of the 14 ps deck (the carry +0.9599 against +0.9626 LSB), in 1335 CPU seconds. ff_cold, with the fastest output edges, is not compared yet.
 
 ## Testbenches
 
