@@ -151,18 +151,7 @@ def value_of(word):
 
 def wiring(text, top, ports, ground="VSS"):
     """Capacitors of an extracted top summed over pairs of its ports, and the inner part left out."""
-    subcircuits = {}
-    current = None
-    for line in logical_lines(text):
-        words = line.split()
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            current = words[1]
-            subcircuits[current] = (words[2:], [])
-        elif keyword == ".ends":
-            current = None
-        elif current is not None:
-            subcircuits[current][1].append(words)
+    subcircuits = read_subcircuits(text)
     if top not in subcircuits:
         raise NetlistError(f"no subcircuit {top} in the extraction")
     drawn_ports, body = subcircuits[top]
@@ -170,7 +159,8 @@ def wiring(text, top, ports, ground="VSS"):
         raise NetlistError(f"the extraction's ports differ from the schematic's: {drawn_ports}")
     known = set(ports)
     pairs, inner = {}, 0.0
-    for words in body:
+    for line in body:
+        words = line.split()
         if not words[0].lower().startswith("c"):
             continue
         if len(words) < 4:

@@ -60,15 +60,14 @@ def window_edges(edges, window):
     return inside
 
 
-def held_offsets(record, windows, grid_start_ps):
-    """Offset from the ideal grid of the first and the last crossing of each window."""
-    edges = phase.crossings(record["time"], record["outp"] - record["outn"])
-    first, last = [], []
-    for window in windows:
-        inside = window_edges(edges, window)
-        first.append(phase.grid_offset(inside[0], grid_start_ps))
-        last.append(phase.grid_offset(inside[-1], grid_start_ps))
-    return first, last
+def output_edges(record):
+    """Rising crossings of OUTP - OUTN."""
+    return phase.crossings(record["time"], record["outp"] - record["outn"])
+
+
+def held_offsets(edges, windows, grid_start_ps):
+    """Offset from the ideal grid of the last crossing of each window, the code's held phase."""
+    return [phase.grid_offset(window_edges(edges, window)[-1], grid_start_ps) for window in windows]
 
 
 def top_figures(record, vdd, grid_start_ps):
@@ -90,8 +89,8 @@ def top_figures(record, vdd, grid_start_ps):
     if codes[step:] != [352] * (len(codes) - step) or len(codes) - step < 3:
         raise phase.WaveformError("code 352 is not held for three windows after the step")
 
-    edges = phase.crossings(record["time"], record["outp"] - record["outn"])
-    held = [phase.grid_offset(window_edges(edges, window)[-1], grid_start_ps) for window in windows]
+    edges = output_edges(record)
+    held = held_offsets(edges, windows, grid_start_ps)
     before, settled = held[step - 1], held[-1]
     measured = phase.relative_phases([96, 352], [before, settled])[1]
     figures = {"step_error_lsb": abs(measured - 256),
@@ -134,7 +133,7 @@ def walk_figures(record, vdd, grid_start_ps):
     """Largest phase error over a walk of codes, relative to its first code."""
     windows = code_windows(record, vdd)
     codes = [code for code, _, _ in windows]
-    _, held = held_offsets(record, windows, grid_start_ps)
+    held = held_offsets(output_edges(record), windows, grid_start_ps)
     phases = phase.relative_phases(codes, held)
     errors = phase.phase_errors(codes, phases)
     return {"phase_error_lsb": phase.worst(errors), "codes": codes, "errors": errors}
@@ -144,7 +143,7 @@ def dnl_figures(record, vdd, grid_start_ps, first=61, last=72):
     """DNL over a run of unit code steps."""
     windows = code_windows(record, vdd)
     codes = [code for code, _, _ in windows]
-    _, held = held_offsets(record, windows, grid_start_ps)
+    held = held_offsets(output_edges(record), windows, grid_start_ps)
     wanted = list(range(first, last + 1))
     starts = [index for index in range(len(codes))
               if codes[index:index + len(wanted)] == wanted]
