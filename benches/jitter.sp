@@ -8,9 +8,6 @@ ratiophase jitter: estimate from .noise at each stage's crossing, slopes from a 
 .include build/sim/pi_array.spice
 .include spice/interpolator.spice
 
-* KLU breaks .noise
-.option sparse
-
 .param ckhigh={vdd-0.05} cklow={vdd-0.45}
 
 vdd vdd 0 {vdd}
@@ -19,6 +16,9 @@ vtrim1 trim1 0 {vdd}
 vtrim0 trim0 0 0
 
 * slope chain: stage-3 ring to the output converter
+* The command runs this part and the noise copies as two decks, so neither
+* carries the other's devices.
+.option klu
 
 * 868 MHz I and Q, 100 ohm per side, 50 ps edges
 vip ips 0 pulse({cklow} {ckhigh} 0.2n 50p 50p 526p 1152p)
@@ -80,6 +80,8 @@ xtlcd3 vdd 0 p135 p315 dummy3p dummy3n tib_lcd3 level_conv
 .ic v(pip)={vdd-0.35} v(pin)={vdd-0.35}
 
 * noise copies, each held at its crossing and loaded by its real next stage
+* KLU breaks .noise
+.option sparse
 * The DC levels below are starting values. The control block sets them from
 * the transient before each noise run.
 
@@ -181,8 +183,9 @@ let tstop32 = 18.6n
 let half = 5p
 
 * one transient, code 0 and then code 32
-* A 10 ps step reads every stage term within 0.3% of a 4 ps step at tt.
-tran 10p 18.6n
+* A 14 ps step read the sum within 0.2% of a 10 ps step at ss_hot, and 10 ps
+* read every stage term within 0.3% of a 4 ps step at tt.
+tran 14p 18.6n
 let dlat = v(p0) - v(p180)
 let dbuf = v(b0) - v(b180)
 let dra = v(rap) - v(ran)

@@ -382,7 +382,10 @@ def main():
                 drawing.via(top, 2, x, y)
 
     # trunks at the sides: steering pairs and bias on the left, outputs on the right
-    left = ["VBN"] + [f"{kind}{group}" for group in range(GROUPS) for kind in ("D", "DB")]
+    # VBN runs between D0 and DB0, which move in opposite directions, so their kicks into
+    # the unit bias cancel. Beside D0 alone it took 30 fF from D0 and 0.3 fF from DB0, and
+    # every step of the single unit then moved all 64 tail currents.
+    left = ["D0", "VBN", "DB0"] + [f"{kind}{group}" for group in range(1, GROUPS) for kind in ("D", "DB")]
     trunk_x = {net: -2.0 - PITCH * 1.2 * index for index, net in enumerate(reversed(left))}
     trunk_x.update({"OUTN": width + 2.0, "OUTP": width + 2.0 + PITCH * 1.2})
     reach = {}

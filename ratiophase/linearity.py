@@ -44,12 +44,12 @@ def defined_subcircuits(lines):
     return {match.group(1).lower() for match in map(SUBCKT.match, lines) if match}
 
 
-def build_deck(header, netlist, root=ROOT):
-    """The DNL deck with signoff's models and cells, and the project cells it lacks."""
+def build_deck(header, netlist, root=ROOT, deck=DECK):
+    """A deck, the DNL deck unless named, with signoff's models and cells, and the project cells it lacks."""
     with open(netlist) as handle:
         cells = handle.readlines()
     have = defined_subcircuits(cells)
-    body = expand(DECK, root, have)
+    body = expand(deck, root, have)
     title, body = body[0], body[1:]
     extra = []
     for path in sorted(glob.glob(os.path.join(root, "build", "xschem", "*.spice"))):

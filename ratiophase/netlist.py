@@ -8,9 +8,12 @@ each unit's tail, switches and pairs alone, because their inner nodes are
 the unit's own.
 
 The wiring capacitance of the drawn array is taken from its extraction and
-summed over each pair of the array's ports. A capacitance from a port to a
-net inside a unit is counted to ground, and one between two inner nets is
-left out.
+summed over each pair of nets. The inner nets of each drawn unit (the tail
+drain and the two switch sources) are matched to those of a schematic unit
+of the same steering group, found through the tail's gate on VBN and the
+switches' gates on D and DB. The units of one group have the same nets, so
+the order within a group does not matter. A capacitance to an inner net
+that no unit explains is counted to ground and reported.
 """
 
 import argparse
@@ -149,8 +152,59 @@ def value_of(word):
     return float(match.group(1)) * scale
 
 
-def wiring(text, top, ports, ground="VSS"):
-    """Capacitors of an extracted top summed over pairs of its ports, and the inner part left out."""
+def unit_nets(devices, ports, bias="VBN"):
+    """{tail drain: (group, switch source on DB, switch source on D)} of every unit."""
+    known = set(ports)
+    tails = set()
+    for name, nodes, cell, _ in devices:
+        if cell in MOS_MODELS and nodes[1] == bias:
+            inner = [node for node in (nodes[0], nodes[2]) if node not in known]
+            if len(inner) == 1:
+                tails.add(inner[0])
+    units = {tail: {} for tail in tails}
+    for name, nodes, cell, _ in devices:
+        if cell not in MOS_MODELS or nodes[1] not in known or nodes[1] == bias:
+            continue
+        match = re.fullmatch(r"(DB|D)(\d+)", nodes[1])
+        ends = {nodes[0], nodes[2]}
+        if not match or ends & known:
+            continue
+        tail = ends & tails
+        if len(tail) != 1:
+            continue
+        tail = tail.pop()
+        side, group = match.group(1), match.group(2)
+        other = (ends - {tail}).pop()
+        if side in units[tail] or units[tail].setdefault("group", group) != group:
+            raise NetlistError(f"unit of tail {tail} has a second switch on {nodes[1]}")
+        units[tail][side] = other
+    result = {}
+    for tail, found in units.items():
+        if set(found) != {"group", "D", "DB"}:
+            raise NetlistError(f"unit of tail {tail} lacks a switch on D or DB")
+        result[tail] = (found["group"], found["DB"], found["D"])
+    return result
+
+
+def inner_map(drawn, schematic):
+    """Inner nets of the drawn units renamed to those of the schematic's units, group by group."""
+    groups = {}
+    for which, units in (("drawn", drawn), ("schematic", schematic)):
+        for tail in sorted(units):
+            group, on_db, on_d = units[tail]
+            groups.setdefault(group, {"drawn": [], "schematic": []})[which].append((tail, on_db, on_d))
+    renamed = {}
+    for group, sides in sorted(groups.items()):
+        if len(sides["drawn"]) != len(sides["schematic"]):
+            raise NetlistError(f"group {group} has {len(sides['drawn'])} drawn units "
+                               f"and {len(sides['schematic'])} in the schematic")
+        for drawn_unit, schematic_unit in zip(sides["drawn"], sides["schematic"]):
+            renamed.update(zip(drawn_unit, schematic_unit))
+    return renamed
+
+
+def wiring(text, top, ports, schematic_devices=(), ground="VSS"):
+    """Capacitors of an extracted top summed over pairs of nets, and the part counted to ground."""
     subcircuits = read_subcircuits(text)
     if top not in subcircuits:
         raise NetlistError(f"no subcircuit {top} in the extraction")
@@ -158,28 +212,34 @@ def wiring(text, top, ports, ground="VSS"):
     if sorted(drawn_ports) != sorted(ports):
         raise NetlistError(f"the extraction's ports differ from the schematic's: {drawn_ports}")
     known = set(ports)
-    pairs, inner = {}, 0.0
+    drawn_devices = [split_instance(line) for line in body if line[0].lower() == "x"]
+    renamed = {}
+    if schematic_devices:
+        renamed = inner_map(unit_nets(drawn_devices, ports), unit_nets(schematic_devices, ports))
+    pairs, unexplained = {}, 0.0
     for line in body:
         words = line.split()
         if not words[0].lower().startswith("c"):
             continue
         if len(words) < 4:
             raise NetlistError(f"garbled capacitor: {' '.join(words)}")
-        first, second, farads = words[1], words[2], value_of(words[3])
-        if first not in known and second not in known:
-            inner += farads
+        ends, farads = [], value_of(words[3])
+        for net in words[1:3]:
+            if net in known:
+                ends.append(net)
+            elif net in renamed:
+                ends.append(renamed[net])
+            else:
+                ends.append(ground)
+        if ground in ends and not set(words[1:3]) & {ground}:
+            unexplained += farads
+        if ends[0] == ends[1]:
             continue
-        if first not in known:
-            first = ground
-        if second not in known:
-            second = ground
-        if first == second:
-            continue
-        key = tuple(sorted((first, second)))
+        key = tuple(sorted(ends))
         pairs[key] = pairs.get(key, 0.0) + farads
     if not pairs:
         raise NetlistError("the extraction holds no wiring capacitance")
-    return sorted(pairs.items()), inner
+    return sorted(pairs.items()), unexplained
 
 
 def write(top, ports, merged, source, wires=(), inner=0.0, drawn=None):
@@ -191,7 +251,7 @@ def write(top, ports, merged, source, wires=(), inner=0.0, drawn=None):
         multiplier = f"m={count:g}" if count != int(count) else f"m={int(count)}"
         lines.append(" ".join([name, *nodes, cell, *sizes, multiplier]))
     if wires:
-        lines.append(f"* drawn wiring, {len(wires)} port pairs; {inner * 1e15:.1f} fF between inner nets left out")
+        lines.append(f"* drawn wiring, {len(wires)} pairs of nets; {inner * 1e15:.1f} fF to nets that no unit explains counted to ground")
         for (first, second), farads in wires:
             lines.append(f"cw_{first}_{second} {first} {second} {farads:.6g}")
     lines.append(".ends")
@@ -208,12 +268,13 @@ def main(argv=None):
     try:
         with open(options.source) as handle:
             subcircuits = read_subcircuits(handle.read())
-        merged = merge(flatten(subcircuits, options.top))
+        devices = flatten(subcircuits, options.top)
+        merged = merge(devices)
         ports = subcircuits[options.top][0]
         wires, inner = (), 0.0
         if options.wiring:
             with open(options.wiring) as handle:
-                wires, inner = wiring(handle.read(), options.top, ports)
+                wires, inner = wiring(handle.read(), options.top, ports, devices)
         text = write(options.top, ports, merged, options.source, wires, inner, options.wiring)
     except (OSError, NetlistError) as error:
         print(f"netlist: {error}", file=sys.stderr)

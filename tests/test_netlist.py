@@ -121,11 +121,11 @@ C5 D0 D1 0.5f
 def test_wiring_sums_each_pair_of_ports():
     wires, inner = netlist.wiring(EXTRACTED, "array", ["VSS", "AP", "OUT", "D0", "D1"])
     wires = dict(wires)
-    # both orders of one pair add up, and a port's capacitance to an inner net goes to ground
+    # both orders of one pair add up, and without a schematic every inner net goes to ground
     assert wires[("AP", "OUT")] == pytest.approx(3e-15)
     assert wires[("AP", "VSS")] == pytest.approx(14e-15)
     assert wires[("D0", "D1")] == pytest.approx(0.5e-15)
-    assert inner == pytest.approx(7e-15)
+    assert inner == pytest.approx(11e-15)
 
 
 def test_wiring_is_written_into_the_array():
@@ -149,3 +149,78 @@ def test_garbled_or_mismatched_extraction_fails(text, ports):
 @pytest.mark.parametrize("word, value", [("1.5f", 1.5e-15), ("2e-13", 2e-13), ("3meg", 3e6), ("4p", 4e-12)])
 def test_spice_numbers_keep_their_scale(word, value):
     assert netlist.value_of(word) == pytest.approx(value)
+
+
+UNITS = """
+.subckt array VSS VBN AP OUT D0 DB0 D1 DB1
+xu0 VSS VBN AP OUT D0 DB0 unit
+xu1 VSS VBN AP OUT D0 DB0 unit
+xu2 VSS VBN AP OUT D1 DB1 unit
+.ends
+
+.subckt unit VSS VBN AP OUT D DB
+XMT T VBN VSS VSS sg13_lv_nmos w=22u l=1.2u ng=1 m=1
+XMSA SA DB T VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XMSB SB D T VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XMA OUT AP SA VSS sg13_lv_nmos w=2.2u l=1.4u ng=1 m=1
+.ends
+"""
+
+# drawn in another order, with the group of one first and its nets named by place
+DRAWN_UNITS = """
+.subckt array VSS VBN AP OUT D0 DB0 D1 DB1
+X0 net_t9 VBN VSS VSS sg13_lv_nmos w=22u l=1.2u
+X1 net_a9 DB1 net_t9 VSS sg13_lv_nmos w=1u l=0.13u
+X2 net_t9 D1 net_b9 VSS sg13_lv_nmos w=1u l=0.13u
+X3 VSS VBN net_t1 VSS sg13_lv_nmos w=22u l=1.2u
+X4 net_a1 DB0 net_t1 VSS sg13_lv_nmos w=1u l=0.13u
+X5 net_b1 D0 net_t1 VSS sg13_lv_nmos w=1u l=0.13u
+X6 net_t2 VBN VSS VSS sg13_lv_nmos w=22u l=1.2u
+X7 net_a2 DB0 net_t2 VSS sg13_lv_nmos w=1u l=0.13u
+X8 net_b2 D0 net_t2 VSS sg13_lv_nmos w=1u l=0.13u
+C0 OUT net_a9 3f
+C1 AP net_b1 2f
+C2 net_a1 net_t1 1f
+C3 OUT net_a2 5f
+C4 AP OUT 7f
+.ends
+"""
+
+PORTS = ["VSS", "VBN", "AP", "OUT", "D0", "DB0", "D1", "DB1"]
+
+
+def schematic_units():
+    return netlist.flatten(netlist.read_subcircuits(UNITS), "array")
+
+
+def test_units_are_found_by_tail_and_switches():
+    units = netlist.unit_nets(schematic_units(), PORTS)
+    assert units == {"xu0_T": ("0", "xu0_SA", "xu0_SB"), "xu1_T": ("0", "xu1_SA", "xu1_SB"),
+                     "xu2_T": ("1", "xu2_SA", "xu2_SB")}
+
+
+def test_inner_wiring_lands_on_a_unit_of_the_same_group():
+    wires, unexplained = netlist.wiring(DRAWN_UNITS, "array", PORTS, schematic_units())
+    wires = dict(wires)
+    # the only unit of group 1 takes the 3 fF on its DB side, not one of group 0
+    assert wires[("OUT", "xu2_SA")] == pytest.approx(3e-15)
+    # group 0 in sorted order of the drawn tails: net_t1 is xu0, net_t2 is xu1
+    assert wires[("AP", "xu0_SB")] == pytest.approx(2e-15)
+    assert wires[("xu0_SA", "xu0_T")] == pytest.approx(1e-15)
+    assert wires[("OUT", "xu1_SA")] == pytest.approx(5e-15)
+    assert wires[("AP", "OUT")] == pytest.approx(7e-15)
+    assert unexplained == 0.0
+
+
+def test_inner_wiring_keeps_every_femtofarad():
+    wires, _ = netlist.wiring(DRAWN_UNITS, "array", PORTS, schematic_units())
+    assert sum(farads for _, farads in wires) == pytest.approx(18e-15)
+
+
+@pytest.mark.parametrize("change", [
+    ("X8 net_b2 D0 net_t2", "X8 net_b2 D1 net_t2"),
+    ("X2 net_t9 D1 net_b9 VSS", "X2 net_t9 D1 VSS VSS"),
+])
+def test_a_unit_that_does_not_match_fails(change):
+    with pytest.raises(netlist.NetlistError):
+        netlist.wiring(DRAWN_UNITS.replace(*change), "array", PORTS, schematic_units())
