@@ -5,6 +5,8 @@ V {}
 S {}
 E {}
 T {Steering driver, D and DB overlap high} -200 -640 0 0 0.3 0.3 {}
+T {12 um outputs drive a group's drawn D or DB line, about 0.5 pF, so the lines cross within 1 ns at ss_hot.
+At 2 um they took 6 ns at tt, longer than the code is held before it is read.} -200 -600 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -180 -560 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -180 -530 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -180 -500 0 0 {name=p3 lab=IN}
