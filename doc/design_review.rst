@@ -380,7 +380,12 @@ waveforms of earlier runs with the project's readout.
      - Run the linearity command and unit_sigma on the extracted array (about 23
        CPU minutes more at four corners), keep the lumped array for the other
        decks and name it so, and compare lumped against extracted once at tt.
-     - not done yet: ``pi_array_layout`` in signoff/pending
+     - done in part: the simulation netlist now gives each inner net of a drawn
+       unit to a schematic unit of its group (tests/test_netlist.py), and on the
+       linearity bench it read every DNL step within 0.035 LSB of the extracted
+       array at tt and 0.063 LSB at ss_hot (doc/design_notes.md, Drawn unit
+       array). The rows still run on that netlist, not on the extracted array:
+       ``pi_array_layout`` in signoff/pending
    * - 30
      - With the drawn rail wiring the 180 degree step at ss_hot reads 42.96,
        8.18 and 1.58 LSB on its three edges, a time constant of about 1.40 ns

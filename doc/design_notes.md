@@ -147,6 +147,7 @@ The unit without dummies read no violation, 704 devices, 6771 fF of wiring and 0
 - The first fresh-clone CI run with the extracted array in every whole-circuit deck (commit a57aa17, stopped once the top and linearity benches had finished) read the 96 to 352 step 19.1 LSB off at ss_hot and 27.5 LSB off at ss_cold, with duty at 45.7% and 41.4%, while tt (0.11 LSB, 49.3%) and ff_cold (0.03 LSB, 50.5%) held. Linearity read 0.17 LSB at tt, 0.62 at ss_hot and 0.50 at ss_cold. Each extracted output carries 0.58 pF of wiring where the schematic assumed 40 fF, and about 0.17 pF more from the lumped source area that the extraction puts on one dummy per output and the kit's wrapper adds again for every other device of that net, so the interpolator output (350 ohm loads) and the converter behind it are too slow at the slow corners. The level converter was the part that failed (see Level converter). With its preamplifiers the top bench held its step and duty rows at every corner on the extracted array.
 - The linearity figures above that name the extracted array were not taken on it. The linearity command builds its deck from benches/dnl.sp and inlined the array's schematic from its include, while its bench listed only pi_unit, so its deck simulated the schematic array (without wire estimates, in the runs after the estimates went). The command now leaves out an included file whose subcircuit signoff's netlist already holds (tests/test_linearity.py), so a bench that lists a drawn cell gets its extraction.
 - A deck on the extracted array costs about 1.85 times the CPU time of the schematic (see CPU), which would take CI to about 220 CPU minutes against 180. So the whole-circuit and block decks now simulate the schematic array with its parallel devices merged and with the drawn wiring from the extraction: build/sim/pi_array.spice holds the 430 port-to-port capacitances of signoff's capacitance-only extraction (a port's capacitance to a net inside a unit counted to ground, 214 fF between inner nets left out), made by `make netlist` with `signoff extract`. The estimates of the rails, outputs and steering lines are gone from spice/interpolator.spice, and the extraction's doubled junction areas (the tool: row extracted_junctions) do not enter. pi_array is not listed with its layout in signoff/ratiophase.toml, so the rows that the specification judges on the extracted array (dnl, dnl_mismatch, unit_sigma) run on this back-annotated schematic, which stays on the pending list.
+- The back-annotated netlist now keeps every femtofarad of the extraction. `python3 -m ratiophase.netlist` finds each drawn unit's tail drain and switch sources through the tail's gate on VBN and the switches' gates on D and DB, and gives them the net names of a schematic unit of the same steering group (tests/test_netlist.py). So the 2,752 capacitances between ports and the 192 inner nets land where they are drawn, none is counted to ground, and 7,615 fF of wiring are kept as in the extraction. Units of one group share all their ports, so which drawn unit takes which schematic unit's names does not matter without mismatch. Side by side on the linearity bench (layout of commit 5685c38, the extracted array through a scratch configuration that lists pi_array with its layout and the linearity bench with that cell), every DNL step of the back-annotated schematic lay within 0.035 LSB of the extracted array's at tt and within 0.063 LSB at ss_hot, and the largest read 0.317 against 0.299 LSB at tt and 1.375 against 1.404 LSB at ss_hot. The extracted array took 17.7 CPU minutes a corner against 11.0 beside it. The lumped netlist before, with each port's capacitance to an inner net counted to ground, read 0.334 and 0.963 LSB in the CI run, so it was wrong by 0.4 LSB at ss_hot (design review case 29).
 
 ## Octant boundary
 
@@ -222,7 +223,19 @@ The decks now carry the drawn array's wiring between its ports (see Drawn unit a
 | step error | 0.157 LSB | 0.672 LSB | 0.011 LSB | 0.017 LSB |
 | rail third harmonic | -31.0 dB | -31.6 dB | -30.9 dB | -28.1 dB |
 
-- The worst DNL at ss_hot is the thermometer carry from 71 to 72 (+0.96 LSB), which read +0.26 LSB with the 40 fF estimates. At tt and ss_cold the steps alternate: +0.10 to +0.43 LSB where the single-unit group turns on and -0.14 to -0.37 LSB where it turns off, which looks like a slow or heavy steering line of that group. It is not explained yet.
+- The worst DNL at ss_hot is the thermometer carry from 71 to 72 (+0.96 LSB), which read +0.26 LSB with the 40 fF estimates. At tt and ss_cold the steps alternate: +0.10 to +0.43 LSB where the single-unit group turns on and -0.14 to -0.37 LSB where it turns off. Both are explained and repaired below.
+- The DNL deck reads each code on the last output edge of its hold. Printing every edge of every hold showed the phase still moving inside the hold, by more the more units move. On the linearity bench at tt (schematic with all of the drawn wiring, layout of commit 5685c38) the first edge after the switch read about 0.75 LSB early for one unit, 1.7 LSB for two or three and 4.6 LSB for the carry's fifteen, and the carry's four edges read 10.49, 14.68, 15.61 and 15.06 LSB, still ringing. At ss_hot its edges read 111.36, 111.18, 116.57 and 117.64 LSB, still rising.
+- The steering driver was the main cause. It was sized when its bench loaded each line with 10 fF, but a drawn group of eight puts 0.38 to 0.49 pF on D and on DB, up to 205 fF of it between the two. With that load on the steer bench, D and DB crossed 6.5 ns after the input edge at tt and not within 10 ns at ss_hot, so the units moved for most of the hold. The driver keeps its make-before-break logic, with 12 um outputs (pull-downs at 0.25 um, so each line still falls only after its partner has risen) and a 4/2 um input inverter. On the steer bench with the heaviest group's wiring it now crosses 0.41 to 0.98 ns after its input (ff_cold to ss_hot), at 77 to 81% of the supply, and the overlap is 231 to 593 ps. Outputs of 24 um were slower (1.39 against 1.32 ns to the crossing at tt), because the input stage then drives twice the gates, and crossed lower. The steer bench now loads the driver with the drawn wiring, and the own rows steer_delay and steer_crossing hold it.
+- D0's Metal4 trunk ran beside VBN's for the full height of the array, which coupled 30.2 fF from D0 into the unit bias against 0.3 fF from DB0, while every other group's pair is balanced within 0.8 fF. Each step of the single unit then kicked all 64 tail currents the same way, which the converter read as an amplitude step, and the unit bias settles in several nanoseconds. VBN's trunk now runs between D0 and DB0, which move in opposite directions (30.1 and 30.4 fF).
+- The linearity bench at tt and ss_hot over the three steps (schematic with all of the drawn wiring, each column a local `signoff sim` run):
+
+  | | tt | ss_hot |
+  |---|---|---|
+  | all wiring, layout of commit 5685c38 | 0.317 LSB (code 63) | 1.375 LSB (code 72) |
+  | VBN between D0 and DB0 (commit f9e25c0) | 0.438 LSB (code 72) | 1.425 LSB (code 72) |
+  | steering driver with 12 um outputs (commit 464517e) | 0.212 LSB (code 64) | 0.320 LSB (code 72) |
+
+  With the VBN change alone the alternating steps at tt fell from -0.19 to +0.13 LSB to -0.10 to +0.07 LSB, while the carry, still slow, rose. With both, the edges of each hold at tt lie within 0.1 LSB of each other except at the carry (15.16, 14.83 and 14.72 LSB on its last three edges). This is the third recorded attempt at the dnl row.
 - The settling at ss_hot and tt is the rails' own response to the 180 degree step (see Bias settling), slower with 0.50 to 0.57 pF of wiring on each rail.
 - At ss_hot the jitter's converter term is 1.20 ps of 1.46 ps. The outputs' 0.53 to 0.55 pF lower the interpolator output's slope at the converter.
 - The same run with 16/0.13 um multiplexer inputs (commit 38b736e) read the rail third harmonic at -25.83 dB at ff_cold (see Mismatch at the carry and the eight phases), and its phase bench gave no figure, because the rail B crossing fell in the 30 ps that each one-period window missed.
@@ -439,6 +452,9 @@ With the 800 mV clock the divider draws 1.8 mW more, and the start lands within 
 - The fresh-clone CI run of commit 5400b3c took 26.8 minutes of wall time and 185.2 CPU minutes on 8 cores, still over 180. By the run folders' times the linearity deck took 10.2 CPU minutes a corner, top 9.2, the jitter bench 7.2, a dnl seed 9.3, the octant walk 16.5 and a phase seed 2.9. A local `signoff run` of the same circuits (commit 5c758de) took 148 CPU minutes for the ratiophase configuration alone. The octant walk, the jitter, phase and carry benches at a 14 ps step, each compared once with the finer setting, would give back about 10 minutes. The top bench, whose start figure at ss_hot lies within 0.02 LSB of its tolerance, should be compared at ss_hot before its step is touched.
 - Scratch copies of the CI run's decks of commit 5400b3c, one thread each, compared a 14 ps step with the 10 ps of CI. The jitter bench at ss_hot read 1.4630 ps against 1.4612 ps (converter term 1.1965 against 1.1960 ps), so it can take 14 ps. The octant walk at tt moved no code's error by more than 0.057 LSB (worst 1.45 against 1.51 LSB), which its 4 LSB row can take. The top bench at ss_hot kept its start (38.684 ns) and drift, but its step error moved from 0.672 to 0.558 LSB and its settling figure from 1.579 to 1.398 LSB, so the top bench stays at 10 ps. The CPU seconds of these copies (976 s for the walk, 476 s for top and 525 s for jitter) ran beside other simulations and do not show the saving.
 - A scratch copy of the CI run's DNL deck at ss_hot (commit 5400b3c, schematic with the drawn wiring) at 5 ps and reltol 1e-4 read every step within 0.0050 LSB of the 14 ps deck (the carry +0.9599 against +0.9626 LSB), in 1335 CPU seconds. ff_cold, with the fastest output edges, is not compared yet.
+
+- The jitter bench is now a command, `python3 -m ratiophase.jitter` (tests/test_jitter.py). benches/jitter.sp still holds the whole bench, and the command runs its slope chain alone in one transient with KLU and its noise copies alone in a second deck with the sparse solver, handing over the levels and slopes that the transient sets. A scratch copy of the old single deck at tt spent 576 s of analysis on the transient with the noise copies in the circuit and 352 s without them, both with the sparse solver. The command at tt read 0.790 ps against 0.794 ps in the CI run of commit 5685c38, every stage term within 0.7%, in 111 CPU seconds. Its step is now 14 ps, as compared above.
+- The octant walk now runs at 14 ps, as compared above, and the divider bench at 2 ps, which read every divider row at ss_hot within 0.01 ps and 0.02 mV of the 1 ps step (29 CPU seconds).
 
 ## Testbenches
 
