@@ -61,7 +61,7 @@ xtmuxb vdd 0 b0 b180 b45 b225 b90 b270 b135 b315 b180 b0 b225 b45 b270 b90 b315 
 vtmid tmid 0 pwl(0 0 12.25n 0 12.3n {vdd})
 xtpi vdd 0 rap ran rbp rbn lo lo lo tmid tmid tmid tmid lo lo lo lo tib_pi pip pin interpolator
 
-xtlco vdd 0 pip pin outp outn tib_lco level_conv
+xtlco vdd 0 pip pin outp outn tib_lco level_out
 cloadp outp 0 50f
 cloadn outn 0 50f
 
@@ -151,7 +151,7 @@ rslcp vlcp lcp {roff} noisy=0
 rslcn vlcn lcn {roff} noisy=0
 vdlcp vlcp 0 dc {vdd-0.25} ac 1
 vdlcn vlcn 0 {vdd-0.25}
-xdlc vdd 0 lcp lcn dop don dib_lco level_conv
+xdlc vdd 0 lcp lcn dop don dib_lco level_out
 cdop dop 0 50f
 cdon don 0 50f
 

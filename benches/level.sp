@@ -15,6 +15,15 @@ bnb snb 0 v = {vcm} - 0.15*sin(2*pi*time/{period})*(time < {t_step} ? 1 : -1)
 rpb spb inpb {rsrc}
 rnb snb innb {rsrc}
 
+bpe spe 0 v = {vcm} + 0.075*sin(2*pi*time/{period})*(time < {t_step} ? 1 : -1)
+bne sne 0 v = {vcm} - 0.075*sin(2*pi*time/{period})*(time < {t_step} ? 1 : -1)
+rpe spe inpe {rsrc}
+rne sne inne {rsrc}
+bpf spf 0 v = {vcm} + 0.15*sin(2*pi*time/{period})*(time < {t_step} ? 1 : -1)
+bnf snf 0 v = {vcm} - 0.15*sin(2*pi*time/{period})*(time < {t_step} ? 1 : -1)
+rpf spf inpf {rsrc}
+rnf snf innf {rsrc}
+
 * Interpolator output as the drawn array leaves it at ss_cold: the units as current
 * sinks into their 350 ohm rsil loads, with 0.9 pF a side and 137 fF across for the
 * extracted wiring and the unit drains. That gives 36 mV peak and 0.10 mV/ps at the
@@ -39,6 +48,8 @@ vddb vddb 0 {vdd}
 vddc vddc 0 {vdd}
 vddd vddd 0 {vdd}
 vddl vddl 0 {vdd}
+vdde vdde 0 {vdd}
+vddf vddf 0 {vdd}
 vbias vbias 0 {vdd}
 
 * IBIAS from an ideal 20 uA source, standing in for one bias cell output
@@ -46,6 +57,8 @@ iba vbias iba 20u
 ibb vbias ibb 20u
 ibc vbias ibc 20u
 ibd vbias ibd 20u
+ibe vbias ibe 20u
+ibf vbias ibf 20u
 
 xa vdda 0 inpa inna outpa outna iba level_conv
 xb vddb 0 inpb innb outpb outnb ibb level_conv
@@ -53,7 +66,14 @@ cpa outpa 0 50f
 cna outna 0 50f
 cpb outpb 0 50f
 cnb outnb 0 50f
-xd vddd 0 inpd innd outpd outnd ibd level_conv
+* output converters: on the interpolator stand-in, and at 0.15 V and 0.3 V
+xd vddd 0 inpd innd outpd outnd ibd level_out
+xe vdde 0 inpe inne outpe outne ibe level_out
+xf vddf 0 inpf innf outpf outnf ibf level_out
+cpe outpe 0 50f
+cne outne 0 50f
+cpf outpf 0 50f
+cnf outnf 0 50f
 cpd outpd 0 50f
 cnd outnd 0 50f
 
@@ -66,6 +86,7 @@ cclkn clkn 0 10f
 .control
 save v(clk) v(inpa) v(inna) v(inpb) v(innb) v(outpa) v(outna) v(outpb) v(outnb) i(vdda) i(vddb) v(vdda)
 save v(inpd) v(innd) v(outpd) v(outnd) i(vddd)
+save v(inpe) v(inne) v(outpe) v(outne) i(vdde) v(inpf) v(innf) v(outpf) v(outnf) i(vddf)
 tran 2p 45n
 
 * edges are counted from 36 ns, well after the phase step
@@ -140,6 +161,44 @@ meas tran i_d AVG i(vddd) FROM=30n TO=39.2166n
 let current_ma = -i_d*1e3
 print current_ma
 
+* output converter at 0.15 V
+meas tran t_rise_pe WHEN v(outpe)=$&half RISE=1 TD=$&start
+meas tran t_next_pe WHEN v(outpe)=$&half RISE=2 TD=$&start
+meas tran t_fall_pe WHEN v(outpe)=$&half FALL=1 TD=$&t_rise_pe
+let duty_pct = (t_fall_pe - t_rise_pe)/(t_next_pe - t_rise_pe)*100
+print duty_pct
+meas tran t_rise_ne WHEN v(outne)=$&half RISE=1 TD=$&start
+meas tran t_next_ne WHEN v(outne)=$&half RISE=2 TD=$&start
+meas tran t_fall_ne WHEN v(outne)=$&half FALL=1 TD=$&t_rise_ne
+let duty_pct = (t_fall_ne - t_rise_ne)/(t_next_ne - t_rise_ne)*100
+print duty_pct
+meas tran t_in_e WHEN v(inpe)=v(inne) RISE=1 TD=$&start
+meas tran t_out_e WHEN v(outpe)=$&half RISE=1 TD=$&t_in_e
+let delay_ps = (t_out_e - t_in_e)*1e12
+print delay_ps
+meas tran i_e AVG i(vdde) FROM=30n TO=39.2166n
+let current_ma = -i_e*1e3
+print current_ma
+
+* output converter at 0.3 V
+meas tran t_rise_pf WHEN v(outpf)=$&half RISE=1 TD=$&start
+meas tran t_next_pf WHEN v(outpf)=$&half RISE=2 TD=$&start
+meas tran t_fall_pf WHEN v(outpf)=$&half FALL=1 TD=$&t_rise_pf
+let duty_pct = (t_fall_pf - t_rise_pf)/(t_next_pf - t_rise_pf)*100
+print duty_pct
+meas tran t_rise_nf WHEN v(outnf)=$&half RISE=1 TD=$&start
+meas tran t_next_nf WHEN v(outnf)=$&half RISE=2 TD=$&start
+meas tran t_fall_nf WHEN v(outnf)=$&half FALL=1 TD=$&t_rise_nf
+let duty_pct = (t_fall_nf - t_rise_nf)/(t_next_nf - t_rise_nf)*100
+print duty_pct
+meas tran t_in_f WHEN v(inpf)=v(innf) RISE=1 TD=$&start
+meas tran t_out_f WHEN v(outpf)=$&half RISE=1 TD=$&t_in_f
+let delay_ps = (t_out_f - t_in_f)*1e12
+print delay_ps
+meas tran i_f AVG i(vddf) FROM=30n TO=39.2166n
+let current_ma = -i_f*1e3
+print current_ma
+
 * phase step
 let period = 2304p
 let t_step = 6*period
@@ -181,6 +240,30 @@ let step_shift_ps = (t_early_d - t_pre_d - cycles*period)*1e12
 print step_shift_ps
 let step_settle_ps = abs(t_late_d - t_early_d - 9*period)*1e12
 if t_early_d > t_window
+  let step_settle_ps = 1e3
+end
+print step_settle_ps
+
+meas tran t_pre_e WHEN v(outpe)=v(outne) RISE=1 TD=$&t_before
+meas tran t_early_e WHEN v(outpe)=v(outne) RISE=1 TD=$&t_check
+meas tran t_late_e WHEN v(outpe)=v(outne) RISE=10 TD=$&t_check
+let cycles = floor((t_early_e - t_pre_e)/period)
+let step_shift_ps = (t_early_e - t_pre_e - cycles*period)*1e12
+print step_shift_ps
+let step_settle_ps = abs(t_late_e - t_early_e - 9*period)*1e12
+if t_early_e > t_window
+  let step_settle_ps = 1e3
+end
+print step_settle_ps
+
+meas tran t_pre_f WHEN v(outpf)=v(outnf) RISE=1 TD=$&t_before
+meas tran t_early_f WHEN v(outpf)=v(outnf) RISE=1 TD=$&t_check
+meas tran t_late_f WHEN v(outpf)=v(outnf) RISE=10 TD=$&t_check
+let cycles = floor((t_early_f - t_pre_f)/period)
+let step_shift_ps = (t_early_f - t_pre_f - cycles*period)*1e12
+print step_shift_ps
+let step_settle_ps = abs(t_late_f - t_early_f - 9*period)*1e12
+if t_early_f > t_window
   let step_settle_ps = 1e3
 end
 print step_settle_ps

@@ -31,7 +31,7 @@ xmuxb VDD VSS B0 B180 B45 B225 B90 B270 B135 B315 B180 B0 B225 B45 B270 B90 B315
 
 * interpolator and output converter
 xpi VDD VSS RAP RAN RBP RBN ST0 ST1 ST2 ST3 ST4 ST5 ST6 ST7 ST8 ST9 ST10 IB_PI PIP PIN interpolator
-xlco VDD VSS PIP PIN OUTP OUTN IB_LCO level_conv
+xlco VDD VSS PIP PIN OUTP OUTN IB_LCO level_out
 
 * logic clock from the P0 pair, and equal dummies on the other pairs
 xlck VDD VSS P0 P180 CLK434 CLK434B IB_LCK level_conv
