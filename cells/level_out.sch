@@ -36,7 +36,7 @@ m=1
 }
 C {lab_pin.sym} 300 -230 0 0 {name=l12 sel=true lab=IBIAS}
 C {lab_pin.sym} 300 -170 0 0 {name=l13 sel=true lab=NG}
-T {rppd 2.1 kohm: 40 tail units load NG, so the filter stays near the 4 ns of the clock converter} 320 -220 0 0 0.2 0.2 {}
+T {rppd 2.1 kohm: 41 tail units load NG, so the filter stays near the 4 ns of the clock converter} 320 -220 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 300 -50 0 0 {name=CF
 model=cap_cmim
 w=12e-6
@@ -51,7 +51,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} -220 100 0 0 {name=MTA
 l=2u
 w=2u
 ng=1
-m=2
+m=3
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -59,12 +59,12 @@ C {lab_pin.sym} -200 70 0 0 {name=l16 sel=true lab=TA}
 C {lab_pin.sym} -200 130 0 0 {name=l17 sel=true lab=VSS}
 C {lab_pin.sym} -240 100 0 0 {name=l18 sel=true lab=NG}
 C {lab_pin.sym} -200 100 0 0 {name=l19 sel=true lab=VSS}
-T {2 x MB: 40 uA for each comparator, which sees about 15 times the input} -180 80 0 0 0.2 0.2 {}
+T {3 x MB: 60 uA for each comparator, as in level_conv: 40 uA slewed its mirror and put the duty over 52% at 0.3 V} -180 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 80 100 0 0 {name=MTB
 l=2u
 w=2u
 ng=1
-m=2
+m=3
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -183,7 +183,7 @@ T {Each comparator sets its edge where P2P crosses P2N, and every stage is DC-co
 T {OUTP chain} 1500 -800 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -650 0 0 {name=MA2P
 l=0.13u
-w=3u
+w=4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -193,7 +193,7 @@ C {lab_pin.sym} 1620 -620 0 0 {name=l56 sel=true lab=CP}
 C {lab_pin.sym} 1620 -680 0 0 {name=l57 sel=true lab=VDD}
 C {lab_pin.sym} 1580 -650 0 0 {name=l58 sel=true lab=YA}
 C {lab_pin.sym} 1620 -650 0 0 {name=l59 sel=true lab=VDD}
-T {3/0.13: threshold trimmed for duty over corners} 1640 -670 0 0 0.2 0.2 {}
+T {4/0.13: threshold raised for duty, because this converter sees a larger and faster comparator swing than level_conv} 1640 -670 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -500 0 0 {name=MA2N
 l=0.13u
 w=1u
@@ -236,7 +236,7 @@ T {4.5/0.13: ratio trimmed for duty over corners} 1940 -520 0 0 0.2 0.2 {}
 T {OUTN chain} 1500 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -150 0 0 {name=MB2P
 l=0.13u
-w=3u
+w=4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -377,7 +377,7 @@ C {lab_pin.sym} -1300 -830 0 0 {name=l300 sel=true lab=P1N}
 C {lab_pin.sym} -1300 -770 0 0 {name=l301 sel=true lab=T1}
 C {lab_pin.sym} -1340 -800 0 0 {name=l302 sel=true lab=INP}
 C {lab_pin.sym} -1300 -800 0 0 {name=l303 sel=true lab=VSS}
-T {56/0.13, 7 fingers: near weak inversion for 3.5 mS at ss_hot, 66 fF on each input} -1280 -820 0 0 0.2 0.2 {}
+T {56/0.13, 7 fingers: near weak inversion for gm, 32 fF on each input with MN1P and MN1N} -1280 -820 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1120 -800 0 0 {name=MQ1N
 l=0.13u
 w=56u
@@ -406,7 +406,7 @@ C {lab_pin.sym} -1300 -650 0 0 {name=l311 sel=true lab=VSS}
 T {28 x MB: 560 uA, the first pair sets the input noise} -1280 -670 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} -900 -950 0 0 {name=R2P
 w=0.5e-6
-l=180e-6
+l=206e-6
 model=rsil
 body=VSS
 spiceprefix=X
@@ -415,10 +415,10 @@ m=1
 }
 C {lab_pin.sym} -900 -980 0 0 {name=l312 sel=true lab=VDD}
 C {lab_pin.sym} -900 -920 0 0 {name=l313 sel=true lab=P2P}
-T {rsil 2.5 kohm: gain near 3 into the comparators} -880 -970 0 0 0.2 0.2 {}
+T {rsil 2.9 kohm: gain near 3 into the comparators} -880 -970 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} -700 -950 0 0 {name=R2N
 w=0.5e-6
-l=180e-6
+l=206e-6
 model=rsil
 body=VSS
 spiceprefix=X
@@ -440,7 +440,7 @@ C {lab_pin.sym} -900 -830 0 0 {name=l316 sel=true lab=P2N}
 C {lab_pin.sym} -900 -770 0 0 {name=l317 sel=true lab=T2}
 C {lab_pin.sym} -940 -800 0 0 {name=l318 sel=true lab=P1P}
 C {lab_pin.sym} -900 -800 0 0 {name=l319 sel=true lab=VSS}
-T {24/0.13, 3 fingers: 80 uA a side, its noise is divided by the first gain} -880 -820 0 0 0.2 0.2 {}
+T {24/0.13, 3 fingers: 70 uA a side, its noise is divided by the first gain} -880 -820 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -720 -800 0 0 {name=MQ2N
 l=0.13u
 w=24u
@@ -458,7 +458,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} -920 -650 0 0 {name=MT2
 l=2u
 w=2u
 ng=1
-m=8
+m=7
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -466,5 +466,32 @@ C {lab_pin.sym} -900 -680 0 0 {name=l324 sel=true lab=T2}
 C {lab_pin.sym} -900 -620 0 0 {name=l325 sel=true lab=VSS}
 C {lab_pin.sym} -940 -650 0 0 {name=l326 sel=true lab=NG}
 C {lab_pin.sym} -900 -650 0 0 {name=l327 sel=true lab=VSS}
-T {8 x MB: 160 uA} -880 -670 0 0 0.2 0.2 {}
+T {7 x MB: 140 uA} -880 -670 0 0 0.2 0.2 {}
 T {Output converter only. Its input noise over the interpolator slope is the largest jitter term, so the first pair takes most of the current. The clock converter and its dummies stay level_conv.} -1300 -550 0 0 0.2 0.2 {}
+T {Neutralisation} -1700 -1100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1720 -950 0 0 {name=MN1P
+l=0.13u
+w=28u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} -1700 -980 0 0 {name=l400 sel=true lab=P1P}
+C {lab_pin.sym} -1700 -920 0 0 {name=l401 sel=true lab=P1P}
+C {lab_pin.sym} -1740 -950 0 0 {name=l402 sel=true lab=INP}
+C {lab_pin.sym} -1700 -950 0 0 {name=l403 sel=true lab=VSS}
+T {28/0.13, source and drain on P1P: its two overlap edges match the drain edge of MQ1P, so the gain no longer multiplies that overlap at INP} -1680 -970 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1720 -800 0 0 {name=MN1N
+l=0.13u
+w=28u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} -1700 -830 0 0 {name=l404 sel=true lab=P1N}
+C {lab_pin.sym} -1700 -770 0 0 {name=l405 sel=true lab=P1N}
+C {lab_pin.sym} -1740 -800 0 0 {name=l406 sel=true lab=INN}
+C {lab_pin.sym} -1700 -800 0 0 {name=l407 sel=true lab=VSS}
+T {as MN1P, gate INN and both ends on P1N} -1680 -820 0 0 0.2 0.2 {}
