@@ -352,7 +352,7 @@ m=1
 }
 C {lab_pin.sym} -1300 -980 0 0 {name=l296 sel=true lab=VDD}
 C {lab_pin.sym} -1300 -920 0 0 {name=l297 sel=true lab=P1P}
-T {rsil 1.3 kohm: gain near 3.5 at ss_hot with the output at 0.66 V, which the second pair still takes} -1280 -970 0 0 0.2 0.2 {}
+T {rsil 1.3 kohm: drops 0.42 V at ss_hot, which leaves the second pair 0.24 V across its tail} -1280 -970 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} -1100 -950 0 0 {name=R1N
 w=0.5e-6
 l=92e-6
@@ -377,7 +377,7 @@ C {lab_pin.sym} -1300 -830 0 0 {name=l300 sel=true lab=P1N}
 C {lab_pin.sym} -1300 -770 0 0 {name=l301 sel=true lab=T1}
 C {lab_pin.sym} -1340 -800 0 0 {name=l302 sel=true lab=INP}
 C {lab_pin.sym} -1300 -800 0 0 {name=l303 sel=true lab=VSS}
-T {56/0.13, 7 fingers: near weak inversion for gm, 32 fF on each input with MN1P and MN1N} -1280 -820 0 0 0.2 0.2 {}
+T {56/0.13, 7 fingers: 3.4 mS at ss_hot near weak inversion, 32 fF on each input with MN1P and MN1N} -1280 -820 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1120 -800 0 0 {name=MQ1N
 l=0.13u
 w=56u

@@ -52,6 +52,31 @@ Each design failure met while building ratiophase, with its cause and the fix. E
 
   At ss_hot the update of code 96 holds only three output edges, and the last two still move by 39 ps, so the step row there reads a phase that is still settling. A scratch copy of the top bench at ss_hot with the inner nodes saved splits that movement into 27 ps of the interpolator's own crossing and 12 ps of converter delay, which follows the interpolator amplitude (54.1 and 51.7 mV peak on those two cycles, 50.9 mV settled) by about 2.8 ps per percent. At ss_cold the same edges move by 5 ps. The linearity bench reads 0.13 LSB at tt, 0.39 LSB at ss_hot, 0.24 LSB at ss_cold (both at code 62) and 0.10 LSB at ff_cold, against 0.17, 0.62 and 0.50 LSB at tt, ss_hot and ss_cold with the old converter on the extracted array.
 
+- The output converter is now its own cell, level_out, which only xlco uses. The clock converter and its three dummies stay level_conv, because the dummies must load the ring's phases exactly as the clock converter does, and every microampere added to that cell is paid five times. level_out keeps the topology of level_conv and spends its current on the first pair, whose thermal noise sets the output jitter (see Jitter):
+
+  | Device | level_conv | level_out | Reason |
+  |---|---|---|---|
+  | first pair MQ1P, MQ1N | 8/0.13 um | 56/0.13 um, 7 fingers | 3.4 mS at ss_hot near weak inversion |
+  | first tail MT1 | 100 uA | 560 uA | gm for the input noise |
+  | first loads R1P, R1N | 4.2 kohm | 1.3 kohm | same drop (0.42 V at ss_hot) at 5.6 times the current |
+  | neutralisers MN1P, MN1N | none | 28/0.13 um, source and drain on the same-side output | cancel the Miller-multiplied drain overlap, 32 fF at each input instead of 66 fF |
+  | second pair MQ2P, MQ2N | 8/0.13 um | 24/0.13 um, 3 fingers | its noise is divided by the first gain |
+  | second tail MT2 and loads | 100 uA, 4.2 kohm | 140 uA, 2.9 kohm | same drop |
+  | inverter PMOS MA2P, MB2P | 3/0.13 um | 4/0.13 um | duty, see below |
+  | tail filter RF | 5.2 kohm | 2.1 kohm | 41 tail units on NG, so the filter stays near that of level_conv |
+
+  level_out draws 0.917 mA at tt against 0.423 mA for level_conv (level bench, schematic, commit b99be19), so the top gains 0.49 mA.
+- The first cut of level_out kept 40 uA comparators and a 3 um MA2P. It read 52.3 and 52.5% duty at tt and 52.7 and 52.9% at ff_cold at 0.15 V and 0.3 V (level bench, schematic, commit 7d1ecfb), because the comparators now see about fifteen times the input and their mirrors slew. A 4 um MA2P alone took off 0.4%. With 60 uA comparators and the 4 um MA2P the level bench reads (schematic, commit b99be19):
+
+  | Corner | duty, stand-in, 0.15 V, 0.3 V | delay on the stand-in | largest step settling | current |
+  |---|---|---|---|---|
+  | tt | 50.09, 50.81, 50.96% | 626 ps | 0.31 ps | 0.917 mA |
+  | ss_hot | 49.09, 49.76, 49.97% | 770 ps | 0.19 ps | 0.800 mA |
+  | ss_cold | 48.97, 49.81, 49.96% | 699 ps | 0.37 ps | 0.855 mA |
+  | ff_cold | 50.88, 51.39, 51.55% | 575 ps | 0.36 ps | 1.010 mA |
+
+  The level_conv instances of the same runs are unchanged (50.13 to 51.59% duty, at most 0.24 ps of step settling).
+
 ## Divider
 
 - The first latch (0.1 mA units, 2.5 kohm loads, 3 um pairs) left stages 1 and 2 balanced with a few mV of output, and the ring ran on its own at a 1559 ps period. The cross-coupled loop gain was below 1 at a 0.25 V swing. The units became 0.15 mA with 2.67 kohm loads (0.4 V) and 4 um pairs.
@@ -321,6 +346,46 @@ The top bench starts the whole circuit from its operating point with the divider
 
   At ss_cold the bus slope went from 0.167 to 0.350 mV/ps, the rail from 0.121 to 0.213 mV/ps and the interpolator output from 0.211 to 0.368 mV/ps at code 0, while every stage's noise stayed within 3%. So the later stages gained as much as the buffer, because each of them is linear enough to pass the larger amplitude on. The latch slope fell from 5.34 to 4.67 mV/ps under the larger buffer gate. The bus is still filtered twice, but its second pole now sits near the first, so the finding above that 1.0 ps was out of reach with the twice-filtered bus no longer holds. The divider term at ss_hot is 0.27 ps against 0.14 to 0.16 ps in the tables above. A scratch copy of the ss_hot deck with the buffer of commit aa86fd9 read 0.236 ps for the divider (latch slope 4.84 mV/ps, 658 uV) and 1.584 ps in all, so the larger buffer gate adds about 0.03 ps there (latch slope 4.16 mV/ps), and the rest of the rise came before it. The jitter_stretch row (0.5 ps) is still missed.
 - With the extracted array and the preamplifiers the estimate at ss_cold is 2.89 ps (jitter bench, schematic cells with the extracted array, commit d3f0f20): divider 0.08, buffer 1.06, multiplexer 0.76, interpolator 0.79 and converter 2.46 ps. The interpolator output's slope at the crossing fell to 0.12 to 0.13 mV/ps under the drawn array's load, about half of what the schematic array gave, and the converter's input-referred noise is 288 uV, close to the old converter's (0.99 ps on about 0.26 mV/ps in the last CI run), of which the preamplifier pairs and their 4.2 kohm loads are most by a hand estimate. A converter that fixes this needs either a lower input noise (more preamplifier current, so more gm in the first pair and a smaller load) or a steeper interpolator output, which the drawn outputs' 0.58 pF prevents.
+
+- Third recorded attempt on the jitter row: a separate, lower-noise output converter (level_out, see Level converter). The jitter bench at commit 5685c38 (schematic cells, drawn wiring) reproduced 1.461 ps at ss_hot and 1.430 ps at ss_cold. Its converter term is the converter's input-referred noise, integrated from 10 kHz to 1 GHz with the input held at the interpolator's common mode, over the lower of the interpolator output slopes at codes 0 and 32: 343 uV over 0.287 mV/ps (1.196 ps) at ss_hot and 288 uV over 0.240 mV/ps (1.200 ps) at ss_cold. The two bounds that the bench prints at the comparator and inverter outputs (3.58 and 5.05 ps at ss_hot) are not in the sum. A scratch copy of the converter's noise run at the same common mode (0.747 V at ss_hot, 0.917 V at ss_cold), with every device's contribution divided by the converter's gain at each frequency, splits the 343 uV as follows:
+
+  | Share of the input noise power | ss_hot | ss_cold |
+  |---|---|---|
+  | first pair, 8/0.13 um at 40 uA a side (0.58 mS) | 61% | 48% |
+  | first loads, 4.2 kohm | 21% | 24% |
+  | second pair | 10% | 13% |
+  | second loads | 3% | 6% |
+  | comparators and their mirrors | 4% | 6% |
+  | tails | under 0.1% | under 0.1% |
+
+  Flicker noise is under 3% of it, so it is the first pair's thermal noise, and only more gm in that pair lowers it. The other stages at ss_hot (divider 0.253, buffer 0.445, multiplexer 0.461 and interpolator 0.480 ps) make 0.840 ps in quadrature, so the converter may add at most 0.54 ps there, which is 156 uV at the old slope.
+- Each variant below was first run through the converter's scratch noise deck, and the best ones through a scratch copy of the jitter deck at ss_hot and ss_cold (schematic). Loads are given as their nominal sheet resistance.
+
+  | First pair, tail, loads | Second pair, tail, loads | Comparators | Input noise ss_hot, ss_cold | Input capacitance a side | Jitter ss_hot, ss_cold |
+  |---|---|---|---|---|---|
+  | 8/0.13, 100 uA, 4.2 k (level_conv) | 8/0.13, 100 uA, 4.2 k | 60 uA | 343, 288 uV | 10 fF | 1.461, 1.430 ps |
+  | 32/0.13, 400 uA, 1.1 k | as level_conv | 60 uA | 192, 177 uV | | |
+  | 32/0.13, 400 uA, 1.4 k | 16/0.13, 200 uA, 2.1 k | 60 uA | 167, 142 uV | 38 fF | |
+  | 48/0.13, 480 uA, 1.3 k | 24/0.13, 240 uA, 1.7 k | 60 uA | 142, 120 uV | 57 fF | 0.999, 0.936 ps |
+  | 56/0.13, 560 uA, 1.3 k | 24/0.13, 160 uA, 2.5 k | 40 uA | 135, 111 uV | 66 fF | 0.990, 0.917 ps |
+  | as above, neutralised (28 um) | 24/0.13, 160 uA, 2.5 k | 40 uA | 139, 114 uV | 32 fF | 0.978, 0.916 ps |
+  | as above, neutralised (28 um), level_out | 24/0.13, 140 uA, 2.9 k | 60 uA | 138, 112 uV | 32 fF | 0.975, 0.911 ps |
+
+  The wider pairs lost interpolator slope to their input capacitance. The 48 um pair took the slope at ss_hot from 0.287 to 0.271 mV/ps, and the 56 um pair to 0.266 mV/ps, which also raised the interpolator term from 0.480 to 0.498 ps. A 28/0.13 um NMOS on each side, with its gate on the input and its source and drain on the output of the same side, cancels the first pair's Miller-multiplied drain overlap, and gave the slope back to 0.282 mV/ps for 2% more noise (the neutralisers load the first stage's outputs).
+- Three more changes did not help and were not kept (scratch noise deck, 48 um first pair at 440 uA). A weak cross-coupled NMOS pair (4/0.13 um on 20 or 40 uA) across the first loads raised the first gain by about 1.5 but moved the input noise only from 144.4 to 144.2 uV at ss_hot, because the first pair and its loads already made 80% of it. Longer first loads (1.6 and 1.8 kohm) gave 144 and 143 uV, barely less than shorter ones, and left the second pair's tail node at 0.25 and 0.22 V at ss_hot. Neutralisers of 36 and 44 um instead of 28 um took the input capacitance to 23 and 15 fF, but added 1% and 2% of noise, so the net was within 0.3%.
+- The interpolator output was left as it is. At code 0 at ss_hot its noise is 64% the active unit pairs and 36% the 350 ohm loads (scratch copy of the bench's interpolator noise run, per device), and the output pole already sits near the carrier at ss_hot (omega R C about 1.4 by estimate), so longer loads give little more slope while they lower the common mode that both the units and the converter need. More unit current raises the slope, but it does not fit in the 0.5 mA share beside the converter.
+- With level_out the jitter bench reads (schematic cells, drawn wiring, commit b99be19):
+
+  | Term | ss_hot | ss_cold |
+  |---|---|---|
+  | divider | 0.253 ps | 0.087 ps |
+  | buffer | 0.450 ps | 0.492 ps |
+  | multiplexer | 0.461 ps | 0.445 ps |
+  | interpolator | 0.484 ps | 0.399 ps |
+  | converter | 0.488 ps (137.5 uV over 0.282 mV/ps) | 0.472 ps (111.7 uV over 0.237 mV/ps) |
+  | in quadrature | 0.975 ps | 0.911 ps |
+
+  This meets the specification's 1.0 ps at both slow corners, with 2.5% to spare at ss_hot. It costs 0.49 mA at tt. The stretch row (0.5 ps) is still missed, and the clock-pair bias noise of design review case 28 is still not in the sum.
 
 ## Mismatch at the carry and the eight phases
 
