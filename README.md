@@ -17,7 +17,7 @@ The unit array at the heart of the interpolator is drawn: 64 units in a common-c
                           mux8 A (even inputs)   mux8 B (odd inputs)   shaped rails
                                    └──── pi_array: 64 units, 11 groups ────┘
                                            │ rsil loads
-                                  level_conv ─ OUTP/OUTN (CMOS, 50 fF)
+                                  level_out ─ OUTP/OUTN (CMOS, 50 fF)
   P0/180 tap ─ level_conv (clock) ─ CLK434 ─ phase_ctrl (decoder, registers, ÷4) ─ SEL_A, SEL_B, STEER ─ drivers
   bias (beta multiplier, 20 uA) ─ one PMOS current output per block, local NMOS mirrors
 ```
