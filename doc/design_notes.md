@@ -387,6 +387,19 @@ The top bench starts the whole circuit from its operating point with the divider
 
   This meets the specification's 1.0 ps at both slow corners, with 2.5% to spare at ss_hot. It costs 0.49 mA at tt. The stretch row (0.5 ps) is still missed, and the clock-pair bias noise of design review case 28 is still not in the sum.
 
+  The top bench with level_out (schematic cells, drawn wiring, commit b99be19) reads:
+
+  | Row | ss_hot | tt | Before (sign-off run of commit 5c758de) |
+  |---|---|---|---|
+  | 96 to 352 step error | 0.634 LSB | 0.163 LSB | 0.672 LSB at ss_hot, 0.157 LSB at tt |
+  | settling after the 180 degree step | 1.379 LSB | 0.622 LSB | 1.579 LSB at ss_hot, 0.594 LSB at tt |
+  | start | 24.8 ns | 27.4 ns | 38.7 ns at ss_hot, 27.5 ns at tt |
+  | drift | 0.016 LSB | 0.013 LSB | 0.015 LSB at ss_hot |
+  | duty | 49.76 to 49.81% | 50.81 to 50.82% | 49.98 to 51.27% over the corners |
+  | power, logic included | 12.06 mW | 16.18 mW | 15.59 mW at tt |
+
+  The settling row stays open, because it is the rails' own response to the step (see Bias settling). The power at tt is 0.59 mW higher, inside the 18 mW that the repairs may spend.
+
 ## Mismatch at the carry and the eight phases
 
 - The ring's latches were m=2 instances, and copies made with `m` share one mismatch draw, so the ring's offsets were half as many as on silicon. Each place in the ring is now two separate latch instances. The jitter bench holds the clock gates of both instances of A1.
