@@ -389,7 +389,7 @@ The top bench starts the whole circuit from its operating point with the divider
 
   The top bench with level_out (schematic cells, drawn wiring, commit b99be19) reads:
 
-  | Row | ss_hot | tt | Before (sign-off run of commit 5c758de) |
+  | Row | ss_hot | tt | Before (full sign-off runs, README.md and Whole circuit with the drawn wiring) |
   |---|---|---|---|
   | 96 to 352 step error | 0.634 LSB | 0.163 LSB | 0.672 LSB at ss_hot, 0.157 LSB at tt |
   | settling after the 180 degree step | 1.379 LSB | 0.622 LSB | 1.579 LSB at ss_hot, 0.594 LSB at tt |
