@@ -376,16 +376,18 @@ The top bench starts the whole circuit from its operating point with the divider
 - The interpolator output was left as it is. At code 0 at ss_hot its noise is 64% the active unit pairs and 36% the 350 ohm loads (scratch copy of the bench's interpolator noise run, per device), and the output pole already sits near the carrier at ss_hot (omega R C about 1.4 by estimate), so longer loads give little more slope while they lower the common mode that both the units and the converter need. More unit current raises the slope, but it does not fit in the 0.5 mA share beside the converter.
 - With level_out the jitter bench reads (schematic cells, drawn wiring, commit b99be19):
 
-  | Term | ss_hot | ss_cold |
-  |---|---|---|
-  | divider | 0.253 ps | 0.087 ps |
-  | buffer | 0.450 ps | 0.492 ps |
-  | multiplexer | 0.461 ps | 0.445 ps |
-  | interpolator | 0.484 ps | 0.399 ps |
-  | converter | 0.488 ps (137.5 uV over 0.282 mV/ps) | 0.472 ps (111.7 uV over 0.237 mV/ps) |
-  | in quadrature | 0.975 ps | 0.911 ps |
+  | Term | ss_hot | ss_cold | tt | ff_cold |
+  |---|---|---|---|---|
+  | divider | 0.253 ps | 0.087 ps | 0.127 ps | 0.085 ps |
+  | buffer | 0.450 ps | 0.492 ps | 0.350 ps | 0.270 ps |
+  | multiplexer | 0.461 ps | 0.445 ps | 0.305 ps | 0.213 ps |
+  | interpolator | 0.484 ps | 0.399 ps | 0.244 ps | 0.162 ps |
+  | converter | 0.488 ps | 0.472 ps | 0.232 ps | 0.163 ps |
+  | converter input noise | 137.5 uV | 111.7 uV | 108.3 uV | 94.3 uV |
+  | slower interpolator slope (code 0 or 32) | 0.282 mV/ps | 0.237 mV/ps | 0.467 mV/ps | 0.579 mV/ps |
+  | in quadrature | 0.975 ps | 0.911 ps | 0.587 ps | 0.422 ps |
 
-  This meets the specification's 1.0 ps at both slow corners, with 2.5% to spare at ss_hot. It costs 0.49 mA at tt. The stretch row (0.5 ps) is still missed, and the clock-pair bias noise of design review case 28 is still not in the sum.
+  This meets the specification's 1.0 ps at every corner, with 2.5% to spare at ss_hot. It costs 0.49 mA at tt. The stretch row (0.5 ps) is still missed, and the clock-pair bias noise of design review case 28 is still not in the sum.
 
   The top bench with level_out (schematic cells, drawn wiring, commit b99be19) reads:
 
