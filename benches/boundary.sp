@@ -96,7 +96,7 @@ xmuxb vdd 0 b0 b180 b45 b225 b90 b270 b135 b315 b180 b0 b225 b45 b270 b90 b315 b
 
 * interpolator and output converter
 xpi vdd 0 rap ran rbp rbn st0 st1 sth sth sth sth sth sth sth sth st10 ib_pi pip pin interpolator
-xlco vdd 0 pip pin outp outn ib_lco level_conv
+xlco vdd 0 pip pin outp outn ib_lco level_out
 cloadp outp 0 50f
 cloadn outn 0 50f
 
