@@ -57,6 +57,11 @@ RISERS = {1: {"OUTP": "MAD1", "AP": "MA2", "OUTN": "MA1", "AN": "MCA2", "DB": "M
 REACH = {"AP": ["MA1"], "AN": ["MA2"], "BP": ["MB1"]}
 
 RAILS = ["AP", "AN", "BP", "BN"]
+
+# steps of each rail's upper column levels from its row roots, um
+# The columns pass every leaf near the array centre on Metal4, so each keeps 0.55 um
+# from the other rails' columns and from their leaf pads.
+COLUMN_STEPS = {"AP": (0.55, 1.05), "AN": (-0.6, -1.2), "BP": (-0.55, -1.05), "BN": (0.6, 1.2)}
 GROUPS = 11
 
 # placement of the 8 x 8 units by steering group, row 0 at the bottom
@@ -263,6 +268,14 @@ def draw_unit(drawing, dummy, row2_y):
     return cell, unit_width, bus_y, columns, (gate_x, gate_y), row_top
 
 
+def stack(drawing, cell, lower, upper, x, y):
+    """Vias from Metal{lower} up to Metal{upper}, with pads of the minimum area between."""
+    for level in range(lower, upper):
+        drawing.via(cell, level, x, y)
+    for level in range(lower + 1, upper):
+        drawing.square(cell, METAL[level - 1], x, y, 0.4)
+
+
 def placement():
     """{(column, row): group} of the 8 x 8 units."""
     cells = {}
@@ -302,37 +315,39 @@ def main():
         rows_groups.append(seen)
 
     # row tracks
-    # Each rail pair (AP with AN, BP with BN) runs over its own row and at its own end of the
-    # band between the rows, with a VSS shield track between it and the outputs and steering
-    # lines, so the two rails being blended do not couple. Rails and outputs lie 1 um apart,
-    # because at the usual pitch each rail took 1.3 pF of wiring, 0.5 pF of it to its partner,
-    # and lost 45% of its swing. A rail track laid over the other row's gates and buses
-    # coupled 40 fF from A to B. Over its own row a rail keeps below the tail, source and
-    # output buses. The A row's risers end below the B row, and the B row's above the A
-    # row's buses, so the risers of the two rows never meet.
+    # The band between the device rows holds the outputs and the steering lines on Metal3,
+    # D and DB of each group side by side. OUTP and OUTN lie 2 um apart, as the 1 um pitch
+    # with shields on either side gave each output 0.58 pF, 137 fF of it to the other.
+    # The rails run on Metal5 over their own device row (see the rails below).
     steering_slots = 2 * max(len(groups) for groups in rows_groups)
-    low = [((RAILS[0], 2), 0), ((RAILS[1], 2), WIDE), ((RAILS[0], 1), WIDE), ((RAILS[1], 1), WIDE)]
-    middle = [(None, 0), ((RAILS[0], 3), WIDE), ((RAILS[1], 3), WIDE), (None, WIDE), ("OUTP", WIDE), ("OUTN", WIDE),
-              (None, WIDE), ("steering", WIDE)] + [("steering", PITCH)] * (steering_slots - 1)
-    middle += [(None, WIDE), ((RAILS[2], 3), WIDE), ((RAILS[3], 3), WIDE), (None, WIDE)]
-    high = [((RAILS[2], 2), 0), ((RAILS[3], 2), WIDE), ((RAILS[2], 1), WIDE), ((RAILS[3], 1), WIDE)]
+    middle = [("OUTP", 0), ("OUTN", 2.0), ("steering", 1.5)] + [("steering", PITCH)] * (steering_slots - 1)
     band, offsets = [], []
     a_top = bus_levels(1, ROW_Y)[BUSES[1][-1]]
-    for part, start in ((low, ROW_Y + 0.4), (middle, a_top + 0.6), (high, None)):
-        if start is None:
-            row2_y = offsets[-1] + 0.5
-            start = row2_y + 0.5
-        place = start
-        for key, space in part:
-            place += space
-            band.append(key)
-            offsets.append(place)
+    place = a_top + 0.6
+    for key, space in middle:
+        place += space
+        band.append(key)
+        offsets.append(place)
+    row2_y = offsets[-1] + 0.5
     b_top = bus_levels(2, row2_y)[BUSES[2][-1]]
     for key, place in ((None, b_top + 0.6), ("VBN", b_top + 0.6 + WIDE)):
         band.append(key)
         offsets.append(place)
     slot = {key: index for index, key in enumerate(band) if key is not None}
+    if os.environ.get("BAND"): print([(k, round(o, 2)) for k, o in zip(band, offsets)], row2_y)
     first_steering = band.index("steering")
+
+    # rail tracks over each device row, from the bottom: the positive rail's levels 3, 2, 1,
+    # then the negative rail's levels 1, 2, 3
+    # Only the two level-1 tracks lie side by side, 1.5 um apart, because each rail took
+    # 121 fF to its partner when all levels alternated at 1 um. Each level-3 track, which
+    # the unit risers meet, lies where Metal3 is free for the via pads.
+    rail_offset = {}
+    for pair, place in ((RAILS[:2], ROW_Y + 0.2), (RAILS[2:], row2_y + 0.2)):
+        for key, space in zip([(pair[0], 3), (pair[0], 2), (pair[0], 1), (pair[1], 1), (pair[1], 2), (pair[1], 3)],
+                              [0, 1.3, 1.3, 1.5, 1.3, 1.3]):
+            place += space
+            rail_offset[key] = place
     shields = [index for index, key in enumerate(band) if key is None]
 
     unit, unit_width, bus_y, columns, (gate_x, gate_y), row_top = draw_unit(drawing, False, row2_y)
@@ -422,43 +437,44 @@ def main():
         drawing.label(top, "Metal4", net, x, -3.0)
 
     # rails: an H tree in each row, and one up the middle joining the rows
+    # The trees run on Metal5 with Metal4 joins, as far from the substrate and the
+    # units' own wiring as the kit allows.
     for rail in RAILS:
         (column, bus), = rises[rail]
         offset = column - unit_width / 2
         leaves = [(x + 1.5) * unit_width + offset for x in range(8)]
         segments, root_x = tree_segments(leaves)
+        if os.environ.get("BAND"): print(rail, round(offset, 2), round(root_x, 2), [round(l, 2) for l in leaves])
         rows_y = []
         for y in range(8):
             grid_row = y + 1
             for level, start, end in segments:
-                track = track_y(grid_row, slot[(rail, level)])
-                drawing.horizontal(top, "Metal3", track, start, end)
+                track = row_y(grid_row) + rail_offset[(rail, level)]
+                drawing.horizontal(top, "Metal5", track, start, end)
                 if level > 1:
                     join = (start + end) / 2
-                    above = track_y(grid_row, slot[(rail, level - 1)])
-                    drawing.via(top, 3, join, track)
+                    above = row_y(grid_row) + rail_offset[(rail, level - 1)]
+                    drawing.via(top, 4, join, track)
                     drawing.vertical(top, "Metal4", join, track, above)
-                    drawing.via(top, 3, join, above)
+                    drawing.via(top, 4, join, above)
             for leaf in leaves:
-                drawing.vertical(top, "Metal2", leaf, row_y(grid_row) + bus, track_y(grid_row, slot[(rail, 3)]))
-                drawing.via(top, 2, leaf, track_y(grid_row, slot[(rail, 3)]))
-            root_y = track_y(grid_row, slot[(rail, 1)])
-            drawing.via(top, 3, root_x, root_y)
-            drawing.via(top, 4, root_x, root_y)
-            drawing.square(top, "Metal4", root_x, root_y, 0.4)
-            rows_y.append(root_y)
+                track = row_y(grid_row) + rail_offset[(rail, 3)]
+                drawing.vertical(top, "Metal2", leaf, row_y(grid_row) + bus, track)
+                stack(drawing, top, 2, 5, leaf, track)
+            rows_y.append(row_y(grid_row) + rail_offset[(rail, 1)])
         column_segments, centre_y = tree_segments(rows_y)
-        # The A rails' columns step left and the B rails' right, clear of each other.
-        step = -0.6 if rail in RAILS[:2] else 0.6
-        column_x = {3: root_x, 2: root_x + step, 1: root_x + 2 * step}
+        column_x = {3: root_x, 2: root_x + COLUMN_STEPS[rail][0], 1: root_x + COLUMN_STEPS[rail][1]}
         for level, start, end in column_segments:
-            drawing.vertical(top, "Metal5", column_x[level], start, end)
+            drawing.vertical(top, "Metal4", column_x[level], start, end)
+            if level == 3:
+                for row_root in (start, end):
+                    drawing.via(top, 4, column_x[level], row_root)
             if level > 1:
                 join = (start + end) / 2
                 drawing.via(top, 4, column_x[level], join)
-                drawing.horizontal(top, "Metal4", join, column_x[level], column_x[level - 1])
+                drawing.horizontal(top, "Metal5", join, column_x[level], column_x[level - 1])
                 drawing.via(top, 4, column_x[level - 1], join)
-        drawing.label(top, "Metal5", rail, column_x[1], centre_y)
+        drawing.label(top, "Metal4", rail, column_x[1], centre_y)
 
     os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
     layout.write(OUTPUT)
