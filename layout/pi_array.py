@@ -343,9 +343,9 @@ def main():
     # 121 fF to its partner when all levels alternated at 1 um. Each level-3 track, which
     # the unit risers meet, lies where Metal3 is free for the via pads.
     rail_offset = {}
-    for pair, place in ((RAILS[:2], ROW_Y + 0.2), (RAILS[2:], row2_y + 0.2)):
+    for pair, place, last in ((RAILS[:2], ROW_Y + 0.2, 0.9), (RAILS[2:], row2_y + 0.2, 0.5)):
         for key, space in zip([(pair[0], 3), (pair[0], 2), (pair[0], 1), (pair[1], 1), (pair[1], 2), (pair[1], 3)],
-                              [0, 1.3, 1.3, 1.5, 1.3, 1.3]):
+                              [0, 1.3, 1.3, 1.5, 1.3, last]):
             place += space
             rail_offset[key] = place
     shields = [index for index, key in enumerate(band) if key is None]
@@ -399,7 +399,7 @@ def main():
     # trunks at the sides: steering pairs and bias on the left, outputs on the right
     left = ["VBN"] + [f"{kind}{group}" for group in range(GROUPS) for kind in ("D", "DB")]
     trunk_x = {net: -2.0 - PITCH * 1.2 * index for index, net in enumerate(reversed(left))}
-    trunk_x.update({"OUTN": width + 2.0, "OUTP": width + 2.0 + PITCH * 1.2})
+    trunk_x.update({"OUTN": width + 2.0, "OUTP": width + 4.0})
     reach = {}
 
     def to_trunk(net, grid_row, key, x):
@@ -408,19 +408,23 @@ def main():
         drawing.via(top, 3, trunk_x[net], y)
         reach[net] = max(reach.get(net, y), y)
 
+    # The outputs swap tracks in every other row, so that each rail meets OUTP and OUTN alike.
+    output_slot = {(y, net): slot[net if y % 2 == 0 else {"OUTP": "OUTN", "OUTN": "OUTP"}[net]]
+                   for y in range(8) for net in ("OUTP", "OUTN")}
+
     for y in range(8):
         grid_row = y + 1
         origin_y = row_y(grid_row)
         groups = rows_groups[y]
         to_trunk("VBN", grid_row, slot["VBN"], 8 * unit_width + gate_x)
         for net in ("OUTN", "OUTP"):
-            to_trunk(net, grid_row, slot[net], unit_width + min(rises[net])[0])
+            to_trunk(net, grid_row, output_slot[(y, net)], unit_width + min(rises[net])[0])
         for x in range(8):
             origin_x = (x + 1) * unit_width
             group = cells[(x, y)]
             drawing.vertical(top, "Metal2", origin_x + gate_x, origin_y + gate_y, track_y(grid_row, slot["VBN"]))
             drawing.via(top, 2, origin_x + gate_x, track_y(grid_row, slot["VBN"]))
-            keys = {"OUTN": slot["OUTN"], "OUTP": slot["OUTP"]}
+            keys = {"OUTN": output_slot[(y, "OUTN")], "OUTP": output_slot[(y, "OUTP")]}
             keys.update({kind: first_steering + 2 * groups.index(group) + (kind == "DB") for kind in ("D", "DB")})
             for net, key in keys.items():
                 for column, start in rises[net]:
