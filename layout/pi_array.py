@@ -74,6 +74,7 @@ LOWER_RIGHT = [[6, 7, 8, 9], [3, 4, 5, 6], [7, 2, 8, 9], [10, 3, 4, 5]]
 # drawing rules used, um
 PITCH = 0.5          # risers, buses and tracks
 WIRE = 0.26
+NARROW = 0.2         # rail tracks, which carry only gate current
 PAD = 0.29
 CUT = 0.19
 GAP = 0.8            # between row devices
@@ -135,8 +136,8 @@ class Drawing:
         width = PAD if y1 - y0 < 0.6 else WIRE
         self.box(cell, metal, x - width / 2, y0 - PAD / 2, x + width / 2, y1 + PAD / 2)
 
-    def horizontal(self, cell, metal, y, x0, x1):
-        self.box(cell, metal, min(x0, x1) - PAD / 2, y - WIRE / 2, max(x0, x1) + PAD / 2, y + WIRE / 2)
+    def horizontal(self, cell, metal, y, x0, x1, width=WIRE):
+        self.box(cell, metal, min(x0, x1) - PAD / 2, y - width / 2, max(x0, x1) + PAD / 2, y + width / 2)
 
     def label(self, cell, metal, text, x, y):
         cell.shapes(self.layout.layer(LAYERS[metal][0], 25)).insert(pya.Text(text, um(x), um(y)))
@@ -334,7 +335,6 @@ def main():
         band.append(key)
         offsets.append(place)
     slot = {key: index for index, key in enumerate(band) if key is not None}
-    if os.environ.get("BAND"): print([(k, round(o, 2)) for k, o in zip(band, offsets)], row2_y)
     first_steering = band.index("steering")
 
     # rail tracks over each device row, from the bottom: the positive rail's levels 3, 2, 1,
@@ -448,13 +448,12 @@ def main():
         offset = column - unit_width / 2
         leaves = [(x + 1.5) * unit_width + offset for x in range(8)]
         segments, root_x = tree_segments(leaves)
-        if os.environ.get("BAND"): print(rail, round(offset, 2), round(root_x, 2), [round(l, 2) for l in leaves])
         rows_y = []
         for y in range(8):
             grid_row = y + 1
             for level, start, end in segments:
                 track = row_y(grid_row) + rail_offset[(rail, level)]
-                drawing.horizontal(top, "Metal5", track, start, end)
+                drawing.horizontal(top, "Metal5", track, start, end, NARROW)
                 if level > 1:
                     join = (start + end) / 2
                     above = row_y(grid_row) + rail_offset[(rail, level - 1)]
