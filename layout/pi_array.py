@@ -62,6 +62,7 @@ RAILS = ["AP", "AN", "BP", "BN"]
 # The columns pass every leaf near the array centre on Metal4, so each keeps 0.55 um
 # from the other rails' columns and from their leaf pads.
 COLUMN_STEPS = {"AP": (0.55, 1.05), "AN": (-0.6, -1.2), "BP": (-0.55, -1.05), "BN": (0.6, 1.2)}
+
 GROUPS = 11
 
 # placement of the 8 x 8 units by steering group, row 0 at the bottom
@@ -441,8 +442,10 @@ def main():
         drawing.label(top, "Metal4", net, x, -3.0)
 
     # rails: an H tree in each row, and one up the middle joining the rows
-    # The trees run on Metal5 with Metal4 joins, as far from the substrate and the
-    # units' own wiring as the kit allows.
+    # The row trees run on Metal5 with Metal4 joins, as far from the substrate and the
+    # units' own wiring as the kit allows, and the column trees on Metal4 with Metal5 jogs.
+    # Only the level-1 tracks cross the array centre, so the jogs, halfway between two
+    # rows' roots, miss every rail track.
     for rail in RAILS:
         (column, bus), = rises[rail]
         offset = column - unit_width / 2
