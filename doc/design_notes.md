@@ -72,20 +72,20 @@ Each design failure met while building ratiophase, with its cause and the fix. E
 
 ## Drawn unit array
 
-layout/pi_array.py draws pi_array with the kit's PCells into build/layout/pi_array.gds (`make layout`). The 64 units sit on a 20.23 x 36.80 um pitch in an 8 x 8 grid, inside a ring of dummy units, and the cell is 220.4 x 371.8 um (81,929 um²) with the trunks at its sides. In each unit the 22 um tail stands upright at the left, and the other fourteen devices stand in two rows of seven beside it. The A row below holds, from the left, MCA1, MAD1, MA2, MA1, MAD2, MCA2 and MSA, and the B row above holds their B counterparts in the mirror order (MSB, MCB2, MBD2, MB1, MB2, MBD1, MCB1). Every gate in a row reaches a stack of Metal1 buses above that row through its own poly, and every drain and source through a Metal2 riser. A substrate tie runs along the bottom of each unit row, and one more above the top row. The script draws the unit from a table of its devices and compares the table with build/xschem/pi_unit.spice first, so a device added to the schematic stops the build until it is placed.
+layout/pi_array.py draws pi_array with the kit's PCells into build/layout/pi_array.gds (`make layout`). The 64 units sit on a 20.23 x 29.30 um pitch in an 8 x 8 grid, inside a ring of dummy units, and the cell is 221.8 x 296.8 um (65,816 um²) with the trunks at its sides. In each unit the 22 um tail stands upright at the left, and the other fourteen devices stand in two rows of seven beside it. The A row below holds, from the left, MCA1, MAD1, MA2, MA1, MAD2, MCA2 and MSA, and the B row above holds their B counterparts in the mirror order (MSB, MCB2, MBD2, MB1, MB2, MBD1, MCB1). Every gate in a row reaches a stack of Metal1 buses above that row through its own poly, and every drain and source through a Metal2 riser. A substrate tie runs along the bottom of each unit row, and one more above the top row. The script draws the unit from a table of its devices and compares the table with build/xschem/pi_unit.spice first, so a device added to the schematic stops the build until it is placed.
 
 Each pair shares its source strip in the middle of its row, and each overlap dummy stands beside the pair drain of its own output (MAD1 beside the OUTP drain of MA2, MAD2 beside the OUTN drain of MA1), one device away from the pair device whose drain edge it matches. All of them are drawn in the same orientation. In this order no OUTP strip faces an OUTN strip, and each output rises between a dummy and the pair drain of its own net. The dummies add to the rails more than their gate overlap, because every output riser that passes under a rail bus couples about 0.03 fF into it, and a dummy's strips couple only about 0.02 fF to their thin gate against 0.08 fF for a pair drain beside its 1.4 um gate. The AP, AN and BP buses are therefore carried on over one pair drain of the other output (the REACH table), which brings each rail's wiring to OUTP and to OUTN within 1 fF of each other over the array:
 
-| Rail | To OUTP, before | To OUTN, before | To OUTP, now | To OUTN, now |
-|---|---|---|---|---|
-| AP | 5.6 fF | 15.0 fF | 18.0 fF | 17.3 fF |
-| AN | 11.2 fF | 10.6 fF | 18.0 fF | 18.6 fF |
-| BP | 14.1 fF | 11.1 fF | 18.5 fF | 18.3 fF |
-| BN | 17.8 fF | 17.4 fF | 19.7 fF | 19.8 fF |
+| Rail | Without dummies, to OUTP | to OUTN | Metal3 trees, to OUTP | to OUTN | Metal5 trees, to OUTP | to OUTN |
+|---|---|---|---|---|---|---|
+| AP | 5.6 fF | 15.0 fF | 18.0 fF | 17.3 fF | 12.4 fF | 12.3 fF |
+| AN | 11.2 fF | 10.6 fF | 18.0 fF | 18.6 fF | 15.6 fF | 15.8 fF |
+| BP | 14.1 fF | 11.1 fF | 18.5 fF | 18.3 fF | 13.6 fF | 14.4 fF |
+| BN | 17.8 fF | 17.4 fF | 19.7 fF | 19.8 fF | 11.9 fF | 12.2 fF |
 
-"Before" is the drawing of the unit without dummies (commit 9201351), and both are from Magic's capacitance-only extraction of the whole array. Before, AP took 9.4 fF more to OUTN than to OUTP, in the same sense as MA1's own overlap.
+The unit without dummies is commit 9201351, the Metal3 trees are the rail routing up to commit 5685c38, and the Metal5 trees are the present one, all from Magic's capacitance-only extraction of the whole array. Without dummies, AP took 9.4 fF more to OUTN than to OUTP, in the same sense as MA1's own overlap. With the Metal5 trees, BP is the least balanced at 0.8 fF (6%). Without its REACH entry it reads 13.7 fF to OUTP and 12.6 fF to OUTN, so the entry stays.
 
-Each row of units carries its tracks on Metal3. Each rail is an H tree of three levels along every row, joined by Metal4 stubs, and a second H tree on Metal5 up the middle of the array joins the rows, so every unit is the same length from the rail's label at the array centre. The A rails run over the A row and the B rails over the B row, and between the two device rows lie the last rail level, the outputs and the steering lines, with VSS shield tracks between the rails and the rest. D and DB of each group in a row run side by side to Metal4 trunks on the left, with VBN, and OUTP and OUTN run to trunks on the right. Every terminal of a dummy unit is tied to VSS, so signoff's LVS drops the dummies as shorted devices and matches the 960 others.
+Each rail is an H tree of three levels along every row, on Metal5 with Metal4 joins, and a second H tree on Metal4 up the middle of the array joins the rows, with Metal5 jogs between its levels, so every unit is the same length from the rail's label at the array centre. The A rails run over the A row and the B rails over the B row. Over each row the six tracks of a pair lie from the bottom as the positive rail's levels 3, 2 and 1, then the negative rail's levels 1, 2 and 3, so only the two level-1 tracks are side by side (1.5 um apart), and the rail tracks are drawn at the minimum Metal5 width of 0.2 um. The level-3 tracks, where the unit risers come up through a via stack, lie where Metal3 is free. The band between the two device rows now holds only the outputs and the steering lines on Metal3. OUTP and OUTN lie 2 um apart, with the first steering line 1.5 um beyond, and they swap tracks in every other row, so each rail meets both outputs alike. D and DB of each group in a row run side by side to Metal4 trunks on the left, with VBN, and OUTP and OUTN run to trunks on the right, 2 um apart. Every terminal of a dummy unit is tied to VSS, so signoff's LVS drops the dummies as shorted devices and matches the 960 others.
 
 Groups by place (column 0 at the left, row 0 at the bottom):
 
@@ -100,17 +100,39 @@ Groups by place (column 0 at the left, row 0 at the bottom):
 | 1 | D7 | D8 | D9 | D3 | D3 | D4 | D5 | D6 |
 | 0 | D3 | D4 | D5 | D6 | D6 | D7 | D8 | D9 |
 
-Wiring capacitance of the extracted array, from Magic's capacitance-only extraction:
+Wiring capacitance of the extracted array, from signoff's capacitance-only extraction (`signoff extract signoff/pi_array.toml pi_array`), summed over each port's entries in build/extracted/pi_array.spice. The Metal3 trees are commit 5685c38 and the Metal5 trees this drawing:
 
-| Net | Total | Of which |
-|---|---|---|
-| AP, AN, BP, BN | 0.58 to 0.61 pF | 121 to 122 fF to the partner rail, 218 to 246 fF to VSS, at most 7 fF to either rail of the other pair |
-| OUTP, OUTN | 0.58 to 0.59 pF | 137 fF to each other, at most 20 fF to any rail |
-| VBN | 0.56 pF | |
-| D and DB of a group of eight | 0.38 to 0.49 pF | 166 to 205 fF between D and DB |
-| D and DB of a single unit | 0.09 to 0.11 pF | |
+| Net | Metal3 trees, total | to VSS | to its partner | Metal5 trees, total | to VSS | to its partner |
+|---|---|---|---|---|---|---|
+| AP | 578 fF | 218 fF | 121 fF | 409 fF | 159 fF | 42 fF |
+| AN | 613 fF | 240 fF | 121 fF | 466 fF | 187 fF | 42 fF |
+| BP | 586 fF | 246 fF | 122 fF | 429 fF | 169 fF | 41 fF |
+| BN | 592 fF | 221 fF | 122 fF | 424 fF | 167 fF | 41 fF |
+| OUTP | 576 fF | 274 fF | 137 fF | 400 fF | 188 fF | 57 fF |
+| OUTN | 585 fF | 256 fF | 137 fF | 411 fF | 172 fF | 57 fF |
+| VBN | 560 fF | 391 fF | | 504 fF | 374 fF | |
+| D3, DB3 (a group of eight) | 383, 402 fF | | 171 fF | 361, 379 fF | | 162 fF |
 
-The rails carry about 20% more wiring than with the unit without dummies (0.47 to 0.52 pF), because the unit is 19% wider and every track with it.
+Each rail also couples 102 to 156 fF to the steering lines and VBN (109 to 155 fF before), 16 to 59 fF to the nets inside the units, and at most 31 fF to the two rails of the other pair. Most of what remains on a rail is inside the units: the D or DB bus of the capacitor transistors beside each rail bus, their strips' risers under it, and the gate poly. The rail trees themselves are 1.94 mm of Metal5 and 0.35 mm of Metal4 per rail. The whole extraction holds 6556 fF of wiring, against 7615 fF with the Metal3 trees. D and DB of a group of eight carry 0.36 to 0.47 pF (0.38 to 0.49 pF before), and of a single unit 0.08 to 0.10 pF.
+
+With the Metal3 trees the rails carried about 20% more wiring than with the unit without dummies (0.47 to 0.52 pF), because the unit is 19% wider and every track with it.
+
+The Metal5 trees are the third attempt on the rows that the drawn wiring leaves open, after the 40 fF estimates and the Metal3 trees. They cut each rail's wiring by 24 to 30% and each output's by 30%, but settling at ss_hot, jitter and dnl stay open. The figures below are from the schematic with the drawn wiring (build/sim/pi_array.spice from `make netlist`), one corner a run. The Metal5 column is commit c4589d5. The Metal3 column is the CI run of commit 5685c38, except the rail rows, which come from a scratch copy of the rail deck with that commit's extraction in place of the new one.
+
+| Bench | Corner | Figure | Metal3 trees | Metal5 trees | Limit |
+|---|---|---|---|---|---|
+| rail | ff_cold | third harmonic | -28.1 dB | -27.9 dB | at most -26 dB |
+| rail | ff_cold | swing of rails A and B, slope | 120.5, 120.7 mV, 0.296 mV/ps | 128.4, 129.4 mV, 0.315 mV/ps | |
+| rail | tt | third harmonic | -31.0 dB | -30.8 dB | at most -26 dB |
+| rail | tt | swing of rails A and B, slope | 116.6, 116.9 mV, 0.295 mV/ps | 125.5, 126.5 mV, 0.316 mV/ps | |
+| jitter | ss_hot | rms | 1.461 ps | 1.232 ps | at most 1.0 ps |
+| jitter | ss_hot | converter, interpolator, multiplexer, buffer, divider terms | 1.196, 0.480, 0.461, 0.445, 0.253 ps | 0.942, 0.412, 0.442, 0.449, 0.253 ps | |
+| top | ss_hot | settling after the 180 degree step | 1.58 LSB | 0.696 LSB | at most 0.5 LSB |
+| top | ss_hot | start, step error, drift | 38.7 ns, 0.672 LSB, 0.015 LSB | 38.6 ns, 0.294 LSB, 0.017 LSB | 40 ns, 4 LSB, 0.1 LSB |
+| top | tt | settling, start, step error | 0.594 LSB, 27.5 ns, 0.157 LSB | 0.328 LSB, 29.7 ns, 0.054 LSB | |
+| linearity | ss_hot | dnl, codes 61 to 72 | 0.963 LSB | 0.852 LSB | at most 0.5 LSB |
+
+The lighter rails swing 8% more at the same current, and the third harmonic rises by only 0.2 dB, so rail_h3 keeps 1.9 dB of margin at ff_cold. Settling at ss_hot is now about what the 40 fF estimates gave (0.717 LSB, commit 6491fc0), and tt meets its limit. The jitter's converter term falls with the outputs' load, but the converter alone is still 0.94 ps at ss_hot. At ss_hot the DNL is the carry from 71 to 72 (+0.85 LSB, +0.96 before) and the step into code 64 (-0.75 LSB). The rest of each rail's wiring now lies mostly inside the units (see above), so a further cut needs a change of the unit's buses rather than of the trees.
 
 The schematic decks carried estimates of 40 fF on each rail and output and 10 fF on each steering line. These went from spice/interpolator.spice when the extracted array first entered the decks (see the last items of this section for where that stands). The rail bench shows what the rail wiring costs: each rail swings 99 to 101 mV at tt on the extracted array against 123 mV on the schematic, with a slope of 0.26 mV/ps against 0.32, while the third harmonic stays at -33.4 dB. On the interp bench at tt the step from code 63 to 64 reads 1.18 LSB on the extracted array against 0.86 LSB on the schematic without wire estimates, the INL at codes 16, 32 and 48 reads -1.60, -1.13 and -0.06 LSB against -1.62, -1.49 and -0.32 LSB, and the output crossing comes 150 ps later. The jitter bench at tt reads 0.93 ps on the extracted array, against the 1.0 ps limit. The steer bench still loads each steering driver with 10 fF of wire. These figures are from the unit without dummies.
 
@@ -126,7 +148,7 @@ One `signoff run -j 1 signoff/pi_array.toml` of the drawing with the overlap dum
 | unit_sigma, tt, 30 fixed-seed samples, extracted array | 1.01% of the mean (at most 4%) | 224 s on one core |
 | fault crossed_steering_pair | caught by LVS | 14 s |
 
-The unit without dummies read no violation, 704 devices, 6771 fF of wiring and 0.93% in its own run. `make layout` takes about 4 s, and `signoff extract signoff/pi_array.toml pi_array` about 8 s. The short unit tail planted for signoff/ratiophase.toml now changes the layout's device table along with the schematic, because the decks simulate the extracted array. On the faulted copy the sigma bench at tt reads a unit_sigma of 19.95% on the extracted array.
+The drawing with the Metal5 trees (commit c4589d5) also ended in SIGNOFF PASS in its own `signoff run -j 1 signoff/pi_array.toml`: no DRC violation (49 s), 960 devices and 30 ports matched, 6556 fF of wiring, a unit_sigma of 1.01% at tt (182 s) and the crossed steering pair caught by LVS. The unit without dummies read no violation, 704 devices, 6771 fF of wiring and 0.93% in its own run. `make layout` takes about 4 s, and `signoff extract signoff/pi_array.toml pi_array` about 8 s. The short unit tail planted for signoff/ratiophase.toml now changes the layout's device table along with the schematic, because the decks simulate the extracted array. On the faulted copy the sigma bench at tt reads a unit_sigma of 19.95% on the extracted array.
 
 - The first placement mirrored group 10's centre cell through the centre, so group 10 had two units and group 0 none. The script counts each group's units and stopped. Group 0 is now set after the mirroring.
 - The first DRC run found 430 minimum-area errors: the tail's gate pad on Metal1 (0.084 um² against 0.09), Metal2 via pads in the dummy units where no riser met them, the Metal4 pads of the stacked vias at the tree roots, and risers shorter than about 0.4 um. The gate pad is longer, the dummies leave out those vias, the stacked vias get 0.4 um Metal4 pads, and a short riser is lengthened.
@@ -143,6 +165,12 @@ The unit without dummies read no violation, 704 devices, 6771 fF of wiring and 0
 - Moving the output risers of that drawing and swapping the OUTP and OUTN tracks shorted OUTP to OUTN in LVS. The last gap of both rows is one column, and the A row's output there rose to the upper output track through the level where the B row's other output came down to the lower one. Where the two rows share a column, the A row's net must have the lower track.
 - A B row in the same order as the A row put the AP and BP risers, and the AN and BN risers, in the same columns, so their Metal5 trees at the array centre overlapped and LVS found AP shorted to BP and AN to BN. The B row is now drawn in the mirror order.
 - Carrying every rail bus over every output riser of its row made the number of crossings equal, but in Magic's extraction of one unit AP then took 0.054 fF more to OUTN than to OUTP (3.5 fF over the array), because the pair drains couple more to their own gates than the dummies do. Only the three buses in the REACH table are carried on, over one drain each.
+- Moving the Metal3 rail tracks to Metal5 alone, at the same places and the same 1 um pitch, left each rail's total within 2% (578 to 613 fF became 573 to 618 fF). Each rail lost 17 to 47 fF to VSS but gained 32 to 38 fF on its partner, because nothing on Metal3 and Metal4 below ended the field between neighbours any more. What helped was keeping each rail's levels together, so that only the two level-1 tracks of a pair lie side by side (spreading the levels 2 um apart alone took the partner coupling from 154 to 102 fF, the present order to 42 fF), and taking the rail tracks out of the band between the rows, which shortened the unit from 36.80 to 29.30 um and every column and trunk with it.
+- The first Metal5 drawing stepped the rail columns as before (0.6 um, left for A and right for B), and LVS found AP shorted to BP, because the Metal4 columns now ran over the Metal4 pads of the BP and AP leaf stacks at 100.55 and 111.5 um. COLUMN_STEPS gives each rail its own steps.
+- Output tracks on Metal5 shorted AN to OUTP and BP to OUTN in LVS. Their via stacks need Metal4 pads, and in the units beside the array centre the output risers fall within 0.2 um of the AN and BP columns, whose level-3 segments must stay at the row roots. The outputs stay on Metal3.
+- Spacing OUTP and OUTN 3 um apart, with the first steering line 2.5 um beyond, took their coupling from 57 to 48 fF but raised each output's share to VSS by 13 to 15 fF and lengthened the unit by 2 um, so each output's total rose by 4 to 5 fF and each rail's by 1 to 2 fF. The 2 um and 1.5 um spacings were kept.
+- With the outputs in the same order in every row, AN took 8 fF more to OUTP than to OUTN. Swapping them in every other row brought AP and AN within 0.1 fF, but did nothing for the B rails, whose imbalance lies inside the units. With BN's level-3 track over the B row's OUTP bus, BN took 1.5 fF more to OUTP than to OUTN, and over the OUTN bus it takes 0.3 fF less. A REACH entry for BN changes nothing, because its bus already spans MB1.
+- Raising the B rails' tracks by 0.4 um, away from the steering lines, took only 3 fF from BP and put it 1.2 fF off balance, so it was not kept.
 
 - The first fresh-clone CI run with the extracted array in every whole-circuit deck (commit a57aa17, stopped once the top and linearity benches had finished) read the 96 to 352 step 19.1 LSB off at ss_hot and 27.5 LSB off at ss_cold, with duty at 45.7% and 41.4%, while tt (0.11 LSB, 49.3%) and ff_cold (0.03 LSB, 50.5%) held. Linearity read 0.17 LSB at tt, 0.62 at ss_hot and 0.50 at ss_cold. Each extracted output carries 0.58 pF of wiring where the schematic assumed 40 fF, and about 0.17 pF more from the lumped source area that the extraction puts on one dummy per output and the kit's wrapper adds again for every other device of that net, so the interpolator output (350 ohm loads) and the converter behind it are too slow at the slow corners. The level converter was the part that failed (see Level converter). With its preamplifiers the top bench held its step and duty rows at every corner on the extracted array.
 - The linearity figures above that name the extracted array were not taken on it. The linearity command builds its deck from benches/dnl.sp and inlined the array's schematic from its include, while its bench listed only pi_unit, so its deck simulated the schematic array (without wire estimates, in the runs after the estimates went). The command now leaves out an included file whose subcircuit signoff's netlist already holds (tests/test_linearity.py), so a bench that lists a drawn cell gets its extraction.
