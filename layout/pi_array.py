@@ -60,8 +60,9 @@ RAILS = ["AP", "AN", "BP", "BN"]
 
 # steps of each rail's upper column levels from its row roots, um
 # The columns pass every leaf near the array centre on Metal4, so each keeps 0.55 um
-# from the other rails' columns and from their leaf pads.
-COLUMN_STEPS = {"AP": (0.55, 1.05), "AN": (-0.6, -1.2), "BP": (-0.55, -1.05), "BN": (0.6, 1.2)}
+# from the leaf pads. An A column and a B column run at least 1.6 um apart, because at
+# 0.56 um they coupled the idle rail A into rail B at an octant boundary.
+COLUMN_STEPS = {"AP": (-1.63, -3.18), "AN": (-0.6, -1.2), "BP": (1.64, 3.34), "BN": (1.6, 3.2)}
 
 GROUPS = 11
 
@@ -338,17 +339,20 @@ def main():
     slot = {key: index for index, key in enumerate(band) if key is not None}
     first_steering = band.index("steering")
 
-    # rail tracks over each device row, from the bottom: the positive rail's levels 3, 2, 1,
-    # then the negative rail's levels 1, 2, 3
+    # rail tracks over each device row, from the bottom: one rail's levels 3, 2, 1, then
+    # its partner's levels 1, 2, 3
     # Only the two level-1 tracks lie side by side, 1.5 um apart, because each rail took
     # 121 fF to its partner when all levels alternated at 1 um. Each level-3 track, which
-    # the unit risers meet, lies where Metal3 is free for the via pads.
+    # the unit risers meet, lies where Metal3 is free for the via pads. The top B track
+    # couples about 1.4 fF to the bottom A track of the row above, so BP and BN swap in every
+    # other row, or the idle rail A would couple into rail B in one sense at an octant boundary.
     rail_offset = {}
-    for pair, place, last in ((RAILS[:2], ROW_Y + 0.2, 0.9), (RAILS[2:], row2_y + 0.2, 0.5)):
-        for key, space in zip([(pair[0], 3), (pair[0], 2), (pair[0], 1), (pair[1], 1), (pair[1], 2), (pair[1], 3)],
-                              [0, 1.3, 1.3, 1.5, 1.3, last]):
-            place += space
-            rail_offset[key] = place
+    for parity in (0, 1):
+        for pair, place, last in ((RAILS[:2], ROW_Y + 0.2, 0.9), (RAILS[2:][::1 - 2 * parity], row2_y + 0.2, 0.5)):
+            for key, space in zip([(pair[0], 3), (pair[0], 2), (pair[0], 1), (pair[1], 1), (pair[1], 2), (pair[1], 3)],
+                                  [0, 1.3, 1.3, 1.5, 1.3, last]):
+                place += space
+                rail_offset[(parity, *key)] = place
     shields = [index for index, key in enumerate(band) if key is None]
 
     unit, unit_width, bus_y, columns, (gate_x, gate_y), row_top = draw_unit(drawing, False, row2_y)
@@ -455,19 +459,19 @@ def main():
         for y in range(8):
             grid_row = y + 1
             for level, start, end in segments:
-                track = row_y(grid_row) + rail_offset[(rail, level)]
+                track = row_y(grid_row) + rail_offset[(y % 2, rail, level)]
                 drawing.horizontal(top, "Metal5", track, start, end, NARROW)
                 if level > 1:
                     join = (start + end) / 2
-                    above = row_y(grid_row) + rail_offset[(rail, level - 1)]
+                    above = row_y(grid_row) + rail_offset[(y % 2, rail, level - 1)]
                     drawing.via(top, 4, join, track)
                     drawing.vertical(top, "Metal4", join, track, above)
                     drawing.via(top, 4, join, above)
             for leaf in leaves:
-                track = row_y(grid_row) + rail_offset[(rail, 3)]
+                track = row_y(grid_row) + rail_offset[(y % 2, rail, 3)]
                 drawing.vertical(top, "Metal2", leaf, row_y(grid_row) + bus, track)
                 stack(drawing, top, 2, 5, leaf, track)
-            rows_y.append(row_y(grid_row) + rail_offset[(rail, 1)])
+            rows_y.append(row_y(grid_row) + rail_offset[(y % 2, rail, 1)])
         column_segments, centre_y = tree_segments(rows_y)
         column_x = {3: root_x, 2: root_x + COLUMN_STEPS[rail][0], 1: root_x + COLUMN_STEPS[rail][1]}
         for level, start, end in column_segments:
