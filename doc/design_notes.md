@@ -78,14 +78,14 @@ Each pair shares its source strip in the middle of its row, and each overlap dum
 
 | Rail | Without dummies, to OUTP | to OUTN | Metal3 trees, to OUTP | to OUTN | Metal5 trees, to OUTP | to OUTN |
 |---|---|---|---|---|---|---|
-| AP | 5.6 fF | 15.0 fF | 18.0 fF | 17.3 fF | 12.4 fF | 12.3 fF |
-| AN | 11.2 fF | 10.6 fF | 18.0 fF | 18.6 fF | 15.6 fF | 15.8 fF |
-| BP | 14.1 fF | 11.1 fF | 18.5 fF | 18.3 fF | 13.6 fF | 14.4 fF |
-| BN | 17.8 fF | 17.4 fF | 19.7 fF | 19.8 fF | 11.9 fF | 12.2 fF |
+| AP | 5.6 fF | 15.0 fF | 18.0 fF | 17.3 fF | 12.8 fF | 12.4 fF |
+| AN | 11.2 fF | 10.6 fF | 18.0 fF | 18.6 fF | 15.7 fF | 16.0 fF |
+| BP | 14.1 fF | 11.1 fF | 18.5 fF | 18.3 fF | 14.3 fF | 14.2 fF |
+| BN | 17.8 fF | 17.4 fF | 19.7 fF | 19.8 fF | 12.4 fF | 12.7 fF |
 
-The unit without dummies is commit 9201351, the Metal3 trees are the rail routing up to commit 5685c38, and the Metal5 trees are the present one, all from Magic's capacitance-only extraction of the whole array. Without dummies, AP took 9.4 fF more to OUTN than to OUTP, in the same sense as MA1's own overlap. With the Metal5 trees, BP is the least balanced at 0.8 fF (6%). Without its REACH entry it reads 13.7 fF to OUTP and 12.6 fF to OUTN, so the entry stays.
+The unit without dummies is commit 9201351, the Metal3 trees are the rail routing up to commit 5685c38, and the Metal5 trees are the present one, all from Magic's capacitance-only extraction of the whole array. Without dummies, AP took 9.4 fF more to OUTN than to OUTP, in the same sense as MA1's own overlap. With the Metal5 trees every rail is balanced within 0.4 fF (3%).
 
-Each rail is an H tree of three levels along every row, on Metal5 with Metal4 joins, and a second H tree on Metal4 up the middle of the array joins the rows, with Metal5 jogs between its levels, so every unit is the same length from the rail's label at the array centre. The A rails run over the A row and the B rails over the B row. Over each row the six tracks of a pair lie from the bottom as the positive rail's levels 3, 2 and 1, then the negative rail's levels 1, 2 and 3, so only the two level-1 tracks are side by side (1.5 um apart), and the rail tracks are drawn at the minimum Metal5 width of 0.2 um. The level-3 tracks, where the unit risers come up through a via stack, lie where Metal3 is free. The band between the two device rows now holds only the outputs and the steering lines on Metal3. OUTP and OUTN lie 2 um apart, with the first steering line 1.5 um beyond, and they swap tracks in every other row, so each rail meets both outputs alike. D and DB of each group in a row run side by side to Metal4 trunks on the left, with VBN, and OUTP and OUTN run to trunks on the right, 2 um apart. Every terminal of a dummy unit is tied to VSS, so signoff's LVS drops the dummies as shorted devices and matches the 960 others.
+Each rail is an H tree of three levels along every row, on Metal5 with Metal4 joins, and a second H tree on Metal4 up the middle of the array joins the rows, with Metal5 jogs between its levels, so every unit is the same length from the rail's label at the array centre. The A rails run over the A row and the B rails over the B row. Over each row the six tracks of a pair lie from the bottom as one rail's levels 3, 2 and 1, then its partner's levels 1, 2 and 3, so only the two level-1 tracks are side by side (1.5 um apart), and the rail tracks are drawn at the minimum Metal5 width of 0.2 um. AP lies below AN in every row, while BP and BN swap places in every other row. The top B track faces the bottom A track of the row above across the row boundary, and with the B rails in one order AP took 11 to 12 fF more to BN than to BP, so the idle rail A coupled into rail B in one sense when its multiplexer changed input at an octant boundary. With the swap, (AP to BP) - (AP to BN) - (AN to BP) + (AN to BN) is -2.7 fF (-8.7 fF with the Metal3 trees). The A and B columns up the middle keep 1.6 um apart for the same reason. The level-3 tracks, where the unit risers come up through a via stack, lie where Metal3 is free. The band between the two device rows now holds only the outputs and the steering lines on Metal3. OUTP and OUTN lie 2 um apart, with the first steering line 1.5 um beyond, and they swap tracks in every other row, so each rail meets both outputs alike. D and DB of each group in a row run side by side to Metal4 trunks on the left, with VBN, and OUTP and OUTN run to trunks on the right, 2 um apart. Every terminal of a dummy unit is tied to VSS, so signoff's LVS drops the dummies as shorted devices and matches the 960 others.
 
 Groups by place (column 0 at the left, row 0 at the bottom):
 
@@ -104,16 +104,16 @@ Wiring capacitance of the extracted array, from signoff's capacitance-only extra
 
 | Net | Metal3 trees, total | to VSS | to its partner | Metal5 trees, total | to VSS | to its partner |
 |---|---|---|---|---|---|---|
-| AP | 578 fF | 218 fF | 121 fF | 409 fF | 159 fF | 42 fF |
-| AN | 613 fF | 240 fF | 121 fF | 466 fF | 187 fF | 42 fF |
-| BP | 586 fF | 246 fF | 122 fF | 429 fF | 169 fF | 41 fF |
-| BN | 592 fF | 221 fF | 122 fF | 424 fF | 167 fF | 41 fF |
+| AP | 578 fF | 218 fF | 121 fF | 402 fF | 161 fF | 43 fF |
+| AN | 613 fF | 240 fF | 121 fF | 458 fF | 187 fF | 43 fF |
+| BP | 586 fF | 246 fF | 122 fF | 415 fF | 171 fF | 43 fF |
+| BN | 592 fF | 221 fF | 122 fF | 433 fF | 168 fF | 43 fF |
 | OUTP | 576 fF | 274 fF | 137 fF | 400 fF | 188 fF | 57 fF |
-| OUTN | 585 fF | 256 fF | 137 fF | 411 fF | 172 fF | 57 fF |
-| VBN | 560 fF | 391 fF | | 504 fF | 374 fF | |
-| D3, DB3 (a group of eight) | 383, 402 fF | | 171 fF | 361, 379 fF | | 162 fF |
+| OUTN | 585 fF | 256 fF | 137 fF | 412 fF | 172 fF | 57 fF |
+| VBN | 560 fF | 391 fF | | 504 fF | 373 fF | |
+| D3, DB3 (a group of eight) | 383, 402 fF | | 171 fF | 360, 379 fF | | 162 fF |
 
-Each rail also couples 102 to 156 fF to the steering lines and VBN (109 to 155 fF before), 16 to 59 fF to the nets inside the units, and at most 31 fF to the two rails of the other pair. Most of what remains on a rail is inside the units: the D or DB bus of the capacitor transistors beside each rail bus, their strips' risers under it, and the gate poly. The rail trees themselves are 1.94 mm of Metal5 and 0.35 mm of Metal4 per rail. The whole extraction holds 6556 fF of wiring, against 7615 fF with the Metal3 trees. D and DB of a group of eight carry 0.36 to 0.47 pF (0.38 to 0.49 pF before), and of a single unit 0.08 to 0.10 pF.
+Each rail also couples 109 to 143 fF to the steering lines and VBN (110 to 155 fF before), 15 to 71 fF to the nets inside the units, and 12 to 18 fF to the two rails of the other pair (8 to 11 fF before). Most of what remains on a rail is inside the units: the D or DB bus of the capacitor transistors beside each rail bus, their strips' risers under it, and the gate poly. The rail trees themselves are 1.94 mm of Metal5 and 0.35 mm of Metal4 per rail. The whole extraction holds 6553 fF of wiring, against 7615 fF with the Metal3 trees. D and DB of a group of eight carry 0.36 to 0.47 pF (0.38 to 0.49 pF before), and of a single unit 0.08 to 0.10 pF.
 
 With the Metal3 trees the rails carried about 20% more wiring than with the unit without dummies (0.47 to 0.52 pF), because the unit is 19% wider and every track with it.
 
@@ -148,7 +148,7 @@ One `signoff run -j 1 signoff/pi_array.toml` of the drawing with the overlap dum
 | unit_sigma, tt, 30 fixed-seed samples, extracted array | 1.01% of the mean (at most 4%) | 224 s on one core |
 | fault crossed_steering_pair | caught by LVS | 14 s |
 
-The drawing with the Metal5 trees (commit c4589d5) also ended in SIGNOFF PASS in its own `signoff run -j 1 signoff/pi_array.toml`: no DRC violation (49 s), 960 devices and 30 ports matched, 6556 fF of wiring, a unit_sigma of 1.01% at tt (182 s) and the crossed steering pair caught by LVS. The unit without dummies read no violation, 704 devices, 6771 fF of wiring and 0.93% in its own run. `make layout` takes about 4 s, and `signoff extract signoff/pi_array.toml pi_array` about 8 s. The short unit tail planted for signoff/ratiophase.toml now changes the layout's device table along with the schematic, because the decks simulate the extracted array. On the faulted copy the sigma bench at tt reads a unit_sigma of 19.95% on the extracted array.
+The drawing with the Metal5 trees (commit 77dd7b1) also ended in SIGNOFF PASS in its own `signoff run -j 1 signoff/pi_array.toml`: no DRC violation (48 s), 960 devices and 30 ports matched, 6553 fF of wiring, a unit_sigma of 1.01% at tt (206 s) and the crossed steering pair caught by LVS. The unit without dummies read no violation, 704 devices, 6771 fF of wiring and 0.93% in its own run. `make layout` takes about 4 s, and `signoff extract signoff/pi_array.toml pi_array` about 8 s. The short unit tail planted for signoff/ratiophase.toml now changes the layout's device table along with the schematic, because the decks simulate the extracted array. On the faulted copy the sigma bench at tt reads a unit_sigma of 19.95% on the extracted array.
 
 - The first placement mirrored group 10's centre cell through the centre, so group 10 had two units and group 0 none. The script counts each group's units and stopped. Group 0 is now set after the mirroring.
 - The first DRC run found 430 minimum-area errors: the tail's gate pad on Metal1 (0.084 um² against 0.09), Metal2 via pads in the dummy units where no riser met them, the Metal4 pads of the stacked vias at the tree roots, and risers shorter than about 0.4 um. The gate pad is longer, the dummies leave out those vias, the stacked vias get 0.4 um Metal4 pads, and a short riser is lengthened.
@@ -171,6 +171,7 @@ The drawing with the Metal5 trees (commit c4589d5) also ended in SIGNOFF PASS in
 - Spacing OUTP and OUTN 3 um apart, with the first steering line 2.5 um beyond, took their coupling from 57 to 48 fF but raised each output's share to VSS by 13 to 15 fF and lengthened the unit by 2 um, so each output's total rose by 4 to 5 fF and each rail's by 1 to 2 fF. The 2 um and 1.5 um spacings were kept.
 - With the outputs in the same order in every row, AN took 8 fF more to OUTP than to OUTN. Swapping them in every other row brought AP and AN within 0.1 fF, but did nothing for the B rails, whose imbalance lies inside the units. With BN's level-3 track over the B row's OUTP bus, BN took 1.5 fF more to OUTP than to OUTN, and over the OUTN bus it takes 0.3 fF less. A REACH entry for BN changes nothing, because its bus already spans MB1.
 - Raising the B rails' tracks by 0.4 um, away from the steering lines, took only 3 fF from BP and put it 1.2 fF off balance, so it was not kept.
+- The first Metal5 drawing (commit c4589d5) ran the A and B columns up the middle 0.56 um apart, and had the B rails in the same order in every row. (AP to BP) - (AP to BN) - (AN to BP) + (AN to BN) went from -8.7 to -38.3 fF, so the idle rail A coupled into rail B when multiplexer A changed input. The linearity bench at ss_hot read a DNL of 0.852 LSB, with the step into code 64 at -0.75 LSB, where a scratch copy of the same deck with the extraction of commit 5685c38 read -0.11 LSB there (and 0.963 LSB at the carry, as in CI). Moving the columns apart alone brought the sum to -14 fF, and only the swap of BP and BN in every other row to -2.7 fF. That drawing read, at ss_hot, 1.232 ps of jitter (converter term 0.942 ps), 0.696 LSB of settling and a step error of 0.294 LSB, at ss_cold 1.264 ps of jitter, at tt 0.328 LSB of settling and 29.7 ns of start, and a rail third harmonic of -27.9 dB at ff_cold.
 
 - The first fresh-clone CI run with the extracted array in every whole-circuit deck (commit a57aa17, stopped once the top and linearity benches had finished) read the 96 to 352 step 19.1 LSB off at ss_hot and 27.5 LSB off at ss_cold, with duty at 45.7% and 41.4%, while tt (0.11 LSB, 49.3%) and ff_cold (0.03 LSB, 50.5%) held. Linearity read 0.17 LSB at tt, 0.62 at ss_hot and 0.50 at ss_cold. Each extracted output carries 0.58 pF of wiring where the schematic assumed 40 fF, and about 0.17 pF more from the lumped source area that the extraction puts on one dummy per output and the kit's wrapper adds again for every other device of that net, so the interpolator output (350 ohm loads) and the converter behind it are too slow at the slow corners. The level converter was the part that failed (see Level converter). With its preamplifiers the top bench held its step and duty rows at every corner on the extracted array.
 - The linearity figures above that name the extracted array were not taken on it. The linearity command builds its deck from benches/dnl.sp and inlined the array's schematic from its include, while its bench listed only pi_unit, so its deck simulated the schematic array (without wire estimates, in the runs after the estimates went). The command now leaves out an included file whose subcircuit signoff's netlist already holds (tests/test_linearity.py), so a bench that lists a drawn cell gets its extraction.
