@@ -346,9 +346,12 @@ def main():
     # the unit risers meet, lies where Metal3 is free for the via pads. The top B track
     # couples about 1.4 fF to the bottom A track of the row above, so BP and BN swap in every
     # other row, or the idle rail A would couple into rail B in one sense at an octant boundary.
+    # The last steps (0.9 um over the A row, 0.5 um over the B row) were set by extraction,
+    # so each rail takes the same wiring to OUTP and to OUTN.
     rail_offset = {}
     for parity in (0, 1):
-        for pair, place, last in ((RAILS[:2], ROW_Y + 0.2, 0.9), (RAILS[2:][::1 - 2 * parity], row2_y + 0.2, 0.5)):
+        b_pair = RAILS[2:] if parity == 0 else RAILS[3:1:-1]
+        for pair, place, last in ((RAILS[:2], ROW_Y + 0.2, 0.9), (b_pair, row2_y + 0.2, 0.5)):
             for key, space in zip([(pair[0], 3), (pair[0], 2), (pair[0], 1), (pair[1], 1), (pair[1], 2), (pair[1], 3)],
                                   [0, 1.3, 1.3, 1.5, 1.3, last]):
                 place += space
