@@ -113,7 +113,7 @@ Wiring capacitance of the extracted array, from signoff's capacitance-only extra
 | VBN | 560 fF | 391 fF | | 504 fF | 373 fF | |
 | D3, DB3 (a group of eight) | 383, 402 fF | | 171 fF | 360, 379 fF | | 162 fF |
 
-Each rail also couples 109 to 143 fF to the steering lines and VBN (110 to 155 fF before), 15 to 71 fF to the nets inside the units, and 12 to 18 fF to the two rails of the other pair (8 to 11 fF before). Most of what remains on a rail is inside the units: the D or DB bus of the capacitor transistors beside each rail bus, their strips' risers under it, and the gate poly. The rail trees themselves are 1.94 mm of Metal5 and 0.35 mm of Metal4 per rail. The whole extraction holds 6553 fF of wiring, against 7615 fF with the Metal3 trees. D and DB of a group of eight carry 0.36 to 0.47 pF (0.38 to 0.49 pF before), and of a single unit 0.08 to 0.10 pF.
+Each rail also couples 109 to 143 fF to the steering lines and VBN (111 to 155 fF before), 15 to 71 fF to the nets inside the units, and 12 to 18 fF to the two rails of the other pair (8 to 11 fF before). The rail trees themselves are 1.94 mm of Metal5 and 0.35 mm of Metal4 per rail, so at a few hundredths of a femtofarad per micrometre most of what remains on a rail lies inside the units: the D or DB bus of the capacitor transistors beside each rail bus, their strips' risers under it, and the gate poly. This split is an estimate, as the extraction gives only the sum for each pair of nets. The whole extraction holds 6553 fF of wiring, against 7615 fF with the Metal3 trees. D and DB of a group of eight carry 0.36 to 0.47 pF (0.38 to 0.49 pF before), and of a single unit 0.08 to 0.10 pF.
 
 With the Metal3 trees the rails carried about 20% more wiring than with the unit without dummies (0.47 to 0.52 pF), because the unit is 19% wider and every track with it.
 
@@ -168,7 +168,7 @@ The drawing with the Metal5 trees (commit 77dd7b1) also ended in SIGNOFF PASS in
 - A B row in the same order as the A row put the AP and BP risers, and the AN and BN risers, in the same columns, so their Metal5 trees at the array centre overlapped and LVS found AP shorted to BP and AN to BN. The B row is now drawn in the mirror order.
 - Carrying every rail bus over every output riser of its row made the number of crossings equal, but in Magic's extraction of one unit AP then took 0.054 fF more to OUTN than to OUTP (3.5 fF over the array), because the pair drains couple more to their own gates than the dummies do. Only the three buses in the REACH table are carried on, over one drain each.
 - Moving the Metal3 rail tracks to Metal5 alone, at the same places and the same 1 um pitch, left each rail's total within 2% (578 to 613 fF became 573 to 618 fF). Each rail lost 17 to 47 fF to VSS but gained 32 to 38 fF on its partner, because nothing on Metal3 and Metal4 below ended the field between neighbours any more. What helped was keeping each rail's levels together, so that only the two level-1 tracks of a pair lie side by side (spreading the levels 2 um apart alone took the partner coupling from 154 to 102 fF, the present order to 42 fF), and taking the rail tracks out of the band between the rows, which shortened the unit from 36.80 to 29.30 um and every column and trunk with it.
-- The first Metal5 drawing stepped the rail columns as before (0.6 um, left for A and right for B), and LVS found AP shorted to BP, because the Metal4 columns now ran over the Metal4 pads of the BP and AP leaf stacks at 100.55 and 111.5 um. COLUMN_STEPS gives each rail its own steps.
+- An early Metal5 drawing stepped the rail columns as before (0.6 um, left for A and right for B), and LVS found AP shorted to BP, because the Metal4 columns now ran over the Metal4 pads of the BP and AP leaf stacks at 100.55 and 111.5 um. COLUMN_STEPS gives each rail its own steps.
 - Output tracks on Metal5 shorted AN to OUTP and BP to OUTN in LVS. Their via stacks need Metal4 pads, and in the units beside the array centre the output risers fall within 0.2 um of the AN and BP columns, whose level-3 segments must stay at the row roots. The outputs stay on Metal3.
 - Spacing OUTP and OUTN 3 um apart, with the first steering line 2.5 um beyond, took their coupling from 57 to 48 fF but raised each output's share to VSS by 13 to 15 fF and lengthened the unit by 2 um, so each output's total rose by 4 to 5 fF and each rail's by 1 to 2 fF. The 2 um and 1.5 um spacings were kept.
 - With the outputs in the same order in every row, AN took 8 fF more to OUTP than to OUTN. Swapping them in every other row brought AP and AN within 0.1 fF, but did nothing for the B rails, whose imbalance lies inside the units. With BN's level-3 track over the B row's OUTP bus, BN took 1.5 fF more to OUTP than to OUTN, and over the OUTN bus it takes 0.3 fF less. A REACH entry for BN changes nothing, because its bus already spans MB1.
