@@ -117,7 +117,7 @@ Each rail also couples 109 to 143 fF to the steering lines and VBN (111 to 155 f
 
 With the Metal3 trees the rails carried about 20% more wiring than with the unit without dummies (0.47 to 0.52 pF), because the unit is 19% wider and every track with it.
 
-The Metal5 trees are the third attempt on the rows that the drawn wiring leaves open, after the 40 fF estimates and the Metal3 trees. They cut each rail's wiring by 25 to 30% and each output's by 30%, but settling at ss_hot, jitter and dnl stay open. The figures below are from the schematic with the drawn wiring (build/sim/pi_array.spice from `make netlist`), one corner a run. The Metal5 column is commit 77dd7b1 (the drawing is unchanged since). The Metal3 column is the table under Whole circuit with the drawn wiring (commit 5c758de, the same figures as the CI run of commit 5685c38 at ss_hot), except the swing and slope rows, which come from scratch copies of the rail deck with the extraction of commit 5685c38 in place of the new one.
+The Metal5 trees are the third attempt on the rows that the drawn wiring leaves open, after the 40 fF estimates and the Metal3 trees. They cut each rail's wiring by 25 to 30% and each output's by 30%, but settling at ss_hot, jitter and dnl stay open. The figures below are from the schematic with the drawn wiring (build/sim/pi_array.spice from `make netlist`), one corner a run. The Metal5 column is commit 77dd7b1 (the drawing is unchanged since). The Metal3 column is the table under Whole circuit with the drawn wiring (commit 5c758de, the same figures as the CI run of commit 5685c38 at ss_hot), except the swing and slope rows, which come from scratch copies of the rail deck with the extraction of commit 5685c38 in place of the new one, and the octant walk, from the CI run of commit 5400b3c in README.md.
 
 | Bench | Corner | Figure | Metal3 trees | Metal5 trees | Limit |
 |---|---|---|---|---|---|
@@ -131,10 +131,13 @@ The Metal5 trees are the third attempt on the rows that the drawn wiring leaves 
 | top | ss_hot | settling after the 180 degree step | 1.58 LSB | 0.654 LSB | at most 0.5 LSB |
 | top | ss_hot | start, step error, drift | 38.7 ns, 0.672 LSB, 0.015 LSB | 38.6 ns, 0.273 LSB, 0.017 LSB | 40 ns, 4 LSB, 0.1 LSB |
 | top | tt | settling, start, step error | 0.594 LSB, 27.5 ns, 0.157 LSB | 0.313 LSB, 29.7 ns, 0.049 LSB | |
+| top | ss_cold | settling, start, step error | 0.035 LSB, 23.6 ns, 0.011 LSB | 0.009 LSB, 28.2 ns, 0.005 LSB | |
+| top | ff_cold | settling, start, step error | 0.071 LSB, 17.0 ns, 0.017 LSB | 0.055 LSB, 16.9 ns, 0.023 LSB | |
+| octants | tt | octant walk error | 1.51 LSB | 0.89 LSB | at most 4 LSB |
 | linearity | ss_hot | dnl, codes 61 to 72 | 0.963 LSB | 0.686 LSB | at most 0.5 LSB |
 | linearity | tt | dnl, codes 61 to 72 | 0.334 LSB | 0.265 LSB | at most 0.5 LSB |
 
-The lighter rails swing 7 to 9% more at the same current, and the third harmonic rises by only 0.1 to 0.2 dB, so rail_h3 keeps 1.9 dB of margin at ff_cold. Settling at ss_hot is now a little better than with the 40 fF estimates (0.717 LSB, commit 6491fc0), and tt meets its limit. The start at tt is 2.2 ns later, still well within its limit. The jitter's converter term falls with the outputs' load, but the converter alone is still 0.93 ps at ss_hot. At ss_hot the DNL is the carry from 71 to 72 (+0.69 LSB, +0.96 before), and every other step of codes 62 to 71 lies within 0.2 LSB (code 64 reads +0.03 LSB). At tt every step lies within 0.27 LSB. The rest of each rail's wiring now lies mostly inside the units (see above), so a further cut needs a change of the unit's buses rather than of the trees.
+The lighter rails swing 7 to 9% more at the same current, and the third harmonic rises by only 0.1 to 0.2 dB, so rail_h3 keeps 1.9 dB of margin at ff_cold. Settling at ss_hot is now a little better than with the 40 fF estimates (0.717 LSB, commit 6491fc0), and tt meets its limit. The start is 2.2 ns later at tt and 4.6 ns later at ss_cold, still within its limit, and why is not found yet. At ff_cold the top bench draws 20.55 mW (20.41 mW before), a corner at which the power row is not judged. The jitter's converter term falls with the outputs' load, but the converter alone is still 0.93 ps at ss_hot. At ss_hot the DNL is the carry from 71 to 72 (+0.69 LSB, +0.96 before), and every other step of codes 62 to 71 lies within 0.2 LSB (code 64 reads +0.03 LSB). At tt every step lies within 0.27 LSB. The rest of each rail's wiring now lies mostly inside the units (see above), so a further cut needs a change of the unit's buses rather than of the trees.
 
 The schematic decks carried estimates of 40 fF on each rail and output and 10 fF on each steering line. These went from spice/interpolator.spice when the extracted array first entered the decks (see the last items of this section for where that stands). The rail bench shows what the rail wiring costs: each rail swings 99 to 101 mV at tt on the extracted array against 123 mV on the schematic, with a slope of 0.26 mV/ps against 0.32, while the third harmonic stays at -33.4 dB. On the interp bench at tt the step from code 63 to 64 reads 1.18 LSB on the extracted array against 0.86 LSB on the schematic without wire estimates, the INL at codes 16, 32 and 48 reads -1.60, -1.13 and -0.06 LSB against -1.62, -1.49 and -0.32 LSB, and the output crossing comes 150 ps later. The jitter bench at tt reads 0.93 ps on the extracted array, against the 1.0 ps limit. The steer bench still loads each steering driver with 10 fF of wire. These figures are from the unit without dummies.
 
