@@ -74,7 +74,7 @@ xinterp vinterp 0 ap an bp bn up up up down sel_on sel_on sel_on sel_on sel_on s
 + ibi pip pin interpolator
 
 * output converter as the load
-xlc vvdd 0 pip pin outp outn ibl level_conv
+xlc vvdd 0 pip pin outp outn ibl level_out
 cloadp outp 0 50f
 cloadn outn 0 50f
 

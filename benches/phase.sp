@@ -64,7 +64,7 @@ xmuxb vdd 0 b0 b180 b45 b225 b90 b270 b135 b315 b180 b0 b225 b45 b270 b90 b315 b
 vlow low 0 0
 vhigh high 0 {vdd}
 xpi vdd 0 rap ran rbp rbn low low low high high high high low low low low ib_pi pip pin interpolator
-xlco vdd 0 pip pin outp outn ib_lco level_conv
+xlco vdd 0 pip pin outp outn ib_lco level_out
 coutp outp 0 50f
 coutn outn 0 50f
 
