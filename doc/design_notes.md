@@ -295,6 +295,20 @@ The decks now carry the drawn array's wiring between its ports (see Drawn unit a
   | steering driver with 12 um outputs (commit 464517e) | 0.212 LSB (code 64) | 0.320 LSB (code 72) |
 
   With the VBN change alone the alternating steps at tt fell from -0.19 to +0.13 LSB to -0.10 to +0.07 LSB, while the carry, still slow, rose. With both, the edges of each hold at tt lie within 0.1 LSB of each other except at the carry (15.16, 14.83 and 14.72 LSB on its last three edges). This is the third recorded attempt at the dnl row.
+- With the full inner-net wiring and the steering driver, but before the lighter drawing below, the top bench at ss_hot read its first hold of 352 still 0.55 LSB off at 28 ns and 0.14 LSB off at 41 ns, so start was not judged (it must fall before 40 ns), while its settling read 1.00 LSB against 1.58. Two scratch copies of that deck split it. With the old steering driver the first hold was still 0.38 LSB off at 28 ns, and with the port-only wiring and the new driver 0.13 LSB off at 37 ns. So the slow start came with the inner-net wiring, a closer model of the drawing, and the faster settling with the new driver, which also drives the multiplexers' selects. The probe of the bias nodes that was meant to name the slow node saved none of them.
+- The lighter drawing (see Drawn unit array), the steering driver, the output converter level_out (see Level converter and Jitter) and the full inner-net wiring together, in local `signoff sim` runs of commit 5e25d07 at the worst corners (schematic cells with that array netlist):
+
+  | Row | Bench, corner | Figure | Limit |
+  |---|---|---|---|
+  | settling | top, ss_hot | 0.338 LSB | 0.5 LSB |
+  | start | top, ss_hot | 31.6 ns | 40 ns |
+  | function, step error | top, ss_hot | 0.199 LSB | 4 LSB |
+  | drift | top, ss_hot | 0.019 LSB | 0.1 LSB |
+  | jitter | jitter, ss_hot | 0.905 ps | 1.0 ps |
+  | jitter | jitter, ss_cold | 0.873 ps | 1.0 ps |
+  | dnl | linearity, ss_hot | 0.263 LSB | 0.5 LSB |
+
+  The rows of every corner are in the README, from the CI run.
 - The settling at ss_hot and tt is the rails' own response to the 180 degree step (see Bias settling), slower with 0.50 to 0.57 pF of wiring on each rail.
 - At ss_hot the jitter's converter term is 1.20 ps of 1.46 ps. The outputs' 0.53 to 0.55 pF lower the interpolator output's slope at the converter.
 - The same run with 16/0.13 um multiplexer inputs (commit 38b736e) read the rail third harmonic at -25.83 dB at ff_cold (see Mismatch at the carry and the eight phases), and its phase bench gave no figure, because the rail B crossing fell in the 30 ps that each one-period window missed.
