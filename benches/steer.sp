@@ -6,11 +6,11 @@ vvdd vdd 0 {vdd}
 vin a 0 pulse(0 {vdd} 0.5n 50p 50p 2n 4n)
 xbuf in a vdd 0 sg13g2_buf_1
 xdrive vdd 0 in d db steer_driver
-* drawn wiring of the heaviest group (D8 456 fF and DB8 494 fF, of which 197 fF
-* between them, and up to 205 fF between D4 and DB4)
-cwd d 0 260f
-cwdb db 0 297f
-cwddb d db 205f
+* drawn wiring of the heaviest group, group 8 (D8 432 fF and DB8 472 fF,
+* of which 188 fF between them)
+cwd d 0 244f
+cwdb db 0 284f
+cwddb d db 188f
 
 * eight units from a 25 uA diode, rails held at a static split
 ibias vdd vbn 25u

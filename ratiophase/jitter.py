@@ -21,6 +21,8 @@ SET = re.compile(r"^\s*set\s+([\w$]+)\s*=", re.IGNORECASE)
 FOREACH = re.compile(r"^\s*foreach\s+(\w+)\s+(.+)$", re.IGNORECASE)
 HANDOFF = re.compile(r"^handoff (\w+) = (\S+)\s*$")
 FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
+TRANSIENT_FIGURES = "* crossing levels and slopes"
+NOISE_FIGURES = "* DC offset of each copy"
 
 
 class BenchError(Exception):
@@ -104,6 +106,24 @@ def decks(lines):
     return first, names, second
 
 
+def figures(text, marker):
+    """The name = value lines printed after the marker, every name once."""
+    lines = text.splitlines()
+    starts = [index for index, line in enumerate(lines) if line.strip().startswith(marker)]
+    if not starts:
+        raise BenchError(f"the log has no line '{marker}'")
+    found, names = [], set()
+    for line in lines[starts[0] + 1:]:
+        match = FIGURE.match(line.strip())
+        if not match:
+            continue
+        if match.group(1) in names:
+            raise BenchError(f"the log prints {match.group(1)} twice")
+        names.add(match.group(1))
+        found.append(f"{match.group(1)} = {match.group(2)}")
+    return found
+
+
 def run(deck_path, run_dir, log_name):
     with open(os.path.join(run_dir, log_name), "w") as log:
         result = subprocess.run(["ngspice", "-b", deck_path], cwd=run_dir, stdout=log,
@@ -138,16 +158,16 @@ def main():
         with open(noise_deck, "w") as handle:
             handle.writelines(second(values))
         text = run(noise_deck, run_dir, "noise.log")
+
+        printed = figures(transient_text, TRANSIENT_FIGURES) + figures(text, NOISE_FIGURES)
     except (OSError, BenchError, linearity.phase.WaveformError) as error:
         print(f"jitter: {error}", file=sys.stderr)
         return 1
 
-    figures = [line.strip() for line in (transient_text + text).splitlines()
-               if FIGURE.match(line.strip())]
-    if not any(line.startswith("rms_ps") for line in figures):
+    if not any(line.startswith("rms_ps =") for line in printed):
         print("jitter: the noise deck printed no rms_ps", file=sys.stderr)
         return 1
-    print("\n".join(figures))
+    print("\n".join(printed))
     return 0
 
 

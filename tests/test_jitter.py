@@ -79,3 +79,31 @@ def test_a_variable_named_from_outside_its_loop_fails():
     lines = [line.replace('set cm_latch = "$&cm"', 'set cm_$other = "$&cm"') for line in DECK]
     with pytest.raises(jitter.BenchError):
         jitter.decks(lines)
+
+
+TRANSIENT_LOG = """t_dpi = 9.98e-09
+* crossing levels and slopes from the transient
+slope_pi0_mv_ps = 0.28
+handoff cm_latch = 0.947
+"""
+
+NOISE_LOG = """Reference value : 1
+* DC offset of each copy at its crossing
+offset_latch_mv = 0.1
+rms_ps = 0.905
+"""
+
+
+def test_only_the_figures_after_each_marker_are_passed_on():
+    printed = (jitter.figures(TRANSIENT_LOG, jitter.TRANSIENT_FIGURES)
+               + jitter.figures(NOISE_LOG, jitter.NOISE_FIGURES))
+    assert printed == ["slope_pi0_mv_ps = 0.28", "offset_latch_mv = 0.1", "rms_ps = 0.905"]
+
+
+@pytest.mark.parametrize("log, marker", [
+    (NOISE_LOG + "rms_ps = 0.7\n", jitter.NOISE_FIGURES),
+    (NOISE_LOG.replace("* DC offset", "* offset"), jitter.NOISE_FIGURES),
+])
+def test_a_repeated_figure_or_a_missing_marker_fails(log, marker):
+    with pytest.raises(jitter.BenchError):
+        jitter.figures(log, marker)
