@@ -461,3 +461,78 @@ waveforms of earlier runs with the project's readout.
        mV of common mode.
      - not done yet; the DNL deck's step from 63 to 64 shows it on the whole
        circuit
+
+The next changes were the output converter level_out, a separate cell on the
+interpolator output only, the steering driver sized for the drawn steering
+lines (also used as the multiplexers' select drivers), the array redrawn with
+its rail trees on Metal5 and VBN's trunk between D0 and DB0, the simulation
+netlist with every inner net of a drawn unit matched to the schematic, and the
+jitter bench as two decks. They were read with the specification, the plan, the
+diff and the design notes by a reviewer who had no part in them. The reviewer
+ran no simulation and read the logs of earlier local runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 34 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 37
+     - The eight select drivers are steering drivers, whose outputs went from
+       2/0.13 um against a 1/0.25 um stack to 12/0.13 um against a 12/0.25 um
+       stack. Into one multiplexer select (about 0.1 pF) both edges now take
+       tens of picoseconds, so the time in which the old and the new select are
+       both on shrank from hundreds of picoseconds to tens, and no bench checks
+       two select drivers against each other with a skew between their inputs.
+       If both selects are off, the multiplexer tail collapses.
+     - moderate
+     - A block bench that drives one select low and another high into the
+       multiplexer's select load with a stated skew, at every corner, reading the
+       tail node, with its own row, and a select driver sized from that row.
+     - not done yet. Each output of the driver still falls only after its
+       partner has risen, but that holds within one driver, not between two
+   * - 38
+     - The level bench's interpolator stand-in still models the Metal3 outputs
+       (0.9 pF a side, 137 fF across, 0.10 mV/ps), while the drawn outputs carry
+       400 to 412 fF with 57 fF across and the jitter bench reads 0.26 to 0.48
+       mV/ps, and its common mode sits near 0.80 V at ss_hot against 0.747 V in
+       the jitter bench, so level_duty and level_settle judge level_out at a
+       slope and common mode that the product does not present.
+     - minor
+     - Take the stand-in's capacitances from the present extraction and set its
+       common mode per corner from the jitter bench's.
+     - not done yet
+   * - 39
+     - The interp bench still loads the interpolator with a 4/0.13 um pair and
+       20 fF a side, while level_out presents a 56/0.13 um pair with its
+       neutralisers. The bench has no row, but the notes quote its steps.
+     - minor
+     - Load it with level_out and 50 fF.
+     - not done yet
+   * - 40
+     - The jitter command passed on every name = value line of both logs, and
+       twelve names (the code 0 and code 32 crossings of four nodes) appeared
+       twice with different values. No row reads them, but a later row would
+       be read ambiguously.
+     - minor
+     - Pass on only the lines after the decks' markers, and fail on a repeated
+       name.
+     - done: tests/test_jitter.py
+   * - 41
+     - The steering drivers now move about six times the charge on the analog
+       supply (about 1 pC within 0.5 ns at the carry from 71 to 72), and every
+       bench feeds VDD from an ideal source, so the 0.05 LSB that the plan's DNL
+       budget sets aside for the supply is shown nowhere.
+     - minor
+     - Run one boundary or carry bench with a stated supply impedance and
+       on-chip decoupling, or give the drivers their own supply pin.
+     - not done yet
+   * - 42
+     - The steer bench cited the Metal3 drawing's group 8 and mixed in group 4's
+       205 fF between D and DB.
+     - minor
+     - Take one group's three capacitances from the present extraction.
+     - done: group 8 of the Metal5 drawing (432 and 472 fF, 188 fF between)
