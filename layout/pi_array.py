@@ -81,6 +81,7 @@ PAD = 0.29
 CUT = 0.19
 GAP = 0.8            # between row devices
 WIDE = 1.0           # between rail and output tracks
+TAIL_COLUMN = 1.88   # the 1.2 um tail's diffusion, which the rows stand beside
 
 LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "Metal1": (8, 0),
           "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0),
@@ -188,7 +189,9 @@ def draw_unit(drawing, dummy, row2_y):
     drawing.box(cell, "Metal1", source_x - 0.08, 0.4, source_x + 0.08, ROW_Y + 0.2)
 
     # rows, bottoms aligned; the tail drain rises in the gap before them
-    first_x = tail_x + shapes_of(drawing, tail_cell, "Activ")[-1][2] + GAP
+    # The rows start at a fixed column, so a change of the tail's length moves no riser
+    # under the rail trees, whose columns are placed for this unit.
+    first_x = tail_x + max(shapes_of(drawing, tail_cell, "Activ")[-1][2], TAIL_COLUMN) + GAP
     drain_column = first_x - GAP / 2
     drain_y = tail_top - 0.3
     drawing.horizontal(cell, "Metal1", drain_y, drain_x, drain_column)
