@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {CML amplitude buffer, tail 0.3 to 0.45 mA by TRIM, two-pole filtered output} -200 -640 0 0 0.3 0.3 {}
+T {CML amplitude buffer, tail 0.3 to 0.45 mA by TRIM, unfiltered output} -200 -640 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -180 -560 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -180 -530 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -180 -500 0 0 {name=p3 lab=INP}
@@ -15,43 +15,30 @@ C {devices/ipin.sym} -180 -380 0 0 {name=p7 lab=IBIAS}
 C {devices/ipin.sym} -180 -350 0 0 {name=p8 lab=TRIM1}
 C {devices/ipin.sym} -180 -320 0 0 {name=p9 lab=TRIM0}
 
-T {loads and first pole} 60 -490 0 0 0.3 0.3 {}
+T {loads} 60 -490 0 0 0.3 0.3 {}
 C {sg13g2_pr/rsil.sym} 80 -400 0 0 {name=RL1 w=1e-6 l=142e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 80 -430 0 0 {name=l1 lab=VDD}
-C {devices/lab_pin.sym} 80 -370 0 0 {name=l2 lab=FP}
-T {1 kohm: 0.4 V per side at 0.4 mA} 60 -350 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 80 -370 0 0 {name=l2 lab=OUTP}
+T {1 kohm: 0.4 V per side at 0.4 mA, and the bus edge is this load on the bus capacitance} 60 -350 0 0 0.15 0.15 {}
 C {sg13g2_pr/rsil.sym} 400 -400 0 0 {name=RL2 w=1e-6 l=142e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 400 -430 0 0 {name=l3 lab=VDD}
-C {devices/lab_pin.sym} 400 -370 0 0 {name=l4 lab=FN}
-T {1 kohm: 0.4 V per side at 0.4 mA} 380 -350 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 720 -400 0 0 {name=C1 model=cap_cmim w=9e-6 l=9e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 720 -430 0 0 {name=l5 lab=FP}
-C {devices/lab_pin.sym} 720 -370 0 0 {name=l6 lab=FN}
-T {0.12 pF across the loads: first pole} 700 -350 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 400 -370 0 0 {name=l4 lab=OUTN}
+T {1 kohm: 0.4 V per side at 0.4 mA, and the bus edge is this load on the bus capacitance} 380 -350 0 0 0.15 0.15 {}
 
-T {second pole} 60 -230 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 80 -140 0 0 {name=RF1 w=1e-6 l=5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 80 -170 0 0 {name=l7 lab=FP}
-C {devices/lab_pin.sym} 80 -110 0 0 {name=l8 lab=OUTP}
-T {1.35 kohm, low TC: second pole with the bus, near the first one} 60 -90 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 400 -140 0 0 {name=RF2 w=1e-6 l=5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 400 -170 0 0 {name=l9 lab=FN}
-C {devices/lab_pin.sym} 400 -110 0 0 {name=l10 lab=OUTN}
-T {1.35 kohm, low TC: second pole with the bus, near the first one} 380 -90 0 0 0.15 0.15 {}
 
 T {input pair} 60 30 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 80 120 0 0 {name=M1 l=0.26u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 100 90 0 0 {name=l11 lab=FN}
+C {devices/lab_pin.sym} 100 90 0 0 {name=l11 lab=OUTN}
 C {devices/lab_pin.sym} 60 120 0 0 {name=l12 lab=INP}
 C {devices/lab_pin.sym} 100 150 0 0 {name=l13 lab=TAIL}
 C {devices/lab_pin.sym} 100 120 0 0 {name=l14 lab=VSS}
-T {8/0.26: 2.1 um2 for offset, which the filter turns into a DC error on the bus} 60 170 0 0 0.15 0.15 {}
+T {8/0.26: 2.1 um2 for offset, which moves the bus edges by the offset over the ring slope} 60 170 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 120 0 0 {name=M2 l=0.26u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 420 90 0 0 {name=l15 lab=FP}
+C {devices/lab_pin.sym} 420 90 0 0 {name=l15 lab=OUTP}
 C {devices/lab_pin.sym} 380 120 0 0 {name=l16 lab=INN}
 C {devices/lab_pin.sym} 420 150 0 0 {name=l17 lab=TAIL}
 C {devices/lab_pin.sym} 420 120 0 0 {name=l18 lab=VSS}
-T {8/0.26: 2.1 um2 for offset, which the filter turns into a DC error on the bus} 380 170 0 0 0.15 0.15 {}
+T {8/0.26: 2.1 um2 for offset, which moves the bus edges by the offset over the ring slope} 380 170 0 0 0.15 0.15 {}
 
 T {bias mirror, 10 uA per finger} 60 290 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 80 380 0 0 {name=MB l=0.5u w=1u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {CML 8-to-1 multiplexer with a linear input stage, output is the shaped rail} -200 -640 0 0 0.3 0.3 {}
+T {CML 8-to-1 multiplexer that switches fully on the phase bus, with a two-pole rail filter} -200 -640 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -180 -560 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -180 -530 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -180 -500 0 0 {name=p3 lab=IN0P}
@@ -36,29 +36,29 @@ C {devices/opin.sym} -180 250 0 0 {name=p28 lab=OUTN}
 C {devices/ipin.sym} -180 280 0 0 {name=p29 lab=IBIAS}
 T {Drive each select from the D output of its own steer_driver. Its fast rise and slow fall turn the new input on before the old one turns off.} -200 -610 0 0 0.2 0.2 {}
 
-T {rail loads and pole} 60 -490 0 0 0.3 0.3 {}
+T {loads and first pole} 60 -490 0 0 0.3 0.3 {}
 C {sg13g2_pr/rsil.sym} 80 -400 0 0 {name=RL1 w=4e-6 l=228e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 80 -430 0 0 {name=l1 lab=VDD}
-C {devices/lab_pin.sym} 80 -370 0 0 {name=l2 lab=OUTP}
-T {400 ohm: rail pole with the unit gates} 60 -350 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 80 -370 0 0 {name=l2 lab=LP}
+T {400 ohm: 0.5 V per side at 1.25 mA, the most that keeps the on pair saturated} 60 -350 0 0 0.15 0.15 {}
 C {sg13g2_pr/rsil.sym} 400 -400 0 0 {name=RL2 w=4e-6 l=228e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 400 -430 0 0 {name=l3 lab=VDD}
-C {devices/lab_pin.sym} 400 -370 0 0 {name=l4 lab=OUTN}
-T {400 ohm: rail pole with the unit gates} 380 -350 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 400 -370 0 0 {name=l4 lab=LN}
+T {as RL1} 380 -350 0 0 0.15 0.15 {}
 
 T {input 0} 60 -230 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 80 -140 0 0 {name=MA0 l=0.25u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 100 -170 0 0 {name=l5 lab=OUTN}
+C {devices/lab_pin.sym} 100 -170 0 0 {name=l5 lab=LN}
 C {devices/lab_pin.sym} 60 -140 0 0 {name=l6 lab=IN0P}
 C {devices/lab_pin.sym} 100 -110 0 0 {name=l7 lab=SRC0}
 C {devices/lab_pin.sym} 100 -140 0 0 {name=l8 lab=VSS}
-T {0.25 um long: stays linear on 0.2 V} 60 -90 0 0 0.15 0.15 {}
+T {16/0.25: switches fully on the 0.4 V bus} 60 -90 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 -140 0 0 {name=MB0 l=0.25u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 420 -170 0 0 {name=l9 lab=OUTP}
+C {devices/lab_pin.sym} 420 -170 0 0 {name=l9 lab=LP}
 C {devices/lab_pin.sym} 380 -140 0 0 {name=l10 lab=IN0N}
 C {devices/lab_pin.sym} 420 -110 0 0 {name=l11 lab=SRC0}
 C {devices/lab_pin.sym} 420 -140 0 0 {name=l12 lab=VSS}
-T {0.25 um long: stays linear on 0.2 V} 380 -90 0 0 0.15 0.15 {}
+T {16/0.25: switches fully on the 0.4 V bus} 380 -90 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 -140 0 0 {name=MS0 l=0.13u w=40u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 740 -170 0 0 {name=l13 lab=SRC0}
 C {devices/lab_pin.sym} 700 -140 0 0 {name=l14 lab=S0}
@@ -68,17 +68,17 @@ T {select, about 35 mV at 1.25 mA} 700 -90 0 0 0.15 0.15 {}
 
 T {input 1} 60 30 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 80 120 0 0 {name=MA1 l=0.25u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 100 90 0 0 {name=l17 lab=OUTN}
+C {devices/lab_pin.sym} 100 90 0 0 {name=l17 lab=LN}
 C {devices/lab_pin.sym} 60 120 0 0 {name=l18 lab=IN1P}
 C {devices/lab_pin.sym} 100 150 0 0 {name=l19 lab=SRC1}
 C {devices/lab_pin.sym} 100 120 0 0 {name=l20 lab=VSS}
-T {0.25 um long: stays linear on 0.2 V} 60 170 0 0 0.15 0.15 {}
+T {16/0.25: switches fully on the 0.4 V bus} 60 170 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 120 0 0 {name=MB1 l=0.25u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 420 90 0 0 {name=l21 lab=OUTP}
+C {devices/lab_pin.sym} 420 90 0 0 {name=l21 lab=LP}
 C {devices/lab_pin.sym} 380 120 0 0 {name=l22 lab=IN1N}
 C {devices/lab_pin.sym} 420 150 0 0 {name=l23 lab=SRC1}
 C {devices/lab_pin.sym} 420 120 0 0 {name=l24 lab=VSS}
-T {0.25 um long: stays linear on 0.2 V} 380 170 0 0 0.15 0.15 {}
+T {16/0.25: switches fully on the 0.4 V bus} 380 170 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 120 0 0 {name=MS1 l=0.13u w=40u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 740 90 0 0 {name=l25 lab=SRC1}
 C {devices/lab_pin.sym} 700 120 0 0 {name=l26 lab=S1}
@@ -88,17 +88,17 @@ T {select, about 35 mV at 1.25 mA} 700 170 0 0 0.15 0.15 {}
 
 T {input 2} 60 290 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 80 380 0 0 {name=MA2 l=0.25u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 100 350 0 0 {name=l29 lab=OUTN}
+C {devices/lab_pin.sym} 100 350 0 0 {name=l29 lab=LN}
 C {devices/lab_pin.sym} 60 380 0 0 {name=l30 lab=IN2P}
 C {devices/lab_pin.sym} 100 410 0 0 {name=l31 lab=SRC2}
 C {devices/lab_pin.sym} 100 380 0 0 {name=l32 lab=VSS}
-T {0.25 um long: stays linear on 0.2 V} 60 430 0 0 0.15 0.15 {}
+T {16/0.25: switches fully on the 0.4 V bus} 60 430 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 380 0 0 {name=MB2 l=0.25u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 420 350 0 0 {name=l33 lab=OUTP}
+C {devices/lab_pin.sym} 420 350 0 0 {name=l33 lab=LP}
 C {devices/lab_pin.sym} 380 380 0 0 {name=l34 lab=IN2N}
 C {devices/lab_pin.sym} 420 410 0 0 {name=l35 lab=SRC2}
 C {devices/lab_pin.sym} 420 380 0 0 {name=l36 lab=VSS}
-T {0.25 um long: stays linear on 0.2 V} 380 430 0 0 0.15 0.15 {}
+T {16/0.25: switches fully on the 0.4 V bus} 380 430 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 380 0 0 {name=MS2 l=0.13u w=40u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 740 350 0 0 {name=l37 lab=SRC2}
 C {devices/lab_pin.sym} 700 380 0 0 {name=l38 lab=S2}
@@ -108,17 +108,17 @@ T {select, about 35 mV at 1.25 mA} 700 430 0 0 0.15 0.15 {}
 
 T {input 3} 60 550 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 80 640 0 0 {name=MA3 l=0.25u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 100 610 0 0 {name=l41 lab=OUTN}
+C {devices/lab_pin.sym} 100 610 0 0 {name=l41 lab=LN}
 C {devices/lab_pin.sym} 60 640 0 0 {name=l42 lab=IN3P}
 C {devices/lab_pin.sym} 100 670 0 0 {name=l43 lab=SRC3}
 C {devices/lab_pin.sym} 100 640 0 0 {name=l44 lab=VSS}
-T {0.25 um long: stays linear on 0.2 V} 60 690 0 0 0.15 0.15 {}
+T {16/0.25: switches fully on the 0.4 V bus} 60 690 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 640 0 0 {name=MB3 l=0.25u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 420 610 0 0 {name=l45 lab=OUTP}
+C {devices/lab_pin.sym} 420 610 0 0 {name=l45 lab=LP}
 C {devices/lab_pin.sym} 380 640 0 0 {name=l46 lab=IN3N}
 C {devices/lab_pin.sym} 420 670 0 0 {name=l47 lab=SRC3}
 C {devices/lab_pin.sym} 420 640 0 0 {name=l48 lab=VSS}
-T {0.25 um long: stays linear on 0.2 V} 380 690 0 0 0.15 0.15 {}
+T {16/0.25: switches fully on the 0.4 V bus} 380 690 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 640 0 0 {name=MS3 l=0.13u w=40u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 740 610 0 0 {name=l49 lab=SRC3}
 C {devices/lab_pin.sym} 700 640 0 0 {name=l50 lab=S3}
@@ -128,17 +128,17 @@ T {select, about 35 mV at 1.25 mA} 700 690 0 0 0.15 0.15 {}
 
 T {input 4} 60 810 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 80 900 0 0 {name=MA4 l=0.25u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 100 870 0 0 {name=l53 lab=OUTN}
+C {devices/lab_pin.sym} 100 870 0 0 {name=l53 lab=LN}
 C {devices/lab_pin.sym} 60 900 0 0 {name=l54 lab=IN4P}
 C {devices/lab_pin.sym} 100 930 0 0 {name=l55 lab=SRC4}
 C {devices/lab_pin.sym} 100 900 0 0 {name=l56 lab=VSS}
-T {0.25 um long: stays linear on 0.2 V} 60 950 0 0 0.15 0.15 {}
+T {16/0.25: switches fully on the 0.4 V bus} 60 950 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 900 0 0 {name=MB4 l=0.25u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 420 870 0 0 {name=l57 lab=OUTP}
+C {devices/lab_pin.sym} 420 870 0 0 {name=l57 lab=LP}
 C {devices/lab_pin.sym} 380 900 0 0 {name=l58 lab=IN4N}
 C {devices/lab_pin.sym} 420 930 0 0 {name=l59 lab=SRC4}
 C {devices/lab_pin.sym} 420 900 0 0 {name=l60 lab=VSS}
-T {0.25 um long: stays linear on 0.2 V} 380 950 0 0 0.15 0.15 {}
+T {16/0.25: switches fully on the 0.4 V bus} 380 950 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 900 0 0 {name=MS4 l=0.13u w=40u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 740 870 0 0 {name=l61 lab=SRC4}
 C {devices/lab_pin.sym} 700 900 0 0 {name=l62 lab=S4}
@@ -148,17 +148,17 @@ T {select, about 35 mV at 1.25 mA} 700 950 0 0 0.15 0.15 {}
 
 T {input 5} 60 1070 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 80 1160 0 0 {name=MA5 l=0.25u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 100 1130 0 0 {name=l65 lab=OUTN}
+C {devices/lab_pin.sym} 100 1130 0 0 {name=l65 lab=LN}
 C {devices/lab_pin.sym} 60 1160 0 0 {name=l66 lab=IN5P}
 C {devices/lab_pin.sym} 100 1190 0 0 {name=l67 lab=SRC5}
 C {devices/lab_pin.sym} 100 1160 0 0 {name=l68 lab=VSS}
-T {0.25 um long: stays linear on 0.2 V} 60 1210 0 0 0.15 0.15 {}
+T {16/0.25: switches fully on the 0.4 V bus} 60 1210 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 1160 0 0 {name=MB5 l=0.25u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 420 1130 0 0 {name=l69 lab=OUTP}
+C {devices/lab_pin.sym} 420 1130 0 0 {name=l69 lab=LP}
 C {devices/lab_pin.sym} 380 1160 0 0 {name=l70 lab=IN5N}
 C {devices/lab_pin.sym} 420 1190 0 0 {name=l71 lab=SRC5}
 C {devices/lab_pin.sym} 420 1160 0 0 {name=l72 lab=VSS}
-T {0.25 um long: stays linear on 0.2 V} 380 1210 0 0 0.15 0.15 {}
+T {16/0.25: switches fully on the 0.4 V bus} 380 1210 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 1160 0 0 {name=MS5 l=0.13u w=40u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 740 1130 0 0 {name=l73 lab=SRC5}
 C {devices/lab_pin.sym} 700 1160 0 0 {name=l74 lab=S5}
@@ -168,17 +168,17 @@ T {select, about 35 mV at 1.25 mA} 700 1210 0 0 0.15 0.15 {}
 
 T {input 6} 60 1330 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 80 1420 0 0 {name=MA6 l=0.25u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 100 1390 0 0 {name=l77 lab=OUTN}
+C {devices/lab_pin.sym} 100 1390 0 0 {name=l77 lab=LN}
 C {devices/lab_pin.sym} 60 1420 0 0 {name=l78 lab=IN6P}
 C {devices/lab_pin.sym} 100 1450 0 0 {name=l79 lab=SRC6}
 C {devices/lab_pin.sym} 100 1420 0 0 {name=l80 lab=VSS}
-T {0.25 um long: stays linear on 0.2 V} 60 1470 0 0 0.15 0.15 {}
+T {16/0.25: switches fully on the 0.4 V bus} 60 1470 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 1420 0 0 {name=MB6 l=0.25u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 420 1390 0 0 {name=l81 lab=OUTP}
+C {devices/lab_pin.sym} 420 1390 0 0 {name=l81 lab=LP}
 C {devices/lab_pin.sym} 380 1420 0 0 {name=l82 lab=IN6N}
 C {devices/lab_pin.sym} 420 1450 0 0 {name=l83 lab=SRC6}
 C {devices/lab_pin.sym} 420 1420 0 0 {name=l84 lab=VSS}
-T {0.25 um long: stays linear on 0.2 V} 380 1470 0 0 0.15 0.15 {}
+T {16/0.25: switches fully on the 0.4 V bus} 380 1470 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 1420 0 0 {name=MS6 l=0.13u w=40u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 740 1390 0 0 {name=l85 lab=SRC6}
 C {devices/lab_pin.sym} 700 1420 0 0 {name=l86 lab=S6}
@@ -188,17 +188,17 @@ T {select, about 35 mV at 1.25 mA} 700 1470 0 0 0.15 0.15 {}
 
 T {input 7} 60 1590 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 80 1680 0 0 {name=MA7 l=0.25u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 100 1650 0 0 {name=l89 lab=OUTN}
+C {devices/lab_pin.sym} 100 1650 0 0 {name=l89 lab=LN}
 C {devices/lab_pin.sym} 60 1680 0 0 {name=l90 lab=IN7P}
 C {devices/lab_pin.sym} 100 1710 0 0 {name=l91 lab=SRC7}
 C {devices/lab_pin.sym} 100 1680 0 0 {name=l92 lab=VSS}
-T {0.25 um long: stays linear on 0.2 V} 60 1730 0 0 0.15 0.15 {}
+T {16/0.25: switches fully on the 0.4 V bus} 60 1730 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 1680 0 0 {name=MB7 l=0.25u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 420 1650 0 0 {name=l93 lab=OUTP}
+C {devices/lab_pin.sym} 420 1650 0 0 {name=l93 lab=LP}
 C {devices/lab_pin.sym} 380 1680 0 0 {name=l94 lab=IN7N}
 C {devices/lab_pin.sym} 420 1710 0 0 {name=l95 lab=SRC7}
 C {devices/lab_pin.sym} 420 1680 0 0 {name=l96 lab=VSS}
-T {0.25 um long: stays linear on 0.2 V} 380 1730 0 0 0.15 0.15 {}
+T {16/0.25: switches fully on the 0.4 V bus} 380 1730 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 1680 0 0 {name=MS7 l=0.13u w=40u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 740 1650 0 0 {name=l97 lab=SRC7}
 C {devices/lab_pin.sym} 700 1680 0 0 {name=l98 lab=S7}
@@ -318,3 +318,17 @@ C {devices/lab_pin.sym} 1420 1680 0 0 {name=l170 lab=IN7N}
 C {devices/lab_pin.sym} 1460 1710 0 0 {name=l171 lab=S7}
 C {devices/lab_pin.sym} 1460 1680 0 0 {name=l172 lab=VSS}
 T {as MC0P} 1420 1730 0 0 0.15 0.15 {}
+
+T {rail filter} 1800 -490 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 1820 -400 0 0 {name=C1 model=cap_cmim w=22.5e-6 l=22.5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 -430 0 0 {name=l173 lab=LP}
+C {devices/lab_pin.sym} 1820 -370 0 0 {name=l174 lab=LN}
+T {0.76 pF across the loads: first pole, about 0.5 ns at tt with the filter behind it} 1800 -350 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 2140 -400 0 0 {name=RF1 w=2e-6 l=4.8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2140 -430 0 0 {name=l175 lab=LP}
+C {devices/lab_pin.sym} 2140 -370 0 0 {name=l176 lab=OUTP}
+T {about 650 ohm, low TC: second pole on the rail's own 2.4 pF. It carries no DC, so a load mismatch is the only DC error.} 2120 -350 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 2460 -400 0 0 {name=RF2 w=2e-6 l=4.8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2460 -430 0 0 {name=l177 lab=LN}
+C {devices/lab_pin.sym} 2460 -370 0 0 {name=l178 lab=OUTN}
+T {as RF1} 2440 -350 0 0 0.15 0.15 {}
