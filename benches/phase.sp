@@ -98,6 +98,8 @@ meas tran tp2 when dp=0 rise=last from=29.8n to=32.23n
 meas tran ta3 when da=0 rise=last from=36.7n to=39.15n
 meas tran tb3 when db=0 rise=last from=36.7n to=39.15n
 meas tran tp3 when dp=0 rise=last from=36.7n to=39.15n
+meas tran ta3e when da=0 rise=last from=34.3n to=36.65n
+meas tran tp3e when dp=0 rise=last from=34.3n to=36.65n
 
 * each input's offset from its ideal place, modulo the period against input 0
 * Each crossing is read against the ring's own P0 in the same segment, so the
@@ -133,7 +135,9 @@ end
 let deviation = (wrapped - mean(wrapped))*1e12
 let spacing_error_ps = vecmax(abs(deviation))
 echo "* deviation of inputs 0 to 7 in ps: $&deviation"
-print mux_offset_ps within_mux_ps spacing_error_ps
+* rail A's move over the last period of the last segment, which must be small
+let settle_ps = ((ta3 - tp3) - (ta3e - tp3e))*1e12
+print mux_offset_ps within_mux_ps spacing_error_ps settle_ps
 .endc
 
 .end

@@ -80,8 +80,7 @@ cwn outn 0 20f
 
 .control
 save v(ap) v(an) v(bp) v(bn) i(vrail) i(vinterp)
-* The filtered rail takes about six periods to start, so three more are skipped.
-tran 5p 20.736n 13.824n
+tran 5p 13.824n 6.912n
 linearize v(ap) v(an) v(bp) v(bn) i(vrail) i(vinterp)
 
 * harmonics over the last three carrier periods
