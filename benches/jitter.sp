@@ -116,15 +116,20 @@ xdbuf vdd 0 dbinp dbinn db0 db180 dib_buf trim1 trim0 amp_buffer
 rsbufp db0 mb0 {ron} noisy=0
 rsbufn db180 mb180 {ron} noisy=0
 rsmuxp vmb mb0 {roff} noisy=0
-rsmuxn vmb mb180 {roff} noisy=0
+rsmuxn vmbn mb180 {roff} noisy=0
 vdmb vmb 0 dc {vdd-0.2} ac 1
-vdbus dbus 0 {vdd-0.2}
+vdmbn vmbn 0 {vdd-0.2}
 cdb0 mb0 0 40f
 cdb180 mb180 0 40f
 
-xdmuxa vdd 0 mb0 mb180 dbus dbus dbus dbus dbus dbus mb180 mb0 dbus dbus dbus dbus dbus dbus
+* The other bus lines sit where they are at the rising crossing of P0. P315 has
+* risen and P45 has not, so the side pairs of input 0 are switched both ways and
+* their currents cancel on the rail.
+vdbhi dbhi 0 {vdd}
+vdblo dblo 0 {vdd-0.4}
+xdmuxa vdd 0 mb0 mb180 dblo dbhi dblo dbhi dblo dbhi mb180 mb0 dbhi dblo dbhi dblo dbhi dblo
 + vdd 0 0 0 0 0 0 0 drap dran dib_muxa mux8
-xdmuxb vdd 0 mb0 mb180 dbus dbus dbus dbus dbus dbus mb180 mb0 dbus dbus dbus dbus dbus dbus
+xdmuxb vdd 0 mb0 mb180 dblo dbhi dblo dbhi dblo dbhi mb180 mb0 dbhi dblo dbhi dblo dbhi dblo
 + 0 vdd 0 0 0 0 0 0 drbp drbn dib_muxb mux8
 
 * interpolator rails
@@ -210,6 +215,8 @@ meas tran cm_latch find v(p0) at=$cross0_dlat
 meas tran gck_high max v(xtring.xa1.gck) from=$&tstart to=$&tstop
 meas tran gckb_low min v(xtring.xa1.gckb) from=$&tstart to=$&tstop
 meas tran cm_buffer find v(b0) at=$cross0_dbuf
+meas tran bus_high max v(b0) from=$&tstart to=$&tstop
+meas tran bus_low min v(b0) from=$&tstart to=$&tstop
 meas tran rap0 find v(rap) at=$cross0_dra
 meas tran ran0 find v(ran) at=$cross0_dra
 meas tran rbp0 find v(rbp) at=$cross0_dra
@@ -219,6 +226,8 @@ set cm_latch = "$&cm_latch"
 set gck_high = "$&gck_high"
 set gckb_low = "$&gckb_low"
 set cm_buffer = "$&cm_buffer"
+set bus_high = "$&bus_high"
+set bus_low = "$&bus_low"
 set rap0 = "$&rap0"
 set ran0 = "$&ran0"
 set rbp0 = "$&rbp0"
@@ -286,7 +295,9 @@ alter vlgckb dc = $gckb_low
 alter vdbinp dc = $cm_latch
 alter vdbinn dc = $cm_latch
 alter vdmb dc = $cm_buffer
-alter vdbus dc = $cm_buffer
+alter vdmbn dc = $cm_buffer
+alter vdbhi dc = $bus_high
+alter vdblo dc = $bus_low
 alter vdlcp dc = $cm_pi
 alter vdlcn dc = $cm_pi
 
@@ -304,16 +315,28 @@ op
 let offset = (v(db0) - v(db180))*1e3
 set offset_buffer_mv = "$&offset"
 
-* multiplexer A, its selected input from the ideal source, into the interpolator at code 0
+* multiplexer A, its selected input from the ideal sources, into the interpolator at code 0
+* The pairs switch fully on the bus, so the rail's slope is not the bus slope times
+* the small-signal gain. The centre pair's noise is referred to its input through
+* the gain at 1 MHz and taken over the bus slope, which moves its switching instant.
+* The rail's own noise is read with every pair switched, as at the rail's crossing,
+* and taken over the rail slope.
 alter rsbufp = 1e12
 alter rsbufn = 1e12
 alter rsmuxp = 1e-3
 alter rsmuxn = 1e-3
 noise v(drap,dran) vdmb dec 20 10k 1g
-set n_mux = "$&onoise_total"
+set n_mux_balanced = "$&onoise_total"
+ac lin 1 1meg 1meg
+let gain = abs(v(drap) - v(dran))
+set gain_mux = "$&gain"
 op
 let offset = (v(drap) - v(dran))*1e3
 set offset_mux_mv = "$&offset"
+alter vdmb dc = $bus_high
+alter vdmbn dc = $bus_low
+noise v(drap,dran) vdmb dec 20 10k 1g
+set n_mux_rail = "$&onoise_total"
 
 * interpolator at code 0, rails from the ideal sources, into the converter
 alter rsrap = 1e12
@@ -405,13 +428,16 @@ print r_sil_ohm r_ppd_ohm rsil_noise_ratio rppd_noise_ratio
 echo "* estimate from .noise at each stage's crossing"
 let noise_latch_uv = $n_latch*1e6
 let noise_buffer_uv = $n_buffer*1e6
-let noise_mux_uv = $n_mux*1e6
+let noise_mux_balanced_uv = $n_mux_balanced*1e6
+let noise_mux_rail_uv = $n_mux_rail*1e6
+let gain_mux = $gain_mux
 let noise_pi0_uv = $n_pi0*1e6
 let noise_pi32_uv = $n_pi32*1e6
 let noise_lc_uv = $n_lc*1e6
 let noise_inv_uv = $n_inv*1e6
 let noise_slice_uv = $n_slice*1e6
-print noise_latch_uv noise_buffer_uv noise_mux_uv noise_pi0_uv noise_pi32_uv noise_lc_uv noise_inv_uv noise_slice_uv
+print gain_mux noise_mux_balanced_uv noise_mux_rail_uv
+print noise_latch_uv noise_buffer_uv noise_pi0_uv noise_pi32_uv noise_lc_uv noise_inv_uv noise_slice_uv
 
 let slope_lc = $slope0_dlc
 if $slope32_dlc < $slope0_dlc
@@ -430,7 +456,9 @@ let stage_latch_ps = $n_latch/$slope0_dlat*1e12
 * three divider stages, each counted as the ring latch
 let stage_divider_ps = sqrt(3)*stage_latch_ps
 let stage_buffer_ps = $n_buffer/$slope0_dbuf*1e12
-let stage_mux_ps = $n_mux/$slope0_dra*1e12
+let stage_mux_switch_ps = $n_mux_balanced/$gain_mux/$slope0_dbuf*1e12
+let stage_mux_rail_ps = $n_mux_rail/$slope0_dra*1e12
+let stage_mux_ps = sqrt(stage_mux_switch_ps^2 + stage_mux_rail_ps^2)
 let stage_interpolator_code0_ps = $n_pi0/$slope0_dpi*1e12
 let stage_interpolator_mid_ps = $n_pi32/$slope32_dpi*1e12
 let stage_interpolator_ps = stage_interpolator_code0_ps
@@ -441,7 +469,7 @@ let stage_converter_ps = $n_lc/slope_lc*1e12
 let converter_comparator_bound_ps = $n_inv/slope_inv*1e12
 let converter_output_bound_ps = $n_slice/slope_slice*1e12
 let rms_ps = sqrt(stage_divider_ps^2 + stage_buffer_ps^2 + stage_mux_ps^2 + stage_interpolator_ps^2 + stage_converter_ps^2)
-print stage_latch_ps stage_divider_ps stage_buffer_ps stage_mux_ps
+print stage_latch_ps stage_divider_ps stage_buffer_ps stage_mux_switch_ps stage_mux_rail_ps stage_mux_ps
 print stage_interpolator_code0_ps stage_interpolator_mid_ps stage_interpolator_ps
 print stage_converter_ps converter_comparator_bound_ps converter_output_bound_ps
 print rms_ps

@@ -5,7 +5,7 @@ phase: the eight phases at the multiplexer outputs, from the stage-3 ring throug
 .include spice/interpolator.spice
 
 .param period=2.304n
-.param segment={3*period}
+.param segment={4*period}
 .param tfirst={8*period}
 
 vdd vdd 0 {vdd}
@@ -76,30 +76,30 @@ coutn outn 0 50f
 
 .control
 save v(rap) v(ran) v(rbp) v(rbn) v(p0) v(p180)
-tran 10p 39.2n
+tran 10p 46.1n
 let da = v(rap) - v(ran)
 let db = v(rbp) - v(rbn)
 let dp = v(p0) - v(p180)
 
 * last rising crossing of each rail at the end of each segment
 * Segment k holds inputs 2k on A and 2k+1 on B. The first lasts eight periods,
-* until the ring's coupling capacitors settle. A rail is still 65 ps off one period
-* after its select moves and 0.2 ps off after two, so each later segment lasts three.
+* until the ring's coupling capacitors settle. A rail is about 60 ps off one period
+* after its select moves and 3 ps off after two, so each later segment lasts four.
 * Each window is a little longer than a period, so it always holds a crossing.
-meas tran ta0 when da=0 rise=last from=16.0n to=18.4n
-meas tran tb0 when db=0 rise=last from=16.0n to=18.4n
-meas tran tp0 when dp=0 rise=last from=16.0n to=18.4n
-meas tran ta1 when da=0 rise=last from=22.9n to=25.32n
-meas tran tb1 when db=0 rise=last from=22.9n to=25.32n
-meas tran tp1 when dp=0 rise=last from=22.9n to=25.32n
-meas tran ta2 when da=0 rise=last from=29.8n to=32.23n
-meas tran tb2 when db=0 rise=last from=29.8n to=32.23n
-meas tran tp2 when dp=0 rise=last from=29.8n to=32.23n
-meas tran ta3 when da=0 rise=last from=36.7n to=39.15n
-meas tran tb3 when db=0 rise=last from=36.7n to=39.15n
-meas tran tp3 when dp=0 rise=last from=36.7n to=39.15n
-meas tran ta3e when da=0 rise=last from=34.3n to=36.65n
-meas tran tp3e when dp=0 rise=last from=34.3n to=36.65n
+meas tran ta0 when da=0 rise=last from=15.988n to=18.408n
+meas tran tb0 when db=0 rise=last from=15.988n to=18.408n
+meas tran tp0 when dp=0 rise=last from=15.988n to=18.408n
+meas tran ta1 when da=0 rise=last from=25.204n to=27.624n
+meas tran tb1 when db=0 rise=last from=25.204n to=27.624n
+meas tran tp1 when dp=0 rise=last from=25.204n to=27.624n
+meas tran ta2 when da=0 rise=last from=34.420n to=36.840n
+meas tran tb2 when db=0 rise=last from=34.420n to=36.840n
+meas tran tp2 when dp=0 rise=last from=34.420n to=36.840n
+meas tran ta3 when da=0 rise=last from=43.636n to=46.056n
+meas tran tb3 when db=0 rise=last from=43.636n to=46.056n
+meas tran tp3 when dp=0 rise=last from=43.636n to=46.056n
+meas tran ta3e when da=0 rise=last from=41.276n to=43.586n
+meas tran tp3e when dp=0 rise=last from=41.276n to=43.586n
 
 * each input's offset from its ideal place, modulo the period against input 0
 * Each crossing is read against the ring's own P0 in the same segment, so the
