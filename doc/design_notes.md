@@ -70,6 +70,25 @@ Each design failure met while building ratiophase, with its cause and the fix. E
 - The unit current was 29 uA instead of 25, because the tail drains sit 0.1 V above the diode. The interpolator's diode became 20 um wide, which took its current from 1.87 to 1.58 mA.
 - The capacitor transistors loaded D and DB and stretched the steering overlap to 1.19 ns. Stronger pull-downs (1/0.25 um) bring it to 463 ps.
 
+### Square bus and harmonic-rejection rail
+
+The phase bus is now square and the rails are shaped by harmonic rejection rather than by filters (commit 84203dc). Each amplitude buffer drives the bus straight from its 1 kohm rsil loads, without its old 0.12 pF capacitor and 1.35 kohm output rppd, so the bus swings about 0.4 V per side and its edge is the load on the bus capacitance (0.9 mV/ps at ss_hot in the jitter bench, against 0.25 to 0.5 mV/ps before). The multiplexer pairs switch fully on that bus.
+
+A square rail needs its third harmonic removed, and a filter behind the multiplexer cannot do that here (see the third attempt under Jitter). Instead, the selected input and its two neighbours 45 degrees either side are all turned on, with tails of 0.52 mA for the centre and 0.37 mA for each side, which is 1 : 1.405 : 1. The rail current is then sq(t + 288 ps) + 1.405 sq(t) + sq(t - 288 ps), and the third and fifth harmonics of the three squares cancel, because 3 x 45 and 5 x 45 degrees put the side terms at cos(135°) = -0.707 against the centre's 1.414. The seventh and ninth harmonics are left at 1/7 and 1/9 of the fundamental, and the rail pole takes them down by another 15 dB or more. The cancellation is set by the ring's 45 degree spacing and a mirror ratio, so it does not move with the resistor corners.
+
+Each input pair therefore has three tail switches: its centre switch on its own select (20/0.13 um), and two side switches (16/0.13 um) on the selects of the inputs beside it, into two separate side tails, so each side pair takes its own current. Each input carries three select-matched capacitor transistors (2/0.95 um), one on each select that can turn it on, so an idle input shows three inverted capacitors and an active one two plus its conducting pair, and the bus load does not change with the selects. The rail loads are 280 ohm (160 um of rsil) instead of 400 ohm, because the rail pole no longer shapes the wave and a faster pole shortens the 180 degree step's tail. The multiplexer draws the same 1.26 mA as before. The rail common mode rises by about 60 mV at tt.
+
+| Rail bench (schematic) | tt | ff_cold | ss_hot | ss_cold |
+|---|---|---|---|---|
+| third harmonic, filtered bus (commit 5685c38) | -31.0 dB | -28.1 dB | | |
+| third harmonic, harmonic rejection (commit 84203dc) | -41.9 dB | -41.9 dB | -42.3 dB | -41.5 dB |
+| rail slope, filtered bus | 0.295 mV/ps | 0.296 mV/ps | | |
+| rail slope, harmonic rejection | 0.401 mV/ps | 0.392 mV/ps | 0.373 mV/ps | 0.369 mV/ps |
+| rail amplitude (differential peak), harmonic rejection | 149 mV | 144 mV | 139 mV | 137 mV |
+| rail common mode, harmonic rejection | 1.022 V | 1.188 V | 0.838 V | 0.935 V |
+
+The rail bench feeds the buffers from ideal 20 uA bias stand-ins, so its ss_cold slope is higher than in the jitter bench, where the bias cell gives about 14 uA.
+
 ## Drawn unit array
 
 layout/pi_array.py draws pi_array with the kit's PCells into build/layout/pi_array.gds (`make layout`). The 64 units sit on a 20.23 x 36.80 um pitch in an 8 x 8 grid, inside a ring of dummy units, and the cell is 220.4 x 371.8 um (81,929 um²) with the trunks at its sides. In each unit the 22 um tail stands upright at the left, and the other fourteen devices stand in two rows of seven beside it. The A row below holds, from the left, MCA1, MAD1, MA2, MA1, MAD2, MCA2 and MSA, and the B row above holds their B counterparts in the mirror order (MSB, MCB2, MBD2, MB1, MB2, MBD1, MCB1). Every gate in a row reaches a stack of Metal1 buses above that row through its own poly, and every drain and source through a Metal2 riser. A substrate tie runs along the bottom of each unit row, and one more above the top row. The script draws the unit from a table of its devices and compares the table with build/xschem/pi_unit.spice first, so a device added to the schematic stops the build until it is placed.
@@ -322,6 +341,11 @@ The top bench starts the whole circuit from its operating point with the divider
   At ss_cold the bus slope went from 0.167 to 0.350 mV/ps, the rail from 0.121 to 0.213 mV/ps and the interpolator output from 0.211 to 0.368 mV/ps at code 0, while every stage's noise stayed within 3%. So the later stages gained as much as the buffer, because each of them is linear enough to pass the larger amplitude on. The latch slope fell from 5.34 to 4.67 mV/ps under the larger buffer gate. The bus is still filtered twice, but its second pole now sits near the first, so the finding above that 1.0 ps was out of reach with the twice-filtered bus no longer holds. The divider term at ss_hot is 0.27 ps against 0.14 to 0.16 ps in the tables above. A scratch copy of the ss_hot deck with the buffer of commit aa86fd9 read 0.236 ps for the divider (latch slope 4.84 mV/ps, 658 uV) and 1.584 ps in all, so the larger buffer gate adds about 0.03 ps there (latch slope 4.16 mV/ps), and the rest of the rise came before it. The jitter_stretch row (0.5 ps) is still missed.
 - With the extracted array and the preamplifiers the estimate at ss_cold is 2.89 ps (jitter bench, schematic cells with the extracted array, commit d3f0f20): divider 0.08, buffer 1.06, multiplexer 0.76, interpolator 0.79 and converter 2.46 ps. The interpolator output's slope at the crossing fell to 0.12 to 0.13 mV/ps under the drawn array's load, about half of what the schematic array gave, and the converter's input-referred noise is 288 uV, close to the old converter's (0.99 ps on about 0.26 mV/ps in the last CI run), of which the preamplifier pairs and their 4.2 kohm loads are most by a hand estimate. A converter that fixes this needs either a lower input noise (more preamplifier current, so more gm in the first pair and a smaller load) or a steeper interpolator output, which the drawn outputs' 0.58 pF prevents.
 
+- Third recorded attempt: a square bus. The plan's version, with the rail shaped behind the multiplexer by two real poles, was built first (commit fda952f). The buffers lost their filter, and each multiplexer got a 0.76 pF cap_cmim across its 400 ohm loads and 650 ohm of rppd in series to each rail line. The rail bench read a third harmonic of -29.5, -27.3, -30.5 and -29.4 dB at tt, ff_cold, ss_hot and ss_cold, but a rail slope of only 0.10 to 0.12 mV/ps (47 mV of amplitude at tt) against 0.295 mV/ps before, and the rail needed about six periods to start. The jitter bench at ss_hot gave no figure, because the interpolator output rose at 0.011 mV/ps at code 0 and the converter did not switch inside the window. A probe of the phase bench showed the rail still moving 11 ps per period five periods after its select changed, a time constant near 3 ns at tt.
+- The cause is the rail's own capacitance. Each rail line carries about 2.4 pF (drawn wiring, unit gates and capacitor transistors) on the multiplexer load, so one pole is always the rsil load on that capacitance, and it spreads from 0.61 to 1.63 times its tt value between ff_cold and ss_hot. To reach -26 dB from a square wave with two real poles, both must sit near half the carrier at ff_cold, so they are slower still at tt and ss_hot. The fundamental then reaches the rail at about a fourteenth of the square's, while the DC gain stays at one, so every duty error becomes a large rail offset. A hand model of the ladder (a square current into the load, 2.4 pF of rail, the corner factors of rsil, rppd and cap_cmim) found no pair of poles that met -26 dB at ff_cold with a 180 degree step no slower than before at ss_hot. A pole ahead of the select costs nothing in a 180 degree step, because the bus does not change, and a pole behind it costs the step directly. That is why the twice-filtered bus worked at all.
+- The square bus stayed, and the shaping moved into the multiplexer's weights (harmonic rejection, see Square bus and harmonic-rejection rail, commit 84203dc). Its pairs and the buffer's now switch fully, so their copies in the jitter bench, held at the balanced point, no longer give the jitter as output noise over output slope: the rail's slope is far below the bus slope times the small-signal gain. The bench now splits each of them in two. The pair's noise at the balanced point is referred to its input through the gain at 1 MHz and taken over the input slope (the switching instant). The output's noise with every pair switched, as at the output's crossing, is taken over the output slope, from 10 MHz up, because a switched pair passes its tail's slow noise only as amplitude, which moves no crossing. A first version that split the multiplexer alone and read its rail over the full band gave 1.086 ps at ss_hot and 1.100 ps at ss_cold (jitter bench, schematic, commit c7b276f).
+- With the switched split the buffer's bus noise was 654 uV at ss_hot, against 235 uV at the balanced point. Its tail is 40 fingers on a diode of 2, so the diode's noise reaches the tail twenty times larger, and a switched pair steers all of it to one side, where a balanced pair had split it into common mode. A 10 kohm rppd and 0.8 pF of cap_cmim between the diode and the tail gates (a 20 MHz pole, 8 ns) took the switched bus noise to 288 uV in a scratch copy of the deck. The multiplexer got the same filter (10 kohm, 0.5 pF and 0.7 pF of tail gate, 13 MHz), which took its switched rail noise from 166 to 110 uV. A select change kicks that node through the tails' overlap, but the three tails share it and scale alike, which moves no rail crossing.
+
 ## Mismatch at the carry and the eight phases
 
 - The ring's latches were m=2 instances, and copies made with `m` share one mismatch draw, so the ring's offsets were half as many as on silicon. Each place in the ring is now two separate latch instances. The jitter bench holds the clock gates of both instances of A1.
@@ -384,6 +408,18 @@ The top bench starts the whole circuit from its operating point with the divider
 - With both changes (commit c65cad4) the phase bench reads 14.7, 16.2 and 15.2 ps at tt over its three seeds (schematic), 10.8 to 18.1 ps within a multiplexer and -5.2 to 8.9 ps between the two, against 32.9 to 39.5 ps before, and 1.28 ps without mismatch (0.88 ps within, -0.79 ps between). The rail bench reads a third harmonic of -30.2 dB at ss_cold and -27.5 dB at ff_cold (schematic), against the -26 dB row, and its rail slope rose to 0.331 mV/ps at ss_cold. The buffer draws the same current as before. This is the second recorded attempt on the phase_spacing row.
 - The rest of the error is the multiplexer pairs, and the bus cannot take it down to 6.75 ps. A 16/0.25 um pair has an offset sigma of about 2.8 mV, and a rail moves 4.4 ps per mV of it at tt, so each phase carries about 12 ps of sigma from its multiplexer alone, where the row needs about 2.7 ps (the worst of 24 phases is near 2.5 sigma). That needs about 1 ps per mV, over four times the bus slope, while the rail's third harmonic allows no more than the 1.8 dB left at ff_cold, because the multiplexer passes the bus shape to its rail. What would reach the row is a rail whose DC does not set the crossing (the multiplexer output AC-coupled into the interpolator, or a trim of each phase), or the shaping moved behind a multiplexer that switches fully on a square bus, whose offset then counts over a slope of several mV/ps. An AC-coupled bus would also remove the buffer's and the ring's share (10.2 and 4.4 ps in the first seed), but leaves the multiplexers' share, about 17 ps in the first seed if the 27.6 ps above is scaled by 4.4 over 7.3 ps per mV, so it was not built.
 - The idle steering switches leak at 125 C. In the sigma bench without mismatch the single unit reads 1.22 to 1.24 times the mean unit at ff and ss with 1.08 V and 125 C, because each of the 63 off switches passes about 0.1 uA into the output that the bench reads. Every unit leaks alike in the IP, so this does not move the DNL, and the sigma row runs its mismatch at tt.
+
+- Third recorded attempt on the phase spacing and the carry: the square bus with the harmonic-rejection multiplexer (commit 84203dc, see Square bus and harmonic-rejection rail). A multiplexer pair's offset now moves its switching instant by the offset over the bus slope (0.9 mV/ps at ss_hot against about 0.3 before), and each rail averages three pairs. The filtered-rail version before it (commit fda952f) read 40.5 and 25.2 ps in the phase bench's first two samples at tt, but its rail was still moving 11 ps per period at the end of each segment, so those figures mix settling with mismatch.
+- The phase bench's segments were three periods long, and its new settling check read -3.0 ps over the last period of the last segment (three samples at tt, commit 84203dc), because the 280 ohm rail pole leaves about 3 ps two periods after a select change. Segments of four periods read -0.12 ps. With them the bench reads (tt, three fixed seeds, schematic, commit c7b276f, whose cells are those of commit 84203dc):
+
+  | Sample | spacing error | within a multiplexer | between the multiplexers |
+  |---|---|---|---|
+  | 1 | 5.48 ps | 4.05 ps | -2.87 ps |
+  | 2 | 10.22 ps | 6.48 ps | -7.47 ps |
+  | 3 | 2.80 ps | 3.71 ps | -1.82 ps |
+
+  That is two to five times less than the 14.7 to 16.2 ps of the second attempt (commit c65cad4) and the 17.3 to 27.8 ps of the last fresh-clone run, but sample 2 still misses the 6.75 ps of phase_spacing, mostly through the offset between the two multiplexers and inputs 4 and 5 (-10.2 and +7.0 ps). A pair offset still reaches the rail twice. It moves the pair's edges, and it changes the pair's duty cycle, which the rail pole passes as DC at about 2.1 times its gain at the carrier (tt). The tails' weights add a third path, because a 1% mismatch between the two side tails turns the rail by about 0.9 ps.
+- The carry bench at ss_cold reads a sigma of 0.309 LSB over ten fixed seeds (schematic, cells of commit 84203dc, carry_mismatch allows 0.0833), against 0.338 LSB in the last fresh-clone run, so the steeper rail (0.369 mV/ps at ss_cold in the rail bench, against about 0.27 mV/ps) bought little. The samples read -0.19, -0.06, +0.58, -0.53, -0.05, +0.25, -0.14, -0.15, -0.34 and +0.09 LSB. By the estimate above the unit pairs' term is now about 0.16 LSB at this slope, and the rest is most likely the rails' DC offsets: each pair's duty error (about 0.4% for 2.8 mV over 0.6 mV/ps at ss_cold) leaves about 1 to 2 mV of DC on its rail, and 15 moving units turn a 3 mV difference between the rails into about 0.4 LSB. That path needs the rails' DC taken away from the crossing (an AC-coupled rail, whose own settling must then be shown) or much steeper bus edges, and it was not tried. This is the third recorded attempt on carry_mismatch.
 
 ## Crossed corners
 
