@@ -215,8 +215,6 @@ meas tran cm_latch find v(p0) at=$cross0_dlat
 meas tran gck_high max v(xtring.xa1.gck) from=$&tstart to=$&tstop
 meas tran gckb_low min v(xtring.xa1.gckb) from=$&tstart to=$&tstop
 meas tran cm_buffer find v(b0) at=$cross0_dbuf
-meas tran ring_high max v(p0) from=$&tstart to=$&tstop
-meas tran ring_low min v(p0) from=$&tstart to=$&tstop
 meas tran bus_high max v(b0) from=$&tstart to=$&tstop
 meas tran bus_low min v(b0) from=$&tstart to=$&tstop
 meas tran rap0 find v(rap) at=$cross0_dra
@@ -228,8 +226,6 @@ set cm_latch = "$&cm_latch"
 set gck_high = "$&gck_high"
 set gckb_low = "$&gckb_low"
 set cm_buffer = "$&cm_buffer"
-set ring_high = "$&ring_high"
-set ring_low = "$&ring_low"
 set bus_high = "$&bus_high"
 set bus_low = "$&bus_low"
 set rap0 = "$&rap0"
@@ -313,27 +309,18 @@ let offset = (v(lp0) - v(lp180))*1e3
 set offset_latch_mv = "$&offset"
 
 * buffer, into both multiplexers
-* The buffer and the multiplexer switch fully, so each is split in two. The pair's
-* noise at the balanced point is referred to its input through the gain at 1 MHz
-* and taken over the input slope, because it moves the switching instant. The
-* output's own noise with the pair switched is taken over the output slope, from
-* 10 MHz up: a switched pair passes its tail's slower noise only as amplitude,
-* which moves no crossing.
 noise v(db0,db180) vdbinp dec 20 10k 1g
-set n_buffer_balanced = "$&onoise_total"
-ac lin 1 1meg 1meg
-let gain = abs(v(db0) - v(db180))
-set gain_buffer = "$&gain"
+set n_buffer = "$&onoise_total"
 op
 let offset = (v(db0) - v(db180))*1e3
 set offset_buffer_mv = "$&offset"
-alter vdbinp dc = $ring_high
-alter vdbinn dc = $ring_low
-noise v(db0,db180) vdbinp dec 20 10meg 1g
-set n_buffer_bus = "$&onoise_total"
 
 * multiplexer A, its selected input from the ideal sources, into the interpolator at code 0
-* The rail crosses after every pair has switched, so its own noise is read so.
+* The pairs switch fully on the bus, so the rail's slope is not the bus slope times
+* the small-signal gain. The centre pair's noise is referred to its input through
+* the gain at 1 MHz and taken over the bus slope, which moves its switching instant.
+* The rail's own noise is read with every pair switched, as at the rail's crossing,
+* and taken over the rail slope.
 alter rsbufp = 1e12
 alter rsbufn = 1e12
 alter rsmuxp = 1e-3
@@ -348,7 +335,7 @@ let offset = (v(drap) - v(dran))*1e3
 set offset_mux_mv = "$&offset"
 alter vdmb dc = $bus_high
 alter vdmbn dc = $bus_low
-noise v(drap,dran) vdmb dec 20 10meg 1g
+noise v(drap,dran) vdmb dec 20 10k 1g
 set n_mux_rail = "$&onoise_total"
 
 * interpolator at code 0, rails from the ideal sources, into the converter
@@ -440,9 +427,7 @@ print r_sil_ohm r_ppd_ohm rsil_noise_ratio rppd_noise_ratio
 * jitter per stage and in quadrature
 echo "* estimate from .noise at each stage's crossing"
 let noise_latch_uv = $n_latch*1e6
-let noise_buffer_balanced_uv = $n_buffer_balanced*1e6
-let noise_buffer_bus_uv = $n_buffer_bus*1e6
-let gain_buffer = $gain_buffer
+let noise_buffer_uv = $n_buffer*1e6
 let noise_mux_balanced_uv = $n_mux_balanced*1e6
 let noise_mux_rail_uv = $n_mux_rail*1e6
 let gain_mux = $gain_mux
@@ -451,8 +436,8 @@ let noise_pi32_uv = $n_pi32*1e6
 let noise_lc_uv = $n_lc*1e6
 let noise_inv_uv = $n_inv*1e6
 let noise_slice_uv = $n_slice*1e6
-print gain_buffer noise_buffer_balanced_uv noise_buffer_bus_uv gain_mux noise_mux_balanced_uv noise_mux_rail_uv
-print noise_latch_uv noise_pi0_uv noise_pi32_uv noise_lc_uv noise_inv_uv noise_slice_uv
+print gain_mux noise_mux_balanced_uv noise_mux_rail_uv
+print noise_latch_uv noise_buffer_uv noise_pi0_uv noise_pi32_uv noise_lc_uv noise_inv_uv noise_slice_uv
 
 let slope_lc = $slope0_dlc
 if $slope32_dlc < $slope0_dlc
@@ -470,9 +455,7 @@ end
 let stage_latch_ps = $n_latch/$slope0_dlat*1e12
 * three divider stages, each counted as the ring latch
 let stage_divider_ps = sqrt(3)*stage_latch_ps
-let stage_buffer_switch_ps = $n_buffer_balanced/$gain_buffer/$slope0_dlat*1e12
-let stage_buffer_bus_ps = $n_buffer_bus/$slope0_dbuf*1e12
-let stage_buffer_ps = sqrt(stage_buffer_switch_ps^2 + stage_buffer_bus_ps^2)
+let stage_buffer_ps = $n_buffer/$slope0_dbuf*1e12
 let stage_mux_switch_ps = $n_mux_balanced/$gain_mux/$slope0_dbuf*1e12
 let stage_mux_rail_ps = $n_mux_rail/$slope0_dra*1e12
 let stage_mux_ps = sqrt(stage_mux_switch_ps^2 + stage_mux_rail_ps^2)
@@ -486,8 +469,7 @@ let stage_converter_ps = $n_lc/slope_lc*1e12
 let converter_comparator_bound_ps = $n_inv/slope_inv*1e12
 let converter_output_bound_ps = $n_slice/slope_slice*1e12
 let rms_ps = sqrt(stage_divider_ps^2 + stage_buffer_ps^2 + stage_mux_ps^2 + stage_interpolator_ps^2 + stage_converter_ps^2)
-print stage_latch_ps stage_divider_ps stage_buffer_switch_ps stage_buffer_bus_ps stage_buffer_ps
-print stage_mux_switch_ps stage_mux_rail_ps stage_mux_ps
+print stage_latch_ps stage_divider_ps stage_buffer_ps stage_mux_switch_ps stage_mux_rail_ps stage_mux_ps
 print stage_interpolator_code0_ps stage_interpolator_mid_ps stage_interpolator_ps
 print stage_converter_ps converter_comparator_bound_ps converter_output_bound_ps
 print rms_ps

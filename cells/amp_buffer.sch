@@ -40,7 +40,7 @@ C {devices/lab_pin.sym} 420 150 0 0 {name=l17 lab=TAIL}
 C {devices/lab_pin.sym} 420 120 0 0 {name=l18 lab=VSS}
 T {8/0.26: 2.1 um2 for offset, which moves the bus edges by the offset over the ring slope} 380 170 0 0 0.15 0.15 {}
 
-T {bias mirror, 10 uA per finger, and its noise filter} 60 290 0 0 0.3 0.3 {}
+T {bias mirror, 10 uA per finger} 60 290 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 80 380 0 0 {name=MB l=0.5u w=1u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 100 350 0 0 {name=l19 lab=IBIAS}
 C {devices/lab_pin.sym} 60 380 0 0 {name=l20 lab=IBIAS}
@@ -49,19 +49,19 @@ C {devices/lab_pin.sym} 100 380 0 0 {name=l22 lab=VSS}
 T {diode, m=2 for 20 uA} 60 430 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 380 0 0 {name=MT l=0.5u w=1u ng=1 m=30 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 350 0 0 {name=l23 lab=TAIL}
-C {devices/lab_pin.sym} 380 380 0 0 {name=l24 lab=TG}
+C {devices/lab_pin.sym} 380 380 0 0 {name=l24 lab=IBIAS}
 C {devices/lab_pin.sym} 420 410 0 0 {name=l25 lab=VSS}
 C {devices/lab_pin.sym} 420 380 0 0 {name=l26 lab=VSS}
 T {0.3 mA always on} 380 430 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 380 0 0 {name=MT0 l=0.5u w=1u ng=1 m=5 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 740 350 0 0 {name=l27 lab=T0}
-C {devices/lab_pin.sym} 700 380 0 0 {name=l28 lab=TG}
+C {devices/lab_pin.sym} 700 380 0 0 {name=l28 lab=IBIAS}
 C {devices/lab_pin.sym} 740 410 0 0 {name=l29 lab=VSS}
 C {devices/lab_pin.sym} 740 380 0 0 {name=l30 lab=VSS}
 T {TRIM0 leg, 50 uA} 700 430 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 380 0 0 {name=MT1 l=0.5u w=1u ng=1 m=10 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1060 350 0 0 {name=l31 lab=T1}
-C {devices/lab_pin.sym} 1020 380 0 0 {name=l32 lab=TG}
+C {devices/lab_pin.sym} 1020 380 0 0 {name=l32 lab=IBIAS}
 C {devices/lab_pin.sym} 1060 410 0 0 {name=l33 lab=VSS}
 C {devices/lab_pin.sym} 1060 380 0 0 {name=l34 lab=VSS}
 T {TRIM1 leg, 100 uA} 1020 430 0 0 0.15 0.15 {}
@@ -77,11 +77,3 @@ C {devices/lab_pin.sym} 1660 380 0 0 {name=l40 lab=TRIM1}
 C {devices/lab_pin.sym} 1700 410 0 0 {name=l41 lab=T1}
 C {devices/lab_pin.sym} 1700 380 0 0 {name=l42 lab=VSS}
 T {trim switch, under 40 mV at 0.1 mA} 1660 430 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 2000 380 0 0 {name=RB w=0.5e-6 l=19e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 2000 350 0 0 {name=l43 lab=IBIAS}
-C {devices/lab_pin.sym} 2000 410 0 0 {name=l44 lab=TG}
-T {10 kohm: with CB a 20 MHz pole on the tail gates. The diode's noise reaches the tails 20 times larger, and a switched pair steers it all to one side, where it doubled the bus noise. Noise that slow only scales the bus.} 1980 430 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 2320 380 0 0 {name=CB model=cap_cmim w=23e-6 l=23e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2320 350 0 0 {name=l45 lab=TG}
-C {devices/lab_pin.sym} 2320 410 0 0 {name=l46 lab=VSS}
-T {0.8 pF, 8 ns with RB, short against the 40 ns start} 2300 430 0 0 0.15 0.15 {}

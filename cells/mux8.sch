@@ -552,30 +552,22 @@ C {devices/lab_pin.sym} 100 1990 0 0 {name=l357 lab=IBIAS}
 C {devices/lab_pin.sym} 60 2020 0 0 {name=l358 lab=IBIAS}
 C {devices/lab_pin.sym} 100 2050 0 0 {name=l359 lab=VSS}
 C {devices/lab_pin.sym} 100 2020 0 0 {name=l360 lab=VSS}
-T {diode, m=2 for 20 uA} 60 2070 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1360 2020 0 0 {name=RB w=0.5e-6 l=19e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1360 1990 0 0 {name=l361 lab=IBIAS}
-C {devices/lab_pin.sym} 1360 2050 0 0 {name=l362 lab=TG}
-T {10 kohm: with CB and 0.7 pF of tail gate a 13 MHz pole. The diode noise reaches the tails 63 times larger and the switched pairs steer it to one side. Noise that slow only scales the rail. A select change kicks TG through the tail overlap and moves all three tails alike, which moves no crossing.} 1340 2070 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1680 2020 0 0 {name=CB model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1680 1990 0 0 {name=l363 lab=TG}
-C {devices/lab_pin.sym} 1680 2050 0 0 {name=l364 lab=VSS}
-T {0.5 pF} 1660 2070 0 0 0.15 0.15 {}
+T {diode, m=2 for 20 uA. The node holds about 0.7 pF of tail gate, about 3 ns at tt and 4 ns at ss_hot.} 60 2070 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 2020 0 0 {name=MTC l=0.5u w=1u ng=1 m=52 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 420 1990 0 0 {name=l365 lab=TAILC}
-C {devices/lab_pin.sym} 380 2020 0 0 {name=l366 lab=TG}
-C {devices/lab_pin.sym} 420 2050 0 0 {name=l367 lab=VSS}
-C {devices/lab_pin.sym} 420 2020 0 0 {name=l368 lab=VSS}
+C {devices/lab_pin.sym} 420 1990 0 0 {name=l361 lab=TAILC}
+C {devices/lab_pin.sym} 380 2020 0 0 {name=l362 lab=IBIAS}
+C {devices/lab_pin.sym} 420 2050 0 0 {name=l363 lab=VSS}
+C {devices/lab_pin.sym} 420 2020 0 0 {name=l364 lab=VSS}
 T {0.52 mA centre tail, never off} 380 2070 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 2020 0 0 {name=MTL l=0.5u w=1u ng=1 m=37 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 740 1990 0 0 {name=l369 lab=TAILL}
-C {devices/lab_pin.sym} 700 2020 0 0 {name=l370 lab=TG}
-C {devices/lab_pin.sym} 740 2050 0 0 {name=l371 lab=VSS}
-C {devices/lab_pin.sym} 740 2020 0 0 {name=l372 lab=VSS}
+C {devices/lab_pin.sym} 740 1990 0 0 {name=l365 lab=TAILL}
+C {devices/lab_pin.sym} 700 2020 0 0 {name=l366 lab=IBIAS}
+C {devices/lab_pin.sym} 740 2050 0 0 {name=l367 lab=VSS}
+C {devices/lab_pin.sym} 740 2020 0 0 {name=l368 lab=VSS}
 T {0.37 mA side tail: 37/52 is 1/1.405, within 0.7% of the 1/1.414 that cancels the third harmonic} 700 2070 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 2020 0 0 {name=MTR l=0.5u w=1u ng=1 m=37 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1060 1990 0 0 {name=l373 lab=TAILR}
-C {devices/lab_pin.sym} 1020 2020 0 0 {name=l374 lab=TG}
-C {devices/lab_pin.sym} 1060 2050 0 0 {name=l375 lab=VSS}
-C {devices/lab_pin.sym} 1060 2020 0 0 {name=l376 lab=VSS}
+C {devices/lab_pin.sym} 1060 1990 0 0 {name=l369 lab=TAILR}
+C {devices/lab_pin.sym} 1020 2020 0 0 {name=l370 lab=IBIAS}
+C {devices/lab_pin.sym} 1060 2050 0 0 {name=l371 lab=VSS}
+C {devices/lab_pin.sym} 1060 2020 0 0 {name=l372 lab=VSS}
 T {as MTL} 1020 2070 0 0 0.15 0.15 {}
