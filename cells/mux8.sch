@@ -88,26 +88,31 @@ C {devices/lab_pin.sym} 2020 -170 0 0 {name=l29 lab=S0}
 C {devices/lab_pin.sym} 1980 -140 0 0 {name=l30 lab=IN0N}
 C {devices/lab_pin.sym} 2020 -110 0 0 {name=l31 lab=S0}
 C {devices/lab_pin.sym} 2020 -140 0 0 {name=l32 lab=VSS}
+T {as MC0P0} 1980 -90 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2320 -140 0 0 {name=MC0P7 l=0.95u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2340 -170 0 0 {name=l33 lab=S7}
 C {devices/lab_pin.sym} 2300 -140 0 0 {name=l34 lab=IN0P}
 C {devices/lab_pin.sym} 2340 -110 0 0 {name=l35 lab=S7}
 C {devices/lab_pin.sym} 2340 -140 0 0 {name=l36 lab=VSS}
+T {as MC0P0} 2300 -90 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2640 -140 0 0 {name=MC0N7 l=0.95u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2660 -170 0 0 {name=l37 lab=S7}
 C {devices/lab_pin.sym} 2620 -140 0 0 {name=l38 lab=IN0N}
 C {devices/lab_pin.sym} 2660 -110 0 0 {name=l39 lab=S7}
 C {devices/lab_pin.sym} 2660 -140 0 0 {name=l40 lab=VSS}
+T {as MC0P0} 2620 -90 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2960 -140 0 0 {name=MC0P1 l=0.95u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2980 -170 0 0 {name=l41 lab=S1}
 C {devices/lab_pin.sym} 2940 -140 0 0 {name=l42 lab=IN0P}
 C {devices/lab_pin.sym} 2980 -110 0 0 {name=l43 lab=S1}
 C {devices/lab_pin.sym} 2980 -140 0 0 {name=l44 lab=VSS}
+T {as MC0P0} 2940 -90 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3280 -140 0 0 {name=MC0N1 l=0.95u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3300 -170 0 0 {name=l45 lab=S1}
 C {devices/lab_pin.sym} 3260 -140 0 0 {name=l46 lab=IN0N}
 C {devices/lab_pin.sym} 3300 -110 0 0 {name=l47 lab=S1}
 C {devices/lab_pin.sym} 3300 -140 0 0 {name=l48 lab=VSS}
+T {as MC0P0} 3260 -90 0 0 0.15 0.15 {}
 
 T {input 1} 60 30 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 80 120 0 0 {name=MA1 l=0.25u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -145,31 +150,37 @@ C {devices/lab_pin.sym} 1700 90 0 0 {name=l69 lab=S1}
 C {devices/lab_pin.sym} 1660 120 0 0 {name=l70 lab=IN1P}
 C {devices/lab_pin.sym} 1700 150 0 0 {name=l71 lab=S1}
 C {devices/lab_pin.sym} 1700 120 0 0 {name=l72 lab=VSS}
+T {as MC0P0} 1660 170 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 120 0 0 {name=MC1N1 l=0.95u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2020 90 0 0 {name=l73 lab=S1}
 C {devices/lab_pin.sym} 1980 120 0 0 {name=l74 lab=IN1N}
 C {devices/lab_pin.sym} 2020 150 0 0 {name=l75 lab=S1}
 C {devices/lab_pin.sym} 2020 120 0 0 {name=l76 lab=VSS}
+T {as MC0P0} 1980 170 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2320 120 0 0 {name=MC1P0 l=0.95u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2340 90 0 0 {name=l77 lab=S0}
 C {devices/lab_pin.sym} 2300 120 0 0 {name=l78 lab=IN1P}
 C {devices/lab_pin.sym} 2340 150 0 0 {name=l79 lab=S0}
 C {devices/lab_pin.sym} 2340 120 0 0 {name=l80 lab=VSS}
+T {as MC0P0} 2300 170 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2640 120 0 0 {name=MC1N0 l=0.95u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2660 90 0 0 {name=l81 lab=S0}
 C {devices/lab_pin.sym} 2620 120 0 0 {name=l82 lab=IN1N}
 C {devices/lab_pin.sym} 2660 150 0 0 {name=l83 lab=S0}
 C {devices/lab_pin.sym} 2660 120 0 0 {name=l84 lab=VSS}
+T {as MC0P0} 2620 170 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2960 120 0 0 {name=MC1P2 l=0.95u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2980 90 0 0 {name=l85 lab=S2}
 C {devices/lab_pin.sym} 2940 120 0 0 {name=l86 lab=IN1P}
 C {devices/lab_pin.sym} 2980 150 0 0 {name=l87 lab=S2}
 C {devices/lab_pin.sym} 2980 120 0 0 {name=l88 lab=VSS}
+T {as MC0P0} 2940 170 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3280 120 0 0 {name=MC1N2 l=0.95u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3300 90 0 0 {name=l89 lab=S2}
 C {devices/lab_pin.sym} 3260 120 0 0 {name=l90 lab=IN1N}
 C {devices/lab_pin.sym} 3300 150 0 0 {name=l91 lab=S2}
 C {devices/lab_pin.sym} 3300 120 0 0 {name=l92 lab=VSS}
+T {as MC0P0} 3260 170 0 0 0.15 0.15 {}
 
 T {input 2} 60 290 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 80 380 0 0 {name=MA2 l=0.25u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -207,31 +218,37 @@ C {devices/lab_pin.sym} 1700 350 0 0 {name=l113 lab=S2}
 C {devices/lab_pin.sym} 1660 380 0 0 {name=l114 lab=IN2P}
 C {devices/lab_pin.sym} 1700 410 0 0 {name=l115 lab=S2}
 C {devices/lab_pin.sym} 1700 380 0 0 {name=l116 lab=VSS}
+T {as MC0P0} 1660 430 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 380 0 0 {name=MC2N2 l=0.95u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2020 350 0 0 {name=l117 lab=S2}
 C {devices/lab_pin.sym} 1980 380 0 0 {name=l118 lab=IN2N}
 C {devices/lab_pin.sym} 2020 410 0 0 {name=l119 lab=S2}
 C {devices/lab_pin.sym} 2020 380 0 0 {name=l120 lab=VSS}
+T {as MC0P0} 1980 430 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2320 380 0 0 {name=MC2P1 l=0.95u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2340 350 0 0 {name=l121 lab=S1}
 C {devices/lab_pin.sym} 2300 380 0 0 {name=l122 lab=IN2P}
 C {devices/lab_pin.sym} 2340 410 0 0 {name=l123 lab=S1}
 C {devices/lab_pin.sym} 2340 380 0 0 {name=l124 lab=VSS}
+T {as MC0P0} 2300 430 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2640 380 0 0 {name=MC2N1 l=0.95u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2660 350 0 0 {name=l125 lab=S1}
 C {devices/lab_pin.sym} 2620 380 0 0 {name=l126 lab=IN2N}
 C {devices/lab_pin.sym} 2660 410 0 0 {name=l127 lab=S1}
 C {devices/lab_pin.sym} 2660 380 0 0 {name=l128 lab=VSS}
+T {as MC0P0} 2620 430 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2960 380 0 0 {name=MC2P3 l=0.95u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2980 350 0 0 {name=l129 lab=S3}
 C {devices/lab_pin.sym} 2940 380 0 0 {name=l130 lab=IN2P}
 C {devices/lab_pin.sym} 2980 410 0 0 {name=l131 lab=S3}
 C {devices/lab_pin.sym} 2980 380 0 0 {name=l132 lab=VSS}
+T {as MC0P0} 2940 430 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3280 380 0 0 {name=MC2N3 l=0.95u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3300 350 0 0 {name=l133 lab=S3}
 C {devices/lab_pin.sym} 3260 380 0 0 {name=l134 lab=IN2N}
 C {devices/lab_pin.sym} 3300 410 0 0 {name=l135 lab=S3}
 C {devices/lab_pin.sym} 3300 380 0 0 {name=l136 lab=VSS}
+T {as MC0P0} 3260 430 0 0 0.15 0.15 {}
 
 T {input 3} 60 550 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 80 640 0 0 {name=MA3 l=0.25u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -269,31 +286,37 @@ C {devices/lab_pin.sym} 1700 610 0 0 {name=l157 lab=S3}
 C {devices/lab_pin.sym} 1660 640 0 0 {name=l158 lab=IN3P}
 C {devices/lab_pin.sym} 1700 670 0 0 {name=l159 lab=S3}
 C {devices/lab_pin.sym} 1700 640 0 0 {name=l160 lab=VSS}
+T {as MC0P0} 1660 690 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 640 0 0 {name=MC3N3 l=0.95u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2020 610 0 0 {name=l161 lab=S3}
 C {devices/lab_pin.sym} 1980 640 0 0 {name=l162 lab=IN3N}
 C {devices/lab_pin.sym} 2020 670 0 0 {name=l163 lab=S3}
 C {devices/lab_pin.sym} 2020 640 0 0 {name=l164 lab=VSS}
+T {as MC0P0} 1980 690 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2320 640 0 0 {name=MC3P2 l=0.95u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2340 610 0 0 {name=l165 lab=S2}
 C {devices/lab_pin.sym} 2300 640 0 0 {name=l166 lab=IN3P}
 C {devices/lab_pin.sym} 2340 670 0 0 {name=l167 lab=S2}
 C {devices/lab_pin.sym} 2340 640 0 0 {name=l168 lab=VSS}
+T {as MC0P0} 2300 690 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2640 640 0 0 {name=MC3N2 l=0.95u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2660 610 0 0 {name=l169 lab=S2}
 C {devices/lab_pin.sym} 2620 640 0 0 {name=l170 lab=IN3N}
 C {devices/lab_pin.sym} 2660 670 0 0 {name=l171 lab=S2}
 C {devices/lab_pin.sym} 2660 640 0 0 {name=l172 lab=VSS}
+T {as MC0P0} 2620 690 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2960 640 0 0 {name=MC3P4 l=0.95u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2980 610 0 0 {name=l173 lab=S4}
 C {devices/lab_pin.sym} 2940 640 0 0 {name=l174 lab=IN3P}
 C {devices/lab_pin.sym} 2980 670 0 0 {name=l175 lab=S4}
 C {devices/lab_pin.sym} 2980 640 0 0 {name=l176 lab=VSS}
+T {as MC0P0} 2940 690 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3280 640 0 0 {name=MC3N4 l=0.95u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3300 610 0 0 {name=l177 lab=S4}
 C {devices/lab_pin.sym} 3260 640 0 0 {name=l178 lab=IN3N}
 C {devices/lab_pin.sym} 3300 670 0 0 {name=l179 lab=S4}
 C {devices/lab_pin.sym} 3300 640 0 0 {name=l180 lab=VSS}
+T {as MC0P0} 3260 690 0 0 0.15 0.15 {}
 
 T {input 4} 60 810 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 80 900 0 0 {name=MA4 l=0.25u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -331,31 +354,37 @@ C {devices/lab_pin.sym} 1700 870 0 0 {name=l201 lab=S4}
 C {devices/lab_pin.sym} 1660 900 0 0 {name=l202 lab=IN4P}
 C {devices/lab_pin.sym} 1700 930 0 0 {name=l203 lab=S4}
 C {devices/lab_pin.sym} 1700 900 0 0 {name=l204 lab=VSS}
+T {as MC0P0} 1660 950 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 900 0 0 {name=MC4N4 l=0.95u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2020 870 0 0 {name=l205 lab=S4}
 C {devices/lab_pin.sym} 1980 900 0 0 {name=l206 lab=IN4N}
 C {devices/lab_pin.sym} 2020 930 0 0 {name=l207 lab=S4}
 C {devices/lab_pin.sym} 2020 900 0 0 {name=l208 lab=VSS}
+T {as MC0P0} 1980 950 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2320 900 0 0 {name=MC4P3 l=0.95u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2340 870 0 0 {name=l209 lab=S3}
 C {devices/lab_pin.sym} 2300 900 0 0 {name=l210 lab=IN4P}
 C {devices/lab_pin.sym} 2340 930 0 0 {name=l211 lab=S3}
 C {devices/lab_pin.sym} 2340 900 0 0 {name=l212 lab=VSS}
+T {as MC0P0} 2300 950 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2640 900 0 0 {name=MC4N3 l=0.95u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2660 870 0 0 {name=l213 lab=S3}
 C {devices/lab_pin.sym} 2620 900 0 0 {name=l214 lab=IN4N}
 C {devices/lab_pin.sym} 2660 930 0 0 {name=l215 lab=S3}
 C {devices/lab_pin.sym} 2660 900 0 0 {name=l216 lab=VSS}
+T {as MC0P0} 2620 950 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2960 900 0 0 {name=MC4P5 l=0.95u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2980 870 0 0 {name=l217 lab=S5}
 C {devices/lab_pin.sym} 2940 900 0 0 {name=l218 lab=IN4P}
 C {devices/lab_pin.sym} 2980 930 0 0 {name=l219 lab=S5}
 C {devices/lab_pin.sym} 2980 900 0 0 {name=l220 lab=VSS}
+T {as MC0P0} 2940 950 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3280 900 0 0 {name=MC4N5 l=0.95u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3300 870 0 0 {name=l221 lab=S5}
 C {devices/lab_pin.sym} 3260 900 0 0 {name=l222 lab=IN4N}
 C {devices/lab_pin.sym} 3300 930 0 0 {name=l223 lab=S5}
 C {devices/lab_pin.sym} 3300 900 0 0 {name=l224 lab=VSS}
+T {as MC0P0} 3260 950 0 0 0.15 0.15 {}
 
 T {input 5} 60 1070 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 80 1160 0 0 {name=MA5 l=0.25u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -393,31 +422,37 @@ C {devices/lab_pin.sym} 1700 1130 0 0 {name=l245 lab=S5}
 C {devices/lab_pin.sym} 1660 1160 0 0 {name=l246 lab=IN5P}
 C {devices/lab_pin.sym} 1700 1190 0 0 {name=l247 lab=S5}
 C {devices/lab_pin.sym} 1700 1160 0 0 {name=l248 lab=VSS}
+T {as MC0P0} 1660 1210 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1160 0 0 {name=MC5N5 l=0.95u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2020 1130 0 0 {name=l249 lab=S5}
 C {devices/lab_pin.sym} 1980 1160 0 0 {name=l250 lab=IN5N}
 C {devices/lab_pin.sym} 2020 1190 0 0 {name=l251 lab=S5}
 C {devices/lab_pin.sym} 2020 1160 0 0 {name=l252 lab=VSS}
+T {as MC0P0} 1980 1210 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2320 1160 0 0 {name=MC5P4 l=0.95u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2340 1130 0 0 {name=l253 lab=S4}
 C {devices/lab_pin.sym} 2300 1160 0 0 {name=l254 lab=IN5P}
 C {devices/lab_pin.sym} 2340 1190 0 0 {name=l255 lab=S4}
 C {devices/lab_pin.sym} 2340 1160 0 0 {name=l256 lab=VSS}
+T {as MC0P0} 2300 1210 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2640 1160 0 0 {name=MC5N4 l=0.95u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2660 1130 0 0 {name=l257 lab=S4}
 C {devices/lab_pin.sym} 2620 1160 0 0 {name=l258 lab=IN5N}
 C {devices/lab_pin.sym} 2660 1190 0 0 {name=l259 lab=S4}
 C {devices/lab_pin.sym} 2660 1160 0 0 {name=l260 lab=VSS}
+T {as MC0P0} 2620 1210 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2960 1160 0 0 {name=MC5P6 l=0.95u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2980 1130 0 0 {name=l261 lab=S6}
 C {devices/lab_pin.sym} 2940 1160 0 0 {name=l262 lab=IN5P}
 C {devices/lab_pin.sym} 2980 1190 0 0 {name=l263 lab=S6}
 C {devices/lab_pin.sym} 2980 1160 0 0 {name=l264 lab=VSS}
+T {as MC0P0} 2940 1210 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3280 1160 0 0 {name=MC5N6 l=0.95u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3300 1130 0 0 {name=l265 lab=S6}
 C {devices/lab_pin.sym} 3260 1160 0 0 {name=l266 lab=IN5N}
 C {devices/lab_pin.sym} 3300 1190 0 0 {name=l267 lab=S6}
 C {devices/lab_pin.sym} 3300 1160 0 0 {name=l268 lab=VSS}
+T {as MC0P0} 3260 1210 0 0 0.15 0.15 {}
 
 T {input 6} 60 1330 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 80 1420 0 0 {name=MA6 l=0.25u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -455,31 +490,37 @@ C {devices/lab_pin.sym} 1700 1390 0 0 {name=l289 lab=S6}
 C {devices/lab_pin.sym} 1660 1420 0 0 {name=l290 lab=IN6P}
 C {devices/lab_pin.sym} 1700 1450 0 0 {name=l291 lab=S6}
 C {devices/lab_pin.sym} 1700 1420 0 0 {name=l292 lab=VSS}
+T {as MC0P0} 1660 1470 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1420 0 0 {name=MC6N6 l=0.95u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2020 1390 0 0 {name=l293 lab=S6}
 C {devices/lab_pin.sym} 1980 1420 0 0 {name=l294 lab=IN6N}
 C {devices/lab_pin.sym} 2020 1450 0 0 {name=l295 lab=S6}
 C {devices/lab_pin.sym} 2020 1420 0 0 {name=l296 lab=VSS}
+T {as MC0P0} 1980 1470 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2320 1420 0 0 {name=MC6P5 l=0.95u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2340 1390 0 0 {name=l297 lab=S5}
 C {devices/lab_pin.sym} 2300 1420 0 0 {name=l298 lab=IN6P}
 C {devices/lab_pin.sym} 2340 1450 0 0 {name=l299 lab=S5}
 C {devices/lab_pin.sym} 2340 1420 0 0 {name=l300 lab=VSS}
+T {as MC0P0} 2300 1470 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2640 1420 0 0 {name=MC6N5 l=0.95u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2660 1390 0 0 {name=l301 lab=S5}
 C {devices/lab_pin.sym} 2620 1420 0 0 {name=l302 lab=IN6N}
 C {devices/lab_pin.sym} 2660 1450 0 0 {name=l303 lab=S5}
 C {devices/lab_pin.sym} 2660 1420 0 0 {name=l304 lab=VSS}
+T {as MC0P0} 2620 1470 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2960 1420 0 0 {name=MC6P7 l=0.95u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2980 1390 0 0 {name=l305 lab=S7}
 C {devices/lab_pin.sym} 2940 1420 0 0 {name=l306 lab=IN6P}
 C {devices/lab_pin.sym} 2980 1450 0 0 {name=l307 lab=S7}
 C {devices/lab_pin.sym} 2980 1420 0 0 {name=l308 lab=VSS}
+T {as MC0P0} 2940 1470 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3280 1420 0 0 {name=MC6N7 l=0.95u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3300 1390 0 0 {name=l309 lab=S7}
 C {devices/lab_pin.sym} 3260 1420 0 0 {name=l310 lab=IN6N}
 C {devices/lab_pin.sym} 3300 1450 0 0 {name=l311 lab=S7}
 C {devices/lab_pin.sym} 3300 1420 0 0 {name=l312 lab=VSS}
+T {as MC0P0} 3260 1470 0 0 0.15 0.15 {}
 
 T {input 7} 60 1590 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 80 1680 0 0 {name=MA7 l=0.25u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -517,31 +558,37 @@ C {devices/lab_pin.sym} 1700 1650 0 0 {name=l333 lab=S7}
 C {devices/lab_pin.sym} 1660 1680 0 0 {name=l334 lab=IN7P}
 C {devices/lab_pin.sym} 1700 1710 0 0 {name=l335 lab=S7}
 C {devices/lab_pin.sym} 1700 1680 0 0 {name=l336 lab=VSS}
+T {as MC0P0} 1660 1730 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1680 0 0 {name=MC7N7 l=0.95u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2020 1650 0 0 {name=l337 lab=S7}
 C {devices/lab_pin.sym} 1980 1680 0 0 {name=l338 lab=IN7N}
 C {devices/lab_pin.sym} 2020 1710 0 0 {name=l339 lab=S7}
 C {devices/lab_pin.sym} 2020 1680 0 0 {name=l340 lab=VSS}
+T {as MC0P0} 1980 1730 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2320 1680 0 0 {name=MC7P6 l=0.95u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2340 1650 0 0 {name=l341 lab=S6}
 C {devices/lab_pin.sym} 2300 1680 0 0 {name=l342 lab=IN7P}
 C {devices/lab_pin.sym} 2340 1710 0 0 {name=l343 lab=S6}
 C {devices/lab_pin.sym} 2340 1680 0 0 {name=l344 lab=VSS}
+T {as MC0P0} 2300 1730 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2640 1680 0 0 {name=MC7N6 l=0.95u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2660 1650 0 0 {name=l345 lab=S6}
 C {devices/lab_pin.sym} 2620 1680 0 0 {name=l346 lab=IN7N}
 C {devices/lab_pin.sym} 2660 1710 0 0 {name=l347 lab=S6}
 C {devices/lab_pin.sym} 2660 1680 0 0 {name=l348 lab=VSS}
+T {as MC0P0} 2620 1730 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2960 1680 0 0 {name=MC7P0 l=0.95u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2980 1650 0 0 {name=l349 lab=S0}
 C {devices/lab_pin.sym} 2940 1680 0 0 {name=l350 lab=IN7P}
 C {devices/lab_pin.sym} 2980 1710 0 0 {name=l351 lab=S0}
 C {devices/lab_pin.sym} 2980 1680 0 0 {name=l352 lab=VSS}
+T {as MC0P0} 2940 1730 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3280 1680 0 0 {name=MC7N0 l=0.95u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3300 1650 0 0 {name=l353 lab=S0}
 C {devices/lab_pin.sym} 3260 1680 0 0 {name=l354 lab=IN7N}
 C {devices/lab_pin.sym} 3300 1710 0 0 {name=l355 lab=S0}
 C {devices/lab_pin.sym} 3300 1680 0 0 {name=l356 lab=VSS}
+T {as MC0P0} 3260 1730 0 0 0.15 0.15 {}
 
 T {select-matched input load} 1660 -300 0 0 0.3 0.3 {}
 T {A pair that carries no current shows its input little gate capacitance. Each input therefore carries one capacitor transistor on each of the three selects that can turn it on. All three are inverted while the input is idle and two of them while it carries current, so the phase bus sees the same load for every select state.} 1660 -270 0 0 0.15 0.15 {}
