@@ -89,532 +89,340 @@ C {devices/lab_pin.sym} 1980 -140 0 0 {name=l30 lab=IN0N}
 C {devices/lab_pin.sym} 2020 -110 0 0 {name=l31 lab=S0}
 C {devices/lab_pin.sym} 2020 -140 0 0 {name=l32 lab=VSS}
 T {as MC0P0} 1980 -90 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2320 -140 0 0 {name=MC0P7 l=0.95u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2340 -170 0 0 {name=l33 lab=S7}
-C {devices/lab_pin.sym} 2300 -140 0 0 {name=l34 lab=IN0P}
-C {devices/lab_pin.sym} 2340 -110 0 0 {name=l35 lab=S7}
-C {devices/lab_pin.sym} 2340 -140 0 0 {name=l36 lab=VSS}
-T {as MC0P0} 2300 -90 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2640 -140 0 0 {name=MC0N7 l=0.95u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2660 -170 0 0 {name=l37 lab=S7}
-C {devices/lab_pin.sym} 2620 -140 0 0 {name=l38 lab=IN0N}
-C {devices/lab_pin.sym} 2660 -110 0 0 {name=l39 lab=S7}
-C {devices/lab_pin.sym} 2660 -140 0 0 {name=l40 lab=VSS}
-T {as MC0P0} 2620 -90 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2960 -140 0 0 {name=MC0P1 l=0.95u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2980 -170 0 0 {name=l41 lab=S1}
-C {devices/lab_pin.sym} 2940 -140 0 0 {name=l42 lab=IN0P}
-C {devices/lab_pin.sym} 2980 -110 0 0 {name=l43 lab=S1}
-C {devices/lab_pin.sym} 2980 -140 0 0 {name=l44 lab=VSS}
-T {as MC0P0} 2940 -90 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3280 -140 0 0 {name=MC0N1 l=0.95u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 3300 -170 0 0 {name=l45 lab=S1}
-C {devices/lab_pin.sym} 3260 -140 0 0 {name=l46 lab=IN0N}
-C {devices/lab_pin.sym} 3300 -110 0 0 {name=l47 lab=S1}
-C {devices/lab_pin.sym} 3300 -140 0 0 {name=l48 lab=VSS}
-T {as MC0P0} 3260 -90 0 0 0.15 0.15 {}
 
 T {input 1} 60 30 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 80 120 0 0 {name=MA1 l=0.25u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 100 90 0 0 {name=l49 lab=OUTN}
-C {devices/lab_pin.sym} 60 120 0 0 {name=l50 lab=IN1P}
-C {devices/lab_pin.sym} 100 150 0 0 {name=l51 lab=SRC1}
-C {devices/lab_pin.sym} 100 120 0 0 {name=l52 lab=VSS}
+C {devices/lab_pin.sym} 100 90 0 0 {name=l33 lab=OUTN}
+C {devices/lab_pin.sym} 60 120 0 0 {name=l34 lab=IN1P}
+C {devices/lab_pin.sym} 100 150 0 0 {name=l35 lab=SRC1}
+C {devices/lab_pin.sym} 100 120 0 0 {name=l36 lab=VSS}
 T {as MA0} 60 170 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 120 0 0 {name=MB1 l=0.25u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 420 90 0 0 {name=l53 lab=OUTP}
-C {devices/lab_pin.sym} 380 120 0 0 {name=l54 lab=IN1N}
-C {devices/lab_pin.sym} 420 150 0 0 {name=l55 lab=SRC1}
-C {devices/lab_pin.sym} 420 120 0 0 {name=l56 lab=VSS}
+C {devices/lab_pin.sym} 420 90 0 0 {name=l37 lab=OUTP}
+C {devices/lab_pin.sym} 380 120 0 0 {name=l38 lab=IN1N}
+C {devices/lab_pin.sym} 420 150 0 0 {name=l39 lab=SRC1}
+C {devices/lab_pin.sym} 420 120 0 0 {name=l40 lab=VSS}
 T {as MA0} 380 170 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 120 0 0 {name=MSC1 l=0.13u w=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 740 90 0 0 {name=l57 lab=SRC1}
-C {devices/lab_pin.sym} 700 120 0 0 {name=l58 lab=S1}
-C {devices/lab_pin.sym} 740 150 0 0 {name=l59 lab=TAILC}
-C {devices/lab_pin.sym} 740 120 0 0 {name=l60 lab=VSS}
+C {devices/lab_pin.sym} 740 90 0 0 {name=l41 lab=SRC1}
+C {devices/lab_pin.sym} 700 120 0 0 {name=l42 lab=S1}
+C {devices/lab_pin.sym} 740 150 0 0 {name=l43 lab=TAILC}
+C {devices/lab_pin.sym} 740 120 0 0 {name=l44 lab=VSS}
 T {as MSC0} 700 170 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 120 0 0 {name=MSL1 l=0.13u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1060 90 0 0 {name=l61 lab=SRC1}
-C {devices/lab_pin.sym} 1020 120 0 0 {name=l62 lab=S0}
-C {devices/lab_pin.sym} 1060 150 0 0 {name=l63 lab=TAILL}
-C {devices/lab_pin.sym} 1060 120 0 0 {name=l64 lab=VSS}
+C {devices/lab_pin.sym} 1060 90 0 0 {name=l45 lab=SRC1}
+C {devices/lab_pin.sym} 1020 120 0 0 {name=l46 lab=S0}
+C {devices/lab_pin.sym} 1060 150 0 0 {name=l47 lab=TAILL}
+C {devices/lab_pin.sym} 1060 120 0 0 {name=l48 lab=VSS}
 T {side tail switch, on while input 0 is selected} 1020 170 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1360 120 0 0 {name=MSR1 l=0.13u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1380 90 0 0 {name=l65 lab=SRC1}
-C {devices/lab_pin.sym} 1340 120 0 0 {name=l66 lab=S2}
-C {devices/lab_pin.sym} 1380 150 0 0 {name=l67 lab=TAILR}
-C {devices/lab_pin.sym} 1380 120 0 0 {name=l68 lab=VSS}
+C {devices/lab_pin.sym} 1380 90 0 0 {name=l49 lab=SRC1}
+C {devices/lab_pin.sym} 1340 120 0 0 {name=l50 lab=S2}
+C {devices/lab_pin.sym} 1380 150 0 0 {name=l51 lab=TAILR}
+C {devices/lab_pin.sym} 1380 120 0 0 {name=l52 lab=VSS}
 T {side tail switch, on while input 2 is selected} 1340 170 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1680 120 0 0 {name=MC1P1 l=0.95u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1700 90 0 0 {name=l69 lab=S1}
-C {devices/lab_pin.sym} 1660 120 0 0 {name=l70 lab=IN1P}
-C {devices/lab_pin.sym} 1700 150 0 0 {name=l71 lab=S1}
-C {devices/lab_pin.sym} 1700 120 0 0 {name=l72 lab=VSS}
+C {devices/lab_pin.sym} 1700 90 0 0 {name=l53 lab=S1}
+C {devices/lab_pin.sym} 1660 120 0 0 {name=l54 lab=IN1P}
+C {devices/lab_pin.sym} 1700 150 0 0 {name=l55 lab=S1}
+C {devices/lab_pin.sym} 1700 120 0 0 {name=l56 lab=VSS}
 T {as MC0P0} 1660 170 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 120 0 0 {name=MC1N1 l=0.95u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2020 90 0 0 {name=l73 lab=S1}
-C {devices/lab_pin.sym} 1980 120 0 0 {name=l74 lab=IN1N}
-C {devices/lab_pin.sym} 2020 150 0 0 {name=l75 lab=S1}
-C {devices/lab_pin.sym} 2020 120 0 0 {name=l76 lab=VSS}
+C {devices/lab_pin.sym} 2020 90 0 0 {name=l57 lab=S1}
+C {devices/lab_pin.sym} 1980 120 0 0 {name=l58 lab=IN1N}
+C {devices/lab_pin.sym} 2020 150 0 0 {name=l59 lab=S1}
+C {devices/lab_pin.sym} 2020 120 0 0 {name=l60 lab=VSS}
 T {as MC0P0} 1980 170 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2320 120 0 0 {name=MC1P0 l=0.95u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2340 90 0 0 {name=l77 lab=S0}
-C {devices/lab_pin.sym} 2300 120 0 0 {name=l78 lab=IN1P}
-C {devices/lab_pin.sym} 2340 150 0 0 {name=l79 lab=S0}
-C {devices/lab_pin.sym} 2340 120 0 0 {name=l80 lab=VSS}
-T {as MC0P0} 2300 170 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2640 120 0 0 {name=MC1N0 l=0.95u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2660 90 0 0 {name=l81 lab=S0}
-C {devices/lab_pin.sym} 2620 120 0 0 {name=l82 lab=IN1N}
-C {devices/lab_pin.sym} 2660 150 0 0 {name=l83 lab=S0}
-C {devices/lab_pin.sym} 2660 120 0 0 {name=l84 lab=VSS}
-T {as MC0P0} 2620 170 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2960 120 0 0 {name=MC1P2 l=0.95u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2980 90 0 0 {name=l85 lab=S2}
-C {devices/lab_pin.sym} 2940 120 0 0 {name=l86 lab=IN1P}
-C {devices/lab_pin.sym} 2980 150 0 0 {name=l87 lab=S2}
-C {devices/lab_pin.sym} 2980 120 0 0 {name=l88 lab=VSS}
-T {as MC0P0} 2940 170 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3280 120 0 0 {name=MC1N2 l=0.95u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 3300 90 0 0 {name=l89 lab=S2}
-C {devices/lab_pin.sym} 3260 120 0 0 {name=l90 lab=IN1N}
-C {devices/lab_pin.sym} 3300 150 0 0 {name=l91 lab=S2}
-C {devices/lab_pin.sym} 3300 120 0 0 {name=l92 lab=VSS}
-T {as MC0P0} 3260 170 0 0 0.15 0.15 {}
 
 T {input 2} 60 290 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 80 380 0 0 {name=MA2 l=0.25u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 100 350 0 0 {name=l93 lab=OUTN}
-C {devices/lab_pin.sym} 60 380 0 0 {name=l94 lab=IN2P}
-C {devices/lab_pin.sym} 100 410 0 0 {name=l95 lab=SRC2}
-C {devices/lab_pin.sym} 100 380 0 0 {name=l96 lab=VSS}
+C {devices/lab_pin.sym} 100 350 0 0 {name=l61 lab=OUTN}
+C {devices/lab_pin.sym} 60 380 0 0 {name=l62 lab=IN2P}
+C {devices/lab_pin.sym} 100 410 0 0 {name=l63 lab=SRC2}
+C {devices/lab_pin.sym} 100 380 0 0 {name=l64 lab=VSS}
 T {as MA0} 60 430 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 380 0 0 {name=MB2 l=0.25u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 420 350 0 0 {name=l97 lab=OUTP}
-C {devices/lab_pin.sym} 380 380 0 0 {name=l98 lab=IN2N}
-C {devices/lab_pin.sym} 420 410 0 0 {name=l99 lab=SRC2}
-C {devices/lab_pin.sym} 420 380 0 0 {name=l100 lab=VSS}
+C {devices/lab_pin.sym} 420 350 0 0 {name=l65 lab=OUTP}
+C {devices/lab_pin.sym} 380 380 0 0 {name=l66 lab=IN2N}
+C {devices/lab_pin.sym} 420 410 0 0 {name=l67 lab=SRC2}
+C {devices/lab_pin.sym} 420 380 0 0 {name=l68 lab=VSS}
 T {as MA0} 380 430 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 380 0 0 {name=MSC2 l=0.13u w=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 740 350 0 0 {name=l101 lab=SRC2}
-C {devices/lab_pin.sym} 700 380 0 0 {name=l102 lab=S2}
-C {devices/lab_pin.sym} 740 410 0 0 {name=l103 lab=TAILC}
-C {devices/lab_pin.sym} 740 380 0 0 {name=l104 lab=VSS}
+C {devices/lab_pin.sym} 740 350 0 0 {name=l69 lab=SRC2}
+C {devices/lab_pin.sym} 700 380 0 0 {name=l70 lab=S2}
+C {devices/lab_pin.sym} 740 410 0 0 {name=l71 lab=TAILC}
+C {devices/lab_pin.sym} 740 380 0 0 {name=l72 lab=VSS}
 T {as MSC0} 700 430 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 380 0 0 {name=MSL2 l=0.13u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1060 350 0 0 {name=l105 lab=SRC2}
-C {devices/lab_pin.sym} 1020 380 0 0 {name=l106 lab=S1}
-C {devices/lab_pin.sym} 1060 410 0 0 {name=l107 lab=TAILL}
-C {devices/lab_pin.sym} 1060 380 0 0 {name=l108 lab=VSS}
+C {devices/lab_pin.sym} 1060 350 0 0 {name=l73 lab=SRC2}
+C {devices/lab_pin.sym} 1020 380 0 0 {name=l74 lab=S1}
+C {devices/lab_pin.sym} 1060 410 0 0 {name=l75 lab=TAILL}
+C {devices/lab_pin.sym} 1060 380 0 0 {name=l76 lab=VSS}
 T {side tail switch, on while input 1 is selected} 1020 430 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1360 380 0 0 {name=MSR2 l=0.13u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1380 350 0 0 {name=l109 lab=SRC2}
-C {devices/lab_pin.sym} 1340 380 0 0 {name=l110 lab=S3}
-C {devices/lab_pin.sym} 1380 410 0 0 {name=l111 lab=TAILR}
-C {devices/lab_pin.sym} 1380 380 0 0 {name=l112 lab=VSS}
+C {devices/lab_pin.sym} 1380 350 0 0 {name=l77 lab=SRC2}
+C {devices/lab_pin.sym} 1340 380 0 0 {name=l78 lab=S3}
+C {devices/lab_pin.sym} 1380 410 0 0 {name=l79 lab=TAILR}
+C {devices/lab_pin.sym} 1380 380 0 0 {name=l80 lab=VSS}
 T {side tail switch, on while input 3 is selected} 1340 430 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1680 380 0 0 {name=MC2P2 l=0.95u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1700 350 0 0 {name=l113 lab=S2}
-C {devices/lab_pin.sym} 1660 380 0 0 {name=l114 lab=IN2P}
-C {devices/lab_pin.sym} 1700 410 0 0 {name=l115 lab=S2}
-C {devices/lab_pin.sym} 1700 380 0 0 {name=l116 lab=VSS}
+C {devices/lab_pin.sym} 1700 350 0 0 {name=l81 lab=S2}
+C {devices/lab_pin.sym} 1660 380 0 0 {name=l82 lab=IN2P}
+C {devices/lab_pin.sym} 1700 410 0 0 {name=l83 lab=S2}
+C {devices/lab_pin.sym} 1700 380 0 0 {name=l84 lab=VSS}
 T {as MC0P0} 1660 430 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 380 0 0 {name=MC2N2 l=0.95u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2020 350 0 0 {name=l117 lab=S2}
-C {devices/lab_pin.sym} 1980 380 0 0 {name=l118 lab=IN2N}
-C {devices/lab_pin.sym} 2020 410 0 0 {name=l119 lab=S2}
-C {devices/lab_pin.sym} 2020 380 0 0 {name=l120 lab=VSS}
+C {devices/lab_pin.sym} 2020 350 0 0 {name=l85 lab=S2}
+C {devices/lab_pin.sym} 1980 380 0 0 {name=l86 lab=IN2N}
+C {devices/lab_pin.sym} 2020 410 0 0 {name=l87 lab=S2}
+C {devices/lab_pin.sym} 2020 380 0 0 {name=l88 lab=VSS}
 T {as MC0P0} 1980 430 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2320 380 0 0 {name=MC2P1 l=0.95u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2340 350 0 0 {name=l121 lab=S1}
-C {devices/lab_pin.sym} 2300 380 0 0 {name=l122 lab=IN2P}
-C {devices/lab_pin.sym} 2340 410 0 0 {name=l123 lab=S1}
-C {devices/lab_pin.sym} 2340 380 0 0 {name=l124 lab=VSS}
-T {as MC0P0} 2300 430 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2640 380 0 0 {name=MC2N1 l=0.95u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2660 350 0 0 {name=l125 lab=S1}
-C {devices/lab_pin.sym} 2620 380 0 0 {name=l126 lab=IN2N}
-C {devices/lab_pin.sym} 2660 410 0 0 {name=l127 lab=S1}
-C {devices/lab_pin.sym} 2660 380 0 0 {name=l128 lab=VSS}
-T {as MC0P0} 2620 430 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2960 380 0 0 {name=MC2P3 l=0.95u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2980 350 0 0 {name=l129 lab=S3}
-C {devices/lab_pin.sym} 2940 380 0 0 {name=l130 lab=IN2P}
-C {devices/lab_pin.sym} 2980 410 0 0 {name=l131 lab=S3}
-C {devices/lab_pin.sym} 2980 380 0 0 {name=l132 lab=VSS}
-T {as MC0P0} 2940 430 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3280 380 0 0 {name=MC2N3 l=0.95u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 3300 350 0 0 {name=l133 lab=S3}
-C {devices/lab_pin.sym} 3260 380 0 0 {name=l134 lab=IN2N}
-C {devices/lab_pin.sym} 3300 410 0 0 {name=l135 lab=S3}
-C {devices/lab_pin.sym} 3300 380 0 0 {name=l136 lab=VSS}
-T {as MC0P0} 3260 430 0 0 0.15 0.15 {}
 
 T {input 3} 60 550 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 80 640 0 0 {name=MA3 l=0.25u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 100 610 0 0 {name=l137 lab=OUTN}
-C {devices/lab_pin.sym} 60 640 0 0 {name=l138 lab=IN3P}
-C {devices/lab_pin.sym} 100 670 0 0 {name=l139 lab=SRC3}
-C {devices/lab_pin.sym} 100 640 0 0 {name=l140 lab=VSS}
+C {devices/lab_pin.sym} 100 610 0 0 {name=l89 lab=OUTN}
+C {devices/lab_pin.sym} 60 640 0 0 {name=l90 lab=IN3P}
+C {devices/lab_pin.sym} 100 670 0 0 {name=l91 lab=SRC3}
+C {devices/lab_pin.sym} 100 640 0 0 {name=l92 lab=VSS}
 T {as MA0} 60 690 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 640 0 0 {name=MB3 l=0.25u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 420 610 0 0 {name=l141 lab=OUTP}
-C {devices/lab_pin.sym} 380 640 0 0 {name=l142 lab=IN3N}
-C {devices/lab_pin.sym} 420 670 0 0 {name=l143 lab=SRC3}
-C {devices/lab_pin.sym} 420 640 0 0 {name=l144 lab=VSS}
+C {devices/lab_pin.sym} 420 610 0 0 {name=l93 lab=OUTP}
+C {devices/lab_pin.sym} 380 640 0 0 {name=l94 lab=IN3N}
+C {devices/lab_pin.sym} 420 670 0 0 {name=l95 lab=SRC3}
+C {devices/lab_pin.sym} 420 640 0 0 {name=l96 lab=VSS}
 T {as MA0} 380 690 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 640 0 0 {name=MSC3 l=0.13u w=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 740 610 0 0 {name=l145 lab=SRC3}
-C {devices/lab_pin.sym} 700 640 0 0 {name=l146 lab=S3}
-C {devices/lab_pin.sym} 740 670 0 0 {name=l147 lab=TAILC}
-C {devices/lab_pin.sym} 740 640 0 0 {name=l148 lab=VSS}
+C {devices/lab_pin.sym} 740 610 0 0 {name=l97 lab=SRC3}
+C {devices/lab_pin.sym} 700 640 0 0 {name=l98 lab=S3}
+C {devices/lab_pin.sym} 740 670 0 0 {name=l99 lab=TAILC}
+C {devices/lab_pin.sym} 740 640 0 0 {name=l100 lab=VSS}
 T {as MSC0} 700 690 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 640 0 0 {name=MSL3 l=0.13u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1060 610 0 0 {name=l149 lab=SRC3}
-C {devices/lab_pin.sym} 1020 640 0 0 {name=l150 lab=S2}
-C {devices/lab_pin.sym} 1060 670 0 0 {name=l151 lab=TAILL}
-C {devices/lab_pin.sym} 1060 640 0 0 {name=l152 lab=VSS}
+C {devices/lab_pin.sym} 1060 610 0 0 {name=l101 lab=SRC3}
+C {devices/lab_pin.sym} 1020 640 0 0 {name=l102 lab=S2}
+C {devices/lab_pin.sym} 1060 670 0 0 {name=l103 lab=TAILL}
+C {devices/lab_pin.sym} 1060 640 0 0 {name=l104 lab=VSS}
 T {side tail switch, on while input 2 is selected} 1020 690 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1360 640 0 0 {name=MSR3 l=0.13u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1380 610 0 0 {name=l153 lab=SRC3}
-C {devices/lab_pin.sym} 1340 640 0 0 {name=l154 lab=S4}
-C {devices/lab_pin.sym} 1380 670 0 0 {name=l155 lab=TAILR}
-C {devices/lab_pin.sym} 1380 640 0 0 {name=l156 lab=VSS}
+C {devices/lab_pin.sym} 1380 610 0 0 {name=l105 lab=SRC3}
+C {devices/lab_pin.sym} 1340 640 0 0 {name=l106 lab=S4}
+C {devices/lab_pin.sym} 1380 670 0 0 {name=l107 lab=TAILR}
+C {devices/lab_pin.sym} 1380 640 0 0 {name=l108 lab=VSS}
 T {side tail switch, on while input 4 is selected} 1340 690 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1680 640 0 0 {name=MC3P3 l=0.95u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1700 610 0 0 {name=l157 lab=S3}
-C {devices/lab_pin.sym} 1660 640 0 0 {name=l158 lab=IN3P}
-C {devices/lab_pin.sym} 1700 670 0 0 {name=l159 lab=S3}
-C {devices/lab_pin.sym} 1700 640 0 0 {name=l160 lab=VSS}
+C {devices/lab_pin.sym} 1700 610 0 0 {name=l109 lab=S3}
+C {devices/lab_pin.sym} 1660 640 0 0 {name=l110 lab=IN3P}
+C {devices/lab_pin.sym} 1700 670 0 0 {name=l111 lab=S3}
+C {devices/lab_pin.sym} 1700 640 0 0 {name=l112 lab=VSS}
 T {as MC0P0} 1660 690 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 640 0 0 {name=MC3N3 l=0.95u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2020 610 0 0 {name=l161 lab=S3}
-C {devices/lab_pin.sym} 1980 640 0 0 {name=l162 lab=IN3N}
-C {devices/lab_pin.sym} 2020 670 0 0 {name=l163 lab=S3}
-C {devices/lab_pin.sym} 2020 640 0 0 {name=l164 lab=VSS}
+C {devices/lab_pin.sym} 2020 610 0 0 {name=l113 lab=S3}
+C {devices/lab_pin.sym} 1980 640 0 0 {name=l114 lab=IN3N}
+C {devices/lab_pin.sym} 2020 670 0 0 {name=l115 lab=S3}
+C {devices/lab_pin.sym} 2020 640 0 0 {name=l116 lab=VSS}
 T {as MC0P0} 1980 690 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2320 640 0 0 {name=MC3P2 l=0.95u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2340 610 0 0 {name=l165 lab=S2}
-C {devices/lab_pin.sym} 2300 640 0 0 {name=l166 lab=IN3P}
-C {devices/lab_pin.sym} 2340 670 0 0 {name=l167 lab=S2}
-C {devices/lab_pin.sym} 2340 640 0 0 {name=l168 lab=VSS}
-T {as MC0P0} 2300 690 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2640 640 0 0 {name=MC3N2 l=0.95u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2660 610 0 0 {name=l169 lab=S2}
-C {devices/lab_pin.sym} 2620 640 0 0 {name=l170 lab=IN3N}
-C {devices/lab_pin.sym} 2660 670 0 0 {name=l171 lab=S2}
-C {devices/lab_pin.sym} 2660 640 0 0 {name=l172 lab=VSS}
-T {as MC0P0} 2620 690 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2960 640 0 0 {name=MC3P4 l=0.95u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2980 610 0 0 {name=l173 lab=S4}
-C {devices/lab_pin.sym} 2940 640 0 0 {name=l174 lab=IN3P}
-C {devices/lab_pin.sym} 2980 670 0 0 {name=l175 lab=S4}
-C {devices/lab_pin.sym} 2980 640 0 0 {name=l176 lab=VSS}
-T {as MC0P0} 2940 690 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3280 640 0 0 {name=MC3N4 l=0.95u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 3300 610 0 0 {name=l177 lab=S4}
-C {devices/lab_pin.sym} 3260 640 0 0 {name=l178 lab=IN3N}
-C {devices/lab_pin.sym} 3300 670 0 0 {name=l179 lab=S4}
-C {devices/lab_pin.sym} 3300 640 0 0 {name=l180 lab=VSS}
-T {as MC0P0} 3260 690 0 0 0.15 0.15 {}
 
 T {input 4} 60 810 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 80 900 0 0 {name=MA4 l=0.25u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 100 870 0 0 {name=l181 lab=OUTN}
-C {devices/lab_pin.sym} 60 900 0 0 {name=l182 lab=IN4P}
-C {devices/lab_pin.sym} 100 930 0 0 {name=l183 lab=SRC4}
-C {devices/lab_pin.sym} 100 900 0 0 {name=l184 lab=VSS}
+C {devices/lab_pin.sym} 100 870 0 0 {name=l117 lab=OUTN}
+C {devices/lab_pin.sym} 60 900 0 0 {name=l118 lab=IN4P}
+C {devices/lab_pin.sym} 100 930 0 0 {name=l119 lab=SRC4}
+C {devices/lab_pin.sym} 100 900 0 0 {name=l120 lab=VSS}
 T {as MA0} 60 950 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 900 0 0 {name=MB4 l=0.25u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 420 870 0 0 {name=l185 lab=OUTP}
-C {devices/lab_pin.sym} 380 900 0 0 {name=l186 lab=IN4N}
-C {devices/lab_pin.sym} 420 930 0 0 {name=l187 lab=SRC4}
-C {devices/lab_pin.sym} 420 900 0 0 {name=l188 lab=VSS}
+C {devices/lab_pin.sym} 420 870 0 0 {name=l121 lab=OUTP}
+C {devices/lab_pin.sym} 380 900 0 0 {name=l122 lab=IN4N}
+C {devices/lab_pin.sym} 420 930 0 0 {name=l123 lab=SRC4}
+C {devices/lab_pin.sym} 420 900 0 0 {name=l124 lab=VSS}
 T {as MA0} 380 950 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 900 0 0 {name=MSC4 l=0.13u w=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 740 870 0 0 {name=l189 lab=SRC4}
-C {devices/lab_pin.sym} 700 900 0 0 {name=l190 lab=S4}
-C {devices/lab_pin.sym} 740 930 0 0 {name=l191 lab=TAILC}
-C {devices/lab_pin.sym} 740 900 0 0 {name=l192 lab=VSS}
+C {devices/lab_pin.sym} 740 870 0 0 {name=l125 lab=SRC4}
+C {devices/lab_pin.sym} 700 900 0 0 {name=l126 lab=S4}
+C {devices/lab_pin.sym} 740 930 0 0 {name=l127 lab=TAILC}
+C {devices/lab_pin.sym} 740 900 0 0 {name=l128 lab=VSS}
 T {as MSC0} 700 950 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 900 0 0 {name=MSL4 l=0.13u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1060 870 0 0 {name=l193 lab=SRC4}
-C {devices/lab_pin.sym} 1020 900 0 0 {name=l194 lab=S3}
-C {devices/lab_pin.sym} 1060 930 0 0 {name=l195 lab=TAILL}
-C {devices/lab_pin.sym} 1060 900 0 0 {name=l196 lab=VSS}
+C {devices/lab_pin.sym} 1060 870 0 0 {name=l129 lab=SRC4}
+C {devices/lab_pin.sym} 1020 900 0 0 {name=l130 lab=S3}
+C {devices/lab_pin.sym} 1060 930 0 0 {name=l131 lab=TAILL}
+C {devices/lab_pin.sym} 1060 900 0 0 {name=l132 lab=VSS}
 T {side tail switch, on while input 3 is selected} 1020 950 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1360 900 0 0 {name=MSR4 l=0.13u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1380 870 0 0 {name=l197 lab=SRC4}
-C {devices/lab_pin.sym} 1340 900 0 0 {name=l198 lab=S5}
-C {devices/lab_pin.sym} 1380 930 0 0 {name=l199 lab=TAILR}
-C {devices/lab_pin.sym} 1380 900 0 0 {name=l200 lab=VSS}
+C {devices/lab_pin.sym} 1380 870 0 0 {name=l133 lab=SRC4}
+C {devices/lab_pin.sym} 1340 900 0 0 {name=l134 lab=S5}
+C {devices/lab_pin.sym} 1380 930 0 0 {name=l135 lab=TAILR}
+C {devices/lab_pin.sym} 1380 900 0 0 {name=l136 lab=VSS}
 T {side tail switch, on while input 5 is selected} 1340 950 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1680 900 0 0 {name=MC4P4 l=0.95u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1700 870 0 0 {name=l201 lab=S4}
-C {devices/lab_pin.sym} 1660 900 0 0 {name=l202 lab=IN4P}
-C {devices/lab_pin.sym} 1700 930 0 0 {name=l203 lab=S4}
-C {devices/lab_pin.sym} 1700 900 0 0 {name=l204 lab=VSS}
+C {devices/lab_pin.sym} 1700 870 0 0 {name=l137 lab=S4}
+C {devices/lab_pin.sym} 1660 900 0 0 {name=l138 lab=IN4P}
+C {devices/lab_pin.sym} 1700 930 0 0 {name=l139 lab=S4}
+C {devices/lab_pin.sym} 1700 900 0 0 {name=l140 lab=VSS}
 T {as MC0P0} 1660 950 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 900 0 0 {name=MC4N4 l=0.95u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2020 870 0 0 {name=l205 lab=S4}
-C {devices/lab_pin.sym} 1980 900 0 0 {name=l206 lab=IN4N}
-C {devices/lab_pin.sym} 2020 930 0 0 {name=l207 lab=S4}
-C {devices/lab_pin.sym} 2020 900 0 0 {name=l208 lab=VSS}
+C {devices/lab_pin.sym} 2020 870 0 0 {name=l141 lab=S4}
+C {devices/lab_pin.sym} 1980 900 0 0 {name=l142 lab=IN4N}
+C {devices/lab_pin.sym} 2020 930 0 0 {name=l143 lab=S4}
+C {devices/lab_pin.sym} 2020 900 0 0 {name=l144 lab=VSS}
 T {as MC0P0} 1980 950 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2320 900 0 0 {name=MC4P3 l=0.95u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2340 870 0 0 {name=l209 lab=S3}
-C {devices/lab_pin.sym} 2300 900 0 0 {name=l210 lab=IN4P}
-C {devices/lab_pin.sym} 2340 930 0 0 {name=l211 lab=S3}
-C {devices/lab_pin.sym} 2340 900 0 0 {name=l212 lab=VSS}
-T {as MC0P0} 2300 950 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2640 900 0 0 {name=MC4N3 l=0.95u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2660 870 0 0 {name=l213 lab=S3}
-C {devices/lab_pin.sym} 2620 900 0 0 {name=l214 lab=IN4N}
-C {devices/lab_pin.sym} 2660 930 0 0 {name=l215 lab=S3}
-C {devices/lab_pin.sym} 2660 900 0 0 {name=l216 lab=VSS}
-T {as MC0P0} 2620 950 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2960 900 0 0 {name=MC4P5 l=0.95u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2980 870 0 0 {name=l217 lab=S5}
-C {devices/lab_pin.sym} 2940 900 0 0 {name=l218 lab=IN4P}
-C {devices/lab_pin.sym} 2980 930 0 0 {name=l219 lab=S5}
-C {devices/lab_pin.sym} 2980 900 0 0 {name=l220 lab=VSS}
-T {as MC0P0} 2940 950 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3280 900 0 0 {name=MC4N5 l=0.95u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 3300 870 0 0 {name=l221 lab=S5}
-C {devices/lab_pin.sym} 3260 900 0 0 {name=l222 lab=IN4N}
-C {devices/lab_pin.sym} 3300 930 0 0 {name=l223 lab=S5}
-C {devices/lab_pin.sym} 3300 900 0 0 {name=l224 lab=VSS}
-T {as MC0P0} 3260 950 0 0 0.15 0.15 {}
 
 T {input 5} 60 1070 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 80 1160 0 0 {name=MA5 l=0.25u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 100 1130 0 0 {name=l225 lab=OUTN}
-C {devices/lab_pin.sym} 60 1160 0 0 {name=l226 lab=IN5P}
-C {devices/lab_pin.sym} 100 1190 0 0 {name=l227 lab=SRC5}
-C {devices/lab_pin.sym} 100 1160 0 0 {name=l228 lab=VSS}
+C {devices/lab_pin.sym} 100 1130 0 0 {name=l145 lab=OUTN}
+C {devices/lab_pin.sym} 60 1160 0 0 {name=l146 lab=IN5P}
+C {devices/lab_pin.sym} 100 1190 0 0 {name=l147 lab=SRC5}
+C {devices/lab_pin.sym} 100 1160 0 0 {name=l148 lab=VSS}
 T {as MA0} 60 1210 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 1160 0 0 {name=MB5 l=0.25u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 420 1130 0 0 {name=l229 lab=OUTP}
-C {devices/lab_pin.sym} 380 1160 0 0 {name=l230 lab=IN5N}
-C {devices/lab_pin.sym} 420 1190 0 0 {name=l231 lab=SRC5}
-C {devices/lab_pin.sym} 420 1160 0 0 {name=l232 lab=VSS}
+C {devices/lab_pin.sym} 420 1130 0 0 {name=l149 lab=OUTP}
+C {devices/lab_pin.sym} 380 1160 0 0 {name=l150 lab=IN5N}
+C {devices/lab_pin.sym} 420 1190 0 0 {name=l151 lab=SRC5}
+C {devices/lab_pin.sym} 420 1160 0 0 {name=l152 lab=VSS}
 T {as MA0} 380 1210 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 1160 0 0 {name=MSC5 l=0.13u w=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 740 1130 0 0 {name=l233 lab=SRC5}
-C {devices/lab_pin.sym} 700 1160 0 0 {name=l234 lab=S5}
-C {devices/lab_pin.sym} 740 1190 0 0 {name=l235 lab=TAILC}
-C {devices/lab_pin.sym} 740 1160 0 0 {name=l236 lab=VSS}
+C {devices/lab_pin.sym} 740 1130 0 0 {name=l153 lab=SRC5}
+C {devices/lab_pin.sym} 700 1160 0 0 {name=l154 lab=S5}
+C {devices/lab_pin.sym} 740 1190 0 0 {name=l155 lab=TAILC}
+C {devices/lab_pin.sym} 740 1160 0 0 {name=l156 lab=VSS}
 T {as MSC0} 700 1210 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1160 0 0 {name=MSL5 l=0.13u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1060 1130 0 0 {name=l237 lab=SRC5}
-C {devices/lab_pin.sym} 1020 1160 0 0 {name=l238 lab=S4}
-C {devices/lab_pin.sym} 1060 1190 0 0 {name=l239 lab=TAILL}
-C {devices/lab_pin.sym} 1060 1160 0 0 {name=l240 lab=VSS}
+C {devices/lab_pin.sym} 1060 1130 0 0 {name=l157 lab=SRC5}
+C {devices/lab_pin.sym} 1020 1160 0 0 {name=l158 lab=S4}
+C {devices/lab_pin.sym} 1060 1190 0 0 {name=l159 lab=TAILL}
+C {devices/lab_pin.sym} 1060 1160 0 0 {name=l160 lab=VSS}
 T {side tail switch, on while input 4 is selected} 1020 1210 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1360 1160 0 0 {name=MSR5 l=0.13u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1380 1130 0 0 {name=l241 lab=SRC5}
-C {devices/lab_pin.sym} 1340 1160 0 0 {name=l242 lab=S6}
-C {devices/lab_pin.sym} 1380 1190 0 0 {name=l243 lab=TAILR}
-C {devices/lab_pin.sym} 1380 1160 0 0 {name=l244 lab=VSS}
+C {devices/lab_pin.sym} 1380 1130 0 0 {name=l161 lab=SRC5}
+C {devices/lab_pin.sym} 1340 1160 0 0 {name=l162 lab=S6}
+C {devices/lab_pin.sym} 1380 1190 0 0 {name=l163 lab=TAILR}
+C {devices/lab_pin.sym} 1380 1160 0 0 {name=l164 lab=VSS}
 T {side tail switch, on while input 6 is selected} 1340 1210 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1680 1160 0 0 {name=MC5P5 l=0.95u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1700 1130 0 0 {name=l245 lab=S5}
-C {devices/lab_pin.sym} 1660 1160 0 0 {name=l246 lab=IN5P}
-C {devices/lab_pin.sym} 1700 1190 0 0 {name=l247 lab=S5}
-C {devices/lab_pin.sym} 1700 1160 0 0 {name=l248 lab=VSS}
+C {devices/lab_pin.sym} 1700 1130 0 0 {name=l165 lab=S5}
+C {devices/lab_pin.sym} 1660 1160 0 0 {name=l166 lab=IN5P}
+C {devices/lab_pin.sym} 1700 1190 0 0 {name=l167 lab=S5}
+C {devices/lab_pin.sym} 1700 1160 0 0 {name=l168 lab=VSS}
 T {as MC0P0} 1660 1210 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1160 0 0 {name=MC5N5 l=0.95u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2020 1130 0 0 {name=l249 lab=S5}
-C {devices/lab_pin.sym} 1980 1160 0 0 {name=l250 lab=IN5N}
-C {devices/lab_pin.sym} 2020 1190 0 0 {name=l251 lab=S5}
-C {devices/lab_pin.sym} 2020 1160 0 0 {name=l252 lab=VSS}
+C {devices/lab_pin.sym} 2020 1130 0 0 {name=l169 lab=S5}
+C {devices/lab_pin.sym} 1980 1160 0 0 {name=l170 lab=IN5N}
+C {devices/lab_pin.sym} 2020 1190 0 0 {name=l171 lab=S5}
+C {devices/lab_pin.sym} 2020 1160 0 0 {name=l172 lab=VSS}
 T {as MC0P0} 1980 1210 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2320 1160 0 0 {name=MC5P4 l=0.95u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2340 1130 0 0 {name=l253 lab=S4}
-C {devices/lab_pin.sym} 2300 1160 0 0 {name=l254 lab=IN5P}
-C {devices/lab_pin.sym} 2340 1190 0 0 {name=l255 lab=S4}
-C {devices/lab_pin.sym} 2340 1160 0 0 {name=l256 lab=VSS}
-T {as MC0P0} 2300 1210 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2640 1160 0 0 {name=MC5N4 l=0.95u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2660 1130 0 0 {name=l257 lab=S4}
-C {devices/lab_pin.sym} 2620 1160 0 0 {name=l258 lab=IN5N}
-C {devices/lab_pin.sym} 2660 1190 0 0 {name=l259 lab=S4}
-C {devices/lab_pin.sym} 2660 1160 0 0 {name=l260 lab=VSS}
-T {as MC0P0} 2620 1210 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2960 1160 0 0 {name=MC5P6 l=0.95u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2980 1130 0 0 {name=l261 lab=S6}
-C {devices/lab_pin.sym} 2940 1160 0 0 {name=l262 lab=IN5P}
-C {devices/lab_pin.sym} 2980 1190 0 0 {name=l263 lab=S6}
-C {devices/lab_pin.sym} 2980 1160 0 0 {name=l264 lab=VSS}
-T {as MC0P0} 2940 1210 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3280 1160 0 0 {name=MC5N6 l=0.95u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 3300 1130 0 0 {name=l265 lab=S6}
-C {devices/lab_pin.sym} 3260 1160 0 0 {name=l266 lab=IN5N}
-C {devices/lab_pin.sym} 3300 1190 0 0 {name=l267 lab=S6}
-C {devices/lab_pin.sym} 3300 1160 0 0 {name=l268 lab=VSS}
-T {as MC0P0} 3260 1210 0 0 0.15 0.15 {}
 
 T {input 6} 60 1330 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 80 1420 0 0 {name=MA6 l=0.25u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 100 1390 0 0 {name=l269 lab=OUTN}
-C {devices/lab_pin.sym} 60 1420 0 0 {name=l270 lab=IN6P}
-C {devices/lab_pin.sym} 100 1450 0 0 {name=l271 lab=SRC6}
-C {devices/lab_pin.sym} 100 1420 0 0 {name=l272 lab=VSS}
+C {devices/lab_pin.sym} 100 1390 0 0 {name=l173 lab=OUTN}
+C {devices/lab_pin.sym} 60 1420 0 0 {name=l174 lab=IN6P}
+C {devices/lab_pin.sym} 100 1450 0 0 {name=l175 lab=SRC6}
+C {devices/lab_pin.sym} 100 1420 0 0 {name=l176 lab=VSS}
 T {as MA0} 60 1470 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 1420 0 0 {name=MB6 l=0.25u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 420 1390 0 0 {name=l273 lab=OUTP}
-C {devices/lab_pin.sym} 380 1420 0 0 {name=l274 lab=IN6N}
-C {devices/lab_pin.sym} 420 1450 0 0 {name=l275 lab=SRC6}
-C {devices/lab_pin.sym} 420 1420 0 0 {name=l276 lab=VSS}
+C {devices/lab_pin.sym} 420 1390 0 0 {name=l177 lab=OUTP}
+C {devices/lab_pin.sym} 380 1420 0 0 {name=l178 lab=IN6N}
+C {devices/lab_pin.sym} 420 1450 0 0 {name=l179 lab=SRC6}
+C {devices/lab_pin.sym} 420 1420 0 0 {name=l180 lab=VSS}
 T {as MA0} 380 1470 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 1420 0 0 {name=MSC6 l=0.13u w=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 740 1390 0 0 {name=l277 lab=SRC6}
-C {devices/lab_pin.sym} 700 1420 0 0 {name=l278 lab=S6}
-C {devices/lab_pin.sym} 740 1450 0 0 {name=l279 lab=TAILC}
-C {devices/lab_pin.sym} 740 1420 0 0 {name=l280 lab=VSS}
+C {devices/lab_pin.sym} 740 1390 0 0 {name=l181 lab=SRC6}
+C {devices/lab_pin.sym} 700 1420 0 0 {name=l182 lab=S6}
+C {devices/lab_pin.sym} 740 1450 0 0 {name=l183 lab=TAILC}
+C {devices/lab_pin.sym} 740 1420 0 0 {name=l184 lab=VSS}
 T {as MSC0} 700 1470 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1420 0 0 {name=MSL6 l=0.13u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1060 1390 0 0 {name=l281 lab=SRC6}
-C {devices/lab_pin.sym} 1020 1420 0 0 {name=l282 lab=S5}
-C {devices/lab_pin.sym} 1060 1450 0 0 {name=l283 lab=TAILL}
-C {devices/lab_pin.sym} 1060 1420 0 0 {name=l284 lab=VSS}
+C {devices/lab_pin.sym} 1060 1390 0 0 {name=l185 lab=SRC6}
+C {devices/lab_pin.sym} 1020 1420 0 0 {name=l186 lab=S5}
+C {devices/lab_pin.sym} 1060 1450 0 0 {name=l187 lab=TAILL}
+C {devices/lab_pin.sym} 1060 1420 0 0 {name=l188 lab=VSS}
 T {side tail switch, on while input 5 is selected} 1020 1470 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1360 1420 0 0 {name=MSR6 l=0.13u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1380 1390 0 0 {name=l285 lab=SRC6}
-C {devices/lab_pin.sym} 1340 1420 0 0 {name=l286 lab=S7}
-C {devices/lab_pin.sym} 1380 1450 0 0 {name=l287 lab=TAILR}
-C {devices/lab_pin.sym} 1380 1420 0 0 {name=l288 lab=VSS}
+C {devices/lab_pin.sym} 1380 1390 0 0 {name=l189 lab=SRC6}
+C {devices/lab_pin.sym} 1340 1420 0 0 {name=l190 lab=S7}
+C {devices/lab_pin.sym} 1380 1450 0 0 {name=l191 lab=TAILR}
+C {devices/lab_pin.sym} 1380 1420 0 0 {name=l192 lab=VSS}
 T {side tail switch, on while input 7 is selected} 1340 1470 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1680 1420 0 0 {name=MC6P6 l=0.95u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1700 1390 0 0 {name=l289 lab=S6}
-C {devices/lab_pin.sym} 1660 1420 0 0 {name=l290 lab=IN6P}
-C {devices/lab_pin.sym} 1700 1450 0 0 {name=l291 lab=S6}
-C {devices/lab_pin.sym} 1700 1420 0 0 {name=l292 lab=VSS}
+C {devices/lab_pin.sym} 1700 1390 0 0 {name=l193 lab=S6}
+C {devices/lab_pin.sym} 1660 1420 0 0 {name=l194 lab=IN6P}
+C {devices/lab_pin.sym} 1700 1450 0 0 {name=l195 lab=S6}
+C {devices/lab_pin.sym} 1700 1420 0 0 {name=l196 lab=VSS}
 T {as MC0P0} 1660 1470 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1420 0 0 {name=MC6N6 l=0.95u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2020 1390 0 0 {name=l293 lab=S6}
-C {devices/lab_pin.sym} 1980 1420 0 0 {name=l294 lab=IN6N}
-C {devices/lab_pin.sym} 2020 1450 0 0 {name=l295 lab=S6}
-C {devices/lab_pin.sym} 2020 1420 0 0 {name=l296 lab=VSS}
+C {devices/lab_pin.sym} 2020 1390 0 0 {name=l197 lab=S6}
+C {devices/lab_pin.sym} 1980 1420 0 0 {name=l198 lab=IN6N}
+C {devices/lab_pin.sym} 2020 1450 0 0 {name=l199 lab=S6}
+C {devices/lab_pin.sym} 2020 1420 0 0 {name=l200 lab=VSS}
 T {as MC0P0} 1980 1470 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2320 1420 0 0 {name=MC6P5 l=0.95u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2340 1390 0 0 {name=l297 lab=S5}
-C {devices/lab_pin.sym} 2300 1420 0 0 {name=l298 lab=IN6P}
-C {devices/lab_pin.sym} 2340 1450 0 0 {name=l299 lab=S5}
-C {devices/lab_pin.sym} 2340 1420 0 0 {name=l300 lab=VSS}
-T {as MC0P0} 2300 1470 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2640 1420 0 0 {name=MC6N5 l=0.95u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2660 1390 0 0 {name=l301 lab=S5}
-C {devices/lab_pin.sym} 2620 1420 0 0 {name=l302 lab=IN6N}
-C {devices/lab_pin.sym} 2660 1450 0 0 {name=l303 lab=S5}
-C {devices/lab_pin.sym} 2660 1420 0 0 {name=l304 lab=VSS}
-T {as MC0P0} 2620 1470 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2960 1420 0 0 {name=MC6P7 l=0.95u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2980 1390 0 0 {name=l305 lab=S7}
-C {devices/lab_pin.sym} 2940 1420 0 0 {name=l306 lab=IN6P}
-C {devices/lab_pin.sym} 2980 1450 0 0 {name=l307 lab=S7}
-C {devices/lab_pin.sym} 2980 1420 0 0 {name=l308 lab=VSS}
-T {as MC0P0} 2940 1470 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3280 1420 0 0 {name=MC6N7 l=0.95u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 3300 1390 0 0 {name=l309 lab=S7}
-C {devices/lab_pin.sym} 3260 1420 0 0 {name=l310 lab=IN6N}
-C {devices/lab_pin.sym} 3300 1450 0 0 {name=l311 lab=S7}
-C {devices/lab_pin.sym} 3300 1420 0 0 {name=l312 lab=VSS}
-T {as MC0P0} 3260 1470 0 0 0.15 0.15 {}
 
 T {input 7} 60 1590 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 80 1680 0 0 {name=MA7 l=0.25u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 100 1650 0 0 {name=l313 lab=OUTN}
-C {devices/lab_pin.sym} 60 1680 0 0 {name=l314 lab=IN7P}
-C {devices/lab_pin.sym} 100 1710 0 0 {name=l315 lab=SRC7}
-C {devices/lab_pin.sym} 100 1680 0 0 {name=l316 lab=VSS}
+C {devices/lab_pin.sym} 100 1650 0 0 {name=l201 lab=OUTN}
+C {devices/lab_pin.sym} 60 1680 0 0 {name=l202 lab=IN7P}
+C {devices/lab_pin.sym} 100 1710 0 0 {name=l203 lab=SRC7}
+C {devices/lab_pin.sym} 100 1680 0 0 {name=l204 lab=VSS}
 T {as MA0} 60 1730 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 1680 0 0 {name=MB7 l=0.25u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 420 1650 0 0 {name=l317 lab=OUTP}
-C {devices/lab_pin.sym} 380 1680 0 0 {name=l318 lab=IN7N}
-C {devices/lab_pin.sym} 420 1710 0 0 {name=l319 lab=SRC7}
-C {devices/lab_pin.sym} 420 1680 0 0 {name=l320 lab=VSS}
+C {devices/lab_pin.sym} 420 1650 0 0 {name=l205 lab=OUTP}
+C {devices/lab_pin.sym} 380 1680 0 0 {name=l206 lab=IN7N}
+C {devices/lab_pin.sym} 420 1710 0 0 {name=l207 lab=SRC7}
+C {devices/lab_pin.sym} 420 1680 0 0 {name=l208 lab=VSS}
 T {as MA0} 380 1730 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 1680 0 0 {name=MSC7 l=0.13u w=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 740 1650 0 0 {name=l321 lab=SRC7}
-C {devices/lab_pin.sym} 700 1680 0 0 {name=l322 lab=S7}
-C {devices/lab_pin.sym} 740 1710 0 0 {name=l323 lab=TAILC}
-C {devices/lab_pin.sym} 740 1680 0 0 {name=l324 lab=VSS}
+C {devices/lab_pin.sym} 740 1650 0 0 {name=l209 lab=SRC7}
+C {devices/lab_pin.sym} 700 1680 0 0 {name=l210 lab=S7}
+C {devices/lab_pin.sym} 740 1710 0 0 {name=l211 lab=TAILC}
+C {devices/lab_pin.sym} 740 1680 0 0 {name=l212 lab=VSS}
 T {as MSC0} 700 1730 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1680 0 0 {name=MSL7 l=0.13u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1060 1650 0 0 {name=l325 lab=SRC7}
-C {devices/lab_pin.sym} 1020 1680 0 0 {name=l326 lab=S6}
-C {devices/lab_pin.sym} 1060 1710 0 0 {name=l327 lab=TAILL}
-C {devices/lab_pin.sym} 1060 1680 0 0 {name=l328 lab=VSS}
+C {devices/lab_pin.sym} 1060 1650 0 0 {name=l213 lab=SRC7}
+C {devices/lab_pin.sym} 1020 1680 0 0 {name=l214 lab=S6}
+C {devices/lab_pin.sym} 1060 1710 0 0 {name=l215 lab=TAILL}
+C {devices/lab_pin.sym} 1060 1680 0 0 {name=l216 lab=VSS}
 T {side tail switch, on while input 6 is selected} 1020 1730 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1360 1680 0 0 {name=MSR7 l=0.13u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1380 1650 0 0 {name=l329 lab=SRC7}
-C {devices/lab_pin.sym} 1340 1680 0 0 {name=l330 lab=S0}
-C {devices/lab_pin.sym} 1380 1710 0 0 {name=l331 lab=TAILR}
-C {devices/lab_pin.sym} 1380 1680 0 0 {name=l332 lab=VSS}
+C {devices/lab_pin.sym} 1380 1650 0 0 {name=l217 lab=SRC7}
+C {devices/lab_pin.sym} 1340 1680 0 0 {name=l218 lab=S0}
+C {devices/lab_pin.sym} 1380 1710 0 0 {name=l219 lab=TAILR}
+C {devices/lab_pin.sym} 1380 1680 0 0 {name=l220 lab=VSS}
 T {side tail switch, on while input 0 is selected} 1340 1730 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1680 1680 0 0 {name=MC7P7 l=0.95u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1700 1650 0 0 {name=l333 lab=S7}
-C {devices/lab_pin.sym} 1660 1680 0 0 {name=l334 lab=IN7P}
-C {devices/lab_pin.sym} 1700 1710 0 0 {name=l335 lab=S7}
-C {devices/lab_pin.sym} 1700 1680 0 0 {name=l336 lab=VSS}
+C {devices/lab_pin.sym} 1700 1650 0 0 {name=l221 lab=S7}
+C {devices/lab_pin.sym} 1660 1680 0 0 {name=l222 lab=IN7P}
+C {devices/lab_pin.sym} 1700 1710 0 0 {name=l223 lab=S7}
+C {devices/lab_pin.sym} 1700 1680 0 0 {name=l224 lab=VSS}
 T {as MC0P0} 1660 1730 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1680 0 0 {name=MC7N7 l=0.95u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2020 1650 0 0 {name=l337 lab=S7}
-C {devices/lab_pin.sym} 1980 1680 0 0 {name=l338 lab=IN7N}
-C {devices/lab_pin.sym} 2020 1710 0 0 {name=l339 lab=S7}
-C {devices/lab_pin.sym} 2020 1680 0 0 {name=l340 lab=VSS}
+C {devices/lab_pin.sym} 2020 1650 0 0 {name=l225 lab=S7}
+C {devices/lab_pin.sym} 1980 1680 0 0 {name=l226 lab=IN7N}
+C {devices/lab_pin.sym} 2020 1710 0 0 {name=l227 lab=S7}
+C {devices/lab_pin.sym} 2020 1680 0 0 {name=l228 lab=VSS}
 T {as MC0P0} 1980 1730 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2320 1680 0 0 {name=MC7P6 l=0.95u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2340 1650 0 0 {name=l341 lab=S6}
-C {devices/lab_pin.sym} 2300 1680 0 0 {name=l342 lab=IN7P}
-C {devices/lab_pin.sym} 2340 1710 0 0 {name=l343 lab=S6}
-C {devices/lab_pin.sym} 2340 1680 0 0 {name=l344 lab=VSS}
-T {as MC0P0} 2300 1730 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2640 1680 0 0 {name=MC7N6 l=0.95u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2660 1650 0 0 {name=l345 lab=S6}
-C {devices/lab_pin.sym} 2620 1680 0 0 {name=l346 lab=IN7N}
-C {devices/lab_pin.sym} 2660 1710 0 0 {name=l347 lab=S6}
-C {devices/lab_pin.sym} 2660 1680 0 0 {name=l348 lab=VSS}
-T {as MC0P0} 2620 1730 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2960 1680 0 0 {name=MC7P0 l=0.95u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2980 1650 0 0 {name=l349 lab=S0}
-C {devices/lab_pin.sym} 2940 1680 0 0 {name=l350 lab=IN7P}
-C {devices/lab_pin.sym} 2980 1710 0 0 {name=l351 lab=S0}
-C {devices/lab_pin.sym} 2980 1680 0 0 {name=l352 lab=VSS}
-T {as MC0P0} 2940 1730 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3280 1680 0 0 {name=MC7N0 l=0.95u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 3300 1650 0 0 {name=l353 lab=S0}
-C {devices/lab_pin.sym} 3260 1680 0 0 {name=l354 lab=IN7N}
-C {devices/lab_pin.sym} 3300 1710 0 0 {name=l355 lab=S0}
-C {devices/lab_pin.sym} 3300 1680 0 0 {name=l356 lab=VSS}
-T {as MC0P0} 3260 1730 0 0 0.15 0.15 {}
 
 T {select-matched input load} 1660 -300 0 0 0.3 0.3 {}
-T {A pair that carries no current shows its input little gate capacitance. Each input therefore carries one capacitor transistor on each of the three selects that can turn it on. All three are inverted while the input is idle and two of them while it carries current, so the phase bus sees the same load for every select state.} 1660 -270 0 0 0.15 0.15 {}
+T {A pair that carries no current shows its input little gate capacitance. Each input therefore carries a capacitor transistor on its own select, inverted only while the select is low, so the phase bus sees the same load whether the input is selected or not. An input that is a side input is not compensated, because capacitors on the neighbouring selects doubled the select lines load and delayed the 180 degree step.} 1660 -270 0 0 0.15 0.15 {}
 
 T {bias mirror and tails, 10 uA per finger} 60 1930 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 80 2020 0 0 {name=MBD l=0.5u w=1u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 100 1990 0 0 {name=l357 lab=IBIAS}
-C {devices/lab_pin.sym} 60 2020 0 0 {name=l358 lab=IBIAS}
-C {devices/lab_pin.sym} 100 2050 0 0 {name=l359 lab=VSS}
-C {devices/lab_pin.sym} 100 2020 0 0 {name=l360 lab=VSS}
+C {devices/lab_pin.sym} 100 1990 0 0 {name=l229 lab=IBIAS}
+C {devices/lab_pin.sym} 60 2020 0 0 {name=l230 lab=IBIAS}
+C {devices/lab_pin.sym} 100 2050 0 0 {name=l231 lab=VSS}
+C {devices/lab_pin.sym} 100 2020 0 0 {name=l232 lab=VSS}
 T {diode, m=2 for 20 uA. The node holds about 0.7 pF of tail gate, about 3 ns at tt and 4 ns at ss_hot.} 60 2070 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 2020 0 0 {name=MTC l=0.5u w=1u ng=1 m=52 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 420 1990 0 0 {name=l361 lab=TAILC}
-C {devices/lab_pin.sym} 380 2020 0 0 {name=l362 lab=IBIAS}
-C {devices/lab_pin.sym} 420 2050 0 0 {name=l363 lab=VSS}
-C {devices/lab_pin.sym} 420 2020 0 0 {name=l364 lab=VSS}
+C {devices/lab_pin.sym} 420 1990 0 0 {name=l233 lab=TAILC}
+C {devices/lab_pin.sym} 380 2020 0 0 {name=l234 lab=IBIAS}
+C {devices/lab_pin.sym} 420 2050 0 0 {name=l235 lab=VSS}
+C {devices/lab_pin.sym} 420 2020 0 0 {name=l236 lab=VSS}
 T {0.52 mA centre tail, never off} 380 2070 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 2020 0 0 {name=MTL l=0.5u w=1u ng=1 m=37 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 740 1990 0 0 {name=l365 lab=TAILL}
-C {devices/lab_pin.sym} 700 2020 0 0 {name=l366 lab=IBIAS}
-C {devices/lab_pin.sym} 740 2050 0 0 {name=l367 lab=VSS}
-C {devices/lab_pin.sym} 740 2020 0 0 {name=l368 lab=VSS}
+C {devices/lab_pin.sym} 740 1990 0 0 {name=l237 lab=TAILL}
+C {devices/lab_pin.sym} 700 2020 0 0 {name=l238 lab=IBIAS}
+C {devices/lab_pin.sym} 740 2050 0 0 {name=l239 lab=VSS}
+C {devices/lab_pin.sym} 740 2020 0 0 {name=l240 lab=VSS}
 T {0.37 mA side tail: 37/52 is 1/1.405, within 0.7% of the 1/1.414 that cancels the third harmonic} 700 2070 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 2020 0 0 {name=MTR l=0.5u w=1u ng=1 m=37 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1060 1990 0 0 {name=l369 lab=TAILR}
-C {devices/lab_pin.sym} 1020 2020 0 0 {name=l370 lab=IBIAS}
-C {devices/lab_pin.sym} 1060 2050 0 0 {name=l371 lab=VSS}
-C {devices/lab_pin.sym} 1060 2020 0 0 {name=l372 lab=VSS}
+C {devices/lab_pin.sym} 1060 1990 0 0 {name=l241 lab=TAILR}
+C {devices/lab_pin.sym} 1020 2020 0 0 {name=l242 lab=IBIAS}
+C {devices/lab_pin.sym} 1060 2050 0 0 {name=l243 lab=VSS}
+C {devices/lab_pin.sym} 1060 2020 0 0 {name=l244 lab=VSS}
 T {as MTL} 1020 2070 0 0 0.15 0.15 {}
