@@ -72,20 +72,22 @@ Each design failure met while building ratiophase, with its cause and the fix. E
 
 ### Square bus and harmonic-rejection rail
 
-The phase bus is now square and the rails are shaped by harmonic rejection rather than by filters (commit 84203dc). Each amplitude buffer drives the bus straight from its 1 kohm rsil loads, without its old 0.12 pF capacitor and 1.35 kohm output rppd, so the bus swings about 0.4 V per side and its edge is the load on the bus capacitance (0.9 mV/ps at ss_hot in the jitter bench, against 0.25 to 0.5 mV/ps before). The multiplexer pairs switch fully on that bus.
+The phase bus is now square and the rails are shaped by harmonic rejection rather than by filters (commit 84203dc, and commit 2192808 for the select-matched capacitors). Each amplitude buffer drives the bus straight from its 1 kohm rsil loads, without its old 0.12 pF capacitor and 1.35 kohm output rppd, so the bus swings about 0.4 V per side and its edge is the load on the bus capacitance (0.9 mV/ps at ss_hot in the jitter bench, against 0.25 to 0.5 mV/ps before). The multiplexer pairs switch fully on that bus.
 
 A square rail needs its third harmonic removed, and a filter behind the multiplexer cannot do that here (see the third attempt under Jitter). Instead, the selected input and its two neighbours 45 degrees either side are all turned on, with tails of 0.52 mA for the centre and 0.37 mA for each side, which is 1 : 1.405 : 1. The rail current is then sq(t + 288 ps) + 1.405 sq(t) + sq(t - 288 ps), and the third and fifth harmonics of the three squares cancel, because 3 x 45 and 5 x 45 degrees put the side terms at cos(135°) = -0.707 against the centre's 1.414. The seventh and ninth harmonics are left at 1/7 and 1/9 of the fundamental, and the rail pole takes them down by another 15 dB or more. The cancellation is set by the ring's 45 degree spacing and a mirror ratio, so it does not move with the resistor corners.
 
-Each input pair therefore has three tail switches: its centre switch on its own select (20/0.13 um), and two side switches (16/0.13 um) on the selects of the inputs beside it, into two separate side tails, so each side pair takes its own current. Each input carries three select-matched capacitor transistors (2/0.95 um), one on each select that can turn it on, so an idle input shows three inverted capacitors and an active one two plus its conducting pair, and the bus load does not change with the selects. The rail loads are 280 ohm (160 um of rsil) instead of 400 ohm, because the rail pole no longer shapes the wave and a faster pole shortens the 180 degree step's tail. The multiplexer draws the same 1.26 mA as before. The rail common mode rises by about 60 mV at tt.
+Each input pair therefore has three tail switches: its centre switch on its own select (20/0.13 um), and two side switches (16/0.13 um) on the selects of the inputs beside it, into two separate side tails, so each side pair takes its own current. Each input keeps one select-matched capacitor transistor (2/0.95 um) on its own select, so the bus load does not change when the input becomes the centre. An input that becomes a side input is not compensated. Three capacitors on each input, one on each select that can turn it on, did balance that too (commit 84203dc), but they doubled the load of each select line, and the top bench then read a slower 180 degree step (see Bias settling). The phase bench showed the bus edge of B0 moving by about 4 ps between select states even with three capacitors, because a switched pair's input capacitance is not the balanced pair's that the capacitors were sized for, so the balance needs a new sizing in either form. The rail loads are 280 ohm (160 um of rsil) instead of 400 ohm, because the rail pole no longer shapes the wave and a faster pole shortens the 180 degree step's tail. The multiplexer draws 1.26 mA as before, and the top bench at tt reads 15.79 mW against 15.59 mW in the last fresh-clone run (commit cfd9095). The rail common mode rises by about 60 mV at tt.
 
 | Rail bench (schematic) | tt | ff_cold | ss_hot | ss_cold |
 |---|---|---|---|---|
 | third harmonic, filtered bus (commit 5685c38) | -31.0 dB | -28.1 dB | | |
-| third harmonic, harmonic rejection (commit 84203dc) | -41.9 dB | -41.9 dB | -42.3 dB | -41.5 dB |
+| third harmonic, harmonic rejection, three capacitors (commit 84203dc) | -41.9 dB | -41.9 dB | -42.3 dB | -41.5 dB |
+| third harmonic, harmonic rejection, one capacitor (commit 2192808) | -41.8 dB | -42.7 dB | -40.4 dB | -42.9 dB |
 | rail slope, filtered bus | 0.295 mV/ps | 0.296 mV/ps | | |
-| rail slope, harmonic rejection | 0.401 mV/ps | 0.392 mV/ps | 0.373 mV/ps | 0.369 mV/ps |
-| rail amplitude (differential peak), harmonic rejection | 149 mV | 144 mV | 139 mV | 137 mV |
-| rail common mode, harmonic rejection | 1.022 V | 1.188 V | 0.838 V | 0.935 V |
+| rail slope, three capacitors | 0.401 mV/ps | 0.392 mV/ps | 0.373 mV/ps | 0.369 mV/ps |
+| rail slope, one capacitor | 0.443 mV/ps | 0.432 mV/ps | 0.423 mV/ps | 0.404 mV/ps |
+| rail amplitude (differential peak), one capacitor | 162 mV | 153 mV | 159 mV | 146 mV |
+| rail common mode, one capacitor | 1.021 V | 1.188 V | 0.835 V | 0.934 V |
 
 The rail bench feeds the buffers from ideal 20 uA bias stand-ins, so its ss_cold slope is higher than in the jitter bench, where the bias cell gives about 14 uA.
 
@@ -283,6 +285,16 @@ The top bench starts the whole circuit from its operating point with the divider
 
   At ss_hot the start-up tail is slow (1.09, 0.78, 0.56, 0.41 LSB at 21 to 28 ns, about 7 ns a time constant), and the settling figure is the 180 degree step's own response: the edges after the switch read 48.8, 5.68 and 0.72 LSB, and the third one ends the update. A scratch copy of that deck that saved the rails shows rail A 104.7, 13.7, 1.8 and 0.2 ps off on its crossings after the switch and rail B the same, about 7.7 times less each carrier cycle (a time constant of 1.13 ns), while the buffer outputs move by at most 2.8 ps, the unit-bias node by 0.2 mV and the interpolator output's common mode by 7 mV. So the rail pole sets the settling at ss_hot. The settling row needs that time constant about 5 to 10% shorter at ss_hot, where the rsil loads of the multiplexer are 30% above their value at 27 C.
 
+- Third recorded attempt on the settling row: the harmonic-rejection rail with 280 ohm loads, whose pole was meant to be about 1 ns at ss_hot instead of 1.40 ns. The top bench (schematic) reads:
+
+  | Cells | Corner | start | drift | settling | step error | power |
+  |---|---|---|---|---|---|---|
+  | three capacitors per input (commit cfd9095) | tt | 29.5 ns | 0.003 LSB | 0.055 LSB | 0.041 LSB | 15.79 mW |
+  | three capacitors per input (commit cfd9095) | ss_hot | 36.1 ns | 0.007 LSB | 2.80 LSB | 1.10 LSB | 11.89 mW |
+  | one capacitor per input (commit 2192808) | ss_hot | 36.0 ns | 0.010 LSB | 2.59 LSB | 1.00 LSB | 11.90 mW |
+
+  At tt the step now settles (0.055 against 0.594 LSB in the last fresh-clone run), but at ss_hot it is worse (2.59 against 1.58 LSB). The edges after the switch read -181, -22.4 and -2.59 LSB at ss_hot, a factor of 8.3 a period, so the rail's own decay is about 1.09 ns as designed, the same rate as the 48.8, 5.68 and 0.72 LSB of commit 6491fc0. What grew is the first edge, as if the switch reached the rail about 1.4 ns later. Halving the added select load moved it only from 2.80 to 2.59 LSB, so the select lines are not the whole cause. Two suspects remain: the three tails' shared bias node, which a select change kicks through the tails' overlap and which recovers in about 4 ns at ss_hot, and the make-before-break overlap, during which the old and the new centre and side pairs cancel on the rail. Neither was probed, and the row stays open.
+
 ## Jitter
 
 - The estimate at tt was 0.91 ps and at ss_hot 1.66 ps (jitter bench before the converter change). The amplitude buffer is seven times its 0.1 ps budget: its 249 uV is the kT/C of each 4.7 kohm output rppd on about 130 fF of bus, and the two-pole filter leaves only about 0.13 V peak on that bus (0.35 mV/ps). The multiplexer is two to three and a half times its 0.2 ps budget, because the shaped rail swings only about 0.1 V peak at tt and 64 mV at ss_hot. Both need more swing at the same poles, traded against the third-harmonic row.
@@ -434,7 +446,7 @@ The top bench starts the whole circuit from its operating point with the divider
   | 2 | 10.22 ps | 6.48 ps | -7.47 ps |
   | 3 | 2.80 ps | 3.71 ps | -1.82 ps |
 
-  That is two to five times less than the 14.7 to 16.2 ps of the second attempt (commit c65cad4) and the 17.3 to 27.8 ps of the last fresh-clone run, but sample 2 still misses the 6.75 ps of phase_spacing, mostly through the offset between the two multiplexers and inputs 4 and 5 (-10.2 and +7.0 ps). A pair offset still reaches the rail twice. It moves the pair's edges, and it changes the pair's duty cycle, which the rail pole passes as DC at about 2.1 times its gain at the carrier (tt). The tails' weights add a third path, because a 1% mismatch between the two side tails turns the rail by about 0.9 ps.
+  With one select-matched capacitor per input (commit 2192808, four-period segments) the same bench reads 3.99, 5.34 and 5.05 ps, within a multiplexer 3.50, 3.46 and 4.58 ps, and -4.02 to +0.98 ps between the multiplexers, so every sample meets the 6.75 ps of phase_spacing at tt. The kit draws the samples in netlist order, and the netlist lost 32 devices, so these are other draws than those of the table, and three samples say little about the worst of many. Both sets are two to five times under the 14.7 to 16.2 ps of the second attempt (commit c65cad4) and the 17.3 to 27.8 ps of the last fresh-clone run. Sample 2 of the table misses mostly through the offset between the two multiplexers and inputs 4 and 5 (-10.2 and +7.0 ps). A pair offset still reaches the rail twice. It moves the pair's edges, and it changes the pair's duty cycle, which the rail pole passes as DC at about 2.1 times its gain at the carrier (tt). The tails' weights add a third path, because a 1% mismatch between the two side tails turns the rail by about 0.9 ps.
 - The carry bench at ss_cold reads a sigma of 0.309 LSB over ten fixed seeds (schematic, cells of commit 84203dc, carry_mismatch allows 0.0833), against 0.338 LSB in the last fresh-clone run, so the steeper rail (0.369 mV/ps at ss_cold in the rail bench, against about 0.27 mV/ps) bought little. The samples read -0.19, -0.06, +0.58, -0.53, -0.05, +0.25, -0.14, -0.15, -0.34 and +0.09 LSB. By the estimate above the unit pairs' term is now about 0.16 LSB at this slope, and the rest is most likely the rails' DC offsets: each pair's duty error (about 0.4% for 2.8 mV over 0.6 mV/ps at ss_cold) leaves about 1 to 2 mV of DC on its rail, and 15 moving units turn a 3 mV difference between the rails into about 0.4 LSB. That path needs the rails' DC taken away from the crossing (an AC-coupled rail, whose own settling must then be shown) or much steeper bus edges, and it was not tried. This is the third recorded attempt on carry_mismatch.
 
 ## Crossed corners
