@@ -357,21 +357,21 @@ The top bench starts the whole circuit from its operating point with the divider
 - The cause is the rail's own capacitance. Each rail line carries about 2.4 pF (drawn wiring, unit gates and capacitor transistors) on the multiplexer load, so one pole is always the rsil load on that capacitance, and it spreads from 0.61 to 1.63 times its tt value between ff_cold and ss_hot. To reach -26 dB from a square wave with two real poles, both must sit near half the carrier at ff_cold, so they are slower still at tt and ss_hot. The fundamental then reaches the rail at about a fourteenth of the square's, while the DC gain stays at one, so every duty error becomes a large rail offset. A hand model of the ladder (a square current into the load, 2.4 pF of rail, the corner factors of rsil, rppd and cap_cmim) found no pair of poles that met -26 dB at ff_cold with a 180 degree step no slower than before at ss_hot. A pole ahead of the select costs nothing in a 180 degree step, because the bus does not change, and a pole behind it costs the step directly. That is why the twice-filtered bus worked at all.
 - The square bus stayed, and the shaping moved into the multiplexer's weights (harmonic rejection, see Square bus and harmonic-rejection rail, commit 84203dc). Its pairs now switch fully, so its copy in the jitter bench, held at the balanced point, no longer gives the jitter as output noise over output slope, because the rail's slope is far below the bus slope times the small-signal gain. The bench splits the multiplexer in two. The centre pair's noise at the balanced point is referred to its input through the gain at 1 MHz and taken over the bus slope, because it moves the switching instant. The rail's own noise with every pair switched, as at the rail's crossing, is taken over the rail slope. Both are summed in quadrature as the multiplexer term, and both are printed. The buffer keeps its old term, its output noise at the balanced point over the bus slope.
 
-  | Jitter bench, schematic | ss_hot | ss_cold |
-  |---|---|---|
-  | divider | 0.252 ps | 0.087 ps |
-  | buffer | 0.263 ps | 0.255 ps |
-  | multiplexer, switching instant | 0.145 ps | 0.194 ps |
-  | multiplexer, switched rail | 0.535 ps | 0.492 ps |
-  | multiplexer | 0.554 ps | 0.529 ps |
-  | interpolator | 0.315 ps | 0.291 ps |
-  | converter | 0.801 ps | 0.879 ps |
-  | in quadrature | 1.086 ps | 1.100 ps |
-  | bus slope | 0.893 mV/ps | 0.609 mV/ps |
-  | rail slope | 0.382 mV/ps | 0.256 mV/ps |
+  | Jitter bench, schematic | ss_hot, three capacitors | ss_cold, three capacitors | ss_hot, one capacitor | ss_cold, one capacitor |
+  |---|---|---|---|---|
+  | divider | 0.252 ps | 0.087 ps | 0.254 ps | 0.088 ps |
+  | buffer | 0.263 ps | 0.255 ps | 0.197 ps | 0.165 ps |
+  | multiplexer, switching instant | 0.145 ps | 0.194 ps | 0.091 ps | 0.109 ps |
+  | multiplexer, switched rail | 0.535 ps | 0.492 ps | 0.516 ps | 0.459 ps |
+  | multiplexer | 0.554 ps | 0.529 ps | 0.524 ps | 0.472 ps |
+  | interpolator | 0.315 ps | 0.291 ps | 0.283 ps | 0.267 ps |
+  | converter | 0.801 ps | 0.879 ps | 0.719 ps | 0.808 ps |
+  | in quadrature | 1.086 ps | 1.100 ps | 0.987 ps | 0.990 ps |
+  | bus slope | 0.893 mV/ps | 0.609 mV/ps | 1.414 mV/ps | 1.084 mV/ps |
+  | rail slope | 0.382 mV/ps | 0.256 mV/ps | 0.421 mV/ps | 0.287 mV/ps |
 
-  These are the bench of commit c7b276f on the cells of commit 84203dc. The last fresh-clone run read 1.461 and 1.430 ps, with the buffer at 0.445, the multiplexer at 0.461 and the interpolator at 0.480 ps at ss_hot. The converter gains most, because the interpolator output is steeper (0.43 against about 0.26 mV/ps at ss_hot), and it is still the largest term. The row stays open at 1.086 ps, and the converter alone is 0.80 to 0.88 ps. The bus swings only 0.22 V per side at ss_cold, where the bias cell gives about 14 uA, so the multiplexer pairs are barely switched there.
-- The switched rail term is an upper bound. With every pair switched, the tails' noise goes whole to one side, and most of it is the diode's noise mirrored 63 times, below the 50 MHz of the tail-gate node. Noise that slow only scales the rail and moves no crossing. Read from 10 MHz up, the same rail noise is 166 instead of 204 uV at ss_hot, which gives 1.04 ps in all. Split the same way, the buffer's bus noise with its pair switched was 654 uV from 10 MHz up, against 235 uV at the balanced point, again mostly its diode's noise mirrored twenty times, which would make the buffer term 0.73 ps and the sum 1.245 ps (bench of commit cc9b433). The truth lies between, and a periodic noise analysis or a transient with seeded noise sources would settle it.
+  The first two columns are the bench of commit c7b276f on the cells of commit 84203dc (three select-matched capacitors on each input), and the last two the same bench on the cells of commit 2192808 (one capacitor). The side capacitors were a large part of the bus load, so taking them out raised the bus slope by about 60%. The last fresh-clone run read 1.461 and 1.430 ps, with the buffer at 0.445, the multiplexer at 0.461 and the interpolator at 0.480 ps at ss_hot. The converter gains most, because the interpolator output is steeper (0.48 against about 0.26 mV/ps at ss_hot), and it is still the largest term. The estimate now meets the specification's 1.0 ps at both slow corners by 0.01 ps, so the clock-pair bias noise of design review case 28 or any other small term left out would take it over. With three capacitors the bus swung only 0.22 V per side at ss_cold, where the bias cell gives about 14 uA, so the multiplexer pairs were barely switched there.
+- The switched rail term is an upper bound. With every pair switched, the tails' noise goes whole to one side, and most of it is the diode's noise mirrored 63 times, below the 50 MHz of the tail-gate node. Noise that slow only scales the rail and moves no crossing. Read from 10 MHz up, the same rail noise is 166 instead of 204 uV at ss_hot with three capacitors, which gives 1.04 ps in all. Split the same way, the buffer's bus noise with its pair switched was 654 uV from 10 MHz up, against 235 uV at the balanced point, again mostly its diode's noise mirrored twenty times, which would make the buffer term 0.73 ps and the sum 1.245 ps (bench of commit cc9b433). The truth lies between, and a periodic noise analysis or a transient with seeded noise sources would settle it.
 - Third attempt that failed: a 10 kohm rppd and a cap_cmim between each diode and its tail gates (0.8 pF in the buffer, a 20 MHz pole, and 0.5 pF in the multiplexer, 13 MHz with its 0.7 pF of tail gates, commit 3d98439) took the switched bus noise from 654 to 288 uV and the switched rail noise from 166 to 110 uV, and the jitter bench then read 1.017 ps at ss_hot in the fully split form. But the node's time constant is the resistor plus the diode's 1/gm on the whole capacitance, about 17 ns at tt, and the tails' kick at start-up then decayed with about 30 ns at ss_hot. The top bench at ss_hot was still 0.30 LSB off at 45.3 ns, the end of the first hold, so start-up had no figure against 38.7 ns before, and the settling of the 180 degree step read 2.89 LSB. The filters were taken out (commit cfd9095). Filtering the mirrored noise and settling the bias node are the same time constant, so the fix is a lower mirror ratio, which costs bias current.
 
 ## Mismatch at the carry and the eight phases
