@@ -72,7 +72,7 @@ Each design failure met while building ratiophase, with its cause and the fix. E
 
 ### Square bus and harmonic-rejection rail
 
-The phase bus is now square and the rails are shaped by harmonic rejection rather than by filters (commit 84203dc, and commit 2192808 for the select-matched capacitors). Each amplitude buffer drives the bus straight from its 1 kohm rsil loads, without its old 0.12 pF capacitor and 1.35 kohm output rppd, so the bus swings about 0.4 V per side and its edge is the load on the bus capacitance (0.9 mV/ps at ss_hot in the jitter bench, against 0.25 to 0.5 mV/ps before). The multiplexer pairs switch fully on that bus.
+The phase bus is now square and the rails are shaped by harmonic rejection rather than by filters (commit 84203dc, and commit 2192808 for the select-matched capacitors). Each amplitude buffer drives the bus straight from its 1 kohm rsil loads, without its old 0.12 pF capacitor and 1.35 kohm output rppd, so the bus swings about 0.4 V per side and its edge is the load on the bus capacitance (1.41 mV/ps at ss_hot in the jitter bench, against 0.25 to 0.5 mV/ps before). The multiplexer pairs switch fully on that bus.
 
 A square rail needs its third harmonic removed, and a filter behind the multiplexer cannot do that here (see the third attempt under Jitter). Instead, the selected input and its two neighbours 45 degrees either side are all turned on, with tails of 0.52 mA for the centre and 0.37 mA for each side, which is 1 : 1.405 : 1. The rail current is then sq(t + 288 ps) + 1.405 sq(t) + sq(t - 288 ps), and the third and fifth harmonics of the three squares cancel, because 3 x 45 and 5 x 45 degrees put the side terms at cos(135°) = -0.707 against the centre's 1.414. The seventh and ninth harmonics are left at 1/7 and 1/9 of the fundamental, and the rail pole takes them down by another 15 dB or more. The cancellation is set by the ring's 45 degree spacing and a mirror ratio, so it does not move with the resistor corners.
 
@@ -437,7 +437,7 @@ The top bench starts the whole circuit from its operating point with the divider
 - The rest of the error is the multiplexer pairs, and the bus cannot take it down to 6.75 ps. A 16/0.25 um pair has an offset sigma of about 2.8 mV, and a rail moves 4.4 ps per mV of it at tt, so each phase carries about 12 ps of sigma from its multiplexer alone, where the row needs about 2.7 ps (the worst of 24 phases is near 2.5 sigma). That needs about 1 ps per mV, over four times the bus slope, while the rail's third harmonic allows no more than the 1.8 dB left at ff_cold, because the multiplexer passes the bus shape to its rail. What would reach the row is a rail whose DC does not set the crossing (the multiplexer output AC-coupled into the interpolator, or a trim of each phase), or the shaping moved behind a multiplexer that switches fully on a square bus, whose offset then counts over a slope of several mV/ps. An AC-coupled bus would also remove the buffer's and the ring's share (10.2 and 4.4 ps in the first seed), but leaves the multiplexers' share, about 17 ps in the first seed if the 27.6 ps above is scaled by 4.4 over 7.3 ps per mV, so it was not built.
 - The idle steering switches leak at 125 C. In the sigma bench without mismatch the single unit reads 1.22 to 1.24 times the mean unit at ff and ss with 1.08 V and 125 C, because each of the 63 off switches passes about 0.1 uA into the output that the bench reads. Every unit leaks alike in the IP, so this does not move the DNL, and the sigma row runs its mismatch at tt.
 
-- Third recorded attempt on the phase spacing and the carry: the square bus with the harmonic-rejection multiplexer (commit 84203dc, see Square bus and harmonic-rejection rail). A multiplexer pair's offset now moves its switching instant by the offset over the bus slope (0.9 mV/ps at ss_hot against about 0.3 before), and each rail averages three pairs. The filtered-rail version before it (commit fda952f) read 40.5 and 25.2 ps in the phase bench's first two samples at tt, but its rail was still moving 11 ps per period at the end of each segment, so those figures mix settling with mismatch.
+- Third recorded attempt on the phase spacing and the carry: the square bus with the harmonic-rejection multiplexer (commit 84203dc, see Square bus and harmonic-rejection rail). A multiplexer pair's offset now moves its switching instant by the offset over the bus slope (1.41 mV/ps at ss_hot against about 0.3 before), and each rail averages three pairs. The filtered-rail version before it (commit fda952f) read 40.5 and 25.2 ps in the phase bench's first two samples at tt, but its rail was still moving 11 ps per period at the end of each segment, so those figures mix settling with mismatch.
 - The phase bench's segments were three periods long, and its new settling check read -3.0 ps over the last period of the last segment (three samples at tt, commit 84203dc), because the 280 ohm rail pole leaves about 3 ps two periods after a select change. Segments of four periods read -0.12 ps. With them the bench reads (tt, three fixed seeds, schematic, commit c7b276f, whose cells are those of commit 84203dc):
 
   | Sample | spacing error | within a multiplexer | between the multiplexers |
@@ -447,7 +447,7 @@ The top bench starts the whole circuit from its operating point with the divider
   | 3 | 2.80 ps | 3.71 ps | -1.82 ps |
 
   With one select-matched capacitor per input (commit 2192808, four-period segments) the same bench reads 3.99, 5.34 and 5.05 ps, within a multiplexer 3.50, 3.46 and 4.58 ps, and -4.02 to +0.98 ps between the multiplexers, so every sample meets the 6.75 ps of phase_spacing at tt. The kit draws the samples in netlist order, and the netlist lost 32 devices, so these are other draws than those of the table, and three samples say little about the worst of many. Both sets are two to five times under the 14.7 to 16.2 ps of the second attempt (commit c65cad4) and the 17.3 to 27.8 ps of the last fresh-clone run. Sample 2 of the table misses mostly through the offset between the two multiplexers and inputs 4 and 5 (-10.2 and +7.0 ps). A pair offset still reaches the rail twice. It moves the pair's edges, and it changes the pair's duty cycle, which the rail pole passes as DC at about 2.1 times its gain at the carrier (tt). The tails' weights add a third path, because a 1% mismatch between the two side tails turns the rail by about 0.9 ps.
-- The carry bench at ss_cold reads a sigma of 0.309 LSB over ten fixed seeds (schematic, cells of commit 84203dc, carry_mismatch allows 0.0833), against 0.338 LSB in the last fresh-clone run, so the steeper rail (0.369 mV/ps at ss_cold in the rail bench, against about 0.27 mV/ps) bought little. The samples read -0.19, -0.06, +0.58, -0.53, -0.05, +0.25, -0.14, -0.15, -0.34 and +0.09 LSB. By the estimate above the unit pairs' term is now about 0.16 LSB at this slope, and the rest is most likely the rails' DC offsets: each pair's duty error (about 0.4% for 2.8 mV over 0.6 mV/ps at ss_cold) leaves about 1 to 2 mV of DC on its rail, and 15 moving units turn a 3 mV difference between the rails into about 0.4 LSB. That path needs the rails' DC taken away from the crossing (an AC-coupled rail, whose own settling must then be shown) or much steeper bus edges, and it was not tried. This is the third recorded attempt on carry_mismatch.
+- The carry bench at ss_cold reads a sigma of 0.309 LSB over ten fixed seeds (schematic, cells of commit 84203dc, carry_mismatch allows 0.0833), against 0.338 LSB in the last fresh-clone run, so the steeper rail (0.369 mV/ps at ss_cold in the rail bench, against about 0.27 mV/ps) bought little. The samples read -0.19, -0.06, +0.58, -0.53, -0.05, +0.25, -0.14, -0.15, -0.34 and +0.09 LSB. On the cells of commit 2192808 (one capacitor per input, other draws) it reads a sigma of 0.270 LSB, with samples of -0.38, -0.23, -0.20, -0.05, +0.08, -0.43, +0.16, -0.28, +0.44 and -0.17 LSB. By the estimate above the unit pairs' term is now about 0.16 LSB at this slope, and the rest is most likely the rails' DC offsets: each pair's duty error (about 0.4% for 2.8 mV over 0.6 mV/ps at ss_cold) leaves about 1 to 2 mV of DC on its rail, and 15 moving units turn a 3 mV difference between the rails into about 0.4 LSB. That path needs the rails' DC taken away from the crossing (an AC-coupled rail, whose own settling must then be shown) or much steeper bus edges, and it was not tried. This is the third recorded attempt on carry_mismatch.
 
 ## Crossed corners
 
