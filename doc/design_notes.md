@@ -91,6 +91,8 @@ Each input pair therefore has three tail switches: its centre switch on its own 
 
 The rail bench feeds the buffers from ideal 20 uA bias stand-ins, so its ss_cold slope is higher than in the jitter bench, where the bias cell gives about 14 uA.
 
+This is the third recorded attempt on rail_h3, which now holds at every corner with more than 14 dB to spare, where the filtered bus left 2.1 dB at ff_cold.
+
 ## Drawn unit array
 
 layout/pi_array.py draws pi_array with the kit's PCells into build/layout/pi_array.gds (`make layout`). The 64 units sit on a 20.23 x 36.80 um pitch in an 8 x 8 grid, inside a ring of dummy units, and the cell is 220.4 x 371.8 um (81,929 um²) with the trunks at its sides. In each unit the 22 um tail stands upright at the left, and the other fourteen devices stand in two rows of seven beside it. The A row below holds, from the left, MCA1, MAD1, MA2, MA1, MAD2, MCA2 and MSA, and the B row above holds their B counterparts in the mirror order (MSB, MCB2, MBD2, MB1, MB2, MBD1, MCB1). Every gate in a row reaches a stack of Metal1 buses above that row through its own poly, and every drain and source through a Metal2 riser. A substrate tie runs along the bottom of each unit row, and one more above the top row. The script draws the unit from a table of its devices and compares the table with build/xschem/pi_unit.spice first, so a device added to the schematic stops the build until it is placed.
