@@ -76,7 +76,7 @@ The phase bus is now square and the rails are shaped by harmonic rejection rathe
 
 A square rail needs its third harmonic removed, and a filter behind the multiplexer cannot do that here (see the third attempt under Jitter). Instead, the selected input and its two neighbours 45 degrees either side are all turned on, with tails of 0.52 mA for the centre and 0.37 mA for each side, which is 1 : 1.405 : 1. The rail current is then sq(t + 288 ps) + 1.405 sq(t) + sq(t - 288 ps), and the third and fifth harmonics of the three squares cancel, because 3 x 45 and 5 x 45 degrees put the side terms at cos(135°) = -0.707 against the centre's 1.414. The seventh and ninth harmonics are left at 1/7 and 1/9 of the fundamental, and the rail pole takes them down by another 15 dB or more. The cancellation is set by the ring's 45 degree spacing and a mirror ratio, so it does not move with the resistor corners.
 
-Each input pair therefore has three tail switches: its centre switch on its own select (20/0.13 um), and two side switches (16/0.13 um) on the selects of the inputs beside it, into two separate side tails, so each side pair takes its own current. Each input keeps one select-matched capacitor transistor (2/0.95 um) on its own select, so the bus load does not change when the input becomes the centre. An input that becomes a side input is not compensated. Three capacitors on each input, one on each select that can turn it on, did balance that too (commit 84203dc), but they doubled the load of each select line, and the top bench then read a slower 180 degree step (see Bias settling). The phase bench showed the bus edge of B0 moving by about 4 ps between select states even with three capacitors, because a switched pair's input capacitance is not the balanced pair's that the capacitors were sized for, so the balance needs a new sizing in either form. The rail loads are 280 ohm (160 um of rsil) instead of 400 ohm, because the rail pole no longer shapes the wave and a faster pole shortens the 180 degree step's tail. The multiplexer draws 1.26 mA as before, and the top bench at tt reads 15.80 mW against 15.59 mW in the last fresh-clone run (commit 2192808), because the tails sit on a higher common mode. The rail common mode rises by about 60 mV at tt.
+Each input pair therefore has three tail switches: its centre switch on its own select (20/0.13 um), and two side switches (16/0.13 um) on the selects of the inputs beside it, into two separate side tails, so each side pair takes its own current. Each input keeps one select-matched capacitor transistor (2/0.95 um) on its own select, so the bus load does not change when the input becomes the centre. An input that becomes a side input is not compensated. Three capacitors on each input, one on each select that can turn it on, did balance that too (commit 84203dc), but they doubled the load of each select line, and the top bench then read a slower 180 degree step (see Bias settling). The phase bench showed the bus edge of B0 moving by about 4 ps between select states even with three capacitors, because a switched pair's input capacitance is not the balanced pair's that the capacitors were sized for, so the balance needs a new sizing in either form. The rail loads are 280 ohm (160 um of rsil) instead of 400 ohm, because the rail pole no longer shapes the wave and a faster pole shortens the 180 degree step's tail. The multiplexer draws 1.26 mA as before, and the top bench at tt reads 15.80 mW against 15.59 mW in the last fresh-clone run (commit 2192808). The rail common mode rises by about 60 mV at tt.
 
 | Rail bench (schematic) | tt | ff_cold | ss_hot | ss_cold |
 |---|---|---|---|---|
