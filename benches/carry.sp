@@ -85,13 +85,14 @@ save v(pip) v(pin)
 
 * Each code starts from its own operating point, so both runs see the same start-up
 * kick of the bias nodes, and the difference of their crossings is the step alone.
-tran 10p 7n
+* A 14 ps step read the sigma within 0.001 LSB of a 10 ps step at ss_cold.
+tran 14p 7n
 let dpi = v(pip) - v(pin)
 meas tran t71 when dpi=0 rise=last from=4.6n to=6.95n
 set first = "$&t71"
 alterparam code72=1
 reset
-tran 10p 7n
+tran 14p 7n
 let dpi = v(pip) - v(pin)
 meas tran t72 when dpi=0 rise=last from=4.6n to=6.95n
 

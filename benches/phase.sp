@@ -74,9 +74,10 @@ coutn outn 0 50f
 
 .option klu reltol=1e-3
 
+* A 14 ps step read every seed within 0.03 ps of a 10 ps step at tt.
 .control
 save v(rap) v(ran) v(rbp) v(rbn) v(p0) v(p180)
-tran 10p 39.2n
+tran 14p 39.2n
 let da = v(rap) - v(ran)
 let db = v(rbp) - v(rbn)
 let dp = v(p0) - v(p180)

@@ -526,6 +526,15 @@ The top bench starts the whole circuit from its operating point with the divider
 - The rest of the error is the multiplexer pairs, and the bus cannot take it down to 6.75 ps. A 16/0.25 um pair has an offset sigma of about 2.8 mV, and a rail moves 4.4 ps per mV of it at tt, so each phase carries about 12 ps of sigma from its multiplexer alone, where the row needs about 2.7 ps (the worst of 24 phases is near 2.5 sigma). That needs about 1 ps per mV, over four times the bus slope, while the rail's third harmonic allows no more than the 1.8 dB left at ff_cold, because the multiplexer passes the bus shape to its rail. What would reach the row is a rail whose DC does not set the crossing (the multiplexer output AC-coupled into the interpolator, or a trim of each phase), or the shaping moved behind a multiplexer that switches fully on a square bus, whose offset then counts over a slope of several mV/ps. An AC-coupled bus would also remove the buffer's and the ring's share (10.2 and 4.4 ps in the first seed), but leaves the multiplexers' share, about 17 ps in the first seed if the 27.6 ps above is scaled by 4.4 over 7.3 ps per mV, so it was not built.
 - The idle steering switches leak at 125 C. In the sigma bench without mismatch the single unit reads 1.22 to 1.24 times the mean unit at ff and ss with 1.08 V and 125 C, because each of the 63 off switches passes about 0.1 uA into the output that the bench reads. Every unit leaks alike in the IP, so this does not move the DNL, and the sigma row runs its mismatch at tt.
 
+## Square bus (third recorded attempt on phase_spacing and carry_mismatch, not kept)
+
+The plan's cure for the slow, twice-filtered bus was tried and is kept in the history (commits fda952f to 15d01c9), but its circuits are not in the design.
+
+- The buffers drove the bus without their filter, so the bus swung about 0.4 V a side at 1.41 mV/ps at ss_hot. A rail shaped behind the multiplexer by two real poles (a 0.76 pF cap_cmim across the loads and 650 ohm of rppd to each rail line) held rail_h3 (-27.3 to -30.5 dB), but each rail line carries about 2.4 pF of wiring, unit gates and capacitor transistors on its load, so the rail slope fell to 0.10 to 0.12 mV/ps and the converter did not switch inside the jitter bench's window at ss_hot.
+- The multiplexer then shaped the rail by harmonic rejection instead: the selected input and both neighbours were on, with tails of 0.37, 0.52 and 0.37 mA, so the third and fifth harmonics of the three square waves cancel whatever the resistor corner, on 280 ohm loads without a filter. On the block benches (schematic, the Metal3 drawing, cells of commit 2192808) rail_h3 read -40.4 to -42.9 dB, the phase bench 3.99, 5.34 and 5.05 ps over its three seeds at tt (phase_spacing allows 6.75), the jitter estimate 0.987 ps at ss_hot, the carry sigma 0.270 LSB at ss_cold, and the top bench's settling 2.59 LSB at ss_hot against 1.58 on the same drawing.
+- Merged with the design as it stands (the Metal5 drawing, the steering driver, level_out and the full inner-net wiring, local `signoff sim` runs of the merge), the jitter bench read 0.696 ps at ss_hot and 0.613 ps at ss_cold, but the top bench at ss_hot did not settle its first hold of 352 within that hold (start not judged), and the linearity bench at ss_hot read a DNL of 1.52 LSB. The variant was therefore not kept. The side inputs load the bus without their own select-matched capacitors, which moved the B0 edge by about 4 ps between select states on the block bench, so the octant-boundary step is the first suspect.
+- The carry sigma moved little with the steeper rail (0.338 to 0.270 LSB). By the estimate in the section above, the unit pairs' term is about 0.16 LSB at that slope and the rest is most likely the rails' DC offsets from the pairs' duty errors, which only a rail whose DC does not set its crossing (an AC-coupled rail, with its own settling shown) would remove. It was not tried.
+
 ## Crossed corners
 
 Each block's shortest bench was run once, outside CI, at four crossings of the specification's ranges: ss at 1.32 V and -40 C with wcs passives (ss_cold_132), ff at 1.08 V and 125 C with bcs passives (ff_hot_108), ss at 1.08 V and 125 C with bcs passives (ss_hot_fastrc), and ff at 1.32 V and -40 C with wcs passives (ff_cold_slowrc). They ran through `signoff sim` on a scratch configuration that holds these corners and the project's rows, without mismatch, and the locked corners were not changed. The divider, steer and sigma benches ran on the cells of commit 052c1cf, the bias benches on those of commit f4d480c (the mixed bias resistor), the level bench on commit 4b03240 and the rail bench on commit d9cffa0 (the drawn array with its overlap dummies, extracted).
@@ -582,6 +591,7 @@ With the 800 mV clock the divider draws 1.8 mW more, and the start lands within 
 - A scratch copy of the CI run's DNL deck at ss_hot (commit 5400b3c, schematic with the drawn wiring) at 5 ps and reltol 1e-4 read every step within 0.0050 LSB of the 14 ps deck (the carry +0.9599 against +0.9626 LSB), in 1335 CPU seconds. ff_cold, with the fastest output edges, is not compared yet.
 
 - The jitter bench is now a command, `python3 -m ratiophase.jitter` (tests/test_jitter.py). benches/jitter.sp still holds the whole bench, and the command runs its slope chain alone in one transient with KLU and its noise copies alone in a second deck with the sparse solver, handing over the levels and slopes that the transient sets. A scratch copy of the old single deck at tt spent 576 s of analysis on the transient with the noise copies in the circuit and 352 s without them, both with the sparse solver. The command at tt read 0.790 ps against 0.794 ps in the CI run of commit 5685c38, every stage term within 0.7%, in 111 CPU seconds. Its step is now 14 ps, as compared above.
+- The phase and carry benches now run at 14 ps. Against the 10 ps runs of the local `signoff run` of commit 53482ac, the phase bench read its three seeds at tt within 0.03 ps (26.385 against 26.398 ps for the worst) and the carry bench its ten seeds' sigma at ss_cold within 0.001 LSB (0.2908 against 0.2910 LSB).
 - The octant walk now runs at 14 ps, as compared above, and the divider bench at 2 ps, which read every divider row at ss_hot within 0.01 ps and 0.02 mV of the 1 ps step (29 CPU seconds).
 
 ## Testbenches
