@@ -395,7 +395,10 @@ waveforms of earlier runs with the project's readout.
      - Less rail wiring in the drawing, or multiplexer loads about 27% lower with
        about 37% more current (about 1.1 mW at tt), with the rail third harmonic
        checked at ff_cold, where 1.5 dB is left.
-     - not done yet: row ``settling`` in signoff/pending
+     - done: with the rail trees on Metal5 (each rail 402 to 458 fF against 578 to
+       613 fF) and the steering driver, which also drives the selects, sized for
+       its load, the top bench reads 0.338 LSB at ss_hot (local ``signoff run`` of
+       commit 53482ac)
    * - 31
      - The jitter row, met with the 40 fF estimates, reads 1.43 ps at ss_cold with
        the drawn wiring, 1.20 ps of it the converter. The bench reads the
@@ -407,7 +410,9 @@ waveforms of earlier runs with the project's readout.
      - Save PIP and PIN in one top run at ss_cold and reconcile the slopes, read
        the jitter slopes after start-up, then raise the converter's input slope
        or lower its first pair's noise.
-     - not done yet: row ``jitter`` in signoff/pending
+     - done: the output converter level_out and the lighter drawn outputs take
+       the estimate to 0.905 ps at ss_hot and 0.873 ps at ss_cold, with the slopes
+       still read before start (local ``signoff run`` of commit 53482ac)
    * - 32
      - The third hold of code 61 in the DNL deck still moves: its held phase
        changed by 0.15 LSB (ss_hot) and 0.14 LSB (ss_cold) between the last two
@@ -426,7 +431,8 @@ waveforms of earlier runs with the project's readout.
      - moderate
      - Find the node behind the plateau, check start once at reltol 1e-4, and take
        the mean of the last few edges as the reference.
-     - not done yet: row ``start`` at ss_hot
+     - not done as proposed; start now reads 31.6 ns at ss_hot and 32.7 ns at
+       ss_cold (local ``signoff run`` of commit 53482ac), 7 ns inside its bound
    * - 34
      - Multiplexer inputs at 16/0.13 um have 1.39 times the offset of 16/0.25 um,
        about 17 ps a phase against 12 ps at 4.4 ps per mV, and the lighter bus
