@@ -16,7 +16,7 @@ COSIM := $(BUILD)/cosim/phase_ctrl_cosim.so
 
 all: netlist cosim logic-power layout
 
-netlist: $(NETLISTS) $(BUILD)/sim/pi_array.spice
+netlist: $(NETLISTS) $(BUILD)/sim/pi_array.spice $(BUILD)/sim/pi_array_groups.spice
 
 # xschem exits 0 even when the kit symbols are not found, so the
 # netlist is searched for its 'IS MISSING' marker
@@ -50,6 +50,11 @@ $(BUILD)/extracted/pi_array.spice: $(BUILD)/layout/pi_array.gds $(BUILD)/layout/
 $(BUILD)/sim/pi_array.spice: $(BUILD)/layout/pi_array.spice $(BUILD)/extracted/pi_array.spice ratiophase/netlist.py
 	@mkdir -p $(@D)
 	$(PYTHON) -m ratiophase.netlist $< $@ --wiring $(BUILD)/extracted/pi_array.spice
+
+# each steering group as one unit, for the decks without mismatch
+$(BUILD)/sim/pi_array_groups.spice: $(BUILD)/layout/pi_array.spice $(BUILD)/extracted/pi_array.spice ratiophase/netlist.py
+	@mkdir -p $(@D)
+	$(PYTHON) -m ratiophase.netlist $< $@ --wiring $(BUILD)/extracted/pi_array.spice --groups
 
 layout-png: doc/pi_array_layout.png
 

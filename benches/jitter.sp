@@ -5,7 +5,8 @@ ratiophase jitter: estimate from .noise at each stage's crossing, slopes from a 
 * stage copy below is held in DC at the operating point of its own crossing.
 
 .include spice/divider.spice
-.include build/sim/pi_array.spice
+* each steering group of the array as one unit, as this bench draws no mismatch
+.include build/sim/pi_array_groups.spice
 .include spice/interpolator.spice
 
 .param ckhigh={vdd-0.05} cklow={vdd-0.45}

@@ -16,12 +16,14 @@ from ratiophase import phase, readout
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
 DECK = "benches/dnl.sp"
+UNITS = "build/sim/pi_array.spice"
+GROUPS = "build/sim/pi_array_groups.spice"
 GRID_START_PS = 1025.0
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.IGNORECASE)
 SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE)
 
 
-def expand(path, root=ROOT, have=frozenset()):
+def expand(path, root=ROOT, have=frozenset(), groups=False):
     """Deck lines with every project include read in place, and $ROOT filled in.
 
     An included file that defines a subcircuit in have is left out, so that the
@@ -29,14 +31,17 @@ def expand(path, root=ROOT, have=frozenset()):
     """
     lines = []
     with open(os.path.join(root, path)) as handle:
-        for line in handle:
-            match = INCLUDE.match(line)
-            if match and not os.path.isabs(match.group(1)):
-                included = expand(match.group(1), root, have)
-                if not defined_subcircuits(included) & have:
-                    lines.extend(included)
-            else:
-                lines.append(line.replace("$ROOT", root))
+        text = handle.readlines()
+    if groups and path == DECK:
+        text = grouped_array(text)
+    for line in text:
+        match = INCLUDE.match(line)
+        if match and not os.path.isabs(match.group(1)):
+            included = expand(match.group(1), root, have)
+            if not defined_subcircuits(included) & have:
+                lines.extend(included)
+        else:
+            lines.append(line.replace("$ROOT", root))
     return lines
 
 
@@ -44,12 +49,29 @@ def defined_subcircuits(lines):
     return {match.group(1).lower() for match in map(SUBCKT.match, lines) if match}
 
 
-def build_deck(header, netlist, root=ROOT, deck=DECK):
-    """A deck, the DNL deck unless named, with signoff's models and cells, and the project cells it lacks."""
+def grouped_array(lines):
+    """Deck lines with the per-unit array include replaced by the grouped array's."""
+    swapped, found = [], False
+    for line in lines:
+        match = INCLUDE.match(line)
+        if match and match.group(1) == UNITS:
+            line, found = line.replace(UNITS, GROUPS), True
+        swapped.append(line)
+    if not found:
+        raise phase.WaveformError(f"the deck does not include {UNITS}")
+    return swapped
+
+
+def build_deck(header, netlist, root=ROOT, deck=DECK, groups=False):
+    """A deck, the DNL deck unless named, with signoff's models and cells, and the project cells it lacks.
+
+    With groups, the DNL deck's per-unit array gives way to the grouped one, as the
+    linearity bench draws no mismatch.
+    """
     with open(netlist) as handle:
         cells = handle.readlines()
     have = defined_subcircuits(cells)
-    body = expand(deck, root, have)
+    body = expand(deck, root, have, groups)
     title, body = body[0], body[1:]
     extra = []
     for path in sorted(glob.glob(os.path.join(root, "build", "xschem", "*.spice"))):
@@ -84,7 +106,7 @@ def main():
             handle.write(spiceinit())
         deck = os.path.join(run, "dnl_deck.sp")
         with open(deck, "w") as handle:
-            handle.writelines(build_deck(header, netlist))
+            handle.writelines(build_deck(header, netlist, groups=True))
     except (OSError, phase.WaveformError) as error:
         print(f"linearity: {error}", file=sys.stderr)
         return 1

@@ -224,3 +224,34 @@ def test_inner_wiring_keeps_every_femtofarad():
 def test_a_unit_that_does_not_match_fails(change):
     with pytest.raises(netlist.NetlistError):
         netlist.wiring(DRAWN_UNITS.replace(*change), "array", PORTS, schematic_units())
+
+
+def test_groups_join_the_units_of_a_group_and_keep_the_others():
+    devices, renamed = netlist.grouped(schematic_units(), PORTS)
+    merged = by_name(netlist.merge(devices))
+    # the two units of group 0 become one of twice the devices, group 1 stays single
+    assert merged["xu0_XMT"] == (["group0_T", "VBN", "VSS", "VSS"], 2)
+    assert merged["xu2_XMT"] == (["group1_T", "VBN", "VSS", "VSS"], 1)
+    assert "xu1_XMT" not in merged
+
+
+def test_grouped_wiring_is_summed_and_loses_only_pairs_within_one_net():
+    wires, _ = netlist.wiring(DRAWN_UNITS, "array", PORTS, schematic_units())
+    _, renamed = netlist.grouped(schematic_units(), PORTS)
+    joined = dict(netlist.join_wires(wires, renamed))
+    # OUT to the DB side of both units of group 0: 0 fF on xu0 and 5 fF on xu1
+    assert joined[("OUT", "group0_SA")] == pytest.approx(5e-15)
+    assert joined[("AP", "group0_SB")] == pytest.approx(2e-15)
+    assert joined[("OUT", "group1_SA")] == pytest.approx(3e-15)
+    # the 1 fF between one unit's switch source and its own tail stays, between two group nets
+    assert joined[("group0_SA", "group0_T")] == pytest.approx(1e-15)
+    assert sum(joined.values()) == pytest.approx(18e-15)
+
+
+def test_wiring_between_two_units_of_one_group_is_left_out_when_grouped():
+    drawn = DRAWN_UNITS.replace("C4 AP OUT 7f", "C4 AP OUT 7f\nC5 net_a1 net_a2 4f")
+    wires, _ = netlist.wiring(drawn, "array", PORTS, schematic_units())
+    assert dict(wires)[("xu0_SA", "xu1_SA")] == pytest.approx(4e-15)
+    _, renamed = netlist.grouped(schematic_units(), PORTS)
+    joined = dict(netlist.join_wires(wires, renamed))
+    assert sum(joined.values()) == pytest.approx(18e-15)

@@ -1,7 +1,6 @@
 * supplies, reset, trim and the code source of the whole-circuit testbenches
 * The including deck names its code sequence and instantiates the IP.
 .include spice/divider.spice
-.include build/sim/pi_array.spice
 .include spice/interpolator.spice
 .include spice/ratiophase.spice
 .model phase_ctrl_cosim d_cosim simulation="$ROOT/build/cosim/phase_ctrl_cosim.so" delay=10p

@@ -6,7 +6,7 @@ The clock is divided by eight in a CML chain whose last stage is a ring of four 
 
 Two techniques set the design apart. Reflected octant coding keeps multiplexer A on even phases and B on odd ones, so at an octant boundary only one unit moves and the idle multiplexer changes input while it carries no weight. Shaped rails make the interpolation linear: the multiplexer outputs are designed low-pass nodes, filtered twice, so the two phases being blended are close to sine waves.
 
-The unit array at the heart of the interpolator is drawn: 64 units in a common-centroid 8 x 8 grid inside a ring of dummy units, 220 x 372 um, with equal-length rail trees (doc/pi_array_layout.png, made by `make layout-png`). The testbenches simulate it with its drawn wiring. Each unit carries overlap dummies that cancel the idle rail at the output, and each multiplexer input carries a capacitor device on its select line, so the phase bus sees the same load whatever is selected.
+The unit array at the heart of the interpolator is drawn: 64 units in a common-centroid 8 x 8 grid inside a ring of dummy units, 222 x 297 um, with equal-length rail trees on Metal5 (doc/pi_array_layout.png, made by `make layout-png`). The testbenches simulate it with every capacitance of its extraction. Each unit carries overlap dummies that cancel the idle rail at the output, and each multiplexer input carries a capacitor device on its select line, so the phase bus sees the same load whatever is selected. The steering drivers are sized for the drawn steering lines, about 0.5 pF each.
 
 ```
  CKP/CKN ─ AC couple ─ ÷2 ─ ÷2 ─┬─ I ─┐  stage-3 ring: A1(I) → B1(Q) → A2(Ī) → B2(Q̄) → Ā1
@@ -24,33 +24,33 @@ The unit array at the heart of the interpolator is drawn: 64 units in a common-c
 
 ## Results
 
-Every figure below comes from one fresh-clone `.ci/run` of commit 5400b3c on 2026-12-20, at the corners tt, ss_hot (1.08 V, 125 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C). The whole-circuit and block rows are from transistor-level schematics with the controller co-simulated. In those decks the unit array is its schematic with the drawn wiring: the parallel devices of its units merged, and the wiring capacitance between its 30 ports taken from the capacitance-only extraction of the drawn array (`make netlist`, see doc/design_notes.md, CPU). The drawn array's own rows are from its extracted layout. The worst corner is given. Rows marked open are in signoff/pending with their cause and best figure.
+Every figure below comes from one fresh-clone `.ci/run` of commit CIHASH on 2026-12-20, at the corners tt, ss_hot (1.08 V, 125 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C). The whole-circuit and block rows are from transistor-level schematics with the controller co-simulated. In those decks the unit array is its schematic with the parallel devices of its units merged and every capacitance of the drawn array's capacitance-only extraction placed on the matching nets, including the nets inside each unit (`make netlist`, see doc/design_notes.md, Drawn unit array). On the linearity bench this netlist read every DNL step within 0.063 LSB of the extracted array itself. The drawn array's own rows are from its extracted layout. The worst corner is given. Rows marked open are in signoff/pending with their cause and best figure.
 
 | Row | Limit | Figure | Worst at | From | Status |
 |---|---|---|---|---|---|
-| function_tt, octant walk error | 4 LSB | 1.51 LSB | tt | schematic, drawn wiring | met |
-| function, 96 to 352 step error | 4 LSB | 0.67 LSB | ss_hot | schematic, drawn wiring | met |
-| settling after a 180 degree step | 0.5 LSB | 1.58 LSB (0.59 at tt, 0.035 at ss_cold, 0.071 at ff_cold) | ss_hot | schematic, drawn wiring | open |
-| start, clock to a settled phase | 40 ns | 38.7 ns (27.5 at tt, 23.6 at ss_cold, 17.0 at ff_cold) | ss_hot | schematic, drawn wiring | met |
-| drift over the last two updates | 0.1 LSB | 0.015 LSB | ss_hot | schematic, drawn wiring | met |
-| duty of each output | 45 to 55% | 49.98 to 51.27% | ff_cold | schematic, drawn wiring | met |
-| power, logic included | 20 mW | 15.59 mW (the controller's share an OpenSTA estimate) | tt | schematic, drawn wiring | met |
-| dnl, codes 61 to 72 | 0.5 LSB | 0.963 LSB (0.334 at tt, 0.622 at ss_cold, 0.212 at ff_cold) | ss_hot | schematic, drawn wiring | open |
-| dnl_mismatch, three seeds | 0.5 LSB | 0.344 to 0.597 LSB | tt | schematic, drawn wiring | open |
+| function_tt, octant walk error | 4 LSB | 0.29 LSB | tt | schematic, drawn wiring | met |
+| function, 96 to 352 step error | 4 LSB | 0.20 LSB | ss_hot | schematic, drawn wiring | met |
+| settling after a 180 degree step | 0.5 LSB | 0.338 LSB (0.304 at tt, 0.049 at ss_cold, 0.059 at ff_cold) | ss_hot | schematic, drawn wiring | met |
+| start, clock to a settled phase | 40 ns | 32.7 ns (29.7 at tt, 31.6 at ss_hot, 19.2 at ff_cold) | ss_cold | schematic, drawn wiring | met |
+| drift over the last two updates | 0.1 LSB | 0.019 LSB | ss_hot | schematic, drawn wiring | met |
+| duty of each output | 45 to 55% | 49.86 to 51.32% | ff_cold | schematic, drawn wiring | met |
+| power, logic included | 20 mW | 16.22 mW (the controller's share an OpenSTA estimate) | tt | schematic, drawn wiring | met |
+| dnl, codes 61 to 72 | 0.5 LSB | 0.263 LSB (0.112 at tt, 0.148 at ss_cold, 0.096 at ff_cold) | ss_hot | schematic, drawn wiring | met |
+| dnl_mismatch, three seeds | 0.5 LSB | 0.154 to 0.509 LSB | tt | schematic, drawn wiring | open |
 | unit_sigma, 30 seeds | 4% | 1.25% | tt | schematic, drawn wiring | met |
 | unit_sigma on the drawn array, 30 seeds | 4% | 1.01% | tt | extracted array | met |
-| jitter, estimate from .noise | 1.0 ps | 1.46 ps (0.79 at tt, 1.43 at ss_cold, 0.57 at ff_cold) | ss_hot | schematic, drawn wiring | open |
-| carry_mismatch, sigma of the step from 71 to 72, ten seeds | 0.0833 LSB (3 sigma 0.25) | 0.338 LSB | ss_cold | schematic, drawn wiring | open |
-| phase_spacing, eight phases, three seeds | 6.75 ps | 17.3 to 27.8 ps | tt | schematic, drawn wiring | open |
+| jitter, estimate from .noise | 1.0 ps | 0.905 ps (0.566 at tt, 0.873 at ss_cold, 0.405 at ff_cold) | ss_hot | schematic, drawn wiring | met |
+| carry_mismatch, sigma of the step from 71 to 72, ten seeds | 0.0833 LSB (3 sigma 0.25) | 0.291 LSB | ss_cold | schematic, drawn wiring | open |
+| phase_spacing, eight phases, three seeds | 6.75 ps | 15.8 to 26.4 ps | tt | schematic, drawn wiring | open |
 | startup, reference current | 10 to 40 uA | 14.3 to 22.9 uA | ss_cold, ff_cold | schematic | met |
 | startup_release | 0.2 uA | 5.4e-5 uA | ss_hot | schematic | met |
 | logic bench, vectors, reset | 0 failures, 1024 vectors, 0 unknowns | 0, 3112, 0 | RTL | RTL | met |
 | model_inl, model_agreement | 4 LSB, 0.2 LSB | no model yet | | | open |
 | flow violations and slack | 0, 0 ns | no flow yet | | | open |
 
-The project's own rows on block benches all hold at every corner: rail third harmonic -28.1 dB at ff_cold (at most -26), divider phase spacing, order and swing, level converter duty and step settling (the level bench now includes a stand-in of the drawn interpolator output), bias output compliance and forced start. The drawn array's configuration (signoff/pi_array.toml) ends in SIGNOFF PASS: no DRC violation in the kit's deck and 960 devices matched in LVS. All three planted faults are caught (odd-octant reflection dropped by the logic bench, a minimum-length unit tail by unit_sigma, a crossed steering pair in the layout by LVS).
+The project's own rows on block benches all hold at every corner: rail third harmonic -28.0 dB at ff_cold (at most -26), divider phase spacing, order and swing, the steering driver's delay (at most 984 ps, ss_hot) and crossing level (at least 77% of the supply) at the drawn load, level converter duty and step settling for both converter cells, bias output compliance and forced start. The drawn array's configuration (signoff/pi_array.toml) ends in SIGNOFF PASS: no DRC violation in the kit's deck and 960 devices matched in LVS. All three planted faults are caught (odd-octant reflection dropped by the logic bench, a minimum-length unit tail by unit_sigma, a crossed steering pair in the layout by LVS).
 
-The drawn wiring is what keeps several rows open. Each rail carries 0.50 to 0.57 pF and each output 0.53 to 0.55 pF between its ports, against the 40 fF that the schematic once assumed. With the estimates, DNL read 0.263 LSB and settling 0.72 LSB at ss_hot (linearity and top benches, commit 6491fc0), and jitter 0.90 ps at ss_hot (jitter bench, commit c65cad4). The rails' pole now sets the settling of a 180 degree step, and the outputs' load lowers the converter's input slope. The decks do not simulate the extracted array itself, because it costs 1.85 times the CPU time and CI would not fit in 180 CPU minutes (the pending item pi_array_layout). doc/design_notes.md and doc/design_review.rst keep each of these with its cause.
+Three rows are still open, all of them mismatch rows. The thermometer carry's random step (carry_mismatch) comes from the unit pairs' offsets and the rails' DC offsets on a slow rail, and it also sets the one dnl_mismatch seed that misses. The eight-phase spacing (phase_spacing) comes from the buffer and multiplexer pair offsets, which the slow, twice-filtered bus turns into crossing shifts. A square bus with a harmonic-rejection multiplexer met phase_spacing on its block bench but broke DNL and start-up at ss_hot in the whole circuit, so it was not kept (doc/design_notes.md, Square bus). Each of these rows has had three recorded attempts. The decks do not simulate the extracted array itself, because it costs 1.6 to 1.85 times the CPU time (the pending item pi_array_layout).
 
 ### Run times
 
