@@ -24,7 +24,7 @@ The unit array at the heart of the interpolator is drawn: 64 units in a common-c
 
 ## Results
 
-Every figure below comes from one fresh-clone `.ci/run` of commit CIHASH on 2026-12-20, at the corners tt, ss_hot (1.08 V, 125 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C). The whole-circuit and block rows are from transistor-level schematics with the controller co-simulated. In those decks the unit array is its schematic with the parallel devices of its units merged and every capacitance of the drawn array's capacitance-only extraction placed on the matching nets, including the nets inside each unit (`make netlist`, see doc/design_notes.md, Drawn unit array). On the linearity bench this netlist read every DNL step within 0.063 LSB of the extracted array itself. The drawn array's own rows are from its extracted layout. The worst corner is given. Rows marked open are in signoff/pending with their cause and best figure.
+Every figure below comes from one fresh-clone `.ci/run` of commit 07e080a on 2026-12-20, at the corners tt, ss_hot (1.08 V, 125 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C). The whole-circuit and block rows are from transistor-level schematics with the controller co-simulated. In those decks the unit array is its schematic with the parallel devices of its units merged and every capacitance of the drawn array's capacitance-only extraction placed on the matching nets, including the nets inside each unit (`make netlist`, see doc/design_notes.md, Drawn unit array). On the linearity bench this netlist read every DNL step within 0.063 LSB of the extracted array itself. The decks that draw no mismatch join the units of each steering group into one, which read the same figures to 0.0001 LSB. The drawn array's own rows are from its extracted layout. The worst corner is given. Rows marked open are in signoff/pending with their cause and best figure.
 
 | Row | Limit | Figure | Worst at | From | Status |
 |---|---|---|---|---|---|
@@ -48,13 +48,13 @@ Every figure below comes from one fresh-clone `.ci/run` of commit CIHASH on 2026
 | model_inl, model_agreement | 4 LSB, 0.2 LSB | no model yet | | | open |
 | flow violations and slack | 0, 0 ns | no flow yet | | | open |
 
-The project's own rows on block benches all hold at every corner: rail third harmonic -28.0 dB at ff_cold (at most -26), divider phase spacing, order and swing, the steering driver's delay (at most 984 ps, ss_hot) and crossing level (at least 77% of the supply) at the drawn load, level converter duty and step settling for both converter cells, bias output compliance and forced start. The drawn array's configuration (signoff/pi_array.toml) ends in SIGNOFF PASS: no DRC violation in the kit's deck and 960 devices matched in LVS. All three planted faults are caught (odd-octant reflection dropped by the logic bench, a minimum-length unit tail by unit_sigma, a crossed steering pair in the layout by LVS).
+The project's own rows on block benches all hold at every corner: rail third harmonic -28.0 dB at ff_cold (at most -26), divider phase spacing, order and swing, the steering driver's delay (at most 952 ps, ss_hot) and crossing level (at least 77% of the supply) at the drawn load, level converter duty and step settling for both converter cells, bias output compliance and forced start. The drawn array's configuration (signoff/pi_array.toml) ends in SIGNOFF PASS: no DRC violation in the kit's deck and 960 devices matched in LVS. All three planted faults are caught (odd-octant reflection dropped by the logic bench, a minimum-length unit tail by unit_sigma, a crossed steering pair in the layout by LVS).
 
 Three rows are still open, all of them mismatch rows. The thermometer carry's random step (carry_mismatch) comes from the unit pairs' offsets and the rails' DC offsets on a slow rail, and it also sets the one dnl_mismatch seed that misses. The eight-phase spacing (phase_spacing) comes from the buffer and multiplexer pair offsets, which the slow, twice-filtered bus turns into crossing shifts. A square bus with a harmonic-rejection multiplexer met phase_spacing on its block bench but broke DNL and start-up at ss_hot in the whole circuit, so it was not kept (doc/design_notes.md, Square bus). Each of these rows has had three recorded attempts. The decks do not simulate the extracted array itself, because it costs 1.6 to 1.85 times the CPU time (the pending item pi_array_layout).
 
 ### Run times
 
-The fresh-clone `.ci/run` of commit 5400b3c, with HOME empty and shared/ beside it, took 26.8 minutes of wall time and 185.2 CPU minutes (11,111 s user, 45 s system) on 8 cores, measured with `/usr/bin/time`. It ended with SIGNOFF PASS for pi_array, SIGNOFF OPEN for ratiophase (every failing item on the pending list) and 92 unit tests passed. That is over the 180 CPU minutes that a 2-core machine is allowed for 120 minutes, so ci_time is on the pending list. The array's merged devices, KLU, the DNL deck's 14 ps step and the jitter bench's single transient took it there from 262 CPU minutes. The largest shares are the linearity deck at four corners (41 CPU minutes), top at four corners (37), the jitter bench (29), the dnl deck's three seeds (28) and the octant walk (17), read from the run folders' times (doc/design_notes.md, CPU).
+The fresh-clone `.ci/run` of commit 07e080a, with HOME empty and shared/ beside it, took 16.3 minutes of wall time and 106.3 CPU minutes (6,376 s user, 31 s system) on 8 cores, measured with `/usr/bin/time`, against the 180 CPU minutes that stand for 120 minutes on a 2-core machine. It ended with SIGNOFF PASS for pi_array, SIGNOFF OPEN for ratiophase (every failing item on the pending list) and 116 unit tests passed. The fresh-clone run of commit 880c8dc, with every unit of the array on its own in every deck, took 28.9 minutes and 190.4 CPU minutes (11,426 s user). Joining each steering group's units in the decks that draw no mismatch, the jitter bench's two decks and a 14 ps step for the jitter, octant, phase and carry benches took it there (doc/design_notes.md, CPU). By the run folders' times in the run of commit 880c8dc, the linearity deck took about 12 CPU minutes a corner, a dnl seed 13, top 9 and the octant walk 18.
 
 ## Getting started
 
@@ -78,7 +78,7 @@ Run the tests (build, `signoff run` on every configuration, the pending list, th
 | rtl | phase_ctrl and its d_cosim wrapper |
 | tb | the controller's self-checking bench and reset test |
 | benches | ngspice testbenches |
-| ratiophase | phase reader and the linearity command (Python) |
+| ratiophase | phase reader, the linearity and jitter commands, and the array's simulation netlist (Python) |
 | flow | synthesis and power scripts of the controller |
 | signoff | sign-off configuration, the locked limits and the pending list |
 | tests | unit tests, planted faults and the testbenches' own inputs |

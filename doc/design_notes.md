@@ -592,6 +592,7 @@ With the 800 mV clock the divider draws 1.8 mW more, and the start lands within 
 
 - The jitter bench is now a command, `python3 -m ratiophase.jitter` (tests/test_jitter.py). benches/jitter.sp still holds the whole bench, and the command runs its slope chain alone in one transient with KLU and its noise copies alone in a second deck with the sparse solver, handing over the levels and slopes that the transient sets. A scratch copy of the old single deck at tt spent 576 s of analysis on the transient with the noise copies in the circuit and 352 s without them, both with the sparse solver. The command at tt read 0.790 ps against 0.794 ps in the CI run of commit 5685c38, every stage term within 0.7%, in 111 CPU seconds. Its step is now 14 ps, as compared above.
 - The decks that draw no mismatch (top, octants, linearity, jitter) now simulate build/sim/pi_array_groups.spice, where `python3 -m ratiophase.netlist --groups` writes the units of each steering group as one unit with m times the devices and their inner nets and wiring joined (125 devices in place of 496). Units of one group share all their ports and, without mismatch, their voltages, so only the wiring between two units of one group drops out. The dnl, carry, phase and sigma benches, which draw mismatch, keep every unit on its own, and the linearity command swaps the DNL deck's per-unit include for the grouped one (tests/test_linearity.py). Against the fresh-clone CI run of commit 880c8dc, which ran the per-unit array, the grouped array read every DNL step of the linearity bench within 0.0001 LSB at tt and ss_hot, the jitter estimate at ss_hot within 0.00001 ps, and the top bench at ss_hot the same start, step error and drift and a settling within 0.0001 LSB. The linearity deck took 5.3 to 5.5 minutes a corner against about 11.8, the top bench 4.8 against about 9.1 and the jitter bench 1.2 against about 3.5 at ss_hot (run folder times, other simulations beside them).
+- The fresh-clone CI run of commit 880c8dc (every unit on its own in every deck) took 28.9 minutes of wall time and 190.4 CPU minutes, and that of commit 07e080a (grouped array in the decks without mismatch) 16.3 minutes and 106.3 CPU minutes, both on 8 cores with the same figures.
 - The phase and carry benches now run at 14 ps. Against the 10 ps runs of the local `signoff run` of commit 53482ac, the phase bench read its three seeds at tt within 0.03 ps (26.385 against 26.398 ps for the worst) and the carry bench its ten seeds' sigma at ss_cold within 0.001 LSB (0.2908 against 0.2910 LSB).
 - The octant walk now runs at 14 ps, as compared above, and the divider bench at 2 ps, which read every divider row at ss_hot within 0.01 ps and 0.02 mV of the 1 ps step (29 CPU seconds).
 
