@@ -8,7 +8,6 @@ the transient sets as control variables are handed to the noise deck.
 
 import os
 import re
-import subprocess
 import sys
 
 from ratiophase import linearity
@@ -124,17 +123,6 @@ def figures(text, marker):
     return found
 
 
-def run(deck_path, run_dir, log_name):
-    with open(os.path.join(run_dir, log_name), "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck_path], cwd=run_dir, stdout=log,
-                                stderr=subprocess.STDOUT)
-    with open(os.path.join(run_dir, log_name)) as log:
-        text = log.read()
-    if result.returncode != 0 or re.search(r"^\s*error", text, re.IGNORECASE | re.MULTILINE):
-        raise BenchError(f"ngspice failed, see {run_dir}/{log_name}")
-    return text
-
-
 def main():
     try:
         run_dir = os.environ["SIGNOFF_DIR"]
@@ -152,12 +140,12 @@ def main():
         transient_deck = os.path.join(run_dir, "jitter_transient.sp")
         with open(transient_deck, "w") as handle:
             handle.writelines(first)
-        transient_text = run(transient_deck, run_dir, "transient.log")
+        transient_text = linearity.run_ngspice(transient_deck, run_dir, "transient.log")
         values = read_handoff(transient_text, names)
         noise_deck = os.path.join(run_dir, "jitter_noise.sp")
         with open(noise_deck, "w") as handle:
             handle.writelines(second(values))
-        text = run(noise_deck, run_dir, "noise.log")
+        text = linearity.run_ngspice(noise_deck, run_dir, "noise.log")
 
         printed = figures(transient_text, TRANSIENT_FIGURES) + figures(text, NOISE_FIGURES)
     except (OSError, BenchError, linearity.phase.WaveformError) as error:

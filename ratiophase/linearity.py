@@ -91,6 +91,18 @@ def spiceinit():
     return "set num_threads=1\nset ng_nomodcheck\n" + "".join(f"osdi {path}\n" for path in osdi)
 
 
+def run_ngspice(deck, run, log_name):
+    """The log of one batch run in the run folder; an exit code or an error line fails it."""
+    with open(os.path.join(run, log_name), "w") as log:
+        result = subprocess.run(["ngspice", "-b", deck], cwd=run, stdout=log,
+                                stderr=subprocess.STDOUT)
+    with open(os.path.join(run, log_name)) as log:
+        text = log.read()
+    if result.returncode != 0 or re.search(r"^\s*error", text, re.IGNORECASE | re.MULTILINE):
+        raise phase.WaveformError(f"ngspice failed, see {run}/{log_name}")
+    return text
+
+
 def main():
     try:
         run = os.environ["SIGNOFF_DIR"]
@@ -111,13 +123,10 @@ def main():
         print(f"linearity: {error}", file=sys.stderr)
         return 1
 
-    with open(os.path.join(run, "ngspice.log"), "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=run, stdout=log,
-                                stderr=subprocess.STDOUT)
-    with open(os.path.join(run, "ngspice.log")) as log:
-        text = log.read()
-    if result.returncode != 0 or re.search(r"^\s*error", text, re.IGNORECASE | re.MULTILINE):
-        print(f"linearity: ngspice failed, see {run}/ngspice.log", file=sys.stderr)
+    try:
+        run_ngspice(deck, run, "ngspice.log")
+    except phase.WaveformError as error:
+        print(f"linearity: {error}", file=sys.stderr)
         return 1
 
     return readout.main(["dnl", "--run", run, "--vdd", str(vdd),
