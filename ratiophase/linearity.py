@@ -28,11 +28,12 @@ def expand(path, root=ROOT, have=frozenset(), groups=False):
 
     An included file that defines a subcircuit in have is left out, so that the
     netlist from signoff, a drawn block's extraction for one, takes its place.
+    With groups, the deck itself takes the grouped array in place of the per-unit one.
     """
     lines = []
     with open(os.path.join(root, path)) as handle:
         text = handle.readlines()
-    if groups and path == DECK:
+    if groups:
         text = grouped_array(text)
     for line in text:
         match = INCLUDE.match(line)
