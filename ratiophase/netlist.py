@@ -236,7 +236,7 @@ def wiring(text, top, ports, schematic_devices=(), ground="VSS"):
                 ends.append(renamed[net])
             else:
                 ends.append(ground)
-        if ground in ends and not set(words[1:3]) & {ground}:
+        if any(net not in known and net not in renamed for net in words[1:3]):
             unexplained += farads
         if ends[0] == ends[1]:
             continue

@@ -255,3 +255,9 @@ def test_wiring_between_two_units_of_one_group_is_left_out_when_grouped():
     _, renamed = netlist.grouped(schematic_units(), PORTS)
     joined = dict(netlist.join_wires(wires, renamed))
     assert sum(joined.values()) == pytest.approx(18e-15)
+
+
+def test_wiring_from_ground_to_a_net_that_no_unit_explains_is_reported():
+    drawn = DRAWN_UNITS.replace("C4 AP OUT 7f", "C4 AP OUT 7f\nC5 VSS net_stray 2f")
+    _, unexplained = netlist.wiring(drawn, "array", PORTS, schematic_units())
+    assert unexplained == pytest.approx(2e-15)
