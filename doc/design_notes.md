@@ -206,6 +206,7 @@ The drawing with the Metal5 trees (commit 77dd7b1) also ended in SIGNOFF PASS in
 - The first fresh-clone CI run with the extracted array in every whole-circuit deck (commit a57aa17, stopped once the top and linearity benches had finished) read the 96 to 352 step 19.1 LSB off at ss_hot and 27.5 LSB off at ss_cold, with duty at 45.7% and 41.4%, while tt (0.11 LSB, 49.3%) and ff_cold (0.03 LSB, 50.5%) held. Linearity read 0.17 LSB at tt, 0.62 at ss_hot and 0.50 at ss_cold. Each extracted output carries 0.58 pF of wiring where the schematic assumed 40 fF, and about 0.17 pF more from the lumped source area that the extraction puts on one dummy per output and the kit's wrapper adds again for every other device of that net, so the interpolator output (350 ohm loads) and the converter behind it are too slow at the slow corners. The level converter was the part that failed (see Level converter). With its preamplifiers the top bench held its step and duty rows at every corner on the extracted array.
 - The linearity figures above that name the extracted array were not taken on it. The linearity command builds its deck from benches/dnl.sp and inlined the array's schematic from its include, while its bench listed only pi_unit, so its deck simulated the schematic array (without wire estimates, in the runs after the estimates went). The command now leaves out an included file whose subcircuit signoff's netlist already holds (tests/test_linearity.py), so a bench that lists a drawn cell gets its extraction.
 - A deck on the extracted array costs about 1.85 times the CPU time of the schematic (see CPU), which would take CI to about 220 CPU minutes against 180. So the whole-circuit and block decks now simulate the schematic array with its parallel devices merged and with the drawn wiring from the extraction: build/sim/pi_array.spice holds the 430 port-to-port capacitances of signoff's capacitance-only extraction (a port's capacitance to a net inside a unit counted to ground, 214 fF between inner nets left out), made by `make netlist` with `signoff extract`. The estimates of the rails, outputs and steering lines are gone from spice/interpolator.spice, and the extraction's doubled junction areas (the tool: row extracted_junctions) do not enter. pi_array is not listed with its layout in signoff/ratiophase.toml, so the rows that the specification judges on the extracted array (dnl, dnl_mismatch, unit_sigma) run on this back-annotated schematic, which stays on the pending list.
+- With the Metal5 drawing, the planted short_unit_tail fault (a 2.4/0.13 um tail) no longer built: the shorter tail made the unit 1.07 um narrower, which moved risers under the rail columns at the array centre, and the extraction's LVS found all four rails shorted (local `signoff run` of commit 53482ac). A fault whose build fails is no catch. The device rows now start at a fixed column beside the tail, as wide as the 1.2 um tail's diffusion (TAIL_COLUMN), so the real drawing is unchanged and a shorter tail leaves the rest in place. On the faulted copy the extraction then passed and the sigma bench at tt read a unit_sigma of 18.7%.
 - The back-annotated netlist now keeps every femtofarad of the extraction. `python3 -m ratiophase.netlist` finds each drawn unit's tail drain and switch sources through the tail's gate on VBN and the switches' gates on D and DB, and gives them the net names of a schematic unit of the same steering group (tests/test_netlist.py). So the 2,752 capacitances between ports and the 192 inner nets land where they are drawn, none is counted to ground, and 7,615 fF of wiring are kept as in the extraction. Units of one group share all their ports, so which drawn unit takes which schematic unit's names does not matter without mismatch. Side by side on the linearity bench (layout of commit 5685c38, the extracted array through a scratch configuration that lists pi_array with its layout and the linearity bench with that cell), every DNL step of the back-annotated schematic lay within 0.035 LSB of the extracted array's at tt and within 0.063 LSB at ss_hot, and the largest read 0.317 against 0.299 LSB at tt and 1.375 against 1.404 LSB at ss_hot. The extracted array took 17.7 CPU minutes a corner against 11.0 beside it. The lumped netlist before, with each port's capacitance to an inner net counted to ground, read 0.334 and 0.963 LSB in the CI run, so it was wrong by 0.4 LSB at ss_hot (design review case 29).
 
 ## Octant boundary
