@@ -2,6 +2,7 @@ ratiophase boundary: codes 62 to 66 across the octant boundary, ring to output w
 
 .include spice/divider.spice
 .include build/sim/pi_array.spice
+.param grouped_array=0
 .include spice/interpolator.spice
 
 * supplies

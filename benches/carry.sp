@@ -1,6 +1,7 @@
 carry: interpolator output step at the thermometer carry, code 71 to 72, with mismatch
 
 .include build/sim/pi_array.spice
+.param grouped_array=0
 .include spice/interpolator.spice
 
 .param period=2.304n

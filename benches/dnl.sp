@@ -1,7 +1,7 @@
 ratiophase dnl: codes 61 to 72 from the stage-3 ring, each held one update after a lead-in on 61
-* every unit of the array on its own, for the mismatch samples; the linearity
-* command, which draws none, puts the grouped array in its place
+* every unit of the array on its own, as drawn and extracted
 .include build/sim/pi_array.spice
+.param grouped_array=0
 .include benches/include/whole_circuit.sp
 
 * 868 MHz I and Q, 100 ohm per side, 50 ps edges

@@ -1,6 +1,7 @@
 interp: interpolator output crossing against static phase codes
 
 .include build/sim/pi_array.spice
+.param grouped_array=0
 .include spice/interpolator.spice
 
 .param period=2.304n

@@ -6,7 +6,7 @@ ratiophase jitter: estimate from .noise at each stage's crossing, slopes from a 
 
 .include spice/divider.spice
 * each steering group of the array as one unit, as this bench draws no mismatch
-.include build/sim/pi_array_groups.spice
+.param grouped_array=1
 .include spice/interpolator.spice
 
 .param ckhigh={vdd-0.05} cklow={vdd-0.45}

@@ -1,6 +1,6 @@
 ratiophase octants: codes 0, 32, 64, ..., 480 and back to 0, one update each
 * each steering group of the array as one unit, as this deck draws no mismatch
-.include build/sim/pi_array_groups.spice
+.param grouped_array=1
 .include benches/include/whole_circuit.sp
 .include benches/include/clock_input.sp
 

@@ -2,6 +2,7 @@ phase: the eight phases at the multiplexer outputs, from the stage-3 ring throug
 
 .include spice/divider.spice
 .include build/sim/pi_array.spice
+.param grouped_array=0
 .include spice/interpolator.spice
 
 .param period=2.304n

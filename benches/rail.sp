@@ -1,6 +1,7 @@
 rail: divider phases through the amplitude buffers and both multiplexers into the interpolator
 
 .include build/sim/pi_array.spice
+.param grouped_array=0
 .include spice/interpolator.spice
 
 .param period=2.304n

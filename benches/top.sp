@@ -1,6 +1,6 @@
 ratiophase top: reset, code 352 held through start-up, code 96 for one update, then 352 for three
 * each steering group of the array as one unit, as this deck draws no mismatch
-.include build/sim/pi_array_groups.spice
+.param grouped_array=1
 .include benches/include/whole_circuit.sp
 .include benches/include/clock_input.sp
 

@@ -10,7 +10,7 @@ import os
 import re
 import sys
 
-from ratiophase import linearity
+from ratiophase import decks
 
 DECK = "benches/jitter.sp"
 CHAIN = "* slope chain"
@@ -92,7 +92,7 @@ def read_handoff(text, names):
     return values
 
 
-def decks(lines):
+def split_decks(lines):
     """The transient deck, the names it hands over, and the noise deck made from their values."""
     prelude, chain, copies, transient, noise = split(lines)
     names = handed_over(transient)
@@ -133,22 +133,14 @@ def main():
         return 2
 
     try:
-        lines = linearity.build_deck(header, netlist, deck=DECK)
-        first, names, second = decks(lines)
-        with open(os.path.join(run_dir, ".spiceinit"), "w") as handle:
-            handle.write(linearity.spiceinit())
-        transient_deck = os.path.join(run_dir, "jitter_transient.sp")
-        with open(transient_deck, "w") as handle:
-            handle.writelines(first)
-        transient_text = linearity.run_ngspice(transient_deck, run_dir, "transient.log")
+        lines = decks.build_deck(header, netlist, DECK)
+        first, names, second = split_decks(lines)
+        transient_text = decks.simulate(first, run_dir, "jitter_transient")
         values = read_handoff(transient_text, names)
-        noise_deck = os.path.join(run_dir, "jitter_noise.sp")
-        with open(noise_deck, "w") as handle:
-            handle.writelines(second(values))
-        text = linearity.run_ngspice(noise_deck, run_dir, "noise.log")
+        text = decks.simulate(second(values), run_dir, "jitter_noise")
 
         printed = figures(transient_text, TRANSIENT_FIGURES) + figures(text, NOISE_FIGURES)
-    except (OSError, BenchError, linearity.phase.WaveformError) as error:
+    except (OSError, BenchError, decks.DeckError) as error:
         print(f"jitter: {error}", file=sys.stderr)
         return 1
 

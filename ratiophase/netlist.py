@@ -19,6 +19,14 @@ With --groups, the units of each steering group are written as one unit of
 m times the devices, with their inner nets and wiring joined. The units of a
 group have the same nets and, without mismatch, the same voltages, so this
 serves the decks that run without mismatch and not those that draw it.
+The grouped array is written under its own name, pi_array_groups, so that
+signoff does not put the extracted array in its place.
+
+Every MOS carries the drawing's junction areas and pre_layout=0, as an
+extracted device does. Each net's drawn source and drain area and perimeter
+are shared over the terminals on that net in proportion to their width, so
+each net keeps the total of the drawing and the kit's wrapper computes no
+area a second time.
 """
 
 import argparse
@@ -247,6 +255,58 @@ def wiring(text, top, ports, schematic_devices=(), ground="VSS"):
     return sorted(pairs.items()), unexplained
 
 
+def junctions(text, top, ports, schematic_devices):
+    """{net: (area, perimeter)} of the drawn source and drain diffusion, inner nets renamed to the schematic's."""
+    subcircuits = read_subcircuits(text)
+    if top not in subcircuits:
+        raise NetlistError(f"no subcircuit {top} in the extraction")
+    drawn_ports, body = subcircuits[top]
+    drawn_devices = [split_instance(line) for line in body if line[0].lower() == "x"]
+    renamed = inner_map(unit_nets(drawn_devices, ports), unit_nets(schematic_devices, ports))
+    known = set(ports)
+    totals = {}
+    for name, nodes, cell, parameters in drawn_devices:
+        if cell not in MOS_MODELS or len(set(nodes)) == 1:
+            continue
+        for node, area, perimeter in ((nodes[0], "ad", "pd"), (nodes[2], "as", "ps")):
+            net = node if node in known else renamed.get(node)
+            if net is None:
+                raise NetlistError(f"{name}: its net {node} is neither a port nor a unit's inner net")
+            try:
+                found = (value_of(parameters[area]), value_of(parameters[perimeter]))
+            except KeyError as error:
+                raise NetlistError(f"{name} has no {error.args[0]} in the extraction") from error
+            before = totals.get(net, (0.0, 0.0))
+            totals[net] = (before[0] + found[0], before[1] + found[1])
+    if not totals:
+        raise NetlistError("the extraction holds no junction areas")
+    return totals
+
+
+def with_junctions(devices, totals):
+    """MOS devices with each net's drawn area and perimeter shared by width over its terminals."""
+    widths = {}
+    for name, nodes, cell, parameters in devices:
+        if cell in MOS_MODELS:
+            width = value_of(parameters["w"]) * float(parameters.get("m", "1"))
+            for node in (nodes[0], nodes[2]):
+                widths[node] = widths.get(node, 0.0) + width
+    result = []
+    for name, nodes, cell, parameters in devices:
+        if cell in MOS_MODELS:
+            parameters = dict(parameters)
+            width = value_of(parameters["w"])
+            for node, area, perimeter in ((nodes[0], "ad", "pd"), (nodes[2], "as", "ps")):
+                if node not in totals:
+                    raise NetlistError(f"{name}: the drawing has no junction on {node}")
+                share = width / widths[node]
+                parameters[area] = f"{totals[node][0] * share:.5g}"
+                parameters[perimeter] = f"{totals[node][1] * share:.5g}"
+            parameters["pre_layout"] = "0"
+        result.append((name, nodes, cell, parameters))
+    return result
+
+
 def grouped(devices, ports):
     """Devices with the inner nets of every unit renamed to its steering group's, and that renaming."""
     renamed = {}
@@ -300,14 +360,18 @@ def main(argv=None):
         devices = flatten(subcircuits, options.top)
         ports = subcircuits[options.top][0]
         wires, inner = (), 0.0
+        name = options.top
         if options.wiring:
             with open(options.wiring) as handle:
-                wires, inner = wiring(handle.read(), options.top, ports, devices)
+                drawn = handle.read()
+            wires, inner = wiring(drawn, options.top, ports, devices)
+            devices = with_junctions(devices, junctions(drawn, options.top, ports, devices))
         if options.groups:
             devices, renamed = grouped(devices, ports)
             wires = join_wires(wires, renamed)
+            name = f"{options.top}_groups"
         merged = merge(devices)
-        text = write(options.top, ports, merged, options.source, wires, inner, options.wiring)
+        text = write(name, ports, merged, options.source, wires, inner, options.wiring)
     except (OSError, NetlistError) as error:
         print(f"netlist: {error}", file=sys.stderr)
         return 1

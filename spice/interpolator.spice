@@ -1,9 +1,19 @@
 * interpolator: unit array, output loads, unit bias and steering drivers
 
+* ngspice looks up the subcircuits of both branches of the array's .if below, so
+* the grouped array is always read
+.include build/sim/pi_array_groups.spice
+
 .subckt interpolator VDD VSS AP AN BP BN S0 S1 S2 S3 S4 S5 S6 S7 S8 S9 S10 IBIAS OUTP OUTN
 
 * unit array
+* A deck sets grouped_array to 1 to take each steering group as one unit, which
+* serves only decks without mismatch, and to 0 for the drawn array's extraction.
+.if (grouped_array == 1)
+xarray VSS VBN AP AN BP BN OUTP OUTN D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 DB0 DB1 DB2 DB3 DB4 DB5 DB6 DB7 DB8 DB9 DB10 pi_array_groups
+.else
 xarray VSS VBN AP AN BP BN OUTP OUTN D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 DB0 DB1 DB2 DB3 DB4 DB5 DB6 DB7 DB8 DB9 DB10 pi_array
+.endif
 
 * output loads, 350 ohm
 xrlp VDD OUTP VSS rsil w=2e-6 l=98.7e-6 m=1 b=0

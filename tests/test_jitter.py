@@ -28,7 +28,7 @@ noise v(q0,q180) vin dec 20 10k 1g
 
 
 def test_each_deck_holds_only_its_own_part():
-    first, names, second = jitter.decks(DECK)
+    first, names, second = jitter.split_decks(DECK)
     first_text = "".join(first)
     assert "xring" in first_text and "xcopy" not in first_text
     assert ".option klu" in first_text and ".option sparse" not in first_text
@@ -42,12 +42,12 @@ def test_each_deck_holds_only_its_own_part():
 
 
 def test_variables_set_in_a_loop_are_handed_over_by_their_full_names():
-    _, names, _ = jitter.decks(DECK)
+    _, names, _ = jitter.split_decks(DECK)
     assert names == ["slope0_dlat", "slope0_dbuf", "cm_latch"]
 
 
 def test_handed_values_are_set_before_the_noise_runs():
-    first, names, second = jitter.decks(DECK)
+    first, names, second = jitter.split_decks(DECK)
     assert 'echo "handoff cm_latch = $cm_latch"\n' in first
     log = "handoff slope0_dlat = 3.2e9\nhandoff slope0_dbuf = 1.1e9\nhandoff cm_latch = 0.947\n"
     values = jitter.read_handoff(log, names)
@@ -63,7 +63,7 @@ def test_handed_values_are_set_before_the_noise_runs():
     "",
 ])
 def test_a_missing_or_garbled_handoff_fails(log):
-    _, names, _ = jitter.decks(DECK)
+    _, names, _ = jitter.split_decks(DECK)
     with pytest.raises(jitter.BenchError):
         jitter.read_handoff(log, names)
 
@@ -72,13 +72,13 @@ def test_a_missing_or_garbled_handoff_fails(log):
 def test_a_deck_without_one_of_its_parts_fails(marker):
     lines = [line for line in DECK if not line.lower().startswith(marker)]
     with pytest.raises(jitter.BenchError):
-        jitter.decks(lines)
+        jitter.split_decks(lines)
 
 
 def test_a_variable_named_from_outside_its_loop_fails():
     lines = [line.replace('set cm_latch = "$&cm"', 'set cm_$other = "$&cm"') for line in DECK]
     with pytest.raises(jitter.BenchError):
-        jitter.decks(lines)
+        jitter.split_decks(lines)
 
 
 TRANSIENT_LOG = """t_dpi = 9.98e-09

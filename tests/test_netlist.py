@@ -261,3 +261,79 @@ def test_wiring_from_ground_to_a_net_that_no_unit_explains_is_reported():
     drawn = DRAWN_UNITS.replace("C4 AP OUT 7f", "C4 AP OUT 7f\nC5 VSS net_stray 2f")
     _, unexplained = netlist.wiring(drawn, "array", PORTS, schematic_units())
     assert unexplained == pytest.approx(2e-15)
+
+
+# the simulation netlist against Magic's extraction of the drawn array
+
+BUILT = "build/sim/pi_array.spice"
+DRAWN = "build/extracted/pi_array.spice"
+
+
+def net_totals(path, top):
+    """{net: [wiring farads, junction area, junction perimeter]} of a built netlist, per port net and for inner nets as one."""
+    with open(path) as handle:
+        ports, body = netlist.read_subcircuits(handle.read())[top]
+    known, totals = set(ports), {}
+
+    def add(net, index, value):
+        key = net if net in known else "inner"
+        totals.setdefault(key, [0.0, 0.0, 0.0])[index] += value
+
+    for line in body:
+        words = line.split()
+        if words[0][0].lower() == "c" and words[1] != words[2]:
+            for net in words[1:3]:
+                add(net, 0, netlist.value_of(words[3]))
+        elif words[0][0].lower() == "x":
+            name, nodes, cell, parameters = netlist.split_instance(line)
+            if cell not in netlist.MOS_MODELS or len(set(nodes)) == 1:
+                continue
+            count = float(parameters.get("m", "1"))
+            for node, area, perimeter in ((nodes[0], "ad", "pd"), (nodes[2], "as", "ps")):
+                add(node, 1, netlist.value_of(parameters[area]) * count)
+                add(node, 2, netlist.value_of(parameters[perimeter]) * count)
+    return totals
+
+
+def test_each_net_holds_the_drawn_capacitance_and_junctions():
+    built, drawn = net_totals(BUILT, "pi_array"), net_totals(DRAWN, "pi_array")
+    assert set(built) == set(drawn)
+    for net, (farads, area, perimeter) in drawn.items():
+        assert built[net][0] == pytest.approx(farads, rel=0.02, abs=1e-17), net
+        assert built[net][1] == pytest.approx(area, rel=0.02, abs=1e-15), net
+        assert built[net][2] == pytest.approx(perimeter, rel=0.02, abs=1e-9), net
+
+
+def test_no_device_leaves_its_junctions_to_the_kit():
+    with open(BUILT) as handle:
+        _, body = netlist.read_subcircuits(handle.read())["pi_array"]
+    for line in body:
+        if line[0].lower() == "x":
+            _, _, _, parameters = netlist.split_instance(line)
+            assert parameters["pre_layout"] == "0"
+            assert netlist.value_of(parameters["as"]) > 0 and netlist.value_of(parameters["ad"]) > 0
+
+
+def test_a_doubled_junction_would_show():
+    drawn = net_totals(DRAWN, "pi_array")
+    assert drawn["OUTP"][1] * 2 != pytest.approx(drawn["OUTP"][1], rel=0.02)
+
+
+def test_junctions_are_shared_by_width():
+    text = (".subckt array A G VSS\n"
+            "x1 A G VSS VSS sg13_lv_nmos w=3u l=1u m=1\n"
+            "x2 A G VSS VSS sg13_lv_nmos w=1u l=1u m=2\n.ends\n")
+    devices = netlist.flatten(netlist.read_subcircuits(text), "array")
+    shared = netlist.with_junctions(devices, {"A": (10e-12, 20e-6), "VSS": (5e-12, 8e-6)})
+    first, second = (parameters for _, _, _, parameters in shared)
+    assert netlist.value_of(first["ad"]) == pytest.approx(6e-12)
+    assert netlist.value_of(second["ad"]) == pytest.approx(2e-12)
+    assert netlist.value_of(first["pd"]) + 2 * netlist.value_of(second["pd"]) == pytest.approx(20e-6)
+    assert netlist.value_of(first["as"]) == pytest.approx(3e-12)
+
+
+def test_a_terminal_with_no_drawn_junction_fails():
+    text = ".subckt array A G VSS\nx1 A G VSS VSS sg13_lv_nmos w=3u l=1u m=1\n.ends\n"
+    devices = netlist.flatten(netlist.read_subcircuits(text), "array")
+    with pytest.raises(netlist.NetlistError):
+        netlist.with_junctions(devices, {"VSS": (5e-12, 8e-6)})
