@@ -1,0 +1,294 @@
+"""Rail and model command benches: the model's parameters from block simulations at one corner, and its INL.
+
+The rail deck (benches/model_rails.sp) holds codes 0, 32, 63 and 64 in turn on
+buffers, multiplexers, the grouped interpolator and the output converter, fed
+by ideal divider phases, and sweeps one unit pair in DC. The phase deck
+(benches/model_phases.sp) runs three copies of the stage-3 ring, buffers and
+multiplexers under the mismatch models, so each copy is one sample.
+"""
+
+import json
+import os
+import re
+import sys
+
+import numpy as np
+
+from ratiophase import decks, model, phase
+
+RAIL_DECK = "benches/model_rails.sp"
+PHASE_DECK = "benches/model_phases.sp"
+PERIOD_PS = phase.PERIOD_PS
+STEP_PS = PERIOD_PS / 8
+SAMPLES = 256
+COPIES = 3
+
+# static codes of the rail deck: the period read, multiplexer A's input, and the
+# active pairs on A and B
+STATIC = {0: (3, 0, 64, 0), 32: (6, 0, 32, 32), 63: (9, 0, 1, 63), 64: (13, 2, 0, 64)}
+RAIL_NAMES = ["ap", "an", "bp", "bn", "pip", "pin", "outp", "outn"]
+
+# segments of the phase deck: the last period of each, with A on input 2k and B on 2k + 1
+SEGMENT_ENDS_PS = [18400.0, 25320.0, 32230.0, 39150.0]
+WINDOW_PS = 2400.0
+
+
+class BenchError(Exception):
+    pass
+
+
+# waveform arithmetic
+
+def one_period(time, signal, start_ps, shift_ps=0.0, samples=SAMPLES):
+    """One period of a signal sampled evenly from start_ps + shift_ps."""
+    points = start_ps + shift_ps + np.arange(samples) * PERIOD_PS / samples
+    if points[0] < time[0] or points[-1] > time[-1]:
+        raise BenchError(f"the record does not hold {points[0]:.0f} to {points[-1]:.0f} ps")
+    return np.interp(points, time, signal)
+
+
+def harmonic(values, order):
+    """Amplitude of one harmonic of one evenly sampled period."""
+    return 2 * abs(np.fft.rfft(values)[order]) / len(values)
+
+
+def third_harmonic_db(values):
+    return 20 * np.log10(harmonic(values, 3) / harmonic(values, 1))
+
+
+def last_rising(time, signal, start_ps, end_ps):
+    edges = phase.crossings(time, signal)
+    inside = edges[(edges >= start_ps) & (edges < end_ps)]
+    if inside.size == 0:
+        raise BenchError(f"no rising crossing between {start_ps:.0f} and {end_ps:.0f} ps")
+    return inside[-1]
+
+
+# rail deck
+
+def read_pair(path):
+    """Volts and g(v) of the unit pair: its differential drain current over its tail current."""
+    try:
+        with open(path) as handle:
+            rows = [line.split() for line in handle if line.strip()]
+        data = np.array([[float(value) for value in row] for row in rows[1:]])
+    except (OSError, ValueError) as error:
+        raise BenchError(f"{path}: {error}") from error
+    if data.ndim != 2 or data.shape[0] < 10 or data.shape[1] != 3:
+        raise BenchError(f"{path}: expected a sweep of three columns")
+    volts, drain_p, drain_n = data.T
+    return volts, (drain_n - drain_p) / (drain_n + drain_p)
+
+
+def rail_figures(record):
+    """Rails, interpolator output and converter output at each static code."""
+    time = record["time"]
+    rail_a = record["ap"] - record["an"]
+    rail_b = record["bp"] - record["bn"]
+    middle = record["pip"] - record["pin"]
+    output = record["outp"] - record["outn"]
+    found = {}
+    for code, (period, input_a, _, _) in STATIC.items():
+        start = period * PERIOD_PS
+        crossing = last_rising(time, middle, start, start + PERIOD_PS)
+        delay = phase.wrap(last_rising(time, output, start, start + PERIOD_PS) - crossing)
+        found[code] = {
+            # each rail as if it were on input 0
+            "a": one_period(time, rail_a, start, input_a * STEP_PS),
+            "b": one_period(time, rail_b, start, STEP_PS),
+            "crossing_ps": crossing - start,
+            "converter_ps": delay % PERIOD_PS,
+            "amplitude": harmonic(one_period(time, middle, start), 1),
+        }
+    return found
+
+
+def nominal_parameters(record, volts, pair, corner):
+    """The model's parameters without mismatch, the coupling left to fit_coupling."""
+    found = rail_figures(record)
+    waveforms = {"A": {64: found[0]["a"], 32: found[32]["a"], 0: found[64]["a"]},
+                 "B": {0: found[0]["b"], 32: found[32]["b"], 64: found[64]["b"]}}
+    rails = {name: {"counts": [0, 32, 64], "waveforms": [waves[count].tolist() for count in (0, 32, 64)]}
+             for name, waves in waveforms.items()}
+    relative = found[32]["amplitude"] / found[0]["amplitude"]
+    if abs(relative - 1) < 0.01:
+        raise BenchError(f"codes 0 and 32 differ by {relative - 1:.4f} in amplitude, too little to fit")
+    return {
+        "corner": corner,
+        "period_ps": PERIOD_PS,
+        "samples": SAMPLES,
+        "rails": rails,
+        "inputs_ps": [0.0] * model.INPUTS,
+        "amplitude": {"A": 1.0, "B": 1.0},
+        "pair": {"volts": volts.tolist(), "current": pair.tolist()},
+        "units": [1.0] * model.UNITS,
+        "coupling": {"gain": 0.0, "shift_ps": 0.0},
+        "converter": {"delay_ps": found[0]["converter_ps"],
+                      "ps_per_amplitude": (found[32]["converter_ps"] - found[0]["converter_ps"])
+                      / (relative - 1)},
+    }, found
+
+
+def fit_coupling(data, found):
+    """Coupling gain and shift, with an offset, fitted to the interpolator's crossings at the static codes.
+
+    The coupling is written as a * C(t) + b * C(t - T/4), linear in a and b for
+    a near-sine rail, and taken back to a gain and a shift afterwards. Two
+    rounds of the linear fit about the last answer close the small nonlinearity.
+    """
+    codes = np.array(sorted(found))
+    measured = np.array([found[code]["crossing_ps"] for code in codes])
+    quarter = PERIOD_PS / 4
+    trial = json.loads(json.dumps(data))
+    trial["converter"] = {"delay_ps": 0.0, "ps_per_amplitude": 0.0}
+
+    def crossings(gain, shift):
+        trial["coupling"] = {"gain": gain, "shift_ps": shift}
+        return model.phase_ps(model.parameters_from_dict(trial), codes)
+
+    def as_gain(a, b):
+        return float(np.hypot(a, b)), float(np.arctan2(b, a) * PERIOD_PS / (2 * np.pi))
+
+    a = b = 0.0
+    step = 1e-3
+    for _ in range(3):
+        base = crossings(*as_gain(a, b)) if (a or b) else crossings(0.0, 0.0)
+        along_a = crossings(*as_gain(a + step, b)) - base
+        along_b = crossings(*as_gain(a, b + step)) - base
+        residual = model.wrap(measured - base, PERIOD_PS)
+        matrix = np.column_stack([np.ones(len(codes)), along_a / step, along_b / step])
+        solution, *_ = np.linalg.lstsq(matrix, residual, rcond=None)
+        a, b = a + solution[1], b + solution[2]
+    gain, shift = as_gain(a, b)
+    fitted = crossings(gain, shift)
+    offset = float(np.mean(model.wrap(measured - fitted, PERIOD_PS)))
+    left = model.wrap(measured - fitted - offset, PERIOD_PS)
+    data["coupling"] = {"gain": gain, "shift_ps": shift}
+    data["converter"]["delay_ps"] += offset
+    return dict(zip(codes.tolist(), left.tolist()))
+
+
+def rail_run(signoff, run):
+    """The rail deck at this corner, and the nominal parameters with their fitted coupling."""
+    lines = decks.build_deck(signoff["header"], signoff["netlist"], RAIL_DECK)
+    decks.simulate(lines, run, "model_rails")
+    record = phase.read_waveform(os.path.join(run, "rails.txt"), RAIL_NAMES)
+    volts, pair = read_pair(os.path.join(run, "pair.txt"))
+    data, found = nominal_parameters(record, volts, pair, signoff["corner"])
+    residual = fit_coupling(data, found)
+    model.parameters_from_dict(data)
+    with open(os.path.join(run, "parameters_nominal.json"), "w") as handle:
+        json.dump(data, handle)
+    return data, found, residual
+
+
+# phase deck
+
+MISMATCH_SECTIONS = re.compile(r"^(\.lib\s+\S+corner(?:MOSlv|MOShv|RES|CAP)\.lib\s+\w+?)(_mismatch)?\s*$",
+                               re.IGNORECASE | re.MULTILINE)
+
+
+def mismatch_header(text):
+    """signoff's header with the mismatch sections of the MOS, resistor and capacitor models."""
+    changed, count = MISMATCH_SECTIONS.subn(lambda match: match.group(1) + "_mismatch", text)
+    if count != 4:
+        raise BenchError(f"the header holds {count} of the four model sections that carry mismatch")
+    return changed
+
+
+def copy_phases(record, copy):
+    """Each input's deviation from its 288 ps step and the two rails' amplitudes, for one copy."""
+    time = record["time"]
+    rail_a = record[f"rap{copy}"] - record[f"ran{copy}"]
+    rail_b = record[f"rbp{copy}"] - record[f"rbn{copy}"]
+    clock = record[f"p0_{copy}"] - record[f"p180_{copy}"]
+    offsets = []
+    for end in SEGMENT_ENDS_PS:
+        start = end - WINDOW_PS
+        reference = last_rising(time, clock, start, end)
+        offsets += [last_rising(time, rail_a, start, end) - reference,
+                    last_rising(time, rail_b, start, end) - reference]
+    relative = np.array(offsets) - np.arange(model.INPUTS) * STEP_PS - offsets[0]
+    wrapped = model.wrap(relative, PERIOD_PS)
+    deviation = wrapped - wrapped.mean()
+    start = SEGMENT_ENDS_PS[0] - PERIOD_PS
+    amplitudes = (harmonic(one_period(time, rail_a, start), 1), harmonic(one_period(time, rail_b, start), 1))
+    return deviation, amplitudes
+
+
+def phase_run(signoff, run):
+    with open(signoff["header"]) as handle:
+        header = mismatch_header(handle.read())
+    path = os.path.join(run, "header_mismatch.spice")
+    with open(path, "w") as handle:
+        handle.write(header)
+    lines = decks.build_deck(path, signoff["netlist"], PHASE_DECK)
+    decks.simulate(lines, run, "model_phases")
+    names = [f"{name}{copy}" for copy in range(1, COPIES + 1) for name in ("rap", "ran", "rbp", "rbn")]
+    names += [f"{name}_{copy}" for copy in range(1, COPIES + 1) for name in ("p0", "p180")]
+    record = phase.read_waveform(os.path.join(run, "phases.txt"), names)
+    return [copy_phases(record, copy) for copy in range(1, COPIES + 1)]
+
+
+def seeded(data, deviation, amplitudes, nominal_ratio):
+    """Nominal parameters with one copy's input phases and its rails' amplitude ratio."""
+    sample = json.loads(json.dumps(data))
+    ratio = amplitudes[0] / amplitudes[1] / nominal_ratio
+    sample["inputs_ps"] = [float(value) for value in deviation]
+    sample["amplitude"] = {"A": float(np.sqrt(ratio)), "B": float(1 / np.sqrt(ratio))}
+    return sample
+
+
+def rail_main(signoff):
+    """The rail bench: the rails' third harmonic and the model's INL on nominal parameters."""
+    run = signoff["dir"]
+    data, found, residual = rail_run(signoff, run)
+    rail = found[32]
+    h3_db = max(third_harmonic_db(rail["a"]), third_harmonic_db(rail["b"]))
+    nominal_inl = model.largest(model.inl_lsb(model.parameters_from_dict(data)))
+    print(f"* coupling gain {data['coupling']['gain']:.4g} per V, shift {data['coupling']['shift_ps']:.1f} ps")
+    print(f"* converter delay {data['converter']['delay_ps']:.1f} ps, "
+          f"{data['converter']['ps_per_amplitude']:.2f} ps per unit of relative amplitude")
+    for code, left in residual.items():
+        print(f"* code {code}: fit residual {left:+.3f} ps")
+    print(f"* rail amplitude A {harmonic(rail['a'], 1):.4f} V, B {harmonic(rail['b'], 1):.4f} V at code 32")
+    print(f"h3_db = {h3_db:.2f}")
+    print(f"inl_nominal_lsb = {nominal_inl:.4f}")
+
+
+def model_main(signoff):
+    """The model bench: INL and phase spacing of the worst of three mismatched copies."""
+    run = signoff["dir"]
+    data, found, _ = rail_run(signoff, run)
+    copies = phase_run(signoff, run)
+    nominal_ratio = harmonic(found[32]["a"], 1) / harmonic(found[32]["b"], 1)
+    spacing, inl = [], []
+    for number, (deviation, amplitudes) in enumerate(copies, start=1):
+        sample = seeded(data, deviation, amplitudes, nominal_ratio)
+        with open(os.path.join(run, f"parameters_sample{number}.json"), "w") as handle:
+            json.dump(sample, handle)
+        spacing.append(model.largest(deviation))
+        inl.append(model.largest(model.inl_lsb(model.parameters_from_dict(sample))))
+        print(f"* sample {number}: inputs {' '.join(f'{value:+.2f}' for value in deviation)} ps, "
+              f"rail amplitude A/B {sample['amplitude']['A'] ** 2:.4f} of nominal, "
+              f"spacing error {spacing[-1]:.2f} ps, INL {inl[-1]:.3f} LSB")
+    print(f"spacing_error_ps = {max(spacing):.3f}")
+    print(f"inl_lsb = {max(inl):.4f}")
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv not in (["rails"], ["model"]):
+        print("usage: python3 -m ratiophase.characterise rails|model", file=sys.stderr)
+        return 2
+    try:
+        signoff = decks.environment()
+        (rail_main if argv[0] == "rails" else model_main)(signoff)
+    except (OSError, ValueError, decks.DeckError, model.ModelError, BenchError) as error:
+        print(f"{argv[0]}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
