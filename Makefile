@@ -11,7 +11,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix $(BUILD)/xschem/,$(addsuffix .spice,$(CELLS)))
 COSIM := $(BUILD)/cosim/phase_ctrl_cosim.so
 
-.PHONY: all netlist cosim logic-power layout layout-png test signoff clean
+.PHONY: all netlist cosim logic-power flow layout layout-png test signoff clean
 .SECONDARY:
 
 all: netlist cosim logic-power layout
@@ -85,6 +85,11 @@ $(BUILD)/logic/phase_ctrl_%.v: rtl/phase_ctrl.sv flow/synth.tcl
 $(BUILD)/logic/power_%.json: $(BUILD)/logic/phase_ctrl_%.v flow/power.tcl
 	LIBERTY=$(LIBERTY_$*) NETLIST=$< POWER_JSON=$@ sta -no_init -exit flow/power.tcl > $(@D)/power_$*.log 2>&1
 	@grep -q '"Total"' $@ || { cat $(@D)/power_$*.log; rm -f $@; exit 1; }
+
+# phase_ctrl through the kit's stock OpenROAD flow, and the figures of its reports
+flow:
+	bash flow/openroad.sh $(BUILD)/flow
+	$(PYTHON) -m ratiophase.flow --read --work $(BUILD)/flow
 
 test:
 	$(PYTHON) -m pytest -q tests
