@@ -1,7 +1,7 @@
 model phases: three mismatched copies of the stage-3 ring, buffers and multiplexers, each loaded by its interpolator
 
 * The deck is run under the mismatch models at one fixed seed, so each copy is
-* its own sample. The interpolator, at code 32, is only the rails' load.
+* its own sample.
 .param grouped_array=1
 .include spice/divider.spice
 .include spice/interpolator.spice
@@ -65,11 +65,10 @@ xmuxa vdd 0 b0 b180 b45 b225 b90 b270 b135 b315 b180 b0 b225 b45 b270 b90 b315 b
 xmuxb vdd 0 b0 b180 b45 b225 b90 b270 b135 b315 b180 b0 b225 b45 b270 b90 b315 b135
 + 0 s0 0 s2 0 s4 0 s6 rbp rbn ib_muxb mux8
 
-* interpolator at code 32, thermometer groups 3 to 6 on B
+* interpolator at code 32, thermometer groups 3 to 6 on B; the output converter
+* behind it does not load the rails, so it is left out with its bias output
 xpi vdd 0 rap ran rbp rbn low low low high high high high low low low low ib_pi pip pin interpolator
-xlco vdd 0 pip pin outp outn ib_lco level_out
-coutp outp 0 50f
-coutn outn 0 50f
+xlco_load ib_lco ib_lco 0 0 sg13_lv_nmos w=4u l=4u ng=1 m=1
 .ends phase_chain
 
 xcopy1 vdd ip_source in_source qp_source qn_source s0 s2 s4 s6 low high rap1 ran1 rbp1 rbn1 p0_1 p180_1 phase_chain

@@ -1,4 +1,4 @@
-"""Rail and model command benches: the model's parameters from block simulations at one corner, and its INL.
+"""Model command bench: the model's parameters from block simulations at one corner, and its INL.
 
 The rail deck (benches/model_rails.sp) holds codes 0, 32, 63 and 64 in turn on
 buffers, multiplexers, the grouped interpolator and the output converter, fed
@@ -23,9 +23,11 @@ STEP_PS = PERIOD_PS / 8
 SAMPLES = 256
 COPIES = 3
 
-# static codes of the rail deck: the period read, multiplexer A's input, and the
-# active pairs on A and B
-STATIC = {0: (3, 0, 64, 0), 32: (6, 0, 32, 32), 63: (9, 0, 1, 63), 64: (13, 2, 0, 64)}
+# holds of the rail deck: the period read and multiplexer A's input; "idle0" and
+# "idle4" hold code 64's steering with A on input 0 and 4, so they differ from code
+# 64 only in the input of the idle multiplexer
+STATIC = {0: (6, 0), 32: (10, 0), 63: (15, 0), "idle0": (18, 0), 64: (21, 2), "idle4": (24, 4)}
+IDLE = ("idle0", 64, "idle4")
 RAIL_NAMES = ["ap", "an", "bp", "bn", "pip", "pin", "outp", "outn"]
 
 # segments of the phase deck: the last period of each, with A on input 2k and B on 2k + 1
@@ -88,7 +90,7 @@ def rail_figures(record):
     middle = record["pip"] - record["pin"]
     output = record["outp"] - record["outn"]
     found = {}
-    for code, (period, input_a, _, _) in STATIC.items():
+    for code, (period, input_a) in STATIC.items():
         start = period * PERIOD_PS
         crossing = last_rising(time, middle, start, start + PERIOD_PS)
         delay = phase.wrap(last_rising(time, output, start, start + PERIOD_PS) - crossing)
@@ -129,43 +131,56 @@ def nominal_parameters(record, volts, pair, corner):
     }, found
 
 
-def fit_coupling(data, found):
-    """Coupling gain and shift, with an offset, fitted to the interpolator's crossings at the static codes.
+def idle_crossings(params, idle_inputs):
+    """Output crossing with every unit on B at input 1 and A idle at each of the given inputs."""
+    points = max(model.FINE_SAMPLES, 4 * params.samples)
+    states = [(idle, 1, np.ones(model.UNITS, dtype=bool)) for idle in idle_inputs]
+    current = model.interpolator_current(params, idle_inputs, lambda spectra: model.on_grid(params, spectra, points),
+                                         states=states)
+    return model.rising_crossings(current, params.period_ps / points, idle_inputs)
 
-    The coupling is written as a * C(t) + b * C(t - T/4), linear in a and b for
-    a near-sine rail, and taken back to a gain and a shift afterwards. Two
-    rounds of the linear fit about the last answer close the small nonlinearity.
+
+def fit_coupling(data, found):
+    """The idle pairs' coupling, as a gain and a shift, and the fixed delay, from the rail deck's holds.
+
+    With every unit on B, the idle multiplexer's moves from input 0 to 2 and on
+    to 4 move the output by the coupling alone. The coupled rail is written as
+    a * C(t) + b * C(t - T/4), linear in a and b for a near-sine rail, fitted to
+    those two moves and taken back to a gain and a shift. The first move reads
+    the part in phase with the rail and the second the part in quadrature. The
+    delay then puts the static codes where they were measured, on average, and
+    what is left at each code is returned.
     """
-    codes = np.array(sorted(found))
-    measured = np.array([found[code]["crossing_ps"] for code in codes])
-    quarter = PERIOD_PS / 4
     trial = json.loads(json.dumps(data))
     trial["converter"] = {"delay_ps": 0.0, "ps_per_amplitude": 0.0}
-
-    def crossings(gain, shift):
-        trial["coupling"] = {"gain": gain, "shift_ps": shift}
-        return model.phase_ps(model.parameters_from_dict(trial), codes)
+    quarter = PERIOD_PS / 4
 
     def as_gain(a, b):
-        return float(np.hypot(a, b)), float(np.arctan2(b, a) * PERIOD_PS / (2 * np.pi))
+        return float(np.hypot(a, b)), float(np.arctan2(b, a) * quarter / (np.pi / 2))
 
-    a = b = 0.0
-    step = 1e-3
+    def moves(a, b):
+        gain, shift = as_gain(a, b)
+        trial["coupling"] = {"gain": gain, "shift_ps": shift}
+        crossings = idle_crossings(model.parameters_from_dict(trial), [0, 2, 4])
+        return model.wrap(np.diff(crossings), PERIOD_PS)
+
+    measured = model.wrap(np.diff([found[hold]["crossing_ps"] for hold in IDLE]), PERIOD_PS)
+    guess, step = np.zeros(2), 1e-3
     for _ in range(3):
-        base = crossings(*as_gain(a, b)) if (a or b) else crossings(0.0, 0.0)
-        along_a = crossings(*as_gain(a + step, b)) - base
-        along_b = crossings(*as_gain(a, b + step)) - base
-        residual = model.wrap(measured - base, PERIOD_PS)
-        matrix = np.column_stack([np.ones(len(codes)), along_a / step, along_b / step])
-        solution, *_ = np.linalg.lstsq(matrix, residual, rcond=None)
-        a, b = a + solution[1], b + solution[2]
-    gain, shift = as_gain(a, b)
-    fitted = crossings(gain, shift)
-    offset = float(np.mean(model.wrap(measured - fitted, PERIOD_PS)))
-    left = model.wrap(measured - fitted - offset, PERIOD_PS)
-    data["coupling"] = {"gain": gain, "shift_ps": shift}
-    data["converter"]["delay_ps"] += offset
-    return dict(zip(codes.tolist(), left.tolist()))
+        base = moves(*guess)
+        matrix = np.column_stack([(moves(*(guess + step * np.eye(2)[index])) - base) / step for index in range(2)])
+        if abs(np.linalg.det(matrix)) < 1e-12:
+            raise BenchError("the model's idle coupling does not move the output")
+        guess = guess + np.linalg.solve(matrix, measured - base)
+    gain, shift = as_gain(*guess)
+    trial["coupling"] = {"gain": gain, "shift_ps": shift}
+
+    codes = np.array([code for code in found if code not in IDLE or code == 64])
+    placed = model.phase_ps(model.parameters_from_dict(trial), codes)
+    left = model.wrap(np.array([found[code]["crossing_ps"] for code in codes]) - placed, PERIOD_PS)
+    data["coupling"] = dict(trial["coupling"])
+    data["converter"]["delay_ps"] += float(left.mean())
+    return dict(zip(codes.tolist(), (left - left.mean()).tolist()))
 
 
 def rail_run(signoff, run):
@@ -239,54 +254,42 @@ def seeded(data, deviation, amplitudes, nominal_ratio):
     return sample
 
 
-def rail_main(signoff):
-    """The rail bench: the rails' third harmonic and the model's INL on nominal parameters."""
-    run = signoff["dir"]
-    data, found, residual = rail_run(signoff, run)
-    rail = found[32]
-    h3_db = max(third_harmonic_db(rail["a"]), third_harmonic_db(rail["b"]))
-    nominal_inl = model.largest(model.inl_lsb(model.parameters_from_dict(data)))
-    print(f"* coupling gain {data['coupling']['gain']:.4g} per V, shift {data['coupling']['shift_ps']:.1f} ps")
-    print(f"* converter delay {data['converter']['delay_ps']:.1f} ps, "
-          f"{data['converter']['ps_per_amplitude']:.2f} ps per unit of relative amplitude")
-    for code, left in residual.items():
-        print(f"* code {code}: fit residual {left:+.3f} ps")
-    print(f"* rail amplitude A {harmonic(rail['a'], 1):.4f} V, B {harmonic(rail['b'], 1):.4f} V at code 32")
-    print(f"h3_db = {h3_db:.2f}")
-    print(f"inl_nominal_lsb = {nominal_inl:.4f}")
-
-
-def model_main(signoff):
-    """The model bench: INL and phase spacing of the worst of three mismatched copies."""
-    run = signoff["dir"]
-    data, found, _ = rail_run(signoff, run)
-    copies = phase_run(signoff, run)
-    nominal_ratio = harmonic(found[32]["a"], 1) / harmonic(found[32]["b"], 1)
-    spacing, inl = [], []
-    for number, (deviation, amplitudes) in enumerate(copies, start=1):
-        sample = seeded(data, deviation, amplitudes, nominal_ratio)
-        with open(os.path.join(run, f"parameters_sample{number}.json"), "w") as handle:
-            json.dump(sample, handle)
-        spacing.append(model.largest(deviation))
-        inl.append(model.largest(model.inl_lsb(model.parameters_from_dict(sample))))
-        print(f"* sample {number}: inputs {' '.join(f'{value:+.2f}' for value in deviation)} ps, "
-              f"rail amplitude A/B {sample['amplitude']['A'] ** 2:.4f} of nominal, "
-              f"spacing error {spacing[-1]:.2f} ps, INL {inl[-1]:.3f} LSB")
-    print(f"spacing_error_ps = {max(spacing):.3f}")
-    print(f"inl_lsb = {max(inl):.4f}")
-
-
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if argv not in (["rails"], ["model"]):
-        print("usage: python3 -m ratiophase.characterise rails|model", file=sys.stderr)
-        return 2
+def main():
     try:
         signoff = decks.environment()
-        (rail_main if argv[0] == "rails" else model_main)(signoff)
+        run = signoff["dir"]
+        data, found, residual = rail_run(signoff, run)
+        copies = phase_run(signoff, run)
+
+        rail = found[32]
+        h3_db = max(third_harmonic_db(rail["a"]), third_harmonic_db(rail["b"]))
+        nominal_ratio = harmonic(rail["a"], 1) / harmonic(rail["b"], 1)
+        nominal_inl = model.largest(model.inl_lsb(model.parameters_from_dict(data)))
+        print(f"* coupling gain {data['coupling']['gain']:.4g} per V, shift {data['coupling']['shift_ps']:.1f} ps")
+        print(f"* converter delay {data['converter']['delay_ps']:.1f} ps, "
+              f"{data['converter']['ps_per_amplitude']:.2f} ps per unit of relative amplitude")
+        for code, left in residual.items():
+            print(f"* code {code}: fit residual {left:+.3f} ps")
+        print(f"* rail amplitude A {harmonic(rail['a'], 1):.4f} V, B {harmonic(rail['b'], 1):.4f} V at code 32")
+
+        spacing, inl = [], []
+        for number, (deviation, amplitudes) in enumerate(copies, start=1):
+            sample = seeded(data, deviation, amplitudes, nominal_ratio)
+            with open(os.path.join(run, f"parameters_sample{number}.json"), "w") as handle:
+                json.dump(sample, handle)
+            spacing.append(model.largest(deviation))
+            inl.append(model.largest(model.inl_lsb(model.parameters_from_dict(sample))))
+            print(f"* sample {number}: inputs {' '.join(f'{value:+.2f}' for value in deviation)} ps, "
+                  f"rail amplitude A/B {sample['amplitude']['A'] ** 2:.4f} of nominal, "
+                  f"spacing error {spacing[-1]:.2f} ps, INL {inl[-1]:.3f} LSB")
     except (OSError, ValueError, decks.DeckError, model.ModelError, BenchError) as error:
-        print(f"{argv[0]}: {error}", file=sys.stderr)
+        print(f"model: {error}", file=sys.stderr)
         return 1
+
+    print(f"h3_db = {h3_db:.2f}")
+    print(f"inl_nominal_lsb = {nominal_inl:.4f}")
+    print(f"spacing_error_ps = {max(spacing):.3f}")
+    print(f"inl_lsb = {max(inl):.4f}")
     return 0
 
 

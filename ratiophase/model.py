@@ -253,9 +253,13 @@ def at_times(params, spectra, times_ps):
     return ((spectra * weights) @ turns).real / params.samples
 
 
-def interpolator_current(params, codes, evaluate):
-    """Differential output current of each code, one row per code, sampled by evaluate."""
-    selected = [decode(code) for code in codes]
+def interpolator_current(params, codes, evaluate, states=None):
+    """Differential output current of each code, one row per code, sampled by evaluate.
+
+    States, as decode gives them, may stand in for the codes' own, for a
+    multiplexer setting that no code holds.
+    """
+    selected = [decode(code) for code in codes] if states is None else states
     input_a = np.array([choice[0] for choice in selected])
     input_b = np.array([choice[1] for choice in selected])
     on_b = np.array([choice[2] for choice in selected])

@@ -112,18 +112,33 @@ def test_a_sample_keeps_its_amplitude_ratio_against_the_nominal_one():
     assert data["amplitude"] == {"A": 1.0, "B": 1.0}
 
 
-def test_coupling_fit_finds_a_known_gain_and_shift():
+def test_coupling_fit_finds_a_known_gain_shift_and_delay():
     data = model_parameters.sine()
     truth = json.loads(json.dumps(data))
-    truth["coupling"] = {"gain": 0.8, "shift_ps": -500.0}
+    truth["coupling"] = {"gain": 0.8, "shift_ps": -400.0}
+    params = model.parameters_from_dict(truth)
     codes = [0, 32, 63, 64]
-    crossings = model.phase_ps(model.parameters_from_dict(truth), codes) + 37.0
-    found = {code: {"crossing_ps": float(value % PERIOD)} for code, value in zip(codes, crossings)}
+    found = {code: {"crossing_ps": float((value + 37.0) % PERIOD)}
+             for code, value in zip(codes, model.phase_ps(params, codes))}
+    for hold, value in zip(("idle0", "idle4"), characterise.idle_crossings(params, [0, 4])):
+        found[hold] = {"crossing_ps": float((value + 37.0) % PERIOD)}
     left = characterise.fit_coupling(data, found)
-    assert data["coupling"]["gain"] == pytest.approx(0.8, rel=0.02)
-    assert data["coupling"]["shift_ps"] == pytest.approx(-500.0, abs=10.0)
-    assert data["converter"]["delay_ps"] == pytest.approx(37.0, abs=0.05)
-    assert max(abs(value) for value in left.values()) < 0.05
+    assert data["coupling"]["gain"] == pytest.approx(0.8, rel=1e-3)
+    assert data["coupling"]["shift_ps"] == pytest.approx(-400.0, abs=0.5)
+    assert data["converter"]["delay_ps"] == pytest.approx(37.0, abs=0.01)
+    assert max(abs(value) for value in left.values()) < 0.01
+
+
+@pytest.mark.parametrize("shift", [0.0, -PERIOD / 4, 300.0])
+def test_idle_coupling_moves_the_output_by_the_phasor_sum(shift):
+    data = model_parameters.sine()
+    data["coupling"] = {"gain": 2.0, "shift_ps": shift}
+    moved = characterise.idle_crossings(model.parameters_from_dict(data), [0, 2, 4])
+    omega = 2 * np.pi / PERIOD
+    for idle, crossing in zip((0, 2, 4), moved):
+        # 64 units on B at input 1, and the idle rail A at its input, late by the shift
+        total = 64 * np.exp(-1j * omega * 288) + 2.0 * np.exp(-1j * omega * (idle * 288 + shift))
+        assert crossing == pytest.approx((-np.angle(total) / omega) % PERIOD, abs=0.01)
 
 
 def test_agreement_is_the_largest_difference_in_either_order():
