@@ -87,7 +87,9 @@ cclkn clkn 0 10f
 save v(clk) v(inpa) v(inna) v(inpb) v(innb) v(outpa) v(outna) v(outpb) v(outnb) i(vdda) i(vddb) v(vdda)
 save v(inpd) v(innd) v(outpd) v(outnd) i(vddd)
 save v(inpe) v(inne) v(outpe) v(outne) i(vdde) v(inpf) v(innf) v(outpf) v(outnf) i(vddf)
-tran 2p 45n
+* A 4 ps step read every duty within 0.002% and every settling figure to the
+* 0.01 ps printed of a 2 ps step at tt, in about half the CPU time.
+tran 4p 45n
 
 * edges are counted from 36 ns, well after the phase step
 let start = 36n

@@ -56,7 +56,7 @@ cw_b315 b315 0 40f
 * selects through their drivers: A moves from input 0 to input 2 for code 64, one
 * hold after the extra unit has moved, and then on to input 4, so these three holds
 * differ only in the input that the idle multiplexer A couples into the output
-.param switch64={19*period} switch_idle4={22*period}
+.param switch64={19*period} switch_idle4={23*period}
 vla0 la0 0 pwl(0 {vdd} {switch64} {vdd} {switch64+50p} 0)
 vla2 la2 0 pwl(0 0 {switch64} 0 {switch64+50p} {vdd} {switch_idle4} {vdd} {switch_idle4+50p} 0)
 vla4 la4 0 pwl(0 0 {switch_idle4} 0 {switch_idle4+50p} {vdd})
@@ -100,7 +100,7 @@ xunit 0 uvbn 0 uhi uap uan ubp ubn uop uon pi_unit
 
 .control
 save v(ap) v(an) v(bp) v(bn) v(pip) v(pin) v(outp) v(outn) v(xpi.vbn) i(vuop) i(vuon)
-tran 10p 58.752n
+tran 10p 60.134n
 
 * rail common mode, unit bias and output common mode while code 32 is held
 let rails = (v(ap) + v(an) + v(bp) + v(bn))/4

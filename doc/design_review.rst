@@ -205,16 +205,17 @@ nothing simulated. Cases 13 to 21 are the faults that came with a failing case.
        and 64 units), which shifts DNL by about 0.2 LSB and INL by over 1 LSB.
      - moderate
      - Rail waveforms at 0, 32 and 64 active pairs, interpolated on the count.
-     - not built yet: the phase model comes next (``model`` in signoff/pending),
-       then rows ``model_agreement`` and ``model_inl``
+     - done: the model bench measures the rails at 0, 32 and 64 active pairs
+       and the model interpolates on the count (tests/test_model.py); rows
+       ``model_agreement`` and ``model_inl``
    * - 19
      - The model's idle-rail term existed only when a rail was empty, while the
        data show a shift of every code of the octant. Fitted at 63 and 64 it reads
        +1.8 LSB at the step from 64 to 65.
      - moderate
      - The coupling term is weighted by the number of idle pairs on each rail.
-     - not built yet: the phase model comes next (``model`` in signoff/pending),
-       then row ``model_agreement``
+     - done: the coupling term weights each rail by the idle pairs on it
+       (tests/test_model.py, tests/test_characterise.py); row ``model_agreement``
    * - 20
      - The centroid rule could not be drawn. With the groups of 8 and 4
        point-symmetric, the four centre cells form two point-symmetric pairs, so the
@@ -542,3 +543,96 @@ ran no simulation and read the logs of earlier local runs.
      - minor
      - Take one group's three capacitances from the present extraction.
      - done: group 8 of the Metal5 drawing (432 and 472 fF, 188 fF between)
+
+The plan was then amended for a square phase bus with harmonic-rejection
+multiplexers, for the drawn array simulated as the project's own extraction
+through signoff's ``extracted`` key, and for a CPU table that closes. It was read
+with the specification, the README, the design notes and the cells by a reviewer
+who had no part in the amendment, and worked by hand. The cases below are in the
+numbering of that review. Only the extraction, the model and the CPU parts are
+built so far; the square bus is the next design step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 34 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 43
+     - Loading every multiplexer input alike in all three select states cannot
+       mend the boundary step. At 63 to 64, B uses the lines of P0, P45 and P90,
+       A's side change lands on the fourth pair and its centre change loads B's
+       two side lines in opposite directions, so B barely moves. A three-state
+       matched load had cost a third of the bus slope.
+     - serious
+     - One own-select capacitor per input, sized for a switched pair, and the
+       trial's 1.52 LSB at ss_hot traced on the boundary bench and against the
+       unsettled start.
+     - not built yet: the square bus is the next design step (``square_bus`` in
+       signoff/pending)
+   * - 44
+     - The harmonic-rejection trial reached its rail about 1.4 ns later than
+       today's multiplexer at ss_hot, so the top bench's settling scales from
+       0.338 to about 0.55 LSB.
+     - serious
+     - Probe the select path through a 180 degree step at ss_hot, book its
+       measured delay, and hold start and settling there before the merge.
+     - not built yet (``square_bus``)
+   * - 45
+     - A switched rail's amplitude is its tail current, so rails A and B differ
+       by about 6.4% sigma through the tail mirrors, 1.08 LSB of INL sigma at a
+       mid-octant code, which a model fed by rails without mismatch never shows.
+     - serious
+     - Tail mirrors sized for 1.5%, and the model scales each multiplexer's
+       rails by the amplitude that the seeded phase runs read.
+     - partly done: the model bench reads both rails' amplitudes in each of its
+       three mismatched copies and scales the model's rails by their ratio
+       (tests/test_characterise.py); the mirrors belong to the square bus
+       (``square_bus``)
+   * - 46
+     - The carry analysis cannot back an out-of-reach record: its benches feed an
+       ideal 20 uA, read a period still 0.32 LSB from the next, and leave about
+       0.17 LSB of the measured spread unexplained.
+     - serious
+     - Run the carry and rail benches on the bias cell, read a settled period,
+       and split the spread by device class.
+     - partly done: the model's rail deck runs on the bias cell; the carry bench
+       is not changed yet (row ``carry_mismatch``)
+   * - 47
+     - The CPU table cannot close with seeded eight-phase runs in both linearity
+       and model at four corners and the per-unit extraction in linearity.
+     - serious
+     - The agreement model runs on nominal parameters, phase_spacing and rail_h3
+       come from the model's own runs, one deck serves each kind of parameter,
+       and every bench's CPU time is tabled before the model lands.
+     - done: doc/design_notes.md, CPU, and the README's run times
+   * - 48
+     - signoff checks only that an ``extracted`` netlist holds at least half of
+       Magic's capacitance, so a doubled junction area would pass.
+     - moderate
+     - A project test holds each net's capacitance within a few percent of
+       Magic's, both ways.
+     - done: tests/test_netlist.py holds each net's wiring capacitance,
+       junction area and perimeter within 2% of Magic's extraction
+   * - 49
+     - rail_h3 cannot fail under harmonic rejection, while the residual seventh
+       and ninth harmonics give about ±0.5 LSB of INL that no row judges.
+     - moderate
+     - The model takes the measured rails, harmonics included, and the octant
+       sweep shows the mid-octant INL.
+     - partly done: the model takes every harmonic of the measured rails; the
+       harmonic-rejection rails are not built yet (``square_bus``)
+   * - 50
+     - The jitter bench counts a switched rail's noise below 10 MHz as amplitude
+       only, while the converter's delay follows amplitude.
+     - moderate
+     - Measure level_out's picoseconds per percent of amplitude and add the term
+       to the sum.
+     - partly done: the model bench measures level_out's delay against the
+       interpolator output's amplitude (0.3 to 0.5 ps per percent); the
+       jitter bench does not add the term yet (``amplitude_noise`` in
+       signoff/pending)
+

@@ -26,7 +26,8 @@ COPIES = 3
 # holds of the rail deck: the period read and multiplexer A's input; "idle0" and
 # "idle4" hold code 64's steering with A on input 0 and 4, so they differ from code
 # 64 only in the input of the idle multiplexer
-STATIC = {0: (6, 0), 32: (10, 0), 63: (15, 0), "idle0": (18, 0), 64: (21, 2), "idle4": (24, 4)}
+STATIC = {0: (6, 0), 32: (10, 0), 63: (15, 0), "idle0": (18, 0), 64: (22, 2), "idle4": (25, 4)}
+RAIL_CODES = (0, 32, 64)
 IDLE = ("idle0", 64, "idle4")
 RAIL_NAMES = ["ap", "an", "bp", "bn", "pip", "pin", "outp", "outn"]
 
@@ -42,11 +43,18 @@ class BenchError(Exception):
 # waveform arithmetic
 
 def one_period(time, signal, start_ps, shift_ps=0.0, samples=SAMPLES):
-    """One period of a signal sampled evenly from start_ps + shift_ps."""
-    points = start_ps + shift_ps + np.arange(samples) * PERIOD_PS / samples
+    """One period of a signal sampled evenly from start_ps + shift_ps.
+
+    What is left of a slow drift over the period is taken out as a straight
+    line, so the period closes on itself. The model rebuilds a rail from its
+    harmonics, and a step at the period's end would ring there.
+    """
+    points = start_ps + shift_ps + np.arange(samples + 1) * PERIOD_PS / samples
     if points[0] < time[0] or points[-1] > time[-1]:
         raise BenchError(f"the record does not hold {points[0]:.0f} to {points[-1]:.0f} ps")
-    return np.interp(points, time, signal)
+    values = np.interp(points, time, signal)
+    drift = (values[-1] - values[0]) * np.arange(samples + 1) / samples
+    return (values - drift)[:-1]
 
 
 def harmonic(values, order):
@@ -95,13 +103,14 @@ def rail_figures(record):
         crossing = last_rising(time, middle, start, start + PERIOD_PS)
         delay = phase.wrap(last_rising(time, output, start, start + PERIOD_PS) - crossing)
         found[code] = {
-            # each rail as if it were on input 0
-            "a": one_period(time, rail_a, start, input_a * STEP_PS),
-            "b": one_period(time, rail_b, start, STEP_PS),
             "crossing_ps": crossing - start,
             "converter_ps": delay % PERIOD_PS,
             "amplitude": harmonic(one_period(time, middle, start), 1),
         }
+        if code in RAIL_CODES:
+            # each rail as if it were on input 0, from a period that ends inside the hold
+            found[code]["a"] = one_period(time, rail_a, start - PERIOD_PS, input_a * STEP_PS)
+            found[code]["b"] = one_period(time, rail_b, start - PERIOD_PS, STEP_PS)
     return found
 
 

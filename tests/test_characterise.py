@@ -21,11 +21,18 @@ def test_third_harmonic_reads_a_tenth_as_minus_20_db():
 
 
 def test_one_period_is_sampled_from_its_start_and_shift():
-    time = np.linspace(0, 5 * PERIOD, 5001)
-    values = characterise.one_period(time, time, 1000.0, 288.0, samples=4)
-    assert values == pytest.approx(1288.0 + np.arange(4) * PERIOD / 4)
+    time = np.linspace(0, 5 * PERIOD, 50001)
+    values = characterise.one_period(time, sine(time, 100.0), 1000.0, 288.0, samples=4)
+    assert values == pytest.approx(sine(1288.0 + np.arange(4) * PERIOD / 4, 100.0), abs=1e-5)
     with pytest.raises(characterise.BenchError):
         characterise.one_period(time, time, 4 * PERIOD, 288.0)
+
+
+def test_a_slow_drift_over_the_period_is_taken_out():
+    time = np.linspace(0, 3 * PERIOD, 30001)
+    sampled = characterise.one_period(time, sine(time) + 1e-5 * time, PERIOD, samples=64)
+    expected = sine(PERIOD + np.arange(64) * PERIOD / 64) + 1e-5 * PERIOD
+    assert sampled == pytest.approx(expected, abs=1e-6)
 
 
 def test_last_rising_crossing_in_a_window():
