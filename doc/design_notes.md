@@ -209,6 +209,21 @@ The drawing with the Metal5 trees (commit 77dd7b1) also ended in SIGNOFF PASS in
 - With the Metal5 drawing, the planted short_unit_tail fault (a 2.4/0.13 um tail) no longer built: the shorter tail made the unit 1.07 um narrower, which moved risers under the rail columns at the array centre, and the extraction's LVS found all four rails shorted (local `signoff run` of commit 53482ac). A fault whose build fails is no catch. The device rows now start at a fixed column beside the tail, as wide as the 1.2 um tail's diffusion (TAIL_COLUMN), so the real drawing is unchanged and a shorter tail leaves the rest in place. On the faulted copy the extraction then passed and the sigma bench at tt read a unit_sigma of 18.7%.
 - The back-annotated netlist now keeps every femtofarad of the extraction. `python3 -m ratiophase.netlist` finds each drawn unit's tail drain and switch sources through the tail's gate on VBN and the switches' gates on D and DB, and gives them the net names of a schematic unit of the same steering group (tests/test_netlist.py). So the 2,752 capacitances between ports and the 192 inner nets land where they are drawn, none is counted to ground, and 7,615 fF of wiring are kept as in the extraction. Units of one group share all their ports, so which drawn unit takes which schematic unit's names does not matter without mismatch. Side by side on the linearity bench (layout of commit 5685c38, the extracted array through a scratch configuration that lists pi_array with its layout and the linearity bench with that cell), every DNL step of the back-annotated schematic lay within 0.035 LSB of the extracted array's at tt and within 0.063 LSB at ss_hot, and the largest read 0.317 against 0.299 LSB at tt and 1.375 against 1.404 LSB at ss_hot. The extracted array took 17.7 CPU minutes a corner against 11.0 beside it. The lumped netlist before, with each port's capacitance to an inner net counted to ground, read 0.334 and 0.963 LSB in the CI run, so it was wrong by 0.4 LSB at ss_hot (design review case 29).
 
+### The project's extraction in the decks
+
+signoff/ratiophase.toml lists pi_array with its layout, its schematic and `extracted = "build/sim/pi_array.spice"`, so signoff matches that netlist against the schematic with netgen and checks its capacitance against Magic's before any deck runs, and every deck that instantiates pi_array gets it. `make netlist` writes it with `python3 -m ratiophase.netlist`: every device of the schematic, merged only where all four nets agree (496 devices for 960), every capacitance of Magic's capacitance-only extraction on its net, and the drawing's junction areas with pre_layout = 0. Magic gives a net's whole source and drain area to one device and as = 0 to the rest, which the kit's wrapper then fills in again, so each net's drawn area and perimeter are summed and shared over its terminals in proportion to their width. The kit's wrapper then computes no area of its own. tests/test_netlist.py holds each port net's wiring capacitance, junction area and perimeter, and the inner nets' sum, within 2% of Magic's extraction both ways, because signoff only checks that at least half of the capacitance is there.
+
+The decks that draw no mismatch and judge no extracted row (top, octants, jitter and the model's rail deck) set `grouped_array` to 1, and spice/interpolator.spice then instantiates pi_array_groups, written from the same extraction with each steering group as one unit. ngspice looks up the subcircuits of both branches of an `.if` before it takes one, so the interpolator always reads the grouped file, and the benches that run command decks list pi_array among their cells.
+
+The linearity bench at tt and ss_hot on this netlist and on signoff's own extraction (scratch configuration without the `extracted` key, commit ac63377, local `signoff sim` runs):
+
+| Corner | Project's extraction | signoff's extraction | Largest difference of a step | Run folder time |
+|---|---|---|---|---|
+| tt | 0.1146 LSB (code 63) | 0.1206 LSB (code 63) | 0.0086 LSB | 800 s against 1249 s |
+| ss_hot | 0.2497 LSB (code 72) | 0.2507 LSB (code 72) | 0.0041 LSB | 802 s against 1193 s |
+
+The four runs shared the machine, so the times only show the ratio, about 1.5. The sigma bench at tt read a unit_sigma of 1.31% on this netlist (30 samples), and netgen wrote "Circuits match uniquely".
+
 ## Octant boundary
 
 The boundary testbench (benches/boundary.sp) runs the stage-3 ring, the bias cell, the four amplitude buffers, both multiplexers, the interpolator and all five level converters as in `phase_path`, with the code bits driven from sources through the kit buffers and steering drivers instead of the controller. It holds codes 62 to 66 for one update period each, on the same schedule as the dnl deck (code 63 from 35.5 ns), and reads each code at its last output rise against the grid started by I. For every code it prints the converter delay (OUTP − OUTN crossing less the PIP − PIN crossing), the slope and peak of PIP − PIN and its common mode at the crossing, and for every step the whole step, the interpolator's own step and the movement of the buffer outputs. Before the repairs it read the step from 63 to 64 as −0.75 LSB at tt and −4.33 LSB at ss_hot, against −0.82 and −4.57 in the full sign-off run. It takes 13 CPU minutes a corner on the first-landing cells and 20 to 32 with the repairs below, which is more than the few minutes we wanted (see Testbenches).
