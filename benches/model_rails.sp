@@ -96,11 +96,15 @@ vuop uop 0 {vdd-0.2}
 vuhi uhi 0 {vdd}
 xunit 0 uvbn 0 uhi uap uan ubp ubn uop uon pi_unit
 
-.option klu
+* A 14 ps step with reltol 1e-3 read the model's DNL over codes 62 to 72 within
+* 0.003 LSB, its INL without mismatch within 0.006 LSB and the rails' third
+* harmonic within 0.03 dB of a 10 ps step with reltol 1e-4 at tt, in 57% of the
+* CPU time.
+.option klu reltol=1e-3
 
 .control
 save v(ap) v(an) v(bp) v(bn) v(pip) v(pin) v(outp) v(outn) v(xpi.vbn) i(vuop) i(vuon)
-tran 10p 60.134n
+tran 14p 60.134n
 
 * rail common mode, unit bias and output common mode while code 32 is held
 let rails = (v(ap) + v(an) + v(bp) + v(bn))/4
