@@ -350,6 +350,45 @@ def phase_ps(params, codes):
     return phases[np.searchsorted(wanted, codes)]
 
 
+def jitter_ps(params, codes, common_ps, rail_ps, output_ps, reference=0):
+    """Jitter estimate of each code from stage terms that were measured at the reference code.
+
+    The stages ahead of the split into two rails (common_ps) reach every code
+    whole. Each rail's own stages (rail_ps, as one rail alone carries them at
+    code 0) reach the output by that rail's share of the output slope. The
+    stages after the interpolation (output_ps) are voltage noise over a slope,
+    so they scale with the reference code's slope over the code's own.
+    """
+    codes = checked_codes(codes)
+    terms = np.array([common_ps, rail_ps, output_ps], dtype=float)
+    if not np.all(np.isfinite(terms)) or np.any(terms < 0):
+        raise ModelError("jitter terms must be finite and not negative")
+    wanted = np.append(codes, reference)
+    points = max(FINE_SAMPLES, 4 * params.samples)
+    step = params.period_ps / points
+    current = interpolator_current(params, wanted, lambda spectra: on_grid(params, spectra, points))
+    crossing = rising_crossings(current, step, wanted)
+    index = np.round(crossing / step).astype(int) % points
+
+    # each rail's part of the slope at the crossing
+    selected = [decode(code) for code in wanted]
+    on_b = np.array([choice[2] for choice in selected])
+    parts = []
+    for name, on_rail in (("A", ~on_b), ("B", on_b)):
+        inputs = np.array([choice[0] if name == "A" else choice[1] for choice in selected])
+        rail = on_grid(params, rail_spectra(params, name, inputs, on_rail.sum(axis=1)), points)
+        driven = (on_rail * params.units).sum(axis=1)[:, None] * np.interp(rail, params.pair_volts,
+                                                                        params.pair_current)
+        parts.append(np.gradient(driven, step, axis=1)[np.arange(len(wanted)), index])
+    slope = np.gradient(current, step, axis=1)[np.arange(len(wanted)), index]
+    if np.any(slope <= 0):
+        raise ModelError("the output current does not rise at its crossing")
+    share_a, share_b = parts[0] / slope, parts[1] / slope
+    squares = (terms[0] ** 2 + terms[1] ** 2 * (share_a ** 2 + share_b ** 2)
+               + terms[2] ** 2 * (slope[-1] / slope) ** 2)
+    return np.sqrt(squares[:-1])
+
+
 def inl_from_phases(phases_ps, lsb_ps, period_ps):
     """INL of all codes in LSB, against the ideal LSB and with the mean removed."""
     phases_ps = np.asarray(phases_ps, dtype=float)

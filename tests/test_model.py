@@ -392,3 +392,29 @@ def test_command_exits_non_zero_on_a_missing_file(tmp_path):
     assert result.returncode != 0
     assert "absent.json" in result.stderr
     assert "inl_lsb" not in result.stdout
+
+
+# jitter over codes
+
+def test_jitter_at_code_0_is_the_sum_of_its_terms():
+    params = model.parameters_from_dict(model_parameters.sine())
+    assert model.jitter_ps(params, [0], 0.1, 0.3, 0.4)[0] == pytest.approx(np.sqrt(0.01 + 0.09 + 0.16), rel=1e-3)
+
+
+def test_jitter_mid_octant_shares_the_rails_and_loses_slope():
+    params = model.parameters_from_dict(model_parameters.sine())
+    # two equal sines 45 degrees apart: each rail carries half the slope, and the
+    # sum's slope is cos(22.5 degrees) of one rail's
+    ratio = 1 / np.cos(np.pi / 8)
+    expected = np.sqrt(0.1 ** 2 + 0.3 ** 2 * 0.5 + (0.4 * ratio) ** 2)
+    assert model.jitter_ps(params, [32], 0.1, 0.3, 0.4)[0] == pytest.approx(expected, rel=2e-3)
+    # the rail and output terms are not swapped
+    swapped = np.sqrt(0.1 ** 2 + 0.4 ** 2 * 0.5 + (0.3 * ratio) ** 2)
+    assert model.jitter_ps(params, [32], 0.1, 0.4, 0.3)[0] == pytest.approx(swapped, rel=2e-3)
+
+
+@pytest.mark.parametrize("terms", [(float("nan"), 0.1, 0.1), (0.1, -0.2, 0.1)])
+def test_garbled_jitter_terms_fail(terms):
+    params = model.parameters_from_dict(model_parameters.sine())
+    with pytest.raises(model.ModelError):
+        model.jitter_ps(params, [0], *terms)
