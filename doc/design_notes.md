@@ -551,6 +551,31 @@ The plan's cure for the slow, twice-filtered bus was tried and is kept in the hi
 - Merged with the design as it stands (the Metal5 drawing, the steering driver, level_out and the full inner-net wiring, local `signoff sim` runs of the merge), the jitter bench read 0.696 ps at ss_hot and 0.613 ps at ss_cold, but the top bench at ss_hot did not settle its first hold of 352 within that hold (start not judged), and the linearity bench at ss_hot read a DNL of 1.52 LSB. The variant was therefore not kept. The side inputs load the bus without their own select-matched capacitors, which moved the B0 edge by about 4 ps between select states on the block bench, so the octant-boundary step is the first suspect.
 - The carry sigma moved little with the steeper rail (0.338 to 0.270 LSB). By the estimate in the section above, the unit pairs' term is about 0.16 LSB at that slope and the rest is most likely the rails' DC offsets from the pairs' duty errors, which only a rail whose DC does not set its crossing (an AC-coupled rail, with its own settling shown) would remove. It was not tried.
 
+## Phase model
+
+The model (ratiophase/model.py) builds the interpolator's output current from the measured rails, the pair transfer, the unit currents and the idle pairs' coupling, and takes each code's phase from its rising zero crossing plus the converter's delay. Its parameters come from two decks that the model bench (`python3 -m ratiophase.characterise`) runs at each corner:
+
+- The rail deck (benches/model_rails.sp) feeds the buffers from divider-like phases, and the buffers, multiplexers, grouped interpolator and level_out run on the bias cell. It holds codes 0, 32, 63 and 64, plus two holds with code 64's steering and the idle multiplexer A on input 0 and on input 4. The rails are read at 0, 32 and 64 active pairs, the converter's delay against the interpolator output's amplitude at codes 0 and 32, and one unit pair's transfer from a DC sweep about the rails' common mode. The units are taken as equal, since no mismatch is drawn there.
+- The phase deck (benches/model_phases.sp) runs three copies of the stage-3 ring, the buffers and the multiplexers, each loaded by its interpolator at code 32, under the kit's mismatch models at one fixed seed, so each copy is one sample. Each copy gives the eight phases' deviation from their 288 ps steps and the two rails' amplitudes. The model then takes the nominal parameters with that copy's input phases and its A to B amplitude ratio against the rail deck's.
+
+The bench prints the rails' third harmonic at code 32 (row rail_h3), the model's INL on nominal parameters (own row model_inl_nominal), the worst copy's spacing error (row phase_spacing, which no longer has a bench of its own) and the worst copy's INL (row model_inl). The linearity bench runs the DNL deck on the extracted array and the rail deck, and prints the largest difference between the model's DNL and the transistors' over codes 61 to 72 (row model_agreement).
+
+Failures met while building it, each from local `signoff sim` runs at tt and ss_hot:
+
+- The first rail deck held each code for three periods. After 31 units moved, the interpolator output still moved by 3 ps between the second and third period, and at tt the model's step from 63 to 64 read +0.22 LSB against -0.11 LSB in the DNL deck, a difference of 0.33 LSB. Each code is now read in the fourth or fifth period of its hold (first recorded attempt on model_agreement).
+- The idle pairs' coupling was first fitted, with an offset, to the crossings of codes 0, 32, 63 and 64. That fit used the coupling to absorb the model's mid-octant error, and at ss_hot it found a gain of about 16 per volt with a shift near a quarter period, which put the step from 63 to 64 at +1.8 LSB. Agreement was 0.079 LSB at tt and 1.73 LSB at ss_hot (second recorded attempt). The coupling is now read from holds that differ only in the idle multiplexer's input: with every unit on B, moving A from input 0 to 2 moves the output by the in-phase part of the coupling, and from 2 to 4 by the part in quadrature. The fit gives 0.19 per volt at tt and 0.64 at ss_hot, a few per cent of the units' signal.
+- The rails of code 32 and code 0 were first read from a period that ran past the next switch when shifted to input 0, and the rebuilt rail rang at the period's end, so one copy's current crossed zero twice on a falling edge. Each rail is now read from a period that ends inside its hold, and what is left of a slow drift is taken out as a straight line.
+- With these, the model's DNL over codes 62 to 72 agreed with the DNL deck on the extracted array within 0.10 LSB at tt (model bench of commit 0c9e97f against the linearity bench of commit ac63377) and within 0.31 LSB at ss_hot, where the transistors read +0.25 LSB at the carry from 71 to 72 (third recorded attempt). At ss_hot every edge of the carry's hold in the DNL deck still moves, by 0.14 and then 0.22 LSB on its last three edges, so the deck reads a phase that is still settling, while the model holds the settled one. A model of that settling, or a DNL deck that reads a settled phase, is what would close the row there. The row stays on the pending list.
+- At tt and ss_hot the model's interpolator crossing at code 32 sits 0.8 and 6.3 ps from the rail deck's own (fit residuals, model bench of commit 0c9e97f), which bounds how well the model's mid-octant INL can be trusted.
+
+The phases with mismatch are the model's INL today. Over the three copies at tt the eight phases lie 11.0 to 25.5 ps from their steps and the INL reads 2.48 to 6.01 LSB, against 0.53 LSB without mismatch; at ss_hot 14.1 to 40.2 ps and 3.06 to 8.37 LSB against 0.97 LSB (model bench, commit 0c9e97f). The rails' amplitude ratio moved by at most 2.2% between copies, about 0.4 LSB by the plan's 0.207 per unit. The square bus is the design step for this.
+
+The planted fault tests/faults/mux_a_bias_wide.patch draws the bias cell's output for multiplexer A at 30 um instead of 24 um. On the model bench at tt rail A's amplitude then falls 11% below rail B's (0.113 against 0.128 V), and the nominal INL rises from 0.53 to 2.16 LSB, which the own row model_inl_nominal (2 LSB, the systematic part of the plan's INL budget) catches. The row is judged at tt only, because a fault reruns its row at each of its corners and the model bench takes about 5 CPU minutes a corner.
+
+## OpenROAD flow
+
+phase_ctrl is hardened with the kit's stock OpenROAD flow (flow/openroad.sh). It reads the SystemVerilog through the flow's slang frontend, repairs the slow and fast corners (CORNERS = slow fast), builds the clock tree in clusters of eight sinks, reads the SDC again on the built tree before timing repair, and places fill without decaps before detailed routing. The SDC derates early and late by 5% and counts port delays from the mean clock arrival. CODE has two periods for setup, because the code register samples it two cycles after UPD, and RSTN is asynchronous with its release bounded to one period. The block routes with no DRC, antenna, slew, capacitance or fanout violation, 175 cells on 2885 um², in about 90 CPU seconds, and its worst path is the hold of the CODE inputs (`signoff sim signoff/ratiophase.toml flow`, commit 7b15037: slack 0.207 ns slow and 0.056 ns fast). OpenSTA refused the derate as one command with both -early and -late, so the SDC gives them on two lines. The flow's own `make lvs` is not used, because it fails as installed.
+
 ## Crossed corners
 
 Each block's shortest bench was run once, outside CI, at four crossings of the specification's ranges: ss at 1.32 V and -40 C with wcs passives (ss_cold_132), ff at 1.08 V and 125 C with bcs passives (ff_hot_108), ss at 1.08 V and 125 C with bcs passives (ss_hot_fastrc), and ff at 1.32 V and -40 C with wcs passives (ff_cold_slowrc). They ran through `signoff sim` on a scratch configuration that holds these corners and the project's rows, without mismatch, and the locked corners were not changed. The divider, steer and sigma benches ran on the cells of commit 052c1cf, the bias benches on those of commit f4d480c (the mixed bias resistor), the level bench on commit 4b03240 and the rail bench on commit d9cffa0 (the drawn array with its overlap dummies, extracted).
