@@ -56,7 +56,7 @@ cw_b315 b315 0 40f
 * selects through their drivers: A moves from input 0 to input 2 for code 64, one
 * hold after the extra unit has moved, and then on to input 4, so these three holds
 * differ only in the input that the idle multiplexer A couples into the output
-.param switch64={19*period} switch_idle4={23*period}
+.param switch64={21*period} switch_idle4={25*period}
 vla0 la0 0 pwl(0 {vdd} {switch64} {vdd} {switch64+50p} 0)
 vla2 la2 0 pwl(0 0 {switch64} 0 {switch64+50p} {vdd} {switch_idle4} {vdd} {switch_idle4+50p} 0)
 vla4 la4 0 pwl(0 0 {switch_idle4} 0 {switch_idle4+50p} {vdd})
@@ -70,11 +70,12 @@ xmuxa vdd 0 b0 b180 b45 b225 b90 b270 b135 b315 b180 b0 b225 b45 b270 b90 b315 b
 xmuxb vdd 0 b0 b180 b45 b225 b90 b270 b135 b315 b180 b0 b225 b45 b270 b90 b315 b135
 + 0 sb1 0 0 0 0 0 0 bp bn ib_muxb mux8
 
-* steering bits: code 0 to period 7, 32 to 11, 63 to 16, then the extra unit on B
+* steering bits: code 0 to period 9, 32 to 13, 63 to 18, then the extra unit on B
 * After a move of 30 or more units the output phase still moved by 3 ps between
 * the second and third period, and by about a tenth of that each period after,
-* so codes 32 and 63 are read in the fourth and fifth period of their holds.
-.param switch32={7*period} switch63={11*period} switch_extra={16*period}
+* so codes 32 and 63 are read in the fourth and fifth period of their holds. Code 0
+* is read in its ninth period, after the bias has settled at ss_hot.
+.param switch32={9*period} switch63={13*period} switch_extra={18*period}
 vst32 st32 0 pwl(0 0 {switch32} 0 {switch32+50p} {vdd})
 vst63 st63 0 pwl(0 0 {switch63} 0 {switch63+50p} {vdd})
 vst64 st64 0 pwl(0 0 {switch_extra} 0 {switch_extra+50p} {vdd})
@@ -104,14 +105,14 @@ xunit 0 uvbn 0 uhi uap uan ubp ubn uop uon pi_unit
 
 .control
 save v(ap) v(an) v(bp) v(bn) v(pip) v(pin) v(outp) v(outn) v(xpi.vbn) i(vuop) i(vuon)
-tran 14p 60.134n
+tran 14p 64.742n
 
 * rail common mode, unit bias and output common mode while code 32 is held
 let rails = (v(ap) + v(an) + v(bp) + v(bn))/4
 let outputs = (v(pip) + v(pin))/2
-meas tran rail_cm avg rails from=23.04n to=25.344n
-meas tran unit_bias avg v(xpi.vbn) from=23.04n to=25.344n
-meas tran output_cm avg outputs from=23.04n to=25.344n
+meas tran rail_cm avg rails from=27.648n to=29.952n
+meas tran unit_bias avg v(xpi.vbn) from=27.648n to=29.952n
+meas tran output_cm avg outputs from=27.648n to=29.952n
 set wr_singlescale
 set wr_vecnames
 option numdgt=9

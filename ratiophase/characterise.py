@@ -26,14 +26,16 @@ COPIES = 3
 # holds of the rail deck: the period read and multiplexer A's input; "idle0" and
 # "idle4" hold code 64's steering with A on input 0 and 4, so they differ from code
 # 64 only in the input of the idle multiplexer
-STATIC = {0: (6, 0), 32: (10, 0), 63: (15, 0), "idle0": (18, 0), 64: (22, 2), "idle4": (25, 4)}
+STATIC = {0: (8, 0), 32: (12, 0), 63: (17, 0), "idle0": (20, 0), 64: (24, 2), "idle4": (27, 4)}
 RAIL_CODES = (0, 32, 64)
 IDLE = ("idle0", 64, "idle4")
 RAIL_NAMES = ["ap", "an", "bp", "bn", "pip", "pin", "outp", "outn"]
 
 # segments of the phase deck: the last period of each, with A on input 2k and B on 2k + 1
-SEGMENT_ENDS_PS = [18400.0, 25320.0, 32230.0, 39150.0]
+SEGMENT_ENDS_PS = [18400.0, 29920.0, 41440.0, 52960.0]
 WINDOW_PS = 2400.0
+# the rails' amplitudes are read a little before the first select change
+AMPLITUDE_START_PS = SEGMENT_ENDS_PS[0] - PERIOD_PS - 200.0
 
 
 class BenchError(Exception):
@@ -235,8 +237,7 @@ def copy_phases(record, copy):
     relative = np.array(offsets) - np.arange(model.INPUTS) * STEP_PS - offsets[0]
     wrapped = model.wrap(relative, PERIOD_PS)
     deviation = wrapped - wrapped.mean()
-    start = SEGMENT_ENDS_PS[0] - PERIOD_PS
-    amplitudes = (harmonic(one_period(time, rail_a, start), 1), harmonic(one_period(time, rail_b, start), 1))
+    amplitudes = tuple(harmonic(one_period(time, rail, AMPLITUDE_START_PS), 1) for rail in (rail_a, rail_b))
     return deviation, amplitudes
 
 
