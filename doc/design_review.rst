@@ -636,3 +636,58 @@ built so far; the square bus is the next design step.
        jitter bench does not add the term yet (``amplitude_noise`` in
        signoff/pending)
 
+The model bench, the coupling fit and the extracted view's netlist were then read
+with the specification, the plan's Phase model, Drawn core and CPU sections, the
+code and the stored run folders of the model bench at tt and ss_hot, by a reviewer
+who had no part in them and ran no simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 34 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 51
+     - The phase deck read inputs 2 to 7 in three-period segments. In copy 1 at
+       tt, input 3 moved 13.8 ps and input 6 6.8 ps between the last two periods,
+       and input 2 had only two crossings in its segment, 27.5 ps apart, so the
+       settling went into every copy's input phases as if it were mismatch.
+     - moderate
+     - Segments of at least five periods.
+     - done: five-period segments (benches/model_phases.sp); rows
+       ``phase_spacing`` and ``model_inl``
+   * - 52
+     - The coupling is fitted from moves of 0.35 and -0.12 ps at tt, while the
+       idle holds still drift by about 0.1 ps a period from the 31-unit move
+       before them (0.27 ps at ss_hot). A 0.1 ps change of the first hold moves
+       the fitted shift from 119 to 96 or 159 ps, and the step from 63 to 64 at
+       ss_hot by about 0.02 LSB.
+     - moderate
+     - Order the holds idle0, 64, idle4, 64, idle0 and average the ends, or
+       settle longer, and print the fit's sensitivity.
+     - not done yet (``coupling_drift`` in signoff/pending)
+   * - 53
+     - The linearity bench runs the rail deck again at every corner, about 8 CPU
+       minutes in all.
+     - moderate
+     - Run the rail deck once a corner and share its parameters.
+     - not taken: benches share no results, so the agreement takes its own
+       nominal parameters; the cost is in the CPU table (doc/design_notes.md,
+       CPU)
+   * - 54
+     - The rail deck read code 0 at 13.8 ns, while the interpolator crossing
+       still moved by 1.4 ps a period at ss_hot, and code 0 gives the count-0
+       rail B and the converter's reference delay.
+     - minor
+     - Hold code 0 to about 20 ns.
+     - done: code 0 is read in its ninth period (benches/model_rails.sp)
+   * - 55
+     - The seeded copies' amplitudes were read from a period whose last 68 ps
+       lie inside the first select overlap, so both read 0.8% low.
+     - minor
+     - Read them from a period clear of any select change.
+     - done: ratiophase/characterise.py reads them 200 ps earlier
+

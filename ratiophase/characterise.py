@@ -1,4 +1,6 @@
-"""Model command bench: the model's parameters from block simulations at one corner, and its INL.
+"""Model command benches: the model's parameters from block simulations at one corner, and its INL.
+
+With --nominal only the rail deck runs, and the model's INL without mismatch is printed.
 
 The rail deck (benches/model_rails.sp) holds codes 0, 32, 63 and 64 in turn on
 buffers, multiplexers, the grouped interpolator and the output converter, fed
@@ -264,24 +266,36 @@ def seeded(data, deviation, amplitudes, nominal_ratio):
     return sample
 
 
-def main():
+def report_nominal(data, found, residual):
+    """Comment lines on the nominal parameters, and the rails' third harmonic and the nominal INL."""
+    rail = found[32]
+    print(f"* coupling gain {data['coupling']['gain']:.4g} per V, shift {data['coupling']['shift_ps']:.1f} ps")
+    print(f"* converter delay {data['converter']['delay_ps']:.1f} ps, "
+          f"{data['converter']['ps_per_amplitude']:.2f} ps per unit of relative amplitude")
+    for code, left in residual.items():
+        print(f"* code {code}: fit residual {left:+.3f} ps")
+    print(f"* rail amplitude A {harmonic(rail['a'], 1):.4f} V, B {harmonic(rail['b'], 1):.4f} V at code 32")
+    h3_db = max(third_harmonic_db(rail["a"]), third_harmonic_db(rail["b"]))
+    return h3_db, model.largest(model.inl_lsb(model.parameters_from_dict(data)))
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv not in ([], ["--nominal"]):
+        print("usage: python3 -m ratiophase.characterise [--nominal]", file=sys.stderr)
+        return 2
     try:
         signoff = decks.environment()
         run = signoff["dir"]
         data, found, residual = rail_run(signoff, run)
+        h3_db, nominal_inl = report_nominal(data, found, residual)
+        if argv:
+            print(f"inl_nominal_lsb = {nominal_inl:.4f}")
+            return 0
+
         copies = phase_run(signoff, run)
-
-        rail = found[32]
-        h3_db = max(third_harmonic_db(rail["a"]), third_harmonic_db(rail["b"]))
-        nominal_ratio = harmonic(rail["a"], 1) / harmonic(rail["b"], 1)
-        nominal_inl = model.largest(model.inl_lsb(model.parameters_from_dict(data)))
-        print(f"* coupling gain {data['coupling']['gain']:.4g} per V, shift {data['coupling']['shift_ps']:.1f} ps")
-        print(f"* converter delay {data['converter']['delay_ps']:.1f} ps, "
-              f"{data['converter']['ps_per_amplitude']:.2f} ps per unit of relative amplitude")
-        for code, left in residual.items():
-            print(f"* code {code}: fit residual {left:+.3f} ps")
-        print(f"* rail amplitude A {harmonic(rail['a'], 1):.4f} V, B {harmonic(rail['b'], 1):.4f} V at code 32")
-
+        nominal_ratio = harmonic(found[32]["a"], 1) / harmonic(found[32]["b"], 1)
+        print(f"* INL without mismatch {nominal_inl:.4f} LSB")
         spacing, inl = [], []
         for number, (deviation, amplitudes) in enumerate(copies, start=1):
             sample = seeded(data, deviation, amplitudes, nominal_ratio)
@@ -297,7 +311,6 @@ def main():
         return 1
 
     print(f"h3_db = {h3_db:.2f}")
-    print(f"inl_nominal_lsb = {nominal_inl:.4f}")
     print(f"spacing_error_ps = {max(spacing):.3f}")
     print(f"inl_lsb = {max(inl):.4f}")
     return 0

@@ -558,7 +558,7 @@ The model (ratiophase/model.py) builds the interpolator's output current from th
 - The rail deck (benches/model_rails.sp) feeds the buffers from divider-like phases, and the buffers, multiplexers, grouped interpolator and level_out run on the bias cell. It holds codes 0, 32, 63 and 64, plus two holds with code 64's steering and the idle multiplexer A on input 0 and on input 4. The rails are read at 0, 32 and 64 active pairs, the converter's delay against the interpolator output's amplitude at codes 0 and 32, and one unit pair's transfer from a DC sweep about the rails' common mode. The units are taken as equal, since no mismatch is drawn there.
 - The phase deck (benches/model_phases.sp) runs three copies of the stage-3 ring, the buffers and the multiplexers, each loaded by its interpolator at code 32, under the kit's mismatch models at one fixed seed, so each copy is one sample. Each copy gives the eight phases' deviation from their 288 ps steps and the two rails' amplitudes. The model then takes the nominal parameters with that copy's input phases and its A to B amplitude ratio against the rail deck's.
 
-The bench prints the rails' third harmonic at code 32 (row rail_h3), the model's INL on nominal parameters (own row model_inl_nominal), the worst copy's spacing error (row phase_spacing, which no longer has a bench of its own) and the worst copy's INL (row model_inl). The linearity bench runs the DNL deck on the extracted array and the rail deck, and prints the largest difference between the model's DNL and the transistors' over codes 61 to 72 (row model_agreement).
+The bench prints the rails' third harmonic at code 32 (row rail_h3), the worst copy's spacing error (row phase_spacing, which no longer has a bench of its own) and the worst copy's INL (row model_inl). The linearity bench runs the DNL deck on the extracted array and the rail deck, and prints the largest difference between the model's DNL and the transistors' over codes 61 to 72 (row model_agreement).
 
 Failures met while building it, each from local `signoff sim` runs at tt and ss_hot:
 
@@ -570,7 +570,7 @@ Failures met while building it, each from local `signoff sim` runs at tt and ss_
 
 The phases with mismatch are the model's INL today. Over the three copies at tt the eight phases lie 11.0 to 25.5 ps from their steps and the INL reads 2.48 to 6.01 LSB, against 0.53 LSB without mismatch; at ss_hot 14.1 to 40.2 ps and 3.06 to 8.37 LSB against 0.97 LSB (model bench, commit 0c9e97f). The rails' amplitude ratio moved by at most 2.2% between copies, about 0.4 LSB by the plan's 0.207 per unit. The square bus is the design step for this.
 
-The planted fault tests/faults/mux_a_bias_wide.patch draws the bias cell's output for multiplexer A at 30 um instead of 24 um. On the model bench at tt rail A's amplitude then falls 11% below rail B's (0.113 against 0.128 V), and the nominal INL rises from 0.53 to 2.16 LSB, which the own row model_inl_nominal (2 LSB, the systematic part of the plan's INL budget) catches. The row is judged at tt only, because a fault reruns its row at each of its corners and the model bench takes about 5 CPU minutes a corner.
+The planted fault tests/faults/mux_a_bias_wide.patch draws the bias cell's output for multiplexer A at 30 um instead of 24 um. On the model bench at tt rail A's amplitude then falls 11% below rail B's (0.113 against 0.128 V), and the nominal INL rises from 0.53 to 2.16 LSB, which the own row model_inl_nominal (2 LSB, the systematic part of the plan's INL budget) catches. That row is judged at tt on the rails bench (`python3 -m ratiophase.characterise --nominal`), which runs the rail deck alone, because a fault reruns its row at each of its corners and the model bench with its phase deck takes about 5 CPU minutes a corner.
 
 ## OpenROAD flow
 
