@@ -6,6 +6,9 @@ ratiophase jitter: estimate from .noise at each stage's crossing, slopes from a 
 
 .include spice/divider.spice
 * each steering group of the array as one unit, as this bench draws no mismatch
+* The drawn array is read too, because ngspice looks up the subcircuits of both
+* branches of the interpolator's .if, and this command's netlist holds pi_unit alone.
+.include build/sim/pi_array.spice
 .param grouped_array=1
 .include spice/interpolator.spice
 
