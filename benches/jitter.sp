@@ -83,6 +83,62 @@ xtlcd3 vdd 0 p135 p315 dummy3p dummy3n tib_lcd3 level_conv
 * measured window at every corner.
 .ic v(pip)={vdd-0.35} v(pin)={vdd-0.35}
 
+* clock-pair bias copies: the whole divider twice, its clock-pair bias VB 1 mV apart
+* The command runs this part as its own transient. The ring of the slope chain is no
+* stand-in here, because its ideal clocks hide VB. With 40 fF on every phase, a ring on
+* them moved 0.16 ps per mV at ss_hot and the whole divider 1.3 ps per mV.
+.option klu
+.param vb_step=1m
+
+xvbbias vdd 0 vdd vbref vbspare1 vbspare2 vbspare3 vbspare4 vbspare5 vbspare6
++ vbspare7 vbspare8 vbspare9 vbspare10 vbspare11 vbspare12 bias
+evbstep vbfollow 0 vbref 0 1
+vvbstep vbstep vbfollow {vb_step}
+
+* clock as in the whole-circuit benches, 100 ohm per side for each copy
+vckp ckp_source 0 pulse(0.525 0.675 1n 50p 50p 94p 288p)
+vckn ckn_source 0 pulse(0.675 0.525 1n 50p 50p 94p 288p)
+rckpref ckp_source ckpref 100
+rcknref ckn_source cknref 100
+rckpstep ckp_source ckpstep 100
+rcknstep ckn_source cknstep 100
+
+xdivref vdd 0 ckpref cknref vbref ref0 ref180 ref45 ref225 ref90 ref270 ref135 ref315 divider
+xdivstep vdd 0 ckpstep cknstep vbstep step0 step180 step45 step225 step90 step270 step135 step315 divider
+
+* next-stage load estimate, as in the divider bench
+.subckt phase_load p
+xbuffer 0 p 0 0 sg13_lv_nmos w=8u l=0.26u ng=1 m=1
+xconverters 0 p 0 0 sg13_lv_nmos w=8u l=0.13u ng=2 m=2
+cwire p 0 20f
+.ends phase_load
+xlref0 ref0 phase_load
+xlref180 ref180 phase_load
+xlref45 ref45 phase_load
+xlref225 ref225 phase_load
+xlref90 ref90 phase_load
+xlref270 ref270 phase_load
+xlref135 ref135 phase_load
+xlref315 ref315 phase_load
+xlstep0 step0 phase_load
+xlstep180 step180 phase_load
+xlstep45 step45 phase_load
+xlstep225 step225 phase_load
+xlstep90 step90 phase_load
+xlstep270 step270 phase_load
+xlstep135 step135 phase_load
+xlstep315 step315 phase_load
+
+* defined start, as in the whole-circuit benches
+.ic v(xdivref.s1m)={vdd} v(xdivref.s1mb)={vdd-0.3} v(xdivref.s1s)={vdd} v(xdivref.s1sb)={vdd-0.3}
+.ic v(xdivref.s2ip)={vdd} v(xdivref.s2in)={vdd-0.3} v(xdivref.s2q)={vdd} v(xdivref.s2qb)={vdd-0.3}
+.ic v(ref0)={vdd} v(ref180)={vdd-0.3} v(ref45)={vdd} v(ref225)={vdd-0.3}
+.ic v(ref90)={vdd} v(ref270)={vdd-0.3} v(ref135)={vdd} v(ref315)={vdd-0.3}
+.ic v(xdivstep.s1m)={vdd} v(xdivstep.s1mb)={vdd-0.3} v(xdivstep.s1s)={vdd} v(xdivstep.s1sb)={vdd-0.3}
+.ic v(xdivstep.s2ip)={vdd} v(xdivstep.s2in)={vdd-0.3} v(xdivstep.s2q)={vdd} v(xdivstep.s2qb)={vdd-0.3}
+.ic v(step0)={vdd} v(step180)={vdd-0.3} v(step45)={vdd} v(step225)={vdd-0.3}
+.ic v(step90)={vdd} v(step270)={vdd-0.3} v(step135)={vdd} v(step315)={vdd-0.3}
+
 * noise copies, each held at its crossing and loaded by its real next stage
 * KLU breaks .noise
 .option sparse
@@ -107,6 +163,15 @@ xlbuf vdd 0 lp0 lp180 lb0 lb180 dib_lbuf trim1 trim0 amp_buffer
 clb0 lb0 0 40f
 clb180 lb180 0 40f
 xllck vdd 0 lp0 lp180 lclk lclkb dib_llck level_conv
+
+* clock-pair bias VB, made by the bias cell and the ring's diode
+* The ring above carries 16 of the divider's 40 gate-bias branches, and these four
+* latches carry the 24 of stages 1 and 2, all with their clocks at AC ground.
+vvbclock vbclock 0 dc {vdd-0.25} ac 1
+xvbstage1m vdd 0 vbclock vbclock vbclock vbclock vbq1 vbq1b dib_ring cml_latch m=4
+xvbstage1s vdd 0 vbclock vbclock vbclock vbclock vbq2 vbq2b dib_ring cml_latch m=4
+xvbstage2m vdd 0 vbclock vbclock vbclock vbclock vbq3 vbq3b dib_ring cml_latch m=2
+xvbstage2s vdd 0 vbclock vbclock vbclock vbclock vbq4 vbq4b dib_ring cml_latch m=2
 
 * Stages from the buffer on sit in one DC chain. Each stage input is switched
 * by noiseless resistors between its driver and an ideal source, so a noise run
@@ -282,6 +347,34 @@ echo "* levels in V: buffer common mode $cm_buffer, interpolator common mode $cm
 echo "* levels in V: code 0 rails $rap0 $ran0 $rbp0 $rbn0"
 echo "* levels in V: code 32 rails $rap32 $ran32 $rbp32 $rbn32"
 
+* clock-pair bias runs
+* Each phase pair of the stepped divider is read against the reference divider in
+* the last ring period. From the defined start the shift still falls by about 5%
+* after 16.5 ns at ss_hot, so it reads high, and a longer run costs 0.5 s per ns.
+* At 40 ns a step of -1 mV read 3% more per mV than the +1 mV used here.
+save v(vbref) v(vbstep) v(ref0) v(ref180) v(ref45) v(ref225) v(ref90) v(ref270) v(ref135) v(ref315)
+save v(step0) v(step180) v(step45) v(step225) v(step90) v(step270) v(step135) v(step315)
+option numdgt=9
+let vb_start = 14.2n
+let vb_stop = 16.5n
+tran 20p 16.5n
+let step = (v(vbstep)[0] - v(vbref)[0])*1e3
+set vb_step_mv = "$&step"
+let dref0 = v(ref0) - v(ref180)
+let dstep0 = v(step0) - v(step180)
+let dref45 = v(ref45) - v(ref225)
+let dstep45 = v(step45) - v(step225)
+let dref90 = v(ref90) - v(ref270)
+let dstep90 = v(step90) - v(step270)
+let dref135 = v(ref135) - v(ref315)
+let dstep135 = v(step135) - v(step315)
+foreach phase 0 45 90 135
+  meas tran tref$phase when dref$phase=0 rise=1 from=$&vb_start to=$&vb_stop
+  meas tran tstep$phase when dstep$phase=0 rise=1 from=$&vb_start to=$&vb_stop
+  let shift = (tstep$phase - tref$phase)*1e12
+  set vb_shift$phase = "$&shift"
+end
+
 * noise runs, code 0 first
 * The transient's save list would leave the noise and op plots empty.
 delete all
@@ -303,6 +396,13 @@ set n_latch = "$&onoise_total"
 op
 let offset = (v(lp0) - v(lp180))*1e3
 set offset_latch_mv = "$&offset"
+
+* clock-pair bias VB, its output noise alone
+* VB is read where it is made, so the gate-bias resistors' pole near 60 MHz is
+* not credited, and most of VB's noise lies above it. The held clock is only the
+* input that .noise asks for.
+noise v(dib_ring) vvbclock dec 20 10k 1g
+set n_clock_bias = "$&onoise_total"
 
 * buffer, into both multiplexers
 noise v(db0,db180) vdbinp dec 20 10k 1g
@@ -418,7 +518,9 @@ let noise_pi32_uv = $n_pi32*1e6
 let noise_lc_uv = $n_lc*1e6
 let noise_inv_uv = $n_inv*1e6
 let noise_slice_uv = $n_slice*1e6
+let noise_clock_bias_uv = $n_clock_bias*1e6
 print noise_latch_uv noise_buffer_uv noise_mux_uv noise_pi0_uv noise_pi32_uv noise_lc_uv noise_inv_uv noise_slice_uv
+print noise_clock_bias_uv
 
 let slope_lc = $slope0_dlc
 if $slope32_dlc < $slope0_dlc
@@ -435,6 +537,8 @@ end
 
 let stage_latch_ps = $n_latch/$slope0_dlat*1e12
 * three divider stages, each counted as the ring latch
+* The latch copy holds its clock-pair gates on ideal sources, so this term has the
+* latch's own devices but neither VB nor the gate-bias resistors.
 let stage_divider_ps = sqrt(3)*stage_latch_ps
 let stage_buffer_ps = $n_buffer/$slope0_dbuf*1e12
 let stage_mux_ps = $n_mux/$slope0_dra*1e12
@@ -447,10 +551,14 @@ end
 let stage_converter_ps = $n_lc/slope_lc*1e12
 let converter_comparator_bound_ps = $n_inv/slope_inv*1e12
 let converter_output_bound_ps = $n_slice/slope_slice*1e12
-let rms_ps = sqrt(stage_divider_ps^2 + stage_buffer_ps^2 + stage_mux_ps^2 + stage_interpolator_ps^2 + stage_converter_ps^2)
+* VB moves every clock pair of the divider at once, so its term is the whole
+* divider's delay per mV from the bias copies.
+let stage_clock_bias_ps = $n_clock_bias*1e3*abs($vb_delay_ps_per_mv)
+let rms_ps = sqrt(stage_divider_ps^2 + stage_clock_bias_ps^2 + stage_buffer_ps^2 + stage_mux_ps^2 + stage_interpolator_ps^2 + stage_converter_ps^2)
 print stage_latch_ps stage_divider_ps stage_buffer_ps stage_mux_ps
 print stage_interpolator_code0_ps stage_interpolator_mid_ps stage_interpolator_ps
 print stage_converter_ps converter_comparator_bound_ps converter_output_bound_ps
+print stage_clock_bias_ps
 print rms_ps
 .endc
 

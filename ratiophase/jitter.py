@@ -1,11 +1,13 @@
-"""Jitter command bench: the slope transient and the noise runs as two decks.
+"""Jitter command bench: a slope transient, a clock-pair bias transient and the noise runs.
 
-benches/jitter.sp holds both parts. The slope chain runs alone in a transient
-with KLU, and the noise copies run alone with the sparse solver that .noise
-needs, so neither run carries the other's devices. The levels and slopes that
-the transient sets as control variables are handed to the noise deck.
+benches/jitter.sp holds the three parts, and each runs as its own deck, the two
+transients with KLU and the noise copies with the sparse solver that .noise
+needs. The levels and slopes that the slope transient sets are handed to the
+noise deck, and so is the divider's delay per millivolt of VB, which we work
+out here from the shifts that the bias transient reads.
 """
 
+import math
 import os
 import re
 import sys
@@ -14,8 +16,13 @@ from ratiophase import decks
 
 DECK = "benches/jitter.sp"
 CHAIN = "* slope chain"
+BIAS = "* clock-pair bias copies"
 COPIES = "* noise copies"
+BIAS_RUNS = "* clock-pair bias runs"
 NOISE_RUNS = "* noise runs"
+PHASES = ("0", "45", "90", "135")
+INPUT_PERIOD_PS = 1e12 / 3.472e9
+DELAY_PER_MV = "vb_delay_ps_per_mv"
 SET = re.compile(r"^\s*set\s+([\w$]+)\s*=", re.IGNORECASE)
 FOREACH = re.compile(r"^\s*foreach\s+(\w+)\s+(.+)$", re.IGNORECASE)
 HANDOFF = re.compile(r"^handoff (\w+) = (\S+)\s*$")
@@ -36,14 +43,16 @@ def find(lines, start, prefix):
 
 
 def split(lines):
-    """Prelude, slope chain, noise copies, transient control and noise control of the deck."""
+    """Prelude, slope chain, bias copies, noise copies, and the control of each run."""
     chain = find(lines, 0, CHAIN)
-    copies = find(lines, chain, COPIES)
+    bias = find(lines, chain, BIAS)
+    copies = find(lines, bias, COPIES)
     control = find(lines, copies, ".control")
-    noise = find(lines, control, NOISE_RUNS)
+    bias_runs = find(lines, control, BIAS_RUNS)
+    noise = find(lines, bias_runs, NOISE_RUNS)
     end = find(lines, noise, ".endc")
-    return (lines[:chain], lines[chain:copies], lines[copies:control],
-            lines[control + 1:noise], lines[noise:end])
+    return (lines[:chain], lines[chain:bias], lines[bias:copies], lines[copies:control],
+            lines[control + 1:bias_runs], lines[bias_runs:noise], lines[noise:end])
 
 
 def handed_over(transient_control):
@@ -92,17 +101,49 @@ def read_handoff(text, names):
     return values
 
 
+def delay_per_millivolt(values):
+    """The divider's delay per mV of VB, from the stepped copy's shift at each phase pair.
+
+    The copies may settle a whole number of input periods apart, so each shift is
+    taken modulo the input period. The four pairs must agree in sign and within a
+    factor of two, or the copies were not in one state.
+    """
+    step = float(values["vb_step_mv"])
+    if not math.isfinite(step) or step == 0:
+        raise BenchError(f"the bias copies' VB step is {step} mV")
+    shifts = []
+    for phase in PHASES:
+        shift = float(values[f"vb_shift{phase}"])
+        if not math.isfinite(shift):
+            raise BenchError(f"the bias copies' shift at phase {phase} is {shift}")
+        shifts.append(shift - INPUT_PERIOD_PS * round(shift / INPUT_PERIOD_PS))
+    same_sign = all(shift != 0 and (shift > 0) == (shifts[0] > 0) for shift in shifts)
+    if not same_sign or max(map(abs, shifts)) > 2 * min(map(abs, shifts)):
+        listed = ", ".join(f"{shift:.3g}" for shift in shifts)
+        raise BenchError(f"the bias copies' shifts disagree ({listed} ps)")
+    return sum(shifts) / len(shifts) / step
+
+
+def deck(prelude, part, control):
+    return prelude + part + [".control\n"] + control + [".endc\n", ".end\n"]
+
+
+def handoff(names):
+    return [f'echo "handoff {name} = ${name}"\n' for name in names]
+
+
 def split_decks(lines):
-    """The transient deck, the names it hands over, and the noise deck made from their values."""
-    prelude, chain, copies, transient, noise = split(lines)
+    """The slope and bias decks, the names each hands over, and the noise deck made from values."""
+    prelude, chain, bias, copies, transient, bias_runs, noise = split(lines)
     names = handed_over(transient)
-    handoff = [f'echo "handoff {name} = ${name}"\n' for name in names]
-    first = prelude + chain + [".control\n"] + transient + handoff + [".endc\n", ".end\n"]
+    bias_names = handed_over(bias_runs)
+    first = deck(prelude, chain, transient + handoff(names))
+    bias_deck = deck(prelude, bias, bias_runs + handoff(bias_names))
 
     def second(values):
-        assignments = [f'set {name} = "{values[name]}"\n' for name in names]
-        return prelude + copies + [".control\n"] + assignments + noise + [".endc\n", ".end\n"]
-    return first, names, second
+        assignments = [f'set {name} = "{values[name]}"\n' for name in names + [DELAY_PER_MV]]
+        return deck(prelude, copies, assignments + noise)
+    return first, bias_deck, names, bias_names, second
 
 
 def figures(text, marker):
@@ -134,12 +175,16 @@ def main():
 
     try:
         lines = decks.build_deck(header, netlist, DECK)
-        first, names, second = split_decks(lines)
+        first, bias_deck, names, bias_names, second = split_decks(lines)
         transient_text = decks.simulate(first, run_dir, "jitter_transient")
         values = read_handoff(transient_text, names)
+        bias_text = decks.simulate(bias_deck, run_dir, "jitter_bias")
+        values[DELAY_PER_MV] = f"{delay_per_millivolt(read_handoff(bias_text, bias_names)):.6g}"
         text = decks.simulate(second(values), run_dir, "jitter_noise")
 
-        printed = figures(transient_text, TRANSIENT_FIGURES) + figures(text, NOISE_FIGURES)
+        printed = (figures(transient_text, TRANSIENT_FIGURES)
+                   + [f"{DELAY_PER_MV} = {values[DELAY_PER_MV]}"]
+                   + figures(text, NOISE_FIGURES))
     except (OSError, BenchError, decks.DeckError) as error:
         print(f"jitter: {error}", file=sys.stderr)
         return 1
