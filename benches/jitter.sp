@@ -349,9 +349,11 @@ echo "* levels in V: code 32 rails $rap32 $ran32 $rbp32 $rbn32"
 
 * clock-pair bias runs
 * Each phase pair of the stepped divider is read against the reference divider in
-* the last ring period. From the defined start the shift still falls by about 5%
-* after 16.5 ns at ss_hot, so it reads high, and a longer run costs 0.5 s per ns.
-* At 40 ns a step of -1 mV read 3% more per mV than the +1 mV used here.
+* the last ring period. The four pairs settle over about 25 ns, in both directions,
+* and a longer run costs 0.5 s per ns. At 16.5 ns their mean read 1.97, 0.51, 0.55
+* and 0.86 ps per mV at ss_hot, tt, ss_cold and ff_cold, where 40 ns read 1.88, 0.58,
+* 0.51 and 0.84 (the sign changes between corners). At 40 ns and ss_hot a step of
+* -1 mV read 3% more per mV than the +1 mV used here.
 save v(vbref) v(vbstep) v(ref0) v(ref180) v(ref45) v(ref225) v(ref90) v(ref270) v(ref135) v(ref315)
 save v(step0) v(step180) v(step45) v(step225) v(step90) v(step270) v(step135) v(step315)
 option numdgt=9

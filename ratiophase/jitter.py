@@ -22,6 +22,7 @@ BIAS_RUNS = "* clock-pair bias runs"
 NOISE_RUNS = "* noise runs"
 PHASES = ("0", "45", "90", "135")
 INPUT_PERIOD_PS = 1e12 / 3.472e9
+LARGEST_PS_PER_MV = 10
 DELAY_PER_MV = "vb_delay_ps_per_mv"
 SET = re.compile(r"^\s*set\s+([\w$]+)\s*=", re.IGNORECASE)
 FOREACH = re.compile(r"^\s*foreach\s+(\w+)\s+(.+)$", re.IGNORECASE)
@@ -102,11 +103,12 @@ def read_handoff(text, names):
 
 
 def delay_per_millivolt(values):
-    """The divider's delay per mV of VB, from the stepped copy's shift at each phase pair.
+    """The divider's delay per mV of VB, the mean of the stepped copy's shifts at the four phase pairs.
 
     The copies may settle a whole number of input periods apart, so each shift is
-    taken modulo the input period. The four pairs must agree in sign and within a
-    factor of two, or the copies were not in one state.
+    taken modulo the input period. The pairs still differ while the copies settle,
+    but a shift of over 10 ps per mV means that the two copies run in different
+    states, and fails.
     """
     step = float(values["vb_step_mv"])
     if not math.isfinite(step) or step == 0:
@@ -117,10 +119,9 @@ def delay_per_millivolt(values):
         if not math.isfinite(shift):
             raise BenchError(f"the bias copies' shift at phase {phase} is {shift}")
         shifts.append(shift - INPUT_PERIOD_PS * round(shift / INPUT_PERIOD_PS))
-    same_sign = all(shift != 0 and (shift > 0) == (shifts[0] > 0) for shift in shifts)
-    if not same_sign or max(map(abs, shifts)) > 2 * min(map(abs, shifts)):
+    if max(map(abs, shifts)) > LARGEST_PS_PER_MV * abs(step):
         listed = ", ".join(f"{shift:.3g}" for shift in shifts)
-        raise BenchError(f"the bias copies' shifts disagree ({listed} ps)")
+        raise BenchError(f"the bias copies run in different states (shifts {listed} ps)")
     return sum(shifts) / len(shifts) / step
 
 

@@ -96,15 +96,19 @@ def test_copies_a_whole_number_of_input_periods_apart_read_the_same_in_either_or
     assert jitter.delay_per_millivolt(earlier) == pytest.approx(-1.9)
 
 
+def test_pairs_that_have_not_settled_still_read_their_mean():
+    assert jitter.delay_per_millivolt(shifts(1.32, 0.698, 0.148, 0.0284)) == pytest.approx(0.549, abs=1e-3)
+
+
 @pytest.mark.parametrize("values", [
-    shifts(-1.9, -1.9, 1.9, -1.9),
-    shifts(-1.9, -1.9, -1.9, -4.5),
-    shifts(-1.9, -1.9, 0, -1.9),
+    shifts(-1.9, -1.9, -40.2, -1.9),
+    shifts(-1.9, -1.9, -1.9, 144.0 + 288.0),
+    shifts(-1.9, 12.0, -1.9, -1.9, step="-1"),
     shifts(-1.9, -1.9, -1.9, "nan"),
     shifts(-1.9, -1.9, -1.9, -1.9, step="0"),
     shifts(-1.9, -1.9, -1.9, -1.9, step="inf"),
 ])
-def test_disagreeing_or_garbled_shifts_fail(values):
+def test_copies_in_different_states_or_garbled_shifts_fail(values):
     with pytest.raises(jitter.BenchError):
         jitter.delay_per_millivolt(values)
 
