@@ -343,10 +343,12 @@ failing case worked out in numbers.
      - A .noise run of the bias cell and the VB diode with VB as output,
        integrated from 10 kHz to 1 GHz and multiplied by the measured picoseconds
        per millivolt, printed as its own term of the sum.
-     - not done yet: row ``jitter`` in signoff/pending. With the 40 fF estimates the
-       row held without it (0.90 ps at ss_hot, jitter bench, schematic, commit
-       c65cad4), but with the drawn wiring it reads 1.46 ps at ss_hot (local
-       ``signoff run`` of commit 5c758de)
+     - done: the jitter bench prints ``stage_clock_bias_ps``, from a .noise of
+       the bias cell, the ring's diode and all 40 gate-bias branches with VB as
+       the output and a divider pair 1 mV apart in VB, 0.163 ps at ss_hot and
+       0.917 ps in all (``signoff sim`` of commit d51beac, schematic); the
+       gate-bias resistors' own noise on each clock gate is in no term yet
+       (``clock_gate_noise`` in signoff/pending)
 
 The next changes were the level converter's two preamplifier stages, the
 faster phase bus (1.35 kohm second pole and 8/0.26 um buffer pairs), the

@@ -479,6 +479,10 @@ The top bench starts the whole circuit from its operating point with the divider
 
   The settling row stays open, because it is the rails' own response to the step (see Bias settling). The power at tt is 0.59 mW higher, inside the 18 mW that the repairs may spend.
 
+### Clock-pair bias noise
+
+The jitter bench now includes the clock-pair bias VB as a term of its own. A .noise of the bias cell, the ring's diode and all 40 gate-bias branches gives 82.7 uV on VB from 10 kHz to 1 GHz at ss_hot, and two copies of the whole divider whose VB differs by 1 mV move their phase pairs by 1.97 ps per mV on average, so the term is 0.163 ps and the estimate rises from 0.902 to 0.917 ps at ss_hot (jitter bench, commit d51beac, schematic; 0.562, 0.867 and 0.405 ps at tt, ss_cold and ff_cold). The divider term was taken from latch A1 with its clock-pair gates on ideal sources, so it carries neither VB nor the gate-bias rppd, and nothing is counted twice. A copy of the ring alone with ideal clocks moved only 0.16 ps per mV at ss_hot against 1.3 for the whole divider, because its ideal clocks hide VB, so the sensitivity is read on the whole divider, which costs about 10 CPU seconds a corner. VB is read where it is made, ahead of the gate-bias rppd's 61 MHz pole, which passes about 72% of its noise power, so the term is high by about 1.8 times. The gate-bias resistors' own noise on each clock gate (about 289 uV on a ring gate at ss_hot, scratch .noise) is in no term yet.
+
 ## Mismatch at the carry and the eight phases
 
 - The ring's latches were m=2 instances, and copies made with `m` share one mismatch draw, so the ring's offsets were half as many as on silicon. Each place in the ring is now two separate latch instances. The jitter bench holds the clock gates of both instances of A1.
