@@ -150,6 +150,18 @@ def dnl(codes, phases_lsb):
     return steps
 
 
+def inl(codes, phases_lsb):
+    """INL of each code against the ideal LSB from the first code, with the mean removed.
+
+    No line is fitted, so a gain error reads as a ramp across the codes.
+    """
+    if len(codes) != len(phases_lsb) or len(codes) < 2:
+        raise WaveformError("INL needs a phase for each of at least two codes")
+    errors = phase_errors(codes, phases_lsb)
+    mean = sum(errors) / len(errors)
+    return [error - mean for error in errors]
+
+
 def worst(values):
     """Largest magnitude of a list of signed values."""
     values = list(values)

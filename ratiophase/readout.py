@@ -23,6 +23,9 @@ SWITCH_CYCLES = 3
 GUARD_PS = 100.0
 START_TOLERANCE_LSB = 0.1
 START_CONFIRM = 3
+SWEEP_FIRST = 64
+SWEEP_LAST = 128
+SWEEP_TABLE = "sweep.csv"
 
 
 def code_windows(record, vdd):
@@ -153,7 +156,25 @@ def dnl_figures(record, vdd, grid_start_ps, first=61, last=72):
     offsets = held[begin:begin + len(wanted)]
     phases = phase.relative_phases(wanted, offsets)
     steps = phase.dnl(wanted, phases)
-    return {"dnl_max_lsb": phase.worst(steps), "dnl": steps, "codes": wanted}
+    return {"dnl_max_lsb": phase.worst(steps), "dnl": steps, "codes": wanted, "phases": phases}
+
+
+def sweep_figures(record, vdd, grid_start_ps, first=SWEEP_FIRST, last=SWEEP_LAST):
+    """DNL and INL over a run of unit code steps, the INL with no line fitted."""
+    figures = dnl_figures(record, vdd, grid_start_ps, first, last)
+    figures["inl"] = phase.inl(figures["codes"], figures["phases"])
+    figures["inl_max_lsb"] = phase.worst(figures["inl"])
+    return figures
+
+
+def write_sweep_table(path, figures):
+    """code, phase_lsb, dnl_lsb and inl_lsb of a sweep, the DNL of the first code left empty."""
+    steps = [None] + list(figures["dnl"])
+    with open(path, "w") as handle:
+        handle.write("code,phase_lsb,dnl_lsb,inl_lsb\n")
+        for code, held, step, error in zip(figures["codes"], figures["phases"], steps, figures["inl"]):
+            step_text = "" if step is None else f"{step:.4f}"
+            handle.write(f"{code},{held:.4f},{step_text},{error:.4f}\n")
 
 
 def logic_power_mw(path):
@@ -187,7 +208,7 @@ LIBERTY_OF_PROCESS = {"tt": "tt", "ss": "slow", "ff": "fast"}
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("kind", choices=["top", "walk", "dnl"])
+    parser.add_argument("kind", choices=["top", "walk", "dnl", "sweep"])
     parser.add_argument("--run", default=os.environ.get("SIGNOFF_DIR", "."),
                         help="run folder holding record.txt and run.log")
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
@@ -225,11 +246,18 @@ def main(argv=None):
             for code, error in zip(figures["codes"], figures["errors"]):
                 print(f"* code {code}: error {error:+.3f} LSB")
             print(f"phase_error_lsb = {figures['phase_error_lsb']:.4f}")
-        else:
+        elif options.kind == "dnl":
             figures = dnl_figures(record, options.vdd, options.grid_start_ps)
             for code, step in zip(figures["codes"][1:], figures["dnl"]):
                 print(f"* code {code}: DNL {step:+.4f} LSB")
             print(f"dnl_max_lsb = {figures['dnl_max_lsb']:.4f}")
+        else:
+            figures = sweep_figures(record, options.vdd, options.grid_start_ps)
+            for code, step in zip(figures["codes"][1:], figures["dnl"]):
+                print(f"* code {code}: DNL {step:+.4f} LSB")
+            write_sweep_table(os.path.join(options.run, SWEEP_TABLE), figures)
+            print(f"dnl_max_lsb = {figures['dnl_max_lsb']:.4f}")
+            print(f"inl_max_lsb = {figures['inl_max_lsb']:.4f}")
     except phase.WaveformError as error:
         print(f"readout error: {error}", file=sys.stderr)
         return 1
