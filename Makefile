@@ -11,7 +11,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix $(BUILD)/xschem/,$(addsuffix .spice,$(CELLS)))
 COSIM := $(BUILD)/cosim/phase_ctrl_cosim.so
 
-.PHONY: all netlist cosim logic-power flow layout layout-png test signoff clean
+.PHONY: all netlist cosim logic-power flow layout layout-png test signoff octant-sweep clean
 .SECONDARY:
 
 all: netlist cosim logic-power layout
@@ -96,6 +96,21 @@ test:
 
 signoff: all
 	signoff run signoff/ratiophase.toml
+
+# codes 64 to 128 on transistors at tt, with the model beside them, outside CI
+# The rail bench runs first because it takes about a minute and the sweep about an
+# hour, so a broken model fails the target before the long run.
+SWEEP := $(BUILD)/octant_sweep
+
+octant-sweep: all
+	@mkdir -p $(SWEEP)
+	git describe --always --dirty --abbrev=7 > $(SWEEP)/commit.txt
+	signoff sim -j 1 --out $(SWEEP)/rails signoff/ratiophase.toml rails --corner tt
+	/usr/bin/time -v -o $(SWEEP)/time_tt.txt \
+		signoff sim -j 1 --out $(SWEEP)/sweep signoff/ratiophase.toml octant_sweep --corner tt
+	$(PYTHON) -m ratiophase.sweep --run $(SWEEP)/sweep/spec/octant_sweep/tt --corner tt \
+		--commit "$$(cat $(SWEEP)/commit.txt)" --time $(SWEEP)/time_tt.txt \
+		--parameters $(SWEEP)/rails/spec/rails/tt/parameters_nominal.json --out doc/octant_sweep_tt.csv
 
 clean:
 	rm -rf $(BUILD)

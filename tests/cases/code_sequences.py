@@ -10,6 +10,7 @@ SEQUENCES = {
     "top": [352, 352, 352, 352, 96, 352, 352, 352],
     "octants": [0] + list(range(32, 512, 32)) + [0],
     "dnl": [61, 61] + list(range(61, 73)),
+    "octant_sweep": [64, 64] + list(range(64, 129)),
 }
 
 
