@@ -17,3 +17,10 @@ def test_state_file_steps_and_holds():
     assert lines[-1].endswith(" 0 -> 2")
     assert lines[1].split()[1:10] == ["0s"] * 6 + ["1s", "0s", "1s"]
     assert lines[2].split()[1:10] == ["0s"] * 6 + ["1s", "1s", "0s"]
+
+
+def test_long_sequences_stay_within_the_line_limit():
+    text = code_sequences.state_file("long", [64, 64] + list(range(64, 129)))
+    assert max(map(len, text.splitlines())) <= code_sequences.LINE_LIMIT
+    listed = " ".join(line[2:] for line in text.splitlines() if line.startswith("* ") and "generated" not in line)
+    assert listed.split(": ")[1].split() == [str(code) for code in [64, 64] + list(range(64, 129))]
