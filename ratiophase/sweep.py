@@ -122,7 +122,7 @@ def main(argv=None):
     options = parser.parse_args(argv)
 
     try:
-        for commit in filter(None, (options.commit, options.model_commit)):
+        for commit in [options.commit] + ([options.model_commit] if options.model_commit is not None else []):
             if not COMMIT.match(commit):
                 raise TableError(f"commit '{commit}' is not an abbreviated hash")
         table = read_run_table(os.path.join(options.run, readout.SWEEP_TABLE))
