@@ -29,7 +29,7 @@ runs in every ``signoff run signoff/ratiophase.toml``.
      - The multiplexer output is a shaped rail, a designed low-pass node whose third
        harmonic is at least 26 dB under the fundamental at every corner. The model
        takes the measured rail waveform.
-     - row ``rail_h3`` (bench ``rail``), the ``octants`` walk over mid-octant codes,
+     - row ``rail_h3`` (the model bench's rail deck), the ``octants`` walk over mid-octant codes,
        rows ``dnl`` and ``dnl_mismatch``
    * - 2
      - Phases read against the input clock are known only modulo 288 ps, one octant.
@@ -107,7 +107,7 @@ runs in every ``signoff run signoff/ratiophase.toml``.
      - A second pole ahead of the rail, so the rail is filtered twice. The amplitude
        buffer output is the first pole and feeds multiplexer pairs that stay linear,
        and the rail is the second.
-     - row ``rail_h3`` (bench ``rail``) at every corner
+     - row ``rail_h3`` (the model bench's rail deck) at every corner
    * - 11
      - Pair offset was budgeted at an unfiltered slope. At the filtered slope of
        0.39 mV/ps at ss_cold, 15 units changing pairs at the thermometer carry give

@@ -576,6 +576,12 @@ The phases with mismatch are the model's INL today. Over the three copies at tt 
 
 The planted fault tests/faults/mux_a_bias_wide.patch draws the bias cell's output for multiplexer A at 30 um instead of 24 um. On the model bench at tt rail A's amplitude then falls 11% below rail B's (0.113 against 0.128 V), and the nominal INL rises from 0.53 to 2.16 LSB, which the own row model_inl_nominal (2 LSB, the systematic part of the plan's INL budget) catches. That row is judged at tt on the rails bench (`python3 -m ratiophase.characterise --nominal`), which runs the rail deck alone, because a fault reruns its row at each of its corners and the model bench with its phase deck takes about 5 CPU minutes a corner.
 
+## Octant sweep
+
+`make octant-sweep` runs the whole circuit from the stage-3 ring through codes 64 to 128 at tt, each held one update after a lead-in on 64, on the extracted array, and writes doc/octant_sweep_tt.csv with the model's columns beside the transistors'. The run of commit 7badd2e took 1929 CPU seconds on one thread. Every DNL step lies within 0.158 LSB (the step into 128, -0.158), and the INL against the ideal LSB, with no fitted line, is an S-shaped bow of -0.93 to +0.89 LSB. The model on the rails bench's parameters at tt (commit de46f9e) reads the steps within 0.076 LSB and a bow of ±0.46 LSB, so it holds the shape of the octant but half its size, and it misses the step into 128 by 0.156 LSB. The transistors' larger bow is the same 0.8 to 6.3 ps that the model misses at code 32 on its own rail deck (see Phase model).
+
+The first two starts of the target stopped within a minute. The rails bench lacked pi_array in its cell list, which ngspice needs for the interpolator's per-unit branch even when the grouped array is used, and the sweep's state file had a 261-character comment line, which d_state reads in 200-character pieces as a garbled state. The code list is now wrapped at 100 characters (tests/test_sequences.py).
+
 ## OpenROAD flow
 
 phase_ctrl is hardened with the kit's stock OpenROAD flow (flow/openroad.sh). It reads the SystemVerilog through the flow's slang frontend, repairs the slow and fast corners (CORNERS = slow fast), builds the clock tree in clusters of eight sinks, reads the SDC again on the built tree before timing repair, and places fill without decaps before detailed routing. The SDC derates early and late by 5% and counts port delays from the mean clock arrival. CODE has two periods for setup, because the code register samples it two cycles after UPD, and RSTN is asynchronous with its release bounded to one period. The block routes with no DRC, antenna, slew, capacitance or fanout violation, 175 cells on 2885 um², in about 90 CPU seconds, and its worst path is the hold of the CODE inputs (`signoff sim signoff/ratiophase.toml flow`, commit 7b15037: slack 0.207 ns slow and 0.056 ns fast). OpenSTA refused the derate as one command with both -early and -late, so the SDC gives them on two lines. The flow's own `make lvs` is not used, because it fails as installed.
