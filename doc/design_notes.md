@@ -578,7 +578,7 @@ The planted fault tests/faults/mux_a_bias_wide.patch draws the bias cell's outpu
 
 ## Octant sweep
 
-`make octant-sweep` runs the whole circuit from the stage-3 ring through codes 64 to 128 at tt, each held one update after a lead-in on 64, on the extracted array, and writes doc/octant_sweep_tt.csv with the model's columns beside the transistors'. The run of commit 7badd2e took 1929 CPU seconds on one thread. Every DNL step lies within 0.158 LSB (the step into 128, -0.158), and the INL against the ideal LSB, with no fitted line, is an S-shaped bow of -0.93 to +0.89 LSB. The model on the rails bench's parameters at tt (commit de46f9e) reads the steps within 0.076 LSB and a bow of ±0.46 LSB, so it holds the shape of the octant but half its size, and it misses the step into 128 by 0.156 LSB. The transistors' larger bow is the same 0.8 to 6.3 ps that the model misses at code 32 on its own rail deck (see Phase model).
+`make octant-sweep` runs the whole circuit from the stage-3 ring through codes 64 to 128 at tt, each held one update after a lead-in on 64, on the extracted array, and writes doc/octant_sweep_tt.csv with the model's columns beside the transistors'. The run of commit 7badd2e took 1929 CPU seconds on one thread. Every DNL step lies within 0.158 LSB (the step into 128, -0.158), and the INL against the ideal LSB, with no fitted line, is an S-shaped bow of -0.93 to +0.89 LSB. The model on the rails bench's parameters at tt (commit de46f9e) reads the steps within 0.076 LSB and a bow of ±0.46 LSB, so it holds the shape of the octant but half its size, and it misses the step into 128 by 0.156 LSB. Where the rest of the bow comes from is not known yet. On its own rail deck the model already misses code 32 by 0.7 ps (0.16 LSB) at tt, which is less than half of the difference.
 
 The first two starts of the target stopped within a minute. The rails bench lacked pi_array in its cell list, which ngspice needs for the interpolator's per-unit branch even when the grouped array is used, and the sweep's state file had a 261-character comment line, which d_state reads in 200-character pieces as a garbled state. The code list is now wrapped at 100 characters (tests/test_sequences.py).
 
