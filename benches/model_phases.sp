@@ -7,8 +7,8 @@ model phases: three mismatched copies of the stage-3 ring, buffers and multiplex
 .include spice/interpolator.spice
 
 .param period=2.304n
-.param segment={5*period}
-.param tfirst={8*period}
+.param segment={4*period}
+.param tfirst={7*period}
 
 vdd vdd 0 {vdd}
 
@@ -19,10 +19,10 @@ vqp qp_source 0 pulse(0.75 1.15 1.288n 50p 50p 526p 1152p)
 vqn qn_source 0 pulse(1.15 0.75 1.288n 50p 50p 526p 1152p)
 
 * selects step through the inputs, one segment each, making before they break
-* A takes inputs 0, 2, 4, 6 and B takes 1, 3, 5, 7. The first segment lasts eight
+* A takes inputs 0, 2, 4, 6 and B takes 1, 3, 5, 7. The first segment lasts seven
 * periods, until the ring's coupling capacitors settle. In three-period segments a
 * rail still moved by 7 to 27 ps between the last two periods, so the later ones
-* last five.
+* last four, which read every input within 0.3 ps of five-period segments at tt.
 .param overlap=100p
 vs0 s0 0 pwl(0 {vdd} {tfirst} {vdd} {tfirst+50p} 0)
 vs2 s2 0 pwl(0 0 {tfirst-overlap} 0 {tfirst-overlap+50p} {vdd} {tfirst+segment} {vdd} {tfirst+segment+50p} 0)
@@ -94,7 +94,7 @@ xcopy3 vdd ip_source in_source qp_source qn_source s0 s2 s4 s6 low high rap3 ran
 save v(rap1) v(ran1) v(rbp1) v(rbn1) v(p0_1) v(p180_1)
 + v(rap2) v(ran2) v(rbp2) v(rbn2) v(p0_2) v(p180_2)
 + v(rap3) v(ran3) v(rbp3) v(rbn3) v(p0_3) v(p180_3)
-tran 14p 53n
+tran 14p 44.05n
 set wr_singlescale
 set wr_vecnames
 option numdgt=9

@@ -34,7 +34,7 @@ IDLE = ("idle0", 64, "idle4")
 RAIL_NAMES = ["ap", "an", "bp", "bn", "pip", "pin", "outp", "outn"]
 
 # segments of the phase deck: the last period of each, with A on input 2k and B on 2k + 1
-SEGMENT_ENDS_PS = [18400.0, 29920.0, 41440.0, 52960.0]
+SEGMENT_ENDS_PS = [16096.0, 25312.0, 34528.0, 43744.0]
 WINDOW_PS = 2400.0
 # the rails' amplitudes are read a little before the first select change
 AMPLITUDE_START_PS = SEGMENT_ENDS_PS[0] - PERIOD_PS - 200.0

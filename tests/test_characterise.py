@@ -90,7 +90,7 @@ def record_of_copy(delays_a, delays_b, amplitude_a=0.3, amplitude_b=0.3):
     time = np.arange(0, 54000.0, 5.0)
     record = {"time": time, "p0_1": sine(time, 50.0, 0.2), "p180_1": np.zeros_like(time)}
     rail_a, rail_b = np.zeros_like(time), np.zeros_like(time)
-    starts = [0.0] + [8 * PERIOD + 5 * segment * PERIOD for segment in range(3)]
+    starts = [0.0] + [7 * PERIOD + 4 * segment * PERIOD for segment in range(3)]
     for segment, start in enumerate(starts):
         inside = time >= start
         rail_a[inside] = sine(time[inside], 50 + 2 * segment * 288 + delays_a[segment], amplitude_a)

@@ -6,7 +6,7 @@ The clock is divided by eight in a CML chain whose last stage is a ring of four 
 
 Two techniques set the design apart. Reflected octant coding keeps multiplexer A on even phases and B on odd ones, so at an octant boundary only one unit moves and the idle multiplexer changes input while it carries no weight. Shaped rails make the interpolation linear: the multiplexer outputs are designed low-pass nodes, filtered twice, so the two phases being blended are close to sine waves.
 
-The unit array at the heart of the interpolator is drawn: 64 units in a common-centroid 8 x 8 grid inside a ring of dummy units, 222 x 297 um, with equal-length rail trees on Metal5 (doc/pi_array_layout.png, made by `make layout-png`). The testbenches simulate it with every capacitance of its extraction. Each unit carries overlap dummies that cancel the idle rail at the output, and each multiplexer input carries a capacitor device on its select line, so the phase bus sees the same load whatever is selected. The steering drivers are sized for the drawn steering lines, about 0.5 pF each.
+The unit array at the heart of the interpolator is drawn: 64 units in a common-centroid 8 x 8 grid inside a ring of dummy units, 222 x 297 um, with equal-length rail trees on Metal5 (doc/pi_array_layout.png, made by `make layout-png`). The testbenches simulate it as extracted, in the project's own extraction, which signoff matches against the schematic. The datasheet is doc/datasheet.md. Each unit carries overlap dummies that cancel the idle rail at the output, and each multiplexer input carries a capacitor device on its select line, so the phase bus sees the same load whatever is selected. The steering drivers are sized for the drawn steering lines, about 0.5 pF each.
 
 ```
  CKP/CKN ─ AC couple ─ ÷2 ─ ÷2 ─┬─ I ─┐  stage-3 ring: A1(I) → B1(Q) → A2(Ī) → B2(Q̄) → Ā1
@@ -24,41 +24,43 @@ The unit array at the heart of the interpolator is drawn: 64 units in a common-c
 
 ## Results
 
-Every figure below comes from one fresh-clone `.ci/run` of commit 07e080a on 2026-12-20, at the corners tt, ss_hot (1.08 V, 125 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C). The whole-circuit and block rows are from transistor-level schematics with the controller co-simulated. In those decks the unit array is its schematic with the parallel devices of its units merged and every capacitance of the drawn array's capacitance-only extraction placed on the matching nets, including the nets inside each unit (`make netlist`, see doc/design_notes.md, Drawn unit array). On the linearity bench this netlist read every DNL step within 0.063 LSB of the extracted array itself. The decks that draw no mismatch join the units of each steering group into one, which read the same figures to 0.0001 LSB. The drawn array's own rows are from its extracted layout. The worst corner is given. Rows marked open are in signoff/pending with their cause and best figure.
+Every figure below comes from one fresh-clone `.ci/run` of commit 4403f8c on 2026-12-21, at the corners tt, ss_hot (1.08 V, 125 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C), unless a row names another run. The whole-circuit and block rows are from transistor-level schematics with the controller co-simulated. The unit array in them is the drawn array as extracted: signoff matches the project's extraction (build/sim/pi_array.spice, every device, every capacitance of Magic's extraction on its net and the drawing's junction areas) against the schematic before any deck runs, and the decks that draw no mismatch take the same extraction with each steering group as one unit. The model rows are from the Python phase model, with its parameters from block decks at the same corner. The worst corner is given, and the datasheet (doc/datasheet.md) has every row at every corner. Rows marked open are in signoff/pending with their cause and best figure.
 
 | Row | Limit | Figure | Worst at | From | Status |
 |---|---|---|---|---|---|
-| function_tt, octant walk error | 4 LSB | 0.29 LSB | tt | schematic, drawn wiring | met |
-| function, 96 to 352 step error | 4 LSB | 0.20 LSB | ss_hot | schematic, drawn wiring | met |
-| settling after a 180 degree step | 0.5 LSB | 0.338 LSB (0.304 at tt, 0.049 at ss_cold, 0.059 at ff_cold) | ss_hot | schematic, drawn wiring | met |
-| start, clock to a settled phase | 40 ns | 32.7 ns (29.7 at tt, 31.6 at ss_hot, 19.2 at ff_cold) | ss_cold | schematic, drawn wiring | met |
-| drift over the last two updates | 0.1 LSB | 0.019 LSB | ss_hot | schematic, drawn wiring | met |
-| duty of each output | 45 to 55% | 49.86 to 51.32% | ff_cold | schematic, drawn wiring | met |
-| power, logic included | 20 mW | 16.22 mW (the controller's share an OpenSTA estimate) | tt | schematic, drawn wiring | met |
-| dnl, codes 61 to 72 | 0.5 LSB | 0.263 LSB (0.112 at tt, 0.148 at ss_cold, 0.096 at ff_cold) | ss_hot | schematic, drawn wiring | met |
-| dnl_mismatch, three seeds | 0.5 LSB | 0.154 to 0.509 LSB | tt | schematic, drawn wiring | open |
-| unit_sigma, 30 seeds | 4% | 1.25% | tt | schematic, drawn wiring | met |
-| unit_sigma on the drawn array, 30 seeds | 4% | 1.01% | tt | extracted array | met |
-| jitter, estimate from .noise | 1.0 ps | 0.905 ps (0.566 at tt, 0.873 at ss_cold, 0.405 at ff_cold) | ss_hot | schematic, drawn wiring | met |
-| carry_mismatch, sigma of the step from 71 to 72, ten seeds | 0.0833 LSB (3 sigma 0.25) | 0.291 LSB | ss_cold | schematic, drawn wiring | open |
-| phase_spacing, eight phases, three seeds | 6.75 ps | 15.8 to 26.4 ps | tt | schematic, drawn wiring | open |
+| function_tt, octant walk error | 4 LSB | 0.33 LSB | tt | schematic, grouped extraction | met |
+| function, 96 to 352 step error | 4 LSB | 0.18 LSB | ss_hot | schematic, grouped extraction | met |
+| settling after a 180 degree step | 0.5 LSB | 0.278 LSB (0.256 at tt) | ss_hot | schematic, grouped extraction | met |
+| start, clock to a settled phase | 40 ns | 32.7 ns (27.4 at tt, 31.6 at ss_hot) | ss_cold | schematic, grouped extraction | met |
+| drift over the last two updates | 0.1 LSB | 0.020 LSB | ss_hot | schematic, grouped extraction | met |
+| duty of each output | 45 to 55% | 49.84 to 51.33% | ss_hot, ff_cold | schematic, grouped extraction | met |
+| power, logic included | 20 mW | 16.22 mW (the controller's share an OpenSTA estimate) | tt | schematic, grouped extraction | met |
+| dnl, codes 61 to 72 | 0.5 LSB | 0.250 LSB (0.115 at tt, 0.154 at ss_cold, 0.106 at ff_cold) | ss_hot | extracted array | met |
+| dnl_mismatch, three seeds | 0.5 LSB | 0.236 to 0.297 LSB | tt | extracted array | met |
+| unit_sigma, 30 seeds | 4% | 1.31% | tt | extracted array | met |
+| jitter, estimate from .noise | 1.0 ps | 0.917 ps (0.562 at tt, 0.867 at ss_cold, 0.405 at ff_cold) | ss_hot | schematic, grouped extraction | met |
+| model_inl, worst of three mismatched copies | 4 LSB | 4.62 to 8.74 LSB (6.11 at tt; 0.52 at tt without mismatch) | ss_cold | model | open |
+| model_agreement, DNL over codes 61 to 72 | 0.2 LSB | 0.315 LSB (0.099 at tt, 0.120 at ss_cold, 0.040 at ff_cold) | ss_hot | model against the extracted array | open |
+| carry_mismatch, sigma of the step from 71 to 72, ten seeds | 0.0833 LSB (3 sigma 0.25) | 0.254 LSB | ss_cold | schematic, extracted array | open |
+| phase_spacing, eight phases, three mismatched copies | 6.75 ps | 18.9 to 41.2 ps (26.1 at tt) | ss_hot | schematic | open |
 | startup, reference current | 10 to 40 uA | 14.3 to 22.9 uA | ss_cold, ff_cold | schematic | met |
 | startup_release | 0.2 uA | 5.4e-5 uA | ss_hot | schematic | met |
 | logic bench, vectors, reset | 0 failures, 1024 vectors, 0 unknowns | 0, 3112, 0 | RTL | RTL | met |
-| model_inl, model_agreement | 4 LSB, 0.2 LSB | no model yet | | | open |
-| flow violations and slack | 0, 0 ns | no flow yet | | | open |
+| flow violations, slack slow and fast | 0, 0 ns, 0 ns | 0, 0.207 ns, 0.056 ns | | routed logic | met |
 
-The project's own rows on block benches all hold at every corner: rail third harmonic -28.0 dB at ff_cold (at most -26), divider phase spacing, order and swing, the steering driver's delay (at most 952 ps, ss_hot) and crossing level (at least 77% of the supply) at the drawn load, level converter duty and step settling for both converter cells, bias output compliance and forced start. The drawn array's configuration (signoff/pi_array.toml) ends in SIGNOFF PASS: no DRC violation in the kit's deck and 960 devices matched in LVS. All three planted faults are caught (odd-octant reflection dropped by the logic bench, a minimum-length unit tail by unit_sigma, a crossed steering pair in the layout by LVS).
+The project's own rows all hold at every corner: the rail third harmonic (-28.4 dB at ff_cold, at most -26), the model's INL without mismatch (0.52 LSB at tt, at most 2), the divider's phase spacing, order and swing, the steering driver's delay (at most 952 ps, ss_hot) and crossing level (at least 77% of the supply) at the drawn load, the level converters' duty and step settling, bias output compliance and forced start. The drawn array's configuration (signoff/pi_array.toml) ends in SIGNOFF PASS: no DRC violation in the kit's deck and 960 devices matched in LVS. The four planted faults are caught: odd-octant reflection dropped by the logic bench, a minimum-length unit tail by unit_sigma, a crossed steering pair in the layout by LVS, and multiplexer A's bias output drawn 30 um wide by the model's INL without mismatch.
 
-Three rows are still open, all of them mismatch rows. The thermometer carry's random step (carry_mismatch) comes from the unit pairs' offsets and the rails' DC offsets on a slow rail, and it also sets the one dnl_mismatch seed that misses. The eight-phase spacing (phase_spacing) comes from the buffer and multiplexer pair offsets, which the slow, twice-filtered bus turns into crossing shifts. A square bus with a harmonic-rejection multiplexer met phase_spacing on its block bench but broke DNL and start-up at ss_hot in the whole circuit, so it was not kept (doc/design_notes.md, Square bus). Each of these rows has had three recorded attempts. The decks do not simulate the extracted array itself, because it costs 1.6 to 1.85 times the CPU time (the pending item pi_array_layout).
+Four rows are open, and the phases with mismatch are behind three of them. The buffer and multiplexer pair offsets reach the rail crossings as DC shifts on the slow, twice-filtered bus, so the eight phases spread by 19 to 41 ps, and the model's INL follows them to 4.6 to 8.7 LSB. The thermometer carry's random step (carry_mismatch) comes from the unit pairs' offsets and the rails' DC offsets. The square bus with harmonic-rejection multiplexers is the next design step for all three. model_agreement misses only at ss_hot, at the carry from 71 to 72, because the DNL deck reads a phase that is still settling at the end of the hold while the model holds the settled one (doc/design_notes.md, Phase model). Each open row has three recorded attempts.
+
+The full octant from code 64 to 128 on the extracted array at tt (`make octant-sweep`, commit 7badd2e, 32 CPU minutes) reads every DNL step within 0.158 LSB and an INL over the octant of 0.93 LSB, against 0.076 and 0.46 LSB from the model (doc/octant_sweep_tt.csv).
 
 ### Run times
 
-The fresh-clone `.ci/run` of commit 07e080a, with HOME empty and shared/ beside it, took 16.3 minutes of wall time and 106.3 CPU minutes (6,376 s user, 31 s system) on 8 cores, measured with `/usr/bin/time`, against the 180 CPU minutes that stand for 120 minutes on a 2-core machine. It ended with SIGNOFF PASS for pi_array, SIGNOFF OPEN for ratiophase (every failing item on the pending list) and 116 unit tests passed. The fresh-clone run of commit 880c8dc, with every unit of the array on its own in every deck, took 28.9 minutes and 190.4 CPU minutes (11,426 s user). Joining each steering group's units in the decks that draw no mismatch, the jitter bench's two decks and a 14 ps step for the jitter, octant, phase and carry benches took it there (doc/design_notes.md, CPU). By the run folders' times in the run of commit 880c8dc, the linearity deck took about 12 CPU minutes a corner, a dnl seed 13, top 9 and the octant walk 18.
+RUNTIMES
 
 ## Getting started
 
-The project needs the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45 with XSPICE and d_cosim, Verilator, xschem, KLayout with the kit's PCells, Yosys with read_slang, OpenSTA (`sta`), Icarus Verilog, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off; `SIGNOFF OPEN` means that every failing item is on the pending list (signoff/pending).
+The project needs the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45 with XSPICE and d_cosim, Verilator, xschem, KLayout with the kit's PCells, Yosys with read_slang, OpenSTA (`sta`), OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`), Icarus Verilog, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off command. The datasheet's plots also need Matplotlib. Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off; `SIGNOFF OPEN` means that every failing item is on the pending list (signoff/pending).
 
 Run the top testbench at the typical corner:
 
@@ -67,6 +69,14 @@ Run the top testbench at the typical corner:
 Run the tests (build, `signoff run` on every configuration, the pending list, the unit tests):
 
     bash tests/run
+
+Run the full octant sweep at tt, outside CI (about 35 CPU minutes on one thread), which writes doc/octant_sweep_tt.csv:
+
+    make octant-sweep
+
+Remake the datasheet's plots from a finished `signoff run`, naming the run in their titles:
+
+    python3 doc/plots.py build/signoff/ratiophase "CI run of commit 4403f8c"
 
 ## Layout of the tree
 
@@ -78,8 +88,8 @@ Run the tests (build, `signoff run` on every configuration, the pending list, th
 | rtl | phase_ctrl and its d_cosim wrapper |
 | tb | the controller's self-checking bench and reset test |
 | benches | ngspice testbenches |
-| ratiophase | phase reader, the linearity and jitter commands, and the array's simulation netlist (Python) |
-| flow | synthesis and power scripts of the controller |
+| ratiophase | phase reader, the phase model and its benches, the linearity, jitter and flow commands, and the array's simulation netlist (Python) |
+| flow | synthesis and power scripts of the controller, and its OpenROAD flow |
 | signoff | sign-off configuration, the locked limits and the pending list |
 | tests | unit tests, planted faults and the testbenches' own inputs |
-| doc | design review, design notes and the layout picture |
+| doc | datasheet, design review, design notes, the octant sweep's table, and the plots with their scripts |

@@ -574,7 +574,7 @@ Failures met while building it, each from local `signoff sim` runs at tt and ss_
 
 The phases with mismatch are the model's INL today. Over the three copies at tt the eight phases lie 11.0 to 25.5 ps from their steps and the INL reads 2.48 to 6.01 LSB, against 0.53 LSB without mismatch; at ss_hot 14.1 to 40.2 ps and 3.06 to 8.37 LSB against 0.97 LSB (model bench, commit 0c9e97f). The rails' amplitude ratio moved by at most 2.2% between copies, about 0.4 LSB by the plan's 0.207 per unit. The square bus is the design step for this.
 
-The planted fault tests/faults/mux_a_bias_wide.patch draws the bias cell's output for multiplexer A at 30 um instead of 24 um. On the model bench at tt rail A's amplitude then falls 11% below rail B's (0.113 against 0.128 V), and the nominal INL rises from 0.53 to 2.16 LSB, which the own row model_inl_nominal (2 LSB, the systematic part of the plan's INL budget) catches. That row is judged at tt on the rails bench (`python3 -m ratiophase.characterise --nominal`), which runs the rail deck alone, because a fault reruns its row at each of its corners and the model bench with its phase deck takes about 5 CPU minutes a corner.
+The planted fault tests/faults/mux_a_bias_wide.patch draws the bias cell's output for multiplexer A at 30 um instead of 24 um. On the model bench at tt rail A's amplitude then falls 11% below rail B's (0.113 against 0.128 V, scratch run of commit 9cab04a), and in the fresh-clone CI run of commit 4403f8c the nominal INL rose from 0.52 to 2.14 LSB, which the own row model_inl_nominal (2 LSB, the systematic part of the plan's INL budget) catches. That row is judged at tt on the rails bench (`python3 -m ratiophase.characterise --nominal`), which runs the rail deck alone, because a fault reruns its row at each of its corners and the model bench with its phase deck takes about 5 CPU minutes a corner.
 
 ## Octant sweep
 
