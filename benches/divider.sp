@@ -58,8 +58,10 @@ save v(p0) v(p180) v(p45) v(p225) v(p90) v(p270) v(p135) v(p315) i(vsense)
 let tck = 288p
 let tstart = 20n
 let tstop = 32n
-* A 2 ps step read every row within 0.01 ps and 0.02 mV of a 1 ps step at ss_hot.
-tran 2p 32n
+* A 2 ps step read every row within 0.01 ps and 0.02 mV of a 1 ps step at ss_hot,
+* and a 4 ps step the same phases to the 0.01 ps printed and the swing within 0.05 mV
+* of the 2 ps step there.
+tran 4p 32n
 let d0 = v(p0) - v(p180)
 let d45 = v(p45) - v(p225)
 let d90 = v(p90) - v(p270)
