@@ -100,12 +100,13 @@ xunit 0 uvbn 0 uhi uap uan ubp ubn uop uon pi_unit
 * A 14 ps step with reltol 1e-3 read the model's DNL over codes 62 to 72 within
 * 0.003 LSB, its INL without mismatch within 0.006 LSB and the rails' third
 * harmonic within 0.03 dB of a 10 ps step with reltol 1e-4 at tt, in 57% of the
-* CPU time.
+* CPU time, and a 20 ps step the agreement and the INL without mismatch within
+* 0.004 LSB of the 14 ps step, in 82%.
 .option klu reltol=1e-3
 
 .control
 save v(ap) v(an) v(bp) v(bn) v(pip) v(pin) v(outp) v(outn) v(xpi.vbn) i(vuop) i(vuon)
-tran 14p 64.742n
+tran 20p 64.742n
 
 * rail common mode, unit bias and output common mode while code 32 is held
 let rails = (v(ap) + v(an) + v(bp) + v(bn))/4
