@@ -616,6 +616,25 @@ With the 800 mV clock the divider draws 1.8 mW more, and the start lands within 
 
 ## CPU
 
+The fresh-clone CI run of commit 4403f8c (8 cores, the model, the flow and the extracted view in place) gave these run folder times, which stand for CPU minutes because signoff runs one simulation a core. The last column is the fresh-clone CI run of commit 5319d73 on the same machine, whose folder times ran beside other simulations and add up to 146 minutes against its 101 CPU minutes.
+
+| Bench | Runs | Minutes, 4403f8c | Minutes, 5319d73 |
+|---|---|---|---|
+| linearity (DNL deck on the extracted array, and the rail deck) | 4 corners | 38.4 (8.0 and 1.3 a corner) | 26.6 (grouped array, no model) |
+| dnl (extracted array, mismatch) | 3 samples | 23.9 | 40.5 |
+| model (rail deck and three-copy phase deck) | 4 corners | 22.4 (1.0 and 4.6 a corner) | |
+| top | 4 corners | 17.0 | 17.2 |
+| octants | tt | 7.7 | 8.8 |
+| carry | 10 samples | 5.7 | 10.7 |
+| jitter (with the clock-bias decks) | 4 corners | 5.2 | 7.2 |
+| divider | 4 corners | 3.0 | 4.9 |
+| level (4 ps step) | 4 corners | 2.9 | 13.6 (2 ps step) |
+| flow | 1 | 1.3 | |
+| steer, sigma, rails, startup, bias_out | all | 4.3 | 4.9 |
+| phase, rail (now in the model bench) | 3 samples, 4 corners | | 12.2 |
+
+The whole run took 137.0 CPU minutes (8,162 s user, 56 s system, 20.1 minutes of wall time), against 101.1 CPU minutes for commit 5319d73 in the same way, which is 1.36 times as much and over the 1.3 that the plan allows. The cuts after it come from the model's own decks and from block benches whose rows were compared at one corner: the phase deck's segments from five periods to four and its start from eight to seven (every input within 0.3 ps at tt), the unit pair's sweep in 20 mV steps (the model's INL within 0.012 LSB), the rail deck at a 20 ps step (the agreement and the INL without mismatch within 0.004 LSB of 14 ps at tt), and the divider at 4 ps (its phases to the 0.01 ps printed at ss_hot). The locked rows' decks (linearity's DNL deck, dnl, top, octants) keep their settings.
+
 - The DNL deck (136 ns from the stage-3 ring) was compared at tt on the schematic of commit 948970b, in scratch runs of the deck that the linearity command writes, with the same netlist and one thread each: a 5 ps step with reltol 1e-4 took 30,390 time points and read a largest DNL of 1.8242 LSB, a 10 ps step took 19,725 points and read 1.8114 LSB, and a 10 ps step with reltol 1e-3 took 16,650 points and read 1.8132 LSB. Every step of codes 62 to 72 of the last setting lies within 0.015 LSB of the first, so the deck now runs at 10 ps and reltol 1e-3, with about 55% of the time points. The runs shared the machine with other simulations, so their CPU seconds (1326, 1080 and 750) only show the trend.
 - The fresh-clone CI runs of commits 85fe6b5 and 27d5cfc took 249 and 262 CPU minutes on 8 cores (44 and 44.5 minutes of wall time), against 180. The overlap dummies put 256 more devices into every whole-circuit run, and the carry (ten seeds) and phase (three seeds) benches are new. Most of the time goes to the seven DNL decks, top at four corners and the octant walk, and design review case 27 lists what would close the budget.
 - A profile of the first 12 ns of the DNL deck at tt (ngspice `rusage all`, schematic of commit aa86fd9) put 92% of the analysis time into loading the device models, 3.3 Newton iterations a time point, and 4% into factoring the matrix. So the solver matters little, and the time follows the number of devices times the Newton iterations.
