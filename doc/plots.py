@@ -98,8 +98,11 @@ def octant_sweep():
     bottom.set_xlabel("code")
     top.legend(fontsize=7)
     with open(path) as handle:
-        source = handle.readline().lstrip("# ").strip()
-    top.set_title(f"Octant sweep, codes 64 to 128 at tt ({source})", fontsize=8)
+        commits = re.findall(r"commit (\w+)", handle.readline() + handle.readline())
+    if len(commits) != 2:
+        raise SystemExit(f"{path} does not name the sweep's and the model's commits")
+    top.set_title(f"Octant sweep at tt, transistors (commit {commits[0]}) and model (commit {commits[1]})",
+                  fontsize=9)
     save(figure, "octant_sweep.png")
 
 

@@ -24,7 +24,7 @@ The unit array at the heart of the interpolator is drawn: 64 units in a common-c
 
 ## Results
 
-Every figure below comes from one fresh-clone `.ci/run` of commit 4403f8c on 2026-12-21, at the corners tt, ss_hot (1.08 V, 125 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C), unless a row names another run. The whole-circuit and block rows are from transistor-level schematics with the controller co-simulated. The unit array in them is the drawn array as extracted: signoff matches the project's extraction (build/sim/pi_array.spice, every device, every capacitance of Magic's extraction on its net and the drawing's junction areas) against the schematic before any deck runs, and the decks that draw no mismatch take the same extraction with each steering group as one unit. The model rows are from the Python phase model, with its parameters from block decks at the same corner. The worst corner is given, and the datasheet (doc/datasheet.md) has every row at every corner. Rows marked open are in signoff/pending with their cause and best figure.
+Every figure below comes from one fresh-clone `.ci/run` of commit 61a13f2 on 2026-12-21, at the corners tt, ss_hot (1.08 V, 125 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C), unless a row names another run. The whole-circuit and block rows are from transistor-level schematics with the controller co-simulated. The unit array in them is the drawn array as extracted: signoff matches the project's extraction (build/sim/pi_array.spice, every device, every capacitance of Magic's extraction on its net and the drawing's junction areas) against the schematic before any deck runs, and the decks that draw no mismatch take the same extraction with each steering group as one unit. The model rows are from the Python phase model, with its parameters from block decks at the same corner. The worst corner is given, and the datasheet (doc/datasheet.md) has every row at every corner. Rows marked open are in signoff/pending with their cause and best figure.
 
 | Row | Limit | Figure | Worst at | From | Status |
 |---|---|---|---|---|---|
@@ -39,24 +39,24 @@ Every figure below comes from one fresh-clone `.ci/run` of commit 4403f8c on 202
 | dnl_mismatch, three seeds | 0.5 LSB | 0.236 to 0.297 LSB | tt | extracted array | met |
 | unit_sigma, 30 seeds | 4% | 1.31% | tt | extracted array | met |
 | jitter, estimate from .noise | 1.0 ps | 0.917 ps (0.562 at tt, 0.867 at ss_cold, 0.405 at ff_cold) | ss_hot | schematic, grouped extraction | met |
-| model_inl, worst of three mismatched copies | 4 LSB | 4.62 to 8.74 LSB (6.11 at tt; 0.52 at tt without mismatch) | ss_cold | model | open |
-| model_agreement, DNL over codes 61 to 72 | 0.2 LSB | 0.315 LSB (0.099 at tt, 0.120 at ss_cold, 0.040 at ff_cold) | ss_hot | model against the extracted array | open |
+| model_inl, worst of three mismatched copies | 4 LSB | 4.52 to 8.68 LSB (6.06 at tt; 0.54 at tt without mismatch) | ss_cold | model | open |
+| model_agreement, DNL over codes 61 to 72 | 0.2 LSB | 0.320 LSB (0.098 at tt, 0.151 at ss_cold, 0.039 at ff_cold) | ss_hot | model against the extracted array | open |
 | carry_mismatch, sigma of the step from 71 to 72, ten seeds | 0.0833 LSB (3 sigma 0.25) | 0.254 LSB | ss_cold | schematic, extracted array | open |
-| phase_spacing, eight phases, three mismatched copies | 6.75 ps | 18.9 to 41.2 ps (26.1 at tt) | ss_hot | schematic | open |
+| phase_spacing, eight phases, three mismatched copies | 6.75 ps | 18.9 to 41.1 ps (26.0 at tt) | ss_hot | schematic | open |
 | startup, reference current | 10 to 40 uA | 14.3 to 22.9 uA | ss_cold, ff_cold | schematic | met |
 | startup_release | 0.2 uA | 5.4e-5 uA | ss_hot | schematic | met |
 | logic bench, vectors, reset | 0 failures, 1024 vectors, 0 unknowns | 0, 3112, 0 | RTL | RTL | met |
 | flow violations, slack slow and fast | 0, 0 ns, 0 ns | 0, 0.207 ns, 0.056 ns | | routed logic | met |
 
-The project's own rows all hold at every corner: the rail third harmonic (-28.4 dB at ff_cold, at most -26), the model's INL without mismatch (0.52 LSB at tt, at most 2), the divider's phase spacing, order and swing, the steering driver's delay (at most 952 ps, ss_hot) and crossing level (at least 77% of the supply) at the drawn load, the level converters' duty and step settling, bias output compliance and forced start. The drawn array's configuration (signoff/pi_array.toml) ends in SIGNOFF PASS: no DRC violation in the kit's deck and 960 devices matched in LVS. The four planted faults are caught: odd-octant reflection dropped by the logic bench, a minimum-length unit tail by unit_sigma, a crossed steering pair in the layout by LVS, and multiplexer A's bias output drawn 30 um wide by the model's INL without mismatch.
+The project's own rows all hold at every corner: the rail third harmonic (-28.4 dB at ff_cold, at most -26), the model's INL without mismatch (0.54 LSB at tt, at most 2), the divider's phase spacing, order and swing, the steering driver's delay (at most 952 ps, ss_hot) and crossing level (at least 77% of the supply) at the drawn load, the level converters' duty and step settling, bias output compliance and forced start. The drawn array's configuration (signoff/pi_array.toml) ends in SIGNOFF PASS: no DRC violation in the kit's deck and 960 devices matched in LVS. The four planted faults are caught: odd-octant reflection dropped by the logic bench, a minimum-length unit tail by unit_sigma, a crossed steering pair in the layout by LVS, and multiplexer A's bias output drawn 30 um wide by the model's INL without mismatch.
 
-Four rows are open, and the phases with mismatch are behind three of them. The buffer and multiplexer pair offsets reach the rail crossings as DC shifts on the slow, twice-filtered bus, so the eight phases spread by 19 to 41 ps, and the model's INL follows them to 4.6 to 8.7 LSB. The thermometer carry's random step (carry_mismatch) comes from the unit pairs' offsets and the rails' DC offsets. The square bus with harmonic-rejection multiplexers is the next design step for all three. model_agreement misses only at ss_hot, at the carry from 71 to 72, because the DNL deck reads a phase that is still settling at the end of the hold while the model holds the settled one (doc/design_notes.md, Phase model). Each open row has three recorded attempts.
+Four rows are open, and the phases with mismatch are behind three of them. The buffer and multiplexer pair offsets reach the rail crossings as DC shifts on the slow, twice-filtered bus, so the eight phases spread by 19 to 41 ps, and the model's INL follows them to 4.5 to 8.7 LSB. The thermometer carry's random step (carry_mismatch) comes from the unit pairs' offsets and the rails' DC offsets. The square bus with harmonic-rejection multiplexers is the next design step for all three. model_agreement misses only at ss_hot, at the carry from 71 to 72, because the DNL deck reads a phase that is still settling at the end of the hold while the model holds the settled one (doc/design_notes.md, Phase model). Each open row has three recorded attempts.
 
 The full octant from code 64 to 128 on the extracted array at tt (`make octant-sweep`, commit 7badd2e, 32 CPU minutes) reads every DNL step within 0.158 LSB and an INL over the octant of 0.93 LSB, against 0.076 and 0.46 LSB from the model (doc/octant_sweep_tt.csv).
 
 ### Run times
 
-RUNTIMES
+The fresh-clone `.ci/run` of commit 61a13f2, with HOME empty and shared/ beside it, took 21.2 minutes of wall time and 146.0 CPU minutes (8,699 s user, 62 s system) on this machine's 8 cores, measured with `/usr/bin/time`. It ended with SIGNOFF PASS for pi_array, SIGNOFF OPEN for ratiophase (every failing item on the pending list) and 264 unit tests passed. Commit 4403f8c, before the cuts in doc/design_notes.md (CPU), took 137.0 CPU minutes in the same way, and the run times of the two differ by 5 to 13% bench by bench on the same circuits, because the machine's speed moved between them. The fresh-clone `.ci/run` of commit 5319d73 took 101.1 CPU minutes (22.1 minutes of wall time, beside other simulations) and 105.2 CPU minutes (17.3 minutes) on the same machine, so this run is 1.39 to 1.44 times that commit's, over the 1.3 allowed, while it stays under the 180 CPU minutes that stand for 120 minutes on a 2-core machine. The linearity bench on the per-unit extraction and the model bench account for the rise, and the open item ci_time in signoff/pending says what is left to cut.
 
 ## Getting started
 
@@ -76,7 +76,7 @@ Run the full octant sweep at tt, outside CI (about 35 CPU minutes on one thread)
 
 Remake the datasheet's plots from a finished `signoff run`, naming the run in their titles:
 
-    python3 doc/plots.py build/signoff/ratiophase "CI run of commit 4403f8c"
+    python3 doc/plots.py build/signoff/ratiophase "CI run of commit 61a13f2"
 
 ## Layout of the tree
 
