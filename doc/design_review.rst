@@ -610,7 +610,10 @@ built so far; the square bus is the next design step.
      - The agreement model runs on nominal parameters, phase_spacing and rail_h3
        come from the model's own runs, one deck serves each kind of parameter,
        and every bench's CPU time is tabled before the model lands.
-     - done: doc/design_notes.md, CPU, and the README's run times
+     - partly done: the agreement runs on nominal parameters, one model
+       bench serves each corner, and doc/design_notes.md (CPU) tables every
+       bench's minutes; the CI run of commit 61a13f2 still takes 1.39 to 1.44
+       times the drawn-array landing's CPU time (``ci_time`` in signoff/pending)
    * - 48
      - signoff checks only that an ``extracted`` netlist holds at least half of
        Magic's capacitance, so a doubled junction area would pass.
