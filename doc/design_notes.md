@@ -683,6 +683,7 @@ The fresh-clone CI run of commit 61a13f2, with those cuts, took 146.0 CPU minute
 
 ## Tool traps
 
+- Two builds that started KLayout with the kit's PCells at the same moment on one machine (two fresh-clone CI runs side by side) made one of them fail with "No such file or directory: '/tmp/bondpad_code_pre.py'", because the kit's PCell library writes that file into /tmp as it loads. A run started a few minutes later passed. One CI at a time does not meet it.
 - `ln` is a function in ngspice expressions, so it cannot name a parameter.
 - `option temp` must come after `reset` in a control block.
 - Comparisons inside `let` failed, so the benches use `if` blocks.
