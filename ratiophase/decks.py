@@ -53,12 +53,33 @@ def defined_subcircuits(lines):
     return {match.group(1).lower() for match in map(SUBCKT.match, lines) if match}
 
 
+def joined(lines):
+    """Lines with every continuation line joined to the one before it, outside control blocks.
+
+    ngspice folds a continuation line to lower case before it joins it, quoted
+    strings included, so a file path in quotes on a continuation line loses its
+    capitals and is not found.
+    """
+    result, control = [], False
+    for line in lines:
+        word = line.strip().lower()
+        if word.startswith(".control"):
+            control = True
+        elif word.startswith(".endc"):
+            control = False
+        if not control and word.startswith("+") and result:
+            result[-1] = result[-1].rstrip("\n") + " " + line.strip()[1:].strip() + "\n"
+        else:
+            result.append(line)
+    return result
+
+
 def build_deck(header, netlist, deck, root=ROOT):
     """A deck with signoff's models and cells, and the project cells that the netlist lacks."""
     with open(netlist) as handle:
         cells = handle.readlines()
     have = defined_subcircuits(cells)
-    body = expand(deck, root, have)
+    body = joined(expand(deck, root, have))
     title, body = body[0], body[1:]
     extra = []
     for path in sorted(glob.glob(os.path.join(root, "build", "xschem", "*.spice"))):

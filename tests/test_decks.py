@@ -67,3 +67,19 @@ def test_an_error_line_in_the_log_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(decks.subprocess, "run", fake_run)
     with pytest.raises(decks.DeckError):
         decks.run_ngspice("deck.sp", str(tmp_path), "run.log")
+
+
+def test_a_quoted_path_on_a_continuation_line_is_joined_with_its_case(tmp_path):
+    write(tmp_path / "Work" / "benches" / "a.sp",
+          "title\n.model src d_state(reset_state=0\n+ state_file=\"$ROOT/Cases/seq.txt\")\n"
+          ".control\nrun\n.endc\n")
+    write(tmp_path / "Work" / "netlist.spice", "* none\n")
+    root = str(tmp_path / "Work")
+    deck = decks.build_deck("h", root + "/netlist.spice", "benches/a.sp", root=root)
+    assert f'.model src d_state(reset_state=0 state_file="{root}/Cases/seq.txt")\n' in deck
+    assert not any(line.startswith("+") for line in deck)
+
+
+def test_control_blocks_are_left_as_they_are():
+    lines = [".control\n", "+ not a continuation\n", ".endc\n", "x1 a b\n", "+ c d\n"]
+    assert decks.joined(lines) == [".control\n", "+ not a continuation\n", ".endc\n", "x1 a b c d\n"]

@@ -684,6 +684,7 @@ The fresh-clone CI run of commit 61a13f2, with those cuts, took 146.0 CPU minute
 ## Tool traps
 
 - Two builds that started KLayout with the kit's PCells at the same moment on one machine (two fresh-clone CI runs side by side) made one of them fail with "No such file or directory: '/tmp/bondpad_code_pre.py'", because the kit's PCell library writes that file into /tmp as it loads. A run started a few minutes later passed. One CI at a time does not meet it.
+- ngspice folds a continuation line to lower case before it joins it, quoted strings included. The command benches' decks kept the DNL deck's `.model code_source` line as written, with `state_file="$ROOT/..."` on its continuation line, so in a clone whose path had a capital letter (/work/ci-pairA) the linearity bench stopped with "D_STATE: failed to open state file", while signoff's own deck benches, which join continuation lines first, ran. ratiophase/decks.py now joins them too (tests/test_decks.py).
 - `ln` is a function in ngspice expressions, so it cannot name a parameter.
 - `option temp` must come after `reset` in a control block.
 - Comparisons inside `let` failed, so the benches use `if` blocks.
