@@ -331,8 +331,9 @@ failing case worked out in numbers.
        ``tests/test_netlist.py``), run KLU, and the jitter bench runs one
        transient at 10 ps. The DNL deck reads the same steps to four decimals in
        62% of the CPU time (doc/design_notes.md, CPU). The fresh-clone CI run of
-       commit 5400b3c took 185.2 CPU minutes, still over 180: ``ci_time`` in
-       signoff/pending
+       commit 5400b3c took 185.2 CPU minutes, still over 180; the grouped array
+       in the decks without mismatch then took it to 106.3 (commit 07e080a), and
+       the model landing's CI took 112.9 CPU minutes alone (commit 1e642eb)
    * - 28
      - The jitter bench holds the clock-pair gates of ring latch A1 with ideal
        sources, so the noise of the clock-pair bias VB never enters the estimate,
@@ -610,10 +611,10 @@ built so far; the square bus is the next design step.
      - The agreement model runs on nominal parameters, phase_spacing and rail_h3
        come from the model's own runs, one deck serves each kind of parameter,
        and every bench's CPU time is tabled before the model lands.
-     - partly done: the agreement runs on nominal parameters, one model
-       bench serves each corner, and doc/design_notes.md (CPU) tables every
-       bench's minutes; the CI run of commit 61a13f2 still takes 1.39 to 1.44
-       times the drawn-array landing's CPU time (``ci_time`` in signoff/pending)
+     - done: the agreement runs on nominal parameters, one model bench serves
+       each corner, and doc/design_notes.md (CPU) tables every bench's minutes;
+       side by side with the drawn-array landing's CI on the same machine, the
+       CI of commit 1e642eb took 1.22 times its CPU time (README, Run times)
    * - 48
      - signoff checks only that an ``extracted`` netlist holds at least half of
        Magic's capacitance, so a doubled junction area would pass.

@@ -56,7 +56,7 @@ The full octant from code 64 to 128 on the extracted array at tt (`make octant-s
 
 ### Run times
 
-The fresh-clone `.ci/run` of commit 61a13f2, with HOME empty and shared/ beside it, took 21.2 minutes of wall time and 146.0 CPU minutes (8,699 s user, 62 s system) on this machine's 8 cores, measured with `/usr/bin/time`. It ended with SIGNOFF PASS for pi_array, SIGNOFF OPEN for ratiophase (every failing item on the pending list) and 264 unit tests passed. Commit 4403f8c, before the cuts in doc/design_notes.md (CPU), took 137.0 CPU minutes in the same way, and the run times of the two differ by 5 to 13% bench by bench on the same circuits, because the machine's speed moved between them. The fresh-clone `.ci/run` of commit 5319d73 took 101.1 CPU minutes (22.1 minutes of wall time, beside other simulations) and 105.2 CPU minutes (17.3 minutes) on the same machine, so this run is 1.39 to 1.44 times that commit's, over the 1.3 allowed, while it stays under the 180 CPU minutes that stand for 120 minutes on a 2-core machine. The linearity bench on the per-unit extraction and the model bench account for the rise, and the open item ci_time in signoff/pending says what is left to cut.
+The fresh-clone `.ci/run` of commit 1e642eb, the submitted code, with HOME empty and shared/ beside it, took 16.8 minutes of wall time and 112.9 CPU minutes (6,721 s user, 53 s system) on this machine's 8 cores, measured with `/usr/bin/time`, and read every figure above as the run of commit 61a13f2 did. It ended with SIGNOFF PASS for pi_array, SIGNOFF OPEN for ratiophase (every failing item on the pending list) and 266 unit tests passed. The same benches took 146.0 CPU minutes at commit 61a13f2 and 130.8 at commit 403dd13 on the same machine, because its speed moved by up to a third between runs, bench by bench. So the bound that compares with commit 5319d73 was measured with both fresh-clone runs side by side on the 8 cores: commit 1e642eb took 151.4 CPU minutes (9,019 s user, 63 s system) and commit 5319d73 124.5 (7,432 s user, 38 s system), 1.22 times as much, within the 1.3 allowed. Both runs ended as they do alone. It stays under the 180 CPU minutes that stand for 120 minutes on a 2-core machine. doc/design_notes.md (CPU) tables every bench.
 
 ## Getting started
 
