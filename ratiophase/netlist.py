@@ -216,19 +216,25 @@ def inner_map(drawn, schematic):
     return renamed
 
 
-def wiring(text, top, ports, schematic_devices=(), ground="VSS"):
-    """Capacitors of an extracted top summed over pairs of nets, and the part counted to ground."""
+def drawn_top(text, top, ports, schematic_devices=()):
+    """Body and devices of an extracted top, and its units' inner nets renamed to the schematic's."""
     subcircuits = read_subcircuits(text)
     if top not in subcircuits:
         raise NetlistError(f"no subcircuit {top} in the extraction")
     drawn_ports, body = subcircuits[top]
     if sorted(drawn_ports) != sorted(ports):
         raise NetlistError(f"the extraction's ports differ from the schematic's: {drawn_ports}")
-    known = set(ports)
     drawn_devices = [split_instance(line) for line in body if line[0].lower() == "x"]
     renamed = {}
     if schematic_devices:
         renamed = inner_map(unit_nets(drawn_devices, ports), unit_nets(schematic_devices, ports))
+    return body, drawn_devices, renamed
+
+
+def wiring(text, top, ports, schematic_devices=(), ground="VSS"):
+    """Capacitors of an extracted top summed over pairs of nets, and the part counted to ground."""
+    body, _, renamed = drawn_top(text, top, ports, schematic_devices)
+    known = set(ports)
     pairs, unexplained = {}, 0.0
     for line in body:
         words = line.split()
@@ -257,12 +263,7 @@ def wiring(text, top, ports, schematic_devices=(), ground="VSS"):
 
 def junctions(text, top, ports, schematic_devices):
     """{net: (area, perimeter)} of the drawn source and drain diffusion, inner nets renamed to the schematic's."""
-    subcircuits = read_subcircuits(text)
-    if top not in subcircuits:
-        raise NetlistError(f"no subcircuit {top} in the extraction")
-    drawn_ports, body = subcircuits[top]
-    drawn_devices = [split_instance(line) for line in body if line[0].lower() == "x"]
-    renamed = inner_map(unit_nets(drawn_devices, ports), unit_nets(schematic_devices, ports))
+    _, drawn_devices, renamed = drawn_top(text, top, ports, schematic_devices)
     known = set(ports)
     totals = {}
     for name, nodes, cell, parameters in drawn_devices:
