@@ -95,7 +95,8 @@ vuvbn uvbn 0 0.5
 vuon uon 0 {vdd-0.2}
 vuop uop 0 {vdd-0.2}
 vuhi uhi 0 {vdd}
-xunit 0 uvbn 0 uhi uap uan ubp ubn uop uon pi_unit
+vuhold uhold 0 {vdd}
+xunit 0 uvbn 0 uhi uap uan ubp ubn uop uon uhold pi_unit
 
 * A 14 ps step with reltol 1e-3 read the model's DNL over codes 62 to 72 within
 * 0.003 LSB, its INL without mismatch within 0.006 LSB and the rails' third
@@ -105,28 +106,31 @@ xunit 0 uvbn 0 uhi uap uan ubp ubn uop uon pi_unit
 .option klu reltol=1e-3
 
 .control
-save v(ap) v(an) v(bp) v(bn) v(pip) v(pin) v(outp) v(outn) v(xpi.vbn) i(vuop) i(vuon)
+save v(ap) v(an) v(bp) v(bn) v(pip) v(pin) v(outp) v(outn) v(xpi.vbn) v(xpi.vhold) i(vuop) i(vuon)
 tran 20p 64.742n
 
-* rail common mode, unit bias and output common mode while code 32 is held
+* rail common mode, unit bias, output common mode and hold level while code 32 is held
 let rails = (v(ap) + v(an) + v(bp) + v(bn))/4
 let outputs = (v(pip) + v(pin))/2
 meas tran rail_cm avg rails from=27.648n to=29.952n
 meas tran unit_bias avg v(xpi.vbn) from=27.648n to=29.952n
 meas tran output_cm avg outputs from=27.648n to=29.952n
+meas tran hold_level avg v(xpi.vhold) from=27.648n to=29.952n
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
 wrdata rails.txt v(ap) v(an) v(bp) v(bn) v(pip) v(pin) v(outp) v(outn)
-echo "* rail common mode $&rail_cm V, unit bias $&unit_bias V, output common mode $&output_cm V"
+echo "* rail common mode $&rail_cm V, unit bias $&unit_bias V, output common mode $&output_cm V, hold level $&hold_level V"
 
 set cm = "$&rail_cm"
 set bias = "$&unit_bias"
 set drains = "$&output_cm"
+set hold = "$&hold_level"
 alter vucm dc = $cm
 alter vuvbn dc = $bias
 alter vuon dc = $drains
 alter vuop dc = $drains
+alter vuhold dc = $hold
 * 20 mV steps read the model's INL within 0.012 LSB of 10 mV steps at tt and ss_hot
 dc vud -0.6 0.6 0.02
 wrdata pair.txt i(vuop) i(vuon)

@@ -21,14 +21,15 @@ van an 0 {vdd-0.7}
 vbp bp 0 {vdd-0.7}
 vbn_rail bn 0 {vdd-0.2}
 
-* group 0 alone on rail A, every other group on rail B
+* group 0 alone on rail A, every other group on rail B, idle sources held at the
+* outputs' level so that the idle pairs pass no current into the outputs
 von vdd outn 0
 vop vdd outp 0
 vhi hi 0 {vdd}
 vlo lo 0 0
 xarray 0 vbn ap an bp bn outp outn
 + lo hi hi hi hi hi hi hi hi hi hi
-+ hi lo lo lo lo lo lo lo lo lo lo pi_array
++ hi lo lo lo lo lo lo lo lo lo lo hi pi_array
 
 .control
 op

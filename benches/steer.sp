@@ -6,25 +6,27 @@ vvdd vdd 0 {vdd}
 vin a 0 pulse(0 {vdd} 0.5n 50p 50p 2n 4n)
 xbuf in a vdd 0 sg13g2_buf_1
 xdrive vdd 0 in d db steer_driver
-* drawn wiring of the heaviest group, group 8 (D8 432 fF and DB8 472 fF,
-* of which 188 fF between them)
-cwd d 0 244f
-cwdb db 0 284f
-cwddb d db 188f
+* drawn wiring of the heaviest group, group 8 (D8 475 fF and DB8 518 fF,
+* of which 208 fF between them)
+cwd d 0 267f
+cwdb db 0 310f
+cwddb d db 208f
 
-* eight units from a 25 uA diode, rails held at a static split
+* eight units from a 25 uA diode, rails held at a static split, idle sources held
+* as the interpolator holds them at tt
+vhold hold 0 {vdd-0.21}
 ibias vdd vbn 25u
 xdiode vbn vbn 0 0 sg13_lv_nmos w=22u l=1.2u ng=1 m=1
 vap ap 0 {vdd-0.15}
 van an 0 {vdd-0.25}
-xu0 0 vbn d db ap an an ap vdd vdd pi_unit
-xu1 0 vbn d db ap an an ap vdd vdd pi_unit
-xu2 0 vbn d db ap an an ap vdd vdd pi_unit
-xu3 0 vbn d db ap an an ap vdd vdd pi_unit
-xu4 0 vbn d db ap an an ap vdd vdd pi_unit
-xu5 0 vbn d db ap an an ap vdd vdd pi_unit
-xu6 0 vbn d db ap an an ap vdd vdd pi_unit
-xu7 0 vbn d db ap an an ap vdd vdd pi_unit
+xu0 0 vbn d db ap an an ap vdd vdd hold pi_unit
+xu1 0 vbn d db ap an an ap vdd vdd hold pi_unit
+xu2 0 vbn d db ap an an ap vdd vdd hold pi_unit
+xu3 0 vbn d db ap an an ap vdd vdd hold pi_unit
+xu4 0 vbn d db ap an an ap vdd vdd hold pi_unit
+xu5 0 vbn d db ap an an ap vdd vdd hold pi_unit
+xu6 0 vbn d db ap an an ap vdd vdd hold pi_unit
+xu7 0 vbn d db ap an an ap vdd vdd hold pi_unit
 
 .control
 save v(d) v(db) v(in) v(xu0.t) v(vdd)

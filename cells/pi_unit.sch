@@ -15,6 +15,7 @@ C {devices/ipin.sym} -180 -380 0 0 {name=p7 lab=BP}
 C {devices/ipin.sym} -180 -350 0 0 {name=p8 lab=BN}
 C {devices/opin.sym} -180 -320 0 0 {name=p9 lab=OUTP}
 C {devices/opin.sym} -180 -290 0 0 {name=p10 lab=OUTN}
+C {devices/ipin.sym} -180 -260 0 0 {name=p11 lab=VHOLD}
 
 T {tail} 60 -490 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 80 -400 0 0 {name=MT l=1.2u w=22u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -115,3 +116,17 @@ C {devices/lab_pin.sym} 1020 700 0 0 {name=l58 lab=BN}
 C {devices/lab_pin.sym} 1060 730 0 0 {name=l59 lab=OUTN}
 C {devices/lab_pin.sym} 1060 700 0 0 {name=l60 lab=VSS}
 T {matches MB2 onto OUTN} 1020 750 0 0 0.15 0.15 {}
+T {idle source hold} 1360 -230 0 0 0.3 0.3 {}
+T {While a pair is idle its shared source is held at VHOLD, which the interpolator sets about 0.1 V over the outputs. Left floating, that node sank below the outputs at 125 C on fast devices, and the idle pair then conducted between the outputs as the idle rail steered it.} 1360 -200 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1380 -60 0 0 {name=MHA l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1400 -90 0 0 {name=l61 lab=VHOLD}
+C {devices/lab_pin.sym} 1360 -60 0 0 {name=l62 lab=DB}
+C {devices/lab_pin.sym} 1400 -30 0 0 {name=l63 lab=SA}
+C {devices/lab_pin.sym} 1400 -60 0 0 {name=l64 lab=VHOLD}
+T {0.3/0.5 um, on while DB is low; small, to load SA and DB little} 1360 -10 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -60 0 0 {name=MHB l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1720 -90 0 0 {name=l65 lab=VHOLD}
+C {devices/lab_pin.sym} 1680 -60 0 0 {name=l66 lab=D}
+C {devices/lab_pin.sym} 1720 -30 0 0 {name=l67 lab=SB}
+C {devices/lab_pin.sym} 1720 -60 0 0 {name=l68 lab=VHOLD}
+T {as MHA, on while D is low} 1680 -10 0 0 0.15 0.15 {}

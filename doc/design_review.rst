@@ -545,7 +545,7 @@ ran no simulation and read the logs of earlier local runs.
        205 fF between D and DB.
      - minor
      - Take one group's three capacitances from the present extraction.
-     - done: group 8 of the Metal5 drawing (432 and 472 fF, 188 fF between)
+     - done: group 8 of the drawing with the holds (475 and 518 fF, 208 fF between)
 
 The plan was then amended for a square phase bus with harmonic-rejection
 multiplexers, for the drawn array simulated as the project's own extraction
@@ -697,3 +697,70 @@ who had no part in them and ran no simulation.
      - Read them from a period clear of any select change.
      - done: ratiophase/characterise.py reads them 200 ps earlier
 
+
+On fast devices at 125 C the idle pairs conducted and the step into code 64
+read 3.49 LSB. Each unit now holds its idle source at VHOLD, a replica of the
+outputs' level (doc/design_notes.md, Idle pairs at 125 C).
+
+The holds, the replica and the redrawn array were read with the specification,
+the plan, the diff and the first local figures by a reviewer who had no part in
+them. The reviewer built the project in a copy, summed the extracted
+capacitance on VHOLD and placed the rail columns again with the layout script,
+and ran no simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 34 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 56
+     - dnl_mismatch reads 0.552 LSB at the carry from 71 to 72 in the first
+       tt sample, against 0.236 to 0.297 LSB before the holds.
+     - major
+     - Find the step, then rerun the samples with the hold level changed.
+     - not done: a replica rsil of 270 um read 0.554 and 0.447 LSB in the
+       first two samples, so the row is on signoff/pending with the carry's
+       random step as its cause
+   * - 57
+     - The design notes described the diode hold, an earlier variant, and the
+       schematic's note gave the hold about 50 kohm and a few mV.
+     - moderate
+     - Describe the PMOS hold, with VHOLD against the outputs at each corner.
+     - done: doc/design_notes.md (Idle pairs at 125 C) and cells/pi_unit.sch
+   * - 58
+     - VHOLD is set by a resistor ratio, with no figure of its margin, and the
+       DNL was not read at ff, 1.08 V, 125 C or at the slow corners.
+     - moderate
+     - Run those corners, record VHOLD against the outputs and sweep the
+       replica's resistor.
+     - done: rsil of 228, 250 and 270 um at ff, 1.32 V, 125 C, tt and
+       ss_cold, and ff, 1.08 V, 125 C (doc/design_notes.md); rows ``dnl``
+       and ``dnl_hot_fast``
+   * - 59
+     - VHOLD couples 233 fF to VBN, 28.5 fF to BP against 3.9 fF to BN, and
+       15.5 fF to OUTP against 3.9 fF to OUTN, and the start at ss_cold was
+       not rerun.
+     - moderate
+     - Rerun the top bench at every corner and route VHOLD evenly past the
+       rails and outputs.
+     - partly done: rows ``start`` and ``settling`` at every corner; the
+       uneven coupling stays (``hold_wiring`` in signoff/pending)
+   * - 60
+     - The model's rail deck held its single unit's VHOLD at VDD, the hold
+       that was rejected, and the steering bench holds it from an ideal
+       source.
+     - minor
+     - Take the rail deck's hold level from the interpolator, and note the
+       steering bench's stand-in.
+     - partly done: benches/model_rails.sp holds the unit at the measured
+       VHOLD; the steering bench stays on an ideal hold (``steer_hold`` in
+       signoff/pending)
+   * - 61
+     - The replica's eight tails draw about 0.2 mW, which no figure showed.
+     - minor
+     - Record the top bench's power at tt.
+     - done: row ``power``

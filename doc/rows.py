@@ -5,7 +5,8 @@
 RUN_FOLDER is the configuration's output folder (for example
 build/signoff/ratiophase); the table is read from its spec/values.csv and
 report.json. A row's figure at a corner is its worst value there, and a row
-with samples shows the statistic that signoff judged.
+with samples shows the statistic that signoff judged. A row run at a corner
+with its own settings (temp=125, say) gets a column of its own.
 """
 
 import csv
@@ -20,6 +21,7 @@ CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 SOURCE = {
     "dnl": "extracted array in the whole circuit from the ring",
     "dnl_mismatch": "extracted array in the whole circuit from the ring",
+    "dnl_hot_fast": "extracted array in the whole circuit from the ring",
     "unit_sigma": "extracted array",
     "model_inl": "model, parameters from this corner's block decks",
     "model_inl_stretch": "model",
@@ -56,19 +58,21 @@ def main(argv):
     items = {item["name"]: item for item in report["checks"]["spec"]["items"]}
     with open(os.path.join(folder, "spec", "values.csv")) as handle:
         values = list(csv.DictReader(handle))
-    table = {}
+    table, columns = {}, list(CORNERS)
     for entry in values:
-        corner = entry["where"].split()[0].rstrip(",")
+        words = entry["where"].replace(",", " ").split()
+        corner = " ".join([words[0]] + [word for word in words[1:] if "=" in word])
+        if corner not in columns:
+            columns.append(corner)
         table.setdefault(entry["row"], {}).setdefault(corner, []).append(float(entry["value"]))
         table[entry["row"]]["unit"] = entry["unit"]
-        table[entry["row"]]["statistic"] = " ".join(entry["where"].split()[1:])
 
-    print("| Row | Limit | " + " | ".join(CORNERS) + " | Unit | From |")
-    print("|---|---|" + "---|" * len(CORNERS) + "---|---|")
+    print("| Row | Limit | " + " | ".join(columns) + " | Unit | From |")
+    print("|---|---|" + "---|" * len(columns) + "---|---|")
     for name, found in table.items():
         match = LIMIT.search(items.get(name, {}).get("text", ""))
         limit = match.group(1) if match else "printed"
-        cells = [shown(found[corner], limit) if corner in found else "" for corner in CORNERS]
+        cells = [shown(found[corner], limit) if corner in found else "" for corner in columns]
         print(f"| {name} | {limit} | " + " | ".join(cells)
               + f" | {found['unit']} | {SOURCE.get(name, 'schematic')} |")
 

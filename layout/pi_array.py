@@ -24,6 +24,7 @@ DEVICES = [
     ("MAD2", "sg13_lv_nmos", 1.1, 0.13, 1, "OUTN", "AN", "OUTN", 1, 0),
     ("MCA2", "sg13_lv_nmos", 1, 1.7, 1, "DB", "AN", "DB", 1, 0),
     ("MSA", "sg13_lv_nmos", 1, 0.13, 1, "SA", "DB", "T", 1, 0),
+    ("MHA", "sg13_lv_pmos", 0.3, 0.5, 1, "SA", "DB", "VHOLD", 1, 1),
     ("MSB", "sg13_lv_nmos", 1, 0.13, 1, "SB", "D", "T", 2, 1),
     ("MCB2", "sg13_lv_nmos", 1, 1.7, 1, "D", "BN", "D", 2, 0),
     ("MBD2", "sg13_lv_nmos", 1.1, 0.13, 1, "OUTN", "BN", "OUTN", 2, 0),
@@ -31,14 +32,22 @@ DEVICES = [
     ("MB2", "sg13_lv_nmos", 2.2, 1.4, 1, "OUTP", "BN", "SB", 2, 1),
     ("MBD1", "sg13_lv_nmos", 1.1, 0.13, 1, "OUTP", "BP", "OUTP", 2, 0),
     ("MCB1", "sg13_lv_nmos", 1, 1.7, 1, "D", "BP", "D", 2, 0),
+    ("MHB", "sg13_lv_pmos", 0.3, 0.5, 1, "SB", "D", "VHOLD", 2, 1),
 ]
+
+# The hold devices are PMOS, each in an n-well of its own with an n+ tap on VHOLD beside
+# it, lifted so that the well keeps clear of the substrate tie along the unit's bottom.
+WELL_NET = "VHOLD"
+WELL_LIFT = 0.3
+TAP = 0.36           # n+ tap, square
+TAP_GAP = 0.5        # p+ diffusion to the tap
+WELL_MARGIN = 0.31   # n-well beyond the diffusion in it
 
 # gate and strip buses above each row, from the bottom
 # Gates come first, to keep the poly short, and quiet nets or an empty level lie between the
-# rails and the other signal buses. The pair's source bus keeps away from both outputs,
-# as it floats while its pair is idle.
-BUSES = {1: ["AP", "DB", "AN", None, "SA", "T", "OUTN", None, "OUTP"],
-         2: ["BP", "D", "BN", None, "SB", "T", "OUTN", None, "OUTP"]}
+# rails and the other signal buses. The pair's source bus keeps away from both outputs.
+BUSES = {1: ["AP", "DB", "AN", "VHOLD", "SA", "T", "OUTN", None, "OUTP"],
+         2: ["BP", "D", "BN", "VHOLD", "SB", "T", "OUTN", None, "OUTP"]}
 
 # riser column of each array net in each row, as the gap after that device
 # Each rail rises in a gap whose neighbours are no output strip (between the two sources of
@@ -46,8 +55,8 @@ BUSES = {1: ["AP", "DB", "AN", None, "SA", "T", "OUTN", None, "OUTP"],
 # to the pair's own gate-drain feedthrough. Each output rises between two strips of its own
 # net. Where both rows use one column, the A row's net has the lower track, or the two
 # risers would overlap.
-RISERS = {1: {"OUTP": "MAD1", "AP": "MA2", "OUTN": "MA1", "AN": "MCA2", "DB": "MSA"},
-          2: {"D": "MSB", "OUTN": "MBD2", "BN": "MB1", "OUTP": "MB2", "BP": "MCB1"}}
+RISERS = {1: {"OUTP": "MAD1", "AP": "MA2", "OUTN": "MA1", "AN": "MCA2", "DB": "MSA", "VHOLD": "MHA"},
+          2: {"D": "MSB", "OUTN": "MBD2", "BN": "MB1", "OUTP": "MB2", "BP": "MCB1", "VHOLD": "MHB"}}
 
 # rail buses carried on over the output strips of these devices
 # Every output riser that passes under a rail bus couples about 0.03 fF into it, and a dummy's
@@ -62,7 +71,7 @@ RAILS = ["AP", "AN", "BP", "BN"]
 # The columns pass every leaf near the array centre on Metal4, so each keeps 0.55 um
 # from the leaf pads. An A column and a B column run at least 1.6 um apart, because at
 # 0.56 um they coupled the idle rail A into rail B at an octant boundary.
-COLUMN_STEPS = {"AP": (-1.63, -3.18), "AN": (-0.6, -1.2), "BP": (1.64, 3.34), "BN": (1.6, 3.2)}
+COLUMN_STEPS = {"AP": (-0.75, -1.35), "AN": (-0.6, -1.2), "BP": (0.75, 1.35), "BN": (1.6, 3.2)}
 
 GROUPS = 11
 
@@ -83,7 +92,7 @@ GAP = 0.8            # between row devices
 WIDE = 1.0           # between rail and output tracks
 TAIL_COLUMN = 1.88   # the 1.2 um tail's diffusion, which the rows stand beside
 
-LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "Metal1": (8, 0),
+LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0), "Metal1": (8, 0),
           "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0),
           "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0)}
 METAL = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
@@ -101,11 +110,15 @@ def check_against_netlist():
         values = dict(word.split("=") for word in words[6:] if "=" in word)
         found[words[0][1:]] = (words[5], float(values["w"].rstrip("u")), float(values["l"].rstrip("u")),
                                int(values["ng"]), words[1], words[2], words[3], words[4])
-    drawn = {name: (model, w, l, ng, drain, gate, source, "VSS")
+    drawn = {name: (model, w, l, ng, drain, gate, source, bulk_of(model))
              for name, model, w, l, ng, drain, gate, source, _, _ in DEVICES}
     if found != drawn:
         raise RuntimeError(f"pi_unit differs from the drawn table: schematic {sorted(set(found.items()) - set(drawn.items()))}, "
                          f"drawn {sorted(set(drawn.items()) - set(found.items()))}")
+
+
+def bulk_of(model):
+    return WELL_NET if model == "sg13_lv_pmos" else "VSS"
 
 
 def um(value):
@@ -168,6 +181,19 @@ def bus_levels(row, row_y):
     return {net: row_y + tallest + 0.8 + PITCH * level for level, net in enumerate(BUSES[row]) if net}
 
 
+def draw_tap(drawing, cell, device_x, device_right, bottom, top, points, row):
+    """An n+ tap on the well net beside a PMOS, and one n-well over both; returns the width added."""
+    tap_x = device_right + TAP_GAP
+    tap_y = (bottom + top) / 2
+    drawing.box(cell, "Activ", tap_x, tap_y - TAP / 2, tap_x + TAP, tap_y + TAP / 2)
+    drawing.square(cell, "Cont", tap_x + TAP / 2, tap_y, 0.16)
+    drawing.box(cell, "Metal1", tap_x, tap_y - TAP / 2, tap_x + TAP, tap_y + TAP / 2)
+    points.setdefault((row, WELL_NET), []).append(("strip", tap_x + TAP / 2, tap_y))
+    low, high = min(bottom, tap_y - TAP / 2), max(top, tap_y + TAP / 2)
+    drawing.box(cell, "NWell", device_x - WELL_MARGIN, low - WELL_MARGIN, tap_x + TAP + WELL_MARGIN, high + WELL_MARGIN)
+    return TAP_GAP + TAP
+
+
 def draw_unit(drawing, dummy, row2_y):
     """One unit cell. A dummy has every bus tied to the rail, so each of its devices is shorted."""
     cell = drawing.layout.create_cell("pi_unit_dummy" if dummy else "pi_unit")
@@ -204,15 +230,19 @@ def draw_unit(drawing, dummy, row2_y):
             if device_row != row:
                 continue
             device_cell = drawing.device(model, w, l, ng)
-            cell.insert(pya.CellInstArray(device_cell.cell_index(), pya.Trans(um(x), um(row_y))))
+            well = bulk_of(model) != "VSS"
+            device_y = row_y + (WELL_LIFT if well else 0)
+            cell.insert(pya.CellInstArray(device_cell.cell_index(), pya.Trans(um(x), um(device_y))))
             strips = [x + (left + right) / 2 for left, _, right, _ in shapes_of(drawing, device_cell, "Metal1")]
             left_net, right_net = (source, drain) if flip else (drain, source)
             for strip_x, net in zip(strips, (left_net, right_net)):
-                points.setdefault((row, net), []).append(("strip", strip_x, row_y + w - 0.2))
+                points.setdefault((row, net), []).append(("strip", strip_x, device_y + w - 0.2))
                 strips_of.setdefault(name, []).append((strip_x, net))
             for left, _, right, top in shapes_of(drawing, device_cell, "GatPoly"):
-                points.setdefault((row, gate), []).append(("gate", x + (left + right) / 2, row_y + top, min(right - left, 0.3)))
+                points.setdefault((row, gate), []).append(("gate", x + (left + right) / 2, device_y + top, min(right - left, 0.3)))
             width = shapes_of(drawing, device_cell, "Activ")[-1][2]
+            if well:
+                width += draw_tap(drawing, cell, x, x + width, device_y, device_y + w, points, row)
             gaps[(row, name)] = x + width + GAP / 2
             x += width + GAP
         row_top[row] = bus_y[row][BUSES[row][-1]]
@@ -336,7 +366,7 @@ def main():
         offsets.append(place)
     row2_y = offsets[-1] + 0.5
     b_top = bus_levels(2, row2_y)[BUSES[2][-1]]
-    for key, place in ((None, b_top + 0.6), ("VBN", b_top + 0.6 + WIDE)):
+    for key, place in ((None, b_top + 0.6), ("VBN", b_top + 0.6 + WIDE), (WELL_NET, b_top + 0.6 + WIDE + PITCH)):
         band.append(key)
         offsets.append(place)
     slot = {key: index for index, key in enumerate(band) if key is not None}
@@ -413,7 +443,7 @@ def main():
     # every step of the single unit then moved all 64 tail currents.
     left = ["D0", "VBN", "DB0"] + [f"{kind}{group}" for group in range(1, GROUPS) for kind in ("D", "DB")]
     trunk_x = {net: -2.0 - PITCH * 1.2 * index for index, net in enumerate(reversed(left))}
-    trunk_x.update({"OUTN": width + 2.0, "OUTP": width + 4.0})
+    trunk_x.update({"OUTN": width + 2.0, "OUTP": width + 4.0, WELL_NET: width + 6.0})
     reach = {}
 
     def to_trunk(net, grid_row, key, x):
@@ -433,12 +463,13 @@ def main():
         to_trunk("VBN", grid_row, slot["VBN"], 8 * unit_width + gate_x)
         for net in ("OUTN", "OUTP"):
             to_trunk(net, grid_row, output_slot[(y, net)], unit_width + min(rises[net])[0])
+        to_trunk(WELL_NET, grid_row, slot[WELL_NET], unit_width + min(rises[WELL_NET])[0])
         for x in range(8):
             origin_x = (x + 1) * unit_width
             group = cells[(x, y)]
             drawing.vertical(top, "Metal2", origin_x + gate_x, origin_y + gate_y, track_y(grid_row, slot["VBN"]))
             drawing.via(top, 2, origin_x + gate_x, track_y(grid_row, slot["VBN"]))
-            keys = {"OUTN": output_slot[(y, "OUTN")], "OUTP": output_slot[(y, "OUTP")]}
+            keys = {"OUTN": output_slot[(y, "OUTN")], "OUTP": output_slot[(y, "OUTP")], WELL_NET: slot[WELL_NET]}
             keys.update({kind: first_steering + 2 * groups.index(group) + (kind == "DB") for kind in ("D", "DB")})
             for net, key in keys.items():
                 for column, start in rises[net]:

@@ -24,9 +24,10 @@ signoff does not put the extracted array in its place.
 
 Every MOS carries the drawing's junction areas and pre_layout=0, as an
 extracted device does. Each net's drawn source and drain area and perimeter
-are shared over the terminals on that net in proportion to their width, so
-each net keeps the total of the drawing and the kit's wrapper computes no
-area a second time.
+of one device model are shared over that model's terminals on the net in
+proportion to their width, so each net keeps the total of the drawing, a
+PMOS junction in its well stays a PMOS junction, and the kit's wrapper
+computes no area a second time.
 """
 
 import argparse
@@ -262,7 +263,7 @@ def wiring(text, top, ports, schematic_devices=(), ground="VSS"):
 
 
 def junctions(text, top, ports, schematic_devices):
-    """{net: (area, perimeter)} of the drawn source and drain diffusion, inner nets renamed to the schematic's."""
+    """{(net, model): (area, perimeter)} of the drawn source and drain diffusion, inner nets renamed to the schematic's."""
     _, drawn_devices, renamed = drawn_top(text, top, ports, schematic_devices)
     known = set(ports)
     totals = {}
@@ -277,32 +278,32 @@ def junctions(text, top, ports, schematic_devices):
                 found = (value_of(parameters[area]), value_of(parameters[perimeter]))
             except KeyError as error:
                 raise NetlistError(f"{name} has no {error.args[0]} in the extraction") from error
-            before = totals.get(net, (0.0, 0.0))
-            totals[net] = (before[0] + found[0], before[1] + found[1])
+            before = totals.get((net, cell), (0.0, 0.0))
+            totals[(net, cell)] = (before[0] + found[0], before[1] + found[1])
     if not totals:
         raise NetlistError("the extraction holds no junction areas")
     return totals
 
 
 def with_junctions(devices, totals):
-    """MOS devices with each net's drawn area and perimeter shared by width over its terminals."""
+    """MOS devices with each net's drawn area and perimeter of their model shared by width over its terminals."""
     widths = {}
     for name, nodes, cell, parameters in devices:
         if cell in MOS_MODELS:
             width = value_of(parameters["w"]) * float(parameters.get("m", "1"))
             for node in (nodes[0], nodes[2]):
-                widths[node] = widths.get(node, 0.0) + width
+                widths[(node, cell)] = widths.get((node, cell), 0.0) + width
     result = []
     for name, nodes, cell, parameters in devices:
         if cell in MOS_MODELS:
             parameters = dict(parameters)
             width = value_of(parameters["w"])
             for node, area, perimeter in ((nodes[0], "ad", "pd"), (nodes[2], "as", "ps")):
-                if node not in totals:
-                    raise NetlistError(f"{name}: the drawing has no junction on {node}")
-                share = width / widths[node]
-                parameters[area] = f"{totals[node][0] * share:.5g}"
-                parameters[perimeter] = f"{totals[node][1] * share:.5g}"
+                if (node, cell) not in totals:
+                    raise NetlistError(f"{name}: the drawing has no {cell} junction on {node}")
+                share = width / widths[(node, cell)]
+                parameters[area] = f"{totals[(node, cell)][0] * share:.5g}"
+                parameters[perimeter] = f"{totals[(node, cell)][1] * share:.5g}"
             parameters["pre_layout"] = "0"
         result.append((name, nodes, cell, parameters))
     return result

@@ -10,10 +10,19 @@
 * A deck sets grouped_array to 1 to take each steering group as one unit, which
 * serves only decks without mismatch, and to 0 for the drawn array's extraction.
 .if (grouped_array == 1)
-xarray VSS VBN AP AN BP BN OUTP OUTN D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 DB0 DB1 DB2 DB3 DB4 DB5 DB6 DB7 DB8 DB9 DB10 pi_array_groups
+xarray VSS VBN AP AN BP BN OUTP OUTN D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 DB0 DB1 DB2 DB3 DB4 DB5 DB6 DB7 DB8 DB9 DB10 VHOLD pi_array_groups
 .else
-xarray VSS VBN AP AN BP BN OUTP OUTN D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 DB0 DB1 DB2 DB3 DB4 DB5 DB6 DB7 DB8 DB9 DB10 pi_array
+xarray VSS VBN AP AN BP BN OUTP OUTN D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 DB0 DB1 DB2 DB3 DB4 DB5 DB6 DB7 DB8 DB9 DB10 VHOLD pi_array
 .endif
+
+* idle source hold level
+* Eight tail copies on an rsil load 2.3 times an output's keep VHOLD a little above the
+* outputs' common mode at every corner. Floating, the idle sources sank below the outputs at
+* 125 C on fast devices, and held at VDD they pushed current into them, so in both cases the
+* idle rail steered a current into the outputs. The cap keeps VHOLD stiff while the holds switch.
+xrhold VDD VHOLD VSS rsil w=2e-6 l=228e-6 m=1 b=0
+xmhold VHOLD VBN VSS VSS sg13_lv_nmos w=22u l=1.2u ng=1 m=8
+xchold VHOLD VSS cap_cmim w=20e-6 l=20e-6 m=1
 
 * output loads, 350 ohm
 xrlp VDD OUTP VSS rsil w=2e-6 l=98.7e-6 m=1 b=0

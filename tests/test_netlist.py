@@ -270,28 +270,31 @@ DRAWN = "build/extracted/pi_array.spice"
 
 
 def net_totals(path, top):
-    """{net: [wiring farads, junction area, junction perimeter]} of a built netlist, per port net and for inner nets as one."""
+    """{(net, model): [wiring farads, junction area, junction perimeter]} of a built netlist, per port net and for inner nets as one.
+
+    Wiring is counted under the model None.
+    """
     with open(path) as handle:
         ports, body = netlist.read_subcircuits(handle.read())[top]
     known, totals = set(ports), {}
 
-    def add(net, index, value):
-        key = net if net in known else "inner"
+    def add(net, model, index, value):
+        key = (net if net in known else "inner", model)
         totals.setdefault(key, [0.0, 0.0, 0.0])[index] += value
 
     for line in body:
         words = line.split()
         if words[0][0].lower() == "c" and words[1] != words[2]:
             for net in words[1:3]:
-                add(net, 0, netlist.value_of(words[3]))
+                add(net, None, 0, netlist.value_of(words[3]))
         elif words[0][0].lower() == "x":
             name, nodes, cell, parameters = netlist.split_instance(line)
             if cell not in netlist.MOS_MODELS or len(set(nodes)) == 1:
                 continue
             count = float(parameters.get("m", "1"))
             for node, area, perimeter in ((nodes[0], "ad", "pd"), (nodes[2], "as", "ps")):
-                add(node, 1, netlist.value_of(parameters[area]) * count)
-                add(node, 2, netlist.value_of(parameters[perimeter]) * count)
+                add(node, cell, 1, netlist.value_of(parameters[area]) * count)
+                add(node, cell, 2, netlist.value_of(parameters[perimeter]) * count)
     return totals
 
 
@@ -316,7 +319,7 @@ def test_no_device_leaves_its_junctions_to_the_kit():
 
 def test_a_doubled_junction_would_show():
     drawn = net_totals(DRAWN, "pi_array")
-    assert drawn["OUTP"][1] * 2 != pytest.approx(drawn["OUTP"][1], rel=0.02)
+    assert drawn[("OUTP", "sg13_lv_nmos")][1] * 2 != pytest.approx(drawn[("OUTP", "sg13_lv_nmos")][1], rel=0.02)
 
 
 def test_junctions_are_shared_by_width():
@@ -324,7 +327,8 @@ def test_junctions_are_shared_by_width():
             "x1 A G VSS VSS sg13_lv_nmos w=3u l=1u m=1\n"
             "x2 A G VSS VSS sg13_lv_nmos w=1u l=1u m=2\n.ends\n")
     devices = netlist.flatten(netlist.read_subcircuits(text), "array")
-    shared = netlist.with_junctions(devices, {"A": (10e-12, 20e-6), "VSS": (5e-12, 8e-6)})
+    shared = netlist.with_junctions(devices, {("A", "sg13_lv_nmos"): (10e-12, 20e-6),
+                                              ("VSS", "sg13_lv_nmos"): (5e-12, 8e-6)})
     first, second = (parameters for _, _, _, parameters in shared)
     assert netlist.value_of(first["ad"]) == pytest.approx(6e-12)
     assert netlist.value_of(second["ad"]) == pytest.approx(2e-12)
@@ -332,8 +336,25 @@ def test_junctions_are_shared_by_width():
     assert netlist.value_of(first["as"]) == pytest.approx(3e-12)
 
 
+def test_each_model_keeps_its_own_junction_on_a_shared_net():
+    text = (".subckt array A G VSS H\n"
+            "x1 A G VSS VSS sg13_lv_nmos w=4u l=1u m=1\n"
+            "x2 A G H H sg13_lv_pmos w=1u l=1u m=1\n.ends\n")
+    devices = netlist.flatten(netlist.read_subcircuits(text), "array")
+    totals = {("A", "sg13_lv_nmos"): (10e-12, 20e-6), ("A", "sg13_lv_pmos"): (2e-12, 6e-6),
+              ("VSS", "sg13_lv_nmos"): (5e-12, 8e-6), ("H", "sg13_lv_pmos"): (1e-12, 4e-6)}
+    nmos, pmos = (parameters for _, _, _, parameters in netlist.with_junctions(devices, totals))
+    assert netlist.value_of(nmos["ad"]) == pytest.approx(10e-12)
+    assert netlist.value_of(pmos["ad"]) == pytest.approx(2e-12)
+    assert netlist.value_of(pmos["pd"]) == pytest.approx(6e-6)
+    assert netlist.value_of(pmos["as"]) == pytest.approx(1e-12)
+
+
 def test_a_terminal_with_no_drawn_junction_fails():
     text = ".subckt array A G VSS\nx1 A G VSS VSS sg13_lv_nmos w=3u l=1u m=1\n.ends\n"
     devices = netlist.flatten(netlist.read_subcircuits(text), "array")
     with pytest.raises(netlist.NetlistError):
-        netlist.with_junctions(devices, {"VSS": (5e-12, 8e-6)})
+        netlist.with_junctions(devices, {("VSS", "sg13_lv_nmos"): (5e-12, 8e-6)})
+    with pytest.raises(netlist.NetlistError):
+        netlist.with_junctions(devices, {("A", "sg13_lv_pmos"): (10e-12, 20e-6),
+                                         ("VSS", "sg13_lv_nmos"): (5e-12, 8e-6)})

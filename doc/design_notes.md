@@ -97,7 +97,7 @@ Each design failure met while building ratiophase, with its cause and the fix. E
 
 ## Drawn unit array
 
-layout/pi_array.py draws pi_array with the kit's PCells into build/layout/pi_array.gds (`make layout`). The 64 units sit on a 20.23 x 29.30 um pitch in an 8 x 8 grid, inside a ring of dummy units, and the cell is 221.8 x 296.8 um (65,816 um²) with the trunks at its sides. In each unit the 22 um tail stands upright at the left, and the other fourteen devices stand in two rows of seven beside it. The A row below holds, from the left, MCA1, MAD1, MA2, MA1, MAD2, MCA2 and MSA, and the B row above holds their B counterparts in the mirror order (MSB, MCB2, MBD2, MB1, MB2, MBD1, MCB1). Every gate in a row reaches a stack of Metal1 buses above that row through its own poly, and every drain and source through a Metal2 riser. A substrate tie runs along the bottom of each unit row, and one more above the top row. The script draws the unit from a table of its devices and compares the table with build/xschem/pi_unit.spice first, so a device added to the schematic stops the build until it is placed.
+layout/pi_array.py draws pi_array with the kit's PCells into build/layout/pi_array.gds (`make layout`). The 64 units sit on a 23.07 x 29.80 um pitch in an 8 x 8 grid, inside a ring of dummy units, and the cell is 252.2 x 301.8 um (76,097 um²) with the trunks at its sides. In each unit the 22 um tail stands upright at the left, and the other sixteen devices stand in two rows of eight beside it. The A row below holds, from the left, MCA1, MAD1, MA2, MA1, MAD2, MCA2, MSA and the hold MHA, and the B row above holds their B counterparts with the NMOS in the mirror order (MSB, MCB2, MBD2, MB1, MB2, MBD1, MCB1) and MHB again at the right end. Each hold stands in its own n-well with an n+ tap on VHOLD beside it, lifted 0.3 um so that the well clears the substrate tie, and VHOLD runs on a Metal1 bus in each device row and on a Metal3 track beside VBN to a trunk at the right, beyond the outputs. That track couples VHOLD to VBN by about 0.23 pF over the array, against the tails' 22 pF of gate on VBN. Every gate in a row reaches a stack of Metal1 buses above that row through its own poly, and every drain and source through a Metal2 riser. A substrate tie runs along the bottom of each unit row, and one more above the top row. The script draws the unit from a table of its devices and compares the table with build/xschem/pi_unit.spice first, so a device added to the schematic stops the build until it is placed.
 
 Each pair shares its source strip in the middle of its row, and each overlap dummy stands beside the pair drain of its own output (MAD1 beside the OUTP drain of MA2, MAD2 beside the OUTN drain of MA1), one device away from the pair device whose drain edge it matches. All of them are drawn in the same orientation. In this order no OUTP strip faces an OUTN strip, and each output rises between a dummy and the pair drain of its own net. The dummies add to the rails more than their gate overlap, because every output riser that passes under a rail bus couples about 0.03 fF into it, and a dummy's strips couple only about 0.02 fF to their thin gate against 0.08 fF for a pair drain beside its 1.4 um gate. The AP, AN and BP buses are therefore carried on over one pair drain of the other output (the REACH table), which brings each rail's wiring to OUTP and to OUTN within 1 fF of each other over the array:
 
@@ -544,7 +544,7 @@ The jitter bench now includes the clock-pair bias VB as a term of its own. A .no
 - The input pair of the buffer went from 4/0.13 to 8/0.26 um, four times the area. In the buffer-only copy of seed 1 the spacing error was 33.3 ps with the old buffer, 20.1 ps with the 1.35 kohm filter alone and 10.2 ps with the larger pair as well. The ring's next-stage estimate in the divider and ring benches now carries the 8/0.26 buffer gate and the two 8/0.13 gates of the level converter on every phase (it had 4/0.13 for each). With that load the divider bench reads a spacing error of 0.68, 2.03, 2.20 and 0.20 ps at tt, ss_hot, ss_cold and ff_cold, a P0 to P45 lag of 287.6 to 288.9 ps and a smallest swing of 392 mV at ff_cold (commit c65cad4, schematic), so every divider row still holds. In the jitter bench at ss_cold the ring latch's slope fell from 5.34 to 4.67 mV/ps under the larger gate (see Jitter).
 - With both changes (commit c65cad4) the phase bench reads 14.7, 16.2 and 15.2 ps at tt over its three seeds (schematic), 10.8 to 18.1 ps within a multiplexer and -5.2 to 8.9 ps between the two, against 32.9 to 39.5 ps before, and 1.28 ps without mismatch (0.88 ps within, -0.79 ps between). The rail bench reads a third harmonic of -30.2 dB at ss_cold and -27.5 dB at ff_cold (schematic), against the -26 dB row, and its rail slope rose to 0.331 mV/ps at ss_cold. The buffer draws the same current as before. This is the second recorded attempt on the phase_spacing row.
 - The rest of the error is the multiplexer pairs, and the bus cannot take it down to 6.75 ps. A 16/0.25 um pair has an offset sigma of about 2.8 mV, and a rail moves 4.4 ps per mV of it at tt, so each phase carries about 12 ps of sigma from its multiplexer alone, where the row needs about 2.7 ps (the worst of 24 phases is near 2.5 sigma). That needs about 1 ps per mV, over four times the bus slope, while the rail's third harmonic allows no more than the 1.8 dB left at ff_cold, because the multiplexer passes the bus shape to its rail. What would reach the row is a rail whose DC does not set the crossing (the multiplexer output AC-coupled into the interpolator, or a trim of each phase), or the shaping moved behind a multiplexer that switches fully on a square bus, whose offset then counts over a slope of several mV/ps. An AC-coupled bus would also remove the buffer's and the ring's share (10.2 and 4.4 ps in the first seed), but leaves the multiplexers' share, about 17 ps in the first seed if the 27.6 ps above is scaled by 4.4 over 7.3 ps per mV, so it was not built.
-- The idle steering switches leak at 125 C. In the sigma bench without mismatch the single unit reads 1.22 to 1.24 times the mean unit at ff and ss with 1.08 V and 125 C, because each of the 63 off switches passes about 0.1 uA into the output that the bench reads. Every unit leaks alike in the IP, so this does not move the DNL, and the sigma row runs its mismatch at tt.
+- The idle steering switches leak at 125 C. In the sigma bench without mismatch the single unit reads 1.22 to 1.24 times the mean unit at ff and ss with 1.08 V and 125 C, because each of the 63 off switches passes about 0.1 uA into the output that the bench reads. The sigma row runs its mismatch at tt. The idle side of a unit does move the DNL at 125 C, because its current is steered by the idle rail, which changes input at an octant boundary (see Idle pairs at 125 C).
 
 ## Square bus (third recorded attempt on phase_spacing and carry_mismatch, not kept)
 
@@ -613,6 +613,31 @@ The top bench was also run once at tt on the schematic (cells of commit d9cffa0,
 | 800 mV clock | 0.191 LSB | 39.4 ns | 0.026 LSB | not read, before start | 49.8% | 16.65 mW |
 
 With the 800 mV clock the divider draws 1.8 mW more, and the start lands within 0.6 ns of its 40 ns limit. Its settling figure is withheld because the start reading still includes the step's own tail (design review case 22).
+
+## Idle pairs at 125 C
+
+At an octant boundary every unit sits on one rail, and the idle multiplexer changes input while it carries no unit. On fast devices at 125 C that move reached the output. The linearity bench at ff, 1.32 V, 125 C with bcs passives read the step from 63 to 64 as a DNL of +3.49 LSB, against -0.09 to -0.20 LSB for every other step of codes 62 to 72 (scratch `signoff sim` of commit c53c034, extracted array). With the grouped array, which reads the same steps, the same bench read +2.52 LSB at ff, 1.08 V, 125 C and +0.55 LSB at tt, 1.2 V, 125 C. The signed-off corners have no fast device at 125 C, and the crossed-corner runs above used block benches only, so nothing had shown it. The row dnl_hot_fast now holds the linearity bench to 0.5 LSB at ff, 1.32 V, 125 C.
+
+The cause was the shared source of each idle pair, which floated behind its off switch. A scratch copy of the model's rail deck with the source nodes saved read it at 0.82 V at ff, 1.32 V, 125 C, below the outputs (0.86 V) and the rails (0.91 V). The idle pair's two devices then joined OUTP and OUTN through that node, and their conductance followed the idle rail. In the rail deck's holds with every unit on B, moving the idle multiplexer A from input 0 to input 2 moved the output by 11.3 ps at ff, 1.32 V, 125 C and by 0.35 ps at tt.
+
+Each unit now holds the source of its idle pair at VHOLD through a 0.3/0.5 um PMOS (MHA and MHB), whose gate is the same steering line as the switch of its side, so the hold is on exactly while that switch is off. VHOLD is one node for the whole array. A replica in the interpolator makes it: eight copies of the unit tail draw from VDD through an rsil resistor 2.31 times an output load, with a 20 x 20 um MIM capacitor on the node. VHOLD so follows the outputs' common mode over supply, temperature and process, and lies above it by 63 mV at ss_hot, 72 mV at tt and 96 mV at ff, 1.32 V, 125 C (scratch interp bench at code 0 on the drawn array). The ideal-source probe in the table below shows that the step at 64 changes sign a little above the outputs' level, and the replica keeps VHOLD near there at every corner. The hold must be stiff, because a hold whose level drifts with the idle pair's own current brings that current's history into the phase.
+
+Attempts, each on the linearity bench at ff, 1.32 V, 125 C. The first six are scratch `signoff sim` runs on commit c53c034 with the devices added to the grouped netlist, the last two scratch runs on the drawn array of the present commit:
+
+| Idle source | DNL at 64 | Not kept because |
+|---|---|---|
+| floating (before) | +3.49 LSB | |
+| PMOS from VDD, gate on the switch line of its side | -0.86 LSB | the idle devices conduct from the source into the outputs, their gates 0.05 V over the outputs |
+| held from an ideal source at 0.86, 0.90, 0.95, 1.05, 1.15 V | +0.47, +0.04, -0.19, -0.41, -0.59 LSB | probe only: the step changes sign just above the outputs' level and grows with the hold voltage above it |
+| NMOS (0.3/0.13 and 0.15/1 um) or PMOS switch to the rails' common mode, four 40 kohm rppd | +1.93, +1.99, +1.89 LSB | each idle source draws rectified current at the rail peaks, which pulled the 10 kohm node down to the floating level |
+| NMOS switches in the pair drains | -1.45 LSB | the overlap dummies no longer match the idle pair |
+| diode-connected NMOS from the steering line that is high while the pair is idle, 0.3/0.5, 0.3/1, 0.3/2, 0.3/4 um | -0.36, -0.32, -0.24, -0.09 LSB | the diode only pulls up and creeps in subthreshold at tt and ss_hot, so the top bench's start at ss_hot stayed unsettled (an edge 0.114 LSB off at 44 ns, every size) |
+| PMOS hold from the replica, rsil of 320, 260 and 200 um | +0.53, 0.13 and 0.33 LSB in magnitude | 320 um left VHOLD at 0.870 V, too low; 200 um held it too high |
+| PMOS hold from the replica on the drawn array, rsil of 228, 250 and 270 um | -0.298, -0.222, -0.126 LSB | kept at 228 um, because at 250 and 270 um the top bench's start at ss_hot was unsettled |
+
+The longer resistors read better at 125 C, but they fail a start reading that sits within a few thousandths of an LSB of its band. The top bench at ss_hot drifts by about 0.35 LSB over the first hold of 352 and by 0.06 LSB after the step back, and with 250 um one edge of the first hold lay 0.114 LSB from the run's last edge against 0.104 LSB with 228 um (scratch readout of the stored waveforms). The phase traces of the two differ by under 0.02 LSB, so the drift is older than the hold and not set by VHOLD.
+
+The drawing grew by two small PMOS in their own wells at the row ends, and the unit pitch went from 20.23 to 23.07 um. At tt and the cold corners the hold now sits above the level where the floating source used to settle, so the small positive idle coupling that the floating node left turns negative, and the step into code 64 reads about -0.2 LSB at every signed-off corner, against -0.1 before.
 
 ## CPU
 
