@@ -6,7 +6,7 @@ The clock is divided by eight in a CML chain whose last stage is a ring of four 
 
 Two techniques set the design apart. Reflected octant coding keeps multiplexer A on even phases and B on odd ones, so at an octant boundary only one unit moves and the idle multiplexer changes input while it carries no weight. Shaped rails make the interpolation linear: the multiplexer outputs are designed low-pass nodes, filtered twice, so the two phases being blended are close to sine waves.
 
-The unit array at the heart of the interpolator is drawn: 64 units in a common-centroid 8 x 8 grid inside a ring of dummy units, 222 x 297 um, with equal-length rail trees on Metal5 (doc/pi_array_layout.png, made by `make layout-png`). The testbenches simulate it as extracted, in the project's own extraction, which signoff matches against the schematic. The datasheet is doc/datasheet.md. Each unit carries overlap dummies that cancel the idle rail at the output, and each multiplexer input carries a capacitor device on its select line, so the phase bus sees the same load whatever is selected. The steering drivers are sized for the drawn steering lines, about 0.5 pF each.
+The unit array at the heart of the interpolator is drawn: 64 units in a common-centroid 8 x 8 grid inside a ring of dummy units, 252 x 302 um, with equal-length rail trees on Metal5 (doc/pi_array_layout.png, made by `make layout-png`). The testbenches simulate it as extracted, in the project's own extraction, which signoff matches against the schematic. The datasheet is doc/datasheet.md. Each unit holds the shared source of its idle pair at VHOLD, a replica of the outputs' level, so that the idle pairs pass no current that the idle rail steers, even on fast devices at 125 C. Each unit carries overlap dummies that cancel the idle rail at the output, and each multiplexer input carries a capacitor device on its select line, so the phase bus sees the same load whatever is selected. The steering drivers are sized for the drawn steering lines, about 0.5 pF each.
 
 ```
  CKP/CKN ─ AC couple ─ ÷2 ─ ÷2 ─┬─ I ─┐  stage-3 ring: A1(I) → B1(Q) → A2(Ī) → B2(Q̄) → Ā1
@@ -24,35 +24,38 @@ The unit array at the heart of the interpolator is drawn: 64 units in a common-c
 
 ## Results
 
-Every figure below comes from one fresh-clone `.ci/run` of commit 61a13f2 on 2026-12-21, at the corners tt, ss_hot (1.08 V, 125 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C), unless a row names another run. The whole-circuit and block rows are from transistor-level schematics with the controller co-simulated. The unit array in them is the drawn array as extracted: signoff matches the project's extraction (build/sim/pi_array.spice, every device, every capacitance of Magic's extraction on its net and the drawing's junction areas) against the schematic before any deck runs, and the decks that draw no mismatch take the same extraction with each steering group as one unit. The model rows are from the Python phase model, with its parameters from block decks at the same corner. The worst corner is given, and the datasheet (doc/datasheet.md) has every row at every corner. Rows marked open are in signoff/pending with their cause and best figure.
+Every figure below comes from one fresh-clone `.ci/run` of commit ac16092 on 2026-12-21, at the corners tt, ss_hot (1.08 V, 125 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C), unless a row names another run. The whole-circuit and block rows are from transistor-level schematics with the controller co-simulated. The unit array in them is the drawn array as extracted: signoff matches the project's extraction (build/sim/pi_array.spice, every device, every capacitance of Magic's extraction on its net and the drawing's junction areas) against the schematic before any deck runs, and the decks that draw no mismatch take the same extraction with each steering group as one unit. The model rows are from the Python phase model, with its parameters from block decks at the same corner. The worst corner is given, and the datasheet (doc/datasheet.md) has every row at every corner. Rows marked open are in signoff/pending with their cause and best figure.
 
 | Row | Limit | Figure | Worst at | From | Status |
 |---|---|---|---|---|---|
-| function_tt, octant walk error | 4 LSB | 0.33 LSB | tt | schematic, grouped extraction | met |
+| function_tt, octant walk error | 4 LSB | 0.45 LSB | tt | schematic, grouped extraction | met |
 | function, 96 to 352 step error | 4 LSB | 0.18 LSB | ss_hot | schematic, grouped extraction | met |
-| settling after a 180 degree step | 0.5 LSB | 0.278 LSB (0.256 at tt) | ss_hot | schematic, grouped extraction | met |
-| start, clock to a settled phase | 40 ns | 32.7 ns (27.4 at tt, 31.6 at ss_hot) | ss_cold | schematic, grouped extraction | met |
-| drift over the last two updates | 0.1 LSB | 0.020 LSB | ss_hot | schematic, grouped extraction | met |
-| duty of each output | 45 to 55% | 49.84 to 51.33% | ss_hot, ff_cold | schematic, grouped extraction | met |
-| power, logic included | 20 mW | 16.22 mW (the controller's share an OpenSTA estimate) | tt | schematic, grouped extraction | met |
-| dnl, codes 61 to 72 | 0.5 LSB | 0.250 LSB (0.115 at tt, 0.154 at ss_cold, 0.106 at ff_cold) | ss_hot | extracted array | met |
-| dnl_mismatch, three seeds | 0.5 LSB | 0.236 to 0.297 LSB | tt | extracted array | met |
-| unit_sigma, 30 seeds | 4% | 1.31% | tt | extracted array | met |
-| jitter, estimate from .noise | 1.0 ps | 0.917 ps (0.562 at tt, 0.867 at ss_cold, 0.405 at ff_cold) | ss_hot | schematic, grouped extraction | met |
-| model_inl, worst of three mismatched copies | 4 LSB | 4.52 to 8.68 LSB (6.06 at tt; 0.54 at tt without mismatch) | ss_cold | model | open |
-| model_agreement, DNL over codes 61 to 72 | 0.2 LSB | 0.320 LSB (0.098 at tt, 0.151 at ss_cold, 0.039 at ff_cold) | ss_hot | model against the extracted array | open |
-| carry_mismatch, sigma of the step from 71 to 72, ten seeds | 0.0833 LSB (3 sigma 0.25) | 0.254 LSB | ss_cold | schematic, extracted array | open |
-| phase_spacing, eight phases, three mismatched copies | 6.75 ps | 18.9 to 41.1 ps (26.0 at tt) | ss_hot | schematic | open |
+| settling after a 180 degree step | 0.5 LSB | 0.287 LSB (0.243 at tt) | ss_hot | schematic, grouped extraction | met |
+| start, clock to a settled phase | 40 ns | 29.3 ns (22.8 at tt, 28.1 at ss_cold) | ss_hot | schematic, grouped extraction | met |
+| drift over the last two updates | 0.1 LSB | 0.021 LSB | ss_hot | schematic, grouped extraction | met |
+| duty of each output | 45 to 55% | 49.84 to 51.31% | ss_hot, ff_cold | schematic, grouped extraction | met |
+| power, logic included | 20 mW | 16.52 mW (the controller's share an OpenSTA estimate) | tt | schematic, grouped extraction | met |
+| dnl, codes 61 to 72 | 0.5 LSB | 0.280 LSB (0.234 at tt, 0.202 at ss_hot, 0.176 at ff_cold) | ss_cold | extracted array | met |
+| dnl_hot_fast, codes 61 to 72 at ff, 1.32 V, 125 C | 0.5 LSB | 0.298 LSB | ff, 1.32 V, 125 C | extracted array | met |
+| dnl_mismatch, three seeds | 0.5 LSB | 0.220 to 0.552 LSB | tt | extracted array | open |
+| unit_sigma, 30 seeds | 4% | 1.34% | tt | extracted array | met |
+| jitter, estimate from .noise | 1.0 ps | 0.932 ps (0.566 at tt, 0.878 at ss_cold, 0.406 at ff_cold) | ss_hot | schematic, grouped extraction | met |
+| model_inl, worst of three mismatched copies | 4 LSB | 4.39 to 8.71 LSB (5.97 at tt; 0.52 at tt without mismatch) | ss_cold | model | open |
+| model_agreement, DNL over codes 61 to 72 | 0.2 LSB | 0.118 LSB (0.053 at tt, 0.072 at ss_cold, 0.021 at ff_cold) | ss_hot | model against the extracted array | met |
+| carry_mismatch, sigma of the step from 71 to 72, ten seeds | 0.0833 LSB (3 sigma 0.25) | 0.252 LSB | ss_cold | schematic, extracted array | open |
+| phase_spacing, eight phases, three mismatched copies | 6.75 ps | 18.6 to 41.0 ps (25.8 at tt) | ss_hot | schematic | open |
 | startup, reference current | 10 to 40 uA | 14.3 to 22.9 uA | ss_cold, ff_cold | schematic | met |
 | startup_release | 0.2 uA | 5.4e-5 uA | ss_hot | schematic | met |
 | logic bench, vectors, reset | 0 failures, 1024 vectors, 0 unknowns | 0, 3112, 0 | RTL | RTL | met |
 | flow violations, slack slow and fast | 0, 0 ns, 0 ns | 0, 0.207 ns, 0.056 ns | | routed logic | met |
 
-The project's own rows all hold at every corner: the rail third harmonic (-28.4 dB at ff_cold, at most -26), the model's INL without mismatch (0.54 LSB at tt, at most 2), the divider's phase spacing, order and swing, the steering driver's delay (at most 952 ps, ss_hot) and crossing level (at least 77% of the supply) at the drawn load, the level converters' duty and step settling, bias output compliance and forced start. The drawn array's configuration (signoff/pi_array.toml) ends in SIGNOFF PASS: no DRC violation in the kit's deck and 960 devices matched in LVS. The four planted faults are caught: odd-octant reflection dropped by the logic bench, a minimum-length unit tail by unit_sigma, a crossed steering pair in the layout by LVS, and multiplexer A's bias output drawn 30 um wide by the model's INL without mismatch.
+The project's own rows all hold at every corner: the DNL at ff, 1.32 V, 125 C (dnl_hot_fast above), the rail third harmonic (-28.2 dB at ff_cold, at most -26), the model's INL without mismatch (0.52 LSB at tt, at most 2), the divider's phase spacing, order and swing, the steering driver's delay (at most 1001 ps, ss_hot) and crossing level (at least 77% of the supply) at the drawn load, the level converters' duty and step settling, bias output compliance and forced start. The drawn array's configuration (signoff/pi_array.toml) ends in SIGNOFF PASS: no DRC violation in the kit's deck and 1088 devices matched in LVS. Three of the four planted faults are caught: odd-octant reflection dropped by the logic bench, a minimum-length unit tail by unit_sigma, and a crossed steering pair in the layout by LVS. Multiplexer A's bias output drawn 30 um wide now reads a nominal INL of 1.92 LSB against the row's 2, and stands in signoff/pending as a listed miss.
 
-Four rows are open, and the phases with mismatch are behind three of them. The buffer and multiplexer pair offsets reach the rail crossings as DC shifts on the slow, twice-filtered bus, so the eight phases spread by 19 to 41 ps, and the model's INL follows them to 4.5 to 8.7 LSB. The thermometer carry's random step (carry_mismatch) comes from the unit pairs' offsets and the rails' DC offsets. The square bus with harmonic-rejection multiplexers is the next design step for all three. model_agreement misses only at ss_hot, at the carry from 71 to 72, because the DNL deck reads a phase that is still settling at the end of the hold while the model holds the settled one (doc/design_notes.md, Phase model). Each open row has three recorded attempts.
+Four rows are open, and the phases with mismatch are behind three of them. The buffer and multiplexer pair offsets reach the rail crossings as DC shifts on the slow, twice-filtered bus, so the eight phases spread by 19 to 41 ps, and the model's INL follows them to 4.4 to 8.7 LSB. The thermometer carry's random step (carry_mismatch) comes from the unit pairs' offsets and the rails' DC offsets. The square bus with harmonic-rejection multiplexers is the next design step for all three. dnl_mismatch misses in one of its three samples, at the same carry (-0.552 LSB), where the idle source holds moved the step by about -0.11 LSB at tt and the added devices drew new samples (doc/design_notes.md, Idle pairs at 125 C). Each of the first three open rows has three recorded attempts.
 
-The full octant from code 64 to 128 on the extracted array at tt (`make octant-sweep`, commit 7badd2e, 32 CPU minutes) reads every DNL step within 0.158 LSB and an INL over the octant of 0.93 LSB, against 0.076 and 0.46 LSB from the model (doc/octant_sweep_tt.csv).
+The DNL holds over the crossings of supply and temperature that were run on the linearity bench: 0.298 LSB at ff, 1.32 V, 125 C (the row above), 0.188 LSB at ff, 1.08 V, 125 C and 0.205 LSB at tt, 1.2 V, 125 C (scratch `signoff sim` runs of the same circuits as commit ac16092).
+
+The full octant from code 64 to 128 on the extracted array at tt (`make octant-sweep`, commit 7badd2e, before the idle source holds, 32 CPU minutes) reads every DNL step within 0.158 LSB and an INL over the octant of 0.93 LSB, against 0.076 and 0.46 LSB from the model (doc/octant_sweep_tt.csv).
 
 ### Run times
 

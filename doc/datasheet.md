@@ -2,7 +2,7 @@
 
 ratiophase is a 9-bit digital-to-phase converter for IHP SG13G2, hard IP for the polar transmitter of an industrial wireless sensor node. It takes a 3.472 GHz differential clock and a phase code, and delivers a 434 MHz CMOS carrier whose phase moves in 512 steps of 0.703 degrees (4.50 ps). The clock is divided by eight into eight phases 45 degrees apart, two CML multiplexers pick the two phases around the code, and a 64-unit current-steering interpolator blends them. A DC-coupled CML-to-CMOS converter drives the outputs. A new code is taken every four carrier cycles (9.22 ns).
 
-Every figure below names the run that made it and what it was simulated on: the schematic (transistor-level cells with estimated wire loads), the extracted array (the drawn unit array as extracted, inside the schematic of the rest), the model (the Python phase model with parameters from block decks at the same corner) or the routed logic. RUN stands for the fresh-clone `.ci/run` of commit 61a13f2 on 2026-12-21 (configuration run folder build/signoff/ratiophase).
+Every figure below names the run that made it and what it was simulated on: the schematic (transistor-level cells with estimated wire loads), the extracted array (the drawn unit array as extracted, inside the schematic of the rest), the model (the Python phase model with parameters from block decks at the same corner) or the routed logic. RUN stands for the fresh-clone `.ci/run` of commit ac16092 on 2026-12-21 (configuration run folder build/signoff/ratiophase).
 
 ## Pins
 
@@ -40,61 +40,63 @@ These are the constraints that the OpenROAD flow closes with a 5% derate (flow/p
 | Process corners signed off | tt (1.2 V, 27 C), ss_hot (1.08 V, 125 C), ss_cold (1.08 V, -40 C), ff_cold (1.32 V, -40 C) |
 | Clock input | 3.472 GHz, 300 to 800 mV differential peak-to-peak, through 100 ohm per side with 50 ps edges |
 | Output load | 50 fF on each of OUTP and OUTN |
+| Crossed corner with a row of its own | ff, 1.32 V, 125 C with bcs passives, DNL over codes 61 to 72 (dnl_hot_fast) |
 
 ## Performance
 
-| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Unit | From |
-|---|---|---|---|---|---|---|---|
-| function_tt | at most 4 | 0.3303 |  |  |  | LSB | schematic |
-| function | at most 4 | 0.0443 | 0.1788 | 0.0389 | 0.0239 | LSB | schematic |
-| dnl | at most 0.5 | 0.1146 | 0.2497 | 0.1543 | 0.1061 | LSB | extracted array in the whole circuit from the ring |
-| dnl_mismatch | at most 0.5 | 0.2967 |  |  |  | LSB | extracted array in the whole circuit from the ring |
-| unit_sigma | at most 0.04 | 0.01313 |  |  |  | of the mean | extracted array |
-| jitter | at most 1 | 0.5624 | 0.9168 | 0.8666 | 0.4054 | ps | schematic |
-| jitter_stretch | printed | 0.5624 | 0.9168 | 0.8666 | 0.4054 | ps | schematic |
-| settling | at most 0.5 | 0.2555 | 0.2781 | 0.0422 | 0.0526 | LSB | schematic |
-| duty | at least 45, at most 55 | 50.8 to 50.94 | 49.84 to 50 | 50.35 to 50.47 | 51.21 to 51.33 | % | schematic |
-| power | at most 20 | 16.22 |  |  |  | mW | schematic |
-| model_inl | at most 4 | 6.061 | 8.416 | 8.676 | 4.521 | LSB | model, parameters from this corner's block decks |
-| model_inl_stretch | printed | 6.061 | 8.416 | 8.676 | 4.521 | LSB | model |
-| model_agreement | at most 0.2 | 0.0975 | 0.3204 | 0.151 | 0.0389 | LSB | model against the extracted array |
-| startup | at least 10, at most 40 | 20.24 | 19.08 to 19.11 | 14.28 to 14.29 | 22.93 | uA | schematic |
-| startup_release | at most 0.2 | 2.082e-06 | 5.442e-05 | 2.591e-09 | 3.95e-07 | uA | schematic |
-| logic_bench | at most 0 | 0 |  |  |  |  | RTL |
-| logic_vectors | at least 1024 | 3112 |  |  |  |  | RTL |
-| logic_reset | at most 0 | 0 |  |  |  |  | RTL |
-| flow_violations | at most 0 | 0 |  |  |  |  | routed logic |
-| slack_slow | at least 0 | 0.2068 |  |  |  | ns | routed logic |
-| slack_fast | at least 0 | 0.0563 |  |  |  | ns | routed logic |
-| start | at most 40 | 27.37 | 31.64 | 32.7 | 19.17 | ns | schematic |
-| drift | at most 0.1 | 0.0141 | 0.0204 | 0.0033 | 0.0134 | LSB | schematic |
-| startup_forced | at least 10, at most 40 | 20.23 | 19.05 to 19.07 | 14.28 | 22.92 | uA | schematic |
-| level_duty | at least 48, at most 52 | 50.09 to 51.12 | 49.09 to 50.49 | 48.96 to 50.36 | 50.88 to 51.59 | % | schematic |
-| level_settle | at most 1 | 0.31 | 0.24 | 0.37 | 0.36 | ps | schematic |
-| bias_compliance | at most 5 | 3.051 | 2.532 | 3.095 | 3.716 | % | schematic |
-| divider_spacing | at most 5 | 0.68 | 2.03 | 2.2 | 0.21 | ps | schematic |
-| divider_order | at least 270, at most 306 | 287.8 | 288.9 | 287.6 | 288 | ps | schematic |
-| divider_swing | at least 250 | 638.2 | 701.5 | 511.2 | 392.3 | mV | schematic |
-| steer_delay | at most 1500 | 605.2 | 952.2 | 883 | 399.1 | ps | schematic |
-| steer_crossing | at least 0.6 | 0.7854 | 0.8081 | 0.8075 | 0.771 | of VDD | schematic |
-| carry_mismatch | at most 0.0833 |  |  | 0.2543 |  | LSB | schematic, ten samples |
-| model_inl_nominal | at most 2 | 0.5377 |  |  |  | LSB | model, nominal parameters |
-| rail_h3 | at most -26 | -31.1 | -32.53 | -30.61 | -28.42 | dB | schematic |
-| phase_spacing | at most 6.75 | 26.02 | 41.06 | 35.76 | 18.87 | ps | schematic, three mismatched copies |
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_cold temp=125 | Unit | From |
+|---|---|---|---|---|---|---|---|---|
+| function_tt | at most 4 | 0.4536 |  |  |  |  | LSB | schematic |
+| function | at most 4 | 0.0661 | 0.183 | 0.031 | 0.0152 |  | LSB | schematic |
+| dnl | at most 0.5 | 0.2344 | 0.2019 | 0.2799 | 0.1756 |  | LSB | extracted array in the whole circuit from the ring |
+| dnl_mismatch | at most 0.5 | 0.5524 |  |  |  |  | LSB | extracted array in the whole circuit from the ring |
+| unit_sigma | at most 0.04 | 0.01335 |  |  |  |  | of the mean | extracted array |
+| jitter | at most 1 | 0.5663 | 0.9318 | 0.8775 | 0.4055 |  | ps | schematic |
+| jitter_stretch | printed | 0.5663 | 0.9318 | 0.8775 | 0.4055 |  | ps | schematic |
+| settling | at most 0.5 | 0.2432 | 0.2866 | 0.0537 | 0.037 |  | LSB | schematic |
+| duty | at least 45, at most 55 | 50.8 to 50.93 | 49.84 to 49.98 | 50.34 to 50.46 | 51.2 to 51.31 |  | % | schematic |
+| power | at most 20 | 16.52 |  |  |  |  | mW | schematic |
+| model_inl | at most 4 | 5.965 | 7.979 | 8.706 | 4.386 |  | LSB | model, parameters from this corner's block decks |
+| model_inl_stretch | printed | 5.965 | 7.979 | 8.706 | 4.386 |  | LSB | model |
+| model_agreement | at most 0.2 | 0.0532 | 0.1183 | 0.0715 | 0.0207 |  | LSB | model against the extracted array |
+| startup | at least 10, at most 40 | 20.24 | 19.08 to 19.11 | 14.28 to 14.29 | 22.93 |  | uA | schematic |
+| startup_release | at most 0.2 | 2.082e-06 | 5.442e-05 | 2.591e-09 | 3.95e-07 |  | uA | schematic |
+| logic_bench | at most 0 | 0 |  |  |  |  |  | RTL |
+| logic_vectors | at least 1024 | 3112 |  |  |  |  |  | RTL |
+| logic_reset | at most 0 | 0 |  |  |  |  |  | RTL |
+| flow_violations | at most 0 | 0 |  |  |  |  |  | routed logic |
+| slack_slow | at least 0 | 0.2068 |  |  |  |  | ns | routed logic |
+| slack_fast | at least 0 | 0.0563 |  |  |  |  | ns | routed logic |
+| start | at most 40 | 22.77 | 29.34 | 28.1 | 16.87 |  | ns | schematic |
+| drift | at most 0.1 | 0.0047 | 0.0214 | 0.0009 | 0.0083 |  | LSB | schematic |
+| dnl_hot_fast | at most 0.5 |  |  |  |  | 0.2981 | LSB | extracted array in the whole circuit from the ring |
+| startup_forced | at least 10, at most 40 | 20.23 | 19.05 to 19.07 | 14.28 | 22.92 |  | uA | schematic |
+| level_duty | at least 48, at most 52 | 50.09 to 51.12 | 49.09 to 50.49 | 48.96 to 50.36 | 50.88 to 51.59 |  | % | schematic |
+| level_settle | at most 1 | 0.31 | 0.24 | 0.37 | 0.36 |  | ps | schematic |
+| bias_compliance | at most 5 | 3.051 | 2.532 | 3.095 | 3.716 |  | % | schematic |
+| divider_spacing | at most 5 | 0.68 | 2.03 | 2.2 | 0.21 |  | ps | schematic |
+| divider_order | at least 270, at most 306 | 287.8 | 288.9 | 287.6 | 288 |  | ps | schematic |
+| divider_swing | at least 250 | 638.2 | 701.5 | 511.2 | 392.3 |  | mV | schematic |
+| steer_delay | at most 1500 | 635.4 | 1001 | 926.5 | 418.4 |  | ps | schematic |
+| steer_crossing | at least 0.6 | 0.7855 | 0.8076 | 0.8073 | 0.7715 |  | of VDD | schematic |
+| carry_mismatch | at most 0.0833 |  |  | 0.2517 |  |  | LSB | schematic, ten samples |
+| model_inl_nominal | at most 2 | 0.523 |  |  |  |  | LSB | model, nominal parameters |
+| rail_h3 | at most -26 | -31.02 | -32.52 | -30.62 | -28.2 |  | dB | schematic |
+| phase_spacing | at most 6.75 | 25.82 | 40.99 | 35.75 | 18.61 |  | ps | schematic, three mismatched copies |
 
-Four rows are not met yet and stand in signoff/pending with their causes: model_inl, model_agreement (at ss_hot only), carry_mismatch and phase_spacing. The stretch rows (jitter 0.5 ps, model INL 1.5 LSB) are printed and gate nothing. dnl_mismatch and carry_mismatch are judged on three and ten fixed-seed samples at tt and ss_cold, and phase_spacing and model_inl take the worst of three mismatched copies of the phase path at each corner.
+Four rows are not met yet and stand in signoff/pending with their causes: model_inl, dnl_mismatch (one of its three samples), carry_mismatch and phase_spacing. The stretch rows (jitter 0.5 ps, model INL 1.5 LSB) are printed and gate nothing. dnl_mismatch and carry_mismatch are judged on three and ten fixed-seed samples at tt and ss_cold, and phase_spacing and model_inl take the worst of three mismatched copies of the phase path at each corner.
 
 ## Linearity
 
-The interpolator's transfer follows the sine law between two phases 45 degrees apart, so its steps are about 0.9 LSB at each octant end and its INL bows by about 0.65 LSB in mid-octant with ideal sine rails. The rails are shaped low-pass nodes with a third harmonic 28 to 32 dB under the fundamental, and the model takes them as measured.
+The interpolator's transfer follows the sine law between two phases 45 degrees apart, so its steps are about 0.9 LSB at each octant end and its INL bows by about 0.65 LSB in mid-octant with ideal sine rails. The rails are shaped low-pass nodes with a third harmonic 28 to 33 dB under the fundamental, and the model takes them as measured.
 
 ![Output phase and INL over 512 codes](phase_inl.png)
 
-Without mismatch the model's INL over all 512 codes is 0.54 LSB at tt and at most 0.98 LSB at ss_hot. With mismatch the eight phases at the multiplexer outputs lie 11 to 40 ps off their 288 ps steps, and the INL of the worst copy reaches 8.68 LSB at ss_cold (model_inl, 4.52 LSB at its best corner, ff_cold). This, and not the interpolator, is what sets the INL today; the square phase bus that is the next design step is meant to bring the phases within 6.75 ps.
+Without mismatch the model's INL over all 512 codes is 0.52 LSB at tt and at most 1.27 LSB at ss_hot (nominal parameters of RUN). With mismatch the eight phases at the multiplexer outputs lie 11 to 41 ps off their 288 ps steps, and the INL of the worst copy reaches 8.71 LSB at ss_cold (model_inl, 4.39 LSB at its best corner, ff_cold). This, and not the interpolator, is what sets the INL today; the square phase bus that is the next design step is meant to bring the phases within 6.75 ps.
 
 ![DNL over codes 61 to 72](dnl_61_72.png)
 
-Codes 61 to 72 cross the octant boundary from 63 to 64 and the thermometer carry from 71 to 72. On the extracted array the largest step is 0.250 LSB, at the carry at ss_hot, where the phase is still settling when the code's hold ends. The model agrees with the transistors within 0.098 LSB at tt; at ss_hot it misses by 0.32 LSB at the carry, because it holds the settled phase.
+Codes 61 to 72 cross the octant boundary from 63 to 64 and the thermometer carry from 71 to 72. On the extracted array the largest DNL is the step into code 64 at every corner, -0.18 to -0.28 LSB (0.280 LSB at ss_cold), and -0.30 LSB at ff, 1.32 V, 125 C, where the idle interpolator pairs would conduct if their sources were not held. The model agrees with the transistors within 0.118 LSB (ss_hot).
 
 ![Octant sweep, codes 64 to 128 at tt](octant_sweep.png)
 
@@ -102,7 +104,7 @@ The full octant from code 64 to 128 at tt (`make octant-sweep`, extracted array,
 
 ## Mismatch
 
-The unit tail current spreads by 1.31% of the mean (extracted array, 30 fixed seeds at tt). The thermometer carry from 71 to 72 moves fifteen units, and its step spreads by 0.254 LSB sigma at ss_cold (ten fixed seeds, schematic), against the 0.083 LSB that would keep three sigma within 0.25 LSB. At that sigma the nominal step at ss_cold (+0.093 LSB, linearity bench) plus the random part exceeds 0.5 LSB in magnitude on about 6.5% of parts, if the spread is Gaussian. The worst of the three fixed-seed samples of the DNL over codes 61 to 72 at tt reads 0.297 LSB (dnl_mismatch, extracted array), within the 0.5 LSB row.
+The unit tail current spreads by 1.34% of the mean (extracted array, 30 fixed seeds at tt). The thermometer carry from 71 to 72 moves fifteen units, and its step spreads by 0.252 LSB sigma at ss_cold (ten fixed seeds, schematic), against the 0.083 LSB that would keep three sigma within 0.25 LSB. At that sigma the nominal step at ss_cold (-0.025 LSB, linearity bench) plus the random part exceeds 0.5 LSB in magnitude on about 4.8% of parts, if the spread is Gaussian. The worst of the three fixed-seed samples of the DNL over codes 61 to 72 at tt reads 0.552 LSB at that carry (dnl_mismatch, extracted array), over the 0.5 LSB row.
 
 ## Noise
 
@@ -110,14 +112,14 @@ The added jitter is estimated from .noise at each stage's own crossing, divided 
 
 | Stage, ps rms | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| divider | 0.129 | 0.253 | 0.086 | 0.084 |
+| divider | 0.129 | 0.253 | 0.085 | 0.085 |
 | clock-pair bias VB | 0.037 | 0.163 | 0.037 | 0.054 |
 | amplitude buffer | 0.350 | 0.450 | 0.492 | 0.270 |
-| multiplexer | 0.286 | 0.430 | 0.420 | 0.201 |
-| interpolator, code 0 | 0.208 | 0.407 | 0.344 | 0.139 |
-| interpolator, code 32 | 0.228 | 0.436 | 0.379 | 0.146 |
-| output converter | 0.205 | 0.415 | 0.425 | 0.139 |
-| sum, with the larger interpolator term | 0.562 | 0.917 | 0.867 | 0.405 |
+| multiplexer | 0.287 | 0.432 | 0.421 | 0.200 |
+| interpolator, code 0 | 0.210 | 0.411 | 0.346 | 0.140 |
+| interpolator, code 32 | 0.232 | 0.450 | 0.388 | 0.147 |
+| output converter | 0.210 | 0.432 | 0.438 | 0.141 |
+| sum, with the larger interpolator term | 0.566 | 0.932 | 0.877 | 0.406 |
 
 The table is the jitter bench of RUN (schematic with the grouped extraction). The clock-pair bias term is read where VB is made, ahead of the gate-bias resistors' pole, so it is high by about 1.8 times, and the gate-bias resistors' own noise on each clock gate is in no term yet.
 
@@ -125,14 +127,14 @@ The interpolator term is taken at code 0 and at code 32, and the larger is summe
 
 | Code in the octant | 0 | 8 | 16 | 24 | 32 | 40 | 48 | 56 | 64 |
 |---|---|---|---|---|---|---|---|---|---|
-| tt, ps rms | 0.554 | 0.523 | 0.496 | 0.473 | 0.465 | 0.469 | 0.489 | 0.520 | 0.554 |
-| ss_hot, ps rms | 0.903 | 0.872 | 0.843 | 0.820 | 0.809 | 0.821 | 0.844 | 0.876 | 0.901 |
+| tt, ps rms | 0.558 | 0.527 | 0.500 | 0.477 | 0.469 | 0.473 | 0.493 | 0.524 | 0.558 |
+| ss_hot, ps rms | 0.914 | 0.884 | 0.855 | 0.830 | 0.820 | 0.833 | 0.858 | 0.891 | 0.914 |
 
-This spread is an estimate from the model on the nominal parameters of RUN and the jitter bench's terms of the same run. The model's interpolator term at code 32 (0.428 ps at ss_hot) lies within 2% of the bench's own (0.436 ps). Mid-octant codes carry less jitter than the octant ends, because each rail's own stages reach the output by only its share of the slope.
+This spread is an estimate from the model on the nominal parameters of RUN and the jitter bench's terms of the same run. The model's interpolator term at code 32 (0.429 ps at ss_hot) lies within 5% of the bench's own (0.450 ps). Mid-octant codes carry less jitter than the octant ends, because each rail's own stages reach the output by only its share of the slope.
 
 ## Power
 
-The whole circuit draws 16.22 mW at 1.2 V and tt, logic included (top bench, schematic; the controller's share an OpenSTA estimate at the typical Liberty). By block, from the block benches at tt:
+The whole circuit draws 16.52 mW at 1.2 V and tt, logic included (top bench, schematic; the controller's share an OpenSTA estimate at the typical Liberty). By block, from the block benches at tt:
 
 | Block | Current | From |
 |---|---|---|
@@ -144,11 +146,11 @@ The whole circuit draws 16.22 mW at 1.2 V and tt, logic included (top bench, sch
 | bias cell, select drivers and the rest | about 0.9 mA | by difference from the top bench |
 | controller | 0.66 mW | OpenSTA estimate, typical Liberty |
 
-The block rows are from the fresh-clone `.ci/run` of commit 5319d73 (schematic, tt), whose circuits are the same as today's; the rail bench has since become part of the model bench.
+The block rows are from the fresh-clone `.ci/run` of commit 5319d73 (schematic, tt), and the rail bench has since become part of the model bench. Since then the interpolator has gained the idle source holds and their replica of eight unit tails, and the top bench draws 0.30 mW more than in the CI run of commit 61a13f2.
 
 ## Layout
 
-The unit array is drawn: 64 units in a common-centroid 8 x 8 grid inside a ring of dummy units, 221.8 x 296.8 um, with equal-length rail trees on Metal5. It is clean in the kit's DRC and matches its schematic in LVS (signoff/pi_array.toml). The divider, buffers, multiplexers, converters and bias are schematics, and the controller is a routed block of 175 cells on 2885 um² (OpenROAD flow, commit 7b15037).
+The unit array is drawn: 64 units in a common-centroid 8 x 8 grid inside a ring of dummy units, 252.2 x 301.8 um, with equal-length rail trees on Metal5. It is clean in the kit's DRC and matches its schematic in LVS (signoff/pi_array.toml). The divider, buffers, multiplexers, converters and bias are schematics, and the controller is a routed block of 175 cells on 2885 um² (OpenROAD flow, commit 7b15037).
 
 ![Unit array layout](pi_array_layout.png)
 

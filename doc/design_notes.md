@@ -110,7 +110,7 @@ Each pair shares its source strip in the middle of its row, and each overlap dum
 
 The unit without dummies is commit 9201351, the Metal3 trees are the rail routing up to commit 5685c38, and the Metal5 trees are the present one, all from Magic's capacitance-only extraction of the whole array. Without dummies, AP took 9.4 fF more to OUTN than to OUTP, in the same sense as MA1's own overlap. With the Metal5 trees every rail is balanced within 0.4 fF (3%).
 
-Each rail is an H tree of three levels along every row, on Metal5 with Metal4 joins, and a second H tree on Metal4 up the middle of the array joins the rows, with Metal5 jogs between its levels, so every unit is the same length from the rail's label at the array centre. The A rails run over the A row and the B rails over the B row. Over each row the six tracks of a pair lie from the bottom as one rail's levels 3, 2 and 1, then its partner's levels 1, 2 and 3, so only the two level-1 tracks are side by side (1.5 um apart), and the rail tracks are drawn at the minimum Metal5 width of 0.2 um. AP lies below AN in every row, while BP and BN swap places in every other row. The top B track faces the bottom A track of the row above across the row boundary, and with the B rails in one order AP took 11 to 12 fF more to BN than to BP, so the idle rail A coupled into rail B in one sense when its multiplexer changed input at an octant boundary. With the swap, (AP to BP) - (AP to BN) - (AN to BP) + (AN to BN) is -2.7 fF (-8.7 fF with the Metal3 trees). The A and B columns up the middle keep 1.6 um apart for the same reason. The level-3 tracks, where the unit risers come up through a via stack, lie where Metal3 is free. The band between the two device rows now holds only the outputs and the steering lines on Metal3. OUTP and OUTN lie 2 um apart, with the first steering line 1.5 um beyond, and they swap tracks in every other row, so each rail meets both outputs alike. D and DB of each group in a row run side by side to Metal4 trunks on the left, with VBN, and OUTP and OUTN run to trunks on the right, 2 um apart. Every terminal of a dummy unit is tied to VSS, so signoff's LVS drops the dummies as shorted devices and matches the 960 others.
+Each rail is an H tree of three levels along every row, on Metal5 with Metal4 joins, and a second H tree on Metal4 up the middle of the array joins the rows, with Metal5 jogs between its levels, so every unit is the same length from the rail's label at the array centre. The A rails run over the A row and the B rails over the B row. Over each row the six tracks of a pair lie from the bottom as one rail's levels 3, 2 and 1, then its partner's levels 1, 2 and 3, so only the two level-1 tracks are side by side (1.5 um apart), and the rail tracks are drawn at the minimum Metal5 width of 0.2 um. AP lies below AN in every row, while BP and BN swap places in every other row. The top B track faces the bottom A track of the row above across the row boundary, and with the B rails in one order AP took 11 to 12 fF more to BN than to BP, so the idle rail A coupled into rail B in one sense when its multiplexer changed input at an octant boundary. With the swap, (AP to BP) - (AP to BN) - (AN to BP) + (AN to BN) is -2.7 fF (-8.7 fF with the Metal3 trees). The A and B columns up the middle keep 1.6 um apart for the same reason. The level-3 tracks, where the unit risers come up through a via stack, lie where Metal3 is free. The band between the two device rows now holds only the outputs and the steering lines on Metal3. OUTP and OUTN lie 2 um apart, with the first steering line 1.5 um beyond, and they swap tracks in every other row, so each rail meets both outputs alike. D and DB of each group in a row run side by side to Metal4 trunks on the left, with VBN, and OUTP and OUTN run to trunks on the right, 2 um apart. Every terminal of a dummy unit is tied to VSS, so signoff's LVS drops the dummies as shorted devices and matches the 1088 others.
 
 Groups by place (column 0 at the left, row 0 at the bottom):
 
@@ -211,7 +211,7 @@ The drawing with the Metal5 trees (commit 77dd7b1) also ended in SIGNOFF PASS in
 
 ### The project's extraction in the decks
 
-signoff/ratiophase.toml lists pi_array with its layout, its schematic and `extracted = "build/sim/pi_array.spice"`, so signoff matches that netlist against the schematic with netgen and checks its capacitance against Magic's before any deck runs, and every deck that instantiates pi_array gets it. `make netlist` writes it with `python3 -m ratiophase.netlist`: every device of the schematic, merged only where all four nets agree (496 devices for 960), every capacitance of Magic's capacitance-only extraction on its net, and the drawing's junction areas with pre_layout = 0. Magic gives a net's whole source and drain area to one device and as = 0 to the rest, which the kit's wrapper then fills in again, so each net's drawn area and perimeter are summed and shared over its terminals in proportion to their width. The kit's wrapper then computes no area of its own. tests/test_netlist.py holds each port net's wiring capacitance, junction area and perimeter, and the inner nets' sum, within 2% of Magic's extraction both ways, because signoff only checks that at least half of the capacitance is there.
+signoff/ratiophase.toml lists pi_array with its layout, its schematic and `extracted = "build/sim/pi_array.spice"`, so signoff matches that netlist against the schematic with netgen and checks its capacitance against Magic's before any deck runs, and every deck that instantiates pi_array gets it. `make netlist` writes it with `python3 -m ratiophase.netlist`: every device of the schematic, merged only where all four nets agree (624 devices for 1088), every capacitance of Magic's capacitance-only extraction on its net, and the drawing's junction areas with pre_layout = 0. Magic gives a net's whole source and drain area to one device and as = 0 to the rest, which the kit's wrapper then fills in again, so each net's drawn area and perimeter are summed and shared over its terminals in proportion to their width. The kit's wrapper then computes no area of its own. tests/test_netlist.py holds each port net's wiring capacitance, junction area and perimeter, and the inner nets' sum, within 2% of Magic's extraction both ways, because signoff only checks that at least half of the capacitance is there.
 
 The decks that draw no mismatch and judge no extracted row (top, octants, jitter and the model's rail deck) set `grouped_array` to 1, and spice/interpolator.spice then instantiates pi_array_groups, written from the same extraction with each steering group as one unit. ngspice looks up the subcircuits of both branches of an `.if` before it takes one, so the interpolator always reads the grouped file, and the benches that run command decks list pi_array among their cells.
 
@@ -559,7 +559,7 @@ The plan's cure for the slow, twice-filtered bus was tried and is kept in the hi
 
 The model (ratiophase/model.py) builds the interpolator's output current from the measured rails, the pair transfer, the unit currents and the idle pairs' coupling, and takes each code's phase from its rising zero crossing plus the converter's delay. Its parameters come from two decks that the model bench (`python3 -m ratiophase.characterise`) runs at each corner:
 
-- The rail deck (benches/model_rails.sp) feeds the buffers from divider-like phases, and the buffers, multiplexers, grouped interpolator and level_out run on the bias cell. It holds codes 0, 32, 63 and 64, plus two holds with code 64's steering and the idle multiplexer A on input 0 and on input 4. The rails are read at 0, 32 and 64 active pairs, the converter's delay against the interpolator output's amplitude at codes 0 and 32, and one unit pair's transfer from a DC sweep about the rails' common mode. The units are taken as equal, since no mismatch is drawn there.
+- The rail deck (benches/model_rails.sp) feeds the buffers from divider-like phases, and the buffers, multiplexers, grouped interpolator and level_out run on the bias cell. It holds codes 0, 32, 63 and 64, plus two holds with code 64's steering and the idle multiplexer A on input 0 and on input 4. The rails are read at 0, 32 and 64 active pairs, the converter's delay against the interpolator output's amplitude at codes 0 and 32, and one unit pair's transfer from a DC sweep about the rails' common mode, with its drains at the outputs' common mode and its idle source at VHOLD, both as the deck reads them at code 32. The units are taken as equal, since no mismatch is drawn there.
 - The phase deck (benches/model_phases.sp) runs three copies of the stage-3 ring, the buffers and the multiplexers, each loaded by its interpolator at code 32, under the kit's mismatch models at one fixed seed, so each copy is one sample. Each copy gives the eight phases' deviation from their 288 ps steps and the two rails' amplitudes. The model then takes the nominal parameters with that copy's input phases and its A to B amplitude ratio against the rail deck's.
 
 The bench prints the rails' third harmonic at code 32 (row rail_h3), the worst copy's spacing error (row phase_spacing, which no longer has a bench of its own) and the worst copy's INL (row model_inl). The linearity bench runs the DNL deck on the extracted array and the rail deck, and prints the largest difference between the model's DNL and the transistors' over codes 61 to 72 (row model_agreement).
@@ -569,12 +569,12 @@ Failures met while building it, each from local `signoff sim` runs at tt and ss_
 - The first rail deck held each code for three periods. After 31 units moved, the interpolator output still moved by 3 ps between the second and third period, and at tt the model's step from 63 to 64 read +0.22 LSB against -0.11 LSB in the DNL deck, a difference of 0.33 LSB. Each code is now read in the fourth or fifth period of its hold (first recorded attempt on model_agreement).
 - The idle pairs' coupling was first fitted, with an offset, to the crossings of codes 0, 32, 63 and 64. That fit used the coupling to absorb the model's mid-octant error, and at ss_hot it found a gain of about 16 per volt with a shift near a quarter period, which put the step from 63 to 64 at +1.8 LSB. Agreement was 0.079 LSB at tt and 1.73 LSB at ss_hot (second recorded attempt). The coupling is now read from holds that differ only in the idle multiplexer's input: with every unit on B, moving A from input 0 to 2 moves the output by the in-phase part of the coupling, and from 2 to 4 by the part in quadrature. The fit gives 0.19 per volt at tt and 0.64 at ss_hot, a few per cent of the units' signal.
 - The rails of code 32 and code 0 were first read from a period that ran past the next switch when shifted to input 0, and the rebuilt rail rang at the period's end, so one copy's current crossed zero twice on a falling edge. Each rail is now read from a period that ends inside its hold, and what is left of a slow drift is taken out as a straight line.
-- With these, the model's DNL over codes 62 to 72 agreed with the DNL deck on the extracted array within 0.10 LSB at tt (model bench of commit 0c9e97f against the linearity bench of commit ac63377) and within 0.31 LSB at ss_hot, where the transistors read +0.25 LSB at the carry from 71 to 72 (third recorded attempt). At ss_hot every edge of the carry's hold in the DNL deck still moves, by 0.14 and then 0.22 LSB on its last three edges, so the deck reads a phase that is still settling, while the model holds the settled one. A model of that settling, or a DNL deck that reads a settled phase, is what would close the row there. The row stays on the pending list.
+- With these, the model's DNL over codes 62 to 72 agreed with the DNL deck on the extracted array within 0.10 LSB at tt (model bench of commit 0c9e97f against the linearity bench of commit ac63377) and within 0.31 LSB at ss_hot, where the transistors read +0.25 LSB at the carry from 71 to 72 (third recorded attempt). At ss_hot every edge of the carry's hold in the DNL deck still moves, by 0.14 and then 0.22 LSB on its last three edges, so the deck reads a phase that is still settling, while the model holds the settled one. A model of that settling, or a DNL deck that reads a settled phase, is what would close the row there. With the idle source holds (see Idle pairs at 125 C) the carry at ss_hot reads +0.014 LSB on the transistors, and the row holds at every corner, at most 0.118 LSB at ss_hot (fresh-clone CI run of commit ac16092).
 - At tt and ss_hot the model's interpolator crossing at code 32 sits 0.8 and 6.3 ps from the rail deck's own (fit residuals, model bench of commit 0c9e97f), which bounds how well the model's mid-octant INL can be trusted.
 
 The phases with mismatch are the model's INL today. Over the three copies at tt the eight phases lie 11.0 to 25.5 ps from their steps and the INL reads 2.48 to 6.01 LSB, against 0.53 LSB without mismatch; at ss_hot 14.1 to 40.2 ps and 3.06 to 8.37 LSB against 0.97 LSB (model bench, commit 0c9e97f). The rails' amplitude ratio moved by at most 2.2% between copies, about 0.4 LSB by the plan's 0.207 per unit. The square bus is the design step for this.
 
-The planted fault tests/faults/mux_a_bias_wide.patch draws the bias cell's output for multiplexer A at 30 um instead of 24 um. On the model bench at tt rail A's amplitude then falls 11% below rail B's (0.113 against 0.128 V, scratch run of commit 9cab04a), and in the fresh-clone CI run of commit 4403f8c the nominal INL rose from 0.52 to 2.14 LSB, which the own row model_inl_nominal (2 LSB, the systematic part of the plan's INL budget) catches. That row is judged at tt on the rails bench (`python3 -m ratiophase.characterise --nominal`), which runs the rail deck alone, because a fault reruns its row at each of its corners and the model bench with its phase deck takes about 5 CPU minutes a corner.
+The planted fault tests/faults/mux_a_bias_wide.patch draws the bias cell's output for multiplexer A at 30 um instead of 24 um. On the model bench at tt rail A's amplitude then falls 11% below rail B's (0.113 against 0.128 V, scratch run of commit 9cab04a), and in the fresh-clone CI run of commit 4403f8c the nominal INL rose from 0.52 to 2.14 LSB, which the own row model_inl_nominal (2 LSB, the systematic part of the plan's INL budget) caught. With the idle source holds the same fault reads 1.92 LSB, against 0.52 LSB without it (fresh-clone CI run of commit ac16092), so it is no longer caught and stands in signoff/pending as a listed miss. The fault and the row are kept as they are. That row is judged at tt on the rails bench (`python3 -m ratiophase.characterise --nominal`), which runs the rail deck alone, because a fault reruns its row at each of its corners and the model bench with its phase deck takes about 5 CPU minutes a corner.
 
 ## Octant sweep
 
@@ -622,7 +622,7 @@ The cause was the shared source of each idle pair, which floated behind its off 
 
 Each unit now holds the source of its idle pair at VHOLD through a 0.3/0.5 um PMOS (MHA and MHB), whose gate is the same steering line as the switch of its side, so the hold is on exactly while that switch is off. VHOLD is one node for the whole array. A replica in the interpolator makes it: eight copies of the unit tail draw from VDD through an rsil resistor 2.31 times an output load, with a 20 x 20 um MIM capacitor on the node. VHOLD so follows the outputs' common mode over supply, temperature and process, and lies above it by 63 mV at ss_hot, 72 mV at tt and 96 mV at ff, 1.32 V, 125 C (scratch interp bench at code 0 on the drawn array). The ideal-source probe in the table below shows that the step at 64 changes sign a little above the outputs' level, and the replica keeps VHOLD near there at every corner. The hold must be stiff, because a hold whose level drifts with the idle pair's own current brings that current's history into the phase.
 
-Attempts, each on the linearity bench at ff, 1.32 V, 125 C. The first six are scratch `signoff sim` runs on commit c53c034 with the devices added to the grouped netlist, the last two scratch runs on the drawn array of the present commit:
+Attempts, each on the linearity bench at ff, 1.32 V, 125 C. The first seven rows are scratch `signoff sim` runs on commit c53c034 with the devices added to the grouped netlist, the last one scratch runs on the drawn array of commit ac16092:
 
 | Idle source | DNL at 64 | Not kept because |
 |---|---|---|
@@ -635,9 +635,13 @@ Attempts, each on the linearity bench at ff, 1.32 V, 125 C. The first six are sc
 | PMOS hold from the replica, rsil of 320, 260 and 200 um | +0.53, 0.13 and 0.33 LSB in magnitude | 320 um left VHOLD at 0.870 V, too low; 200 um held it too high |
 | PMOS hold from the replica on the drawn array, rsil of 228, 250 and 270 um | -0.298, -0.222, -0.126 LSB | kept at 228 um, because at 250 and 270 um the top bench's start at ss_hot was unsettled |
 
-The longer resistors read better at 125 C, but they fail a start reading that sits within a few thousandths of an LSB of its band. The top bench at ss_hot drifts by about 0.35 LSB over the first hold of 352 and by 0.06 LSB after the step back, and with 250 um one edge of the first hold lay 0.114 LSB from the run's last edge against 0.104 LSB with 228 um (scratch readout of the stored waveforms). The phase traces of the two differ by under 0.02 LSB, so the drift is older than the hold and not set by VHOLD.
+The longer resistors read better at 125 C, but the top bench's start at ss_hot then fails. That reading sits at the edge of its band: the phase drifts by about 0.35 LSB over the first hold of 352 and is still moving at the run's end, and the traces with 228 and 250 um differ by under 0.02 LSB (a scratch readout of the stored waveforms). The drift is older than the holds. In a scratch rail deck held to 140 ns at ss_hot the converter's delay moved by 0.4 ps from 50 to 140 ns with and without the holds, as level_out's bias node crept by about 1.5 mV.
 
 The drawing grew by two small PMOS in their own wells at the row ends, and the unit pitch went from 20.23 to 23.07 um. At tt and the cold corners the hold now sits above the level where the floating source used to settle, so the small positive idle coupling that the floating node left turns negative, and the step into code 64 reads about -0.2 LSB at every signed-off corner, against -0.1 before.
+
+In the fresh-clone CI run of commit ac16092 the row dnl_hot_fast reads 0.298 LSB, the step into code 64. The dnl row reads 0.234, 0.202, 0.280 and 0.176 LSB at tt, ss_hot, ss_cold and ff_cold (0.115 to 0.250 LSB before), each the step into 64. Scratch `signoff sim` runs of the same circuits read 0.188 LSB at ff, 1.08 V, 125 C and 0.205 LSB at tt, 1.2 V, 125 C. The top bench's start at ss_hot is 29.3 ns and its settling 0.287 LSB, the jitter estimate at ss_hot 0.932 ps (0.917 before), the power at tt 16.52 mW (16.22 before), and the steering driver's delay at ss_hot 1001 ps (952 before), with the hold gates and the heavier steering lines.
+
+dnl_mismatch now misses in its first sample, at the carry from 71 to 72, with 0.552 LSB. At tt the holds moved the carry's step without mismatch from +0.055 to -0.056 LSB, and the added devices changed the fixed-seed draws. With the replica's resistor at 270 um the first two samples read 0.554 and 0.447 LSB (scratch `signoff sim`), so the hold level does not set it. The row is on the pending list, and its random part is the carry_mismatch row's.
 
 ## CPU
 
@@ -679,7 +683,7 @@ The fresh-clone CI run of commit 61a13f2, with those cuts, took 146.0 CPU minute
 - The readout then took each output crossing from the cubic through four samples instead of a straight line between two (tests/test_phase.py holds a 60 ps tanh edge sampled every 14 ps to 0.03 ps, where a straight line misses by 0.3 ps). Against a fine run of the merged deck at tt (5 ps, reltol 1e-4, 30,367 time points, 825 CPU s), every DNL step of the 10 ps deck lies within 0.0106 LSB, of a 14 ps deck within 0.0125 LSB and of a 20 ps deck within 0.0325 LSB. The DNL deck now runs at 14 ps, which took 22% fewer time points and 17% fewer Newton iterations than 10 ps over its first 20 ns. The top bench and the octant walk, which start at the 3.47 GHz clock, stay at 10 ps.
 - Looser absolute tolerances (abstol 1e-10 or 1e-9, vntol 1e-5 or 1e-4) read the same DNL steps within 0.0001 LSB but saved only 2 to 4% of the Newton iterations, so they were not taken.
 - Over the first 20 ns of the DNL deck at tt, run side by side on one machine, the extracted array took 131 s of device load time against 71 s for the merged schematic (7148 against 4136 circuit equations), so a deck on the extracted array costs about 1.85 times as much.
-- The 64 units hold 512 devices whose four nets are the same in every unit of a steering group or of the whole array: the capacitor devices on D and DB, and the overlap dummies on the outputs. `make netlist` writes build/sim/pi_array.spice, where `python3 -m ratiophase.netlist` flattens the units and merges each such set into one device with its m summed, 496 devices in place of 960. Each unit's tail, switches and pairs keep their own instances and mismatch draws. A merged device takes one mismatch draw for its whole set, which only matters for devices that conduct, and these are either off or act as gate capacitors. The DNL deck reads the same steps to four decimals, and when pi_array is listed with its layout, signoff puts the extracted array in its place.
+- The 64 units hold 512 devices whose four nets are the same in every unit of a steering group or of the whole array: the capacitor devices on D and DB, and the overlap dummies on the outputs. `make netlist` writes build/sim/pi_array.spice, where `python3 -m ratiophase.netlist` flattens the units and merges each such set into one device with its m summed, 624 devices in place of 1088. Each unit's tail, switches and pairs keep their own instances and mismatch draws. A merged device takes one mismatch draw for its whole set, which only matters for devices that conduct, and these are either off or act as gate capacitors. The DNL deck reads the same steps to four decimals, and when pi_array is listed with its layout, signoff puts the extracted array in its place.
 - The jitter bench spent 95% of its time in its two transients (code 0 and code 32, each 12.2 ns at 4 ps, 686 and 363 s of wall time in a scratch run of commit aa86fd9 at tt), and each noise run took 5 to 8 s. The steering now moves to code 32 at 12.25 ns in one transient of 18.6 ns, read from 16 ns, and the step is 10 ps. At tt the single transient at 4 ps read 1.013 ps against 1.016 ps (345 CPU s), and a 10 ps step in the old deck read every stage term within 0.3% of the 4 ps step.
 - The top bench now holds code 352 for four updates before the step (design review case 22), 89 ns in place of 62, and the DNL deck holds code 61 for three updates (case 23), 142 ns in place of 136, where the tail after the last window was cut. The octant walk ends after its last window, 170 ns in place of 180.
 
@@ -688,7 +692,7 @@ The fresh-clone CI run of commit 61a13f2, with those cuts, took 146.0 CPU minute
 - A scratch copy of the CI run's DNL deck at ss_hot (commit 5400b3c, schematic with the drawn wiring) at 5 ps and reltol 1e-4 read every step within 0.0050 LSB of the 14 ps deck (the carry +0.9599 against +0.9626 LSB), in 1335 CPU seconds. ff_cold, with the fastest output edges, is not compared yet.
 
 - The jitter bench is now a command, `python3 -m ratiophase.jitter` (tests/test_jitter.py). benches/jitter.sp still holds the whole bench, and the command runs its slope chain alone in one transient with KLU and its noise copies alone in a second deck with the sparse solver, handing over the levels and slopes that the transient sets. A scratch copy of the old single deck at tt spent 576 s of analysis on the transient with the noise copies in the circuit and 352 s without them, both with the sparse solver. The command at tt read 0.790 ps against 0.794 ps in the CI run of commit 5685c38, every stage term within 0.7%, in 111 CPU seconds. Its step is now 14 ps, as compared above.
-- The decks that draw no mismatch (top, octants, linearity, jitter) now simulate build/sim/pi_array_groups.spice, where `python3 -m ratiophase.netlist --groups` writes the units of each steering group as one unit with m times the devices and their inner nets and wiring joined (125 devices in place of 496). Units of one group share all their ports and, without mismatch, their voltages, so only the wiring between two units of one group drops out. The dnl, carry, phase and sigma benches, which draw mismatch, keep every unit on its own, and the linearity command swaps the DNL deck's per-unit include for the grouped one (tests/test_linearity.py). Against the fresh-clone CI run of commit 880c8dc, which ran the per-unit array, the grouped array read every DNL step of the linearity bench within 0.0001 LSB at tt and ss_hot, the jitter estimate at ss_hot within 0.00001 ps, and the top bench at ss_hot the same start, step error and drift and a settling within 0.0001 LSB. The linearity deck took 5.3 to 5.5 minutes a corner against about 11.8, the top bench 4.8 against about 9.1 and the jitter bench 1.2 against about 3.5 at ss_hot (run folder times, other simulations beside them).
+- The decks that draw no mismatch (top, octants, linearity, jitter) now simulate build/sim/pi_array_groups.spice, where `python3 -m ratiophase.netlist --groups` writes the units of each steering group as one unit with m times the devices and their inner nets and wiring joined (147 devices in place of 624). Units of one group share all their ports and, without mismatch, their voltages, so only the wiring between two units of one group drops out. The dnl, carry, phase and sigma benches, which draw mismatch, keep every unit on its own, and the linearity command swaps the DNL deck's per-unit include for the grouped one (tests/test_linearity.py). Against the fresh-clone CI run of commit 880c8dc, which ran the per-unit array, the grouped array read every DNL step of the linearity bench within 0.0001 LSB at tt and ss_hot, the jitter estimate at ss_hot within 0.00001 ps, and the top bench at ss_hot the same start, step error and drift and a settling within 0.0001 LSB. The linearity deck took 5.3 to 5.5 minutes a corner against about 11.8, the top bench 4.8 against about 9.1 and the jitter bench 1.2 against about 3.5 at ss_hot (run folder times, other simulations beside them).
 - The fresh-clone CI run of commit 880c8dc (every unit on its own in every deck) took 28.9 minutes of wall time and 190.4 CPU minutes, and that of commit 07e080a (grouped array in the decks without mismatch) 16.3 minutes and 106.3 CPU minutes, both on 8 cores with the same figures.
 - The phase and carry benches now run at 14 ps. Against the 10 ps runs of the local `signoff run` of commit 53482ac, the phase bench read its three seeds at tt within 0.03 ps (26.385 against 26.398 ps for the worst) and the carry bench its ten seeds' sigma at ss_cold within 0.001 LSB (0.2908 against 0.2910 LSB).
 - The octant walk now runs at 14 ps, as compared above, and the divider bench at 2 ps, which read every divider row at ss_hot within 0.01 ps and 0.02 mV of the 1 ps step (29 CPU seconds).
