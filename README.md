@@ -59,7 +59,7 @@ The full octant from code 64 to 128 on the extracted array at tt (`make octant-s
 
 ### Run times
 
-The fresh-clone `.ci/run` of commit 1e642eb, the submitted code, with HOME empty and shared/ beside it, took 16.8 minutes of wall time and 112.9 CPU minutes (6,721 s user, 53 s system) on this machine's 8 cores, measured with `/usr/bin/time`, and read every figure above as the run of commit 61a13f2 did. It ended with SIGNOFF PASS for pi_array, SIGNOFF OPEN for ratiophase (every failing item on the pending list) and 266 unit tests passed. The same benches took 146.0 CPU minutes at commit 61a13f2 and 130.8 at commit 403dd13 on the same machine, because its speed moved by up to a third between runs, bench by bench. So the bound that compares with commit 5319d73 was measured with both fresh-clone runs side by side on the 8 cores: commit 1e642eb took 151.4 CPU minutes (9,019 s user, 63 s system) and commit 5319d73 124.5 (7,432 s user, 38 s system), 1.22 times as much, within the 1.3 allowed. Both runs ended as they do alone. The fresh-clone run of commit 33d5848, which only reads the extraction in one place for the array netlist and writes the same netlists byte for byte, took 18.6 minutes and 126.2 CPU minutes (7,514 s user, 57 s system) with the same figures. It stays under the 180 CPU minutes that stand for 120 minutes on a 2-core machine. doc/design_notes.md (CPU) tables every bench.
+The fresh-clone `.ci/run` of commit 26ed436, the submitted code, with HOME empty, shared/ beside it and a /tmp of its own, took 31.2 minutes of wall time and 122.0 CPU minutes (7,286 s user, 32 s system) on this machine's 8 cores, measured with `/usr/bin/time`, side by side with a fresh-clone run of commit 5319d73, which took 84.9 CPU minutes (5,077 s user, 19 s system). That is 1.44 times as much, over the 1.3 allowed, and an earlier pairing of commit ac16092 with commit 5319d73 read the same ratio (134.1 against 92.9 CPU minutes). The pairing of commit c53c034, before the idle source holds, with commit 5319d73 read 98.4 against 78.6 CPU minutes, 1.25 times. The holds and the row dnl_hot_fast so added about 15% to the run: a fifth corner of the linearity bench, and 128 more devices in every deck that takes the array unit by unit. The item stands in signoff/pending (ci_cpu). Every run ended with SIGNOFF PASS for pi_array, SIGNOFF OPEN for ratiophase (every failing item on the pending list) and all unit tests passed, and each stays under the 180 CPU minutes that stand for 120 minutes on a 2-core machine. The machine's speed moved between pairings (commit 5319d73 took 78.6 to 92.9 CPU minutes here, and 124.5 in an earlier pairing with commit 1e642eb, which read 1.22), so only the ratios within a pairing compare. doc/design_notes.md (CPU) tables every bench.
 
 ## Getting started
 

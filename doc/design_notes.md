@@ -601,7 +601,7 @@ Each block's shortest bench was run once, outside CI, at four crossings of the s
 | steer: overlap, crossing level | 493 ps, 1.13 V | 512 ps, 0.88 V | 535 ps, 0.93 V | 483 ps, 1.06 V | D and DB cross high at every crossing |
 | sigma, no mismatch: unit over mean | 1.0001 | 1.2402 | 1.2210 | 1.0001 | off-switch leakage at 125 C, see Mismatch |
 
-Nothing stopped working at a crossing, so no own row was added for one. Without the start-up device the reference starts by itself at 125 C (24.5 to 28.4 uA at ff_hot_108, up to 27.1 uA on one ramp at ss_hot_fastrc), which the start-up rows allow.
+Nothing stopped working at these crossings. They ran block benches only, and the linearity bench, first run at ff, 1.32 V, 125 C, failed there, so that crossing has its own row, dnl_hot_fast (see Idle pairs at 125 C). Without the start-up device the reference starts by itself at 125 C (24.5 to 28.4 uA at ff_hot_108, up to 27.1 uA on one ramp at ss_hot_fastrc), which the start-up rows allow.
 
 The top bench was also run once at tt on the schematic (cells of commit d9cffa0, the pi_array schematic in place of its layout) with the other trim settings and the largest input clock. Every figure is from that bench's readout.
 
@@ -665,6 +665,19 @@ The fresh-clone CI run of commit 4403f8c (8 cores, the model, the flow and the e
 The whole run took 137.0 CPU minutes (8,162 s user, 56 s system, 20.1 minutes of wall time), against 101.1 CPU minutes for commit 5319d73 in the same way, which is 1.36 times as much and over the 1.3 that the plan allows. The cuts after it come from the model's own decks and from block benches whose rows were compared at one corner: the phase deck's segments from five periods to four and its start from eight to seven (every input within 0.3 ps at tt), the unit pair's sweep in 20 mV steps (the model's INL within 0.012 LSB), the rail deck at a 20 ps step (the agreement and the INL without mismatch within 0.004 LSB of 14 ps at tt), and the divider at 4 ps (its phases to the 0.01 ps printed at ss_hot). The locked rows' decks (linearity's DNL deck, dnl, top, octants) keep their settings.
 
 The fresh-clone CI run of commit 61a13f2, with those cuts, took 146.0 CPU minutes (8,699 s user, 62 s system, 21.2 minutes of wall time). Its run folders read 21.8 minutes for the model bench (against 22.4) and 1.4 for the divider (against 3.0), but the benches that did not change took 5 to 16% longer than in the run of commit 4403f8c (linearity 40.6, dnl 27.0, top 19.1, carry 6.6), so the machine ran slower. A second fresh-clone run of commit 5319d73, between the two, took 105.2 CPU minutes against the first one's 101.1. Taken one after the other, the runs' CPU times moved with the machine's speed: commit 403dd13, with the same benches, took 130.8 CPU minutes, and commit 1e642eb 112.9. So the bound was measured with both fresh-clone runs side by side on the 8 cores, where commit 1e642eb took 151.4 CPU minutes and commit 5319d73 124.5, 1.22 times as much, within the 1.3 allowed. Of the rise, the linearity bench on the per-unit extraction gives about 14 minutes and its rail deck 4, the model bench 22, and the rails bench, the fault and the flow about 4. A further cut, if one is needed, is to start the phase and rail decks from their running operating point: the ring's coupling capacitors take the first seven of the phase deck's nineteen periods to settle, and code 0's hold is nine of the rail deck's twenty-eight.
+
+The idle source holds raised the run again. Side by side with commit 5319d73 on the 8 cores, each run with a /tmp of its own, commit c53c034 (before the holds) took 98.4 CPU minutes against 78.6, 1.25 times, and commit 26ed436 (with them) 122.0 against 84.9, 1.44 times, over the 1.3 allowed. These run folder times of the two pairings (minutes, each run beside the other) show where it went:
+
+| Bench | c53c034 | 26ed436 |
+|---|---|---|
+| linearity | 51.4 (4 corners) | 70.7 (5 corners) |
+| dnl (3 samples) | 36.0 | 41.1 |
+| top (4 corners) | 22.2 | 28.6 |
+| octants | 10.0 | 12.3 |
+| model | 26.7 | 23.5 |
+| all others | 23.6 | 22.4 |
+
+The fifth linearity corner is the row dnl_hot_fast. The holds add 128 PMOS to the per-unit array and 22 to the grouped one, and the top bench and the octant walk grew by 23 to 29% in folder time, more than the devices alone explain, so the holds' switching probably costs time steps too, which is not measured yet. The item is on the pending list (ci_cpu). What is left to cut lies in the locked rows' decks, which would each need a comparison at a coarser step at every corner first.
 
 - The DNL deck (136 ns from the stage-3 ring) was compared at tt on the schematic of commit 948970b, in scratch runs of the deck that the linearity command writes, with the same netlist and one thread each: a 5 ps step with reltol 1e-4 took 30,390 time points and read a largest DNL of 1.8242 LSB, a 10 ps step took 19,725 points and read 1.8114 LSB, and a 10 ps step with reltol 1e-3 took 16,650 points and read 1.8132 LSB. Every step of codes 62 to 72 of the last setting lies within 0.015 LSB of the first, so the deck now runs at 10 ps and reltol 1e-3, with about 55% of the time points. The runs shared the machine with other simulations, so their CPU seconds (1326, 1080 and 750) only show the trend.
 - The fresh-clone CI runs of commits 85fe6b5 and 27d5cfc took 249 and 262 CPU minutes on 8 cores (44 and 44.5 minutes of wall time), against 180. The overlap dummies put 256 more devices into every whole-circuit run, and the carry (ten seeds) and phase (three seeds) benches are new. Most of the time goes to the seven DNL decks, top at four corners and the octant walk, and design review case 27 lists what would close the budget.
