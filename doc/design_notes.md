@@ -622,7 +622,7 @@ The cause was the shared source of each idle pair, which floated behind its off 
 
 Each unit now holds the source of its idle pair at VHOLD through a 0.3/0.5 um PMOS (MHA and MHB), whose gate is the same steering line as the switch of its side, so the hold is on exactly while that switch is off. VHOLD is one node for the whole array. A replica in the interpolator makes it: eight copies of the unit tail draw from VDD through an rsil resistor 2.31 times an output load, with a 20 x 20 um MIM capacitor on the node. VHOLD so follows the outputs' common mode over supply, temperature and process, and lies above it by 63 mV at ss_hot, 72 mV at tt and 96 mV at ff, 1.32 V, 125 C (scratch interp bench at code 0 on the drawn array). The ideal-source probe in the table below shows that the step at 64 changes sign a little above the outputs' level, and the replica keeps VHOLD near there at every corner. The hold must be stiff, because a hold whose level drifts with the idle pair's own current brings that current's history into the phase.
 
-Attempts, each on the linearity bench at ff, 1.32 V, 125 C. The first seven rows are scratch `signoff sim` runs on commit c53c034 with the devices added to the grouped netlist, the last one scratch runs on the drawn array of commit ac16092:
+Attempts, each on the linearity bench at ff, 1.32 V, 125 C. The first seven rows are scratch `signoff sim` runs on commit c53c034 with the devices added to the grouped netlist, the last row scratch runs on the drawn array of commit ac16092:
 
 | Idle source | DNL at 64 | Not kept because |
 |---|---|---|
@@ -637,7 +637,7 @@ Attempts, each on the linearity bench at ff, 1.32 V, 125 C. The first seven rows
 
 The longer resistors read better at 125 C, but the top bench's start at ss_hot then fails. That reading sits at the edge of its band: the phase drifts by about 0.35 LSB over the first hold of 352 and is still moving at the run's end, and the traces with 228 and 250 um differ by under 0.02 LSB (a scratch readout of the stored waveforms). The drift is older than the holds. In a scratch rail deck held to 140 ns at ss_hot the converter's delay moved by 0.4 ps from 50 to 140 ns with and without the holds, as level_out's bias node crept by about 1.5 mV.
 
-The drawing grew by two small PMOS in their own wells at the row ends, and the unit pitch went from 20.23 to 23.07 um. At tt and the cold corners the hold now sits above the level where the floating source used to settle, so the small positive idle coupling that the floating node left turns negative, and the step into code 64 reads about -0.2 LSB at every signed-off corner, against -0.1 before.
+The drawing grew by two small PMOS in their own wells at the row ends, and the unit pitch went from 20.23 to 23.07 um. The step into code 64 is now the largest DNL step at every signed-off corner, -0.18 to -0.28 LSB, and a longer replica resistor does not change it there (0.233 and 0.280 LSB at tt and ss_cold with 270 um, against 0.234 and 0.280 LSB with 228 um), so it comes from the holds themselves and not from their level. Before the holds the largest step at these corners was 0.11 to 0.25 LSB.
 
 In the fresh-clone CI run of commit ac16092 the row dnl_hot_fast reads 0.298 LSB, the step into code 64. The dnl row reads 0.234, 0.202, 0.280 and 0.176 LSB at tt, ss_hot, ss_cold and ff_cold (0.115 to 0.250 LSB before), each the step into 64. Scratch `signoff sim` runs of the same circuits read 0.188 LSB at ff, 1.08 V, 125 C and 0.205 LSB at tt, 1.2 V, 125 C. The top bench's start at ss_hot is 29.3 ns and its settling 0.287 LSB, the jitter estimate at ss_hot 0.932 ps (0.917 before), the power at tt 16.52 mW (16.22 before), and the steering driver's delay at ss_hot 1001 ps (952 before), with the hold gates and the heavier steering lines.
 
