@@ -291,19 +291,20 @@ def with_junctions(devices, totals):
     for name, nodes, cell, parameters in devices:
         if cell in MOS_MODELS:
             width = value_of(parameters["w"]) * float(parameters.get("m", "1"))
-            for node in (nodes[0], nodes[2]):
-                widths[(node, cell)] = widths.get((node, cell), 0.0) + width
+            for key in ((nodes[0], cell), (nodes[2], cell)):
+                widths[key] = widths.get(key, 0.0) + width
     result = []
     for name, nodes, cell, parameters in devices:
         if cell in MOS_MODELS:
             parameters = dict(parameters)
             width = value_of(parameters["w"])
             for node, area, perimeter in ((nodes[0], "ad", "pd"), (nodes[2], "as", "ps")):
-                if (node, cell) not in totals:
+                key = (node, cell)
+                if key not in totals:
                     raise NetlistError(f"{name}: the drawing has no {cell} junction on {node}")
-                share = width / widths[(node, cell)]
-                parameters[area] = f"{totals[(node, cell)][0] * share:.5g}"
-                parameters[perimeter] = f"{totals[(node, cell)][1] * share:.5g}"
+                share = width / widths[key]
+                parameters[area] = f"{totals[key][0] * share:.5g}"
+                parameters[perimeter] = f"{totals[key][1] * share:.5g}"
             parameters["pre_layout"] = "0"
         result.append((name, nodes, cell, parameters))
     return result
