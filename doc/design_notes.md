@@ -725,7 +725,7 @@ The fifth linearity corner is the row dnl_hot_fast. The holds add 128 PMOS to th
 
 ## Tool traps
 
-- Two builds that started KLayout with the kit's PCells at the same moment on one machine (two fresh-clone CI runs side by side) made one of them fail with "No such file or directory: '/tmp/bondpad_code_pre.py'", because the kit's PCell library writes that file into /tmp as it loads. A run started a few minutes later passed. One CI at a time does not meet it.
+- Two builds that started KLayout with the kit's PCells at the same moment on one machine (two fresh-clone CI runs side by side) made one of them fail with "No such file or directory: '/tmp/bondpad_code_pre.py'", because the kit's PCell library writes that file into Python's temporary folder as it loads and removes it again. A run started a few minutes later passed. It came back when a local `signoff run` built a fault's layout while a second build ran in another copy ("via_stack_code_pre.py"). Runs side by side now each get a /tmp of their own (`unshare -m` with a tmpfs mounted on /tmp), as the CPU pairings of the idle source holds did. One CI at a time does not meet it.
 - ngspice folds a continuation line to lower case before it joins it, quoted strings included. The command benches' decks kept the DNL deck's `.model code_source` line as written, with `state_file="$ROOT/..."` on its continuation line, so in a clone whose path had a capital letter (/work/ci-pairA) the linearity bench stopped with "D_STATE: failed to open state file", while signoff's own deck benches, which join continuation lines first, ran. ratiophase/decks.py now joins them too (tests/test_decks.py).
 - `ln` is a function in ngspice expressions, so it cannot name a parameter.
 - `option temp` must come after `reset` in a control block.
