@@ -14,7 +14,7 @@ COSIM := $(BUILD)/cosim/phase_ctrl_cosim.so
 .PHONY: all netlist cosim logic-power flow layout layout-png test signoff octant-sweep clean
 .SECONDARY:
 
-all: netlist cosim logic-power layout
+all: netlist cosim logic-power layout flow
 
 netlist: $(NETLISTS) $(BUILD)/sim/pi_array.spice $(BUILD)/sim/pi_array_groups.spice
 
@@ -86,10 +86,13 @@ $(BUILD)/logic/power_%.json: $(BUILD)/logic/phase_ctrl_%.v flow/power.tcl
 	LIBERTY=$(LIBERTY_$*) NETLIST=$< POWER_JSON=$@ sta -no_init -exit flow/power.tcl > $(@D)/power_$*.log 2>&1
 	@grep -q '"Total"' $@ || { cat $(@D)/power_$*.log; rm -f $@; exit 1; }
 
-# phase_ctrl through the kit's stock OpenROAD flow, and the figures of its reports
-flow:
+# phase_ctrl through the kit's stock OpenROAD flow, the figures of its reports, and its
+# clock-to-output delays for the whole-circuit decks
+flow: $(BUILD)/flow/controller_delay.sp
+
+$(BUILD)/flow/controller_delay.sp: rtl/phase_ctrl.sv $(wildcard flow/*) ratiophase/flow.py
 	bash flow/openroad.sh $(BUILD)/flow
-	$(PYTHON) -m ratiophase.flow --read --work $(BUILD)/flow
+	$(PYTHON) -m ratiophase.flow --read --work $(BUILD)/flow --delays $@
 
 test:
 	$(PYTHON) -m pytest -q tests

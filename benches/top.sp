@@ -1,4 +1,4 @@
-ratiophase top: reset, code 352 held through start-up, code 96 for one update, then 352 for three
+ratiophase top: reset, code 352 held through start-up, then 180 degree steps both ways between 96 and 352 and between 224 and 480
 * each steering group of the array as one unit, as this deck draws no mismatch
 .param grouped_array=1
 .include benches/include/whole_circuit.sp
@@ -11,7 +11,7 @@ xdut vdd vddd 0 ckp ckn code8 code7 code6 code5 code4 code3 code2 code1 code0 rs
 
 * the function rows allow 4 LSB, so these runs use a looser Newton tolerance
 .option klu reltol=1e-3
-.tran 10p 89n
+.tran 10p 154n
 
 .control
 run

@@ -73,39 +73,64 @@ def held_offsets(edges, windows, grid_start_ps):
     return [phase.grid_offset(window_edges(edges, window)[-1], grid_start_ps) for window in windows]
 
 
-def top_figures(record, vdd, grid_start_ps):
-    """Step error, start-up, drift and settling of the 180 degree step, and the output duty.
+def holds(codes):
+    """(code, first, last) window indices of each run of one code."""
+    runs = []
+    for index, code in enumerate(codes):
+        if runs and runs[-1][0] == code:
+            runs[-1][2] = index
+        else:
+            runs.append([code, index, index])
+    return [tuple(run) for run in runs]
 
-    Code 352 is held from the start until the output has settled, then code 96
-    for one update and 352 again to the end. Start-up is read on the first hold
-    of 352 against the run's last edge, so the step and its settling never
-    count as start-up.
+
+def top_figures(record, vdd, grid_start_ps):
+    """Start-up, drift, the step error from 96 to 352, the settling of every 180 degree step, and the duty.
+
+    Code 352 is held from the start until the output has settled, and every later
+    code for at least two updates, so each step starts from a settled phase. A 180
+    degree step is read on the last edge of the first update after it, against the
+    last edge of its hold. Start-up is read on the first hold of 352 against a later
+    hold of 352, so no step counts as start-up. Drift is read over the last two
+    updates of the run, whose last hold must be three updates long, so that neither
+    of them is the first after a step.
     """
     windows = code_windows(record, vdd)
     codes = [code for code, _, _ in windows]
-    lead = 0
-    while lead < len(codes) and codes[lead] == 352:
-        lead += 1
-    step = lead + 1
-    if lead == 0 or codes[lead:step] != [96]:
-        raise phase.WaveformError(f"codes {codes} do not hold 352 from the start and then step to 96")
-    if codes[step:] != [352] * (len(codes) - step) or len(codes) - step < 3:
-        raise phase.WaveformError("code 352 is not held for three windows after the step")
+    runs = holds(codes)
+    if runs[0][0] != 352 or len(runs) < 2:
+        raise phase.WaveformError(f"codes {codes} do not hold 352 from the start and then step")
+    short = [code for code, first, last in runs[1:] if last == first]
+    if short:
+        raise phase.WaveformError(f"code {short[0]} is held for one update only")
+    if runs[-1][2] - runs[-1][1] < 2:
+        raise phase.WaveformError(f"the last code, {runs[-1][0]}, is not held for three updates")
 
     edges = output_edges(record)
     held = held_offsets(edges, windows, grid_start_ps)
-    before, settled = held[step - 1], held[-1]
-    measured = phase.relative_phases([96, 352], [before, settled])[1]
-    figures = {"step_error_lsb": abs(measured - 256),
+
+    steps = []
+    for (before, _, end), (after, first, last) in zip(runs[:-1], runs[1:]):
+        if (after - before) % phase.CODES == phase.CODES // 2:
+            error = phase.relative_phases([before, after], [held[end], held[last]])[1] - (after - before)
+            steps.append({"codes": (before, after),
+                          "settle_lsb": abs(phase.wrap(held[first] - held[last])) / phase.LSB_PS,
+                          "step_error_lsb": abs(error)})
+    pairs = [step["codes"] for step in steps]
+    if (352, 96) not in pairs or (96, 352) not in pairs:
+        raise phase.WaveformError(f"codes {codes} do not step from 352 to 96 and back")
+    figures = {"steps": steps,
+               "step_error_lsb": steps[pairs.index((96, 352))]["step_error_lsb"],
                "drift_lsb": abs(phase.wrap(held[-1] - held[-2])) / phase.LSB_PS}
 
-    leading = np.concatenate([window_edges(edges, window) for window in windows[:lead]])
-    start_ps = start_time(leading, settled, grid_start_ps)
+    later = [last for code, _, last in runs[1:] if code == 352]
+    leading = np.concatenate([window_edges(edges, window) for window in windows[:runs[0][2] + 1]])
+    start_ps = start_time(leading, held[later[0]], grid_start_ps)
     if start_ps is None:
         figures["unsettled_ns"] = (leading[-1] - grid_start_ps) / 1000
     else:
         figures["start_ns"] = (start_ps - grid_start_ps) / 1000
-        figures["settle_lsb"] = abs(phase.wrap(held[step] - settled)) / phase.LSB_PS
+        figures["settle_lsb"] = max(step["settle_lsb"] for step in steps)
 
     _, start, end = windows[-1]
     inside = (record["time"] > start) & (record["time"] < end)
@@ -223,6 +248,10 @@ def main(argv=None):
         record = phase.read_waveform(os.path.join(options.run, "record.txt"), names)
         if options.kind == "top":
             figures = top_figures(record, options.vdd, options.grid_start_ps)
+            for step in figures["steps"]:
+                print(f"* step {step['codes'][0]} to {step['codes'][1]}: "
+                      f"{step['settle_lsb']:.4f} LSB off at the end of its first update, "
+                      f"step error {step['step_error_lsb']:.4f} LSB")
             print(f"step_error_lsb = {figures['step_error_lsb']:.4f}")
             print(f"drift_lsb = {figures['drift_lsb']:.4f}")
             if "start_ns" in figures:

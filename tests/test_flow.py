@@ -190,3 +190,54 @@ def test_cpu_seconds(tmp_path):
     (tmp_path / flow.CPU_TIME).write_text("Command exited with non-zero status 2\n")
     with pytest.raises(flow.ReportError):
         flow.cpu_seconds(str(tmp_path))
+
+
+# clock-to-output delays of the routed block
+
+def delay_lines(text):
+    lines = text.splitlines()
+    unit = lines.index("unit 1ns")
+    return lines[:unit + 1], lines[unit + 1:]
+
+
+def test_known_earliest_and_latest_output_delay():
+    assert flow.output_delays(case("output_delay.txt")) == (0.735104, 0.903387)
+
+
+def test_output_delays_in_either_order():
+    head, body = delay_lines(case("output_delay.txt"))
+    assert flow.output_delays("\n".join(head + body[::-1])) == (0.735104, 0.903387)
+
+
+def test_earliest_is_a_min_arrival_and_latest_a_max_arrival():
+    head, body = delay_lines(case("output_delay.txt"))
+    swapped = [("max" + line[3:]) if line.startswith("min") else ("min" + line[3:]) for line in body]
+    early, late = flow.output_delays("\n".join(head + swapped))
+    assert early > 0.8 and late < 0.8
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda body: [line for line in body if "sel_a[4]" not in line or line.startswith("max")], "min arrivals"),
+    (lambda body: body + [body[0]], "twice"),
+    (lambda body: [line.replace("0.903387", "0.9o3") for line in body], "is 0.9o3"),
+    (lambda body: body + ["max steer[3]"], "unread line"),
+    (lambda body: body + ["min sel_a[1] 0.5"], "min arrivals"),
+    (lambda body: [line.replace("0.903387", "-0.9") for line in body], "out of range"),
+])
+def test_incomplete_or_garbled_output_delays_fail(change, message):
+    head, body = delay_lines(case("output_delay.txt"))
+    with pytest.raises(flow.ReportError, match=message):
+        flow.output_delays("\n".join(head + change(body)))
+
+
+@pytest.mark.parametrize("unit", ["unit 1ps", ""])
+def test_output_delays_need_the_unit_in_ns(unit):
+    head, body = delay_lines(case("output_delay.txt"))
+    with pytest.raises(flow.ReportError):
+        flow.output_delays("\n".join(head[:-1] + [unit] + body))
+
+
+def test_delay_include_takes_each_corner_latest_arrival():
+    text = flow.delay_include({"slow": (0.735, 0.903), "typ": (0.46, 0.568), "fast": (0.308, 0.38)})
+    assert text.splitlines()[-1] == ".param controller_delay_slow=0.903n controller_delay_typ=0.568n controller_delay_fast=0.380n"
+    assert "slow 0.735 ns" in text and text.startswith("* ")

@@ -169,7 +169,26 @@ def test_duty_of_the_complement():
 
 # the top record
 
-TOP_CODES = [352, 352, 352, 352, 96, 352, 352, 352]
+TOP_CODES = [352] * 4 + [96] * 2 + [352] * 2 + [224] * 2 + [480] * 2 + [224] * 3
+
+# start of window k of a synthetic record, in ps
+WINDOW_PS = 12820.0
+UPDATE_PS = 4 * phase.PERIOD_PS
+
+
+def window_start(index):
+    return WINDOW_PS + index * UPDATE_PS
+
+
+def off_in_window(offsets_lsb):
+    """A drift that puts every edge of window k off by offsets_lsb[k] LSB."""
+    def drift(time):
+        extra = np.zeros_like(time)
+        for index, offset in offsets_lsb.items():
+            inside = (time >= window_start(index)) & (time < window_start(index + 1))
+            extra = extra + np.where(inside, offset * phase.LSB_PS, 0.0)
+        return extra
+    return drift
 
 
 def edge_ns(count):
@@ -218,22 +237,68 @@ def test_start_tolerance_is_a_tenth_of_an_lsb(tmp_path, size_lsb, count):
     assert result["start_ns"] == pytest.approx(edge_ns(count), abs=0.01)
 
 
-def test_start_ignores_the_step_and_its_settling(tmp_path):
-    # code 96 is 5 LSB off, and the first three edges after the step back to 352
-    # (which switches at 59.69 ns) are 2 LSB off
+def test_start_ignores_the_steps_and_their_settling(tmp_path):
+    # code 96 is 5 LSB off, and the first update after the step back to 352 is 2 LSB off
     delay = lambda code: code * phase.LSB_PS + (5 * phase.LSB_PS if code == 96 else 0.0)
-    drift = lambda time: np.where((time > 59690.0) & (time < 67000.0), 2 * phase.LSB_PS, 0.0)
-    result = figures("top", synthetic.record(TOP_CODES, delay, drift_ps=drift), tmp_path)
+    result = figures("top", synthetic.record(TOP_CODES, delay, drift_ps=off_in_window({6: 2.0})),
+                     tmp_path)
     assert result["start_ns"] == pytest.approx(edge_ns(5), abs=0.01)
     assert result["step_error_lsb"] == pytest.approx(5.0, abs=0.01)
+    assert result["settle_lsb"] == pytest.approx(2.0, abs=0.01)
 
 
-def test_start_is_judged_against_the_last_edge_of_the_run(tmp_path):
-    # the whole first hold sits 1 LSB off the phase that the run ends on
+def test_start_is_judged_against_the_later_hold_of_352(tmp_path):
+    # the whole first hold sits 1 LSB off the phase that code 352 settles to later
     drift = lambda time: np.where(time < 50000.0, phase.LSB_PS, 0.0)
     result = figures("top", synthetic.record(TOP_CODES, drift_ps=drift), tmp_path)
     assert "start_ns" not in result and "settle_lsb" not in result
     assert result["unsettled_ns"] == pytest.approx(edge_ns(20), abs=0.01)
+
+
+def test_top_steps_are_every_180_degree_step_in_order(tmp_path):
+    result = figures("top", synthetic.record(TOP_CODES), tmp_path)
+    assert [step["codes"] for step in result["steps"]] == [(352, 96), (96, 352), (224, 480), (480, 224)]
+
+
+@pytest.mark.parametrize("offsets, worst", [
+    ({4: 0.4, 6: -0.7, 10: 0.2, 12: -0.3}, 0.7),
+    ({4: -0.7, 6: 0.4, 10: -0.3, 12: 0.2}, 0.7),
+    ({4: 0.1, 6: 0.2, 10: 0.3, 12: -0.9}, 0.9),
+    ({4: -0.9, 6: 0.3, 10: 0.2, 12: 0.1}, 0.9),
+])
+def test_settling_is_the_worst_first_update_after_a_180_degree_step(tmp_path, offsets, worst):
+    result = figures("top", synthetic.record(TOP_CODES, drift_ps=off_in_window(offsets)), tmp_path)
+    assert [step["settle_lsb"] for step in result["steps"]] == pytest.approx(
+        [abs(offsets[index]) for index in (4, 6, 10, 12)], abs=0.01)
+    assert result["settle_lsb"] == pytest.approx(worst, abs=0.01)
+
+
+def test_settling_is_read_on_the_last_edge_of_the_first_update(tmp_path):
+    # after the step to 96 the phase falls from 8 LSB off to 0.45 LSB off at the
+    # update's last edge, 7044 ps after the switch
+    def drift(time):
+        since = time - window_start(4)
+        inside = (since >= 0) & (since < UPDATE_PS)
+        return np.where(inside, phase.LSB_PS * (8.0 - 7.55 * since / 7044.0), 0.0)
+    result = figures("top", synthetic.record(TOP_CODES, drift_ps=drift), tmp_path)
+    assert result["steps"][0]["settle_lsb"] == pytest.approx(0.45, abs=0.02)
+
+
+def test_a_90_degree_step_is_not_read(tmp_path):
+    # the step from 352 to 224 switches at window 8
+    result = figures("top", synthetic.record(TOP_CODES, drift_ps=off_in_window({8: 3.0})), tmp_path)
+    assert result["settle_lsb"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_every_step_error_is_printed_and_96_to_352_judged(tmp_path):
+    delay = lambda code: code * phase.LSB_PS + (2 * phase.LSB_PS if code == 480 else 0.0)
+    result = figures("top", synthetic.record(TOP_CODES, delay), tmp_path)
+    assert result["step_error_lsb"] == pytest.approx(0.0, abs=0.01)
+    assert [step["step_error_lsb"] for step in result["steps"]] == pytest.approx([0, 0, 2, 2], abs=0.01)
+
+
+def test_holds_are_runs_of_one_code():
+    assert readout.holds([5, 5, 7, 5, 5, 5]) == [(5, 0, 1), (7, 2, 2), (5, 3, 5)]
 
 
 @pytest.mark.parametrize("settled_edges, judged", [(2, False), (3, True)])
@@ -263,6 +328,24 @@ def test_top_without_the_step_fails(tmp_path):
 def test_top_without_a_first_hold_of_352_fails(tmp_path):
     with pytest.raises(phase.WaveformError):
         figures("top", synthetic.record([96, 352, 352, 352]), tmp_path)
+
+
+def test_top_with_a_later_code_held_one_update_fails(tmp_path):
+    with pytest.raises(phase.WaveformError, match="one update"):
+        figures("top", synthetic.record([352] * 4 + [96] + [352] * 3), tmp_path)
+
+
+def test_top_with_a_short_last_hold_fails(tmp_path):
+    # the record ends two updates after the step back to 352
+    data = synthetic.record([352] * 4 + [96] * 2 + [352] * 2)
+    kept = data["time"] < window_start(8) + 500.0
+    with pytest.raises(phase.WaveformError, match="three updates"):
+        figures("top", {name: values[kept] for name, values in data.items()}, tmp_path)
+
+
+def test_top_without_both_steps_between_96_and_352_fails(tmp_path):
+    with pytest.raises(phase.WaveformError, match="352 to 96 and back"):
+        figures("top", synthetic.record([352] * 4 + [96] * 3), tmp_path)
 
 
 def test_top_with_code_352_held_too_briefly_fails(tmp_path):

@@ -3,7 +3,11 @@
 .include spice/divider.spice
 .include spice/interpolator.spice
 .include spice/ratiophase.spice
-.model phase_ctrl_cosim d_cosim simulation="$ROOT/build/cosim/phase_ctrl_cosim.so" delay=10p
+* The controller's outputs move at the routed block's latest clock-to-output delay, from
+* the Liberty corner of this supply (1.08 V slow, 1.2 V typical, 1.32 V fast).
+.include build/flow/controller_delay.sp
+.param controller_delay={vdd < 1.14 ? controller_delay_slow : vdd > 1.26 ? controller_delay_fast : controller_delay_typ}
+.model phase_ctrl_cosim d_cosim simulation="$ROOT/build/cosim/phase_ctrl_cosim.so" delay={controller_delay}
 
 * XSPICE devices cut the truncation tolerance to 1, which triples the step count of
 * these runs for no gain in phase accuracy, so it is set back to the usual 7.
