@@ -1,4 +1,4 @@
-ratiophase top: reset, code 352 held through start-up, then 180 degree steps both ways between 96 and 352 and between 224 and 480
+ratiophase top: reset, code 352 held through start-up, then 180 degree steps both ways between 96 and 352 and between 192 and 448
 * each steering group of the array as one unit, as this deck draws no mismatch
 .param grouped_array=1
 .include benches/include/whole_circuit.sp

@@ -37,14 +37,19 @@ C {devices/ipin.sym} -180 280 0 0 {name=p29 lab=IBIAS}
 T {Drive each select from the D output of its own steer_driver. Its fast rise and slow fall turn the new input on before the old one turns off.} -200 -610 0 0 0.2 0.2 {}
 
 T {rail loads and pole} 60 -490 0 0 0.3 0.3 {}
-C {sg13g2_pr/rsil.sym} 80 -400 0 0 {name=RL1 w=4e-6 l=228e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 80 -430 0 0 {name=l1 lab=VDD}
+C {sg13g2_pr/rsil.sym} 80 -400 0 0 {name=RL1 w=4e-6 l=114e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 80 -430 0 0 {name=l1 lab=VCM}
 C {devices/lab_pin.sym} 80 -370 0 0 {name=l2 lab=OUTP}
-T {400 ohm: rail pole with the unit gates} 60 -350 0 0 0.15 0.15 {}
-C {sg13g2_pr/rsil.sym} 400 -400 0 0 {name=RL2 w=4e-6 l=228e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 400 -430 0 0 {name=l3 lab=VDD}
+T {200 ohm: rail pole with the unit gates, 0.6 ns at ss_hot} 60 -350 0 0 0.15 0.15 {}
+C {sg13g2_pr/rsil.sym} 400 -400 0 0 {name=RL2 w=4e-6 l=114e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 400 -430 0 0 {name=l3 lab=VCM}
 C {devices/lab_pin.sym} 400 -370 0 0 {name=l4 lab=OUTN}
-T {400 ohm: rail pole with the unit gates} 380 -350 0 0 0.15 0.15 {}
+T {200 ohm: rail pole with the unit gates, 0.6 ns at ss_hot} 380 -350 0 0 0.15 0.15 {}
+C {sg13g2_pr/rsil.sym} 240 -400 0 0 {name=RCM w=4e-6 l=57e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 240 -430 0 0 {name=l173 lab=VDD}
+C {devices/lab_pin.sym} 240 -370 0 0 {name=l174 lab=VCM}
+T {100 ohm shared: the common mode of a 400 ohm load, which the unit pairs and the idle holds are set for} 220 -330 0 0 0.15 0.15 {}
+T {The rail decays from its old phase with this pole after a select change, and where in the carrier cycle the select moves sets how far it starts off. At 400 ohm a 180 degree step was 3.6 LSB off after one update at ss_hot.} 60 -540 0 0 0.15 0.15 {}
 
 T {input 0} 60 -230 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 80 -140 0 0 {name=MA0 l=0.25u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

@@ -169,7 +169,7 @@ def test_duty_of_the_complement():
 
 # the top record
 
-TOP_CODES = [352] * 4 + [96] * 2 + [352] * 2 + [224] * 2 + [480] * 2 + [224] * 3
+TOP_CODES = [352] * 4 + [96] * 2 + [352] * 2 + [192] * 2 + [448] * 2 + [192] * 3
 
 # start of window k of a synthetic record, in ps
 WINDOW_PS = 12820.0
@@ -257,7 +257,7 @@ def test_start_is_judged_against_the_later_hold_of_352(tmp_path):
 
 def test_top_steps_are_every_180_degree_step_in_order(tmp_path):
     result = figures("top", synthetic.record(TOP_CODES), tmp_path)
-    assert [step["codes"] for step in result["steps"]] == [(352, 96), (96, 352), (224, 480), (480, 224)]
+    assert [step["codes"] for step in result["steps"]] == [(352, 96), (96, 352), (192, 448), (448, 192)]
 
 
 @pytest.mark.parametrize("offsets, worst", [
@@ -285,13 +285,13 @@ def test_settling_is_read_on_the_last_edge_of_the_first_update(tmp_path):
 
 
 def test_a_90_degree_step_is_not_read(tmp_path):
-    # the step from 352 to 224 switches at window 8
+    # the step from 352 to 192, a quarter circle and a half octant, switches at window 8
     result = figures("top", synthetic.record(TOP_CODES, drift_ps=off_in_window({8: 3.0})), tmp_path)
     assert result["settle_lsb"] == pytest.approx(0.0, abs=0.01)
 
 
 def test_every_step_error_is_printed_and_96_to_352_judged(tmp_path):
-    delay = lambda code: code * phase.LSB_PS + (2 * phase.LSB_PS if code == 480 else 0.0)
+    delay = lambda code: code * phase.LSB_PS + (2 * phase.LSB_PS if code == 448 else 0.0)
     result = figures("top", synthetic.record(TOP_CODES, delay), tmp_path)
     assert result["step_error_lsb"] == pytest.approx(0.0, abs=0.01)
     assert [step["step_error_lsb"] for step in result["steps"]] == pytest.approx([0, 0, 2, 2], abs=0.01)

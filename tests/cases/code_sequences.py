@@ -8,7 +8,7 @@ import os
 import textwrap
 
 SEQUENCES = {
-    "top": [352] * 4 + [96] * 2 + [352] * 2 + [224] * 2 + [480] * 2 + [224] * 3,
+    "top": [352] * 4 + [96] * 2 + [352] * 2 + [192] * 2 + [448] * 2 + [192] * 3,
     "octants": [0] + list(range(32, 512, 32)) + [0],
     "dnl": [61, 61] + list(range(61, 73)),
     "octant_sweep": [64, 64] + list(range(64, 129)),
