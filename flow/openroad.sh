@@ -12,10 +12,11 @@ work=$(cd "$work" && pwd)
 # The flow's make rules don't depend on our config, so every run starts clean.
 rm -rf "$work"/{logs,objects,reports,results}
 
-# One thread, because other jobs share the machine's cores.
+# One thread, because other jobs share the machine's cores. The flow's own make runs
+# serially even under make -j, whose flags would otherwise reach it and race its steps.
 status=0
 /usr/bin/time -o "$work/cpu_time.txt" -f '%U %S %e' \
-    make -C "$flow_home" --no-print-directory \
+    env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make -j1 -C "$flow_home" --no-print-directory \
         DESIGN_CONFIG="$root/flow/config.mk" \
         WORK_HOME="$work" \
         NUM_CORES=1 \
