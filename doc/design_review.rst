@@ -764,3 +764,73 @@ and ran no simulation.
      - minor
      - Record the top bench's power at tt.
      - done: row ``power``
+
+
+With the controller co-simulated at the routed block's clock-to-output delay,
+a 180 degree step at ss_hot was 3.64 LSB off after one update. Each
+multiplexer rail now has half its differential load on a shared common-mode
+resistor (doc/design_notes.md, Settling with the routed controller).
+
+The split load, the controller's delays and the top bench's new steps were
+read with the specification, the plan, the diff and the first local figures by
+a reviewer who had no part in them. The reviewer ran one scratch copy of the
+top deck at ss_hot with other codes and read the stored waveforms of the
+design runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 34 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 62
+     - At 10 ps of controller delay the selects moved near a rail crossing. At
+       the routed delay a 180 degree step read 3.64 LSB at ss_hot.
+     - serious
+     - Routed delays, four steps read, rail load split.
+     - done: row ``settling``
+   * - 63
+     - The bench's steps are not the worst: from 192 to 448 at ss_hot the read
+       edge falls 7.0 ns after the selects and reads 0.34 LSB, against 0.245
+       for 224 to 480, and a code read at 6.8 ns would be about 0.42 LSB off.
+     - moderate
+     - Step between 192 and 448, and choose the codes by their read time.
+     - partly done: the top bench steps between 192 and 448; the codes are not
+       swept (``settling_codes`` in signoff/pending)
+   * - 64
+     - Most of the error that is left arises after the rails: rail B is 0.08
+       LSB off 5.8 ns after the select, the output 0.34 LSB 1.2 ns later, and
+       the plan's settling budget names only the rail pole.
+     - moderate
+     - Probe the interpolator output and level_out through the step, and
+       budget that stage.
+     - not done: recorded in doc/design_notes.md
+   * - 65
+     - The delay is chosen by supply, so ss_cold takes the slow Liberty's 125 C
+       delay and ff at 1.32 V and 125 C the fast Liberty's -40 C one, and no
+       deck runs the early end of a range.
+     - moderate
+     - Run both ends of the range at those corners.
+     - not done: ``controller_delay_corners`` in signoff/pending
+   * - 66
+     - Every output moves at one delay, while the routed selects arrive up to
+       40 ps apart, which eats into the make-before-break overlap.
+     - minor
+     - Show the select overlap with that skew on a bench.
+     - not done: ``select_overlap`` in signoff/pending
+   * - 67
+     - The split load lowers the rail amplitude at ss_hot by 7% and the third
+       harmonic's margin at ff_cold to 0.6 dB, and jitter was run at ss_hot
+       only.
+     - minor
+     - Run jitter and the third harmonic at every corner.
+     - done: rows ``jitter`` and ``rail_h3`` at every corner
+   * - 68
+     - The top bench now runs 154 ns in place of 89 ns, about 10 CPU minutes
+       more a CI run, while the run already stands over its CPU bound.
+     - major
+     - Record the top bench's time with the CPU bound, and cut elsewhere.
+     - partly done: ``ci_cpu`` in signoff/pending with the new pairing

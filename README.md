@@ -24,42 +24,44 @@ The unit array at the heart of the interpolator is drawn: 64 units in a common-c
 
 ## Results
 
-Every figure below comes from one fresh-clone `.ci/run` of commit ac16092 on 2026-12-21, at the corners tt, ss_hot (1.08 V, 125 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C), unless a row names another run. The whole-circuit and block rows are from transistor-level schematics with the controller co-simulated. The unit array in them is the drawn array as extracted: signoff matches the project's extraction (build/sim/pi_array.spice, every device, every capacitance of Magic's extraction on its net and the drawing's junction areas) against the schematic before any deck runs, and the decks that draw no mismatch take the same extraction with each steering group as one unit. The model rows are from the Python phase model, with its parameters from block decks at the same corner. The worst corner is given, and the datasheet (doc/datasheet.md) has every row at every corner. Rows marked open are in signoff/pending with their cause and best figure.
+Every figure below comes from one fresh-clone `.ci/run` of commit c4412f3 on 2026-12-22, at the corners tt, ss_hot (1.08 V, 125 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C), unless a row names another run. The whole-circuit and block rows are from transistor-level schematics with the controller co-simulated at the routed block's latest clock-to-output delay for the Liberty of each corner's supply (0.903 ns slow, 0.568 ns typical, 0.380 ns fast). The unit array in them is the drawn array as extracted: signoff matches the project's extraction (build/sim/pi_array.spice, every device, every capacitance of Magic's extraction on its net and the drawing's junction areas) against the schematic before any deck runs, and the decks that draw no mismatch take the same extraction with each steering group as one unit. The model rows are from the Python phase model, with its parameters from block decks at the same corner. The worst corner is given, and the datasheet (doc/datasheet.md) has every row at every corner. Rows marked open are in signoff/pending with their cause and best figure.
 
 | Row | Limit | Figure | Worst at | From | Status |
 |---|---|---|---|---|---|
-| function_tt, octant walk error | 4 LSB | 0.45 LSB | tt | schematic, grouped extraction | met |
-| function, 96 to 352 step error | 4 LSB | 0.18 LSB | ss_hot | schematic, grouped extraction | met |
-| settling after a 180 degree step | 0.5 LSB | 0.287 LSB (0.243 at tt) | ss_hot | schematic, grouped extraction | met |
-| start, clock to a settled phase | 40 ns | 29.3 ns (22.8 at tt, 28.1 at ss_cold) | ss_hot | schematic, grouped extraction | met |
-| drift over the last two updates | 0.1 LSB | 0.021 LSB | ss_hot | schematic, grouped extraction | met |
-| duty of each output | 45 to 55% | 49.84 to 51.31% | ss_hot, ff_cold | schematic, grouped extraction | met |
-| power, logic included | 20 mW | 16.52 mW (the controller's share an OpenSTA estimate) | tt | schematic, grouped extraction | met |
-| dnl, codes 61 to 72 | 0.5 LSB | 0.280 LSB (0.234 at tt, 0.202 at ss_hot, 0.176 at ff_cold) | ss_cold | extracted array | met |
-| dnl_hot_fast, codes 61 to 72 at ff, 1.32 V, 125 C | 0.5 LSB | 0.298 LSB | ff, 1.32 V, 125 C | extracted array | met |
-| dnl_mismatch, three seeds | 0.5 LSB | 0.220 to 0.552 LSB | tt | extracted array | open |
+| function_tt, octant walk error | 4 LSB | 0.37 LSB | tt | schematic, grouped extraction | met |
+| function, 96 to 352 step error | 4 LSB | 0.046 LSB | ss_hot | schematic, grouped extraction | met |
+| settling after a 180 degree step, worst of four steps | 0.5 LSB | 0.356 LSB, from 192 to 448 (0.007 at tt, 0.013 at ss_cold) | ss_hot | schematic, grouped extraction | met |
+| start, clock to a settled phase | 40 ns | 31.6 ns (22.7 at tt, 28.0 at ss_cold) | ss_hot | schematic, grouped extraction | met |
+| drift over the last two updates | 0.1 LSB | 0.014 LSB | ss_hot | schematic, grouped extraction | met |
+| duty of each output | 45 to 55% | 49.86 to 51.28% | ss_hot, ff_cold | schematic, grouped extraction | met |
+| power, logic included | 20 mW | 16.68 mW (the controller's share an OpenSTA estimate) | tt | schematic, grouped extraction | met |
+| dnl, codes 61 to 72 | 0.5 LSB | 0.230 LSB (0.183 at tt, 0.193 at ss_hot, 0.126 at ff_cold) | ss_cold | extracted array | met |
+| dnl_hot_fast, codes 61 to 72 at ff, 1.32 V, 125 C | 0.5 LSB | 0.285 LSB | ff, 1.32 V, 125 C | extracted array | met |
+| dnl_mismatch, three seeds | 0.5 LSB | 0.243 to 0.429 LSB | tt | extracted array | met |
 | unit_sigma, 30 seeds | 4% | 1.34% | tt | extracted array | met |
-| jitter, estimate from .noise | 1.0 ps | 0.932 ps (0.566 at tt, 0.878 at ss_cold, 0.406 at ff_cold) | ss_hot | schematic, grouped extraction | met |
-| model_inl, worst of three mismatched copies | 4 LSB | 4.39 to 8.71 LSB (5.97 at tt; 0.52 at tt without mismatch) | ss_cold | model | open |
-| model_agreement, DNL over codes 61 to 72 | 0.2 LSB | 0.118 LSB (0.053 at tt, 0.072 at ss_cold, 0.021 at ff_cold) | ss_hot | model against the extracted array | met |
-| carry_mismatch, sigma of the step from 71 to 72, ten seeds | 0.0833 LSB (3 sigma 0.25) | 0.252 LSB | ss_cold | schematic, extracted array | open |
-| phase_spacing, eight phases, three mismatched copies | 6.75 ps | 18.6 to 41.0 ps (25.8 at tt) | ss_hot | schematic | open |
+| jitter, estimate from .noise | 1.0 ps | 0.950 ps (0.582 at tt, 0.944 at ss_hot, 0.433 at ff_cold) | ss_cold | schematic, grouped extraction | met |
+| model_inl, worst of three mismatched copies | 4 LSB | 4.78 to 7.28 LSB (4.78 at tt; 0.87 at tt without mismatch) | ss_cold | model | open |
+| model_agreement, DNL over codes 61 to 72 | 0.2 LSB | 0.109 LSB (0.085 at tt, 0.077 at ss_hot, 0.077 at ss_cold) | ff_cold | model against the extracted array | met |
+| carry_mismatch, sigma of the step from 71 to 72, ten seeds | 0.0833 LSB (3 sigma 0.25) | 0.362 LSB | ss_cold | schematic, extracted array | open |
+| phase_spacing, eight phases, three mismatched copies | 6.75 ps | 17.2 to 31.2 ps (20.4 at tt) | ss_cold | schematic | open |
 | startup, reference current | 10 to 40 uA | 14.3 to 22.9 uA | ss_cold, ff_cold | schematic | met |
 | startup_release | 0.2 uA | 5.4e-5 uA | ss_hot | schematic | met |
 | logic bench, vectors, reset | 0 failures, 1024 vectors, 0 unknowns | 0, 3112, 0 | RTL | RTL | met |
 | flow violations, slack slow and fast | 0, 0 ns, 0 ns | 0, 0.207 ns, 0.056 ns | | routed logic | met |
 
-The project's own rows all hold at every corner: the DNL at ff, 1.32 V, 125 C (dnl_hot_fast above), the rail third harmonic (-28.2 dB at ff_cold, at most -26), the model's INL without mismatch (0.52 LSB at tt, at most 2), the divider's phase spacing, order and swing, the steering driver's delay (at most 1001 ps, ss_hot) and crossing level (at least 77% of the supply) at the drawn load, the level converters' duty and step settling, bias output compliance and forced start. The drawn array's configuration (signoff/pi_array.toml) ends in SIGNOFF PASS: no DRC violation in the kit's deck and 1088 devices matched in LVS. Three of the four planted faults are caught: odd-octant reflection dropped by the logic bench, a minimum-length unit tail by unit_sigma, and a crossed steering pair in the layout by LVS. Multiplexer A's bias output drawn 30 um wide now reads a nominal INL of 1.92 LSB against the row's 2, and stands in signoff/pending as a listed miss.
+The project's own rows all hold at every corner: the DNL at ff, 1.32 V, 125 C (dnl_hot_fast above), the rail third harmonic (-26.6 dB at ff_cold, at most -26), the model's INL without mismatch (0.87 LSB at tt, at most 2), the divider's phase spacing, order and swing, the steering driver's delay (at most 1001 ps, ss_hot) and crossing level (at least 77% of the supply) at the drawn load, the level converters' duty and step settling, bias output compliance and forced start. The drawn array's configuration (signoff/pi_array.toml) ends in SIGNOFF PASS: no DRC violation in the kit's deck and 1088 devices matched in LVS. The four planted faults are caught: odd-octant reflection dropped by the logic bench, a minimum-length unit tail by unit_sigma, a crossed steering pair in the layout by LVS, and multiplexer A's bias output drawn 30 um wide by the model's INL without mismatch (2.40 LSB against 2 in a scratch rails bench at tt).
 
-Four rows are open, and the phases with mismatch are behind three of them. The buffer and multiplexer pair offsets reach the rail crossings as DC shifts on the slow, twice-filtered bus, so the eight phases spread by 19 to 41 ps, and the model's INL follows them to 4.4 to 8.7 LSB. The thermometer carry's random step (carry_mismatch) comes from the unit pairs' offsets and the rails' DC offsets. The square bus with harmonic-rejection multiplexers is the next design step for all three. dnl_mismatch misses in one of its three samples, at the same carry (-0.552 LSB), where the idle source holds moved the step by about -0.11 LSB at tt and the added devices drew new samples (doc/design_notes.md, Idle pairs at 125 C). Each of the first three open rows has three recorded attempts.
+Three rows are open, and the phases with mismatch are behind all of them. The buffer and multiplexer pair offsets reach the rail crossings as DC shifts on the slow, twice-filtered bus, so the eight phases spread by 17 to 31 ps, and the model's INL follows them to 4.8 to 7.3 LSB. The thermometer carry's random step (carry_mismatch) comes from the unit pairs' offsets and the rails' DC offsets, and it rose from 0.252 to 0.362 LSB with the multiplexer's split load, which lowers the rail's amplitude. The square bus with harmonic-rejection multiplexers is the next design step for all three, and each has three recorded attempts.
 
-The DNL holds over the crossings of supply and temperature that were run on the linearity bench: 0.298 LSB at ff, 1.32 V, 125 C (the row above), 0.188 LSB at ff, 1.08 V, 125 C and 0.205 LSB at tt, 1.2 V, 125 C (scratch `signoff sim` runs of the same circuits as commit ac16092).
+The settling row reads the phase at the last output edge of the first update after four 180 degree steps, 352 to 96 and back and 192 to 448 and back, each from a code held at least two updates. Each multiplexer rail is 200 ohm a side on a shared 100 ohm to VDD, so its differential pole is half that of the 400 ohm load before it at the same common mode, and the step from 192 to 448 at ss_hot, the worst, reads 0.356 LSB. The edge that the bench reads falls 6.8 to 9.1 ns after the selects move, depending on the code, and a code read at the early end would be about 0.42 LSB off at ss_hot by that step's decay (settling_codes in signoff/pending; doc/design_notes.md, Settling with the routed controller).
 
-The full octant from code 64 to 128 on the extracted array at tt (`make octant-sweep`, commit 7badd2e, before the idle source holds, 32 CPU minutes) reads every DNL step within 0.158 LSB and an INL over the octant of 0.93 LSB, against 0.076 and 0.46 LSB from the model (doc/octant_sweep_tt.csv).
+The DNL holds over the crossings of supply and temperature that were run on the linearity bench: 0.285 LSB at ff, 1.32 V, 125 C (the row above) and 0.209 LSB at tt, 1.2 V, 125 C (a scratch `signoff sim` run of the same circuits as commit c4412f3). ff at 1.08 V and 125 C read 0.188 LSB before the split multiplexer load (commit ac16092) and was not run again.
+
+The full octant from code 64 to 128 on the extracted array at tt (`make octant-sweep`, commit 7badd2e, before the idle source holds and the split multiplexer load, 32 CPU minutes) reads every DNL step within 0.158 LSB and an INL over the octant of 0.93 LSB, against 0.076 and 0.46 LSB from the model (doc/octant_sweep_tt.csv).
 
 ### Run times
 
-The fresh-clone `.ci/run` of commit 26ed436, the submitted code, with HOME empty, shared/ beside it and a /tmp of its own, took 31.2 minutes of wall time and 122.0 CPU minutes (7,286 s user, 32 s system) on this machine's 8 cores, measured with `/usr/bin/time`, side by side with a fresh-clone run of commit 5319d73, which took 84.9 CPU minutes (5,077 s user, 19 s system). That is 1.44 times as much, over the 1.3 allowed, and an earlier pairing of commit ac16092 with commit 5319d73 read the same ratio (134.1 against 92.9 CPU minutes). The pairing of commit c53c034, before the idle source holds, with commit 5319d73 read 98.4 against 78.6 CPU minutes, 1.25 times. The holds and the row dnl_hot_fast so added about 15% to the run: a fifth corner of the linearity bench, and 128 more devices in every deck that takes the array unit by unit. The item stands in signoff/pending (ci_cpu). Every run ended with SIGNOFF PASS for pi_array, SIGNOFF OPEN for ratiophase (every failing item on the pending list) and all unit tests passed, and each stays under the 180 CPU minutes that stand for 120 minutes on a 2-core machine. The machine's speed moved between pairings (commit 5319d73 took 78.6 to 92.9 CPU minutes here, and 124.5 in an earlier pairing with commit 1e642eb, which read 1.22), so only the ratios within a pairing compare. doc/design_notes.md (CPU) tables every bench.
+The fresh-clone `.ci/run` of commit c4412f3, with HOME empty, shared/ beside it and a /tmp of its own, took 35.9 minutes of wall time and 138.5 CPU minutes (8,255 s user, 56 s system) on this machine's 8 cores, measured with `/usr/bin/time`, side by side with a fresh-clone run of commit 5319d73, which took 86.4 CPU minutes (5,155 s user, 27 s system). That is 1.60 times as much, over the 1.3 allowed. Earlier pairings read 1.44 for commit 26ed436 (122.0 against 84.9 CPU minutes) and 1.25 for commit c53c034, before the idle source holds (98.4 against 78.6). The rise since then is the fifth corner of the linearity bench (row dnl_hot_fast), the holds' 128 devices in every deck that takes the array unit by unit, and the top bench's four 180 degree steps, which lengthen its run from 89 to 154 ns (48.8 run folder minutes over its four corners, against 28.6 in the pairing of commit 26ed436). The item stands in signoff/pending (ci_cpu). The run of commit c4412f3 ended with SIGNOFF PASS for pi_array and SIGNOFF FAIL for ratiophase only because dnl_mismatch, which had stood on the pending list, now held; with that row removed the run's figures are those above, and all 291 unit tests passed. Each run stays under the 180 CPU minutes that stand for 120 minutes on a 2-core machine. The machine's speed moves between pairings (commit 5319d73 took 78.6 to 92.9 CPU minutes here), so only the ratios within a pairing compare. doc/design_notes.md (CPU) tables every bench.
 
 ## Getting started
 
@@ -68,6 +70,8 @@ The project needs the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngs
 Run the top testbench at the typical corner:
 
     make all && signoff sim signoff/ratiophase.toml top --corner tt
+
+`make all` also takes the controller through the OpenROAD flow (about a CPU minute), because the whole-circuit testbenches run the controller at the routed block's clock-to-output delay, which it writes into build/flow/controller_delay.sp.
 
 Run the tests (build, `signoff run` on every configuration, the pending list, the unit tests):
 
@@ -92,7 +96,7 @@ Remake the datasheet's plots from a finished `signoff run`, naming the run in th
 | tb | the controller's self-checking bench and reset test |
 | benches | ngspice testbenches |
 | ratiophase | phase reader, the phase model and its benches, the linearity, jitter and flow commands, and the array's simulation netlist (Python) |
-| flow | synthesis and power scripts of the controller, and its OpenROAD flow |
+| flow | synthesis and power scripts of the controller, its OpenROAD flow and the script that reads its output delays |
 | signoff | sign-off configuration, the locked limits and the pending list |
 | tests | unit tests, planted faults and the testbenches' own inputs |
 | doc | datasheet, design review, design notes, the octant sweep's table, and the plots with their scripts |

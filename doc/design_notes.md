@@ -87,7 +87,7 @@ Each design failure met while building ratiophase, with its cause and the fix. E
 
 ## Buffers, multiplexers and interpolator
 
-- The first filter reached a third harmonic of -28.9 dB but left only 28 mV of rail (0.07 mV/ps), because the buffer filter and the rail were both over-filtered and the multiplexer gain was low. The buffer load became 1 kohm with a 4 kohm rppd into the multiplexer gates, the rail 400 ohm with no fixed capacitor, and the multiplexer pairs 16/0.25 um.
+- The first filter reached a third harmonic of -28.9 dB but left only 28 mV of rail (0.07 mV/ps), because the buffer filter and the rail were both over-filtered and the multiplexer gain was low. The buffer load became 1 kohm with a 4 kohm rppd into the multiplexer gates, the rail 400 ohm with no fixed capacitor (now split, see Settling with the routed controller), and the multiplexer pairs 16/0.25 um.
 - At ff_cold rsil falls about 30% and the third harmonic loses about 3 dB, so the rail was designed to about -31 dB at tt. The second pole uses rppd, which drifts little with temperature.
 - The rail load depended on the code, because a conducting unit pair presents about 20 fF of gate capacitance and an idle one about 3 fF. Rail A's crossing moved 204 to 218 ps between 0 and 64 units, which gave -13 to -20 LSB of mid-octant INL. Every unit now carries a 1 x 1.7 um capacitor transistor on each rail, tied to the other steering line, and the rail crossing moves less than 1 ps at tt (3 ps at ss_hot).
 - The idle rail leaked into the output through the pairs' gate-drain overlap and gave a 2.48 LSB step at 63 to 64. A 170 fF capacitor from each rail to the output of the same polarity neutralises it (swept: 86 fF gave 1.70, 170 fF 1.28, 340 fF 1.45 LSB). The step is 0.85 LSB after the fixes below, against about 0.90 for ideal sine rails. These capacitors are cap_cmim and do not track the overlap capacitance over corners. They were later replaced by overlap dummies in the unit (see Octant boundary).
@@ -641,7 +641,38 @@ The drawing grew by two small PMOS in their own wells at the row ends, and the u
 
 In the fresh-clone CI run of commit ac16092 the row dnl_hot_fast reads 0.298 LSB, the step into code 64. The dnl row reads 0.234, 0.202, 0.280 and 0.176 LSB at tt, ss_hot, ss_cold and ff_cold (0.115 to 0.250 LSB before), each the step into 64. Scratch `signoff sim` runs of the same circuits read 0.188 LSB at ff, 1.08 V, 125 C and 0.205 LSB at tt, 1.2 V, 125 C. The top bench's start at ss_hot is 29.3 ns and its settling 0.287 LSB, the jitter estimate at ss_hot 0.932 ps (0.917 before), the power at tt 16.52 mW (16.22 before), and the steering driver's delay at ss_hot 1001 ps (952 before), with the hold gates and the heavier steering lines.
 
-dnl_mismatch now misses in its first sample, at the carry from 71 to 72, with 0.552 LSB. At tt the holds moved the carry's step without mismatch from +0.055 to -0.056 LSB, and the added devices changed the fixed-seed draws. With the replica's resistor at 270 um the first two samples read 0.554 and 0.447 LSB (scratch `signoff sim`), so the hold level does not set it. The row is on the pending list, and its random part is the carry_mismatch row's.
+dnl_mismatch now misses in its first sample, at the carry from 71 to 72, with 0.552 LSB. At tt the holds moved the carry's step without mismatch from +0.055 to -0.056 LSB, and the added devices changed the fixed-seed draws. With the replica's resistor at 270 um the first two samples read 0.554 and 0.447 LSB (scratch `signoff sim`), so the hold level does not set it. The row stood on the pending list until the split multiplexer load below, and its random part is the carry_mismatch row's.
+
+## Settling with the routed controller
+
+The whole-circuit decks used to co-simulate the controller with a 10 ps clock-to-output delay, and the top bench read only the step from 96 to 352. The routed block's outputs arrive 0.735 to 0.903 ns after its clock at the slow Liberty, 0.460 to 0.568 ns at the typical one and 0.308 to 0.380 ns at the fast one (OpenSTA on the routed netlist and its SPEF, flow/output_delay.tcl). `make` writes the latest of each into build/flow/controller_delay.sp, and every whole-circuit deck takes the one of its supply's Liberty.
+
+A 180 degree step moves each multiplexer from input i to input i + 4, and no unit moves. The rail's load was 400 ohm against the gates of 64 unit pairs, a pole of about 1.2 ns at ss_hot, and the rail recovered from its old phase with that pole. How far off it started depended on where in the carrier cycle the select moved: not at all at a rail crossing, most at a peak. Scratch copies of the top deck at ss_hot on the old load, each code held three updates, read these errors at the last edge of the first update after each step (LSB):
+
+| Controller delay | 352 to 96 | 96 to 352 | 224 to 480 | 480 to 224 |
+|---|---|---|---|---|
+| 10 ps | 0.19 | 0.26 | 2.38 | 6.41 |
+| 450 ps | 1.96 | 5.21 | 1.42 | 0.65 |
+| 700 ps | 2.54 | 6.78 | 1.07 | 0.34 |
+| 900 ps | 2.11 | 0.94 | 3.66 | 1.34 |
+
+The 10 ps delay happened to move the selects near the crossing of inputs 2 and 6, the pair that the old bench read. With the routed delays and both pairs read (commit 66260a5), the top bench on the old circuits read 3.64 LSB at ss_hot, after the step from 224 to 480, and 0.235, 0.315 and 0.015 LSB at tt, ss_cold and ff_cold.
+
+The rail's common mode sets the unit pairs' headroom and the idle holds' margin (see Idle pairs at 125 C), so the load was split rather than shortened. Each side is now 200 ohm (rsil 4 x 114 um) to a node that one 100 ohm rsil (4 x 57 um) joins to VDD. At the same 1.25 mA tail the common mode stays that of the 400 ohm load, and the differential pole halves. The attempts, in scratch copies of the top deck at ss_hot with a 0.9 ns delay, and the jitter bench at ss_hot and the model bench's third harmonic at ff_cold in scratch `signoff sim` runs:
+
+| Load a side, shared | 352 to 96 | 96 to 352 | 224 to 480 | 480 to 224 | Jitter, ss_hot | Third harmonic, ff_cold |
+|---|---|---|---|---|---|---|
+| 400 ohm, none (before) | 2.11 LSB | 0.94 LSB | 3.66 LSB | 1.34 LSB | 0.932 ps | -28.2 dB |
+| 240 ohm, 80 ohm (4 x 45.6 um) | 0.10 LSB | 0.09 LSB | 0.55 LSB | 0.05 LSB | 0.932 ps | -27.2 dB |
+| 200 ohm, 100 ohm, kept | 0.00 LSB | 0.05 LSB | 0.27 LSB | 0.02 LSB | 0.944 ps | -26.6 dB |
+
+The 240 ohm load missed after the step from 224 to 480, and the 200 ohm load keeps 0.6 dB of the third harmonic's margin at ff_cold. With it, the top deck read 0.145 LSB at ss_hot with the earliest slow delay, 0.735 ns, and the linearity bench 0.193 LSB at ss_hot with the latest. The rail amplitude at ss_hot fell from 101.8 to 94.4 mV.
+
+A reviewer's run at ss_hot then found the step from 192 to 448, with every unit on rail B, at 0.34 LSB, because the edge that the bench reads falls only 7.0 ns after its selects move, where it falls 7.1 to 8.9 ns after them for the other steps in scratch decks. The bench now steps between 192 and 448 in place of 224 and 480, and reads 0.356 LSB there (scratch `signoff sim`). In that step rail B is 0.08 LSB from its settled place 5.8 ns after the select moves, while the output edge 1.2 ns later is 0.34 LSB off, so most of what is left arises after the rails, in the interpolator output or level_out, which were not probed. By that step's decay, a code whose edge is read 6.8 ns after its selects would be about 0.42 LSB off (settling_codes on the pending list).
+
+Multiplexer A's wide bias output, the planted fault on the model's INL without mismatch, is caught again with the new load: 2.40 LSB against 2 at tt, where the circuit without the fault reads 0.87 LSB (scratch rails bench).
+
+In the fresh-clone CI run of commit c4412f3 the settling row reads 0.356 LSB at ss_hot (the step from 192 to 448) and at most 0.013 LSB at the other corners, the start 31.6 ns at ss_hot (29.3 ns before), the jitter estimate 0.950 ps at ss_cold and 0.944 ps at ss_hot (0.878 and 0.932 ps before), the rail third harmonic -26.6 dB at ff_cold, and the dnl row 0.183 to 0.230 LSB. dnl_mismatch now holds, at 0.273, 0.243 and 0.429 LSB, and the phase spacing and the model's INL with mismatch fell (17.2 to 31.2 ps and 4.78 to 7.28 LSB, from 18.6 to 41.0 ps and 4.39 to 8.71 LSB). The carry sigma at ss_cold rose from 0.252 to 0.362 LSB, with the rail's amplitude lower at the same slope, and stays open. That run stopped only on the pending row of dnl_mismatch, which no longer failed.
 
 ## CPU
 
@@ -668,16 +699,18 @@ The fresh-clone CI run of commit 61a13f2, with those cuts, took 146.0 CPU minute
 
 The idle source holds raised the run again. Side by side with commit 5319d73 on the 8 cores, each run with a /tmp of its own, commit c53c034 (before the holds) took 98.4 CPU minutes against 78.6, 1.25 times, and commit 26ed436 (with them) 122.0 against 84.9, 1.44 times, over the 1.3 allowed. These run folder times of the two pairings (minutes, each run beside the other) show where it went:
 
-| Bench | c53c034 | 26ed436 |
-|---|---|---|
-| linearity | 51.4 (4 corners) | 70.7 (5 corners) |
-| dnl (3 samples) | 36.0 | 41.1 |
-| top (4 corners) | 22.2 | 28.6 |
-| octants | 10.0 | 12.3 |
-| model | 26.7 | 23.5 |
-| all others | 23.6 | 22.4 |
+| Bench | c53c034 | 26ed436 | c4412f3 |
+|---|---|---|---|
+| linearity | 51.4 (4 corners) | 70.7 (5 corners) | 70.6 (5 corners) |
+| dnl (3 samples) | 36.0 | 41.1 | 34.0 |
+| top (4 corners) | 22.2 | 28.6 | 48.8 |
+| octants | 10.0 | 12.3 | 11.8 |
+| model | 26.7 | 23.5 | 21.8 |
+| all others | 23.6 | 22.4 | 23.5 |
 
 The fifth linearity corner is the row dnl_hot_fast. The holds add 128 PMOS to the per-unit array and 22 to the grouped one, and the top bench and the octant walk grew by 23 to 29% in folder time, more than the devices alone explain, so the holds' switching probably costs time steps too, which is not measured yet. The item is on the pending list (ci_cpu). What is left to cut lies in the locked rows' decks, which would each need a comparison at a coarser step at every corner first.
+
+The top bench's four 180 degree steps (see Settling with the routed controller) then lengthened its run from 89 to 154 ns. Side by side with commit 5319d73, each with its own /tmp, commit c4412f3 took 138.5 CPU minutes against 86.4, 1.60 times; its folder times are the last column above. The OpenROAD flow now runs in `make all` and the flow bench reads its reports, so its minute of CPU moved out of the signoff run.
 
 - The DNL deck (136 ns from the stage-3 ring) was compared at tt on the schematic of commit 948970b, in scratch runs of the deck that the linearity command writes, with the same netlist and one thread each: a 5 ps step with reltol 1e-4 took 30,390 time points and read a largest DNL of 1.8242 LSB, a 10 ps step took 19,725 points and read 1.8114 LSB, and a 10 ps step with reltol 1e-3 took 16,650 points and read 1.8132 LSB. Every step of codes 62 to 72 of the last setting lies within 0.015 LSB of the first, so the deck now runs at 10 ps and reltol 1e-3, with about 55% of the time points. The runs shared the machine with other simulations, so their CPU seconds (1326, 1080 and 750) only show the trend.
 - The fresh-clone CI runs of commits 85fe6b5 and 27d5cfc took 249 and 262 CPU minutes on 8 cores (44 and 44.5 minutes of wall time), against 180. The overlap dummies put 256 more devices into every whole-circuit run, and the carry (ten seeds) and phase (three seeds) benches are new. Most of the time goes to the seven DNL decks, top at four corners and the octant walk, and design review case 27 lists what would close the budget.
