@@ -834,3 +834,20 @@ design runs.
      - major
      - Record the top bench's time with the CPU bound, and cut elsewhere.
      - partly done: ``ci_cpu`` in signoff/pending with the new pairing
+
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 34 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 69
+     - After a fast supply ramp the bias reference climbs for long, and no
+       document said that the start figure assumes it settled.
+     - minor
+     - State the condition beside the start figure.
+     - done: README.md, doc/datasheet.md

@@ -31,7 +31,7 @@ Every figure below comes from one fresh-clone `.ci/run` of commit c4412f3 on 202
 | function_tt, octant walk error | 4 LSB | 0.37 LSB | tt | schematic, grouped extraction | met |
 | function, 96 to 352 step error | 4 LSB | 0.046 LSB | ss_hot | schematic, grouped extraction | met |
 | settling after a 180 degree step, worst of four steps | 0.5 LSB | 0.356 LSB, from 192 to 448 (0.007 at tt, 0.013 at ss_cold) | ss_hot | schematic, grouped extraction | met |
-| start, clock to a settled phase | 40 ns | 31.6 ns (22.7 at tt, 28.0 at ss_cold) | ss_hot | schematic, grouped extraction | met |
+| start, clock to a settled phase, counted from the first clock edge once the supply and the bias reference have settled (the reference is checked 2 us after the supply settles; the output phase is not characterised before then) | 40 ns | 31.6 ns (22.7 at tt, 28.0 at ss_cold) | ss_hot | schematic, grouped extraction | met |
 | drift over the last two updates | 0.1 LSB | 0.014 LSB | ss_hot | schematic, grouped extraction | met |
 | duty of each output | 45 to 55% | 49.86 to 51.28% | ss_hot, ff_cold | schematic, grouped extraction | met |
 | power, logic included | 20 mW | 16.68 mW (the controller's share an OpenSTA estimate) | tt | schematic, grouped extraction | met |

@@ -28,8 +28,9 @@ The controller runs on CLK434, the 434 MHz clock that the IP makes from its own 
 | CODE valid after the CLK434 edge on which UPD rises | at most 3.5 ns | the flow's input budget, out of the two periods to the sample |
 | CODE hold after that edge | 0 ns | CODE may change on the edge itself |
 | RSTN release, pin to every register | at most 2.304 ns | asynchronous assertion; reset loads the switches of code 0 |
+| Output phase within 0.1 LSB of its settled value, from the first clock edge | 14.5 to 31.6 ns (row start, RUN) | counted once the supply and the bias reference have settled; the reference is checked 2 us after the supply settles (startup row), and the output phase is not characterised before then |
 
-These are the constraints that the OpenROAD flow closes with a 5% derate (flow/phase_ctrl.sdc).
+The first four rows are the constraints that the OpenROAD flow closes with a 5% derate (flow/phase_ctrl.sdc).
 
 ## Operating conditions
 
