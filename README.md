@@ -61,7 +61,7 @@ The full octant from code 64 to 128 on the extracted array at tt (`make octant-s
 
 ### Run times
 
-The fresh-clone `.ci/run` of commit c4412f3, with HOME empty, shared/ beside it and a /tmp of its own, took 35.9 minutes of wall time and 138.5 CPU minutes (8,255 s user, 56 s system) on this machine's 8 cores, measured with `/usr/bin/time`, side by side with a fresh-clone run of commit 5319d73, which took 86.4 CPU minutes (5,155 s user, 27 s system). That is 1.60 times as much, over the 1.3 allowed. Earlier pairings read 1.44 for commit 26ed436 (122.0 against 84.9 CPU minutes) and 1.25 for commit c53c034, before the idle source holds (98.4 against 78.6). The rise since then is the fifth corner of the linearity bench (row dnl_hot_fast), the holds' 128 devices in every deck that takes the array unit by unit, and the top bench's four 180 degree steps, which lengthen its run from 89 to 154 ns (48.8 run folder minutes over its four corners, against 28.6 in the pairing of commit 26ed436). The item stands in signoff/pending (ci_cpu). The run of commit c4412f3 ended with SIGNOFF PASS for pi_array and SIGNOFF FAIL for ratiophase only because dnl_mismatch, which had stood on the pending list, now held; with that row removed the run's figures are those above, and all 291 unit tests passed. Each run stays under the 180 CPU minutes that stand for 120 minutes on a 2-core machine. The machine's speed moves between pairings (commit 5319d73 took 78.6 to 92.9 CPU minutes here), so only the ratios within a pairing compare. doc/design_notes.md (CPU) tables every bench.
+The fresh-clone `.ci/run` of commit c4412f3, with HOME empty, shared/ beside it and a /tmp of its own, took 35.9 minutes of wall time and 138.5 CPU minutes (8,255 s user, 56 s system) on this machine's 8 cores, measured with `/usr/bin/time`, side by side with a fresh-clone run of commit 5319d73, which took 86.4 CPU minutes (5,155 s user, 27 s system). That is 1.60 times as much, over the 1.3 allowed. Earlier pairings read 1.44 for commit 26ed436 (122.0 against 84.9 CPU minutes) and 1.25 for commit c53c034, before the idle source holds (98.4 against 78.6). The rise since then is the fifth corner of the linearity bench (row dnl_hot_fast), the holds' 128 devices in every deck that takes the array unit by unit, and the top bench's four 180 degree steps, which lengthen its run from 89 to 154 ns (48.8 run folder minutes over its four corners, against 28.6 in the pairing of commit 26ed436). The item stands in signoff/pending (ci_cpu). The run of commit c4412f3 ended with SIGNOFF PASS for pi_array and SIGNOFF FAIL for ratiophase only because dnl_mismatch, which had stood on the pending list, now held; with that row removed the run's figures are those above, and all 291 unit tests passed. The fresh-clone run of commit 05601ef, alone on the same 8 cores, took 23.0 minutes of wall time and 126.6 CPU minutes (7,542 s user, 57 s system), ended in SIGNOFF PASS for pi_array and SIGNOFF OPEN for ratiophase with every failing item on the pending list, passed all 291 unit tests, and wrote the same spec/values.csv as the run of commit c4412f3. Each run stays under the 180 CPU minutes that stand for 120 minutes on a 2-core machine. The machine's speed moves between pairings (commit 5319d73 took 78.6 to 92.9 CPU minutes here), so only the ratios within a pairing compare. doc/design_notes.md (CPU) tables every bench.
 
 ## Getting started
 
