@@ -722,9 +722,9 @@ and ran no simulation.
        tt sample, against 0.236 to 0.297 LSB before the holds.
      - major
      - Find the step, then rerun the samples with the hold level changed.
-     - not done: a replica rsil of 270 um read 0.554 and 0.447 LSB in the
-       first two samples, so the row is on signoff/pending with the carry's
-       random step as its cause
+     - done later: a replica rsil of 270 um read 0.554 and 0.447 LSB in the
+       first two samples, and the row holds since the multiplexer's split load
+       (row ``dnl_mismatch``, 0.429 LSB at most)
    * - 57
      - The design notes described the diode hold, an earlier variant, and the
        schematic's note gave the hold about 50 kohm and a few mV.
@@ -807,7 +807,7 @@ design runs.
      - moderate
      - Probe the interpolator output and level_out through the step, and
        budget that stage.
-     - not done: recorded in doc/design_notes.md
+     - not done: ``settling_stage`` in signoff/pending
    * - 65
      - The delay is chosen by supply, so ss_cold takes the slow Liberty's 125 C
        delay and ff at 1.32 V and 125 C the fast Liberty's -40 C one, and no
